@@ -1,0 +1,55 @@
+CXX      ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
+CONFIG   := signoff/chequad.toml
+CORNER   ?= tt
+BENCH    ?= ring
+
+MEASURE_SOURCES := $(wildcard model/measure/*_figures.cpp)
+MEASURE_BINS    := $(patsubst model/measure/%.cpp,build/bin/%,$(MEASURE_SOURCES))
+TEST_SOURCES    := $(wildcard model/tests/*_test.cpp)
+TEST_BINS       := $(patsubst model/tests/%.cpp,build/tests/%,$(TEST_SOURCES))
+HEADERS         := $(wildcard model/measure/*.hpp model/tests/*.hpp)
+
+.PHONY: all build test unit signoff loop bench clean
+
+all: build
+
+build: $(MEASURE_BINS) $(TEST_BINS)
+
+build/bin/%: model/measure/%.cpp $(HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+build/tests/%: model/tests/%.cpp $(HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# UNIT TESTS
+unit: $(TEST_BINS)
+	@passed=0; failed=0; \
+	for test in $(TEST_BINS); do \
+	    if $$test > $$test.log 2>&1; then status=ok; else status=failed; fi; cat $$test.log; \
+	    counts=$$(sed -n 's/^[a-z_]*: \([0-9][0-9]*\) passed, \([0-9][0-9]*\) failed$$/\1 \2/p' $$test.log | tail -n 1); \
+	    if [ -z "$$counts" ] || [ $$status = failed ]; then failed=$$((failed + 1)); echo "$$test: no clean summary"; \
+	    else set -- $$counts; passed=$$((passed + $$1)); failed=$$((failed + $$2)); fi; \
+	done; \
+	echo "unit: $$passed passed, $$failed failed"; test $$failed -eq 0
+
+# WHOLE SIGN-OFF, every configuration
+test: build unit signoff
+
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# TYPICAL CLOSED LOOP
+loop: build
+	signoff sim $(CONFIG) loop --corner tt
+
+# ONE BENCH AT ONE CORNER
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

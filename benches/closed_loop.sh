@@ -1,0 +1,71 @@
+#!/usr/bin/env bash
+# The closed-loop bench: the corner's ring table, the preset band and control voltage, a free run
+# that finds the feedback phase, then the whole transistor loop from a quarter-period error.
+# Only figures go to standard output; each simulation keeps its own log in the run folder.
+set -euo pipefail
+
+mode=${1:-}
+[ "$mode" = loop ] || { echo "usage: closed_loop.sh loop" >&2; exit 2; }
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD; do
+    [ -n "${!name:-}" ] || { echo "closed_loop.sh: $name is not set" >&2; exit 2; }
+done
+root=$(pwd)
+figures="$root/build/bin/loop_figures"
+[ -x "$figures" ] || { echo "closed_loop.sh: $figures is not built" >&2; exit 2; }
+command -v ngspice >/dev/null || { echo "closed_loop.sh: ngspice is not installed" >&2; exit 2; }
+
+fref=625e6
+vdd=$SIGNOFF_VDD
+freeze_ns=8
+tstop_ns=${CHEQUAD_LOOP_NS:-1000}
+cd "$SIGNOFF_DIR"
+printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > .spiceinit
+
+simulate() {  # deck log
+    if ! ngspice -b "$1" > "$2" 2>&1; then
+        echo "closed_loop.sh: ngspice failed on $1, see $SIGNOFF_DIR/$2" >&2
+        exit 1
+    fi
+    if grep -qiE '^(error|.*fatal)' "$2"; then
+        echo "closed_loop.sh: ngspice reported an error in $2" >&2
+        exit 1
+    fi
+}
+
+deck() {  # body title [preset]
+    echo "* $2 at ${SIGNOFF_CORNER:-?}"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/circuits/chequad.spice"
+    [ -z "${3:-}" ] || echo ".include $3"
+    sed 1d "$1"
+}
+
+# RING TABLE AND PRESET
+deck "$root/benches/ring.sp" "ring table" > ring_run.sp
+simulate ring_run.sp ring_run.log
+"$figures" preset ring_table.txt "$fref" > preset.txt
+band=$(awk '$1 == "band" {print $2}' preset.txt)
+vctrl=$(awk '$1 == "vctrl" {print $2}' preset.txt)
+
+write_preset() {  # ref_delay freeze_ns tstop_ns
+    {
+        echo ".param fref=$fref ref_delay=$1 freeze_ns=$2 tstop_ns=$3 step_ps=20"
+        for bit in 5 4 3 2 1 0; do echo ".param band$bit=$(( (band >> bit) & 1 ))"; done
+        echo ".ic v(xdut.vctrl)=$vctrl v(xdut.xlpf.x)=$vctrl"
+    } > preset.spice
+}
+
+# FREE RUN: the feedback phase with the pump frozen
+write_preset 0 100000 16
+deck "$root/benches/loop.sp" "closed loop" preset.spice > loop_run.sp
+simulate loop_run.sp start_run.log
+"$figures" start loop_wave.txt "$fref" "$vdd" "${freeze_ns}e-9" > start.txt
+ref_delay=$(awk '$1 == "ref_delay" {print $2}' start.txt)
+
+# CLOSED LOOP from a quarter-period error
+write_preset "$ref_delay" "$freeze_ns" "$tstop_ns"
+simulate loop_run.sp loop_run.log
+"$figures" lock loop_wave.txt "$fref" "$vdd" "${freeze_ns}e-9"
+echo "preset_band = $band"
+echo "preset_vctrl_v = $vctrl"

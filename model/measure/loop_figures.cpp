@@ -1,0 +1,66 @@
+// loop_figures preset RING_TABLE FREF_HZ          -> band and control voltage for the preset
+// loop_figures start WAVE FREF_HZ VDD AFTER_S      -> reference delay for a quarter-period error
+// loop_figures lock WAVE FREF_HZ VDD START_S       -> the loop bench's figures
+#include <cstdio>
+#include <cstdlib>
+#include <string>
+
+#include "loop_figures.hpp"
+
+using namespace chequad;
+
+namespace {
+
+double number(const char* text) {
+    char* end = nullptr;
+    const double value = std::strtod(text, &end);
+    if (end == text || *end != '\0' || !std::isfinite(value)) throw std::runtime_error(std::string("not a number: ") + text);
+    return value;
+}
+
+int run(int argc, char** argv) {
+    const std::string mode = argc > 1 ? argv[1] : "";
+    if (mode == "preset" && argc == 4) {
+        const Preset preset = choose_preset(band_rows(read_table(argv[2])), number(argv[3]));
+        std::printf("band %d\nvctrl %.4f\n", preset.band, preset.vctrl);
+        return 0;
+    }
+    if ((mode == "start" || mode == "lock") && argc == 6) {
+        const Table wave = read_table(argv[2]);
+        const double period = 1.0 / number(argv[3]);
+        const double vdd = number(argv[4]);
+        const double from = number(argv[5]);
+        const auto& time = wave.column("time");
+        const auto ref = crossings(time, wave.column("v(ref)"), 0.5 * vdd, true);
+        const auto fb = crossings(time, wave.column("v(xdut.fb)"), 0.5 * vdd, true);
+        if (mode == "start") {
+            std::printf("ref_delay %.6e\n", quarter_period_delay(ref, fb, period, from));
+            return 0;
+        }
+        const size_t window = 100;
+        const LockFigures lock = lock_figures(phase_errors(ref, fb, period), from, window);
+        const double end = time.back();
+        const double power = mean_power_mw(time, wave.column("idd"), vdd, end - double(window) * period, end);
+        std::printf("hold_pp_ps = %.3f\nstatic_err_ps = %.3f\nstart_err_ps = %.1f\npower_mw = %.4f\n", lock.hold_pp_ps,
+                    lock.static_err_ps, lock.start_err_ps, power);
+        // A run that never settles has no lock time; hold_pp_ps already shows it.
+        if (std::isfinite(lock.lock_ns))
+            std::printf("lock_ns = %.2f\n", lock.lock_ns);
+        else
+            std::fprintf(stderr, "loop_figures: the phase error never settled within 10 ps of its final mean\n");
+        return 0;
+    }
+    std::fprintf(stderr, "usage: loop_figures preset TABLE FREF | start WAVE FREF VDD AFTER | lock WAVE FREF VDD START\n");
+    return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "loop_figures: %s\n", error.what());
+        return 1;
+    }
+}
