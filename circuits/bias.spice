@@ -1,0 +1,43 @@
+.subckt bias STBY IB_CP VPRESET VDD VSS
+
+* BETA MULTIPLIER
+XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58        ; reference diode, long for low flicker, 0.15 V overdrive
+XMN2A VBP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58         ; four copies of MN1, K = 4
+XMN2B VBP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN2C VBP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN2D VBP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRS SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=24                                            ; sets 10 uA
+XMP1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; unity mirror, low threshold for headroom at 1.71 V and -40 C
+XMP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* START-UP
+* MS1 always conducts a fraction of a microamp. With the core off, VBN is low, KICK
+* stays high and MS3 pulls current from VBP into VBN. Once VBN passes a threshold MS2
+* pulls KICK low and MS3 turns off for good.
+XMS1 KICK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak pull-up
+XMS2 KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; overpowers MS1 when VBN is up
+XMS3 VBP KICK VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; tens of uA of kick to charge the decoupling
+
+* DECOUPLING
+XCBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22     ; 1 pF, mirror noise rolled off above about 10 MHz
+XCBP VDD VBP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* PUMP BIAS OUTPUT
+* The output leg has its own diode, off the decoupled core line, because the drain step
+* at the end of standby couples into its gate and a lightly loaded gate recovers in ns.
+XMP3 VBN_OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; copy of MP1
+XMN4 VBN_OUT VBN_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; copy of MN1
+XMN3 OUT_DRAIN VBN_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA sink
+XMSW IB_CP STBY_B OUT_DRAIN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series switch, 10 mV drop at 10 uA
+XSTBYN STBY_B STBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, drives one gate
+XSTBYP STBY_B STBY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* PRESET DIVIDER
+XRTOP VDD VPRESET VSS sky130_fd_pr__res_high_po w=0.35 l=105     ; 50 kOhm Thevenin source
+XRBOT VPRESET VSS VSS sky130_fd_pr__res_high_po w=0.35 l=94
+
+* WIRE LOADS
+Cwire_vbn_out VBN_OUT VSS 3f  ; abutted diode and sink
+Cwire_ib_cp IB_CP VSS 20f   ; 200 um route to the pump
+
+.ends bias

@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed once by reading, before any circuit existed, and a second set of cases was
+raised later against the plan and the specification. Every finding below has its failing case,
+its severity, the fix taken, the test or run that covers it and its state in this tree. A later
+change of the architecture is entered the same way (A1 and A2). "Pending" means the covering test
+is on ``signoff/pending``.
+
+First review (R1 to R10)
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - The trim ran with the output gates closed, so qed read all-low outputs, every search ended
+       on a code limit and TRIM_FAIL was set at every power-up.
+     - high
+     - Open the gates at LOCK, trim with the outputs running, READY after the trim.
+     - Logic bench start-up case ends READY, TRIM_FAIL clear, model spacing within 2 degrees.
+     - Fix in the logic's description; logic pending.
+   * - R2
+     - With B delayed by d in both cells the gain inside +-d is Icp/pi, so the -3 dB bandwidth
+       rose to about 47 MHz, over 30 MHz.
+     - high
+     - Budget the bandwidth with Icp/pi; d minus the pump's turn-on at least 30 ps at every
+       corner, so lock sits inside +-d.
+     - ``pfdcp`` prints the gain inside and outside +-d at every corner; ``loop_bandwidth``.
+     - Gain ratio measured by ``pfdcp``; ``loop_bandwidth`` pending (model).
+   * - R3
+     - XOR-and-average nulled the mean of rising and falling spacing; a 1% duty difference left
+       1.8 degrees on the rising edges.
+     - high
+     - Divide-by-2 flops on rising edges feed the XORs.
+     - ``quad`` case with one buffer's duty skewed by 2%.
+     - Fix built in ``qed``; ``quad`` pending.
+   * - R4
+     - A 5-bit, 1 ps trim gave +-15.5 ps against an untrimmed 3 sigma of 22 ps.
+     - high
+     - 6-bit trim, LSB at most 0.9 ps, range at least +-28 ps.
+     - ``outbuf`` deck prints LSB and range; 16-sample ``quad`` run; logic bench cannot-converge
+       case.
+     - Trim built in ``outbuf``; ``quad`` and logic pending.
+   * - R5
+     - Relock after standby could not close in 300 ns from a mid-range preset.
+     - high
+     - C1 holds VCTRL through standby; PRESET shorts R on leaving it; the gates open on a 300 ns
+       timer.
+     - ``relock`` at tt, ss, ff after a 100 us standby (model).
+     - PRESET built in ``lpf``; ``relock`` pending (model).
+   * - R6
+     - Loss of reference also set loss of lock and restarted the band search.
+     - high
+     - LOR masks LOL and the band search until REF_DIV counts a whole window again.
+     - Logic bench case with REF stopped for 20 us.
+     - Logic pending.
+   * - R7
+     - The band search ran past the ends of its code.
+     - high
+     - Clamp, count a clamped move as a change of direction, at most 12 compares, BAND_FAIL.
+     - Logic bench cases at 800 and 500 MHz with the ss and ff models, and out of range.
+     - Logic pending.
+   * - R8
+     - The hold latch could fire with the reference present when sampled at half a period.
+     - medium
+     - ARM only in lock; sample DN at three quarters of a period.
+     - ``pfdcp`` prints the HOLD delay with REF stopped low and the false HOLD count over +-T/2.
+     - Built (see A1); logic-bench standby case pending.
+   * - R9
+     - A 5-bit band bank could not give both range and overlap over the kit's corners.
+     - high
+     - 6-bit bands, top step at most 5%, span at least 9%.
+     - ``range_low``, ``range_high``, ``band_overlap``, ``band_order`` at all five corners.
+     - Built; rows run in CI.
+   * - R10
+     - CI time was not budgeted.
+     - medium
+     - A time table per bench; quad at most 1,200 cycles at 100 steps a cycle.
+     - ``.ci/run`` prints each bench's time; the README keeps the table.
+     - Built.
+
+Second review (S1 to S3)
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - S1
+     - With d = 100 ps at 625 MHz, a start phase near half a period meets (1,1) in both cells, so
+       neither pulses from about 700 to 900 ps of phase error and a relock can stall with LOCK
+       set.
+     - high
+     - While ARM is low, a missed-pulse latch in ``pfd_cp`` turns UP on for the next cycle when
+       neither cell pulsed.
+     - ``pfdcp`` sweeps a whole period with ARM low and prints ``blind_ps``; ``relock`` from the
+       worst start phase (model).
+     - Fix built; ``relock`` pending (model).
+   * - S2
+     - With one toggle flop per output reset together, the sign of each qed test depended on when
+       the asynchronous RST was released.
+     - high
+     - Only I's flop toggles; IB's and QB's flops sample it and Q's samples QB's complement, each
+       on its own rising edge; XNOR for QB to I.
+     - ``qedcmp`` deck: every test's sign at eight RST release phases.
+     - Fixed in ``qed``.
+   * - S3
+     - After standby ARM waited for LOCK (about 10 us); a reference lost in that time dragged VCTRL
+       by about 7% before FREEZE.
+     - high
+     - ARM is set on the same 300 ns timer that opens the gates, after standby and after the
+       reference returns.
+     - Model loss-of-reference run with the loss 1 us after wake-up; logic bench case.
+     - Rule in the logic's description; logic and model pending.
+
+Architecture changes
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Change
+     - Case it answers
+     - Severity
+     - Change made
+     - Test or run
+     - State
+   * - A1
+     - ``hold`` must sample DN three quarters of a period after FB rises, but ``pfd_cp`` had no
+       pin carrying that instant, and a delay line cannot track 500 to 800 MHz over corners.
+     - medium
+     - ``pfd_cp`` gains the port FB270 after FB, fed from the ring's 270-degree phase through a
+       buffer equal to FB's; ``hold`` samples on it.
+     - ``pfdcp`` HOLD cases; the closed loop.
+     - Built.
+   * - A2
+     - The plan's bias gave currents to qed and cmp, whose ports take none.
+     - low
+     - ``bias`` has one current output, IB_CP; qed makes its own current from a kit resistor and
+       cmp is a StrongARM that needs none.
+     - ``bias`` deck; the closed loop.
+     - Built.
