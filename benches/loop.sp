@@ -58,6 +58,7 @@ Cload_fb_div fb_div 0 5f
 Cload_cmp cmp_out 0 5f
 Cload_hold hold 0 5f
 
+.options klu
 .tran {step_ps*1p} {tstop_ns*1n}
 .control
 run

@@ -27,6 +27,30 @@ Bias
 - A resistor from VBN to VSS, tried to flatten the temperature drift, gave several operating
   points and was dropped.
 
+Ring
+----
+
+- VCTRL tuned under 1%. The fixed footer (4 um) swamped the control footer (1 um). The fixed
+  footer is now 2.1 um and the control footer 4.3/0.30 um.
+- Band order reversed at the carries 15 to 16 and 31 to 32. The wider switches' off-state
+  junctions and on-resistance make the upper bits weigh less than binary, more so when slow and
+  cold. The upper capacitors are sized above binary from measured steps, checked at ss, -40 C.
+- An LSB of two MIM capacitors in series left a floating node, so the operating point met a
+  singular matrix and took about 20 s a run. The LSB is now a MIM over a second MIM that its switch
+  shorts, which gives a DC path.
+- Band 0 reached only 520 MHz at ff, -40 C. At the low end ff runs 1.49 times faster than tt, not
+  1.3. The bank was enlarged (292 MHz at tt, 433 MHz at ff).
+- At ss, 1.71 V, -40 C the bit-1 step reached 5.6% and the overlap fell to 22%. The LSB capacitor
+  was raised from 1x1.85 to 1x2.1 um (27.7% overlap).
+- The ring bench took 4 min 45 s with three runs a band. It now makes one run a band from
+  standby, with VCTRL stepped by PWL and three-cycle averages.
+- A crossing found by ``meas`` after ``td=`` can lie one time step before td, so good values were
+  dropped. The window checks allow 0.3 ns of slack.
+- A vector first made by ``let`` after a ``tran`` is lost with ``destroy all``, so the wire-ratio
+  run failed under sign-off. It is made before the first ``tran``.
+- The wire ratio was 0.806 with 18 fF after the core was strengthened. Each node now carries
+  20 fF of estimated wire.
+
 Benches
 -------
 

@@ -1,0 +1,44 @@
+.include ring_stage.spice
+
+* Wire-load scale: 1 for the estimated wiring, 0 for the bare ring
+.param ring_wire=1
+
+.subckt ring VCTRL BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 STBY P0 P45 P90 P135 P180 P225 P270 P315 VDD VSS
+
+* STANDBY CONTROL
+XSBP STBYB STBY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBN STBYB STBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSDP STOP STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDN STOP STBYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* CONTROL GATE
+* The control footers take VCTRL through a transmission gate, and are pulled off in standby
+* because the stopped stage must have no path to either rail.
+XTGN VCTRL STBYB VC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; carries no current, only gate charge
+XTGP VCTRL STOP VC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XVCO VC STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwire_vc VC VSS {ring_wire*5f} ; control line along the four stages
+
+* BAND DRIVERS
+XD5P SW5 BAND5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds eight switch gates against the ring's coupling
+XD5N SW5 BAND5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD4P SW4 BAND4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD4N SW4 BAND4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD3P SW3 BAND3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD3N SW3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD2P SW2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2N SW2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD1P SW1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD1N SW1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD0P SW0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD0N SW0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* STAGES
+* The loop closes crossed into stage 0. In standby stage 0 loses its A pull-up and its B
+* pull-down and is clamped to A0 low, B0 high; the other stages settle from it.
+X0 B3 A3 A0 B0 P180 P0 VC STOP STBYB STOP STBYB SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
+X1 A0 B0 A1 B1 P45 P225 VC VSS VDD VSS VDD SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
+X2 A1 B1 A2 B2 P270 P90 VC VSS VDD VSS VDD SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
+X3 A2 B2 A3 B3 P135 P315 VC VSS VDD VSS VDD SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
+
+.ends ring
