@@ -51,6 +51,36 @@ Ring
 - The wire ratio was 0.806 with 18 fF after the core was strengthened. Each node now carries
   20 fF of estimated wire.
 
+Detector and pump
+-----------------
+
+- A standard-threshold PMOS pump switch dropped 0.25 V and pushed the UP source out of
+  saturation. The switches are low-threshold devices at l = 0.35 um.
+- The wide single pump devices fell into other model bins, so the pump did not copy the replica
+  four times (35 against 43.5 uA). The pump is four copies of the replica device.
+- The bulk loop sat at the end of its range: the replica was 85 mV above VCTRL, and the first load
+  resistor gave 19 instead of 50 kOhm. The UP source is drawn a fifth weaker, so the loop centres
+  near 0.1 V of forward bias, and the resistor is 48 um long.
+- The idle UP source node rose to VDD and dumped about 15 fC into VCTRL at each pulse, an offset
+  of over 100 ps. Idle current is steered into a node held at VCTRL by a follower.
+- After steering, the DN dump switch opened before the DN switch closed and shared charge into
+  VCTRL (+23 ps of offset at ss). The DN dump switch now opens two gates late, as on the UP side.
+- The pulse-watch latch never cleared, because a 60 ps clear could not flip a NOR latch. It is a
+  NAND latch with a clear pulse five gates wide.
+- Narrow pulses died in the output inverter chain, leaving a double-gain band of only +-30 ps.
+  Skewed gates over-stretched the pulses and gave 10 fC steps. Symmetric gates, wider M1, M2 and
+  M6 and six delay inverters give about +-90 ps at tt, so d is about 190 ps.
+- The hold flip-flop's clear forced its master low, so a clear released while FB270 was high
+  loaded a one and HOLD rose in every armed run. The master now takes the inverted clear in a
+  NAND, so a clear leaves it high.
+- The bench's first cycle, run before the later clock started, made a 1.5 ns UP pulse inside the
+  averaging window and a false HOLD. The earlier clock starts first and the later one phi after
+  it, with CLR held through the first cycle.
+- With 20 ps steps, a cycle's charge scattered by 0.2 to 1 fC, more than the 0.08 fC of a 1 ps
+  phase step. The bench runs 10 ps steps with chgtol = 1e-16.
+- Under mismatch the zero crossing left the fixed -20 to 20 ps fine sweep, so two samples at ss
+  gave no dead zone. The fine sweep is centred on the coarse sweep's crossing.
+
 Benches
 -------
 

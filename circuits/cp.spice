@@ -1,0 +1,76 @@
+* CHARGE PUMP WITH BULK-DRIVEN PMOS SOURCES
+.subckt cp UP DN EN ICP2 ICP1 ICP0 IBIAS VCTRL VDD VSS
+
+* SWITCH DRIVE
+xup_nand UP EN UP_SW_B VDD VSS pfd_nand2 wn=2.52 wp=2.52
+xup_inv UP_SW_B UP_SW VDD VSS pfd_inv wn=1.26 wp=2.52
+xdn_nand DN EN DN_SW_B VDD VSS pfd_nand2 wn=2.52 wp=2.52
+xdn_inv DN_SW_B DN_SW VDD VSS pfd_inv wn=1.26 wp=2.52
+* The DN dump switch opens two gates after the DN switch closes, as on the UP side, so the
+* gap with both switches open falls at the pulse's end and its charge goes into DUMP.
+xdn_late1 DN_SW_B DN_LATE VDD VSS pfd_inv
+xdn_late2 DN_LATE DN_DUMP_B VDD VSS pfd_inv wn=1.26 wp=2.52
+
+* REFERENCE, 10 uA from the bias block
+xib IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; diode the bias block sinks through
+xref_p NREF IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; 10 uA copy
+xref_n NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; reference of the code legs
+
+* CODE LEGS, a quarter of the pump current
+xleg_base PCODE NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA, 20 uA pumped at code 0
+xsw2 PCODE ICP2 LEG2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleg2 LEG2 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98   ; 22 uA pumped
+xsw1 PCODE ICP1 LEG1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleg1 LEG1 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78   ; 11 uA pumped
+xsw0 PCODE ICP0 LEG0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleg0 LEG0 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 5.5 uA pumped
+
+* SOURCE BIASES
+xpcode PCODE PCODE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; code diode, gate of the UP sources
+xncode_p NCODE PCODE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; copy into the sink diode
+xncode NCODE NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; sink diode
+
+* PUMP
+* The UP source sits in its own n-well at VB. It is drawn a fifth weaker than the code diode,
+* so the replica loop brings it up with a small forward bias and can trim both ways. The pump
+* devices are four copies of the replica's because wide single devices fall in other model bins.
+xup_src UP_S PCODE VDD VB sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=4 ad=1.392 as=1.392 pd=10.18 ps=10.18   ; four replica sources, each four fifths of a diode
+xup_sw VCTRL UP_SW_B UP_S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; low threshold keeps the source saturated at the top of the range
+xdn_sw VCTRL DN_SW DN_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; four replica switches
+xdn_src DN_S NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; four sink diodes
+
+* STEERING
+* An idle source flows into DUMP, which a follower holds at VCTRL, so the source nodes never
+* swing and no charge is shared into VCTRL when a switch closes.
+xup_dump DUMP UP_SW UP_S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; as the UP switch
+xdn_dump DUMP DN_DUMP_B DN_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the DN switch
+
+* DUMP FOLLOWER
+* The reservoir takes each pulse's imbalance, and the follower only restores the average.
+xf_tail F_TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; 40 uA
+xf_in F_M VCTRL F_TAIL F_TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; high common mode, as the bulk amplifier
+xf_fb DUMP DUMP F_TAIL F_TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf_dio F_M F_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                  ; mirror load
+xf_mir DUMP F_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdump DUMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                  ; reservoir, 1.8 pF
+
+* REPLICA, a quarter of the pump, both switches on
+xrep_src REP_S PCODE VDD VB sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; own n-well at VB
+xrep_psw REP VSS REP_S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; a quarter of the switch, always on
+xrep_nsw REP VDD REP_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; a quarter of the switch, always on
+xrep_snk REP_N NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; one sink diode
+xcrep REP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                 ; dominant pole of the replica loop
+
+* BULK AMPLIFIER
+* The tail current into the load resistor caps the well's forward bias near 0.2 V.
+xamp_tail TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78            ; 4 uA
+xamp_rep AMP_D REP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; weak inversion, well at the source for common-mode headroom
+xamp_ctl VSS VCTRL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_dio AMP_D AMP_D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xamp_out VB AMP_D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xamp_load VDD VB VSS sky130_fd_pr__res_high_po w=0.35 l=48                                           ; 50 kOhm
+Cwire_vb VB VSS 2f                                 ; wire estimate: amplifier to the two wells
+Cwire_up_s UP_S VSS 1f                             ; wire estimate: source to switch
+Cwire_dn_s DN_S VSS 1f                             ; wire estimate: source to switch
+Cwire_dump DUMP VSS 2f                             ; wire estimate: steering switches to the follower
+.ends cp

@@ -1,0 +1,63 @@
+* LOGIC GATES OF THE DETECTOR GROUP, device widths as parameters
+.subckt pfd_inv IN OUT VDD VSS wn=0.42 wp=0.84
+xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; p/n 2 for a centred threshold
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends pfd_inv
+
+.subckt pfd_nand2 A B OUT VDD VSS wn=0.84 wp=0.84
+xpa OUT A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb OUT B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna OUT A mid VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} ; twice the inverter for the stack
+xnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends pfd_nand2
+
+.subckt pfd_nand3 A B C OUT VDD VSS
+xpa OUT A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the inverter
+xpb OUT B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpc OUT C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xna OUT A mid1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; three times the inverter for the stack
+xnb mid1 B mid2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnc mid2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends pfd_nand3
+
+.subckt pfd_nor2 A B OUT VDD VSS
+xpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; twice the inverter for the stack
+xpb OUT B mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xna OUT A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the inverter
+xnb OUT B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends pfd_nor2
+
+* RESET-FREE DETECTOR CELL
+.subckt pfd_cell A B OUT VDD VSS
+
+* INPUTS, B through six inverters for the delay d
+xa_inv A A_B VDD VSS pfd_inv wn=0.84 wp=1.68
+xd1 B B1 VDD VSS pfd_inv
+xd2 B1 B2 VDD VSS pfd_inv
+xd3 B2 B3 VDD VSS pfd_inv
+xd4 B3 B4 VDD VSS pfd_inv
+xd5 B4 B5 VDD VSS pfd_inv
+xd6 B5 B_D VDD VSS pfd_inv
+Cwire_b2 B2 VSS 1f                                 ; wire estimate: abutted delay stages
+Cwire_b4 B4 VSS 1f                                 ; wire estimate: abutted delay stages
+Cwire_b_d B_D VSS 1.5f                             ; wire estimate: delay line to the pull-downs
+
+* RATIOED OUTPUT NODE
+xm1 X A_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; saturated pull-up; its speed sets the narrowest pulse
+xm2 X B_D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; equal W/L gives V_OL near 0.2 V
+xm6 X LAG_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; lag compensation, as M2
+
+* LAG COMPENSATION
+xm3 LAG A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; released while A is low
+xm4 LAG A LAG_N VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; set in (1,1)
+xm5 LAG_N B_D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlag_inv LAG LAG_B VDD VSS pfd_inv
+* The keeper holds LAG while A stays high with B toggling (reference stuck high).
+xkp LAG LAG_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
+xkn LAG LAG_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak keeper
+
+* OUTPUT RESTORE
+xo1 X OUT_B VDD VSS pfd_inv wn=0.84 wp=1.68        ; light load on the ratioed node
+xo2 OUT_B OUT VDD VSS pfd_inv wn=1.68 wp=3.36       ; drives the pump gates and latches
+Cwire_x X VSS 1f                                   ; wire estimate: ratioed node
+.ends pfd_cell

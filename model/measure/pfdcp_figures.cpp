@@ -1,0 +1,48 @@
+// Prints the pfdcp bench's figures from the files its deck wrote in $SIGNOFF_DIR.
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <string>
+
+#include "pfdcp_figures.hpp"
+
+using namespace chequad;
+
+int main() {
+    const char* folder = std::getenv("SIGNOFF_DIR");
+    if (folder == nullptr || *folder == '\0') {
+        std::fprintf(stderr, "pfdcp_figures: SIGNOFF_DIR is not set\n");
+        return 2;
+    }
+    const std::string base = std::string(folder) + "/";
+
+    try {
+        const PhaseSweep coarse = read_phase_sweep(base + "pfdcp_coarse.txt");
+        const PhaseSweep fine = read_phase_sweep(base + "pfdcp_fine.txt");
+        const PhaseSweep disarmed = read_phase_sweep(base + "pfdcp_full_disarmed.txt");
+        const PhaseSweep armed = read_phase_sweep(base + "pfdcp_full_armed.txt");
+        const Table pulses = read_table(base + "pfdcp_pulses.txt");
+        const Table hold = read_table(base + "pfdcp_hold.txt");
+
+        const double supply = supply_of(hold);
+        const double period_ps = reference_period(hold, supply) * 1e12;
+        const double delay_ps = detector_delay_ps(pulses, supply);
+        const DetectorGain gain = detector_gain(fine, armed, delay_ps, period_ps);
+
+        std::printf("slope_min_rel = %.4f\n", slope_min_rel(coarse));
+        std::printf("dead_zone_ps = %.1f\n", dead_zone_ps(fine));
+        std::printf("delay_ps = %.1f\n", delay_ps);
+        std::printf("gain_inside_fc_per_ps = %.5f\n", gain.inside_fc_per_ps);
+        std::printf("gain_outside_fc_per_ps = %.5f\n", gain.outside_fc_per_ps);
+        std::printf("gain_ratio = %.3f\n", gain.inside_fc_per_ps / gain.outside_fc_per_ps);
+        std::printf("static_offset_ps = %.1f\n", zero_charge_phase_ps(fine));
+        std::printf("blind_ps = %.0f\n", blind_ps(disarmed, period_ps));
+        std::printf("blind_armed_ps = %.0f\n", blind_ps(armed, period_ps));
+        std::printf("hold_false = %d\n", false_holds(armed, supply));
+        std::printf("hold_delay_ns = %.3f\n", hold_delay_ns(hold, supply));
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "pfdcp_figures: %s\n", error.what());
+        return 1;
+    }
+    return 0;
+}
