@@ -81,6 +81,33 @@ Detector and pump
 - Under mismatch the zero crossing left the fixed -20 to 20 ps fine sweep, so two samples at ss
   gave no dead zone. The fine sweep is centred on the coarse sweep's crossing.
 
+Output gate, buffer, edge-spacing detector and comparator
+---------------------------------------------------------
+
+- The output gate never gated: two switch devices had their pins in the wrong order.
+- The outbuf deck measured the wrong code, because the trim sources changed one segment early.
+  The source delays were corrected.
+- The outbuf deck counted every pulse as a runt, because it compared the width with T/2 while the
+  chain's own high time is 0.84 ns. It compares with the open buffer's measured high time.
+- The bit-0 trim load was two MIM capacitors in series, whose middle node floated at DC. Every
+  closed-loop operating point then met a singular matrix and fell back to a transient start. It is
+  now a MIM over a second MIM that its switch shorts.
+- qed's reset never released, because the slave's keeper wrote back into the weakly held master
+  node through the slave switch. The slave is driven from gate outputs.
+- qed read -27 ps at zero skew. XOR against XNOR used a flip-flop's Q and QN, which cross 45 to
+  65 ps apart. Every interval is now the XNOR of two true outputs.
+- qed then read +6 ps at zero skew. A transparent master loads its driver only at some phases,
+  which gave 7 ps of clock-to-output difference. D is buffered in every flip-flop and every output
+  sees equal gate loads.
+- qed's averages settled slowly. Two equal RC sections have a slow pole at 2.6 times the section
+  time constant, so the second section has four times the resistance and a quarter of the
+  capacitance.
+- The comparator decided wrong at -5 mV after a +13 mV decision, because the latch loaded the
+  decision nodes differently after each decision. Equal buffer inverters and a NOR latch removed
+  the hysteresis.
+- The qedcmp deck used ``sgn``, which ngspice lacks, and read the last decision after the stop
+  time.
+
 Benches
 -------
 
