@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Plots for the datasheet from a run folder of the ring or closed-loop bench.
+
+    python3 doc/plots/plot.py tuning RUN_DIR OUT.png TITLE
+    python3 doc/plots/plot.py lock RUN_DIR OUT.png TITLE
+"""
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+
+def read(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names):
+        sys.exit(f"{path}: {data.shape[1]} columns under {len(names)} names")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def tuning(run, out, title):
+    table = read(f"{run}/ring_table.txt")
+    control = [0.45, 0.85, 1.25]
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for i, band in enumerate(table["band"]):
+        freqs = [table[name][i] / 1e6 for name in ("f_low_hz", "f_mid_hz", "f_high_hz")]
+        axes.plot(control, freqs, color=plt.cm.viridis(band / 63), linewidth=0.8)
+    axes.axhspan(500, 800, color="0.9", zorder=0, label="500 to 800 MHz")
+    axes.set_xlabel("VCTRL (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def crossings(time, values, level):
+    above = values >= level
+    index = np.where(~above[:-1] & above[1:])[0]
+    return time[index] + (level - values[index]) / (values[index + 1] - values[index]) * (time[index + 1] - time[index])
+
+
+def lock(run, out, title):
+    wave = read(f"{run}/loop_wave.txt")
+    time = wave["time"]
+    level = 0.5 * max(wave["v(ref)"].max(), wave["v(xdut.fb)"].max())
+    ref = crossings(time, wave["v(ref)"], level)
+    fb = crossings(time, wave["v(xdut.fb)"], level)
+    errors = []
+    for edge in ref:
+        nearest = fb[np.argmin(np.abs(fb - edge))]
+        errors.append((nearest - edge) * 1e12)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    top.plot(ref * 1e9, errors, ".", markersize=2)
+    top.set_ylabel("phase error (ps)")
+    top.axhline(0, color="0.6", linewidth=0.5)
+    bottom.plot(time * 1e9, wave["v(xdut.vctrl)"], linewidth=0.6)
+    bottom.set_ylabel("VCTRL (V)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5 or sys.argv[1] not in ("tuning", "lock"):
+        sys.exit(__doc__)
+    {"tuning": tuning, "lock": lock}[sys.argv[1]](*sys.argv[2:])

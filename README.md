@@ -1,0 +1,60 @@
+# chequad
+
+chequad is the quadrature sampling clock of a four-way time-interleaved 2.5 GS/s ADC, built at
+transistor level on the open SKY130 kit (1.8 V, 5% either way, -40 to 125 C). It is a
+divider-less charge-pump PLL. A four-stage pseudo-differential ring locks to a 500 to 800 MHz
+reference at its own rate and hands the ADC the rising edges I, Q, IB and QB, 90 degrees apart.
+Its detector is reset-free and open-loop, with separate UP and DOWN cells, and drives a pump whose
+PMOS sources are bulk-driven, each in its own n-well, so that the two currents stay matched over
+the control range.
+
+```
+ REF ─┬─► pfd_cp ─────────────── VCTRL ──► ring (4 pseudo-differential stages, BAND[5:0])
+      │   UP = pfd_cell(REF, FB)   ▲          │ eight buffered phases
+      │   DN = pfd_cell(FB, REF)   │          ├─ P0 P90 P180 P270 ─► outgate ─► outbuf(TRIM) ─► CK_I CK_Q CK_IB CK_QB
+      │   cp (bulk-driven PMOS)   lpf (R, C1, C2; SEARCH, PRESET)                                   │
+      │   hold (missing-edge latch, FB270)    ├─ P0 ─► clkbuf ─► FB ─► pfd_cp, presc16 ─► FB_DIV     │
+      │                                       └─ P270 ─► clkbuf ─► FB270 ─► hold                    │
+      └─► clkbuf ─► presc16 ─► REF_DIV      bias (beta multiplier): pump current, VPRESET        │
+ qed: I toggles, the others sample ─► XOR/XNOR of the chosen test ─► average ─► cmp ─► CMP_OUT ◄───┘
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and names the run that made it.
+The sign-off run is `signoff run signoff/chequad.toml` in CI; `signoff/pending` lists all that is
+not met or not built.
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this project's kind:
+
+| command | what it does |
+|---|---|
+| `make loop` | builds the measurement programs and runs the typical closed loop (tt, 625 MHz, whole transistor loop), printing its figures |
+| `bash .ci/run` | installs what CI uses, builds everything and runs `make test`: the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and each bench's time |
+
+`make bench BENCH=ring CORNER=ss` runs one bench at one corner while designing.
+
+The project needs these tools, all on this machine's kind: ngspice 45, g++ (C++17), GNU make, the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line
+`SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed on `signoff/pending`.
+
+## CI time
+
+CI_TIME_TABLE
+
+## Tree
+
+| folder | contents |
+|---|---|
+| `circuits/` | one block a file, hand-written SPICE on the kit's devices |
+| `benches/` | ngspice decks and the closed-loop script |
+| `behav/` | behavioural blocks with the same ports, used to close the first loop; never listed, never in CI |
+| `model/` | C++17 measurements (`measure/`) and their tests (`tests/`) |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `doc/` | design review, failures, the control logic's sequences, plots |
+| `tests/` | planted faults and test inputs (none yet) |
