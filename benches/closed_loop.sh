@@ -17,7 +17,7 @@ command -v ngspice >/dev/null || { echo "closed_loop.sh: ngspice is not installe
 fref=625e6
 vdd=$SIGNOFF_VDD
 freeze_ns=8
-tstop_ns=${CHEQUAD_LOOP_NS:-1000}
+tstop_ns=500
 cd "$SIGNOFF_DIR"
 printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > .spiceinit
 

@@ -73,7 +73,7 @@ First review (R1 to R10)
      - medium
      - ARM only in lock; sample DN at three quarters of a period.
      - ``pfdcp`` prints the HOLD delay with REF stopped low and the false HOLD count over +-T/2.
-     - Built (see A1); logic-bench standby case pending.
+     - Built (see A1); F1 and F2 open; logic-bench standby case pending.
    * - R9
      - A 5-bit band bank could not give both range and overlap over the kit's corners.
      - high
@@ -109,7 +109,7 @@ Second review (S1 to S3)
        neither cell pulsed.
      - ``pfdcp`` sweeps a whole period with ARM low and prints ``blind_ps``; ``relock`` from the
        worst start phase (model).
-     - Fix built; ``relock`` pending (model).
+     - Fix built, F3 open; ``relock`` pending (model).
    * - S2
      - With one toggle flop per output reset together, the sign of each qed test depended on when
        the asynchronous RST was released.
@@ -147,11 +147,63 @@ Architecture changes
      - ``pfd_cp`` gains the port FB270 after FB, fed from the ring's 270-degree phase through a
        buffer equal to FB's; ``hold`` samples on it.
      - ``pfdcp`` HOLD cases; the closed loop.
-     - Built.
+     - Built; F1 and F2 open.
    * - A2
      - The plan's bias gave currents to qed and cmp, whose ports take none.
      - low
      - ``bias`` has one current output, IB_CP; qed makes its own current from a kit resistor and
        cmp is a StrongARM that needs none.
      - ``bias`` deck; the closed loop.
-     - Built.
+     - Built; F4 open.
+
+Review of the changes (F1 to F4)
+--------------------------------
+
+A1, A2 and the S1 fix were reviewed in the same way as the plan, against the schematics, with
+short simulations of ``pfd_cp`` driven as in the core (schematic, 500 to 800 MHz, tt, ss, ff and
+ss at -40 C). The runs were scratch decks outside the benches. Four faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - F1 (A1)
+     - At 800 MHz, ss (125 C and -40 C), armed, FB leading by 405 to 415 ps: the DN cell's
+       lag-compensation node is not set in the 50 ps overlap, DN ends 796 ps after FB, the latch
+       input falls 907 ps after FB and FB270 samples it 13 ps later. HOLD is set with the
+       reference present and the pump is frozen.
+     - high
+     - Feed DN straight to the flip-flop and make HOLD sticky in a latch after it (about 110 ps
+       gained at ss), and set the lag node faster.
+     - ``pfdcp`` armed at 800 MHz, 5 ps steps from -450 to -350 ps at ss and ss cold with the
+       core's loads, printing ``hold_false``.
+     - Open, listed.
+   * - F2 (A1)
+     - At 500 MHz, ss, the pump opens 2.26 ns after the first missing REF edge (1.5 ns to the
+       3T/4 sample, 0.4 ns to HOLD, 0.34 ns to the switch), against 2 ns; 69 fC reach C1.
+     - low
+     - EN straight from the flip-flop through a sized NOR, with F1.
+     - ``pfdcp`` HOLD case at 500 MHz ss, timed to the end of the pump current.
+     - Open, listed.
+   * - F3 (S1)
+     - A reference stuck high gives no pulse in either cell, so while ARM is low the pulse watch
+       forces UP every cycle (+31 fC a cycle at tt), a 3% frequency error in about 73 ns.
+     - medium
+     - Force UP only in a cycle in which REF rose (a second latch set by REF's rising edge).
+     - ``pfdcp`` case with REF high and ARM low (zero charge); the model's loss-of-reference run
+       with REF stuck high inside the 300 ns window.
+     - Open, listed.
+   * - F4 (A2)
+     - The pump's IBIAS diode holds the IB_CP port at 0.55 V (tt) and 0.41 V (ss, -40 C), below
+       the sink's stated 0.5 V compliance; the current is 4% low at ss cold.
+     - low
+     - A low-threshold diode in ``cp`` with its mirrors matched, or the compliance stated as
+       0.35 V; the ICP table built from the current delivered.
+     - ``bias`` deck with the pump's real IBIAS load.
+     - Open, listed.
