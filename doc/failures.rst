@@ -108,6 +108,20 @@ Output gate, buffer, edge-spacing detector and comparator
 - The qedcmp deck used ``sgn``, which ngspice lacks, and read the last decision after the stop
   time.
 
+Closed loop
+-----------
+
+- The first whole transistor loop at tt never locked in 500 ns: it slipped cycles with VCTRL
+  climbing from 0 V. The operating point had met a singular matrix at the floating bit-0 node of
+  ``outbuf``, gmin and source stepping failed, and the transient start that ngspice fell back on
+  ignored the preset ``.ic`` on VCTRL and C1. With the node given a DC path the preset holds and
+  the loop locks in about 190 ns.
+- A 10 ns stretch of the whole loop took 5 minutes with ngspice's default sparse solver and about
+  one with KLU, so the transient benches now ask for KLU.
+- Leaving standby the ring draws about 55 fC from VCTRL, which pulls the control node down by
+  0.1 V for a few ns until C1 refills C2 through R. The closed-loop bench keeps the pump frozen for
+  8 ns after the ring starts, so the loop starts from the preset frequency.
+
 Benches
 -------
 

@@ -1,0 +1,93 @@
+chequad datasheet
+=================
+
+chequad is a divider-less charge-pump PLL that generates four sampling clocks, 90 degrees apart,
+at the reference rate of 500 to 800 MHz, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). The
+figures of this release are from the schematic. Each names its run in the README's results table.
+Area is not reported yet, because no block is drawn.
+
+Operation
+---------
+
+The reference drives the reset-free detector directly, with no divider in the loop. The detector
+compares REF with FB, a buffered copy of the ring's 0-degree phase, in two separate cells (UP and
+DN). Inside +-d of lock both cells pulse, so the detector gain there is Icp/pi, twice that outside.
+The pump drives a second-order filter (15 kOhm, 5.1 pF, 0.25 pF) whose voltage VCTRL starves the
+ring lightly; the ring's 6-bit capacitor band sets its range. The outputs are gated for standby and
+buffered into 100 fF each, with a 6-bit delay trim on each output for the edge-spacing
+calibration.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - REF
+     - in
+     - reference clock, 500 to 800 MHz
+   * - BAND5..BAND0
+     - in
+     - ring band, frequency rises with the code
+   * - ICP2..ICP0
+     - in
+     - pump current, 20 uA plus 22, 11 and 5.5 uA for the three bits (about 40 uA at code 4)
+   * - TRIMI5..0, TRIMQ5..0, TRIMIB5..0, TRIMQB5..0
+     - in
+     - delay trim of each output, about 0.9 ps a step at tt
+   * - STBY
+     - in
+     - stops the ring with every node at a rail, and the bias's pump leg
+   * - GATE_EN
+     - in
+     - output enable, taken by each output gate only at its own clock's falling edge
+   * - SEARCH
+     - in
+     - ties VCTRL to VPRESET for the band search
+   * - PRESET
+     - in
+     - shorts the filter resistor on leaving standby
+   * - FREEZE
+     - in
+     - opens both pump switches
+   * - ARM
+     - in
+     - enables the hold latch, and while low the detector's missed-pulse kick
+   * - CLR
+     - in
+     - clears the hold latch
+   * - QED_SEL1, QED_SEL0, QED_CHOP, QED_RST
+     - in
+     - edge-spacing test select, chopping and reset
+   * - CMP_CLK
+     - in
+     - comparator strobe
+   * - CK_I, CK_Q, CK_IB, CK_QB
+     - out
+     - sampling clocks, 100 fF each
+   * - REF_DIV, FB_DIV
+     - out
+     - reference and feedback divided by 16, for the logic's counters
+   * - CMP_OUT
+     - out
+     - comparator decision
+   * - HOLD
+     - out
+     - missing reference detected
+   * - VDD, VSS
+     - supply
+     - 1.8 V
+
+Known limits of this release
+----------------------------
+
+- The hold latch can fire with the reference present at 800 MHz in the slow corner (review
+  finding F1), and a reference stuck high is pumped up while ARM is low (F3). Both are open.
+- The ring's switched-off band capacitors keep the charge of the start-up on their floating
+  plates, which moves the top band's phase spacing by up to 1 degree at tt. The trim range covers
+  it.
+- qed and cmp draw about 1 mW while the trim runs, against 0.4 mW planned. The trim range at ff
+  is 35.7 ps against +-28 ps asked (outbuf deck, schematic).

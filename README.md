@@ -21,11 +21,31 @@ the control range.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it.
-The sign-off run is `signoff run signoff/chequad.toml` in CI; `signoff/pending` lists all that is
-not met or not built.
+Every figure below is from the schematic (no block is drawn yet) and comes from one CI run of
+`signoff run signoff/chequad.toml` on this tree, whose figures are in
+`build/signoff/chequad/spec/values.csv`. `signoff/pending` lists all that is not met or not built.
 
-RESULTS_TABLE
+| quantity | limit | figure | source, run |
+|---|---|---|---|
+| lock: peak-to-peak phase error, last 100 cycles | under 20 ps | LOCK_PP | schematic, whole transistor loop, `loop` bench |
+| lock time from a quarter-period error (tt, ss, ff) | | LOCK_NS | schematic, `loop` bench |
+| static phase error, untrimmed (stretch) | under 25 ps | STATIC | schematic, `loop` bench |
+| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | POWER | schematic, `loop` bench |
+| lowest frequency, every corner | at most 500 MHz | FLOW_MHZ | schematic, `ring` bench |
+| highest frequency, every corner | at least 800 MHz | FHIGH_MHZ | schematic, `ring` bench |
+| smallest band overlap | at least 15% | OVERLAP | schematic, `ring` bench |
+| band reversals | 0 | REVERSALS | schematic, `ring` bench |
+| detector and pump slope, worst step over +-300 ps | at least 0.01 of the mean | SLOPE | schematic, `pfdcp` bench, five corners and 8 mismatch samples at ss |
+| dead zone, ss with mismatch | under 10 ps | DEADZONE | schematic, `pfdcp` bench |
+| loop bandwidth, peaking, relock, loss of reference, jitter | | not built | model pending |
+| edge spacing after trim, standby gate | | not built | `quad` and `gate` benches pending |
+| control logic, its bench, reset test and flow | | not built | pending |
+
+The lock transient and the ring's tuning curves at tt, from developer runs of the same benches on
+this tree (`benches/closed_loop.sh` with the tt header), drawn by `doc/plots/plot.py`:
+
+![lock at tt](doc/lock_tt.png)
+![tuning at tt](doc/tuning_tt.png)
 
 ## Set-up and use
 
