@@ -117,7 +117,8 @@ Second review (S1 to S3)
      - Only I's flop toggles; IB's and QB's flops sample it and Q's samples QB's complement, each
        on its own rising edge; XNOR for QB to I.
      - ``qedcmp`` deck: every test's sign at eight RST release phases.
-     - Fixed in ``qed``.
+     - Fixed in ``qed``. Shown at tt in two split copies of the deck (16 of 16 averaged signs
+       right); the committed deck runs for over 30 minutes and has not finished a run yet.
    * - S3
      - After standby ARM waited for LOCK (about 10 us); a reference lost in that time dragged VCTRL
        by about 7% before FREEZE.
