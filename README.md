@@ -27,16 +27,16 @@ Every figure below is from the schematic (no block is drawn yet) and comes from 
 
 | quantity | limit | figure | source, run |
 |---|---|---|---|
-| lock: peak-to-peak phase error, last 100 cycles | under 20 ps | LOCK_PP | schematic, whole transistor loop, `loop` bench |
-| lock time from a quarter-period error (tt, ss, ff) | | LOCK_NS | schematic, `loop` bench |
-| static phase error, untrimmed (stretch) | under 25 ps | STATIC | schematic, `loop` bench |
-| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | POWER | schematic, `loop` bench |
-| lowest frequency, every corner | at most 500 MHz | FLOW_MHZ | schematic, `ring` bench |
-| highest frequency, every corner | at least 800 MHz | FHIGH_MHZ | schematic, `ring` bench |
-| smallest band overlap | at least 15% | OVERLAP | schematic, `ring` bench |
-| band reversals | 0 | REVERSALS | schematic, `ring` bench |
-| detector and pump slope, worst step over +-300 ps | at least 0.01 of the mean | SLOPE | schematic, `pfdcp` bench, five corners and 8 mismatch samples at ss |
-| dead zone, ss with mismatch | under 10 ps | DEADZONE | schematic, `pfdcp` bench |
+| lock: peak-to-peak phase error, last 100 cycles | under 20 ps | tt 0.745, ss 3.418, ff 0.102 ps | schematic, whole transistor loop, `loop` bench |
+| lock time from a quarter-period error (tt, ss, ff) | | tt 188, ss 246, ff 92 ns | schematic, `loop` bench |
+| static phase error, untrimmed (stretch) | under 25 ps | tt 6.3, ss 17.2, ff 3.6 ps | schematic, `loop` bench |
+| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 6.43 mW | schematic, `loop` bench |
+| lowest frequency, every corner | at most 500 MHz | 292 (tt), 200 (ss), 433 (ff), 302 (sf), 264 (fs) MHz | schematic, `ring` bench |
+| highest frequency, every corner | at least 800 MHz | 1133 (tt), 865 (ss), 1509 (ff), 1189 (sf), 1009 (fs) MHz | schematic, `ring` bench |
+| smallest band overlap | at least 15% | 53.0% (ff) | schematic, `ring` bench |
+| band reversals | 0 | 0 at every corner | schematic, `ring` bench |
+| detector and pump slope, worst step over +-300 ps | at least 0.01 of the mean | 0.49 (ss, mismatch sample 4) | schematic, `pfdcp` bench, five corners and 8 mismatch samples at ss |
+| dead zone, ss with mismatch | under 10 ps | 1 ps (ss, mismatch sample 6) | schematic, `pfdcp` bench |
 | loop bandwidth, peaking, relock, loss of reference, jitter | | not built | model pending |
 | edge spacing after trim, standby gate | | not built | `quad` and `gate` benches pending |
 | control logic, its bench, reset test and flow | | not built | pending |
@@ -65,7 +65,17 @@ is listed on `signoff/pending`.
 
 ## CI time
 
-CI_TIME_TABLE
+Measured by `.ci/run` on 8 cores, with `signoff run` using every core. The whole run took
+3,672 s (61 minutes): build and unit tests take seconds, and the rest is the sign-off.
+
+| bench | runs | summed run time | what bounds it |
+|---|---|---|---|
+| `loop` | 3 (tt, ss, ff) | 6,444 s | the 500 ns whole transistor loop, about 30 minutes a corner |
+| `pfdcp` | 13 (five corners, eight mismatch samples at ss) | 8,901 s | about 100 short transients a run |
+| `ring` | 5 | 1,088 s | 64 bands at three control voltages |
+
+The loop runs are scheduled after the ring and pfdcp runs, so they set the critical path. A later
+session on a two-core machine would need about three times as long.
 
 ## Tree
 
