@@ -1,0 +1,65 @@
+// The loop model's parameters: every value measured by a block bench at one corner.
+#pragma once
+
+#include <istream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "../measure/ring_table.hpp"
+
+namespace chequad {
+
+// One measured curve of the pump against the detector phase (phi = FB rise minus REF rise).
+struct ChargeCurve {
+    std::vector<double> phase_s;   // evenly rising, one whole period
+    std::vector<double> charge_c;  // charge per cycle into VCTRL, positive raises it
+    double period_s() const { return (phase_s[1] - phase_s[0]) * double(phase_s.size()); }
+    double at(double phase) const;  // linear, clamped to the measured ends
+};
+
+struct LoopParameters {
+    std::string corner;
+    double vdd_v = 0;
+
+    // DETECTOR AND PUMP
+    double detector_frequency_hz = 0;  // frequency of the phase sweeps
+    double detector_vctrl_v = 0;       // control voltage of the sweeps and the code table
+    int detector_code = 0;             // ICP code of the sweeps
+    ChargeCurve armed, disarmed;
+    std::vector<double> icp_a;         // delivered current for codes 0..7
+    std::vector<double> compliance_vctrl_v, compliance_up_a, compliance_dn_a;
+    double hold_delay_s = 0;           // missing REF rise to HOLD
+
+    // FILTER AND BIAS
+    double filter_r_ohm = 0;
+    double filter_c1_f = 0;
+    double filter_c2_f = 0;
+    double preset_r_ohm = 0;           // R in parallel with the PRESET switch
+    double search_r_ohm = 0;           // VCTRL to the VPRESET source, switch and source together
+    double vpreset_v = 0;
+    double leak_hold_a = 0;            // into C1 with the pump frozen and the ring running
+    double leak_standby_a = 0;         // the same in standby
+
+    // RING
+    RingTable ring;
+    double ring_standby_charge_c = 0;  // taken from VCTRL when standby ends
+
+    // OUTPUTS, DETECTOR AND COMPARATOR OF THE TRIM
+    double trim_lsb_s = 0;
+    double qed_gain_v_per_s = 0;       // OUTP - OUTN against the tested interval's excess
+    double qed_ripple_v = 0;
+    double cmp_offset_v = 0;
+
+    // Current of code `code` at `vctrl`, UP (up = true) or DN, from the code table and the compliance
+    double pump_current_a(int code, double vctrl, bool up) const;
+};
+
+// The text format, one line a value or a table:
+//   value NAME NUMBER UNIT SOURCE
+//   table NAME SOURCE COLUMN:UNIT ...   then its rows, then "end"
+// '#' starts a comment. Every expected name must appear exactly once with its unit.
+LoopParameters parse_parameters(std::istream& in, const std::string& origin);
+LoopParameters read_parameters(const std::string& path);
+
+}  // namespace chequad
