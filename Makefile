@@ -10,19 +10,50 @@ TEST_SOURCES    := $(wildcard model/tests/*_test.cpp)
 TEST_BINS       := $(patsubst model/tests/%.cpp,build/tests/%,$(TEST_SOURCES))
 HEADERS         := $(wildcard model/measure/*.hpp model/tests/*.hpp)
 
-.PHONY: all build test unit signoff loop bench clean
+# LOOP MODEL AND THE VERILATED LOGIC
+RTL             ?= rtl/chequad_ctrl.sv
+VERILATOR       ?= verilator
+VERILATED       := build/verilated
+VERILATOR_ROOT  ?= $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+LOOP_HEADERS    := $(wildcard model/loop/*.hpp) $(HEADERS)
+LOOP_OBJECTS    := build/loop/loop.o build/loop/parameters.o
+LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
+MODEL_BIN       := $(if $(wildcard $(RTL)),build/bin/loop_model)
+
+.PHONY: all build test unit signoff loop bench cases clean
 
 all: build
 
-build: $(MEASURE_BINS) $(TEST_BINS)
+build: $(MEASURE_BINS) $(TEST_BINS) $(MODEL_BIN)
 
 build/bin/%: model/measure/%.cpp $(HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-build/tests/%: model/tests/%.cpp $(HEADERS)
+$(filter-out build/tests/loop_%,$(TEST_BINS)): build/tests/%: model/tests/%.cpp $(HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $<
+
+build/loop/%.o: model/loop/%.cpp $(LOOP_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -c -o $@ $<
+
+$(filter build/tests/loop_%,$(TEST_BINS)): build/tests/%: model/tests/%.cpp $(LOOP_OBJECTS) $(LOOP_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(LOOP_OBJECTS)
+
+# The logic is Verilated with the same compiler flags as the model and no host tuning.
+$(LOGIC_LIBRARIES) &: $(RTL)
+	@test -f $(RTL) || { echo "$(RTL) is missing"; exit 1; }
+	$(VERILATOR) --cc --build -Wno-fatal --Mdir $(VERILATED) -CFLAGS "-std=c++17 -O2" $(RTL)
+
+build/loop/verilated_logic.o: model/loop/verilated_logic.cpp $(LOOP_HEADERS) $(LOGIC_LIBRARIES)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Wno-unused-parameter -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATED) -c -o $@ $<
+
+build/bin/loop_model: model/loop/loop_model.cpp $(LOOP_OBJECTS) build/loop/verilated_logic.o $(LOGIC_LIBRARIES)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(LOOP_OBJECTS) build/loop/verilated_logic.o $(LOGIC_LIBRARIES) -pthread
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -116,7 +116,10 @@ private:
     double reference_edge_after(double time, bool rising) const;
     double next_feedback_rise() const;
     double pump_current() const;
+    void feedback_quarter(double time);
     void start_cycle_charge(double charge_c, double time);
+    double sweep_phase(double phase, double period) const;
+    FilterInputs filter_inputs() const;
     void notify(LoopEvent::Kind kind, double time);
 
     LoopParameters params;
@@ -143,6 +146,7 @@ private:
     double ring_phase = 0;       // cycles
     double restart_phase = 0;
     double last_feedback_rise = -1;
+    double last_phase_error = 0;
     int feedback_count = 0;
     std::array<double, 4> output_errors{0, 0, 0, 0};
     double comparator_offset = 0;

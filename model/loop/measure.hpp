@@ -1,0 +1,107 @@
+// Figures from the loop model's runs: sine fits, the -3 dB point, settling, worst cases.
+#pragma once
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace chequad {
+
+struct SineFit {
+    double amplitude;
+    double phase_rad;  // value = offset + amplitude sin(w t + phase)
+};
+
+// Least squares of offset + a sin(w t) + b cos(w t); the samples should span whole periods.
+inline SineFit fit_sine(const std::vector<double>& time, const std::vector<double>& value, double frequency_hz) {
+    if (time.size() != value.size()) throw std::runtime_error("sine fit: times and values differ in length");
+    if (time.size() < 8) throw std::runtime_error("sine fit: fewer than eight samples");
+    const double w = 2 * M_PI * frequency_hz;
+    // normal equations of (1, sin, cos)
+    double m[3][4] = {};
+    for (size_t i = 0; i < time.size(); ++i) {
+        const double basis[3] = {1, std::sin(w * time[i]), std::cos(w * time[i])};
+        for (int r = 0; r < 3; ++r) {
+            for (int c = 0; c < 3; ++c) m[r][c] += basis[r] * basis[c];
+            m[r][3] += basis[r] * value[i];
+        }
+    }
+    for (int pivot = 0; pivot < 3; ++pivot) {
+        if (std::fabs(m[pivot][pivot]) < 1e-30) throw std::runtime_error("sine fit: samples do not determine the sine");
+        for (int r = 0; r < 3; ++r) {
+            if (r == pivot) continue;
+            const double factor = m[r][pivot] / m[pivot][pivot];
+            for (int c = 0; c < 4; ++c) m[r][c] -= factor * m[pivot][c];
+        }
+    }
+    const double a = m[1][3] / m[1][1], b = m[2][3] / m[2][2];
+    return {std::hypot(a, b), std::atan2(b, a)};
+}
+
+// Closed-loop gain in dB against modulation frequency: the -3 dB bandwidth is the first
+// fall through -3 dB, interpolated in log frequency. A response that never falls is an error.
+inline double minus_3db_hz(const std::vector<double>& frequency_hz, const std::vector<double>& gain_db) {
+    if (frequency_hz.size() != gain_db.size() || frequency_hz.size() < 2)
+        throw std::runtime_error("-3 dB point: fewer than two points");
+    if (!(gain_db.front() > -3)) throw std::runtime_error("-3 dB point: the response starts below -3 dB");
+    for (size_t i = 1; i < frequency_hz.size(); ++i) {
+        if (!(frequency_hz[i] > frequency_hz[i - 1])) throw std::runtime_error("-3 dB point: frequencies do not rise");
+        if (gain_db[i] <= -3) {
+            const double fraction = (gain_db[i - 1] + 3) / (gain_db[i - 1] - gain_db[i]);
+            return std::exp(std::log(frequency_hz[i - 1]) +
+                            fraction * (std::log(frequency_hz[i]) - std::log(frequency_hz[i - 1])));
+        }
+    }
+    throw std::runtime_error("-3 dB point: the response never falls to -3 dB");
+}
+
+inline double peaking_db(const std::vector<double>& gain_db) {
+    if (gain_db.empty()) throw std::runtime_error("peaking: no points");
+    return std::max(0.0, *std::max_element(gain_db.begin(), gain_db.end()));
+}
+
+// Time from `start` until |error| stays within `limit`: the sample after the last one outside.
+// Samples are (time, error) in time order; a run that ends outside, or has none after start, fails.
+inline double settling_time(const std::vector<double>& time, const std::vector<double>& error, double start,
+                            double limit) {
+    if (time.size() != error.size()) throw std::runtime_error("settling: times and errors differ in length");
+    double settled = std::numeric_limits<double>::quiet_NaN();
+    bool outside_last = true;
+    for (size_t i = 0; i < time.size(); ++i) {
+        if (time[i] < start) continue;
+        if (std::fabs(error[i]) > limit) {
+            outside_last = true;
+        } else if (outside_last) {
+            settled = time[i];
+            outside_last = false;
+        }
+    }
+    if (outside_last || std::isnan(settled)) throw std::runtime_error("settling: the error never stays within the limit");
+    return settled - start;
+}
+
+// Worst (largest) of the cases, with the name of the case that gave it
+struct Worst {
+    double value = -std::numeric_limits<double>::infinity();
+    std::string name;
+    void add(double candidate, const std::string& case_name) {
+        if (std::isnan(candidate)) throw std::runtime_error("case " + case_name + " gave no figure");
+        if (candidate > value) value = candidate, name = case_name;
+    }
+};
+
+// Largest relative frequency error over windows of `cycles` rising edges
+inline double window_drift(const std::vector<double>& edges, size_t cycles, double reference_hz) {
+    if (cycles == 0 || edges.size() < cycles + 1) throw std::runtime_error("drift: fewer edges than one window");
+    double worst = 0;
+    for (size_t i = 0; i + cycles < edges.size(); i += cycles) {
+        const double frequency = double(cycles) / (edges[i + cycles] - edges[i]);
+        worst = std::max(worst, std::fabs(frequency / reference_hz - 1));
+    }
+    return worst;
+}
+
+}  // namespace chequad

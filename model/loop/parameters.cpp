@@ -1,0 +1,235 @@
+#include "parameters.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace chequad {
+
+double ChargeCurve::at(double phase) const {
+    if (phase <= phase_s.front()) return charge_c.front();
+    if (phase >= phase_s.back()) return charge_c.back();
+    const double step = phase_s[1] - phase_s[0];
+    const size_t i = std::min(size_t((phase - phase_s.front()) / step), phase_s.size() - 2);
+    const double fraction = (phase - phase_s[i]) / step;
+    return charge_c[i] + fraction * (charge_c[i + 1] - charge_c[i]);
+}
+
+static double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at) {
+    if (at <= x.front()) return y.front();
+    if (at >= x.back()) return y.back();
+    const size_t i = std::upper_bound(x.begin(), x.end(), at) - x.begin() - 1;
+    return y[i] + (y[i + 1] - y[i]) * (at - x[i]) / (x[i + 1] - x[i]);
+}
+
+double LoopParameters::pump_current_a(int code, double vctrl, bool up) const {
+    if (code < 0 || code >= int(icp_a.size())) throw std::runtime_error("no ICP code " + std::to_string(code));
+    const auto& curve = up ? compliance_up_a : compliance_dn_a;
+    const double at_sweep = interpolate(compliance_vctrl_v, curve, detector_vctrl_v);
+    return icp_a[code] * interpolate(compliance_vctrl_v, curve, vctrl) / at_sweep;
+}
+
+// READER
+
+namespace {
+
+struct RawTable {
+    std::vector<std::string> units;
+    std::vector<std::vector<double>> columns;
+};
+
+double number(const std::string& token, const std::string& where) {
+    size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(token, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != token.size() || !std::isfinite(value)) throw std::runtime_error(where + ": not a number: " + token);
+    return value;
+}
+
+class Reader {
+public:
+    std::map<std::string, std::pair<double, std::string>> values;  // name: value, unit
+    std::map<std::string, RawTable> tables;
+    std::set<std::string> used;
+
+    void read(std::istream& in, const std::string& origin) {
+        std::string line;
+        size_t line_number = 0;
+        while (std::getline(in, line)) {
+            ++line_number;
+            const std::string where = origin + ":" + std::to_string(line_number);
+            line = line.substr(0, line.find('#'));
+            std::istringstream fields(line);
+            std::vector<std::string> words;
+            for (std::string word; fields >> word;) words.push_back(word);
+            if (words.empty()) continue;
+
+            if (words[0] == "value") {
+                if (words.size() != 5) throw std::runtime_error(where + ": value needs a name, number, unit and source");
+                if (values.count(words[1]) || tables.count(words[1]))
+                    throw std::runtime_error(where + ": " + words[1] + " given twice");
+                values[words[1]] = {number(words[2], where), words[3]};
+            } else if (words[0] == "table") {
+                if (words.size() < 5) throw std::runtime_error(where + ": table needs a name, source and columns");
+                const std::string name = words[1];
+                if (values.count(name) || tables.count(name)) throw std::runtime_error(where + ": " + name + " given twice");
+                RawTable table;
+                for (size_t i = 3; i < words.size(); ++i) {
+                    const size_t colon = words[i].find(':');
+                    if (colon == std::string::npos) throw std::runtime_error(where + ": column without unit: " + words[i]);
+                    table.units.push_back(words[i].substr(colon + 1));
+                }
+                table.columns.resize(table.units.size());
+                bool closed = false;
+                while (std::getline(in, line)) {
+                    ++line_number;
+                    const std::string row_where = origin + ":" + std::to_string(line_number);
+                    line = line.substr(0, line.find('#'));
+                    std::istringstream row(line);
+                    std::vector<std::string> cells;
+                    for (std::string cell; row >> cell;) cells.push_back(cell);
+                    if (cells.empty()) continue;
+                    if (cells.size() == 1 && cells[0] == "end") {
+                        closed = true;
+                        break;
+                    }
+                    if (cells.size() != table.units.size())
+                        throw std::runtime_error(row_where + ": row of " + name + " has " + std::to_string(cells.size()) +
+                                                 " values for " + std::to_string(table.units.size()) + " columns");
+                    for (size_t i = 0; i < cells.size(); ++i) table.columns[i].push_back(number(cells[i], row_where));
+                }
+                if (!closed) throw std::runtime_error(origin + ": table " + name + " has no end");
+                if (table.columns[0].empty()) throw std::runtime_error(origin + ": table " + name + " is empty");
+                tables[name] = table;
+            } else {
+                throw std::runtime_error(where + ": unknown line: " + words[0]);
+            }
+        }
+    }
+
+    double value(const std::string& name, const std::string& unit) {
+        const auto found = values.find(name);
+        if (found == values.end()) throw std::runtime_error("parameter " + name + " is missing");
+        if (found->second.second != unit)
+            throw std::runtime_error("parameter " + name + " is in " + found->second.second + ", not " + unit);
+        used.insert(name);
+        return found->second.first;
+    }
+
+    const RawTable& table(const std::string& name, const std::vector<std::string>& units) {
+        const auto found = tables.find(name);
+        if (found == tables.end()) throw std::runtime_error("table " + name + " is missing");
+        if (found->second.units != units) throw std::runtime_error("table " + name + " has other columns or units");
+        used.insert(name);
+        return found->second;
+    }
+
+    void all_used() const {
+        for (const auto& entry : values)
+            if (!used.count(entry.first)) throw std::runtime_error("unknown parameter " + entry.first);
+        for (const auto& entry : tables)
+            if (!used.count(entry.first)) throw std::runtime_error("unknown table " + entry.first);
+    }
+};
+
+ChargeCurve charge_curve(const RawTable& table, const std::string& name) {
+    ChargeCurve curve{table.columns[0], table.columns[1]};
+    if (curve.phase_s.size() < 4) throw std::runtime_error(name + ": fewer than four phases");
+    const double step = curve.phase_s[1] - curve.phase_s[0];
+    for (size_t i = 1; i < curve.phase_s.size(); ++i)
+        if (!(step > 0) || std::fabs(curve.phase_s[i] - curve.phase_s[i - 1] - step) > 1e-6 * step)
+            throw std::runtime_error(name + ": phases are not evenly rising");
+    return curve;
+}
+
+void require(bool ok, const std::string& message) {
+    if (!ok) throw std::runtime_error(message);
+}
+
+}  // namespace
+
+LoopParameters parse_parameters(std::istream& in, const std::string& origin) {
+    Reader reader;
+    reader.read(in, origin);
+    LoopParameters p;
+
+    p.vdd_v = reader.value("vdd", "V");
+    p.detector_frequency_hz = reader.value("detector_frequency", "Hz");
+    p.detector_vctrl_v = reader.value("detector_vctrl", "V");
+    p.detector_code = int(reader.value("detector_code", "1"));
+    p.armed = charge_curve(reader.table("charge_armed", {"s", "C"}), "charge_armed");
+    p.disarmed = charge_curve(reader.table("charge_disarmed", {"s", "C"}), "charge_disarmed");
+    const auto& icp = reader.table("icp", {"1", "A"});
+    for (size_t i = 0; i < icp.columns[0].size(); ++i)
+        require(icp.columns[0][i] == double(i), "icp: codes are not 0, 1, 2, ... in order");
+    require(icp.columns[0].size() == 8, "icp: not eight codes");
+    p.icp_a = icp.columns[1];
+    const auto& compliance = reader.table("compliance", {"V", "A", "A"});
+    p.compliance_vctrl_v = compliance.columns[0];
+    p.compliance_up_a = compliance.columns[1];
+    p.compliance_dn_a = compliance.columns[2];
+    for (size_t i = 1; i < p.compliance_vctrl_v.size(); ++i)
+        require(p.compliance_vctrl_v[i] > p.compliance_vctrl_v[i - 1], "compliance: control voltages do not rise");
+    p.hold_delay_s = reader.value("hold_delay", "s");
+
+    p.filter_r_ohm = reader.value("filter_r", "ohm");
+    p.filter_c1_f = reader.value("filter_c1", "F");
+    p.filter_c2_f = reader.value("filter_c2", "F");
+    p.preset_r_ohm = reader.value("preset_r", "ohm");
+    p.search_r_ohm = reader.value("search_r", "ohm");
+    p.vpreset_v = reader.value("vpreset", "V");
+    p.leak_hold_a = reader.value("leak_hold", "A");
+    p.leak_standby_a = reader.value("leak_standby", "A");
+
+    const auto& ring = reader.table("ring", {"1", "V", "Hz"});
+    Table ring_rows;
+    ring_rows.names = {"band", "vctrl_v", "f_hz"};
+    ring_rows.columns = ring.columns;
+    p.ring = ring_table(ring_rows, origin + ": ring");
+    p.ring_standby_charge_c = reader.value("ring_standby_charge", "C");
+
+    p.trim_lsb_s = reader.value("trim_lsb", "s");
+    p.qed_gain_v_per_s = reader.value("qed_gain", "V/s");
+    p.qed_ripple_v = reader.value("qed_ripple", "V");
+    p.cmp_offset_v = reader.value("cmp_offset", "V");
+    reader.all_used();
+
+    // RANGES
+    require(p.vdd_v > 1 && p.vdd_v < 2.5, "vdd out of range");
+    require(p.detector_frequency_hz > 0, "detector_frequency must be positive");
+    require(p.detector_code >= 0 && p.detector_code < 8, "detector_code is not a code");
+    require(std::fabs(p.armed.period_s() * p.detector_frequency_hz - 1) < 0.05,
+            "charge_armed does not span one period of detector_frequency");
+    require(std::fabs(p.disarmed.period_s() * p.detector_frequency_hz - 1) < 0.05,
+            "charge_disarmed does not span one period of detector_frequency");
+    for (double current : p.icp_a) require(current > 0, "icp: a code delivers no current");
+    require(p.hold_delay_s > 0, "hold_delay must be positive");
+    require(p.filter_r_ohm > 0 && p.filter_c1_f > 0 && p.filter_c2_f > 0, "filter values must be positive");
+    require(p.preset_r_ohm > 0 && p.preset_r_ohm <= p.filter_r_ohm, "preset_r must be positive and at most R");
+    require(p.search_r_ohm > 0, "search_r must be positive");
+    require(p.vpreset_v > 0 && p.vpreset_v < p.vdd_v, "vpreset outside the supply");
+    require(p.trim_lsb_s > 0, "trim_lsb must be positive");
+    require(p.qed_gain_v_per_s > 0, "qed_gain must be positive");
+    require(p.qed_ripple_v >= 0, "qed_ripple must not be negative");
+    require(p.ring.bands() == 64, "ring: not 64 bands");
+    require(p.compliance_vctrl_v.front() <= p.detector_vctrl_v && p.compliance_vctrl_v.back() >= p.detector_vctrl_v,
+            "compliance does not hold detector_vctrl");
+    return p;
+}
+
+LoopParameters read_parameters(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path + ": cannot be read");
+    LoopParameters p = parse_parameters(in, path);
+    p.corner = path;
+    return p;
+}
+
+}  // namespace chequad

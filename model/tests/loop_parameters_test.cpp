@@ -1,0 +1,119 @@
+#include <sstream>
+
+#include "../loop/measure.hpp"
+#include "../loop/parameters.hpp"
+#include "check.hpp"
+#include "loop_case.hpp"
+
+using namespace chequad;
+
+static bool parses(const std::string& text) {
+    std::istringstream in(text);
+    parse_parameters(in, "case");
+    return true;
+}
+
+static bool rejects(const std::string& text) {
+    return check::throws([&] { parses(text); });
+}
+
+static std::string with(const std::string& name, const std::string& value) {
+    auto values = loop_case::values();
+    values[name] = value;
+    return loop_case::text(values);
+}
+
+static std::string without(const std::string& name) {
+    auto values = loop_case::values();
+    values.erase(name);
+    return loop_case::text(values);
+}
+
+int main() {
+    // A WHOLE FILE
+    const LoopParameters p = loop_case::parameters();
+    CHECK_NEAR(p.filter_r_ohm, 15e3, 1e-9);
+    CHECK_NEAR(p.filter_c1_f, 5e-12, 1e-24);
+    CHECK(p.icp_a.size() == 8);
+    CHECK_NEAR(p.pump_current_a(6, 0.3, true), 50e-6, 1e-15);
+    CHECK_NEAR(p.armed.at(100e-12), 8e-15, 1e-21);
+    CHECK_NEAR(p.armed.at(-125e-12), -10e-15, 1e-21);
+    CHECK(p.ring.bands() == 64);
+
+    // GARBLED FILES FAIL
+    CHECK(rejects(without("filter_r")));
+    CHECK(rejects(without("hold_delay")));
+    CHECK(rejects(with("filter_r", "15e3 kohm")));
+    CHECK(rejects(with("filter_r", "15k ohm")));
+    CHECK(rejects(with("filter_c1", "nan F")));
+    CHECK(rejects(with("filter_c2", "-1e-12 F")));
+    CHECK(rejects(with("vpreset", "0.85")));
+    CHECK(rejects(loop_case::text(loop_case::values(), false)));
+    CHECK(rejects(loop_case::text(loop_case::values()) + "value filter_r 15e3 ohm case\n"));
+    CHECK(rejects(loop_case::text(loop_case::values()) + "value filter_q 1 ohm case\n"));
+    CHECK(rejects(loop_case::text(loop_case::values()) + "mystery line\n"));
+    CHECK(rejects(loop_case::text(loop_case::values()) + "table extra case a:1 b:1\n1 2\n"));
+    {
+        std::string cut = loop_case::text(loop_case::values());
+        cut = cut.substr(0, cut.rfind("63 1.45"));  // last band loses its last point
+        cut += "end\n";
+        CHECK(rejects(cut));
+    }
+    {
+        std::string short_row = loop_case::text(loop_case::values());
+        const size_t at = short_row.find("table icp case code:1 current:A\n") + 33;
+        short_row.insert(at, "9\n");
+        CHECK(rejects(short_row));
+    }
+    CHECK(check::throws([] { read_parameters("/nonexistent/model.params"); }));
+
+    // SINE FIT, known amplitude and phase
+    {
+        std::vector<double> time, value;
+        for (int i = 0; i < 400; ++i) {
+            time.push_back(i * 1e-9);
+            value.push_back(3e-12 + 5e-12 * std::sin(2 * M_PI * 10e6 * time.back() + 0.7));
+        }
+        const SineFit fit = fit_sine(time, value, 10e6);
+        CHECK_NEAR(fit.amplitude, 5e-12, 1e-16);
+        CHECK_NEAR(fit.phase_rad, 0.7, 1e-6);
+        CHECK(check::throws([] { fit_sine({1, 2}, {1, 2}, 1); }));
+    }
+
+    // -3 dB POINT AND PEAKING
+    {
+        const std::vector<double> f = {1e6, 10e6, 20e6, 40e6};
+        CHECK_NEAR(minus_3db_hz(f, {0, 0.5, -1, -5}), std::exp(std::log(20e6) + 0.5 * std::log(2.0)), 1);
+        CHECK_NEAR(minus_3db_hz(f, {0, -3, -6, -9}), 10e6, 1e-3);
+        CHECK_NEAR(peaking_db({0.1, 1.3, -2, -5}), 1.3, 1e-12);
+        CHECK_NEAR(peaking_db({-0.1, -1, -2}), 0, 1e-12);
+        CHECK(check::throws([&] { minus_3db_hz(f, {0, -1, -2, -2.9}); }));
+        CHECK(check::throws([&] { minus_3db_hz(f, {-4, -5, -6, -7}); }));
+        CHECK(check::throws([&] { minus_3db_hz({1e6, 1e6}, {0, -5}); }));
+    }
+
+    // SETTLING, WORST, DRIFT
+    {
+        const std::vector<double> t = {0, 10, 20, 30, 40, 50};
+        CHECK_NEAR(settling_time(t, {50, -30, 10, -25, 5, -4}, 0, 20), 40, 1e-12);
+        CHECK_NEAR(settling_time(t, {50, -30, 10, -25, 5, -4}, 15, 20), 25, 1e-12);
+        CHECK(check::throws([&] { settling_time(t, {5, 5, 5, 5, 5, 30}, 0, 20); }));
+
+        Worst first, second;
+        first.add(120, "a");
+        first.add(250, "b");
+        second.add(250, "b");
+        second.add(120, "a");
+        CHECK(first.value == 250 && first.name == "b");
+        CHECK(second.value == 250 && second.name == "b");
+        CHECK(check::throws([] { Worst w; w.add(std::nan(""), "x"); }));
+
+        std::vector<double> edges;
+        for (int i = 0; i <= 32; ++i) edges.push_back(i * 1.6e-9);
+        for (int i = 1; i <= 16; ++i) edges.push_back(edges.back() + 1.6e-9 / 1.02);
+        CHECK_NEAR(window_drift(edges, 16, 625e6), 0.02, 1e-9);
+        CHECK(check::throws([&] { window_drift({0, 1}, 16, 625e6); }));
+    }
+
+    return check::summary("loop_parameters");
+}
