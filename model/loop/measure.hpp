@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "../measure/waveform.hpp"
+
 namespace chequad {
 
 struct SineFit {
@@ -101,6 +103,36 @@ inline double window_drift(const std::vector<double>& edges, size_t cycles, doub
         const double frequency = double(cycles) / (edges[i + cycles] - edges[i]);
         worst = std::max(worst, std::fabs(frequency / reference_hz - 1));
     }
+    return worst;
+}
+
+// Delay from the reference's missing rising edge (one period after its last) to HOLD's rise,
+// both at half the supply, from time, v(ref) and v(hold) columns.
+inline double hold_delay_s(const std::vector<double>& time, const std::vector<double>& ref,
+                           const std::vector<double>& hold, double supply, double period) {
+    const auto ref_rises = crossings(time, ref, 0.5 * supply, true);
+    if (ref_rises.empty()) throw std::runtime_error("hold delay: the reference never rises");
+    const double missing = ref_rises.back() + period;
+    for (double t : crossings(time, hold, 0.5 * supply, true))
+        if (t > ref_rises.back()) return t - missing;
+    throw std::runtime_error("hold delay: HOLD never rises after the reference stops");
+}
+
+// Drift over windows that lie inside runs of edges without a gap of more than two periods
+inline double window_drift_runs(const std::vector<double>& edges, size_t cycles, double reference_hz) {
+    double worst = 0;
+    bool any = false;
+    size_t begin = 0;
+    for (size_t i = 1; i <= edges.size(); ++i) {
+        if (i == edges.size() || edges[i] - edges[i - 1] > 2 / reference_hz) {
+            if (i - begin > cycles) {
+                worst = std::max(worst, window_drift({edges.begin() + begin, edges.begin() + i}, cycles, reference_hz));
+                any = true;
+            }
+            begin = i;
+        }
+    }
+    if (!any) throw std::runtime_error("drift: no run of edges as long as one window");
     return worst;
 }
 

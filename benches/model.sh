@@ -1,0 +1,66 @@
+#!/usr/bin/env bash
+# The model bench: the block decks at the corner, the loop model's parameters from them, then
+# the model's runs. Only figures go to standard output; each deck keeps its log in the run folder.
+set -euo pipefail
+
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER; do
+    [ -n "${!name:-}" ] || { echo "model.sh: $name is not set" >&2; exit 2; }
+done
+root=$(pwd)
+model="$root/build/bin/loop_model"
+[ -x "$model" ] || { echo "model.sh: $model is not built" >&2; exit 2; }
+command -v ngspice >/dev/null || { echo "model.sh: ngspice is not installed" >&2; exit 2; }
+
+cd "$SIGNOFF_DIR"
+printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > .spiceinit
+
+simulate() {  # deck log
+    if ! ngspice -b "$1" > "$2" 2>&1; then
+        echo "model.sh: ngspice failed on $1, see $SIGNOFF_DIR/$2" >&2
+        exit 1
+    fi
+    if grep -qiE '^(error|.*fatal)' "$2"; then
+        echo "model.sh: ngspice reported an error in $2" >&2
+        exit 1
+    fi
+}
+
+deck() {  # body title
+    echo "* $2 at $SIGNOFF_CORNER"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    sed 1d "$1"
+}
+
+need() {  # file deck
+    [ -s "$1" ] || { echo "model.sh: $2 wrote no $1" >&2; exit 1; }
+}
+
+# BLOCK DECKS
+deck "$root/benches/ring.sp" "ring table" > ring_run.sp
+simulate ring_run.sp ring_run.log
+need ring_table.txt ring.sp
+need ring_standby.txt ring.sp
+
+deck "$root/benches/pfdcp.sp" "detector and pump" > pfdcp_run.sp
+simulate pfdcp_run.sp pfdcp_run.log
+for file in pfdcp_full_armed.txt pfdcp_full_disarmed.txt pfdcp_icp.txt pfdcp_compliance.txt pfdcp_hold.txt; do
+    need $file pfdcp.sp
+done
+
+deck "$root/benches/model_blocks.sp" "filter, switches, preset and leakage" > blocks_run.sp
+simulate blocks_run.sp blocks_run.log
+need model_blocks.txt model_blocks.sp
+
+deck "$root/benches/outbuf.sp" "output buffer" > outbuf_run.sp
+simulate outbuf_run.sp outbuf_run.log
+awk '$1 == "trim_lsb_ps" && $2 == "=" {print "name value"; print "trim_lsb_ps", $3}' outbuf_run.log > outbuf_trim.txt
+need outbuf_trim.txt outbuf.sp
+
+deck "$root/benches/model_qed.sp" "edge-spacing detector gain" > qed_run.sp
+simulate qed_run.sp qed_run.log
+need model_qed.txt model_qed.sp
+
+# PARAMETERS AND THE MODEL
+"$model" parameters . "$SIGNOFF_CORNER" "$SIGNOFF_VDD" > model.params
+"$model" figures model.params

@@ -1,0 +1,115 @@
+#include <chrono>
+#include <cstdio>
+#include <cstring>
+#include <iostream>
+
+#include "loop.hpp"
+#include "measure.hpp"
+#include "runs.hpp"
+#include "writer.hpp"
+
+using namespace chequad;
+
+namespace {
+
+int usage() {
+    std::fprintf(stderr,
+                 "usage: loop_model parameters FOLDER CORNER VDD   writes the parameter file from the decks' outputs\n"
+                 "       loop_model figures PARAMS                 the model bench's figures\n"
+                 "       loop_model icp PARAMS                     bandwidth of every ICP code at both ends of each band\n");
+    return 2;
+}
+
+void print(const char* name, double value) { std::printf("%s = %.4g\n", name, value); }
+
+int figures(const std::string& path) {
+    const LoopParameters p = read_parameters(path);
+    Runs runs(p);
+    const auto started = std::chrono::steady_clock::now();
+
+    // BANDWIDTH AND PEAKING at both ends of the band the search picks
+    Worst peaking;
+    double bw_low = 1e30, bw_high = 0, bw_worst = 0, bw_margin = 1e30;
+    for (double reference : {500e6, 625e6, 800e6}) {
+        const StartUp start = runs.start_up(reference);
+        std::fprintf(stderr, "search at %.0f MHz: band %d, ICP %d\n", reference / 1e6, start.band, start.icp);
+        for (double vctrl : {kControlLow, kControlHigh}) {
+            const double end = p.ring.frequency_hz(start.band, vctrl);
+            const Response response = runs.response(start.band, start.icp, end);
+            const std::string name = std::to_string(int(reference / 1e6)) + " MHz band " + std::to_string(start.band) +
+                                     " at " + std::to_string(end / 1e6) + " MHz";
+            std::fprintf(stderr, "%s: %.2f MHz, %.2f dB\n", name.c_str(), response.bandwidth_hz / 1e6, response.peaking_db);
+            peaking.add(response.peaking_db, name);
+            const double bw = response.bandwidth_hz / 1e6;
+            bw_low = std::min(bw_low, bw);
+            bw_high = std::max(bw_high, bw);
+            const double margin = std::min(bw - 10, 30 - bw);
+            if (margin < bw_margin) bw_margin = margin, bw_worst = bw;
+        }
+    }
+    print("bw_mhz", bw_worst);
+    print("bw_lowest_mhz", bw_low);
+    print("bw_highest_mhz", bw_high);
+    print("peaking_db", peaking.value);
+
+    // RELOCK after a 100 us standby, over the ring's restart phases
+    Worst relock;
+    for (int phase = 0; phase < 16; ++phase) {
+        const double time = runs.relock_after_standby(625e6, phase / 16.0);
+        relock.add(time * 1e9, "restart phase " + std::to_string(phase) + "/16");
+    }
+    std::fprintf(stderr, "relock worst at %s\n", relock.name.c_str());
+    print("relock_ns", relock.value);
+
+    // LOSS OF REFERENCE
+    Worst flag, drift;
+    for (LossCase loss : {LossCase::StoppedLow, LossCase::StoppedHigh, LossCase::AfterStandby, LossCase::InStandby}) {
+        const LossFigures figures = runs.loss_of_reference(625e6, loss);
+        std::fprintf(stderr, "%s: flag %.0f ns, drift %.3f %%\n", loss_name(loss), figures.flag_s * 1e9,
+                     figures.drift * 100);
+        flag.add(figures.flag_s * 1e9, loss_name(loss));
+        drift.add(figures.drift * 100, loss_name(loss));
+    }
+    print("lor_flag_ns", flag.value);
+    print("lor_drift_pct", drift.value);
+
+    // PHASE STEP IN LOCK
+    print("relock_step_ns", runs.relock_after_step(625e6, 800e-12) * 1e9);
+
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    print("model_seconds_per_us", seconds / (runs.simulated_s() * 1e6));
+    return 0;
+}
+
+int icp_table(const std::string& path) {
+    const LoopParameters p = read_parameters(path);
+    Runs runs(p);
+    std::printf("band code f_low_mhz bw_low_mhz f_high_mhz bw_high_mhz\n");
+    for (int band = 0; band < int(p.ring.bands()); ++band) {
+        const double low = p.ring.frequency_hz(band, kControlLow), high = p.ring.frequency_hz(band, kControlHigh);
+        if (high < 500e6 * 0.98 || low > 800e6 * 1.02) continue;
+        for (int code = 0; code < 8; ++code) {
+            const Response at_low = runs.response(band, code, low), at_high = runs.response(band, code, high);
+            std::printf("%d %d %.1f %.2f %.1f %.2f\n", band, code, low / 1e6, at_low.bandwidth_hz / 1e6, high / 1e6,
+                        at_high.bandwidth_hz / 1e6);
+        }
+    }
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        if (argc == 5 && !std::strcmp(argv[1], "parameters")) {
+            write_parameters(std::cout, argv[2], argv[3], std::stod(argv[4]));
+            return 0;
+        }
+        if (argc == 3 && !std::strcmp(argv[1], "figures")) return figures(argv[2]);
+        if (argc == 3 && !std::strcmp(argv[1], "icp")) return icp_table(argv[2]);
+        return usage();
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "loop_model: %s\n", error.what());
+        return 1;
+    }
+}

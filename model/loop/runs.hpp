@@ -1,0 +1,251 @@
+// The model bench's runs: start-up through the logic, swept phase modulation, standby,
+// loss of reference and a phase step.
+#pragma once
+
+#include <cmath>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "loop.hpp"
+#include "measure.hpp"
+
+namespace chequad {
+
+constexpr double kControlLow = 0.45;   // control range of the ring
+constexpr double kControlHigh = 1.25;
+constexpr double kModulation = 5e-12;  // reference phase modulation, inside the detector's linear band
+constexpr double kRelockLimit = 20e-12;
+constexpr int kEnable = 1, kStandby = 2;  // CTRL bits
+
+struct StartUp {
+    int band;
+    int icp;
+};
+
+struct Response {
+    double bandwidth_hz;
+    double peaking_db;
+};
+
+enum class LossCase { StoppedLow, StoppedHigh, AfterStandby, InStandby };
+
+inline const char* loss_name(LossCase loss) {
+    switch (loss) {
+        case LossCase::StoppedLow: return "reference stopped low";
+        case LossCase::StoppedHigh: return "reference stopped high";
+        case LossCase::AfterStandby: return "reference lost 1 us after standby";
+        case LossCase::InStandby: return "reference stopped in standby";
+    }
+    return "";
+}
+
+struct LossFigures {
+    double flag_s;  // last reference edge to LOR
+    double drift;   // largest relative frequency error of 16-cycle windows
+};
+
+// Edges and flags seen by one loop
+struct Record {
+    std::vector<double> reference_rises, feedback_rises, error_times, errors;
+    double lor_time = -1, standby_exit = -1, lock_time = -1;
+    bool standby = false;
+};
+
+class Runs {
+public:
+    explicit Runs(const LoopParameters& parameters) : p(parameters) {}
+    ~Runs() = default;
+
+    double simulated_s() const { return simulated; }
+
+    // A loop with the logic, locked at `reference` from ENABLE
+    std::unique_ptr<Loop> locked(double reference, Record& record) {
+        auto loop = std::make_unique<Loop>(p, verilated_logic());
+        watch(*loop, record);
+        loop->reset();
+        loop->start_reference(reference);
+        loop->write_register(0, kEnable);
+        const double timeout = loop->time_s() + 400e-6;
+        while (record.lock_time < 0) {
+            if (loop->time_s() > timeout) throw std::runtime_error("no LOCK within 400 us at " + mhz(reference));
+            loop->run_for(1e-6);
+        }
+        loop->run_for(5e-6);
+        return loop;
+    }
+
+    StartUp start_up(double reference) {
+        Record record;
+        auto loop = locked(reference, record);
+        const StartUp start{loop->outputs().band, loop->outputs().icp};
+        account(*loop);
+        return start;
+    }
+
+    // Swept phase modulation of the reference at a fixed band and code, the loop started in lock
+    Response response(int band, int icp, double reference) {
+        auto logic = std::make_unique<FixedLogic>();
+        logic->state.band = band;
+        logic->state.icp = icp;
+        logic->state.freeze = false;
+        logic->state.arm = true;
+        Loop loop(p, std::move(logic));
+        loop.set_vctrl(p.ring.control_for(band, reference));
+        loop.start_reference(reference);
+        loop.set_ring_phase(4.5);  // FB rises with REF, half a period in
+        const double grid = 0.5 / reference;
+
+        std::vector<double> times, delays;
+        bool recording = false;
+        loop.on_event([&](const LoopEvent& event) {
+            if (!recording || event.kind != LoopEvent::FeedbackRise) return;
+            times.push_back(event.time);
+            delays.push_back(event.time - grid - std::round((event.time - grid) * reference) / reference);
+        });
+        loop.run_for(1e-6);
+
+        std::vector<double> frequency, gain_db;
+        for (int step = 0; step <= 24; ++step) {
+            const double fm = 2e6 * std::pow(2.0, step / 4.0);
+            loop.modulate_reference_phase(kModulation, fm);
+            loop.run_for(0.3e-6);
+            times.clear(), delays.clear();
+            recording = true;
+            loop.run_for(std::ceil(std::max(0.4e-6, 2 / fm) * fm) / fm);
+            recording = false;
+            const SineFit fit = fit_sine(times, delays, fm);
+            frequency.push_back(fm);
+            gain_db.push_back(20 * std::log10(fit.amplitude / kModulation));
+        }
+        account(loop);
+        return {minus_3db_hz(frequency, gain_db), peaking_db(gain_db)};
+    }
+
+    // Standby of 100 us in lock, then the time from leaving it until the phase error stays
+    // within 20 ps of its locked mean
+    double relock_after_standby(double reference, double restart_phase) {
+        Record record;
+        auto loop = locked(reference, record);
+        loop->set_ring_restart_phase(restart_phase);
+        const double mean = locked_error(*loop, record);
+        loop->write_register(0, kEnable | kStandby);
+        loop->run_for(100e-6);
+        loop->write_register(0, kEnable);
+        loop->run_for(3e-6);
+        if (record.standby_exit < 0) throw std::runtime_error("standby was never left");
+        const double time = settled(record, mean, record.standby_exit);
+        account(*loop);
+        return time;
+    }
+
+    double relock_after_step(double reference, double step) {
+        Record record;
+        auto loop = locked(reference, record);
+        const double mean = locked_error(*loop, record);
+        const double start = loop->time_s();
+        loop->step_reference_phase(step);
+        loop->run_for(3e-6);
+        const double time = settled(record, mean, start);
+        account(*loop);
+        return time;
+    }
+
+    LossFigures loss_of_reference(double reference, LossCase loss) {
+        Record record;
+        auto loop = locked(reference, record);
+        if (record.lor_time >= 0) throw std::runtime_error("LOR set in lock");
+        bool stopped = false;
+        switch (loss) {
+            case LossCase::StoppedLow:
+            case LossCase::StoppedHigh:
+                loop->stop_reference(loss == LossCase::StoppedHigh);
+                stopped = true;
+                break;
+            case LossCase::AfterStandby:
+                loop->write_register(0, kEnable | kStandby);
+                loop->run_for(10e-6);
+                loop->write_register(0, kEnable);
+                while (record.standby_exit < 0 && loop->time_s() < 1e-3) loop->run_for(10e-9);
+                loop->run_until(record.standby_exit + 1e-6);
+                loop->stop_reference(false);
+                stopped = true;
+                break;
+            case LossCase::InStandby:
+                loop->write_register(0, kEnable | kStandby);
+                loop->run_for(50e-6);
+                loop->stop_reference(false);
+                loop->run_for(50e-6);
+                loop->write_register(0, kEnable);
+                stopped = true;
+                break;
+        }
+        if (!stopped) throw std::runtime_error("unknown loss case");
+
+        // flag, then 10 us of drift
+        const double give_up = loop->time_s() + 20e-6;
+        while (record.lor_time < 0 && loop->time_s() < give_up) loop->run_for(0.1e-6);
+        const double last = record.reference_rises.back();
+        const double flag = record.lor_time >= 0 ? record.lor_time - last : loop->time_s() - last;
+        loop->run_until(std::max(loop->time_s(), std::max(record.lor_time, record.standby_exit)) + 10e-6);
+        std::vector<double> edges;
+        for (double t : record.feedback_rises)
+            if (t >= last) edges.push_back(t);
+        const double drift = window_drift_runs(edges, 16, reference);
+        account(*loop);
+        return {flag, drift};
+    }
+
+private:
+    static std::string mhz(double hz) { return std::to_string(hz / 1e6) + " MHz"; }
+
+    void account(const Loop& loop) { simulated += loop.time_s(); }
+
+    static void watch(Loop& loop, Record& record) {
+        Loop* handle = &loop;
+        loop.on_event([handle, &record](const LoopEvent& event) {
+            switch (event.kind) {
+                case LoopEvent::ReferenceRise:
+                    record.reference_rises.push_back(event.time);
+                    if (!record.standby) {
+                        record.error_times.push_back(event.time);
+                        record.errors.push_back(handle->phase_error_s());
+                    }
+                    break;
+                case LoopEvent::FeedbackRise:
+                    record.feedback_rises.push_back(event.time);
+                    break;
+                case LoopEvent::ClockRise: {
+                    const LogicOutputs out = handle->outputs();
+                    if (out.lock && record.lock_time < 0) record.lock_time = event.time;
+                    if (out.lor && record.lor_time < 0) record.lor_time = event.time;
+                    if (record.standby && !out.stby) record.standby_exit = event.time;
+                    record.standby = out.stby;
+                    break;
+                }
+            }
+        });
+    }
+
+    // Mean phase error over the last microsecond
+    static double locked_error(const Loop& loop, const Record& record) {
+        double sum = 0;
+        int count = 0;
+        for (size_t i = 0; i < record.errors.size(); ++i)
+            if (record.error_times[i] > loop.time_s() - 1e-6) sum += record.errors[i], ++count;
+        if (count == 0) throw std::runtime_error("no phase error in the last microsecond of lock");
+        return sum / count;
+    }
+
+    static double settled(const Record& record, double mean, double start) {
+        std::vector<double> errors;
+        for (double e : record.errors) errors.push_back(e - mean);
+        return settling_time(record.error_times, errors, start, kRelockLimit);
+    }
+
+    const LoopParameters& p;
+    double simulated = 0;
+};
+
+}  // namespace chequad

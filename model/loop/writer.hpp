@@ -1,0 +1,131 @@
+// Writes the model's parameter file from the block decks' outputs in one run folder.
+#pragma once
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <ostream>
+#include <string>
+
+#include "../measure/pfdcp_figures.hpp"
+#include "../measure/ring_table.hpp"
+#include "measure.hpp"
+
+namespace chequad {
+
+// Conditions of the detector deck's sweeps and code table
+constexpr double kSweepVctrl = 0.85;
+constexpr int kSweepCode = 4;
+
+// "name value" files: the name column is text, so they are read line by line.
+inline double read_named_value(const std::string& path, const std::string& name) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path + ": cannot be read");
+    std::string line, first, second, rest;
+    if (!std::getline(in, line)) throw std::runtime_error(path + ": empty");
+    std::istringstream header(line);
+    header >> first >> second;
+    if (first != "name" || second != "value" || (header >> rest)) throw std::runtime_error(path + ": header is not name value");
+    double found = std::nan("");
+    size_t line_number = 1;
+    while (std::getline(in, line)) {
+        ++line_number;
+        std::istringstream fields(line);
+        if (!(fields >> first)) continue;
+        if (!(fields >> second) || (fields >> rest))
+            throw std::runtime_error(path + ":" + std::to_string(line_number) + ": not a name and a value");
+        if (first != name) continue;
+        size_t used = 0;
+        double value = 0;
+        try {
+            value = std::stod(second, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != second.size() || !std::isfinite(value))
+            throw std::runtime_error(path + ":" + std::to_string(line_number) + ": not a number: " + second);
+        if (!std::isnan(found)) throw std::runtime_error(path + ": " + name + " given twice");
+        found = value;
+    }
+    if (std::isnan(found)) throw std::runtime_error(path + ": no " + name);
+    return found;
+}
+
+inline void write_value(std::ostream& out, const std::string& name, double value, const std::string& unit,
+                        const std::string& source) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    out << "value " << name << " " << text << " " << unit << " " << source << "\n";
+}
+
+inline void write_parameters(std::ostream& out, const std::string& folder, const std::string& corner, double vdd) {
+    const auto path = [&](const std::string& file) { return folder + "/" + file; };
+    out << "# Loop model parameters at " << corner << ", written by benches/model.sh from the block decks\n";
+    out.precision(9);
+    write_value(out, "vdd", vdd, "V", "corner");
+
+    // DETECTOR AND PUMP
+    const PhaseSweep armed = read_phase_sweep(path("pfdcp_full_armed.txt"));
+    const PhaseSweep disarmed = read_phase_sweep(path("pfdcp_full_disarmed.txt"));
+    const double period = sweep_step(armed) * double(armed.size()) * 1e-12;
+    write_value(out, "detector_frequency", 1 / period, "Hz", "pfdcp.sp");
+    write_value(out, "detector_vctrl", kSweepVctrl, "V", "pfdcp.sp");
+    write_value(out, "detector_code", kSweepCode, "1", "pfdcp.sp");
+    for (const auto& [name, sweep] : {std::pair{"charge_armed", &armed}, std::pair{"charge_disarmed", &disarmed}}) {
+        out << "table " << name << " pfdcp.sp phi:s charge:C\n";
+        for (size_t i = 0; i < sweep->size(); ++i)
+            out << sweep->phase_ps[i] * 1e-12 << " " << sweep->charge_fc[i] * 1e-15 << "\n";
+        out << "end\n";
+    }
+    const Table icp = read_table(path("pfdcp_icp.txt"));
+    if (icp.names != std::vector<std::string>{"code", "current_ua"})
+        throw std::runtime_error("pfdcp_icp.txt: header is not code current_ua");
+    out << "table icp pfdcp.sp code:1 current:A\n";
+    for (size_t i = 0; i < icp.rows(); ++i) out << icp.column("code")[i] << " " << icp.column("current_ua")[i] * 1e-6 << "\n";
+    out << "end\n";
+    const Table compliance = read_table(path("pfdcp_compliance.txt"));
+    if (compliance.names != std::vector<std::string>{"vctrl_v", "up_ua", "dn_ua"})
+        throw std::runtime_error("pfdcp_compliance.txt: header is not vctrl_v up_ua dn_ua");
+    out << "table compliance pfdcp.sp vctrl:V up:A dn:A\n";
+    for (size_t i = 0; i < compliance.rows(); ++i)
+        out << compliance.column("vctrl_v")[i] << " " << compliance.column("up_ua")[i] * 1e-6 << " "
+            << compliance.column("dn_ua")[i] * 1e-6 << "\n";
+    out << "end\n";
+    const Table hold = read_table(path("pfdcp_hold.txt"));
+    if (hold.names.size() != 3) throw std::runtime_error("pfdcp_hold.txt: not time, v(ref) and v(hold)");
+    write_value(out, "hold_delay", hold_delay_s(hold.columns[0], hold.columns[1], hold.columns[2], vdd, period), "s",
+                "pfdcp.sp");
+
+    // FILTER AND BIAS
+    const std::string blocks = path("model_blocks.txt");
+    write_value(out, "filter_r", read_named_value(blocks, "filter_r_ohm"), "ohm", "model_blocks.sp");
+    write_value(out, "filter_c1", read_named_value(blocks, "filter_c1_f"), "F", "model_blocks.sp");
+    write_value(out, "filter_c2", read_named_value(blocks, "filter_c2_f"), "F", "model_blocks.sp");
+    write_value(out, "preset_r", read_named_value(blocks, "preset_r_ohm"), "ohm", "model_blocks.sp");
+    write_value(out, "search_r", read_named_value(blocks, "search_r_ohm"), "ohm", "model_blocks.sp");
+    write_value(out, "vpreset", read_named_value(blocks, "vpreset_v"), "V", "model_blocks.sp");
+    write_value(out, "leak_hold", read_named_value(blocks, "leak_hold_a"), "A", "model_blocks.sp");
+    write_value(out, "leak_standby", read_named_value(blocks, "leak_standby_a"), "A", "model_blocks.sp");
+
+    // RING
+    const RingTable ring = read_ring_table(path("ring_table.txt"));
+    out << "table ring ring.sp band:1 vctrl:V f:Hz\n";
+    for (size_t band = 0; band < ring.bands(); ++band)
+        for (size_t point = 0; point < ring.vctrl_v.size(); ++point)
+            out << band << " " << ring.vctrl_v[point] << " " << ring.f_hz[band][point] << "\n";
+    out << "end\n";
+    const Table standby = read_table(path("ring_standby.txt"));
+    if (standby.names != std::vector<std::string>{"charge_fc"} || standby.rows() != 1)
+        throw std::runtime_error("ring_standby.txt: not one charge_fc row");
+    write_value(out, "ring_standby_charge", standby.column("charge_fc")[0] * 1e-15, "C", "ring.sp");
+
+    // OUTPUTS AND TRIM DETECTOR
+    write_value(out, "trim_lsb", read_named_value(path("outbuf_trim.txt"), "trim_lsb_ps") * 1e-12, "s", "outbuf.sp");
+    const std::string qed = path("model_qed.txt");
+    write_value(out, "qed_gain", read_named_value(qed, "qed_gain_v_per_s"), "V/s", "model_qed.sp");
+    write_value(out, "qed_ripple", read_named_value(qed, "qed_ripple_v"), "V", "model_qed.sp");
+    write_value(out, "cmp_offset", read_named_value(qed, "qed_offset_v"), "V", "model_qed.sp");
+}
+
+}  // namespace chequad
