@@ -10,7 +10,7 @@ TEST_SOURCES    := $(wildcard model/tests/*_test.cpp)
 TEST_BINS       := $(patsubst model/tests/%.cpp,build/tests/%,$(TEST_SOURCES))
 HEADERS         := $(wildcard model/measure/*.hpp model/tests/*.hpp)
 
-.PHONY: all build test unit signoff loop bench clean
+.PHONY: all build test unit signoff loop bench lint synth reset clean
 
 all: build
 
@@ -50,6 +50,37 @@ loop: build
 # ONE BENCH AT ONE CORNER
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# CONTROL LOGIC
+RTL_TOP     := chequad_ctrl
+RTL_SOURCES := $(wildcard rtl/*.sv)
+LIBERTY     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SYNTH_DIR   := build/synth
+
+lint:
+	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL_SOURCES)
+
+# Yosys stops on any latch, before or after mapping, and on any cell left unmapped.
+synth:
+	@mkdir -p $(SYNTH_DIR)
+	@test -f $(LIBERTY) || { echo "synth: $(LIBERTY) is missing"; exit 1; }
+	TMPDIR=/tmp yosys -q -l $(SYNTH_DIR)/yosys.log -p " \
+	    read_liberty -lib $(LIBERTY); \
+	    read_slang $(RTL_SOURCES) --top $(RTL_TOP); \
+	    synth -top $(RTL_TOP) -flatten; \
+	    select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH* t:\$$_DLATCHSR*; \
+	    dfflibmap -liberty $(LIBERTY); \
+	    abc -liberty $(LIBERTY); \
+	    opt_clean; \
+	    check -assert; \
+	    select -assert-none t:\$$*; \
+	    select -assert-none t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlr* t:*inputisolatch*; \
+	    tee -q -o $(SYNTH_DIR)/stat.txt stat -liberty $(LIBERTY); \
+	    write_verilog -noattr $(SYNTH_DIR)/$(RTL_TOP).v"
+	@awk '$$NF == "cells" { print "cells = " $$1; found = 1 } END { exit !found }' $(SYNTH_DIR)/stat.txt
+
+reset:
+	bash tb/reset.sh
 
 clean:
 	rm -rf build
