@@ -71,13 +71,16 @@ module ctrl_registers (
     localparam logic [4:0]  RESET_CHECK_BOUND   = 5'd4;
 
     // ICP TABLE, one entry a hexadecimal digit on the bus
-    function automatic logic [15:0] table_to_nibbles(input logic [11:0] entries);
-        return {1'b0, entries[11:9], 1'b0, entries[8:6], 1'b0, entries[5:3], 1'b0, entries[2:0]};
-    endfunction
-
     logic [5:0]  overrides;
     logic [11:0] table_low;
     logic [11:0] table_high;
+    logic [15:0] table_low_read;
+    logic [15:0] table_high_read;
+
+    assign table_low_read  = {1'b0, table_low[11:9], 1'b0, table_low[8:6],
+                              1'b0, table_low[5:3], 1'b0, table_low[2:0]};
+    assign table_high_read = {1'b0, table_high[11:9], 1'b0, table_high[8:6],
+                              1'b0, table_high[5:3], 1'b0, table_high[2:0]};
 
     assign {override_qb, override_ib, override_q, override_i, override_icp, override_band} = overrides;
     assign icp_table = {table_high, table_low};
@@ -130,8 +133,8 @@ module ctrl_registers (
             ADDR_TRIM_Q:         read_value = {10'd0, trim_q_value};
             ADDR_TRIM_IB:        read_value = {10'd0, trim_ib_value};
             ADDR_TRIM_QB:        read_value = {10'd0, trim_qb_value};
-            ADDR_ICP_TABLE_LOW:  read_value = table_to_nibbles(table_low);
-            ADDR_ICP_TABLE_HIGH: read_value = table_to_nibbles(table_high);
+            ADDR_ICP_TABLE_LOW:  read_value = table_low_read;
+            ADDR_ICP_TABLE_HIGH: read_value = table_high_read;
             ADDR_TRIM_CONFIG:    read_value = {3'd0, check_bound, settle_cycles};
             ADDR_STATUS:         read_value = {10'd0, trim_fail, band_fail, lor, lol, lock, ready};
             ADDR_SEARCH_RESULT:  read_value = {3'd0, search_limit_end, search_compares, 2'd0,

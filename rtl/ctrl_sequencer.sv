@@ -117,13 +117,15 @@ module ctrl_sequencer (
     logic go_lol;
     logic go_fail;
 
-    assign ring_running = state inside {SEARCH_SETTLE, SEARCH_MEASURE, RELEASE_SEARCH,
-                                        RELEASE_FREEZE, ACQUIRE, TRIM, LOCKED, REARM, RELOCK};
-    assign locked_state = state inside {TRIM, LOCKED, RELOCK};
+    assign ring_running = state == SEARCH_SETTLE || state == SEARCH_MEASURE
+                          || state == RELEASE_SEARCH || state == RELEASE_FREEZE
+                          || state == ACQUIRE || state == TRIM || state == LOCKED
+                          || state == REARM || state == RELOCK;
+    assign locked_state = state == TRIM || state == LOCKED || state == RELOCK;
     assign reference_lost = ref_stalled && fb_running;
     assign armed_hold     = hold && arm;
 
-    assign go_standby = standby_request && (ring_running || state inside {RING_START, LOR_WAIT});
+    assign go_standby = standby_request && (ring_running || state == RING_START || state == LOR_WAIT);
     assign go_lor     = ring_running && (reference_lost || (armed_hold && !guard));
     assign go_lol     = (locked_state && armed_hold && guard)
                         || (locked_state && window_valid && slip_lost)
@@ -316,7 +318,10 @@ module ctrl_sequencer (
                                 was_locked <= 1'b1;
                                 slip_sum   <= '0;
                                 ready      <= trim_done;
-                                state      <= trim_done ? LOCKED : TRIM;
+                                if (trim_done)
+                                    state <= LOCKED;
+                                else
+                                    state <= TRIM;
                             end
                         end
                     end
@@ -427,7 +432,10 @@ module ctrl_sequencer (
                             if (lock_reached) begin
                                 lock  <= 1'b1;
                                 lol   <= 1'b0;
-                                state <= trim_done ? LOCKED : TRIM;
+                                if (trim_done)
+                                    state <= LOCKED;
+                                else
+                                    state <= TRIM;
                             end
                         end
                     end
