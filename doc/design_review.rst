@@ -208,3 +208,73 @@ ss at -40 C). The runs were scratch decks outside the benches. Four faults were 
        0.35 V; the ICP table built from the current delivered.
      - ``bias`` deck with the pump's real IBIAS load.
      - Open, listed.
+
+Second review of the logic against the circuits (L1 to L6)
+----------------------------------------------------------
+
+The logic's rules were read against the circuits and ring tables as built, and the ``pfdcp``
+bench's whole-period sweep was read for the armed case. Nothing was simulated for the review
+itself. Six faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - L1
+     - VPRESET is 0.808 V at ss (1.71 V), where band 63 gives about 786 MHz, so every compare at
+       800 MHz reads slow, the search clamps at 63 and sets BAND_FAIL, while the loop locks on
+       band 63 at 0.91 V.
+     - high
+     - At an end code with the sign unchanged the search releases SEARCH and tries to lock;
+       BAND_FAIL only if LOCK does not follow. The ring gets 2% of margin at VPRESET at both ends.
+     - Ring rows at VPRESET at every corner; logic-bench case at 800 MHz with the ss parameters.
+     - L1_STATE
+   * - L2
+     - A reference low at the end of standby leaves the DN cell high with HOLD disarmed, so 40 uA
+       pull VCTRL to the pump's floor, 3.3 to 4.7% below the locked frequency, before a
+       count-based LOR.
+     - high
+     - The logic keeps FREEZE at exit unless REF_DIV advanced, raising LOR. While ARM is low the
+       pump opens after two FB270 edges with no REF rising edge.
+     - ``pfdcp`` case with REF held low and ARM low (charge over 100 ns); the model's run with
+       REF stopped inside standby; logic-bench case.
+     - L2_STATE
+   * - L3
+     - Locked at 800 MHz, REF steps to 500 MHz: HOLD fires, LOR holds until REF_DIV counts a
+       window, the phase-only relock drives the ring to the band's floor and HOLD fires again, so
+       LOL never rises and the ADC gets about 790 MHz.
+     - high
+     - When LOR clears, the window's REF_DIV and FB_DIV counts are compared and a difference over
+       2 raises LOL and a new band search. A HOLD within one window after a relock counts as LOL.
+     - Logic-bench case at tt, 800 to 500 MHz in lock: LOL and a new band within 50 us.
+     - L3_STATE
+   * - L4
+     - A loop slipping at 1% differs by 1 +- 1 count a window, never over 2, so it slips a cycle
+       every 160 ns with LOCK set.
+     - medium
+     - A running signed sum of the windows' differences; LOL at an absolute sum of 3.
+     - Logic-bench case with FB_DIV 1% slow: LOL within three windows.
+     - L4_STATE
+   * - L5
+     - Unchopped early trim decisions carry the comparator's offset (3 sigma near 10 mV, about
+       6 trim LSB) into the code, about 1.5 to 2 degrees on QB.
+     - medium
+     - The whole 6-bit search runs once in each CHOP polarity and the mean code is kept; the
+       model's comparator has an offset term and qed's ripple.
+     - Logic-bench case with 10 mV of offset: codes within 1 LSB of the clean run.
+     - L5_STATE
+   * - L6
+     - With ARM high the pump charge was zero from +650 to +950 ps of phase error at tt, so a
+       phase jump of more than 600 ps in lock parked the loop with LOCK set.
+     - medium
+     - The pulse watch also acts while armed, forcing UP only in a cycle in which REF rose, so
+       a stuck reference still pumps nothing.
+     - ``pfdcp`` armed sweep (``blind_armed_ps`` = 0) with the stuck-reference rows; the model's
+       relock after an 800 ps step in lock under 300 ns.
+     - L6_STATE
