@@ -11,14 +11,14 @@ TEST_BINS       := $(patsubst model/tests/%.cpp,build/tests/%,$(TEST_SOURCES))
 HEADERS         := $(wildcard model/measure/*.hpp model/tests/*.hpp)
 
 # LOOP MODEL AND THE VERILATED LOGIC
-RTL             ?= rtl/chequad_ctrl.sv
+LOGIC_SOURCES   := $(wildcard rtl/*.sv)
 VERILATOR       ?= verilator
 VERILATED       := build/verilated
 VERILATOR_ROOT  ?= $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 LOOP_HEADERS    := $(wildcard model/loop/*.hpp) $(HEADERS)
 LOOP_OBJECTS    := build/loop/loop.o build/loop/parameters.o
 LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
-MODEL_BIN       := $(if $(wildcard $(RTL)),build/bin/loop_model)
+MODEL_BIN       := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/loop_model)
 
 .PHONY: all build test unit signoff loop bench cases lint synth reset clean
 
@@ -43,9 +43,9 @@ $(filter build/tests/loop_%,$(TEST_BINS)): build/tests/%: model/tests/%.cpp $(LO
 	$(CXX) $(CXXFLAGS) -o $@ $< $(LOOP_OBJECTS)
 
 # The logic is Verilated with the same compiler flags as the model and no host tuning.
-$(LOGIC_LIBRARIES) &: $(RTL)
-	@test -f $(RTL) || { echo "$(RTL) is missing"; exit 1; }
-	$(VERILATOR) --cc --build -Wno-fatal --Mdir $(VERILATED) -CFLAGS "-std=c++17 -O2" $(RTL)
+$(LOGIC_LIBRARIES) &: $(LOGIC_SOURCES)
+	@test -f rtl/chequad_ctrl.sv || { echo "rtl/chequad_ctrl.sv is missing"; exit 1; }
+	$(VERILATOR) --cc --build -Wno-fatal --top-module chequad_ctrl --Mdir $(VERILATED) -CFLAGS "-std=c++17 -O2" $(LOGIC_SOURCES)
 
 build/loop/verilated_logic.o: model/loop/verilated_logic.cpp $(LOOP_HEADERS) $(LOGIC_LIBRARIES)
 	@mkdir -p $(@D)

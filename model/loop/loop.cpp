@@ -65,6 +65,7 @@ void Loop::start_reference(double frequency_hz) {
     if (!(frequency_hz > 0)) throw std::runtime_error("reference frequency must be positive");
     reference_running = true;
     stop_pending = false;
+    held_high = false;
     reference_period = 1 / frequency_hz;
     reference_base = now + 0.5 * reference_period;
     reference_index = 0;
@@ -102,7 +103,7 @@ double Loop::next_reference_rise() const {
 double Loop::reference_edge_after(double, bool rising) const {
     const double rise = next_reference_rise();
     if (rising) return rise;
-    if (!reference_high) return kNever;
+    if (!reference_high || held_high) return kNever;
     const double last_base = reference_base + double(reference_index - 1) * reference_period;
     return last_base + modulation_amplitude * std::sin(2 * M_PI * modulation_frequency * last_base) +
            0.5 * reference_period;
@@ -142,8 +143,10 @@ double Loop::tested_excess_s(int test) const {
 
 // PUMP
 
+bool Loop::pump_current_open() const { return applied.freeze || applied.stby || hold_latched || watch_open; }
+
 double Loop::pump_current() const {
-    if (applied.freeze || applied.stby || hold_latched || watch_open) return 0;
+    if (pump_current_open()) return 0;
     const double vctrl = filter.vctrl();
     const bool pulse = now < pulse_end - kTolerance;
     const bool up = (pulse && pulse_sign > 0) || up_stuck;
@@ -189,6 +192,7 @@ void Loop::reference_rise(double time) {
     // two REF rises and no FB rise between: UP stays on until FB rises
     if (reference_rose && !feedback_rose && !applied.stby) up_stuck = true;
     down_stuck = false;
+    missing_check_time = -1;
     watch_edges = 0;
     watch_open = false;
     hold_time = -1;
@@ -209,6 +213,7 @@ void Loop::reference_rise(double time) {
     if (stop_pending && stop_high) {
         reference_running = false;
         stop_pending = false;
+        held_high = true;
     }
     notify(LoopEvent::ReferenceRise, time);
     if (divided != inputs.ref_div) {
@@ -221,10 +226,13 @@ void Loop::feedback_rise(double time) {
     ++feedback_count;
     const bool divided = (feedback_count / (kPrescale / 2)) % 2;
 
-    // two FB rises and no REF rise between, REF low: DN stays on until REF rises
-    if (feedback_rose && !reference_high) {
-        if (!down_stuck && applied.arm && !hold_latched && hold_time < 0) hold_time = time + params.hold_delay_s;
-        down_stuck = true;
+    // an FB rise not paired with a REF rise in the half period before it, whose REF rise has
+    // not come half a period after it either, has lost its REF edge
+    const double frequency = output_frequency_hz();
+    const bool paired = reference_rose && time - last_reference_rise < 0.5 / std::max(frequency, 1.0);
+    if (frequency > 0 && !paired) {
+        missing_check_time = time + 0.5 / frequency;
+        missing_from = time;
     }
     up_stuck = false;
     reference_rose = false;
@@ -236,6 +244,27 @@ void Loop::feedback_rise(double time) {
         inputs.fb_div = divided;
         evaluate_logic(clock_high);
     }
+}
+
+// No REF rise half a period after an FB rise, REF low: the DN cell has been on since the FB
+// rise and stays on. Its charge so far is added at once; HOLD follows the measured delay
+// from the missing edge, which in lock falls with the FB rise.
+void Loop::missing_reference(double time) {
+    missing_check_time = -1;
+    if (reference_high || down_stuck) return;
+    double elapsed = time - missing_from;
+    if (applied.arm && !hold_latched) {
+        const double hold_at = missing_from + params.hold_delay_s;
+        if (hold_at <= time) {
+            elapsed = params.hold_delay_s;
+            hold_time = time;
+        } else {
+            hold_time = hold_at;
+        }
+    }
+    if (pump_current_open()) return;
+    down_stuck = true;
+    filter.add_charge_vctrl(-params.pump_current_a(applied.icp, filter.vctrl(), false) * elapsed);
 }
 
 // The pulse watch, disarmed: the pump opens after two FB270 edges with no REF rise.
@@ -329,9 +358,10 @@ void Loop::run_until(double target) {
         }
         const double pulse_next = pulse_end > now + kTolerance ? pulse_end : kNever;
         const double hold_next = hold_time >= 0 ? hold_time : kNever;
+        const double missing_next = missing_check_time >= 0 ? missing_check_time : kNever;
 
         double next = std::min({target, reference_next_rise, reference_next_fall, feedback_next, quarter_next,
-                                pulse_next, hold_next, clock_next});
+                                pulse_next, hold_next, missing_next, clock_next});
         const bool moving = pump_current() != 0 || applied.search || applied.preset;
         if (frequency > 0 && moving) next = std::min(next, now + kMaxStep);
         if (next < now) next = now;
@@ -358,6 +388,7 @@ void Loop::run_until(double target) {
             }
         }
         if (reference_next_rise <= now + kTolerance && reference_running) reference_rise(now);
+        if (missing_check_time >= 0 && missing_check_time <= now + kTolerance) missing_reference(now);
         if (hold_time >= 0 && hold_time <= now + kTolerance) {
             hold_latched = true;
             hold_time = -1;

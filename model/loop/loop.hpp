@@ -117,6 +117,8 @@ private:
     double next_feedback_rise() const;
     double pump_current() const;
     void feedback_quarter(double time);
+    void missing_reference(double time);
+    bool pump_current_open() const;
     void start_cycle_charge(double charge_c, double time);
     double sweep_phase(double phase, double period) const;
     FilterInputs filter_inputs() const;
@@ -139,6 +141,7 @@ private:
     long reference_index = 0;    // index of the next rising edge
     double modulation_amplitude = 0, modulation_frequency = 0;
     bool stop_pending = false, stop_high = false;
+    bool held_high = false;      // stopped after a rising edge
     double last_reference_rise = -1;
     int reference_count = 0;     // rising edges, for the prescaler
 
@@ -160,6 +163,8 @@ private:
     bool watch_open = false;     // pump opened by the pulse watch
     bool hold_latched = false;
     double hold_time = -1;
+    double missing_check_time = -1; // half a period after an FB rise
+    double missing_from = -1;       // that FB rise
     double pulse_end = -1;       // end of the present cycle's charge pulse
     double pulse_sign = 0;       // +1 UP, -1 DN, 0 none
     double clock_next = 0;

@@ -130,6 +130,7 @@ public:
         auto loop = locked(reference, record);
         loop->set_ring_restart_phase(restart_phase);
         const double mean = locked_error(*loop, record);
+        record.standby_exit = -1;
         loop->write_register(0, kEnable | kStandby);
         loop->run_for(100e-6);
         loop->write_register(0, kEnable);
@@ -164,6 +165,7 @@ public:
                 stopped = true;
                 break;
             case LossCase::AfterStandby:
+                record.standby_exit = -1;
                 loop->write_register(0, kEnable | kStandby);
                 loop->run_for(10e-6);
                 loop->write_register(0, kEnable);

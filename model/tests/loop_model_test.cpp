@@ -151,5 +151,32 @@ int main() {
         CHECK_NEAR(peaking_db(gain_db), peaking_db(theory_db), 0.5);
     }
 
+    // REFERENCE STOPPED: LOW holds DN on until HOLD (armed) or the pulse watch (disarmed) opens
+    // the pump; HIGH pumps nothing
+    for (int stop = 0; stop < 3; ++stop) {
+        FixedLogic* logic;
+        auto loop = running_loop(23, 4, false, 625e6, logic);
+        logic->state.arm = stop != 1;
+        loop->start_reference(625e6);
+        loop->set_ring_phase(-0.8e-9 * 625e6 + 5);
+        loop->run_until(100e-9);
+        const double before = stored_charge(*loop);
+        loop->stop_reference(stop == 2);
+        loop->run_until(130e-9);
+        const double taken = before - stored_charge(*loop);
+        if (stop == 0) {
+            CHECK(loop->hold());
+            // DN from the missing edge until HOLD, 2 ns of 40 uA
+            CHECK_NEAR(taken, 40e-6 * 2e-9, 0.25 * 40e-6 * 2e-9);
+        } else if (stop == 1) {
+            CHECK(!loop->hold());
+            // DN from the missing edge until the second FB270 edge with no REF rise, 0.75 periods
+            CHECK_NEAR(taken, 40e-6 * 0.75 * 1.6e-9, 0.25 * 40e-6 * 0.75 * 1.6e-9);
+        } else {
+            CHECK(!loop->hold());
+            CHECK_NEAR(taken, 0, 1e-17);
+        }
+    }
+
     return check::summary("loop_model");
 }

@@ -2,6 +2,7 @@
 
 #include "../loop/measure.hpp"
 #include "../loop/parameters.hpp"
+#include "../loop/writer.hpp"
 #include "check.hpp"
 #include "loop_case.hpp"
 
@@ -113,6 +114,50 @@ int main() {
         for (int i = 1; i <= 16; ++i) edges.push_back(edges.back() + 1.6e-9 / 1.02);
         CHECK_NEAR(window_drift(edges, 16, 625e6), 0.02, 1e-9);
         CHECK(check::throws([&] { window_drift({0, 1}, 16, 625e6); }));
+    }
+
+    // HOLD DELAY: REF rises at 0, 1.6 and 3.2 ns, HOLD at 6.3 ns: 1.5 ns after the missing edge
+    {
+        std::vector<double> time, ref, hold;
+        for (int i = 0; i <= 1000; ++i) {
+            const double t = i * 10e-12;
+            const double phase = std::fmod(t + 0.8e-9, 1.6e-9);
+            time.push_back(t);
+            ref.push_back(t < 4e-9 && phase >= 0.8e-9 ? 1.8 : 0.0);
+            hold.push_back(t >= 6.3e-9 ? 1.8 : 0.0);
+        }
+        CHECK_NEAR(hold_delay_s(time, ref, hold, 1.8, 1.6e-9), 1.5e-9, 11e-12);
+        CHECK(check::throws([&] { hold_delay_s(time, ref, std::vector<double>(time.size(), 0.0), 1.8, 1.6e-9); }));
+        CHECK(check::throws([&] { hold_delay_s(time, std::vector<double>(time.size(), 0.0), hold, 1.8, 1.6e-9); }));
+    }
+
+    // DRIFT OVER RUNS OF EDGES: the gap of a stopped ring splits the windows
+    {
+        std::vector<double> edges;
+        for (int i = 0; i <= 32; ++i) edges.push_back(i * 1.6e-9);
+        const double restart = edges.back() + 1e-6;
+        for (int i = 0; i <= 32; ++i) edges.push_back(restart + i * 1.6e-9 / 0.97);
+        CHECK_NEAR(window_drift_runs(edges, 16, 625e6), 0.03, 1e-9);
+        std::vector<double> reversed_order;
+        for (int i = 0; i <= 32; ++i) reversed_order.push_back(i * 1.6e-9 / 0.97);
+        for (int i = 0; i <= 32; ++i) reversed_order.push_back(reversed_order[32] + 1e-6 + i * 1.6e-9);
+        CHECK_NEAR(window_drift_runs(reversed_order, 16, 625e6), 0.03, 1e-9);
+        CHECK(check::throws([] { window_drift_runs({0, 1e-9, 1e-6}, 16, 625e6); }));
+    }
+
+    // NAME AND VALUE FILES
+    {
+        const std::string good = "/tmp/loop_parameters_test_named.txt";
+        std::ofstream(good) << "name value\nfilter_r_ohm 15010\nvpreset_v 0.85\n";
+        CHECK_NEAR(read_named_value(good, "vpreset_v"), 0.85, 1e-12);
+        CHECK(check::throws([&] { read_named_value(good, "filter_c1_f"); }));
+        std::ofstream(good) << "name value\nfilter_r_ohm 15k\n";
+        CHECK(check::throws([&] { read_named_value(good, "filter_r_ohm"); }));
+        std::ofstream(good) << "name number\nfilter_r_ohm 15010\n";
+        CHECK(check::throws([&] { read_named_value(good, "filter_r_ohm"); }));
+        std::ofstream(good) << "name value\nfilter_r_ohm 15010\nfilter_r_ohm 15020\n";
+        CHECK(check::throws([&] { read_named_value(good, "filter_r_ohm"); }));
+        std::remove(good.c_str());
     }
 
     return check::summary("loop_parameters");
