@@ -52,10 +52,9 @@ deck "$root/benches/model_blocks.sp" "filter, switches, preset and leakage" > bl
 simulate blocks_run.sp blocks_run.log
 need model_blocks.txt model_blocks.sp
 
-deck "$root/benches/outbuf.sp" "output buffer" > outbuf_run.sp
-simulate outbuf_run.sp outbuf_run.log
-awk '$1 == "trim_lsb_ps" && $2 == "=" {print "name value"; print "trim_lsb_ps", $3}' outbuf_run.log > outbuf_trim.txt
-need outbuf_trim.txt outbuf.sp
+deck "$root/benches/model_trim.sp" "output buffer trim step" > trim_run.sp
+simulate trim_run.sp trim_run.log
+need model_trim.txt model_trim.sp
 
 deck "$root/benches/model_qed.sp" "edge-spacing detector gain" > qed_run.sp
 simulate qed_run.sp qed_run.log

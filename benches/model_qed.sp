@@ -2,7 +2,6 @@ model_qed: edge-spacing detector gain, ripple and offset on test 0 for the loop 
 
 .param period=1.6n
 .param skew=10p
-.param cycles=48
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -45,22 +44,30 @@ Xcmp clk outp outn decision vdet 0 cmp
 .control
 set num_threads=1
 setplot const
+* Both averaging sections have unity gain at DC, so the settled output difference is the
+* mean of side A minus side B; it is read over four cycles from the sixth after release,
+* so the 15 ns poles need not settle. The ripple is read at the outputs over the last two
+* cycles, less the drift of their mean.
 let cycle = 1.6e-9
-let t_strobe = (48 + 5.5)*cycle
-let t_from = t_strobe - 4*cycle
+let t_from = (4.5 + 6)*cycle
+let t_to = t_from + 4*cycle
+let t_ripple = t_to - 2*cycle
 let finals = vector(2)
 let ripples = vector(2)
 let run = 0
 foreach skew 10e-12 -10e-12
   alterparam skew = $skew
   reset
-  tran 20p $&t_strobe
+  tran 20p $&t_to
+  let sides = v(xqed.side_a) - v(xqed.side_b)
   let diff = v(outp) - v(outn)
-  meas tran mean avg diff from=$&t_from to=$&t_strobe
-  meas tran high max diff from=$&t_from to=$&t_strobe
-  meas tran low min diff from=$&t_from to=$&t_strobe
+  meas tran mean avg sides from=$&t_from to=$&t_to
+  meas tran high max diff from=$&t_ripple to=$&t_to
+  meas tran low min diff from=$&t_ripple to=$&t_to
+  meas tran first avg diff from=$&t_ripple to=$&t_ripple+cycle
+  meas tran second avg diff from=$&t_ripple+cycle to=$&t_to
   let finals[run] = mean
-  let ripples[run] = (high - low)/2
+  let ripples[run] = (high - low - 2*abs(second - first))/2
   let run = run + 1
   destroy all
 end

@@ -121,7 +121,7 @@ inline void write_parameters(std::ostream& out, const std::string& folder, const
     write_value(out, "ring_standby_charge", standby.column("charge_fc")[0] * 1e-15, "C", "ring.sp");
 
     // OUTPUTS AND TRIM DETECTOR
-    write_value(out, "trim_lsb", read_named_value(path("outbuf_trim.txt"), "trim_lsb_ps") * 1e-12, "s", "outbuf.sp");
+    write_value(out, "trim_lsb", read_named_value(path("model_trim.txt"), "trim_lsb_s"), "s", "model_trim.sp");
     const std::string qed = path("model_qed.txt");
     write_value(out, "qed_gain", read_named_value(qed, "qed_gain_v_per_s"), "V/s", "model_qed.sp");
     write_value(out, "qed_ripple", read_named_value(qed, "qed_ripple_v"), "V", "model_qed.sp");
