@@ -40,16 +40,16 @@ Vclk clk_src 0 0
 Rclk clk_src clk 1k
 Xcmp clk outp outn decision vdet 0 cmp
 
-.options method=trap reltol=1e-4
+.options method=trap
 .control
 set num_threads=1
 setplot const
 * Both averaging sections have unity gain at DC, so the settled output difference is the
-* mean of side A minus side B; it is read over four cycles from the sixth after release,
+* mean of side A minus side B; it is read over four cycles from the third after release,
 * so the 15 ns poles need not settle. The ripple is read at the outputs over the last two
 * cycles, less the drift of their mean.
 let cycle = 1.6e-9
-let t_from = (4.5 + 6)*cycle
+let t_from = (4.5 + 3)*cycle
 let t_to = t_from + 4*cycle
 let t_ripple = t_to - 2*cycle
 let finals = vector(2)
@@ -62,12 +62,14 @@ foreach skew 10e-12 -10e-12
   let sides = v(xqed.side_a) - v(xqed.side_b)
   let diff = v(outp) - v(outn)
   meas tran mean avg sides from=$&t_from to=$&t_to
-  meas tran high max diff from=$&t_ripple to=$&t_to
-  meas tran low min diff from=$&t_ripple to=$&t_to
   meas tran first avg diff from=$&t_ripple to=$&t_ripple+cycle
   meas tran second avg diff from=$&t_ripple+cycle to=$&t_to
+  let slope = (second - first)/cycle
+  let detrended = diff - slope*(time - t_ripple - cycle)
+  meas tran high max detrended from=$&t_ripple to=$&t_to
+  meas tran low min detrended from=$&t_ripple to=$&t_to
   let finals[run] = mean
-  let ripples[run] = (high - low - 2*abs(second - first))/2
+  let ripples[run] = (high - low)/2
   let run = run + 1
   destroy all
 end
