@@ -22,63 +22,96 @@ int usage() {
 
 void print(const char* name, double value) { std::printf("%s = %.4g\n", name, value); }
 
+// Each group of runs prints its figures or, when a run fails, says why on standard error and
+// leaves its figures out; the command then exits non-zero.
+template <typename Body>
+bool section(const char* name, Body body) {
+    try {
+        body();
+        return true;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "loop_model: %s: %s\n", name, error.what());
+        return false;
+    }
+}
+
 int figures(const std::string& path) {
     const LoopParameters p = read_parameters(path);
     Runs runs(p);
     const auto started = std::chrono::steady_clock::now();
+    bool complete = true;
 
     // BANDWIDTH AND PEAKING at both ends of the band the search picks
-    Worst peaking;
-    double bw_low = 1e30, bw_high = 0, bw_worst = 0, bw_margin = 1e30;
-    for (double reference : {500e6, 625e6, 800e6}) {
-        const StartUp start = runs.start_up(reference);
-        std::fprintf(stderr, "search at %.0f MHz: band %d, ICP %d\n", reference / 1e6, start.band, start.icp);
-        for (double vctrl : {kControlLow, kControlHigh}) {
-            const double end = p.ring.frequency_hz(start.band, vctrl);
-            const Response response = runs.response(start.band, start.icp, end);
-            const std::string name = std::to_string(int(reference / 1e6)) + " MHz band " + std::to_string(start.band) +
-                                     " at " + std::to_string(end / 1e6) + " MHz";
-            std::fprintf(stderr, "%s: %.2f MHz, %.2f dB\n", name.c_str(), response.bandwidth_hz / 1e6, response.peaking_db);
-            peaking.add(response.peaking_db, name);
-            const double bw = response.bandwidth_hz / 1e6;
-            bw_low = std::min(bw_low, bw);
-            bw_high = std::max(bw_high, bw);
-            const double margin = std::min(bw - 10, 30 - bw);
-            if (margin < bw_margin) bw_margin = margin, bw_worst = bw;
+    complete &= section("bandwidth", [&] {
+        Worst peaking;
+        double bw_low = 1e30, bw_high = 0, bw_worst = 0, bw_margin = 1e30;
+        for (double reference : {500e6, 625e6, 800e6}) {
+            const StartUp start = runs.start_up(reference);
+            std::fprintf(stderr, "search at %.0f MHz: band %d, ICP %d%s%s\n", reference / 1e6, start.band, start.icp,
+                         start.locked ? ", locked" : ", no LOCK", start.band_fail ? ", BAND_FAIL" : "");
+            for (double vctrl : {kControlLow, kControlHigh}) {
+                const double end = p.ring.frequency_hz(start.band, vctrl);
+                const Response response = runs.response(start.band, start.icp, end);
+                char name[96];
+                std::snprintf(name, sizeof name, "%.0f MHz search, band %d at %.1f MHz", reference / 1e6, start.band,
+                              end / 1e6);
+                std::fprintf(stderr, "%s: %.2f MHz, %.2f dB\n", name, response.bandwidth_hz / 1e6, response.peaking_db);
+                peaking.add(response.peaking_db, name);
+                const double bw = response.bandwidth_hz / 1e6;
+                bw_low = std::min(bw_low, bw);
+                bw_high = std::max(bw_high, bw);
+                const double margin = std::min(bw - 10, 30 - bw);
+                if (margin < bw_margin) bw_margin = margin, bw_worst = bw;
+            }
         }
-    }
-    print("bw_mhz", bw_worst);
-    print("bw_lowest_mhz", bw_low);
-    print("bw_highest_mhz", bw_high);
-    print("peaking_db", peaking.value);
+        print("bw_mhz", bw_worst);
+        print("bw_lowest_mhz", bw_low);
+        print("bw_highest_mhz", bw_high);
+        print("peaking_db", peaking.value);
+    });
 
     // RELOCK after a 100 us standby, over the ring's restart phases
-    Worst relock;
-    for (int phase = 0; phase < 16; ++phase) {
-        const double time = runs.relock_after_standby(625e6, phase / 16.0);
-        relock.add(time * 1e9, "restart phase " + std::to_string(phase) + "/16");
-    }
-    std::fprintf(stderr, "relock worst at %s\n", relock.name.c_str());
-    print("relock_ns", relock.value);
+    complete &= section("relock", [&] {
+        Worst relock;
+        for (double reference : {500e6, 625e6, 800e6})
+            for (int phase = 0; phase < 32; ++phase)
+                relock.add(runs.relock_after_standby(reference, phase / 32.0) * 1e9,
+                           std::to_string(int(reference / 1e6)) + " MHz, restart phase " + std::to_string(phase) + "/32");
+        std::fprintf(stderr, "relock worst at %s\n", relock.name.c_str());
+        print("relock_ns", relock.value);
+    });
 
     // LOSS OF REFERENCE
-    Worst flag, drift;
-    for (LossCase loss : {LossCase::StoppedLow, LossCase::StoppedHigh, LossCase::AfterStandby, LossCase::InStandby}) {
-        const LossFigures figures = runs.loss_of_reference(625e6, loss);
-        std::fprintf(stderr, "%s: flag %.0f ns, drift %.3f %%\n", loss_name(loss), figures.flag_s * 1e9,
-                     figures.drift * 100);
-        flag.add(figures.flag_s * 1e9, loss_name(loss));
-        drift.add(figures.drift * 100, loss_name(loss));
-    }
-    print("lor_flag_ns", flag.value);
-    print("lor_drift_pct", drift.value);
+    complete &= section("loss of reference", [&] {
+        Worst flag, drift;
+        for (double reference : {500e6, 625e6, 800e6})
+            for (LossCase loss :
+                 {LossCase::StoppedLow, LossCase::StoppedHigh, LossCase::AfterStandby, LossCase::InStandby}) {
+                const LossFigures figures = runs.loss_of_reference(reference, loss);
+                const std::string name = std::to_string(int(reference / 1e6)) + " MHz, " + loss_name(loss);
+                std::fprintf(stderr, "%s: flag %.0f ns, drift %.3f %%\n", name.c_str(), figures.flag_s * 1e9,
+                             figures.drift * 100);
+                flag.add(figures.flag_s * 1e9, name);
+                drift.add(figures.drift * 100, name);
+            }
+        print("lor_flag_ns", flag.value);
+        print("lor_drift_pct", drift.value);
+    });
 
     // PHASE STEP IN LOCK
-    print("relock_step_ns", runs.relock_after_step(625e6, 800e-12) * 1e9);
+    complete &= section("phase step", [&] {
+        Worst step;
+        for (double reference : {500e6, 625e6, 800e6})
+            for (double delay : {800e-12, -800e-12})
+                step.add(runs.relock_after_step(reference, delay) * 1e9,
+                         std::to_string(int(reference / 1e6)) + " MHz, " + std::to_string(int(delay * 1e12)) + " ps");
+        std::fprintf(stderr, "phase step worst at %s\n", step.name.c_str());
+        print("relock_step_ns", step.value);
+    });
 
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     print("model_seconds_per_us", seconds / (runs.simulated_s() * 1e6));
-    return 0;
+    return complete ? 0 : 1;
 }
 
 int icp_table(const std::string& path) {

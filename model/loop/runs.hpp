@@ -22,6 +22,8 @@ constexpr int kEnable = 1, kStandby = 2;  // CTRL bits
 struct StartUp {
     int band;
     int icp;
+    bool locked;
+    bool band_fail;
 };
 
 struct Response {
@@ -76,12 +78,19 @@ public:
         return loop;
     }
 
+    // The band and code after the search, locked or not; LOCK's absence is reported
     StartUp start_up(double reference) {
         Record record;
-        auto loop = locked(reference, record);
-        const StartUp start{loop->outputs().band, loop->outputs().icp};
+        auto loop = std::make_unique<Loop>(p, verilated_logic());
+        watch(*loop, record);
+        loop->reset();
+        loop->start_reference(reference);
+        loop->write_register(0, kEnable);
+        const double timeout = loop->time_s() + 400e-6;
+        while (record.lock_time < 0 && loop->time_s() < timeout) loop->run_for(1e-6);
+        const LogicOutputs out = loop->outputs();
         account(*loop);
-        return start;
+        return {out.band, out.icp, record.lock_time >= 0, out.band_fail};
     }
 
     // Swept phase modulation of the reference at a fixed band and code, the loop started in lock
