@@ -166,17 +166,6 @@ void Loop::start_cycle_charge(double charge_c, double time) {
     pulse_end = time + std::fabs(charge_c) / sweep_current;
 }
 
-// Phases within a quarter of the sweep's period keep their time; the rest of the half period
-// is stretched or squeezed onto the sweep's, so every reference rate maps onto one whole period.
-double Loop::sweep_phase(double phase, double period) const {
-    const double sweep_half = 0.5 / params.detector_frequency_hz;
-    const double linear = 0.5 * sweep_half;
-    const double half = 0.5 * period;
-    if (std::fabs(phase) <= linear || half <= linear) return phase;
-    const double outer = linear + (std::fabs(phase) - linear) * (sweep_half - linear) / (half - linear);
-    return std::copysign(outer, phase);
-}
-
 // EVENTS
 
 void Loop::notify(LoopEvent::Kind kind, double time) {
@@ -204,7 +193,7 @@ void Loop::reference_rise(double time) {
         const double phase = fraction < 0.5 ? -fraction / frequency : (1 - fraction) / frequency;
         last_phase_error = phase;
         const ChargeCurve& curve = applied.arm ? params.armed : params.disarmed;
-        start_cycle_charge(curve.at(sweep_phase(phase, 1 / frequency)), time);
+        start_cycle_charge(curve.at(sweep_phase(phase, 1 / frequency, 1 / params.detector_frequency_hz)), time);
     }
     reference_rose = true;
     feedback_rose = false;

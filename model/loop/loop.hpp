@@ -120,7 +120,6 @@ private:
     void missing_reference(double time);
     bool pump_current_open() const;
     void start_cycle_charge(double charge_c, double time);
-    double sweep_phase(double phase, double period) const;
     FilterInputs filter_inputs() const;
     void notify(LoopEvent::Kind kind, double time);
 

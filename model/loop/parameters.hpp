@@ -1,6 +1,7 @@
 // The loop model's parameters: every value measured by a block bench at one corner.
 #pragma once
 
+#include <cmath>
 #include <istream>
 #include <map>
 #include <string>
@@ -17,6 +18,18 @@ struct ChargeCurve {
     double period_s() const { return (phase_s[1] - phase_s[0]) * double(phase_s.size()); }
     double at(double phase) const;  // linear, clamped to the measured ends
 };
+
+// Phase of a cycle at `period` on the curve measured at `sweep_period`. Phases within a quarter
+// of the sweep's period keep their time, since near lock the charge follows the pulse widths;
+// the rest of the half period is stretched or squeezed onto the sweep's.
+inline double sweep_phase(double phase, double period, double sweep_period) {
+    const double sweep_half = 0.5 * sweep_period;
+    const double linear = 0.5 * sweep_half;
+    const double half = 0.5 * period;
+    if (std::fabs(phase) <= linear || half <= linear) return phase;
+    const double outer = linear + (std::fabs(phase) - linear) * (sweep_half - linear) / (half - linear);
+    return std::copysign(outer, phase);
+}
 
 struct LoopParameters {
     std::string corner;

@@ -41,6 +41,13 @@ int main() {
     CHECK_NEAR(p.armed.at(-125e-12), -10e-15, 1e-21);
     CHECK(p.ring.bands() == 64);
 
+    // CURVE PHASE AT OTHER REFERENCE PERIODS
+    CHECK_NEAR(sweep_phase(-700e-12, 1.6e-9, 1.6e-9), -700e-12, 1e-18);
+    CHECK_NEAR(sweep_phase(300e-12, 1.25e-9, 1.6e-9), 300e-12, 1e-18);
+    CHECK_NEAR(sweep_phase(625e-12, 1.25e-9, 1.6e-9), 800e-12, 1e-18);
+    CHECK_NEAR(sweep_phase(-1000e-12, 2e-9, 1.6e-9), -800e-12, 1e-18);
+    CHECK_NEAR(sweep_phase(700e-12, 2e-9, 1.6e-9), 600e-12, 1e-18);
+
     // GARBLED FILES FAIL
     CHECK(rejects(without("filter_r")));
     CHECK(rejects(without("hold_delay")));
