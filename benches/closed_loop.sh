@@ -42,9 +42,12 @@ deck() {  # body title [preset]
 }
 
 # RING TABLE AND PRESET
+# The band that the search would choose at VPRESET, and the control voltage where it gives fref
 deck "$root/benches/ring.sp" "ring table" > ring_run.sp
 simulate ring_run.sp ring_run.log
-"$figures" preset ring_table.txt "$fref" > preset.txt
+vpreset=$(awk 'NR == 2 {print $1}' ring_preset.txt)
+[ -n "$vpreset" ] || { echo "closed_loop.sh: ring_preset.txt holds no preset voltage" >&2; exit 1; }
+"$figures" preset ring_table.txt "$vpreset" "$fref" > preset.txt
 band=$(awk '$1 == "band" {print $2}' preset.txt)
 vctrl=$(awk '$1 == "vctrl" {print $2}' preset.txt)
 

@@ -1,11 +1,15 @@
-* ring: tuning curves of every band, the wire-load ratio and the supply power
+* ring: tuning table of every band, the preset voltage, the standby charge, the wire-load ratio and the supply power
 
 .csparam supply={vdd}
 
-* SUPPLY AND CONTROLS
+* SUPPLIES
+* The bias block has its own source, so power_mw counts the ring alone.
 Vdd vdd 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+
+* CONTROLS
 Vctrl ctrl_source 0 pwl(0 0.85 1 0.85)
-Rctrl ctrl_source vctrl 1k
+Rctrl ctrl_source vctrl 250
 Cctrl vctrl 0 0.25p
 Vstby stby_source 0 pulse({vdd} 0 0.3n 50p 50p 1 2)
 Rstby stby_source stby 1k
@@ -36,26 +40,67 @@ Cload225 p225 0 10f
 Cload270 p270 0 10f
 Cload315 p315 0 10f
 
+* BIAS AND ITS LOADS
+* VPRESET is read from the bias block itself; the pump's reference diode and the search switch
+* load its two outputs.
+Rbias_stby bias_stby 0 1k
+Xbias bias_stby ib_cp vpreset vdd_bias 0 bias
+Xpump_diode ib_cp ib_cp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cpreset vpreset 0 50f
+
 .control
 set num_threads=1
-echo "band f_low_hz f_mid_hz f_high_hz" > ring_table.txt
 
-* TUNING CURVES
-* One run a band: it starts stopped and leaves standby at 0.3 ns, so the op point is a rest
-* state. VCTRL steps 0.45, 0.85, 1.25 V, each level settles for 1.3 ns and three cycles are
-* averaged. The band below gives the periods that size the windows, and band 0 starts from a
-* long guess. A crossing found after td= may lie up to one time step before td, hence the
-* 0.3 ns slack in the window checks.
-let periods = vector(3)
+* Only what the measures read is kept, because every vector operation in a control loop slows
+* with the number of vectors in the plot.
+save p0 p90 p180 p270 vctrl vpreset vdd#branch vctrl#branch
+
+* WORK VECTORS
+* Made before the first analysis, because a vector first made after one is lost with it.
+let grid = 0.25 + 0.1 * vector(13)
+let grid_count = 13
+let sample_v = vector(64)
+let sample_f = vector(64)
+let band_f = vector(13)
+let periods = vector(2)
 let periods[0] = 6n
-let periods[1] = 6n
-let periods[2] = 6n
-let settle = 1.3n
+let periods[1] = 5n
+let calibrated = 0
+let results = vector(4)
+let wire = 1
+let preset = 0.85
 let nearest = 0
 let nearest_error = 1e12
 let nearest_period = 1.6n
 let band = 0
-while band < 64
+let count = 0
+let index = 0
+let point = 0
+let edge = 0
+let level = 0
+let failures = 0
+let value = 0
+let lower = 0
+let upper = 0
+let lower_f = 0
+let upper_f = 0
+
+* PRESET VOLTAGE
+op
+let preset = v(vpreset)
+echo "vpreset_v" > ring_preset.txt
+echo "$&preset" >> ring_preset.txt
+destroy all
+
+* TUNING TABLE
+* One run a band, from standby: VCTRL waits at 0.1 V, then ramps to 1.7 V over about six cycles
+* and holds. Each rising edge of P0, P90, P180 and P270 after the first starts a one-cycle
+* frequency sample at the cycle's mean control voltage; the four phases' samples together are
+* interpolated onto the grid. Crossings are found from the vectors, because one meas a crossing
+* cost more than the simulation. The band below gives the periods that size the run, and band 0
+* is run twice, first from a guess.
+echo "band vctrl_v f_hz" > ring_table.txt
+while band lt 64
   let level5 = supply * (floor(band / 32) - 2 * floor(band / 64))
   let level4 = supply * (floor(band / 16) - 2 * floor(band / 32))
   let level3 = supply * (floor(band / 8) - 2 * floor(band / 16))
@@ -69,65 +114,137 @@ while band < 64
   alter vband1 dc = $&level1
   alter vband0 dc = $&level0
 
-  let mid_step = 0.7n + 5.5 * periods[0]
-  let mid_ramp = mid_step + 50p
-  let mid_from = mid_step + settle
-  let high_step = mid_from + 4.3 * periods[1]
-  let high_ramp = high_step + 50p
-  let high_from = high_step + settle
-  let stop = high_from + 4.3 * periods[2]
-  alter @vctrl[pwl] = [ 0 0.45 $&mid_step 0.45 $&mid_ramp 0.85 $&high_step 0.85 $&high_ramp 1.25 ]
-  let step = periods[2] / 50
+  let sample_from = 0.3n + 0.6 * periods[0]
+  let ramp_from = 0.3n + 1.5 * periods[0]
+  let ramp_to = ramp_from + 3 * (periods[0] + periods[1])
+  let stop = ramp_to + 1.6 * periods[1]
+  alter @vctrl[pwl] = [ 0 0.1 $&ramp_from 0.1 $&ramp_to 1.7 ]
+  let step = periods[1] / 50
   tran $&step $&stop 0 $&step
 
-  let low_start = -1
-  let low_finish = -1
-  let mid_start = -1
-  let mid_finish = -1
-  let high_start = -1
-  let high_finish = -1
-  meas tran low_start when v(p0)=0.9 rise=3
-  meas tran low_finish when v(p0)=0.9 rise=6
-  meas tran mid_start when v(p0)=0.9 rise=1 td=$&mid_from
-  meas tran mid_finish when v(p0)=0.9 rise=4 td=$&mid_from
-  meas tran high_start when v(p0)=0.9 rise=1 td=$&high_from
-  meas tran high_finish when v(p0)=0.9 rise=4 td=$&high_from
-  let low = 0
-  let mid = 0
-  let high = 0
-  if low_start > 0 & low_finish > low_start & low_finish < mid_step
-    let low = 3 / (low_finish - low_start)
-    let periods[0] = 1 / low
+  * rising crossings of 0.9 V, linearly interpolated, with VCTRL at each
+  let last = length(time) - 2
+  let next = last + 1
+  let t0 = time[0,$&last]
+  let t1 = time[1,$&next]
+  let control = v(vctrl)
+  let c0 = control[0,$&last]
+  let c1 = control[1,$&next]
+  let any = 0 * t0
+  foreach phase p0 p90 p180 p270
+    let wave = v($phase)
+    let a0_$phase = wave[0,$&last] - 0.9
+    let a1_$phase = wave[1,$&next] - 0.9
+    let up_$phase = (a0_$phase lt 0) * (a1_$phase ge 0)
+    let any = any + up_$phase
+    let previous_$phase = 0
+    let held_$phase = 0
   end
-  if mid_start > mid_from - 0.3n & mid_finish > mid_start & mid_finish < high_step
-    let mid = 3 / (mid_finish - mid_start)
-    let periods[1] = 1 / mid
+
+  * one sample a cycle and phase: frequency, and VCTRL averaged over the cycle's two edges
+  let count = 0
+  let index = 0
+  while index le last
+    if any[index] gt 0 & t1[index] ge sample_from
+      foreach phase p0 p90 p180 p270
+        let flags = up_$phase
+        let below = a0_$phase
+        let above = a1_$phase
+        if flags[index] gt 0
+          let fraction = (0 - below[index]) / (above[index] - below[index])
+          let edge = t0[index] + fraction * (t1[index] - t0[index])
+          let level = c0[index] + fraction * (c1[index] - c0[index])
+          if previous_$phase gt 0 & count lt 64
+            let sample_v[count] = (level + held_$phase) / 2
+            let sample_f[count] = 1 / (edge - previous_$phase)
+            let count = count + 1
+          end
+          let previous_$phase = edge
+          let held_$phase = level
+        end
+      end
+    end
+    let index = index + 1
   end
-  if high_start > high_from - 0.3n & high_finish > high_start
-    let high = 3 / (high_finish - high_start)
-    let periods[2] = 1 / high
+
+  * nearest sample below and above each grid point
+  let failures = 0
+  let point = 0
+  while point lt grid_count
+    let lower = -1
+    let upper = 9
+    let lower_f = 0
+    let upper_f = 0
+    let index = 0
+    while index lt count
+      if sample_v[index] le grid[point] & sample_v[index] gt lower
+        let lower = sample_v[index]
+        let lower_f = sample_f[index]
+      end
+      if sample_v[index] gt grid[point] & sample_v[index] lt upper
+        let upper = sample_v[index]
+        let upper_f = sample_f[index]
+      end
+      let index = index + 1
+    end
+    let band_f[point] = 0
+    if lower gt 0 & upper lt 9
+      let band_f[point] = lower_f + (upper_f - lower_f) * (grid[point] - lower) / (upper - lower)
+    else
+      let failures = failures + 1
+    end
+    let point = point + 1
   end
-  if abs(mid - 625e6) < nearest_error
-    let nearest = band
-    let nearest_error = abs(mid - 625e6)
-    let nearest_period = periods[1]
+
+  * A band with a grid point that no samples bracket is written as 0 Hz, which the table's
+  * reader rejects.
+  if failures gt 0
+    let band_f = 0 * band_f
   end
-  echo "$&band $&low $&mid $&high" >> ring_table.txt
+  let point = 0
+  if calibrated = 0
+    let point = grid_count
+  end
+  while point lt grid_count
+    let level = grid[point]
+    let value = band_f[point]
+    echo "$&band $&level $&value" >> ring_table.txt
+    let point = point + 1
+  end
+
+  if band_f[0] gt 0 & band_f[12] gt 0
+    let periods[0] = 1 / band_f[0]
+    let periods[1] = 1 / band_f[12]
+  end
+
+  * frequency at the preset voltage, for the band the search would choose
+  let point = floor((preset - 0.25) / 0.1)
+  if point ge 0 & point lt grid_count - 1
+    let value = band_f[point] + (band_f[point + 1] - band_f[point]) * (preset - grid[point]) / 0.1
+    if abs(value - 625e6) lt nearest_error
+      let nearest = band
+      let nearest_error = abs(value - 625e6)
+      let nearest_period = 1 / value
+    end
+  end
   destroy all
-  let band = band + 1
+  if calibrated = 1
+    let band = band + 1
+  end
+  let calibrated = 1
 end
 
-* WIRE RATIO AND POWER
-* The band nearest 625 MHz at mid control, loaded and bare
+* WIRE RATIO, POWER AND STANDBY CHARGE
+* The band the search would choose for 625 MHz, VCTRL at the preset voltage, loaded and bare.
+* The loaded run also gives the charge that the ring takes from VCTRL on leaving standby: what
+* the control source gave, less what its capacitor lost, up to the seventh rising edge.
 let level5 = supply * (floor(nearest / 32) - 2 * floor(nearest / 64))
 let level4 = supply * (floor(nearest / 16) - 2 * floor(nearest / 32))
 let level3 = supply * (floor(nearest / 8) - 2 * floor(nearest / 16))
 let level2 = supply * (floor(nearest / 4) - 2 * floor(nearest / 8))
 let level1 = supply * (floor(nearest / 2) - 2 * floor(nearest / 4))
 let level0 = supply * (nearest - 2 * floor(nearest / 2))
-let results = vector(3)
-let wire = 1
-while wire >= 0
+while wire ge 0
   alterparam ring_wire = $&wire
   reset
   alter vband5 dc = $&level5
@@ -136,7 +253,7 @@ while wire >= 0
   alter vband2 dc = $&level2
   alter vband1 dc = $&level1
   alter vband0 dc = $&level0
-  alter @vctrl[pwl] = [ 0 0.85 1 0.85 ]
+  alter @vctrl[pwl] = [ 0 $&preset 1 $&preset ]
   let step = nearest_period / 50
   let stop = 0.5n + 7.6 * nearest_period
   tran $&step $&stop 0 $&step
@@ -145,11 +262,15 @@ while wire >= 0
   meas tran start when v(p0)=0.9 rise=3
   meas tran finish when v(p0)=0.9 rise=7
   let results[wire] = 0
-  if start > 0 & finish > start
+  if start gt 0 & finish gt start
     let results[wire] = 4 / (finish - start)
     if wire = 1
-      meas tran supply_current avg i(vdd) from=start to=finish
+      meas tran supply_current avg i(vdd) from=$&start to=$&finish
       let results[2] = -supply_current * supply
+      meas tran source_charge integ i(vctrl) from=0 to=$&finish
+      meas tran control_start find v(vctrl) at=0
+      meas tran control_finish find v(vctrl) at=$&finish
+      let results[3] = -source_charge + 0.25p * (control_start - control_finish)
     end
   end
   destroy all
@@ -159,8 +280,12 @@ echo "band f_loaded_hz f_bare_hz" > ring_wire.txt
 let loaded = results[1]
 let bare = results[0]
 echo "$&nearest $&loaded $&bare" >> ring_wire.txt
+let standby_fc = results[3] * 1e15
+echo "charge_fc" > ring_standby.txt
+echo "$&standby_fc" >> ring_standby.txt
 let power_mw = results[2] * 1e3
 let band_625 = nearest
-print band_625 power_mw
+let vpreset_v = preset
+print band_625 power_mw vpreset_v standby_fc
 .endc
 .end

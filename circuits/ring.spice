@@ -12,12 +12,14 @@ XSDP STOP STBYB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XSDN STOP STBYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CONTROL GATE
-* The control footers take VCTRL through a transmission gate, and are pulled off in standby
-* because the stopped stage must have no path to either rail.
-XTGN VCTRL STBYB VC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; carries no current, only gate charge
-XTGP VCTRL STOP VC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XVCO VC STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Cwire_vc VC VSS {ring_wire*5f} ; control line along the four stages
+* Seven control footers sit on VCTRL through standby, so leaving it takes no charge from the
+* filter. Only stage 0's B-half footer must be off while B0 is clamped high, so it alone takes
+* VCTRL through a transmission gate and is pulled off in standby.
+XTGN VCTRL STBYB VC0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; carries no current, only gate charge
+XTGP VCTRL STOP VC0 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XVCO VC0 STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwire_vc VCTRL VSS {ring_wire*5f} ; control line along the four stages
+Cwire_vc0 VC0 VSS {ring_wire*1f}  ; local to stage 0
 
 * BAND DRIVERS
 XD5P SW5 BAND5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds eight switch gates against the ring's coupling
@@ -36,9 +38,9 @@ XD0N SW0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * STAGES
 * The loop closes crossed into stage 0. In standby stage 0 loses its A pull-up and its B
 * pull-down and is clamped to A0 low, B0 high; the other stages settle from it.
-X0 B3 A3 A0 B0 P180 P0 VC STOP STBYB STOP STBYB SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
-X1 A0 B0 A1 B1 P45 P225 VC VSS VDD VSS VDD SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
-X2 A1 B1 A2 B2 P270 P90 VC VSS VDD VSS VDD SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
-X3 A2 B2 A3 B3 P135 P315 VC VSS VDD VSS VDD SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
+X0 B3 A3 A0 B0 P180 P0 VCTRL VC0 STOP STBYB STOP STBYB SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
+X1 A0 B0 A1 B1 P45 P225 VCTRL VCTRL VSS VDD VSS VDD SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
+X2 A1 B1 A2 B2 P270 P90 VCTRL VCTRL VSS VDD VSS VDD SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
+X3 A2 B2 A3 B3 P135 P315 VCTRL VCTRL VSS VDD VSS VDD SW5 SW4 SW3 SW2 SW1 SW0 VDD VSS ring_stage
 
 .ends ring

@@ -50,6 +50,25 @@ Ring
   run failed under sign-off. It is made before the first ``tran``.
 - The wire ratio was 0.806 with 18 fF after the core was strengthened. Each node now carries
   20 fF of estimated wire.
+- Band 63 gave only 786 MHz at ss with VCTRL at VPRESET (0.808 V), so a band search for 800 MHz
+  ended on the top code. VCTRL tunes only the falling edge, and the pull-up's series header, twice
+  the inverter's width, slowed the rising edge of every band. The header is now three times the
+  inverter (17.4 um): band 63 gives 835 MHz at ss and VPRESET, band 0 gives 477 MHz at ff, and the
+  smallest span at ff rose from 8.3% to 9.4%.
+- Leaving standby the ring took about 55 fC from VCTRL, because all eight control footers had their
+  gates pulled to ground in standby and recharged from the filter. Only stage 0's B-half footer
+  must be off while B0 is clamped high. The other seven now stay on VCTRL, and the charge fell to
+  11 to 13 fC (ss, tt, ff), which the bench writes for the model.
+- Three control voltages put a 3:1 change of gain at the lock point, so the table has 13 points
+  from 0.25 to 1.45 V. Measured at steady levels this took four times as long. Each band now runs
+  one control ramp of about six cycles, and every rising edge of four phases gives a one-cycle
+  sample, interpolated onto the grid.
+- The first ramp deck measured each crossing with ``meas`` and took longer than the old deck,
+  because every vector operation slowed with the hundreds of vectors saved from the ring. The deck
+  saves only the phases and the control and supply nodes, and finds the crossings from the vectors.
+- The first band's run is sized from a guess. A guess shorter than ss's period asked for a crossing
+  that did not exist, and the failed ``meas`` would void the run. Band 0 is now run twice, first
+  from long guesses, and no measure of the table can fail.
 
 Detector and pump
 -----------------

@@ -24,12 +24,13 @@ def read(path):
 
 def tuning(run, out, title):
     table = read(f"{run}/ring_table.txt")
-    control = [0.45, 0.85, 1.25]
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for i, band in enumerate(table["band"]):
-        freqs = [table[name][i] / 1e6 for name in ("f_low_hz", "f_mid_hz", "f_high_hz")]
-        axes.plot(control, freqs, color=plt.cm.viridis(band / 63), linewidth=0.8)
+    for band in np.unique(table["band"]):
+        rows = table["band"] == band
+        axes.plot(table["vctrl_v"][rows], table["f_hz"][rows] / 1e6, color=plt.cm.viridis(band / 63), linewidth=0.8)
     axes.axhspan(500, 800, color="0.9", zorder=0, label="500 to 800 MHz")
+    preset = read(f"{run}/ring_preset.txt")["vpreset_v"][0]
+    axes.axvline(preset, color="0.4", linewidth=0.6, linestyle="--", label=f"VPRESET {preset:.3f} V")
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("frequency (MHz)")
     axes.set_title(title, fontsize=9)

@@ -1,4 +1,4 @@
-// loop_figures preset RING_TABLE FREF_HZ          -> band and control voltage for the preset
+// loop_figures preset RING_TABLE VPRESET_V FREF_HZ -> band and control voltage for the preset
 // loop_figures start WAVE FREF_HZ VDD AFTER_S      -> reference delay for a quarter-period error
 // loop_figures lock WAVE FREF_HZ VDD START_S       -> the loop bench's figures
 #include <cstdio>
@@ -20,8 +20,8 @@ double number(const char* text) {
 
 int run(int argc, char** argv) {
     const std::string mode = argc > 1 ? argv[1] : "";
-    if (mode == "preset" && argc == 4) {
-        const Preset preset = choose_preset(band_rows(read_table(argv[2])), number(argv[3]));
+    if (mode == "preset" && argc == 5) {
+        const Preset preset = choose_preset(read_ring_table(argv[2]), number(argv[3]), number(argv[4]));
         std::printf("band %d\nvctrl %.4f\n", preset.band, preset.vctrl);
         return 0;
     }
@@ -50,7 +50,7 @@ int run(int argc, char** argv) {
             std::fprintf(stderr, "loop_figures: the phase error never settled within 10 ps of its final mean\n");
         return 0;
     }
-    std::fprintf(stderr, "usage: loop_figures preset TABLE FREF | start WAVE FREF VDD AFTER | lock WAVE FREF VDD START\n");
+    std::fprintf(stderr, "usage: loop_figures preset TABLE VPRESET FREF | start WAVE FREF VDD AFTER | lock WAVE FREF VDD START\n");
     return 2;
 }
 

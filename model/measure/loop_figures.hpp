@@ -7,54 +7,27 @@
 #include <stdexcept>
 #include <vector>
 
+#include "ring_table.hpp"
 #include "waveform.hpp"
 
 namespace chequad {
 
 // PRESET FROM THE RING'S TABLE
 
-struct BandRow {
-    int band;
-    double f_low_hz;   // control at 0.45 V
-    double f_mid_hz;   // control at 0.85 V
-    double f_high_hz;  // control at 1.25 V
-};
-
 struct Preset {
     int band;
     double vctrl;
 };
 
-inline constexpr double kControlLow = 0.45;
-inline constexpr double kControlMid = 0.85;
-inline constexpr double kControlHigh = 1.25;
-
-inline std::vector<BandRow> band_rows(const Table& table) {
-    const auto& band = table.column("band");
-    const auto& low = table.column("f_low_hz");
-    const auto& mid = table.column("f_mid_hz");
-    const auto& high = table.column("f_high_hz");
-    std::vector<BandRow> rows;
-    for (size_t i = 0; i < table.rows(); ++i) rows.push_back({int(std::lround(band[i])), low[i], mid[i], high[i]});
-    return rows;
-}
-
-// The band search ends on the band whose mid-control frequency lies nearest the reference; the
-// control voltage is then where that band's piecewise-linear tuning curve gives the reference.
-inline Preset choose_preset(const std::vector<BandRow>& rows, double fref_hz) {
-    if (rows.empty()) throw std::runtime_error("empty ring table");
-    const BandRow* best = nullptr;
-    for (const auto& row : rows) {
-        if (!(row.f_low_hz > 0 && row.f_mid_hz > row.f_low_hz && row.f_high_hz > row.f_mid_hz))
-            throw std::runtime_error("band " + std::to_string(row.band) + " does not rise with control");
-        if (!best || std::fabs(row.f_mid_hz - fref_hz) < std::fabs(best->f_mid_hz - fref_hz)) best = &row;
-    }
-    double vctrl;
-    if (fref_hz <= best->f_mid_hz)
-        vctrl = kControlLow + (kControlMid - kControlLow) * (fref_hz - best->f_low_hz) / (best->f_mid_hz - best->f_low_hz);
-    else
-        vctrl = kControlMid + (kControlHigh - kControlMid) * (fref_hz - best->f_mid_hz) / (best->f_high_hz - best->f_mid_hz);
-    return {best->band, std::clamp(vctrl, kControlLow, kControlHigh)};
+// The band search holds VCTRL at VPRESET and ends on the band whose frequency there lies nearest
+// the reference; the loop then settles where that band gives the reference.
+inline Preset choose_preset(const RingTable& ring, double vpreset, double fref_hz) {
+    if (ring.bands() == 0) throw std::runtime_error("empty ring table");
+    int best = 0;
+    for (int code = 1; code < int(ring.bands()); ++code)
+        if (std::fabs(ring.frequency_hz(code, vpreset) - fref_hz) < std::fabs(ring.frequency_hz(best, vpreset) - fref_hz))
+            best = code;
+    return {best, ring.control_for(best, fref_hz)};
 }
 
 // PHASE ERROR AT THE DETECTOR

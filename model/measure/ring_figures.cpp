@@ -20,8 +20,13 @@ int main() {
     try {
         const std::string table_path = std::string(folder) + "/ring_table.txt";
         const std::string wire_path = std::string(folder) + "/ring_wire.txt";
-        const Bands bands = bands_from_table(read_table(table_path), table_path);
+        const std::string preset_path = std::string(folder) + "/ring_preset.txt";
+        const std::string standby_path = std::string(folder) + "/ring_standby.txt";
+        const RingTable ring = read_ring_table(table_path);
+        const Bands bands = bands_at_control(ring);
         const WireRun wire = wire_from_table(read_table(wire_path), wire_path);
+        const double vpreset = preset_from_table(read_table(preset_path), preset_path);
+        const double standby_fc = single_value(read_table(standby_path), "charge_fc", standby_path);
 
         print("f_low_mhz", lowest_mhz(bands));
         print("f_high_mhz", highest_mhz(bands));
@@ -33,6 +38,10 @@ int main() {
         print("kvco_max_mhz_per_v", kvco_max_mhz_per_v(bands));
         print("kvco_625_mhz_per_v", kvco_mhz_per_v(bands, band_for_typical(bands)));
         print("wire_ratio", wire_ratio(wire));
+        print("vpreset_v", vpreset);
+        print("f_top_preset_mhz", top_at_preset_mhz(ring, vpreset));
+        print("f_bottom_preset_mhz", bottom_at_preset_mhz(ring, vpreset));
+        print("standby_charge_fc", standby_fc);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "ring_figures: %s\n", error.what());
         return 1;

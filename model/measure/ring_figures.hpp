@@ -8,12 +8,16 @@
 #include <string>
 #include <vector>
 
+#include "ring_table.hpp"
 #include "waveform.hpp"
 
 namespace chequad {
 
 constexpr double control_low = 0.45;   // V
+constexpr double control_mid = 0.85;   // V
 constexpr double control_high = 1.25;  // V
+constexpr double table_low = 0.25;     // V, the ring table's required span
+constexpr double table_high = 1.45;    // V
 constexpr double window_low = 500e6;   // Hz, the output range every corner must cover
 constexpr double window_high = 800e6;  // Hz
 constexpr double typical_output = 625e6;
@@ -144,16 +148,43 @@ inline void require_columns(const Table& table, const std::vector<std::string>& 
     }
 }
 
-inline Bands bands_from_table(const Table& table, const std::string& origin) {
-    require_columns(table, {"band", "f_low_hz", "f_mid_hz", "f_high_hz"}, origin);
-    if (table.rows() != static_cast<size_t>(band_count))
-        throw std::runtime_error(origin + ": " + std::to_string(table.rows()) + " bands, not 64");
-    const auto& codes = table.column("band");
-    for (size_t b = 0; b < codes.size(); ++b)
-        if (codes[b] != static_cast<double>(b)) throw std::runtime_error(origin + ": band codes out of order");
-    Bands bands{table.column("f_low_hz"), table.column("f_mid_hz"), table.column("f_high_hz")};
+// The band plan at the low end, middle and high end of the control range
+inline Bands bands_at_control(const RingTable& ring) {
+    if (ring.bands() != static_cast<size_t>(band_count))
+        throw std::runtime_error("ring table has " + std::to_string(ring.bands()) + " bands, not 64");
+    if (!(ring.vctrl_v.front() <= table_low && ring.vctrl_v.back() >= table_high))
+        throw std::runtime_error("ring table does not span 0.25 to 1.45 V");
+    Bands bands;
+    for (size_t b = 0; b < ring.bands(); ++b) {
+        bands.low.push_back(ring.frequency_hz(int(b), control_low));
+        bands.mid.push_back(ring.frequency_hz(int(b), control_mid));
+        bands.high.push_back(ring.frequency_hz(int(b), control_high));
+    }
     check_bands(bands);
     return bands;
+}
+
+// PRESET MARGIN
+// The band search holds VCTRL at VPRESET, so the end bands are judged there.
+inline double top_at_preset_mhz(const RingTable& ring, double vpreset) {
+    return ring.frequency_hz(int(ring.bands()) - 1, vpreset) / 1e6;
+}
+
+inline double bottom_at_preset_mhz(const RingTable& ring, double vpreset) {
+    return ring.frequency_hz(0, vpreset) / 1e6;
+}
+
+// One number under one named column, in a file of one row
+inline double single_value(const Table& table, const std::string& name, const std::string& origin) {
+    require_columns(table, {name}, origin);
+    if (table.rows() != 1) throw std::runtime_error(origin + ": expected one row");
+    return table.column(name)[0];
+}
+
+inline double preset_from_table(const Table& table, const std::string& origin) {
+    const double vpreset = single_value(table, "vpreset_v", origin);
+    if (!(vpreset > 0 && vpreset < 2)) throw std::runtime_error(origin + ": no preset voltage");
+    return vpreset;
 }
 
 inline WireRun wire_from_table(const Table& table, const std::string& origin) {

@@ -19,25 +19,32 @@ std::vector<double> edges(double first, double period, int count, double (*offse
 int main() {
     const double period = 1.6e-9;
 
-    // PRESET: nearest mid frequency wins, in either table order
-    std::vector<BandRow> rows{{10, 560e6, 600e6, 640e6}, {11, 590e6, 630e6, 670e6}, {12, 620e6, 660e6, 700e6}};
-    Preset preset = choose_preset(rows, 625e6);
-    CHECK(preset.band == 11);
-    CHECK_NEAR(preset.vctrl, 0.85 - 0.4 * 5.0 / 40.0, 1e-9);
-    std::vector<BandRow> reversed(rows.rbegin(), rows.rend());
-    CHECK(choose_preset(reversed, 625e6).band == 11);
-    CHECK(choose_preset(rows, 655e6).band == 12);
-    CHECK_NEAR(choose_preset(rows, 655e6).vctrl, 0.85 - 0.4 * 5.0 / 40.0, 1e-9);
-    CHECK_NEAR(choose_preset(rows, 605e6).vctrl, 0.85 + 0.4 * 5.0 / 40.0, 1e-9);
-    CHECK_NEAR(choose_preset(rows, 900e6).vctrl, 1.25, 1e-12);
-    std::vector<BandRow> falling{{3, 640e6, 600e6, 560e6}};
-    CHECK(check::throws([&] { choose_preset(falling, 600e6); }));
-    CHECK(check::throws([] { choose_preset({}, 600e6); }));
-
-    std::istringstream table_text("band f_low_hz f_mid_hz f_high_hz\n0 3.5e8 3.8e8 4.1e8\n1 3.6e8 3.9e8 4.2e8\n");
-    CHECK(band_rows(parse_table(table_text, "table")).size() == 2);
-    std::istringstream wrong_header("code f_low_hz f_mid_hz f_high_hz\n0 3.5e8 3.8e8 4.1e8\n");
-    CHECK(check::throws([&] { band_rows(parse_table(wrong_header, "wrong")); }));
+    // PRESET: the band nearest the reference at VPRESET wins, then its control voltage for it.
+    // Bands 10 to 12 rise 100 MHz/V; at 0.85 V they give 600, 630 and 660 MHz.
+    std::istringstream table_text(
+        "band vctrl_v f_hz\n"
+        "10 0.45 560e6\n10 0.85 600e6\n10 1.25 640e6\n"
+        "11 0.45 590e6\n11 0.85 630e6\n11 1.25 670e6\n"
+        "12 0.45 620e6\n12 0.85 660e6\n12 1.25 700e6\n");
+    std::istringstream shifted_text(
+        "band vctrl_v f_hz\n"
+        "0 0.45 560e6\n0 0.85 600e6\n0 1.25 640e6\n"
+        "1 0.45 590e6\n1 0.85 630e6\n1 1.25 670e6\n"
+        "2 0.45 620e6\n2 0.85 660e6\n2 1.25 700e6\n");
+    CHECK(check::throws([&] { ring_table(parse_table(table_text, "table"), "table"); }));
+    const RingTable ring = ring_table(parse_table(shifted_text, "table"), "table");
+    Preset preset = choose_preset(ring, 0.85, 625e6);
+    CHECK(preset.band == 1);
+    CHECK_NEAR(preset.vctrl, 0.85 - 0.05, 1e-9);
+    // Judged at VPRESET, not mid control: at 1.05 V the bands give 620, 650 and 680 MHz
+    CHECK(choose_preset(ring, 1.05, 625e6).band == 0);
+    CHECK(choose_preset(ring, 1.05, 645e6).band == 1);
+    CHECK(choose_preset(ring, 0.85, 655e6).band == 2);
+    CHECK_NEAR(choose_preset(ring, 0.85, 655e6).vctrl, 0.85 - 0.05, 1e-9);
+    CHECK_NEAR(choose_preset(ring, 0.85, 605e6).vctrl, 0.85 + 0.05, 1e-9);
+    // A reference that the chosen band never reaches has no control voltage
+    CHECK(check::throws([&] { choose_preset(ring, 0.85, 900e6); }));
+    CHECK(check::throws([&] { choose_preset(ring, 1.3, 625e6); }));
 
     // PHASE ERROR: a lag is positive, a lead negative
     const auto ref = edges(1e-9, period, 300);

@@ -13,14 +13,20 @@ static Bands mhz(const std::vector<double>& low, const std::vector<double>& mid,
     return bands;
 }
 
-static std::string full_table(double scale) {
+// Every band rises 12.5% of its mid frequency per volt, so 0.45 V gives 0.95 and 1.25 V 1.05 of it.
+static std::string full_table(double scale, double from = 0.25, double to = 1.45, int bands = band_count) {
     std::ostringstream text;
-    text << "band f_low_hz f_mid_hz f_high_hz\n";
-    for (int b = 0; b < band_count; ++b) {
+    text << "band vctrl_v f_hz\n";
+    for (int b = 0; b < bands; ++b) {
         const double mid = scale * (300e6 + 10e6 * b);
-        text << b << " " << 0.95 * mid << " " << mid << " " << 1.05 * mid << "\n";
+        for (double v = from; v < to + 0.05; v += 0.1) text << b << " " << v << " " << mid * (1 + 0.125 * (v - 0.85)) << "\n";
     }
     return text.str();
+}
+
+static RingTable ring_of(const std::string& text) {
+    std::istringstream in(text);
+    return ring_table(parse_table(in, "case"), "case");
 }
 
 int main() {
@@ -91,37 +97,46 @@ int main() {
     CHECK_NEAR(wire_ratio({40, 500e6, 625e6}), 0.8, 1e-12);
     CHECK(check::throws([] { wire_ratio({40, 0, 625e6}); }));
 
-    // FILES: a whole table parses; a short, garbled, misnamed or failed one must not
-    std::istringstream good(full_table(1));
-    const Bands parsed = bands_from_table(parse_table(good, "good"), "good");
+    // FILES: a whole table gives the band plan at 0.45, 0.85 and 1.25 V
+    const RingTable whole = ring_of(full_table(1));
+    const Bands parsed = bands_at_control(whole);
     CHECK(parsed.size() == 64);
     CHECK_NEAR(lowest_mhz(parsed), 285, 1e-6);
     CHECK_NEAR(highest_mhz(parsed), 1.05 * 930, 1e-6);
+    CHECK_NEAR(parsed.mid[10] / 1e6, 400, 1e-6);
+    CHECK_NEAR(kvco_mhz_per_v(parsed, 10), 0.125 * 400, 1e-6);
 
-    std::string short_text = full_table(1);
-    short_text.erase(short_text.rfind("63 "));
-    std::istringstream short_table(short_text);
-    CHECK(check::throws([&] { bands_from_table(parse_table(short_table, "short"), "short"); }));
+    // Too few bands, or a table that stops at the control range's ends, must fail
+    CHECK(check::throws([] { bands_at_control(ring_of(full_table(1, 0.25, 1.45, 63))); }));
+    CHECK(check::throws([] { bands_at_control(ring_of(full_table(1, 0.45, 1.25))); }));
+    CHECK(check::throws([] { bands_at_control(ring_of(full_table(1, 0.25, 1.25))); }));
 
     std::string garbled_text = full_table(1);
-    garbled_text.replace(garbled_text.find("\n5 ") + 3, 4, "nan ");
-    std::istringstream garbled(garbled_text);
-    CHECK(check::throws([&] { bands_from_table(parse_table(garbled, "garbled"), "garbled"); }));
+    garbled_text.replace(garbled_text.find("\n5 0.35 ") + 9, 4, "nan ");
+    CHECK(check::throws([&] { ring_of(garbled_text); }));
 
-    std::string misnamed_text = full_table(1);
-    misnamed_text.replace(0, 4, "code");
-    std::istringstream misnamed(misnamed_text);
-    CHECK(check::throws([&] { bands_from_table(parse_table(misnamed, "misnamed"), "misnamed"); }));
+    // PRESET MARGIN: band 63 and band 0 at VPRESET, not at the control range's ends
+    CHECK_NEAR(top_at_preset_mhz(whole, 0.85), 930, 1e-6);
+    CHECK_NEAR(bottom_at_preset_mhz(whole, 0.85), 300, 1e-6);
+    CHECK_NEAR(top_at_preset_mhz(whole, 1.05), 930 * 1.025, 1e-6);
+    CHECK_NEAR(bottom_at_preset_mhz(whole, 0.65), 300 * 0.975, 1e-6);
+    CHECK(check::throws([&] { top_at_preset_mhz(whole, 1.5); }));
 
-    std::string swapped_text = full_table(1);
-    swapped_text.replace(swapped_text.find("\n5 "), 3, "\n6 ");
-    std::istringstream swapped(swapped_text);
-    CHECK(check::throws([&] { bands_from_table(parse_table(swapped, "swapped"), "swapped"); }));
+    std::istringstream preset("vpreset_v\n0.8507\n");
+    CHECK_NEAR(preset_from_table(parse_table(preset, "preset"), "preset"), 0.8507, 1e-12);
+    std::istringstream preset_misnamed("vctrl_v\n0.8507\n");
+    CHECK(check::throws([&] { preset_from_table(parse_table(preset_misnamed, "preset"), "preset"); }));
+    std::istringstream preset_two_rows("vpreset_v\n0.85\n0.86\n");
+    CHECK(check::throws([&] { preset_from_table(parse_table(preset_two_rows, "preset"), "preset"); }));
+    std::istringstream preset_zero("vpreset_v\n0\n");
+    CHECK(check::throws([&] { preset_from_table(parse_table(preset_zero, "preset"), "preset"); }));
 
-    std::istringstream failed(full_table(1) + "");
-    Table failed_table = parse_table(failed, "failed");
-    failed_table.columns[2][10] = 0;
-    CHECK(check::throws([&] { bands_from_table(failed_table, "failed"); }));
+    // STANDBY CHARGE: one named value, signed
+    std::istringstream charge("charge_fc\n-3.5\n");
+    CHECK_NEAR(single_value(parse_table(charge, "charge"), "charge_fc", "charge"), -3.5, 1e-12);
+    std::istringstream charge_garbled("charge_fc\nfailed\n");
+    CHECK(check::throws([&] { parse_table(charge_garbled, "charge"); }));
+    CHECK(check::throws([] { read_table("/nonexistent/ring_standby.txt"); }));
 
     std::istringstream wire("band f_loaded_hz f_bare_hz\n40 6.2e8 7.8e8\n");
     const WireRun run = wire_from_table(parse_table(wire, "wire"), "wire");
