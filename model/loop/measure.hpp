@@ -17,29 +17,38 @@ struct SineFit {
     double phase_rad;  // value = offset + amplitude sin(w t + phase)
 };
 
-// Least squares of offset + a sin(w t) + b cos(w t); the samples should span whole periods.
+// Least squares of offset + drift t + a sin(w t) + b cos(w t); the samples should span whole
+// periods. The drift term takes up what is left of a slow settling.
 inline SineFit fit_sine(const std::vector<double>& time, const std::vector<double>& value, double frequency_hz) {
     if (time.size() != value.size()) throw std::runtime_error("sine fit: times and values differ in length");
     if (time.size() < 8) throw std::runtime_error("sine fit: fewer than eight samples");
     const double w = 2 * M_PI * frequency_hz;
-    // normal equations of (1, sin, cos)
-    double m[3][4] = {};
+    const double origin = time.front(), span = time.back() - time.front();
+    if (!(span > 0)) throw std::runtime_error("sine fit: the samples span no time");
+    // normal equations of (1, t, sin, cos), t scaled to the span
+    constexpr int n = 4;
+    double m[n][n + 1] = {};
     for (size_t i = 0; i < time.size(); ++i) {
-        const double basis[3] = {1, std::sin(w * time[i]), std::cos(w * time[i])};
-        for (int r = 0; r < 3; ++r) {
-            for (int c = 0; c < 3; ++c) m[r][c] += basis[r] * basis[c];
-            m[r][3] += basis[r] * value[i];
+        const double basis[n] = {1, (time[i] - origin) / span, std::sin(w * time[i]), std::cos(w * time[i])};
+        for (int r = 0; r < n; ++r) {
+            for (int c = 0; c < n; ++c) m[r][c] += basis[r] * basis[c];
+            m[r][n] += basis[r] * value[i];
         }
     }
-    for (int pivot = 0; pivot < 3; ++pivot) {
-        if (std::fabs(m[pivot][pivot]) < 1e-30) throw std::runtime_error("sine fit: samples do not determine the sine");
-        for (int r = 0; r < 3; ++r) {
+    for (int pivot = 0; pivot < n; ++pivot) {
+        int best = pivot;
+        for (int r = pivot + 1; r < n; ++r)
+            if (std::fabs(m[r][pivot]) > std::fabs(m[best][pivot])) best = r;
+        for (int c = 0; c <= n; ++c) std::swap(m[pivot][c], m[best][c]);
+        if (std::fabs(m[pivot][pivot]) < 1e-12 * double(time.size()))
+            throw std::runtime_error("sine fit: samples do not determine the sine");
+        for (int r = 0; r < n; ++r) {
             if (r == pivot) continue;
             const double factor = m[r][pivot] / m[pivot][pivot];
-            for (int c = 0; c < 4; ++c) m[r][c] -= factor * m[pivot][c];
+            for (int c = 0; c <= n; ++c) m[r][c] -= factor * m[pivot][c];
         }
     }
-    const double a = m[1][3] / m[1][1], b = m[2][3] / m[2][2];
+    const double a = m[2][n] / m[2][2], b = m[3][n] / m[3][3];
     return {std::hypot(a, b), std::atan2(b, a)};
 }
 

@@ -17,6 +17,7 @@ constexpr double kControlLow = 0.45;   // control range of the ring
 constexpr double kControlHigh = 1.25;
 constexpr double kModulation = 5e-12;  // reference phase modulation, inside the detector's linear band
 constexpr double kRelockLimit = 20e-12;
+constexpr double kLowestModulation = 20e3;  // a bandwidth below this is not measured
 constexpr int kEnable = 1, kStandby = 2;  // CTRL bits
 
 struct StartUp {
@@ -115,18 +116,28 @@ public:
         });
         loop.run_for(1e-6);
 
-        std::vector<double> frequency, gain_db;
-        for (int step = 0; step <= 24; ++step) {
-            const double fm = 2e6 * std::pow(2.0, step / 4.0);
+        // one point: settle, then fit whole modulation periods
+        auto gain_at = [&](double fm) {
             loop.modulate_reference_phase(kModulation, fm);
-            loop.run_for(0.3e-6);
+            loop.run_for(std::max(0.3e-6, 1 / fm));
             times.clear(), delays.clear();
             recording = true;
             loop.run_for(std::ceil(std::max(0.4e-6, 2 / fm) * fm) / fm);
             recording = false;
-            const SineFit fit = fit_sine(times, delays, fm);
+            return 20 * std::log10(fit_sine(times, delays, fm).amplitude / kModulation);
+        };
+
+        // from 2 MHz up by quarter octaves; below 2 MHz by octaves while the gain is under -3 dB
+        std::vector<double> frequency, gain_db;
+        for (int step = 0; step <= 24; ++step) {
+            const double fm = 2e6 * std::pow(2.0, step / 4.0);
             frequency.push_back(fm);
-            gain_db.push_back(20 * std::log10(fit.amplitude / kModulation));
+            gain_db.push_back(gain_at(fm));
+        }
+        while (gain_db.front() <= -3 && frequency.front() > kLowestModulation) {
+            const double fm = frequency.front() / 2;
+            frequency.insert(frequency.begin(), fm);
+            gain_db.insert(gain_db.begin(), gain_at(fm));
         }
         account(loop);
         return {minus_3db_hz(frequency, gain_db), peaking_db(gain_db)};

@@ -82,6 +82,11 @@ int main() {
             time.push_back(i * 1e-9);
             value.push_back(3e-12 + 5e-12 * std::sin(2 * M_PI * 10e6 * time.back() + 0.7));
         }
+        std::vector<double> drifting = value;
+        for (size_t i = 0; i < drifting.size(); ++i) drifting[i] += 20e-12 * time[i] / 400e-9;
+        const SineFit drifted = fit_sine(time, drifting, 10e6);
+        CHECK_NEAR(drifted.amplitude, 5e-12, 1e-16);
+        CHECK_NEAR(drifted.phase_rad, 0.7, 1e-6);
         const SineFit fit = fit_sine(time, value, 10e6);
         CHECK_NEAR(fit.amplitude, 5e-12, 1e-16);
         CHECK_NEAR(fit.phase_rad, 0.7, 1e-6);
