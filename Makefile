@@ -10,7 +10,7 @@ TEST_SOURCES    := $(wildcard model/tests/*_test.cpp)
 TEST_BINS       := $(patsubst model/tests/%.cpp,build/tests/%,$(TEST_SOURCES))
 HEADERS         := $(wildcard model/measure/*.hpp model/tests/*.hpp)
 
-.PHONY: all build test unit signoff loop bench lint synth reset clean
+.PHONY: all build test unit signoff loop bench lint synth reset band_search clean
 
 all: build
 
@@ -56,6 +56,8 @@ RTL_TOP     := chequad_ctrl
 RTL_SOURCES := $(wildcard rtl/*.sv)
 LIBERTY     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SYNTH_DIR   := build/synth
+IVERILOG    := /usr/local/bin/iverilog
+VVP         := /usr/local/bin/vvp
 
 lint:
 	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL_SOURCES)
@@ -81,6 +83,14 @@ synth:
 
 reset:
 	bash tb/reset.sh
+
+band_search:
+	@mkdir -p build/band_search
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/band_search/band_search_tb.vvp \
+	    -s band_search_tb $(RTL_SOURCES) tb/band_search_tb.sv
+	$(VVP) -n build/band_search/band_search_tb.vvp > build/band_search/run.log
+	@grep -E '^(pass|FAIL|band_search_)' build/band_search/run.log
+	@grep -q '^band_search_failures = 0$$' build/band_search/run.log
 
 clean:
 	rm -rf build
