@@ -10,7 +10,7 @@ TEST_SOURCES    := $(wildcard model/tests/*_test.cpp)
 TEST_BINS       := $(patsubst model/tests/%.cpp,build/tests/%,$(TEST_SOURCES))
 HEADERS         := $(wildcard model/measure/*.hpp model/tests/*.hpp)
 
-.PHONY: all build test unit signoff loop bench lint synth reset band_search clean
+.PHONY: all build test unit signoff loop bench lint synth reset band_search sequence clean
 
 all: build
 
@@ -91,6 +91,14 @@ band_search:
 	$(VVP) -n build/band_search/band_search_tb.vvp > build/band_search/run.log
 	@grep -E '^(pass|FAIL|band_search_)' build/band_search/run.log
 	@grep -q '^band_search_failures = 0$$' build/band_search/run.log
+
+sequence:
+	@mkdir -p build/sequence
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/sequence/sequence_tb.vvp \
+	    -s sequence_tb $(RTL_SOURCES) tb/sequence_tb.sv
+	$(VVP) -n build/sequence/sequence_tb.vvp > build/sequence/run.log
+	@grep -E '^(pass|FAIL|sequence_)' build/sequence/run.log
+	@grep -q '^sequence_failures = 0$$' build/sequence/run.log
 
 clean:
 	rm -rf build
