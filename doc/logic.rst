@@ -1,52 +1,348 @@
 Control logic
 =============
 
-The control logic is not built yet. This note fixes the sequences it must follow, so that the
-analog blocks and benches built now serve it unchanged. It runs on the 50 MHz control clock and
-drives the core's mode, code and test pins listed in the datasheet.
+The control logic ``chequad_ctrl`` runs on the 50 MHz control clock ``clk`` and drives the core's
+mode, code and test pins listed in the datasheet. It holds a register block, the start-up
+sequencer, lock and loss-of-lock detection, the loss-of-reference and standby sequences, and two
+calibrations: a step-halving band search on the prescaled counts and an edge-spacing trim after
+lock. It is synthesisable SystemVerilog in ``rtl/``, one module a file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - ``chequad_ctrl``
+     - top level, reset synchroniser, output registers, ICP table lookup
+   * - ``ctrl_registers``
+     - register block on the synchronous bus
+   * - ``ctrl_sequencer``
+     - start-up, lock, loss of lock, loss of reference and standby
+   * - ``band_search``
+     - step-halving search of BAND on the windowed count difference
+   * - ``edge_trim``
+     - halving searches of the IB, Q and QB trim codes and the check of QB to I
+   * - ``count_window``
+     - count windows, their difference, and the reference's activity
+   * - ``gray_counter``
+     - 6-bit Gray counter clocked by REF_DIV or FB_DIV
+   * - ``sync2``
+     - two-flop synchroniser
+
+Clocks and reset
+----------------
+
+REF_DIV and FB_DIV each clock a 6-bit Gray counter, up to 110 MHz while the ring runs fast during
+the search. Each count crosses into ``clk`` through a two-flop synchroniser and is turned back into
+binary there. A counter advances at most three counts in one ``clk`` cycle, far inside its range of
+64, so the step between two samples is never ambiguous. CMP_OUT and HOLD each pass through a
+two-flop synchroniser too.
+
+``rst_n`` resets every flip-flop at once. Its release reaches the ``clk`` domain through two
+flip-flops, so the bus takes its first write on the third rising edge of ``clk`` after ``rst_n``
+rises. Reads give 0 while reset is asserted. Every output into the core comes from a flip-flop, and
+no function relies on a delay or an initial block.
+
+Registers
+---------
+
+The bus is synchronous to ``clk``. A write takes effect at the rising edge of ``clk`` with
+``reg_we`` high, and ``reg_rdata`` is a combinational read of ``reg_addr``. A write to an unused
+address (15) changes nothing, and unused addresses and bits read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+     - Reset
+     - Access
+   * - 0
+     - CTRL
+     - 0
+     - ENABLE: the start-up sequence runs from reset once it is set; cleared, everything but the
+       registers returns to its reset state
+     - 0
+     - read, write
+   * -
+     -
+     - 1
+     - STANDBY: standby is entered while it is set and left when it is cleared
+     - 0
+     - read, write
+   * - 1
+     - OVERRIDE
+     - 0 to 5
+     - BAND, ICP, TRIM_I, TRIM_Q, TRIM_IB, TRIM_QB: the code comes from its register
+     - 0
+     - read, write
+   * - 2
+     - BAND
+     - 5:0
+     - band while overridden; the band search is then skipped
+     - 32
+     - read, write
+   * - 3
+     - ICP
+     - 2:0
+     - pump current code while overridden
+     - 4
+     - read, write
+   * - 4
+     - TRIM_I
+     - 5:0
+     - I's code while overridden, and the base of the check
+     - 32
+     - read, write
+   * - 5, 6, 7
+     - TRIM_Q, TRIM_IB, TRIM_QB
+     - 5:0
+     - the code while overridden; its trim test is then skipped
+     - 32
+     - read, write
+   * - 8
+     - ICP_TABLE_LOW
+     - 14:12, 10:8, 6:4, 2:0
+     - ICP for BAND[5:3] = 3, 2, 1, 0, one entry a hexadecimal digit
+     - 0x6777
+     - read, write
+   * - 9
+     - ICP_TABLE_HIGH
+     - 14:12, 10:8, 6:4, 2:0
+     - ICP for BAND[5:3] = 7, 6, 5, 4
+     - 0x1234
+     - read, write
+   * - 10
+     - TRIM_CONFIG
+     - 7:0
+     - SETTLE: the strobe follows a code, SEL or CHOP change by SETTLE + 1 cycles of ``clk``
+       (at least 8 for qed's 150 ns)
+     - 10
+     - read, write
+   * -
+     -
+     - 12:8
+     - CHECK_BOUND: largest distance of I's null code from its base in the check, in codes
+     - 4
+     - read, write
+   * - 11
+     - STATUS
+     - 0 to 5
+     - READY, LOCK, LOL, LOR, BAND_FAIL, TRIM_FAIL, as on the pins
+     - 0
+     - read
+   * - 12
+     - SEARCH_RESULT
+     - 5:0
+     - band chosen by the last search
+     - 32
+     - read
+   * -
+     -
+     - 11:8
+     - compares made
+     - 0
+     - read
+   * -
+     -
+     - 12
+     - the search ended on 0 or 63 with its sign unchanged
+     - 0
+     - read
+   * - 13
+     - TRIM_RESULT_A
+     - 5:0, 13:8
+     - IB's and Q's trimmed codes
+     - 32, 32
+     - read
+   * - 14
+     - TRIM_RESULT_B
+     - 5:0, 13:8
+     - QB's trimmed code, and I's null code found by the check
+     - 32, 32
+     - read
+
+The ICP table keeps the loop bandwidth near its 19 MHz budget across the bands. The ring's gain
+rises about in proportion to its frequency, so the entries fall as BAND rises, with code 4 (42 uA)
+near 625 MHz and the code steps of the datasheet (20 uA plus 22, 11 and 5.5 uA). The reset values
+are placeholders until the model's bandwidth at each corner confirms them.
 
 Start-up
 --------
 
-- The bias settles, then the ring starts at BAND 32 with SEARCH and FREEZE asserted.
-- The band search compares windows of at least 100 prescaled counts of REF_DIV and FB_DIV. The
-  first step is 16 and is halved at each change of direction. A move clamped at 0 or 63 counts as
-  a change of direction. At most 12 compares are made, and of the last two bands the one with the
-  smaller count difference is kept. Ending on 0 or 63 with the sign unchanged sets BAND_FAIL.
-- ICP is taken from the band's table entry, SEARCH is released, then FREEZE.
-- LOCK is set when the counts agree over four windows. The output gates open at LOCK.
-- The edge-spacing trim runs with the outputs running. Tests 0, 1 and 2 set the IB, Q and QB codes
-  by a halving search on the comparator's sign, the last bits in both CHOP polarities. Test 3 then
-  checks QB to I. A search that ends on a code limit with no change of sign, or a check outside its
-  bound, sets TRIM_FAIL. READY is set after the trim.
+- After ENABLE is set the bias settles for 1 us with STBY, SEARCH and FREEZE asserted and the gates
+  closed. STBY is then released, so the ring starts at BAND 32 with VCTRL tied to VPRESET.
+- After 200 ns the band search runs (below). ICP then comes from the chosen band's table entry,
+  SEARCH is released 60 ns later and FREEZE 100 ns after SEARCH.
+- LOCK is set when four windows in a row agree within one count. The gates open and ARM is set at
+  LOCK, and the trim runs with the outputs running. READY is set after the trim.
+- If LOCK does not follow within 12 windows, the band search runs again and LOL is set, unless the
+  search had ended on an end code (below).
+
+Band search
+-----------
+
+Each compare counts one window, which closes on the first ``clk`` cycle in which REF_DIV has
+counted 128 times (2.6 to 4.1 us). FB_DIV is counted over the same cycles, so the difference of the
+two counts measures the ring against the reference. Windows follow each other with no gap, and a
+stalled reference restarts the window in progress. Each band is given 200 ns to settle before its
+window starts.
+
+- A positive difference (FB_DIV ahead) moves BAND down, a negative one up, since the ring's
+  frequency rises with the code. A difference of zero ends the search on that band.
+- The first step is 16. It is halved at each change of direction, and a move clamped at 0 or 63
+  counts as a change. The search ends when the step would fall to zero, or after 12 compares. Of the
+  last two bands the one with the smaller count difference is kept, the later on a tie.
+- On 0 or 63 with the sign unchanged (the ring still too slow at 63, or too fast at 0), the search
+  ends there. SEARCH is released and the loop tries to lock. BAND_FAIL is set only if LOCK does not
+  follow within 12 windows; the logic then waits with SEARCH and FREEZE asserted until ENABLE is
+  cleared.
+
+Lock and loss of lock
+---------------------
+
+In lock a window's counts differ by -1, 0 or +1. From LOCK on, the differences of the windows are
+summed with their signs. The sum telescopes, so it stays within one count while the loop holds its
+phase. LOL is set when its magnitude reaches 3, outside LOR. LOL clears LOCK, READY and ARM, closes
+the gates, asserts SEARCH and FREEZE and runs the band search and then the trim again. LOL stays set
+until LOCK returns.
+
+Edge-spacing trim
+-----------------
+
+The trim runs with the loop locked and the outputs running. Tests 0, 1 and 2 (QED_SEL) set the IB,
+Q and QB codes in that order. Each is a whole 6-bit halving search (32, then each lower bit) on the
+comparator's sign, run once with QED_CHOP low and once with it high. The mean of the two final
+codes, rounded up, is kept, so the comparator's offset cancels.
+
+CMP_OUT is high when qed's OUTP is above OUTN, that is, with QED_CHOP low, when the test's first
+interval is the longer. The edge under trim ends that interval (IB in test 0, Q in test 1, QB in
+test 2, I in test 3), so it is late, and its code is lowered. A larger code adds load to the
+buffer and delays its edge. With QED_CHOP high the sides of qed are swapped and the same CMP_OUT
+raises the code.
+
+- Each search starts with QED_RST high for four cycles, while QED_SEL and QED_CHOP move. After RST
+  falls, and after every code change, the strobe waits SETTLE + 1 cycles (220 ns at reset), then
+  CMP_CLK is high for one cycle and the decision is read four cycles after its rising edge.
+- Test 3 checks QB to I against I to Q by the same two searches on I's code. The mean must lie
+  within CHECK_BOUND codes of I's base (32, or TRIM_I while overridden), and I returns to its base.
+- A search whose six decisions all have one sign (it ends on 0 or 63) or a check outside its bound
+  sets TRIM_FAIL. READY is set after the trim either way. Outside the trim QED_RST stays high.
 
 Standby
 -------
 
-- Entering: the gates close (each at its own low phase), two cycles later FREEZE and STBY are
-  asserted and ARM is cleared. C1 holds VCTRL and the codes are kept.
-- Leaving: STBY is released and PRESET asserted together for one cycle, then FREEZE is released.
-- The gates open, and ARM is set, on the same 300 ns timer, both after standby and after the
-  reference returns. ARM must not wait for LOCK: four count windows take about 10 us at 625 MHz,
-  and a reference lost in that time would drag VCTRL with the hold latch disabled (DN high, about
-  7.6 V/us on C1, 7% of frequency before FREEZE). LOCK confirms later, or LOL is raised.
+- Entering: GATE_EN falls, and each output gate takes it at its own output's low phase. Two cycles
+  later FREEZE and STBY are asserted and ARM and LOCK are cleared. C1 holds VCTRL and the codes are
+  kept. REF_DIV is watched throughout, and LOR is set if it stalls.
+- Leaving: STBY is released and PRESET asserted together for one cycle. FREEZE is released in the
+  next cycle only if REF_DIV counted in the last 100 ns. Otherwise LOR is set and FREEZE stays.
+- GATE_EN and ARM are set 300 ns after STBY falls, and READY with them once the trim has run. They
+  do not wait for LOCK, because four windows take about 13 us at 625 MHz and a reference lost in
+  that time would drag VCTRL with the hold latch disarmed.
+- LOCK is set again after four agreeing windows. A slip sum of 3 or no LOCK within 12 windows
+  gives LOL, and a HOLD within the first window after the relock also counts as LOL.
+- Standby requested before the loop first locked ends with the whole start-up from the ring's
+  start.
 
-Loss of reference and loss of lock
-----------------------------------
+Loss of reference
+-----------------
 
-- HOLD, or a REF_DIV count that stalls while FB_DIV counts, sets LOR within 1 us and asserts FREEZE.
-  LOR masks LOL and the band search until REF_DIV counts a whole window again. The ring runs on the
-  held VCTRL. Then CLR is pulsed, FREEZE released, and the loop relocks as after standby.
-- Counts that differ by more than 2 in a window, outside LOR, raise LOL and restart the band search.
+- HOLD while ARM is set, or REF_DIV silent for 200 ns while FB_DIV counts, sets LOR and FREEZE and
+  clears ARM, LOCK and READY. The ring runs on the held VCTRL, and the gates stay as they were.
+- LOR masks LOL and the band search until REF_DIV counts a whole window again. Its count is then
+  compared with FB_DIV's over that window. Within 2 counts, CLR is pulsed, FREEZE released and the
+  loop relocks as after standby. Otherwise LOL is set and the band search runs.
+- A reference lost before the first lock (during the search or acquisition) restarts the band
+  search on its return, without LOL.
+
+Times and counts
+----------------
+
+Each is a named parameter in the RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - bias settling, ring start
+     - 1 us, 200 ns
+   * - band settling before a window
+     - 200 ns
+   * - SEARCH to FREEZE release
+     - 100 ns
+   * - window
+     - 128 REF_DIV counts
+   * - compares at most
+     - 12
+   * - LOCK: agreeing windows, tolerance
+     - 4, one count
+   * - LOCK time-out
+     - 12 windows
+   * - LOL: slip sum
+     - 3 counts
+   * - LOR: REF_DIV silent while FB_DIV counts
+     - 200 ns
+   * - REF_DIV recent at standby exit
+     - 100 ns
+   * - reference return tolerance
+     - 2 counts
+   * - standby: gates to STBY
+     - 2 cycles
+   * - gates and ARM after STBY falls, or after LOR clears
+     - 300 ns
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Run
+     - Result
+   * - ``verilator --lint-only -Wall``
+     - ``make lint``
+     - no warning
+   * - Yosys to sky130hd (tt), no latch, no unmapped cell
+     - ``make synth``
+     - 1,834 cells
+   * - reset test in Icarus, inputs driven then unknown during reset
+     - ``signoff sim signoff/chequad.toml reset --corner tt``
+     - ``x_outputs = 0``
+   * - band search against a behavioural ring of 64 geometric bands, ten reference frequencies
+     - ``make band_search``
+     - 10 of 10 pass
+   * - sequences against a behavioural loop, comparator with 3 LSB of offset and hold latch
+     - ``make sequence``
+     - 37 of 37 checks pass
+
+The reset test checks every output bit during reset with every input driven and with every input
+unknown, and on each cycle of a start-up after each reset. A scratch copy that left one output
+register out of reset gave ``x_outputs = 1``. The two behavioural benches are not the logic bench
+closed around the model, which the specification requires and which is not built yet.
+
+The sequence bench covers start-up at 625 MHz to READY with the trim codes within one code of their
+nulls, standby entered and left (STBY 40 ns after the gates, PRESET for one cycle, gates and ARM
+300 ns after STBY, no LOR), the reference lost in lock for 20 us (LOR 87 ns after its last edge,
+band kept, no LOL, relock on its return) and during the search (LOR 282 ns after its last edge),
+a 1% slip (LOL after 7.8 us), a step from 800 to 500 MHz (LOL after 4.2 us and lock on a new
+band), the reference lost during standby, a trim beyond its range (TRIM_FAIL), a reference above
+the top band (BAND_FAIL) and one just above band 63 inside its tuning range (LOCK, no BAND_FAIL).
 
 Cases the logic bench must run
 ------------------------------
 
 - Start-up at tt ending READY with TRIM_FAIL clear, and a case whose spacing error lies beyond the
   +-28 ps trim range (TRIM_FAIL set).
-- The band search with the ss and ff models at 800 and 500 MHz, and a reference outside the range
-  (BAND_FAIL).
+- The band search with the ss and ff models at 800 and 500 MHz, ss at 800 MHz ending locked on band
+  63 with BAND_FAIL clear, and a reference outside the range (BAND_FAIL).
 - The reference stopped for 20 us: BAND unchanged, LOR set, drift within 3%; on its return LOR
   clears and the loop relocks.
+- Locked at 800 MHz, the reference stepped to 500 MHz: LOL and a new band within 50 us.
+- FB_DIV 1% slower than REF_DIV in lock: LOL within three windows.
 - The reference lost 1 us after leaving standby: HOLD armed in time, drift within 3%.
 - Standby entered and left with no LOR raised.

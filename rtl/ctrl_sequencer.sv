@@ -41,13 +41,14 @@ module ctrl_sequencer (
 );
 
     // TIMES, in 20 ns cycles of clk
+    // A state left when its timer reaches zero is left N cycles after loading N - 1.
     localparam logic [5:0] BIAS_SETTLE_CYCLES   = 6'd50;   // 1 us
     localparam logic [5:0] RING_START_CYCLES    = 6'd10;   // 200 ns
     localparam logic [5:0] BAND_SETTLE_CYCLES   = 6'd10;   // 200 ns, VCTRL at VPRESET and the synchronisers
     localparam logic [5:0] ICP_SETTLE_CYCLES    = 6'd2;
     localparam logic [5:0] RELEASE_GAP_CYCLES   = 6'd5;    // 100 ns from SEARCH to FREEZE
-    localparam logic [5:0] STANDBY_CLOSE_CYCLES = 6'd1;    // FREEZE and STBY two cycles after the gates
-    localparam logic [5:0] REARM_CYCLES         = 6'd13;   // gates and ARM 300 ns after STBY falls
+    localparam logic [5:0] STANDBY_CLOSE_CYCLES = 6'd2;    // gates to FREEZE and STBY
+    localparam logic [5:0] REARM_CYCLES         = 6'd15;   // 300 ns to the gates and ARM
 
     // COUNTS
     localparam logic [3:0] LOCK_WINDOWS         = 4'd4;
@@ -200,7 +201,7 @@ module ctrl_sequencer (
             if (go_standby) begin
                 gate_en <= 1'b0;
                 ready   <= 1'b0;
-                timer   <= STANDBY_CLOSE_CYCLES;
+                timer   <= STANDBY_CLOSE_CYCLES - 6'd1;
                 state   <= STANDBY_CLOSE;
 
             // LOSS OF REFERENCE
@@ -227,7 +228,7 @@ module ctrl_sequencer (
                 was_locked     <= 1'b0;
                 trim_done      <= 1'b0;
                 search_start   <= 1'b1;
-                timer          <= BAND_SETTLE_CYCLES;
+                timer          <= BAND_SETTLE_CYCLES - 6'd1;
                 state          <= SEARCH_SETTLE;
 
             // NO LOCK ON AN END BAND
@@ -240,7 +241,7 @@ module ctrl_sequencer (
             end else begin
                 case (state)
                     OFF: begin
-                        timer <= BIAS_SETTLE_CYCLES;
+                        timer <= BIAS_SETTLE_CYCLES - 6'd1;
                         state <= BIAS_WAIT;
                     end
 
@@ -248,7 +249,7 @@ module ctrl_sequencer (
                     BIAS_WAIT: begin
                         if (timer == 6'd0) begin
                             stby  <= 1'b0;
-                            timer <= RING_START_CYCLES;
+                            timer <= RING_START_CYCLES - 6'd1;
                             state <= RING_START;
                         end
                     end
@@ -258,7 +259,7 @@ module ctrl_sequencer (
                             was_locked   <= 1'b0;
                             trim_done    <= 1'b0;
                             search_start <= 1'b1;
-                            timer        <= BAND_SETTLE_CYCLES;
+                            timer        <= BAND_SETTLE_CYCLES - 6'd1;
                             state        <= SEARCH_SETTLE;
                         end
                     end
@@ -267,7 +268,7 @@ module ctrl_sequencer (
                     SEARCH_SETTLE: begin
                         if (timer == 6'd0) begin
                             if (band_override) begin
-                                timer <= ICP_SETTLE_CYCLES;
+                                timer <= ICP_SETTLE_CYCLES - 6'd1;
                                 state <= RELEASE_SEARCH;
                             end else begin
                                 window_restart <= 1'b1;
@@ -278,10 +279,10 @@ module ctrl_sequencer (
 
                     SEARCH_MEASURE: begin
                         if (search_moved) begin
-                            timer <= BAND_SETTLE_CYCLES;
+                            timer <= BAND_SETTLE_CYCLES - 6'd1;
                             state <= SEARCH_SETTLE;
                         end else if (search_finished) begin
-                            timer <= ICP_SETTLE_CYCLES;
+                            timer <= ICP_SETTLE_CYCLES - 6'd1;
                             state <= RELEASE_SEARCH;
                         end
                     end
@@ -290,7 +291,7 @@ module ctrl_sequencer (
                     RELEASE_SEARCH: begin
                         if (timer == 6'd0) begin
                             search <= 1'b0;
-                            timer  <= RELEASE_GAP_CYCLES;
+                            timer  <= RELEASE_GAP_CYCLES - 6'd1;
                             state  <= RELEASE_FREEZE;
                         end
                     end
@@ -353,13 +354,13 @@ module ctrl_sequencer (
                                 slip_sum      <= '0;
                                 agree_windows <= '0;
                                 windows       <= '0;
-                                timer         <= REARM_CYCLES + 6'd1;
+                                timer         <= REARM_CYCLES - 6'd1;
                                 state         <= REARM;
                             end else begin
                                 search       <= 1'b1;
                                 gate_en      <= 1'b0;
                                 search_start <= 1'b1;
-                                timer        <= BAND_SETTLE_CYCLES;
+                                timer        <= BAND_SETTLE_CYCLES - 6'd1;
                                 state        <= SEARCH_SETTLE;
                             end
                         end
@@ -389,7 +390,7 @@ module ctrl_sequencer (
                             end else begin
                                 lor    <= 1'b0;
                                 search <= 1'b1;
-                                timer  <= RING_START_CYCLES;
+                                timer  <= RING_START_CYCLES - 6'd1;
                                 state  <= RING_START;
                             end
                         end
@@ -406,7 +407,7 @@ module ctrl_sequencer (
                             slip_sum      <= '0;
                             agree_windows <= '0;
                             windows       <= '0;
-                            timer         <= REARM_CYCLES;
+                            timer         <= REARM_CYCLES - 6'd2;   // STBY fell a cycle ago
                             state         <= REARM;
                         end else begin
                             lor   <= 1'b1;

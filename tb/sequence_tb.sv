@@ -52,27 +52,27 @@ module sequence_tb;
     // or held, it keeps its last frequency; searching, it runs at its band's centre.
     real slip = 0.0;
     real held_mhz = 625.0;
-    real ring_mhz;
-    bit  following;
-    bit  in_range;
+    logic following;
+    logic in_range;
     logic fb_free = 1'b0;
     logic fb_follow = 1'b0;
 
-    always_comb begin
-        in_range  = reference_mhz > band_mhz(band) * (1.0 - TUNING)
-                    && reference_mhz < band_mhz(band) * (1.0 + TUNING);
-        following = !stby && !freeze && !search && reference_on && in_range && slip == 0.0;
+    assign in_range  = reference_mhz > band_mhz(band) * (1.0 - TUNING)
+                       && reference_mhz < band_mhz(band) * (1.0 + TUNING);
+    assign following = !stby && !freeze && !search && reference_on && in_range && slip == 0.0;
+
+    function automatic real ring_mhz();
         if (search)
-            ring_mhz = band_mhz(band);
+            return band_mhz(band);
         else if (freeze || hold || !reference_on)
-            ring_mhz = held_mhz;
+            return held_mhz;
         else if (slip != 0.0)
-            ring_mhz = reference_mhz * (1.0 + slip);
+            return reference_mhz * (1.0 + slip);
         else if (reference_mhz > band_mhz(band))
-            ring_mhz = band_mhz(band) * (1.0 + TUNING);
+            return band_mhz(band) * (1.0 + TUNING);
         else
-            ring_mhz = band_mhz(band) * (1.0 - TUNING);
-    end
+            return band_mhz(band) * (1.0 - TUNING);
+    endfunction
 
     always @(ref_div) fb_follow <= #1 ref_div;
 
@@ -80,7 +80,7 @@ module sequence_tb;
         if (stby || following) begin
             @(stby or following);
         end else begin
-            #(8000.0 / ring_mhz) fb_free = !fb_free;
+            #(8000.0 / ring_mhz()) fb_free = !fb_free;
         end
     end
 
@@ -88,7 +88,7 @@ module sequence_tb;
         if (following)
             held_mhz = reference_mhz;
         else if (!freeze && !stby && !hold && reference_on)
-            held_mhz = ring_mhz;
+            held_mhz = ring_mhz();
     end
 
     assign fb_div = following ? fb_follow : fb_free;
