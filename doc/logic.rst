@@ -309,7 +309,7 @@ Verification
      - no warning
    * - Yosys to sky130hd (tt), no latch, no unmapped cell
      - ``make synth``
-     - 1,834 cells
+     - 1,814 cells
    * - reset test in Icarus, inputs driven then unknown during reset
      - ``signoff sim signoff/chequad.toml reset --corner tt``
      - ``x_outputs = 0``
@@ -318,7 +318,7 @@ Verification
      - 10 of 10 pass
    * - sequences against a behavioural loop, comparator with 3 LSB of offset and hold latch
      - ``make sequence``
-     - 37 of 37 checks pass
+     - 39 of 39 checks pass
 
 The reset test checks every output bit during reset with every input driven and with every input
 unknown, and on each cycle of a start-up after each reset. A scratch copy that left one output
@@ -329,7 +329,7 @@ The sequence bench covers start-up at 625 MHz to READY with the trim codes withi
 nulls, standby entered and left (STBY 40 ns after the gates, PRESET for one cycle, gates and ARM
 300 ns after STBY, no LOR), the reference lost in lock for 20 us (LOR 87 ns after its last edge,
 band kept, no LOL, relock on its return) and during the search (LOR 282 ns after its last edge),
-a 1% slip (LOL after 7.8 us), a step from 800 to 500 MHz (LOL after 4.2 us and lock on a new
+a HOLD within the first window after a relock (LOL and a new search), a 1% slip (LOL after 7.8 us), a step from 800 to 500 MHz (LOL after 4.2 us and lock on a new
 band), the reference lost during standby, a trim beyond its range (TRIM_FAIL), a reference above
 the top band (BAND_FAIL) and one just above band 63 inside its tuning range (LOCK, no BAND_FAIL).
 

@@ -144,7 +144,7 @@ module chequad_ctrl (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             band      <= MID_CODE;
-            icp       <= 3'd0;
+            icp       <= 3'd4;
             trim_i    <= MID_CODE;
             trim_q    <= MID_CODE;
             trim_ib   <= MID_CODE;

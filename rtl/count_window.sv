@@ -99,7 +99,8 @@ module count_window (
                 fb_total    <= '0;
             end else begin
                 ref_total <= ref_total_next[7:0];
-                fb_total  <= fb_total_next > {1'b0, FB_TOTAL_MAX} ? FB_TOTAL_MAX : fb_total_next[9:0];
+                fb_total  <= fb_total_next > {1'b0, FB_TOTAL_MAX} ? FB_TOTAL_MAX
+                                                                  : fb_total_next[9:0];
             end
         end
     end

@@ -43,47 +43,50 @@ module ctrl_registers (
 );
 
     // ADDRESSES
-    localparam logic [3:0] ADDR_CTRL          = 4'd0;
-    localparam logic [3:0] ADDR_OVERRIDE      = 4'd1;
-    localparam logic [3:0] ADDR_BAND          = 4'd2;
-    localparam logic [3:0] ADDR_ICP           = 4'd3;
-    localparam logic [3:0] ADDR_TRIM_I        = 4'd4;
-    localparam logic [3:0] ADDR_TRIM_Q        = 4'd5;
-    localparam logic [3:0] ADDR_TRIM_IB       = 4'd6;
-    localparam logic [3:0] ADDR_TRIM_QB       = 4'd7;
-    localparam logic [3:0] ADDR_ICP_TABLE_LOW = 4'd8;
+    localparam logic [3:0] ADDR_CTRL           = 4'd0;
+    localparam logic [3:0] ADDR_OVERRIDE       = 4'd1;
+    localparam logic [3:0] ADDR_BAND           = 4'd2;
+    localparam logic [3:0] ADDR_ICP            = 4'd3;
+    localparam logic [3:0] ADDR_TRIM_I         = 4'd4;
+    localparam logic [3:0] ADDR_TRIM_Q         = 4'd5;
+    localparam logic [3:0] ADDR_TRIM_IB        = 4'd6;
+    localparam logic [3:0] ADDR_TRIM_QB        = 4'd7;
+    localparam logic [3:0] ADDR_ICP_TABLE_LOW  = 4'd8;
     localparam logic [3:0] ADDR_ICP_TABLE_HIGH = 4'd9;
-    localparam logic [3:0] ADDR_TRIM_CONFIG   = 4'd10;
-    localparam logic [3:0] ADDR_STATUS        = 4'd11;
-    localparam logic [3:0] ADDR_SEARCH_RESULT = 4'd12;
-    localparam logic [3:0] ADDR_TRIM_RESULT_A = 4'd13;
-    localparam logic [3:0] ADDR_TRIM_RESULT_B = 4'd14;
+    localparam logic [3:0] ADDR_TRIM_CONFIG    = 4'd10;
+    localparam logic [3:0] ADDR_STATUS         = 4'd11;
+    localparam logic [3:0] ADDR_SEARCH_RESULT  = 4'd12;
+    localparam logic [3:0] ADDR_TRIM_RESULT_A  = 4'd13;
+    localparam logic [3:0] ADDR_TRIM_RESULT_B  = 4'd14;
 
     // RESET VALUES
-    // The ICP table's entries fall as the band rises, about 40 uA near 625 MHz, so that the pump
-    // current follows the ring's gain; they are placeholders until the model's bandwidth confirms them.
-    localparam logic [5:0]  RESET_BAND          = 6'd32;
-    localparam logic [2:0]  RESET_ICP           = 3'd4;
-    localparam logic [5:0]  RESET_TRIM          = 6'd32;
-    localparam logic [11:0] RESET_ICP_TABLE_LOW  = 12'o6777;   // entries 3 to 0, reads 0x6777
-    localparam logic [11:0] RESET_ICP_TABLE_HIGH = 12'o1234;   // entries 7 to 4, reads 0x1234
-    localparam logic [7:0]  RESET_SETTLE        = 8'd10;       // 220 ns from a change to the strobe
-    localparam logic [4:0]  RESET_CHECK_BOUND   = 5'd4;
+    // The ICP table's entries fall as the band rises, with about 40 uA near 625 MHz, so that the
+    // pump current follows the ring's gain. They are placeholders until the model confirms them.
+    localparam logic [5:0]  RESET_BAND           = 6'd32;
+    localparam logic [2:0]  RESET_ICP            = 3'd4;
+    localparam logic [5:0]  RESET_TRIM           = 6'd32;
+    localparam logic [11:0] RESET_ICP_TABLE_LOW  = 12'o6777;  // entries 3 to 0, reads 0x6777
+    localparam logic [11:0] RESET_ICP_TABLE_HIGH = 12'o1234;  // entries 7 to 4, reads 0x1234
+    localparam logic [7:0]  RESET_SETTLE         = 8'd10;     // 220 ns from a change to the strobe
+    localparam logic [4:0]  RESET_CHECK_BOUND    = 5'd4;
 
-    // ICP TABLE, one entry a hexadecimal digit on the bus
     logic [5:0]  overrides;
     logic [11:0] table_low;
     logic [11:0] table_high;
     logic [15:0] table_low_read;
     logic [15:0] table_high_read;
+    logic [11:0] table_write;
 
+    assign {override_qb, override_ib, override_q, override_i, override_icp, override_band} =
+        overrides;
+    assign icp_table = {table_high, table_low};
+
+    // ICP TABLE, one entry a hexadecimal digit on the bus
+    assign table_write     = {reg_wdata[14:12], reg_wdata[10:8], reg_wdata[6:4], reg_wdata[2:0]};
     assign table_low_read  = {1'b0, table_low[11:9], 1'b0, table_low[8:6],
                               1'b0, table_low[5:3], 1'b0, table_low[2:0]};
     assign table_high_read = {1'b0, table_high[11:9], 1'b0, table_high[8:6],
                               1'b0, table_high[5:3], 1'b0, table_high[2:0]};
-
-    assign {override_qb, override_ib, override_q, override_i, override_icp, override_band} = overrides;
-    assign icp_table = {table_high, table_low};
 
     // WRITES
     always_ff @(posedge clk or negedge reset_n) begin
@@ -111,9 +114,9 @@ module ctrl_registers (
                 ADDR_TRIM_Q:         trim_q_value <= reg_wdata[5:0];
                 ADDR_TRIM_IB:        trim_ib_value <= reg_wdata[5:0];
                 ADDR_TRIM_QB:        trim_qb_value <= reg_wdata[5:0];
-                ADDR_ICP_TABLE_LOW:  table_low <= {reg_wdata[14:12], reg_wdata[10:8], reg_wdata[6:4], reg_wdata[2:0]};
-                ADDR_ICP_TABLE_HIGH: table_high <= {reg_wdata[14:12], reg_wdata[10:8], reg_wdata[6:4], reg_wdata[2:0]};
-                ADDR_TRIM_CONFIG:    {check_bound, settle_cycles} <= {reg_wdata[12:8], reg_wdata[7:0]};
+                ADDR_ICP_TABLE_LOW:  table_low <= table_write;
+                ADDR_ICP_TABLE_HIGH: table_high <= table_write;
+                ADDR_TRIM_CONFIG:    {check_bound, settle_cycles} <= reg_wdata[12:0];
                 default: ;
             endcase
         end

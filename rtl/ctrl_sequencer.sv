@@ -44,7 +44,7 @@ module ctrl_sequencer (
     // A state left when its timer reaches zero is left N cycles after loading N - 1.
     localparam logic [5:0] BIAS_SETTLE_CYCLES   = 6'd50;   // 1 us
     localparam logic [5:0] RING_START_CYCLES    = 6'd10;   // 200 ns
-    localparam logic [5:0] BAND_SETTLE_CYCLES   = 6'd10;   // 200 ns, VCTRL at VPRESET and the synchronisers
+    localparam logic [5:0] BAND_SETTLE_CYCLES   = 6'd10;   // 200 ns, VCTRL and the synchronisers
     localparam logic [5:0] ICP_SETTLE_CYCLES    = 6'd2;
     localparam logic [5:0] RELEASE_GAP_CYCLES   = 6'd5;    // 100 ns from SEARCH to FREEZE
     localparam logic [5:0] STANDBY_CLOSE_CYCLES = 6'd2;    // gates to FREEZE and STBY
@@ -54,8 +54,8 @@ module ctrl_sequencer (
     localparam logic [3:0] LOCK_WINDOWS         = 4'd4;
     localparam logic signed [11:0] LOCK_TOLERANCE   = 12'sd1;  // counts a window
     localparam logic [3:0] LOCK_TIMEOUT_WINDOWS = 4'd12;
-    localparam logic signed [12:0] LOL_SUM_LIMIT    = 13'sd3;  // counts, summed over the windows in lock
-    localparam logic signed [11:0] RETURN_TOLERANCE = 12'sd2;  // counts in the window that clears LOR
+    localparam logic signed [12:0] LOL_SUM_LIMIT    = 13'sd3;  // counts summed over windows in lock
+    localparam logic signed [11:0] RETURN_TOLERANCE = 12'sd2;  // counts in the window ending LOR
 
     typedef enum logic [4:0] {
         OFF,
@@ -126,7 +126,8 @@ module ctrl_sequencer (
     assign reference_lost = ref_stalled && fb_running;
     assign armed_hold     = hold && arm;
 
-    assign go_standby = standby_request && (ring_running || state == RING_START || state == LOR_WAIT);
+    assign go_standby = standby_request
+                        && (ring_running || state == RING_START || state == LOR_WAIT);
     assign go_lor     = ring_running && (reference_lost || (armed_hold && !guard));
     assign go_lol     = (locked_state && armed_hold && guard)
                         || (locked_state && window_valid && slip_lost)

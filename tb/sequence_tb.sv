@@ -94,7 +94,10 @@ module sequence_tb;
     assign fb_div = following ? fb_follow : fb_free;
 
     // HOLD LATCH, armed: a missing reference, or a ring half as fast again
-    assign #2 hold = arm && (!reference_on || (!following && held_mhz > 1.45 * reference_mhz));
+    bit false_hold = 1'b0;
+
+    assign #2 hold = arm && (!reference_on || false_hold
+                             || (!following && held_mhz > 1.45 * reference_mhz));
 
     // EDGE-SPACING DETECTOR AND COMPARATOR
     // Each edge has a code that nulls its test; the comparator adds its offset to qed's output.
@@ -267,6 +270,22 @@ module sequence_tb;
         join_any
         disable fork;
         check(!lol_seen, "loss of reference: no LOL");
+
+        // HOLD IN THE FIRST WINDOW AFTER A RELOCK
+        #2000;
+        reference_on = 1'b0;
+        `WAIT_FOR(lor, 2000)
+        #5000;
+        reference_on = 1'b1;
+        `WAIT_FOR(arm, 20000)
+        #1000;
+        false_hold = 1'b1;
+        #100;
+        false_hold = 1'b0;
+        #200;
+        check(lol && !lor && search, "HOLD after a relock: LOL and the band search, not LOR");
+        `WAIT_FOR(ready, 200000)
+        check(came, "HOLD after a relock: READY again");
 
         // A SLIP OF 1% IN LOCK
         #2000;
