@@ -223,9 +223,10 @@ test 2, I in test 3), so it is late, and its code is lowered. A larger code adds
 buffer and delays its edge. With QED_CHOP high the sides of qed are swapped and the same CMP_OUT
 raises the code.
 
-- Each search starts with QED_RST high for four cycles, while QED_SEL and QED_CHOP move. After RST
-  falls, and after every code change, the strobe waits SETTLE + 1 cycles (220 ns at reset), then
-  CMP_CLK is high for one cycle and the decision is read four cycles after its rising edge.
+- Each search starts with QED_RST high for four cycles, and QED_SEL and QED_CHOP move one cycle
+  after it rises. After RST falls, and after every code change, the strobe waits SETTLE + 1 cycles
+  (220 ns at reset). CMP_CLK is then high for one cycle, and the decision is read four cycles
+  after its rising edge.
 - Test 3 checks QB to I against I to Q by the same two searches on I's code. The mean must lie
   within CHECK_BOUND codes of I's base (32, or TRIM_I while overridden), and I returns to its base.
 - A search whose six decisions all have one sign (it ends on 0 or 63) or a check outside its bound
@@ -309,7 +310,7 @@ Verification
      - no warning
    * - Yosys to sky130hd (tt), no latch, no unmapped cell
      - ``make synth``
-     - 1,814 cells
+     - 1,842 cells
    * - reset test in Icarus, inputs driven then unknown during reset
      - ``signoff sim signoff/chequad.toml reset --corner tt``
      - ``x_outputs = 0``

@@ -46,6 +46,7 @@ module edge_trim (
 
     trim_state_t state;
     logic [1:0]  test;
+    logic        pass_chop;      // CHOP of the search under way, taken by qed while RST is high
     logic [7:0]  timer;
     logic [5:0]  trial;
     logic [2:0]  bit_index;
@@ -96,6 +97,7 @@ module edge_trim (
         if (!reset_n) begin
             state        <= IDLE;
             test         <= TEST_IB;
+            pass_chop    <= 1'b0;
             timer        <= '0;
             trial        <= MID_CODE;
             bit_index    <= 3'd5;
@@ -116,6 +118,7 @@ module edge_trim (
         end else if (clear) begin
             state        <= IDLE;
             test         <= TEST_IB;
+            pass_chop    <= 1'b0;
             timer        <= '0;
             trial        <= MID_CODE;
             bit_index    <= 3'd5;
@@ -149,7 +152,7 @@ module edge_trim (
                     IDLE: begin
                         test       <= next_test(TEST_IB, 1'b1, skip_ib, skip_q, skip_qb);
                         trim_fail  <= 1'b0;
-                        qed_chop   <= 1'b0;
+                        pass_chop  <= 1'b0;
                         qed_rst    <= 1'b1;
                         trial      <= MID_CODE;
                         bit_index  <= 3'd5;
@@ -161,7 +164,8 @@ module edge_trim (
 
                     // SEL and CHOP move while RST is high
                     RESET_QED: begin
-                        qed_sel <= test;
+                        qed_sel  <= test;
+                        qed_chop <= pass_chop;
                         if (timer == 8'd0) begin
                             qed_rst <= 1'b0;
                             timer   <= settle_cycles;
@@ -197,7 +201,7 @@ module edge_trim (
                             end else if (!qed_chop) begin
                                 first_code   <= decided;
                                 first_failed <= one_sign;
-                                qed_chop     <= 1'b1;
+                                pass_chop    <= 1'b1;
                                 qed_rst      <= 1'b1;
                                 trial        <= MID_CODE;
                                 bit_index    <= 3'd5;
@@ -213,7 +217,7 @@ module edge_trim (
                                     TEST_QB: result_qb <= mean;
                                     default: result_i  <= mean;
                                 endcase
-                                qed_chop   <= 1'b0;
+                                pass_chop  <= 1'b0;
                                 qed_rst    <= 1'b1;
                                 trial      <= MID_CODE;
                                 bit_index  <= 3'd5;
@@ -222,6 +226,7 @@ module edge_trim (
                                 if (test == TEST_CHECK) begin
                                     finished <= 1'b1;
                                     qed_sel  <= TEST_IB;
+                                    qed_chop <= 1'b0;
                                     state    <= DONE;
                                 end else begin
                                     test  <= next_test(test, 1'b0, skip_ib, skip_q, skip_qb);
