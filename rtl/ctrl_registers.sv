@@ -123,7 +123,7 @@ module ctrl_registers (
     end
 
     // READS
-    // Reads give 0 while reset is asserted, so the bus never shows an unknown value.
+    // Reads give 0 while reset is asserted.
     logic [15:0] read_value;
 
     always_comb begin

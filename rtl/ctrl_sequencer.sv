@@ -41,7 +41,7 @@ module ctrl_sequencer (
 );
 
     // TIMES, in 20 ns cycles of clk
-    // A state left when its timer reaches zero is left N cycles after loading N - 1.
+    // A timer loaded with N - 1 ends its state N cycles later.
     localparam logic [5:0] BIAS_SETTLE_CYCLES   = 6'd50;   // 1 us
     localparam logic [5:0] RING_START_CYCLES    = 6'd10;   // 200 ns
     localparam logic [5:0] BAND_SETTLE_CYCLES   = 6'd10;   // 200 ns, VCTRL and the synchronisers
