@@ -58,8 +58,10 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 
 `make bench BENCH=ring CORNER=ss` runs one bench at one corner while designing.
 
-The project needs these tools, all on this machine's kind: ngspice 45, g++ (C++17), GNU make, the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line
+The project needs these tools, all on this machine's kind: ngspice 45, g++ (C++17), GNU make,
+Verilator 5 (the logic inside the loop model, and its lint), Icarus Verilog (the reset test),
+Yosys with `read_slang` (the logic's synthesis check), the SKY130 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command. Only the last line
 `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed on `signoff/pending`.
 
@@ -84,7 +86,9 @@ session on a two-core machine would need about three times as long.
 | `circuits/` | one block a file, hand-written SPICE on the kit's devices |
 | `benches/` | ngspice decks and the closed-loop script |
 | `behav/` | behavioural blocks with the same ports, used to close the first loop; never listed, never in CI |
-| `model/` | C++17 measurements (`measure/`) and their tests (`tests/`) |
+| `rtl/` | the control logic `chequad_ctrl` in SystemVerilog, one module a file |
+| `tb/` | the logic's reset test (Icarus), its behavioural benches and the logic bench around the model |
+| `model/` | C++17 measurements (`measure/`), the event-driven loop model (`loop/`) and their tests (`tests/`) |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | design review, failures, the control logic's sequences, plots |
-| `tests/` | planted faults and test inputs (none yet) |
+| `tests/` | planted faults (`faults/`) and the logic bench's generated parameter files (`cases/`) |
