@@ -20,7 +20,7 @@ LOOP_OBJECTS    := build/loop/loop.o build/loop/parameters.o
 LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
 MODEL_BIN       := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/loop_model)
 
-.PHONY: all build test unit signoff loop bench cases lint synth reset clean
+.PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence clean
 
 all: build
 
@@ -101,6 +101,8 @@ RTL_TOP     := chequad_ctrl
 RTL_SOURCES := $(wildcard rtl/*.sv)
 LIBERTY     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SYNTH_DIR   := build/synth
+IVERILOG    := /usr/local/bin/iverilog
+VVP         := /usr/local/bin/vvp
 
 lint:
 	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL_SOURCES)
@@ -126,6 +128,22 @@ synth:
 
 reset:
 	bash tb/reset.sh
+
+band_search:
+	@mkdir -p build/band_search
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/band_search/band_search_tb.vvp \
+	    -s band_search_tb $(RTL_SOURCES) tb/band_search_tb.sv
+	$(VVP) -n build/band_search/band_search_tb.vvp > build/band_search/run.log
+	@grep -E '^(pass|FAIL|band_search_)' build/band_search/run.log
+	@grep -q '^band_search_failures = 0$$' build/band_search/run.log
+
+sequence:
+	@mkdir -p build/sequence
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/sequence/sequence_tb.vvp \
+	    -s sequence_tb $(RTL_SOURCES) tb/sequence_tb.sv
+	$(VVP) -n build/sequence/sequence_tb.vvp > build/sequence/run.log
+	@grep -E '^(pass|FAIL|sequence_)' build/sequence/run.log
+	@grep -q '^sequence_failures = 0$$' build/sequence/run.log
 
 clean:
 	rm -rf build
