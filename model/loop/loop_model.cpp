@@ -2,6 +2,8 @@
 #include <cstdio>
 #include <cstring>
 #include <iostream>
+#include <string>
+#include <vector>
 
 #include "loop.hpp"
 #include "measure.hpp"
@@ -44,6 +46,7 @@ int figures(const std::string& path) {
     // BANDWIDTH AND PEAKING at both ends of the band the search picks
     complete &= section("bandwidth", [&] {
         Worst peaking;
+        std::vector<std::string> failed;
         double bw_low = 1e30, bw_high = 0, bw_worst = 0, bw_margin = 1e30;
         for (double reference : {500e6, 625e6, 800e6}) {
             const StartUp start = runs.start_up(reference);
@@ -51,10 +54,17 @@ int figures(const std::string& path) {
                          start.locked ? ", locked" : ", no LOCK", start.band_fail ? ", BAND_FAIL" : "");
             for (double vctrl : {kControlLow, kControlHigh}) {
                 const double end = p.ring.frequency_hz(start.band, vctrl);
-                const Response response = runs.response(start.band, start.icp, end);
                 char name[96];
-                std::snprintf(name, sizeof name, "%.0f MHz search, band %d at %.1f MHz", reference / 1e6, start.band,
-                              end / 1e6);
+                std::snprintf(name, sizeof name, "%.0f MHz search, band %d at %.2f V, %.1f MHz", reference / 1e6,
+                              start.band, vctrl, end / 1e6);
+                Response response{};
+                try {
+                    response = runs.response(start.band, start.icp, vctrl);
+                } catch (const std::exception& error) {
+                    std::fprintf(stderr, "%s: %s\n", name, error.what());
+                    failed.push_back(name);
+                    continue;
+                }
                 std::fprintf(stderr, "%s: %.2f MHz, %.2f dB\n", name, response.bandwidth_hz / 1e6, response.peaking_db);
                 peaking.add(response.peaking_db, name);
                 const double bw = response.bandwidth_hz / 1e6;
@@ -64,6 +74,8 @@ int figures(const std::string& path) {
                 if (margin < bw_margin) bw_margin = margin, bw_worst = bw;
             }
         }
+        if (!failed.empty())
+            throw std::runtime_error(std::to_string(failed.size()) + " lock points gave no response, first " + failed[0]);
         print("bw_mhz", bw_worst);
         print("bw_lowest_mhz", bw_low);
         print("bw_highest_mhz", bw_high);
@@ -122,9 +134,17 @@ int icp_table(const std::string& path) {
         const double low = p.ring.frequency_hz(band, kControlLow), high = p.ring.frequency_hz(band, kControlHigh);
         if (high < 500e6 * 0.98 || low > 800e6 * 1.02) continue;
         for (int code = 0; code < 8; ++code) {
-            const Response at_low = runs.response(band, code, low), at_high = runs.response(band, code, high);
-            std::printf("%d %d %.1f %.2f %.1f %.2f\n", band, code, low / 1e6, at_low.bandwidth_hz / 1e6, high / 1e6,
-                        at_high.bandwidth_hz / 1e6);
+            auto bandwidth = [&](double vctrl) {
+                try {
+                    char text[32];
+                    std::snprintf(text, sizeof text, "%.2f", runs.response(band, code, vctrl).bandwidth_hz / 1e6);
+                    return std::string(text);
+                } catch (const std::exception&) {
+                    return std::string("none");
+                }
+            };
+            std::printf("%d %d %.1f %s %.1f %s\n", band, code, low / 1e6, bandwidth(kControlLow).c_str(), high / 1e6,
+                        bandwidth(kControlHigh).c_str());
         }
     }
     return 0;

@@ -95,14 +95,16 @@ public:
     }
 
     // Swept phase modulation of the reference at a fixed band and code, the loop started in lock
-    Response response(int band, int icp, double reference) {
+    // at control voltage `vctrl` with the reference at the band's frequency there
+    Response response(int band, int icp, double vctrl) {
+        const double reference = p.ring.frequency_hz(band, vctrl);
         auto logic = std::make_unique<FixedLogic>();
         logic->state.band = band;
         logic->state.icp = icp;
         logic->state.freeze = false;
         logic->state.arm = true;
         Loop loop(p, std::move(logic));
-        loop.set_vctrl(p.ring.control_for(band, reference));
+        loop.set_vctrl(vctrl);
         loop.start_reference(reference);
         loop.set_ring_phase(4.5);  // FB rises with REF, half a period in
         const double grid = 0.5 / reference;
