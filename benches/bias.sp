@@ -16,7 +16,7 @@ Vstby_b stby_b 0 0
 Rstby_b stby_b stby_b_in 1k
 xbias_b stby_b_in ib_b vpreset_b vdd_b 0 bias
 Rsense_b pump_b ib_b 1k      ; current sense, 10 mV
-Xpump_b pump_b pump_b vdd_b vdd_b sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pump reference diode
+Xpump_b pump_b pump_b vdd_b vdd_b sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pump reference diode
 Clpf_b vpreset_b 0 50f
 
 * C: SLOW SUPPLY RAMP OF 200 US
@@ -25,7 +25,7 @@ Vstby_c stby_c 0 0
 Rstby_c stby_c stby_c_in 1k
 xbias_c stby_c_in ib_c vpreset_c vdd_c 0 bias
 Rsense_c pump_c ib_c 1k      ; current sense, 10 mV
-Xpump_c pump_c pump_c vdd_c vdd_c sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpump_c pump_c pump_c vdd_c vdd_c sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Clpf_c vpreset_c 0 50f
 
 * D: LEAVING STANDBY, 100 PS EDGE THROUGH 1 KOHM
@@ -34,8 +34,16 @@ Vstby_d stby_d 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
 Rstby_d stby_d stby_d_in 1k
 xbias_d stby_d_in ib_d vpreset_d vdd_d 0 bias
 Rsense_d pump_d ib_d 1k      ; current sense, 10 mV
-Xpump_d pump_d pump_d vdd_d vdd_d sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpump_d pump_d pump_d vdd_d vdd_d sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Clpf_d vpreset_d 0 50f
+
+* E: STATIC, INTO THE PUMP'S INPUT DIODE
+Vdd_e vdd_e 0 {vdd}
+Vstby_e stby_e 0 0
+Rstby_e stby_e stby_e_in 1k
+xbias_e stby_e_in ib_e vpreset_e vdd_e 0 bias
+Xpump_e ib_e ib_e vdd_e vdd_e sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pump reference diode
+Clpf_e vpreset_e 0 50f
 
 .control
 set num_threads=1
@@ -66,6 +74,19 @@ alter vib_a dc=$supply
 op
 let ib_cp_top_ua = -i(vib_a) * 1e6
 print ib_cp_top_ua
+alter vib_a dc=1.0
+
+* compliance: the port voltage at which the current falls 1% below its value at 1 V, against
+* the port voltage that the pump's input diode sets
+op
+let port_pump_v = v(ib_e)
+set port_pump = "$&port_pump_v"
+dc vib_a 0.1 1.0 0.005
+let current_rel = i(vib_a) / i(vib_a)[length(i(vib_a)) - 1]
+meas dc compliance_v when current_rel=0.99 cross=last
+let ib_cp_headroom_mv = ($port_pump - compliance_v) * 1000
+echo "port_pump_v = $port_pump"
+print compliance_v ib_cp_headroom_mv
 alter vib_a dc=1.0
 
 * standby

@@ -1,40 +1,44 @@
-pfdcp: pump charge per cycle against phase, and HOLD on a missing reference
+pfdcp: pump charge per cycle against phase, HOLD, pump current and compliance
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 
-* BENCH DRIVER
-* A pulse through 1 kOhm into a NAND and an inverter of kit devices; the enable stops the clock low.
-.subckt bench_driver IN ENABLE OUT VDD VSS
+* BENCH DRIVER, as the core's clock buffer, through 1 kOhm
+.subckt bench_driver IN OUT VDD VSS
 Rin IN in_r 1k
-Ren ENABLE en_r 1k
-xpa mid in_r VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb mid en_r VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna mid in_r stack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb stack en_r VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpo OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     ; as the core's clock buffer
-xno OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp1 mid in_r VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 mid in_r VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp2 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Cwire_mid mid VSS 1f
 .ends bench_driver
 
-* CLOCKS, 625 MHz, 60 ps edges; the control block sets their phases and stops REF
-Vref ref_src 0 pulse(0 {vdd} 100p 60p 60p 740p 1.6n)
-Vfb fb_src 0 pulse(0 {vdd} 100p 60p 60p 740p 1.6n)
-Vfb270 fb270_src 0 pulse(0 {vdd} 1.3n 60p 60p 740p 1.6n)
-Vref_en ref_en 0 pulse({vdd} 0 1 60p 60p 1 2)
-xref_drv ref_src ref_en ref vdd 0 bench_driver
-xfb_drv fb_src vdd fb vdd 0 bench_driver
-xfb270_drv fb270_src vdd fb270 vdd 0 bench_driver
+* PRESCALER BUFFER INPUT, the other load on REF and FB in the core
+.subckt bench_buffer_input IN VDD VSS
+xp1 mid IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 mid IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Cmid mid VSS 3f                   ; its second stage
+.ends bench_buffer_input
+
+* CLOCKS, 60 ps edges; the control block writes each cycle's edges
+Vref ref_src 0 pwl(0 0 1 0)
+Vfb fb_src 0 pwl(0 0 1 0)
+Vfb270 fb270_src 0 pwl(0 0 1 0)
+xref_drv ref_src ref vdd 0 bench_driver
+xfb_drv fb_src fb vdd 0 bench_driver
+xfb270_drv fb270_src fb270 vdd 0 bench_driver
+xref_load ref vdd 0 bench_buffer_input
+xfb_load fb vdd 0 bench_buffer_input
+Cwire_fb fb 0 8f                  ; wire estimate: ring edge to detector and prescaler
 Cwire_fb270 fb270 0 8f            ; wire estimate: ring edge to hold latch
 
 * CONTROLS through 1 kOhm
-* CLR holds the latches clear through the first cycle, as the logic does when it arms them:
-* in the first cycle the later clock has not yet arrived, which looks like a missing edge.
-Vicp2 icp2_src 0 {vdd}
-Vicp1 icp1_src 0 0
-Vicp0 icp0_src 0 0
+Vicp2 icp2_src 0 pwl(0 {vdd} 1 {vdd})
+Vicp1 icp1_src 0 pwl(0 0 1 0)
+Vicp0 icp0_src 0 pwl(0 0 1 0)
 Vfreeze freeze_src 0 0
-Varm arm_src 0 {vdd}
-Vclr clr_src 0 pulse({vdd} 0 1.7n 60p 60p 1 2)
+Varm arm_src 0 pwl(0 {vdd} 1 {vdd})
+Vclr clr_src 0 pwl(0 {vdd} 1 {vdd})
 Ricp2 icp2_src icp2 1k
 Ricp1 icp1_src icp1 1k
 Ricp0 icp0_src icp0 1k
@@ -44,7 +48,8 @@ Rclr clr_src clr 1k
 
 * PUMP BIAS AND CONTROL VOLTAGE
 Ibias ibias 0 10u
-Vctrl vctrl 0 0.85
+Cwire_ibias ibias 0 20f           ; route from the bias block
+Vctrl vctrl 0 pwl(0 0.85 1 0.85)
 
 * DEVICE UNDER TEST
 xdut ref fb fb270 icp2 icp1 icp0 ibias freeze arm clr vctrl hold vdd 0 pfd_cp
@@ -58,10 +63,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The later of REF and FB starts phi after the earlier, so the first cycle already has both
-* edges. The 1 ps sweep is centred on the first upward zero crossing of the 25 ps sweep. A run
-* averages two cycles after the first; the full sweeps wait a cycle longer for the latches.
-* Steps of 10 ps keep the numerical noise of a cycle's charge near 0.1 fC.
+* Each run is one transient whose phase is stepped cycle by cycle: cycle k has REF rising at
+* start + k T and FB phi after it. In the 25 ps and 1 ps sweeps a phase holds for one cycle, and
+* its charge is integrated from 650 ps before its REF edge, where no pulse of +-300 ps flows.
+* The whole-period sweep holds each phase for three cycles, armed, armed and disarmed, since the
+* pulse watch acts on the cycle after; the last two are integrated from T/2 + 250 ps after the
+* FB edge before them, where neither a cell pulse nor a forced one flows at any phase. The 1 ps
+* sweep is centred on the 25 ps sweep's zero crossing and keeps the tight tolerance; the others
+* need less than 0.2 fC and run at reltol 3e-3. CLR is high through the first cycle.
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -69,107 +78,347 @@ setplot const
 let period = 1.6e-9
 let edge = 60e-12
 let width = period/2 - edge
-let start = 100e-12
-let settled = start + period/2
-let finish = start + 5*period/2
-let step = 10e-12
-let coarse = (vector(25) - 12) * 25
-let fine = vector(41) - 20
-let centre = 0
-let found = 0
-let last_charge = 0
-let full = vector(32) * 50 - 800
+let start = 1e-9
+let lead = 650e-12
+let quiet = period / 2 + 250e-12
+let lead_cycles = 2
+set centre_ps = 0
 
-* PHASE SWEEPS
-foreach sweep 1 2 3 4
-  alter @varm[dc] = $supply
-  let settled = start + period/2
-  let finish = start + 5*period/2
-  let step = 10e-12
-  if $sweep = 1
-    set file = pfdcp_coarse.txt
-    let points = coarse
+foreach run 1 2 3
+  * PHASES OF THE RUN
+  if $run = 1
+    let points = (vector(25) - 12) * 25
+    let hold_cycles = 1
+    option reltol=3e-3
   end
-  if $sweep = 2
-    set file = pfdcp_fine.txt
-    let points = fine + centre
+  if $run = 2
+    let points = vector(41) - 20 + $centre_ps
+    let hold_cycles = 1
+    option reltol=1e-3
   end
-  if $sweep = 3
-    set file = pfdcp_full_disarmed.txt
-    let points = full
-    alter @varm[dc] = 0
-    let settled = start + 2*period
-    let finish = start + 4*period
-    let step = 40e-12
+  if $run = 3
+    let points = vector(32) * 50 - 800
+    let hold_cycles = 3
+    option reltol=3e-3
   end
-  if $sweep = 4
-    set file = pfdcp_full_armed.txt
-    let points = full
-    let settled = start + 2*period
-    let finish = start + 4*period
-    let step = 40e-12
-  end
-  echo "phi_ps charge_fc hold_v" > $file
-  let index = 0
-  while index < length(points)
-    let phi = points[index] * 1e-12
-    let delay_ref = start
-    let delay_fb = start + phi
-    if phi < 0
-      let delay_ref = start - phi
-      let delay_fb = start
+  let cycles = lead_cycles + length(points) * hold_cycles
+  let finish = start + (cycles + 1) * period
+
+  * EDGES AND ARM
+  let ref_pwl = vector(8 * cycles + 2) * 0
+  let fb_pwl = vector(8 * cycles + 2) * 0
+  let fb270_pwl = vector(8 * cycles + 2) * 0
+  let arm_pwl = vector(4) * 0
+  let arm_pwl[1] = $supply
+  let arm_pwl[2] = 1
+  let arm_pwl[3] = $supply
+  let cycle = 0
+  while cycle lt cycles
+    let slot = floor((cycle - lead_cycles) / hold_cycles)
+    if slot lt 0
+      let slot = 0
     end
-    let delay_fb270 = delay_fb + 0.75 * period
-    alter @vref[pulse] = [ 0 $supply $&delay_ref $&edge $&edge $&width $&period ]
-    alter @vfb[pulse] = [ 0 $supply $&delay_fb $&edge $&edge $&width $&period ]
-    alter @vfb270[pulse] = [ 0 $supply $&delay_fb270 $&edge $&edge $&width $&period ]
-    tran $&step $&finish
-    meas tran charge integ i(vctrl) from=$&settled to=$&finish
-    meas tran hold_peak max v(hold) from=$&settled to=$&finish
-    let charge_fc = charge / 2 * 1e15
-    let phi_ps = points[index]
-    echo "$&phi_ps $&charge_fc $&hold_peak" >> $file
-    if $sweep = 1
-      set this_charge = "$&charge_fc"
-      set this_phi = "$&phi_ps"
+    let phi = points[slot] * 1e-12
+    let rise_ref = start + cycle * period
+    let rise_fb = rise_ref + phi
+    let rise_fb270 = rise_fb + 0.75 * period
+    let base = 8 * cycle + 2
+    let ref_pwl[base] = rise_ref
+    let ref_pwl[base + 2] = rise_ref + edge
+    let ref_pwl[base + 4] = rise_ref + edge + width
+    let ref_pwl[base + 6] = rise_ref + 2 * edge + width
+    let ref_pwl[base + 3] = $supply
+    let ref_pwl[base + 5] = $supply
+    let fb_pwl[base] = rise_fb
+    let fb_pwl[base + 2] = rise_fb + edge
+    let fb_pwl[base + 4] = rise_fb + edge + width
+    let fb_pwl[base + 6] = rise_fb + 2 * edge + width
+    let fb_pwl[base + 3] = $supply
+    let fb_pwl[base + 5] = $supply
+    let fb270_pwl[base] = rise_fb270
+    let fb270_pwl[base + 2] = rise_fb270 + edge
+    let fb270_pwl[base + 4] = rise_fb270 + edge + width
+    let fb270_pwl[base + 6] = rise_fb270 + 2 * edge + width
+    let fb270_pwl[base + 3] = $supply
+    let fb270_pwl[base + 5] = $supply
+    let cycle = cycle + 1
+  end
+  if $run = 3
+    let arm_pwl = vector(8 * length(points) + 2) * 0
+    let arm_pwl[1] = $supply
+    let slot = 0
+    while slot lt length(points)
+      let disarm = start + (lead_cycles + slot * 3 + 1) * period + points[slot] * 1e-12 + quiet
+      let rearm = disarm + period
+      let base = 8 * slot + 2
+      let arm_pwl[base] = disarm
+      let arm_pwl[base + 1] = $supply
+      let arm_pwl[base + 2] = disarm + edge
+      let arm_pwl[base + 4] = rearm
+      let arm_pwl[base + 6] = rearm + edge
+      let arm_pwl[base + 7] = $supply
+      let slot = slot + 1
     end
-    destroy all
-    if $sweep = 1
-      if index > 0
+  end
+  alter @vref[pwl] = ref_pwl
+  alter @vfb[pwl] = fb_pwl
+  alter @vfb270[pwl] = fb270_pwl
+  alter @varm[pwl] = arm_pwl
+  let clr_pwl = vector(6) * 0
+  let clr_pwl[1] = $supply
+  let clr_pwl[2] = start + period
+  let clr_pwl[3] = $supply
+  let clr_pwl[4] = start + period + edge
+  alter @vclr[pwl] = clr_pwl
+
+  tran 10p $&finish
+
+  * CHARGE OF EACH PHASE
+  if $run = 1
+    echo "phi_ps charge_fc hold_v" > pfdcp_coarse.txt
+  end
+  if $run = 2
+    echo "phi_ps charge_fc hold_v" > pfdcp_fine.txt
+    wrdata pfdcp_pulses.txt v(xdut.up) v(xdut.dn)
+  end
+  if $run = 3
+    echo "phi_ps charge_fc hold_v" > pfdcp_full_armed.txt
+    echo "phi_ps charge_fc hold_v" > pfdcp_full_disarmed.txt
+  end
+  let found = 0
+  let last_charge = 0
+  let slot = 0
+  while slot lt length(points)
+    let phi_ps = points[slot]
+    let from = start + (lead_cycles + slot * hold_cycles) * period - lead
+    if $run = 3
+      let to = from + 2 * period
+      meas tran hold_peak max v(hold) from=$&from to=$&to
+      let from = start + (lead_cycles + slot * 3) * period + phi_ps * 1e-12 + quiet
+      let to = from + period
+      meas tran charge integ i(vctrl) from=$&from to=$&to
+      let charge_fc = charge * 1e15
+      echo "$&phi_ps $&charge_fc $&hold_peak" >> pfdcp_full_armed.txt
+      let from = to
+      let to = from + period
+      meas tran charge integ i(vctrl) from=$&from to=$&to
+      meas tran hold_peak max v(hold) from=$&from to=$&to
+      let charge_fc = charge * 1e15
+      echo "$&phi_ps $&charge_fc $&hold_peak" >> pfdcp_full_disarmed.txt
+    else
+      let to = from + period
+      meas tran charge integ i(vctrl) from=$&from to=$&to
+      meas tran hold_peak max v(hold) from=$&from to=$&to
+      let charge_fc = charge * 1e15
+    end
+    if $run = 1
+      echo "$&phi_ps $&charge_fc $&hold_peak" >> pfdcp_coarse.txt
+      if slot gt 0
         if found = 0
-          if last_charge <= 0
-            if $this_charge > 0
-              let centre = floor($this_phi - 25 - 25 * last_charge / ($this_charge - last_charge) + 0.5)
+          if last_charge le 0
+            if charge_fc gt 0
+              let centre = floor(phi_ps - 25 * charge_fc / (charge_fc - last_charge) + 0.5)
+              set centre_ps = "$&centre"
               let found = 1
             end
           end
         end
       end
-      let last_charge = $this_charge
+      let last_charge = charge_fc
     end
-    let index = index + 1
+    if $run = 2
+      echo "$&phi_ps $&charge_fc $&hold_peak" >> pfdcp_fine.txt
+    end
+    let slot = slot + 1
   end
+  destroy all
 end
 
-* PULSES IN LOCK, for the detector delay
-alter @varm[dc] = $supply
-let step = 10e-12
-let finish = start + 5*period/2
-alter @vref[pulse] = [ 0 $supply $&start $&edge $&edge $&width $&period ]
-alter @vfb[pulse] = [ 0 $supply $&start $&edge $&edge $&width $&period ]
-let delay_fb270 = start + 0.75 * period
-alter @vfb270[pulse] = [ 0 $supply $&delay_fb270 $&edge $&edge $&width $&period ]
-tran $&step $&finish
-wrdata pfdcp_pulses.txt v(xdut.up) v(xdut.dn)
+* REFERENCE STOPPED LOW after its third pulse, FB running, armed
+let cycles = 7
+let finish = start + cycles * period
+let ref_pwl = vector(8 * 3 + 2) * 0
+let fb_pwl = vector(8 * cycles + 2) * 0
+let fb270_pwl = vector(8 * cycles + 2) * 0
+let cycle = 0
+while cycle lt cycles
+  let rise_ref = start + cycle * period
+  let rise_fb270 = rise_ref + 0.75 * period
+  let base = 8 * cycle + 2
+  if cycle lt 3
+    let ref_pwl[base] = rise_ref
+    let ref_pwl[base + 2] = rise_ref + edge
+    let ref_pwl[base + 4] = rise_ref + edge + width
+    let ref_pwl[base + 6] = rise_ref + 2 * edge + width
+    let ref_pwl[base + 3] = $supply
+    let ref_pwl[base + 5] = $supply
+  end
+  let fb_pwl[base] = rise_ref
+  let fb_pwl[base + 2] = rise_ref + edge
+  let fb_pwl[base + 4] = rise_ref + edge + width
+  let fb_pwl[base + 6] = rise_ref + 2 * edge + width
+  let fb_pwl[base + 3] = $supply
+  let fb_pwl[base + 5] = $supply
+  let fb270_pwl[base] = rise_fb270
+  let fb270_pwl[base + 2] = rise_fb270 + edge
+  let fb270_pwl[base + 4] = rise_fb270 + edge + width
+  let fb270_pwl[base + 6] = rise_fb270 + 2 * edge + width
+  let fb270_pwl[base + 3] = $supply
+  let fb270_pwl[base + 5] = $supply
+  let cycle = cycle + 1
+end
+alter @vref[pwl] = ref_pwl
+alter @vfb[pwl] = fb_pwl
+alter @vfb270[pwl] = fb270_pwl
+alter @varm[pwl] = [ 0 $supply 1 $supply ]
+option reltol=1e-3
+tran 10p $&finish
+wrdata pfdcp_hold.txt v(ref) v(hold)
 destroy all
 
-* REFERENCE STOPPED LOW after its third pulse, FB running
-let stop_time = start + 2.75 * period
-let long = 1
-alter @vref_en[pulse] = [ $supply 0 $&stop_time $&edge $&edge $&long $&long ]
-let hold_finish = start + 6 * period
-tran $&step $&hold_finish
-wrdata pfdcp_hold.txt v(ref) v(hold)
+* PUMP CURRENT AND COMPLIANCE
+* REF high with FB low holds UP on, and FB high with REF low holds DN on. No FB270 edge comes,
+* so neither the hold latch nor the pulse watch acts. On each side the ICP codes 0 to 7 hold
+* 40 ns each, then code 4 holds while VCTRL steps every 6 ns; the last 10 ns and 2 ns are read.
+let code_time = 40e-9
+let volt_time = 6e-9
+let volts = vector(37) * 0.05
+let volts[36] = $supply
+let phase_time = 8 * code_time + 37 * volt_time
+let up_start = 2e-9
+let up_end = up_start + phase_time
+let dn_start = up_end + 4e-9
+let finish = dn_start + phase_time
+
+let ref_pwl = vector(10) * 0
+let ref_pwl[2] = up_start
+let ref_pwl[4] = up_start + edge
+let ref_pwl[5] = $supply
+let ref_pwl[6] = up_end + 1.5e-9
+let ref_pwl[7] = $supply
+let ref_pwl[8] = up_end + 1.5e-9 + edge
+let fb_pwl = vector(14) * 0
+let fb_pwl[2] = up_end + 0.5e-9
+let fb_pwl[4] = up_end + 0.5e-9 + edge
+let fb_pwl[5] = $supply
+let fb_pwl[6] = up_end + 2.5e-9
+let fb_pwl[7] = $supply
+let fb_pwl[8] = up_end + 2.5e-9 + edge
+let fb_pwl[10] = dn_start - edge
+let fb_pwl[12] = dn_start
+let fb_pwl[13] = $supply
+alter @vref[pwl] = ref_pwl
+alter @vfb[pwl] = fb_pwl
+alter @vfb270[pwl] = [ 0 0 1 0 ]
+alter @varm[pwl] = [ 0 $supply 1 $supply ]
+let clr_pwl = vector(6) * 0
+let clr_pwl[1] = $supply
+let clr_pwl[2] = 1e-9
+let clr_pwl[3] = $supply
+let clr_pwl[4] = 1e-9 + edge
+alter @vclr[pwl] = clr_pwl
+
+* code bits and control voltage, stepped alike on both sides
+let icp2_pwl = vector(2 * 37) * 0
+let icp1_pwl = vector(2 * 37) * 0
+let icp0_pwl = vector(2 * 37) * 0
+let vctrl_pwl = vector(2 * 153) * 0
+let vctrl_pwl[1] = 0.85
+let side = 0
+while side lt 2
+  let side_start = up_start
+  if side = 1
+    let side_start = dn_start
+  end
+  let code = 0
+  while code lt 10
+    let at = side_start + code * code_time
+    let until = at + code_time - edge
+    let value = code
+    if code gt 7
+      let value = 4
+      let at = side_start + 8 * code_time
+      let until = side_start + phase_time
+      if code = 9
+        let at = until
+      end
+    end
+    let bit2 = floor(value / 4)
+    let bit1 = floor(value / 2) - 2 * bit2
+    let bit0 = value - 2 * floor(value / 2)
+    let base = 2 * (1 + 18 * side + code)
+    if code lt 8
+      let base = 2 * (1 + 18 * side + 2 * code)
+      let icp2_pwl[base + 2] = until
+      let icp2_pwl[base + 3] = bit2 * $supply
+      let icp1_pwl[base + 2] = until
+      let icp1_pwl[base + 3] = bit1 * $supply
+      let icp0_pwl[base + 2] = until
+      let icp0_pwl[base + 3] = bit0 * $supply
+    else
+      let base = 2 * (1 + 18 * side + 16 + code - 8)
+    end
+    let icp2_pwl[base] = at
+    let icp2_pwl[base + 1] = bit2 * $supply
+    let icp1_pwl[base] = at
+    let icp1_pwl[base + 1] = bit1 * $supply
+    let icp0_pwl[base] = at
+    let icp0_pwl[base + 1] = bit0 * $supply
+    let code = code + 1
+  end
+  let sweep_start = side_start + 8 * code_time
+  let base = 2 * (1 + 76 * side)
+  let vctrl_pwl[base] = sweep_start - edge
+  let vctrl_pwl[base + 1] = 0.85
+  let volt = 0
+  while volt lt 37
+    let at = sweep_start + volt * volt_time
+    let base = 2 * (2 + 76 * side + 2 * volt)
+    let vctrl_pwl[base] = at
+    let vctrl_pwl[base + 1] = volts[volt]
+    let vctrl_pwl[base + 2] = at + volt_time - edge
+    let vctrl_pwl[base + 3] = volts[volt]
+    let volt = volt + 1
+  end
+  let base = 2 * (76 + 76 * side)
+  let vctrl_pwl[base] = side_start + phase_time
+  let vctrl_pwl[base + 1] = 0.85
+  let side = side + 1
+end
+alter @vicp2[pwl] = icp2_pwl
+alter @vicp1[pwl] = icp1_pwl
+alter @vicp0[pwl] = icp0_pwl
+alter @vctrl[pwl] = vctrl_pwl
+tran 50p $&finish
+
+echo "code current_ua" > pfdcp_icp.txt
+let code = 0
+while code lt 8
+  let to = up_start + (code + 1) * code_time - edge
+  let from = to - 10e-9
+  meas tran up_current avg i(vctrl) from=$&from to=$&to
+  let to = dn_start + (code + 1) * code_time - edge
+  let from = to - 10e-9
+  meas tran dn_current avg i(vctrl) from=$&from to=$&to
+  let current_ua = (up_current - dn_current) / 2 * 1e6
+  echo "$&code $&current_ua" >> pfdcp_icp.txt
+  let code = code + 1
+end
+echo "vctrl_v up_ua dn_ua" > pfdcp_compliance.txt
+let volt = 0
+while volt lt 37
+  let to = up_start + 8 * code_time + (volt + 1) * volt_time - edge
+  let from = to - 2e-9
+  meas tran up_current avg i(vctrl) from=$&from to=$&to
+  let to = dn_start + 8 * code_time + (volt + 1) * volt_time - edge
+  let from = to - 2e-9
+  meas tran dn_current avg i(vctrl) from=$&from to=$&to
+  let vctrl_v = volts[volt]
+  let up_ua = up_current * 1e6
+  let dn_ua = -dn_current * 1e6
+  echo "$&vctrl_v $&up_ua $&dn_ua" >> pfdcp_compliance.txt
+  let volt = volt + 1
+end
 .endc
 
 .end

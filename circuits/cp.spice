@@ -12,8 +12,8 @@ xdn_late1 DN_SW_B DN_LATE VDD VSS pfd_inv
 xdn_late2 DN_LATE DN_DUMP_B VDD VSS pfd_inv wn=1.26 wp=2.52
 
 * REFERENCE, 10 uA from the bias block
-xib IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; diode the bias block sinks through
-xref_p NREF IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; 10 uA copy
+xib IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; diode the bias block sinks through
+xref_p NREF IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; 10 uA copy
 xref_n NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; reference of the code legs
 
 * CODE LEGS, a quarter of the pump current
@@ -47,7 +47,7 @@ xdn_dump DUMP DN_DUMP_B DN_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.
 
 * DUMP FOLLOWER
 * The reservoir takes each pulse's imbalance, and the follower only restores the average.
-xf_tail F_TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; 40 uA
+xf_tail F_TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; 40 uA
 xf_in F_M VCTRL F_TAIL F_TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; high common mode, as the bulk amplifier
 xf_fb DUMP DUMP F_TAIL F_TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xf_dio F_M F_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                  ; mirror load
@@ -63,7 +63,7 @@ xcrep REP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20                              
 
 * BULK AMPLIFIER
 * The tail current into the load resistor caps the well's forward bias near 0.2 V.
-xamp_tail TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78            ; 4 uA
+xamp_tail TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78            ; 4 uA
 xamp_rep AMP_D REP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; weak inversion, well at the source for common-mode headroom
 xamp_ctl VSS VCTRL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xamp_dio AMP_D AMP_D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,3 +1,4 @@
+.include pfd_gates.spice
 .include pfd_cell.spice
 .include hold.spice
 .include cp.spice
@@ -9,23 +10,41 @@ xup_cell REF FB UP VDD VSS pfd_cell
 xdn_cell FB REF DN VDD VSS pfd_cell
 
 * MISSING REFERENCE
-xhold FB270 DN ARM CLR HOLD VDD VSS hold
+xhold FB270 DN ARM CLR HOLD MISS HOLD_N VDD VSS hold
 
 * PUMP INPUTS, one gate deep on both sides
 xup_inv UP UP_B VDD VSS pfd_inv wn=1.26 wp=2.52
 xdn_inv DN DN_B VDD VSS pfd_inv wn=1.26 wp=2.52
-xup_or UP_B FORCE_B UP_P VDD VSS pfd_nand2 wn=2.52 wp=2.52
-xdn_or DN_B VDD DN_P VDD VSS pfd_nand2 wn=2.52 wp=2.52
+xup_or UP_B FORCE_UP_B UP_P VDD VSS pfd_nand2 wn=2.52 wp=2.52
+xdn_or DN_B FORCE_DN_B DN_P VDD VSS pfd_nand2 wn=2.52 wp=2.52
+
+* REFERENCE WATCH
+* Each REF rising edge clears a two-stage count of FB270 edges. C1 low at an FB270 edge means
+* that REF rose in the cycle just ended; C2 high means that two FB270 edges passed without one.
+xref_inv REF REF_B VDD VSS pfd_inv
+xref_d1 REF_B R1 VDD VSS pfd_inv
+xref_d2 R1 R2 VDD VSS pfd_inv
+xref_d3 R2 R3 VDD VSS pfd_inv
+xref_d4 R3 R4 VDD VSS pfd_inv
+xref_d5 R4 R5 VDD VSS pfd_inv
+xref_d6 R5 R6 VDD VSS pfd_inv
+xref_d7 R6 R7 VDD VSS pfd_inv
+xref_d8 R7 R8 VDD VSS pfd_inv
+xref_d9 R8 REF_LATE VDD VSS pfd_inv
+xref_rose REF_B REF_LATE REF_ROSE VDD VSS pfd_nor2 wn=0.84 wp=3.36 ; nine gates wide, clears both stages
+xcount1 VDD FB270 REF_ROSE C1 VDD VSS pfd_dffr
+xcount2 C1 FB270 REF_ROSE C2 VDD VSS pfd_dffr
 
 * PULSE WATCH
-* Near half a period neither cell pulses. While disarmed, a cycle without any pulse (seen at
-* FB270's rising edge) turns UP on for the high half of the next FB cycle, so a relock never stalls.
+* Near half a period neither cell pulses. A cycle in which REF rose and neither cell pulsed
+* (seen at FB270's rising edge) turns the pump on for the high half of the next FB cycle, armed
+* or not. A stuck reference never rises, so it pumps nothing.
 xseen_set UP_B DN_B SEEN_B SEEN VDD VSS pfd_nand3
 xseen_clr SEEN SEEN_CLR_B SEEN_B VDD VSS pfd_nand2
-xnone SEEN_B FB270 ARM NONE VDD VSS pfd_dffr
-xforce NONE FB FORCE_B VDD VSS pfd_nand2
+xnone_d SEEN C1 NONE_D VDD VSS pfd_nor2
+xnone NONE_D FB270 CLR NONE VDD VSS pfd_dffr
 
-* The seen latch clears just after the flip-flop has sampled it.
+* The seen latch clears just after the flip-flops have sampled it.
 xclr1 FB270 F1 VDD VSS pfd_inv
 xclr2 F1 F2 VDD VSS pfd_inv
 xclr3 F2 F3 VDD VSS pfd_inv
@@ -37,8 +56,26 @@ xclr8 F7 F8 VDD VSS pfd_inv
 xclr9 F8 F9 VDD VSS pfd_inv
 xclr_nand F4 F9 SEEN_CLR_B VDD VSS pfd_nand2
 
+* DIRECTION OF THE FORCED PULSE
+* FB low when REF rises means that REF leads, so the forced pulse is UP; otherwise DN. The
+* flip-flop alone decides about 40 ps early; one inverter on FB and two on REF centre the
+* decision on half a period.
+xdir_fb FB FB_DIR VDD VSS pfd_inv
+xdir_ck1 REF REF_DIR_B VDD VSS pfd_inv wn=0.84 wp=1.68
+xdir_ck2 REF_DIR_B REF_DIR VDD VSS pfd_inv wn=0.84 wp=1.68
+xdir FB_DIR REF_DIR VSS LEADS VDD VSS pfd_dffr
+xdir_inv LEADS LAGS VDD VSS pfd_inv
+xforce_up NONE LEADS FB FORCE_UP_B VDD VSS pfd_nand3
+xforce_dn NONE LAGS FB FORCE_DN_B VDD VSS pfd_nand3
+
 * ENABLE AND PUMP
-xen FREEZE HOLD EN VDD VSS pfd_nor2
+* While disarmed the pump also opens on C2. MISS reaches the enable in one gate, so a missing
+* reference opens the pump before the sticky latch has settled.
+xarm_inv ARM ARM_B VDD VSS pfd_inv
+xstop C2 ARM_B STOP_B VDD VSS pfd_nand2
+xfreeze_inv FREEZE FREEZE_B VDD VSS pfd_inv
+xoff FREEZE_B STOP_B HOLD_N OFF VDD VSS pfd_nand3
+xen MISS OFF EN VDD VSS pfd_nor2 wn=2.52 wp=2.52 ; strong fall, a slow rise only on re-enable
 xcp UP_P DN_P EN ICP2 ICP1 ICP0 IBIAS VCTRL VDD VSS cp
 
 * WIRES
@@ -47,5 +84,6 @@ Cwire_dn DN VSS 2f                                 ; wire estimate: cell to latc
 Cwire_up_p UP_P VSS 2f                             ; wire estimate: gate to pump
 Cwire_dn_p DN_P VSS 2f                             ; wire estimate: gate to pump
 Cwire_en EN VSS 2f                                 ; wire estimate: enable to pump
+Cwire_ref_watch REF_B VSS 1f                       ; wire estimate: reference watch
 Cwire_vctrl VCTRL VSS 5f                           ; wire estimate: pump drains to the filter pin
 .ends pfd_cp

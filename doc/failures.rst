@@ -80,6 +80,29 @@ Detector and pump
   phase step. The bench runs 10 ps steps with chgtol = 1e-16.
 - Under mismatch the zero crossing left the fixed -20 to 20 ps fine sweep, so two samples at ss
   gave no dead zone. The fine sweep is centred on the coarse sweep's crossing.
+- False HOLD with the reference present (800 MHz, ss, FB leading by about 410 ps). DN passed a
+  NOR and an inverter (the sticky term) before the hold flip-flop, which made it end 110 ps later
+  than the cell's output and just after the FB270 sample. DN now goes straight to the flip-flop,
+  and a set-dominant latch after it keeps HOLD.
+- The pump opened 2.26 ns after the first missing reference edge at 500 MHz, ss. The enable now
+  comes from the flip-flop through one sized NOR, and the flip-flop's clock buffers, slave switch
+  and output gate are twice minimum: 1.95 ns at ss, 125 C and -40 C.
+- A reference stuck high was pumped UP every cycle while ARM was low, because the pulse watch saw
+  no pulse. It now forces only in a cycle in which REF rose. Its REF-rise pulse first came from a
+  minimum NOR five gates wide and never reached a threshold, so the count was never cleared and
+  the pump stayed open; it is nine gates wide from a NOR four times minimum.
+- The armed whole-period sweep had a 350 ps zero-charge band, because the pulse watch acted only
+  while ARM was low. It now acts armed or not, and the forced pulse takes the short way: DN when
+  FB is high at REF's rising edge, UP otherwise. With FB through two inverters to the direction
+  flip-flop the decision fell 100 ps early (at 700 ps of phase error instead of 800) and forced
+  the long way; FB now reaches it directly.
+- The pump's IBIAS diode held the bias output at 0.41 V at ss, -40 C, below the sink's
+  compliance. The diode and its three mirrors are low-threshold devices.
+- The whole-period sweep integrated each cycle from a fixed point before REF, so a forced pulse,
+  which follows the FB edge, was split between a phase's first and second cycle. Those cycles are
+  integrated from half a period after the FB edge before them.
+- The pfdcp bench ran about a hundred transients from their operating points. It now steps the
+  phase cycle by cycle in three transients, one for each sweep.
 
 Output gate, buffer, edge-spacing detector and comparator
 ---------------------------------------------------------

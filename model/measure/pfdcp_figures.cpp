@@ -23,6 +23,8 @@ int main() {
         const PhaseSweep armed = read_phase_sweep(base + "pfdcp_full_armed.txt");
         const Table pulses = read_table(base + "pfdcp_pulses.txt");
         const Table hold = read_table(base + "pfdcp_hold.txt");
+        const std::vector<double> currents = code_currents_ua(read_table(base + "pfdcp_icp.txt"), "pfdcp_icp.txt");
+        const Table compliance = read_table(base + "pfdcp_compliance.txt");
 
         const double supply = supply_of(hold);
         const double period_ps = reference_period(hold, supply) * 1e12;
@@ -40,6 +42,8 @@ int main() {
         std::printf("blind_armed_ps = %.0f\n", blind_ps(armed, period_ps));
         std::printf("hold_false = %d\n", false_holds(armed, supply));
         std::printf("hold_delay_ns = %.3f\n", hold_delay_ns(hold, supply));
+        std::printf("icp_code4_ua = %.2f\n", currents[4]);
+        std::printf("pump_mismatch_pct = %.2f\n", pump_mismatch_pct(compliance, 0.45, 1.25, "pfdcp_compliance.txt"));
     } catch (const std::exception& error) {
         std::fprintf(stderr, "pfdcp_figures: %s\n", error.what());
         return 1;

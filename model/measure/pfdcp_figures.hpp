@@ -216,4 +216,35 @@ inline double hold_delay_ns(const Table& wave, double supply) {
     throw std::runtime_error("HOLD never rose after the reference stopped");
 }
 
+// Pump current delivered at each ICP code, codes 0 to 7 in order, rising with the code.
+inline std::vector<double> code_currents_ua(const Table& table, const std::string& origin) {
+    const auto& code = table.column("code");
+    const auto& current = table.column("current_ua");
+    if (code.size() != 8) throw std::runtime_error(origin + ": not eight ICP codes");
+    for (size_t i = 0; i < code.size(); ++i) {
+        if (code[i] != static_cast<double>(i)) throw std::runtime_error(origin + ": codes are not 0 to 7 in order");
+        if (!(current[i] > 0)) throw std::runtime_error(origin + ": current is not positive");
+        if (i > 0 && !(current[i] > current[i - 1])) throw std::runtime_error(origin + ": current does not rise with the code");
+    }
+    return current;
+}
+
+// Largest difference of the UP and DN currents, as a share of their mean, over control
+// voltages from low to high. The control voltages must rise.
+inline double pump_mismatch_pct(const Table& table, double low, double high, const std::string& origin) {
+    const auto& vctrl = table.column("vctrl_v");
+    const auto& up = table.column("up_ua");
+    const auto& down = table.column("dn_ua");
+    double worst = -1;
+    for (size_t i = 0; i < vctrl.size(); ++i) {
+        if (i > 0 && !(vctrl[i] > vctrl[i - 1])) throw std::runtime_error(origin + ": control voltages do not rise");
+        if (vctrl[i] < low || vctrl[i] > high) continue;
+        const double mean = 0.5 * (up[i] + down[i]);
+        if (!(up[i] > 0) || !(down[i] > 0)) throw std::runtime_error(origin + ": a pump current is not positive");
+        worst = std::max(worst, 100 * std::fabs(up[i] - down[i]) / mean);
+    }
+    if (worst < 0) throw std::runtime_error(origin + ": no control voltage in the range");
+    return worst;
+}
+
 }  // namespace chequad

@@ -170,6 +170,39 @@ int main() {
         CHECK(check::throws([&] { hold_delay_ns(parse_table(quiet, "quiet"), 1.8); }));
     }
 
+    // PUMP CURRENT BY CODE: 20 uA at code 0, 5.5 uA a step
+    {
+        std::ostringstream rows;
+        rows << "code current_ua\n";
+        for (int code = 0; code < 8; ++code) rows << code << " " << 20 + 5.5 * code << "\n";
+        std::istringstream text(rows.str());
+        const std::vector<double> currents = code_currents_ua(parse_table(text, "icp"), "icp");
+        CHECK_NEAR(currents[4], 42, 1e-9);
+        CHECK_NEAR(currents[0], 20, 1e-9);
+        std::istringstream swapped("code current_ua\n0 20\n1 25.5\n2 31\n3 36.5\n5 42\n4 47.5\n6 53\n7 58.5\n");
+        CHECK(check::throws([&] { code_currents_ua(parse_table(swapped, "swapped"), "swapped"); }));
+        std::istringstream falling("code current_ua\n0 20\n1 25.5\n2 31\n3 36.5\n4 42\n5 41\n6 53\n7 58.5\n");
+        CHECK(check::throws([&] { code_currents_ua(parse_table(falling, "falling"), "falling"); }));
+        std::istringstream short_list("code current_ua\n0 20\n1 25.5\n");
+        CHECK(check::throws([&] { code_currents_ua(parse_table(short_list, "short"), "short"); }));
+    }
+
+    // PUMP MISMATCH: 40 uA UP; DN 2% low at 0.5 V and 4% high at 1.2 V; 30% off outside the range
+    {
+        const std::string header = "vctrl_v up_ua dn_ua\n";
+        std::istringstream text(header + "0.2 40 28\n0.5 40 39.2\n0.85 40 40\n1.2 40 41.6\n1.6 40 28\n");
+        const double expected = 100 * 1.6 / 40.8;
+        CHECK_NEAR(pump_mismatch_pct(parse_table(text, "compliance"), 0.45, 1.25, "compliance"), expected, 1e-9);
+        std::istringstream reversed(header + "0.2 28 40\n0.5 41.6 40\n0.85 40 40\n1.2 39.2 40\n1.6 28 40\n");
+        CHECK_NEAR(pump_mismatch_pct(parse_table(reversed, "reversed"), 0.45, 1.25, "reversed"), expected, 1e-9);
+        std::istringstream outside(header + "0.2 40 28\n1.6 40 28\n");
+        CHECK(check::throws([&] { pump_mismatch_pct(parse_table(outside, "outside"), 0.45, 1.25, "outside"); }));
+        std::istringstream unordered(header + "0.85 40 40\n0.5 40 40\n");
+        CHECK(check::throws([&] { pump_mismatch_pct(parse_table(unordered, "unordered"), 0.45, 1.25, "unordered"); }));
+        std::istringstream dead(header + "0.85 40 0\n");
+        CHECK(check::throws([&] { pump_mismatch_pct(parse_table(dead, "dead"), 0.45, 1.25, "dead"); }));
+    }
+
     // MISSING OR GARBLED INPUT
     CHECK(check::throws([] { read_phase_sweep("/nonexistent/pfdcp_coarse.txt"); }));
     std::istringstream garbled("phi_ps charge_fc hold_v\n-25 -1.0 0\n0 x 0\n");
