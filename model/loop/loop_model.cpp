@@ -18,6 +18,7 @@ int usage() {
     std::fprintf(stderr,
                  "usage: loop_model parameters FOLDER CORNER VDD   writes the parameter file from the decks' outputs\n"
                  "       loop_model figures PARAMS                 the model bench's figures\n"
+                 "       loop_model check PARAMS                   reads a parameter file, exits non-zero on any fault\n"
                  "       loop_model icp PARAMS                     bandwidth of every ICP code at both ends of each band\n");
     return 2;
 }
@@ -159,6 +160,7 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (argc == 3 && !std::strcmp(argv[1], "figures")) return figures(argv[2]);
+        if (argc == 3 && !std::strcmp(argv[1], "check")) return read_parameters(argv[2]), 0;
         if (argc == 3 && !std::strcmp(argv[1], "icp")) return icp_table(argv[2]);
         return usage();
     } catch (const std::exception& error) {
