@@ -10,8 +10,9 @@ Ring
 
 The ``ring`` bench (ring and bias, with the preset voltage read from the bias block) was run with
 ``signoff sim signoff/chequad.toml ring`` at the corner shown and ``--at`` for the temperature and
-supply. The two passive cases are the bench's own deck at the ss and ff corners with the kit's
-resistor and capacitor files swapped to the other extreme.
+supply. The two passive cases are the deck that sign-off wrote for the ss and ff corners, with the
+kit's resistor and capacitor files swapped to the other extreme, run by ngspice with sign-off's
+settings.
 
 .. list-table::
    :header-rows: 1
@@ -32,12 +33,12 @@ resistor and capacitor files swapped to the other extreme.
      - 933.7
      - 1280.6
      - 938.3
-     - 1581.5
+     - 1581.9
      - at least 800
    * - smallest band overlap (%)
      - 55.5
      - 69.1
-     - 74.2
+     - 74.1
      - 69.1
      - at least 15
    * - band reversals
@@ -50,13 +51,13 @@ resistor and capacitor files swapped to the other extreme.
      - 852.5
      - 1186.6
      - 855.9
-     - 1490.3
+     - 1490.5
      - at least 816
    * - band 0 at VPRESET (MHz)
      - 218.0
      - 381.4
      - 281.8
-     - 372.4
+     - 372.5
      - at most 490
    * - smallest span (%)
      - 10.8

@@ -62,7 +62,9 @@ Ring
 - Three control voltages put a 3:1 change of gain at the lock point, so the table has 13 points
   from 0.25 to 1.45 V. Measured at steady levels this took four times as long. Each band now runs
   one control ramp of about six cycles, and every rising edge of four phases gives a one-cycle
-  sample, interpolated onto the grid.
+  sample, interpolated onto the grid. Against steady levels at the same time step (bands 0, 32 and
+  63 at 0.45, 0.85 and 1.25 V and VPRESET, tt) the table differs by at most 0.18%. Against 10 ps
+  steps it reads low by at most 0.32% at tt and 0.51% at ss, most of which is the coarser step.
 - The first ramp deck measured each crossing with ``meas`` and took longer than the old deck,
   because every vector operation slowed with the hundreds of vectors saved from the ring. The deck
   saves only the phases and the control and supply nodes, and finds the crossings from the vectors.
