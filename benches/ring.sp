@@ -59,8 +59,8 @@ save p0 p90 p180 p270 vctrl vpreset vdd#branch vctrl#branch
 * Made before the first analysis, because a vector first made after one is lost with it.
 let grid = 0.25 + 0.1 * vector(13)
 let grid_count = 13
-let sample_v = vector(64)
-let sample_f = vector(64)
+let sample_v = vector(256)
+let sample_f = vector(256)
 let band_f = vector(13)
 let periods = vector(2)
 let periods[0] = 6n
@@ -154,7 +154,7 @@ while band lt 64
           let fraction = (0 - below[index]) / (above[index] - below[index])
           let edge = t0[index] + fraction * (t1[index] - t0[index])
           let level = c0[index] + fraction * (c1[index] - c0[index])
-          if previous_$phase gt 0 & count lt 64
+          if previous_$phase gt 0 & count lt 256
             let sample_v[count] = (level + held_$phase) / 2
             let sample_f[count] = 1 / (edge - previous_$phase)
             let count = count + 1
