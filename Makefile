@@ -10,7 +10,7 @@ TEST_SOURCES    := $(wildcard model/tests/*_test.cpp)
 TEST_BINS       := $(patsubst model/tests/%.cpp,build/tests/%,$(TEST_SOURCES))
 HEADERS         := $(wildcard model/measure/*.hpp model/tests/*.hpp)
 
-.PHONY: all build test unit signoff loop bench lint synth reset band_search sequence clean
+.PHONY: all build test unit signoff loop bench lint synth reset band_search sequence plots clean
 
 all: build
 
@@ -99,6 +99,15 @@ sequence:
 	$(VVP) -n build/sequence/sequence_tb.vvp > build/sequence/run.log
 	@grep -E '^(pass|FAIL|sequence_)' build/sequence/run.log
 	@grep -q '^sequence_failures = 0$$' build/sequence/run.log
+
+# PLOTS
+# Redrawn from the run folders of the last whole sign-off run (or PLOT_RUNS=... of a signoff sim).
+PYTHON    ?= python3
+PLOT_RUNS ?= build/signoff/chequad/spec
+plots:
+	@$(PYTHON) -c 'import matplotlib, numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy
+	$(PYTHON) doc/plots/plot.py tuning $(PLOT_RUNS)/ring/tt doc/tuning_tt.png "Ring tuning at tt (schematic, ring bench)"
+	$(PYTHON) doc/plots/plot.py lock $(PLOT_RUNS)/loop/tt doc/lock_tt.png "Lock at tt, 625 MHz (schematic, whole transistor loop)"
 
 clean:
 	rm -rf build
