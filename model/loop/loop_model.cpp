@@ -1,0 +1,170 @@
+#include <chrono>
+#include <cstdio>
+#include <cstring>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "loop.hpp"
+#include "measure.hpp"
+#include "runs.hpp"
+#include "writer.hpp"
+
+using namespace chequad;
+
+namespace {
+
+int usage() {
+    std::fprintf(stderr,
+                 "usage: loop_model parameters FOLDER CORNER VDD   writes the parameter file from the decks' outputs\n"
+                 "       loop_model figures PARAMS                 the model bench's figures\n"
+                 "       loop_model check PARAMS                   reads a parameter file, exits non-zero on any fault\n"
+                 "       loop_model icp PARAMS                     bandwidth of every ICP code at both ends of each band\n");
+    return 2;
+}
+
+void print(const char* name, double value) { std::printf("%s = %.4g\n", name, value); }
+
+// Each group of runs prints its figures or, when a run fails, says why on standard error and
+// leaves its figures out; the command then exits non-zero.
+template <typename Body>
+bool section(const char* name, Body body) {
+    try {
+        body();
+        return true;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "loop_model: %s: %s\n", name, error.what());
+        return false;
+    }
+}
+
+int figures(const std::string& path) {
+    const LoopParameters p = read_parameters(path);
+    Runs runs(p);
+    const auto started = std::chrono::steady_clock::now();
+    bool complete = true;
+
+    // BANDWIDTH AND PEAKING at both ends of the band the search picks
+    complete &= section("bandwidth", [&] {
+        Worst peaking;
+        std::vector<std::string> failed;
+        double bw_low = 1e30, bw_high = 0, bw_worst = 0, bw_margin = 1e30;
+        for (double reference : {500e6, 625e6, 800e6}) {
+            const StartUp start = runs.start_up(reference);
+            std::fprintf(stderr, "search at %.0f MHz: band %d, ICP %d%s%s\n", reference / 1e6, start.band, start.icp,
+                         start.locked ? ", locked" : ", no LOCK", start.band_fail ? ", BAND_FAIL" : "");
+            for (double vctrl : {kControlLow, kControlHigh}) {
+                const double end = p.ring.frequency_hz(start.band, vctrl);
+                char name[96];
+                std::snprintf(name, sizeof name, "%.0f MHz search, band %d at %.2f V, %.1f MHz", reference / 1e6,
+                              start.band, vctrl, end / 1e6);
+                Response response{};
+                try {
+                    response = runs.response(start.band, start.icp, vctrl);
+                } catch (const std::exception& error) {
+                    std::fprintf(stderr, "%s: %s\n", name, error.what());
+                    failed.push_back(name);
+                    continue;
+                }
+                std::fprintf(stderr, "%s: %.2f MHz, %.2f dB\n", name, response.bandwidth_hz / 1e6, response.peaking_db);
+                peaking.add(response.peaking_db, name);
+                const double bw = response.bandwidth_hz / 1e6;
+                bw_low = std::min(bw_low, bw);
+                bw_high = std::max(bw_high, bw);
+                const double margin = std::min(bw - 10, 30 - bw);
+                if (margin < bw_margin) bw_margin = margin, bw_worst = bw;
+            }
+        }
+        if (!failed.empty())
+            throw std::runtime_error(std::to_string(failed.size()) + " lock points gave no response, first " + failed[0]);
+        print("bw_mhz", bw_worst);
+        print("bw_lowest_mhz", bw_low);
+        print("bw_highest_mhz", bw_high);
+        print("peaking_db", peaking.value);
+    });
+
+    // RELOCK after a 100 us standby, over the ring's restart phases
+    complete &= section("relock", [&] {
+        Worst relock;
+        for (double reference : {500e6, 625e6, 800e6})
+            for (int phase = 0; phase < 32; ++phase)
+                relock.add(runs.relock_after_standby(reference, phase / 32.0) * 1e9,
+                           std::to_string(int(reference / 1e6)) + " MHz, restart phase " + std::to_string(phase) + "/32");
+        std::fprintf(stderr, "relock worst at %s\n", relock.name.c_str());
+        print("relock_ns", relock.value);
+    });
+
+    // LOSS OF REFERENCE
+    complete &= section("loss of reference", [&] {
+        Worst flag, drift;
+        for (double reference : {500e6, 625e6, 800e6})
+            for (LossCase loss :
+                 {LossCase::StoppedLow, LossCase::StoppedHigh, LossCase::AfterStandby, LossCase::InStandby}) {
+                const LossFigures figures = runs.loss_of_reference(reference, loss);
+                const std::string name = std::to_string(int(reference / 1e6)) + " MHz, " + loss_name(loss);
+                std::fprintf(stderr, "%s: flag %.0f ns, drift %.3f %%\n", name.c_str(), figures.flag_s * 1e9,
+                             figures.drift * 100);
+                flag.add(figures.flag_s * 1e9, name);
+                drift.add(figures.drift * 100, name);
+            }
+        print("lor_flag_ns", flag.value);
+        print("lor_drift_pct", drift.value);
+    });
+
+    // PHASE STEP IN LOCK
+    complete &= section("phase step", [&] {
+        Worst step;
+        for (double reference : {500e6, 625e6, 800e6})
+            for (double delay : {800e-12, -800e-12})
+                step.add(runs.relock_after_step(reference, delay) * 1e9,
+                         std::to_string(int(reference / 1e6)) + " MHz, " + std::to_string(int(delay * 1e12)) + " ps");
+        std::fprintf(stderr, "phase step worst at %s\n", step.name.c_str());
+        print("relock_step_ns", step.value);
+    });
+
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    print("model_seconds_per_us", seconds / (runs.simulated_s() * 1e6));
+    return complete ? 0 : 1;
+}
+
+int icp_table(const std::string& path) {
+    const LoopParameters p = read_parameters(path);
+    Runs runs(p);
+    std::printf("band code f_low_mhz bw_low_mhz f_high_mhz bw_high_mhz\n");
+    for (int band = 0; band < int(p.ring.bands()); ++band) {
+        const double low = p.ring.frequency_hz(band, kControlLow), high = p.ring.frequency_hz(band, kControlHigh);
+        if (high < 500e6 * 0.98 || low > 800e6 * 1.02) continue;
+        for (int code = 0; code < 8; ++code) {
+            auto bandwidth = [&](double vctrl) {
+                try {
+                    char text[32];
+                    std::snprintf(text, sizeof text, "%.2f", runs.response(band, code, vctrl).bandwidth_hz / 1e6);
+                    return std::string(text);
+                } catch (const std::exception&) {
+                    return std::string("none");
+                }
+            };
+            std::printf("%d %d %.1f %s %.1f %s\n", band, code, low / 1e6, bandwidth(kControlLow).c_str(), high / 1e6,
+                        bandwidth(kControlHigh).c_str());
+        }
+    }
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        if (argc == 5 && !std::strcmp(argv[1], "parameters")) {
+            write_parameters(std::cout, argv[2], argv[3], std::stod(argv[4]));
+            return 0;
+        }
+        if (argc == 3 && !std::strcmp(argv[1], "figures")) return figures(argv[2]);
+        if (argc == 3 && !std::strcmp(argv[1], "check")) return read_parameters(argv[2]), 0;
+        if (argc == 3 && !std::strcmp(argv[1], "icp")) return icp_table(argv[2]);
+        return usage();
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "loop_model: %s\n", error.what());
+        return 1;
+    }
+}
