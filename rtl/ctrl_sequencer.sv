@@ -82,7 +82,7 @@ module ctrl_sequencer (
     logic [3:0]        agree_windows;
     logic [3:0]        windows;
     logic signed [3:0] slip_sum;
-    logic              guard;          // HOLD in the first window after a relock is LOL
+    logic              guard;          // HOLD in the first window after a relock from LOR is LOL
     logic              was_locked;     // VCTRL on C1 belongs to a locked band
     logic              trim_done;
 
@@ -404,7 +404,6 @@ module ctrl_sequencer (
                         window_restart <= 1'b1;
                         if (ref_recent && !lor) begin
                             freeze        <= 1'b0;
-                            guard         <= 1'b1;
                             slip_sum      <= '0;
                             agree_windows <= '0;
                             windows       <= '0;
