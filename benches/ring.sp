@@ -57,11 +57,11 @@ save p0 p90 p180 p270 vctrl vpreset vdd#branch vctrl#branch
 
 * WORK VECTORS
 * Made before the first analysis, because a vector first made after one is lost with it.
-let grid = 0.25 + 0.1 * vector(13)
-let grid_count = 13
+let grid = 0.15 + 0.1 * vector(16)
+let grid_count = 16
 let sample_v = vector(256)
 let sample_f = vector(256)
-let band_f = vector(13)
+let band_f = vector(16)
 let periods = vector(2)
 let periods[0] = 6n
 let periods[1] = 5n
@@ -212,13 +212,13 @@ while band lt 64
     let point = point + 1
   end
 
-  if band_f[0] gt 0 & band_f[12] gt 0
+  if band_f[0] gt 0 & band_f[15] gt 0
     let periods[0] = 1 / band_f[0]
-    let periods[1] = 1 / band_f[12]
+    let periods[1] = 1 / band_f[15]
   end
 
   * frequency at the preset voltage, for the band the search would choose
-  let point = floor((preset - 0.25) / 0.1)
+  let point = floor((preset - 0.15) / 0.1)
   if point ge 0 & point lt grid_count - 1
     let value = band_f[point] + (band_f[point + 1] - band_f[point]) * (preset - grid[point]) / 0.1
     if abs(value - 625e6) lt nearest_error

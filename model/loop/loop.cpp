@@ -282,9 +282,12 @@ void Loop::apply_outputs(const LogicOutputs& before) {
         reference_rose = feedback_rose = false;
         up_stuck = down_stuck = false;
     }
-    if (next.clr) {
+    // The hold latch is held clear while disarmed or cleared, as in the circuit.
+    if (next.clr || !next.arm) {
         hold_latched = false;
         hold_time = -1;
+    }
+    if (next.clr) {
         watch_open = false;
         watch_edges = 0;
     }
