@@ -19,12 +19,13 @@ LOOP_HEADERS    := $(wildcard model/loop/*.hpp) $(HEADERS)
 LOOP_OBJECTS    := build/loop/loop.o build/loop/parameters.o
 LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
 MODEL_BIN       := $(if $(wildcard $(RTL)),build/bin/loop_model)
+LOGIC_BENCH     := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/logic_bench)
 
-.PHONY: all build test unit signoff loop bench cases lint synth reset clean
+.PHONY: all build test unit signoff loop bench cases lint synth reset logic clean
 
 all: build
 
-build: $(MEASURE_BINS) $(TEST_BINS) $(MODEL_BIN)
+build: $(MEASURE_BINS) $(TEST_BINS) $(MODEL_BIN) $(LOGIC_BENCH)
 
 build/bin/%: model/measure/%.cpp $(HEADERS)
 	@mkdir -p $(@D)
@@ -112,6 +113,27 @@ synth:
 
 reset:
 	bash tb/reset.sh
+
+# LOGIC BENCH
+# It Verilates every file of rtl/ into its own folder, so that a change to any of them rebuilds it.
+BENCH_VERILATED := build/logic_bench/verilated
+BENCH_LOGIC    := $(BENCH_VERILATED)/libV$(RTL_TOP).a $(BENCH_VERILATED)/libverilated.a
+
+$(BENCH_LOGIC) &: $(RTL_SOURCES)
+	@mkdir -p $(BENCH_VERILATED)
+	$(VERILATOR) --cc --build -Wno-fatal --Mdir $(BENCH_VERILATED) --top-module $(RTL_TOP) \
+	    -CFLAGS "-std=c++17 -O2" $(RTL_SOURCES) > build/logic_bench/verilator.log 2>&1 \
+	    || { cat build/logic_bench/verilator.log; exit 1; }
+
+build/logic_bench/verilated_logic.o: model/loop/verilated_logic.cpp $(LOOP_HEADERS) $(BENCH_LOGIC)
+	$(CXX) $(CXXFLAGS) -Wno-unused-parameter -isystem $(VERILATOR_ROOT)/include -isystem $(BENCH_VERILATED) -c -o $@ $<
+
+build/bin/logic_bench: tb/logic_bench.cpp $(LOOP_OBJECTS) build/logic_bench/verilated_logic.o $(BENCH_LOGIC)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(LOOP_OBJECTS) build/logic_bench/verilated_logic.o $(BENCH_LOGIC) -pthread
+
+logic: build/bin/logic_bench
+	build/bin/logic_bench
 
 clean:
 	rm -rf build
