@@ -21,7 +21,7 @@ LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
 MODEL_BIN       := $(if $(wildcard $(RTL)),build/bin/loop_model)
 LOGIC_BENCH     := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/logic_bench)
 
-.PHONY: all build test unit signoff loop bench cases lint synth reset logic clean
+.PHONY: all build test unit signoff loop bench cases lint synth reset band_search logic clean
 
 all: build
 
@@ -88,6 +88,8 @@ RTL_TOP     := chequad_ctrl
 RTL_SOURCES := $(wildcard rtl/*.sv)
 LIBERTY     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SYNTH_DIR   := build/synth
+IVERILOG    := /usr/local/bin/iverilog
+VVP         := /usr/local/bin/vvp
 
 lint:
 	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL_SOURCES)
@@ -134,6 +136,14 @@ build/bin/logic_bench: tb/logic_bench.cpp $(LOOP_OBJECTS) build/logic_bench/veri
 
 logic: build/bin/logic_bench
 	build/bin/logic_bench
+
+band_search:
+	@mkdir -p build/band_search
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/band_search/band_search_tb.vvp \
+	    -s band_search_tb $(RTL_SOURCES) tb/band_search_tb.sv
+	$(VVP) -n build/band_search/band_search_tb.vvp > build/band_search/run.log
+	@grep -E '^(pass|FAIL|band_search_)' build/band_search/run.log
+	@grep -q '^band_search_failures = 0$$' build/band_search/run.log
 
 clean:
 	rm -rf build
