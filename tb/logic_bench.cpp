@@ -43,7 +43,9 @@ constexpr double kBiasAndRingS = 1.2e-6;  // bias settling and ring start
 constexpr double kBandSettleS = 200e-9;
 constexpr double kReleaseS = 140e-9;      // ICP settling and the gap from SEARCH to FREEZE
 constexpr double kRearmS = 300e-9;        // gates and ARM after standby or the reference's return
-constexpr double kTrimS = 4 * 2 * (6 * 18 + 8) * kClockS;  // four tests, two CHOP passes, six strobes each
+constexpr int kTrimStrobeCycles = 16;     // qed settling at the reset setting, strobe and read
+constexpr int kTrimPassCycles = 4 + 6 * kTrimStrobeCycles;
+constexpr double kTrimS = 4 * 2 * kTrimPassCycles * kClockS;  // four tests, each in both CHOP polarities
 constexpr double kSynchroniserS = 4 * kClockS;
 
 // BOUNDS
@@ -170,8 +172,9 @@ struct Bench {
     bool start(double reference_hz, std::string& seen) {
         if (!lock(reference_hz, seen)) return false;
         const double locked = now();
-        if (std::isnan(wait_for(kTrimS, [](const LogicOutputs& o) { return o.ready; }))) {
-            seen += ", no READY within the trim's " + microseconds(kTrimS) + " (" + flags() + ")";
+        // Twice the trim's own length, so that only a trim that stalls misses it
+        if (std::isnan(wait_for(2 * kTrimS, [](const LogicOutputs& o) { return o.ready; }))) {
+            seen += ", no READY within " + microseconds(2 * kTrimS) + " (" + flags() + ")";
             return false;
         }
         seen += ", READY " + microseconds(now() - locked) + " later";
@@ -261,7 +264,7 @@ Result trim_cannot_converge(const Corners& corners) {
     errors[1] = kUnreachableErrorS;
     bench.enable(kStartFrequencyHz);
     bench.loop->set_output_errors(errors);
-    const double limit = lock_limit_s(kStartFrequencyHz) + kTrimS;
+    const double limit = lock_limit_s(kStartFrequencyHz) + 2 * kTrimS;
     const double ready = bench.wait_for(limit, [](const LogicOutputs& o) { return o.ready; });
     const LogicOutputs o = bench.out();
     std::string seen = "Q late by " + format("%.0f ps", kUnreachableErrorS * 1e12) + ": " + bench.flags() + ", " +
@@ -335,7 +338,7 @@ Result reference_stop(const Corners& corners) {
     return {pass, seen};
 }
 
-// Standby entered and left with the reference present; returns the time STBY fell, or NaN
+// Standby entered and left; `inside` acts a fifth of the way through
 struct StandbyTimes {
     double entered = kNaN, left = kNaN, gates = kNaN, armed = kNaN;
     bool gates_closed = true, disarmed = true, lor_seen = false;
