@@ -326,15 +326,17 @@ Result reference_stop(const Corners& corners) {
                                 : bench.wait_for(relock_limit, [](const LogicOutputs& o) { return o.lock; }, watch);
     const double end = bench.now();
     const double drift = bench.edges.worst_drift(stopped, end, locked);
+    const bool hold_cleared = !bench.loop->hold();
 
     seen += ", LOR " + (std::isnan(lor_at) ? std::string("never") : Bench::microseconds(lor_at - stopped)) +
             " after the last edge, " + (lor_held ? "held" : "not held") + " to the return, cleared " +
             (std::isnan(cleared) ? std::string("never") : Bench::microseconds(cleared - returned)) +
             " after it, LOCK " + (std::isnan(relocked) ? std::string("not again") : "again") + ", band " +
-            (band_kept ? "kept" : "changed") + (lol_seen ? ", LOL seen" : "") + ", drift " +
+            (band_kept ? "kept" : "changed") + (lol_seen ? ", LOL seen" : "") +
+            (hold_cleared ? "" : ", HOLD still latched") + ", drift " +
             format("%.2f%%", drift * 100) + " (limit " + format("%.0f%%", kDriftLimit * 100) + ")";
     const bool pass = !std::isnan(lor_at) && lor_at - stopped <= kLorFlagS && lor_held && !std::isnan(cleared) &&
-                      !std::isnan(relocked) && band_kept && !lol_seen && drift <= kDriftLimit;
+                      !std::isnan(relocked) && hold_cleared && band_kept && !lol_seen && drift <= kDriftLimit;
     return {pass, seen};
 }
 
@@ -443,8 +445,9 @@ Result rate_drop(const Corners& corners) {
     const double relocked = bench.wait_for(limit, [](const LogicOutputs& o) { return o.lock; });
     if (std::isnan(relocked)) return {false, seen + ", no LOCK within " + Bench::microseconds(limit)};
     const double measured = bench.locked_hz();
-    seen += ", LOCK, " + frequency_seen(measured, low);
-    return {new_band != old_band && !bench.out().band_fail && frequency_locked(measured, low), seen};
+    const bool hold_cleared = !bench.loop->hold();
+    seen += ", LOCK, " + frequency_seen(measured, low) + (hold_cleared ? "" : ", HOLD still latched");
+    return {new_band != old_band && !bench.out().band_fail && hold_cleared && frequency_locked(measured, low), seen};
 }
 
 // The reference is ramped in small steps, which the loop follows, to 1% above what the band
