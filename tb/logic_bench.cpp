@@ -67,6 +67,11 @@ constexpr std::array<double, 4> kOutputErrorsS{0, 12e-12, -18e-12, 7e-12};  // I
 constexpr double kUnreachableErrorS = kTrimRangeS + 12e-12;                  // on Q
 constexpr double kReferenceStopS = 20e-6;
 constexpr double kStandbyS = 10e-6;
+constexpr double kLongStandbyS = 100e-6;
+constexpr double kFastReferenceHz = 800e6;  // ends of the reference's range
+constexpr double kSlowReferenceHz = 500e6;
+constexpr double kAboveRangeHz = 1.2e9;
+constexpr double kBelowRangeHz = 250e6;
 constexpr double kLossAfterWakeS = 1e-6;
 constexpr double kRampStep = 0.001;       // reference steps that the loop follows
 constexpr double kRampDwellS = 0.5e-6;
@@ -398,13 +403,14 @@ Result loss_after_standby(const Corners& corners) {
     return {pass, seen};
 }
 
-// The reference stops low inside standby: FREEZE stays on at the exit and LOR is raised
+// The reference stops low inside a long standby at ss and 800 MHz, where the pump would pull
+// VCTRL furthest: FREEZE stays on at the exit and LOR is raised
 Result loss_in_standby(const Corners& corners) {
-    Bench bench(corners.tt);
+    Bench bench(corners.ss);
     std::string seen;
-    if (!bench.start(kStartFrequencyHz, seen)) return {false, seen};
+    if (!bench.start(kFastReferenceHz, seen)) return {false, seen};
     const double locked = bench.locked_hz();
-    const StandbyTimes times = standby_cycle(bench, kStandbyS, [&] { bench.loop->stop_reference(false); });
+    const StandbyTimes times = standby_cycle(bench, kLongStandbyS, [&] { bench.loop->stop_reference(false); });
     if (std::isnan(times.left)) return {false, seen + ", standby not left: " + bench.flags()};
     bool frozen = true;
     const double lor_at = bench.wait_for(kLorFlagS, [](const LogicOutputs& o) { return o.lor; },
@@ -421,7 +427,7 @@ Result loss_in_standby(const Corners& corners) {
 
 // Locked at 800 MHz, the reference drops to 500 MHz
 Result rate_drop(const Corners& corners) {
-    constexpr double high = 800e6, low = 500e6;
+    constexpr double high = kFastReferenceHz, low = kSlowReferenceHz;
     Bench bench(corners.tt);
     std::string seen;
     if (!bench.start(high, seen)) return {false, seen};
@@ -434,7 +440,7 @@ Result rate_drop(const Corners& corners) {
         return !std::isnan(lol_at) && !o.search;
     });
     const int new_band = bench.out().band;
-    seen += ", band " + std::to_string(old_band) + " at 800 MHz";
+    seen += ", band " + std::to_string(old_band) + " at " + format("%.0f MHz", high / 1e6);
     if (std::isnan(lol_at)) return {false, seen + ", no LOL within " + Bench::microseconds(kNewBandS)};
     seen += ", LOL " + Bench::microseconds(lol_at - stepped) + " after the drop";
     if (std::isnan(searched))
@@ -626,13 +632,13 @@ int main(int argc, char** argv) {
     const std::vector<std::pair<std::string, std::function<Result()>>> cases = {
         {"start_up_tt", [&] { return start_up(corners); }},
         {"trim_cannot_converge", [&] { return trim_cannot_converge(corners); }},
-        {"band_search_ss_800", [&] { return band_search(corners.ss, 800e6); }},
-        {"band_search_ff_500", [&] { return band_search(corners.ff, 500e6); }},
-        {"band_fail_ss_1200", [&] { return band_out_of_range(corners.ss, 1.2e9); }},
-        {"band_fail_ff_250", [&] { return band_out_of_range(corners.ff, 250e6); }},
+        {"band_search_ss_800", [&] { return band_search(corners.ss, kFastReferenceHz); }},
+        {"band_search_ff_500", [&] { return band_search(corners.ff, kSlowReferenceHz); }},
+        {"band_fail_ss_1200", [&] { return band_out_of_range(corners.ss, kAboveRangeHz); }},
+        {"band_fail_ff_250", [&] { return band_out_of_range(corners.ff, kBelowRangeHz); }},
         {"reference_stop_20us", [&] { return reference_stop(corners); }},
         {"loss_after_standby", [&] { return loss_after_standby(corners); }},
-        {"loss_in_standby", [&] { return loss_in_standby(corners); }},
+        {"loss_in_standby_ss_800", [&] { return loss_in_standby(corners); }},
         {"rate_drop_800_500", [&] { return rate_drop(corners); }},
         {"slow_feedback", [&] { return slow_feedback(corners); }},
         {"comparator_offset", [&] { return comparator_offset(corners); }},
