@@ -130,7 +130,7 @@ $(BENCH_LOGIC) &: $(RTL_SOURCES)
 build/logic_bench/verilated_logic.o: model/loop/verilated_logic.cpp $(LOOP_HEADERS) $(BENCH_LOGIC)
 	$(CXX) $(CXXFLAGS) -Wno-unused-parameter -isystem $(VERILATOR_ROOT)/include -isystem $(BENCH_VERILATED) -c -o $@ $<
 
-build/bin/logic_bench: tb/logic_bench.cpp $(LOOP_OBJECTS) build/logic_bench/verilated_logic.o $(BENCH_LOGIC)
+build/bin/logic_bench: tb/logic_bench.cpp $(LOOP_HEADERS) $(LOOP_OBJECTS) build/logic_bench/verilated_logic.o $(BENCH_LOGIC)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $< $(LOOP_OBJECTS) build/logic_bench/verilated_logic.o $(BENCH_LOGIC) -pthread
 

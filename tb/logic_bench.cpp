@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "../model/loop/loop.hpp"
+#include "../model/loop/measure.hpp"
 #include "../model/loop/parameters.hpp"
 
 using namespace chequad;
@@ -111,13 +112,7 @@ struct Edges {
     double worst_drift(double start, double end, double frequency) const {
         const auto first = std::lower_bound(feedback.begin(), feedback.end(), start);
         const auto last = std::upper_bound(feedback.begin(), feedback.end(), end);
-        if (last - first <= kDriftCycles) throw std::runtime_error("fewer output edges than one drift run");
-        double worst = 0;
-        for (auto edge = first; edge + kDriftCycles < last; edge += kDriftCycles) {
-            const double run = double(kDriftCycles) / (*(edge + kDriftCycles) - *edge);
-            worst = std::max(worst, std::fabs(run / frequency - 1));
-        }
-        return worst;
+        return window_drift({first, last}, kDriftCycles, frequency);
     }
 
     double last_reference() const { return reference.empty() ? kNaN : reference.back(); }
