@@ -11,14 +11,14 @@ TEST_BINS       := $(patsubst model/tests/%.cpp,build/tests/%,$(TEST_SOURCES))
 HEADERS         := $(wildcard model/measure/*.hpp model/tests/*.hpp)
 
 # LOOP MODEL AND THE VERILATED LOGIC
-RTL             ?= rtl/chequad_ctrl.sv
+LOGIC_SOURCES   := $(wildcard rtl/*.sv)
 VERILATOR       ?= verilator
 VERILATED       := build/verilated
 VERILATOR_ROOT  ?= $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 LOOP_HEADERS    := $(wildcard model/loop/*.hpp) $(HEADERS)
 LOOP_OBJECTS    := build/loop/loop.o build/loop/parameters.o
 LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
-MODEL_BIN       := $(if $(wildcard $(RTL)),build/bin/loop_model)
+MODEL_BIN       := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/loop_model)
 LOGIC_BENCH     := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/logic_bench)
 
 .PHONY: all build test unit signoff loop bench cases lint synth reset band_search logic clean
@@ -44,9 +44,9 @@ $(filter build/tests/loop_%,$(TEST_BINS)): build/tests/%: model/tests/%.cpp $(LO
 	$(CXX) $(CXXFLAGS) -o $@ $< $(LOOP_OBJECTS)
 
 # The logic is Verilated with the same compiler flags as the model and no host tuning.
-$(LOGIC_LIBRARIES) &: $(RTL)
-	@test -f $(RTL) || { echo "$(RTL) is missing"; exit 1; }
-	$(VERILATOR) --cc --build -Wno-fatal --Mdir $(VERILATED) -CFLAGS "-std=c++17 -O2" $(RTL)
+$(LOGIC_LIBRARIES) &: $(LOGIC_SOURCES)
+	@test -f rtl/chequad_ctrl.sv || { echo "rtl/chequad_ctrl.sv is missing"; exit 1; }
+	$(VERILATOR) --cc --build -Wno-fatal --top-module chequad_ctrl --Mdir $(VERILATED) -CFLAGS "-std=c++17 -O2" $(LOGIC_SOURCES)
 
 build/loop/verilated_logic.o: model/loop/verilated_logic.cpp $(LOOP_HEADERS) $(LOGIC_LIBRARIES)
 	@mkdir -p $(@D)
@@ -117,22 +117,9 @@ reset:
 	bash tb/reset.sh
 
 # LOGIC BENCH
-# It Verilates every file of rtl/ into its own folder, so that a change to any of them rebuilds it.
-BENCH_VERILATED := build/logic_bench/verilated
-BENCH_LOGIC    := $(BENCH_VERILATED)/libV$(RTL_TOP).a $(BENCH_VERILATED)/libverilated.a
-
-$(BENCH_LOGIC) &: $(RTL_SOURCES)
-	@mkdir -p $(BENCH_VERILATED)
-	$(VERILATOR) --cc --build -Wno-fatal --Mdir $(BENCH_VERILATED) --top-module $(RTL_TOP) \
-	    -CFLAGS "-std=c++17 -O2" $(RTL_SOURCES) > build/logic_bench/verilator.log 2>&1 \
-	    || { cat build/logic_bench/verilator.log; exit 1; }
-
-build/logic_bench/verilated_logic.o: model/loop/verilated_logic.cpp $(LOOP_HEADERS) $(BENCH_LOGIC)
-	$(CXX) $(CXXFLAGS) -Wno-unused-parameter -isystem $(VERILATOR_ROOT)/include -isystem $(BENCH_VERILATED) -c -o $@ $<
-
-build/bin/logic_bench: tb/logic_bench.cpp $(LOOP_HEADERS) $(LOOP_OBJECTS) build/logic_bench/verilated_logic.o $(BENCH_LOGIC)
+build/bin/logic_bench: tb/logic_bench.cpp $(LOOP_HEADERS) $(LOOP_OBJECTS) build/loop/verilated_logic.o $(LOGIC_LIBRARIES)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -o $@ $< $(LOOP_OBJECTS) build/logic_bench/verilated_logic.o $(BENCH_LOGIC) -pthread
+	$(CXX) $(CXXFLAGS) -o $@ $< $(LOOP_OBJECTS) build/loop/verilated_logic.o $(LOGIC_LIBRARIES) -pthread
 
 logic: build/bin/logic_bench
 	build/bin/logic_bench
