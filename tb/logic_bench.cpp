@@ -61,6 +61,7 @@ constexpr double kNewBandS = 50e-6;
 constexpr double kSlowFeedback = 0.01;
 constexpr double kComparatorOffsetV = 10e-3;
 constexpr int kOffsetCodeTolerance = 1;
+constexpr int kBandTolerance = 1;         // a halving search ends beside the best band at worst
 
 // CASE CONDITIONS
 constexpr double kStartFrequencyHz = 625e6;
@@ -222,6 +223,22 @@ double worst_spacing_deg(const Loop& loop, const std::array<double, 4>& errors, 
     return worst;
 }
 
+// Band whose frequency at VPRESET, where the search measures, is nearest the reference
+int nearest_band(const LoopParameters& p, double reference_hz) {
+    int best = 0;
+    for (int band = 1; band < int(p.ring.bands()); ++band)
+        if (std::fabs(p.ring.frequency_hz(band, p.vpreset_v) - reference_hz) <
+            std::fabs(p.ring.frequency_hz(best, p.vpreset_v) - reference_hz))
+            best = band;
+    return best;
+}
+
+bool band_chosen_well(const LoopParameters& p, int band, double reference_hz, std::string& seen) {
+    const int nearest = nearest_band(p, reference_hz);
+    seen += ", nearest band " + std::to_string(nearest);
+    return std::abs(band - nearest) <= kBandTolerance;
+}
+
 // CASES
 
 struct Result {
@@ -253,9 +270,10 @@ Result start_up(const Corners& corners) {
     const LogicOutputs o = bench.out();
     const double untrimmed = worst_spacing_deg(*bench.loop, kOutputErrorsS, {kMidCode, kMidCode, kMidCode, kMidCode});
     const double spacing = worst_spacing_deg(*bench.loop, kOutputErrorsS, o.trim);
+    const bool band_ok = band_chosen_well(corners.tt, o.band, kStartFrequencyHz, seen);
     seen += ", " + bench.flags() + ", " + code_list(o) + ", worst spacing " + format("%.2f deg", spacing) +
             " (limit " + format("%.1f", kSpacingLimitDeg) + ", untrimmed " + format("%.2f", untrimmed) + ")";
-    return {o.ready && o.lock && !o.trim_fail && spacing <= kSpacingLimitDeg, seen};
+    return {o.ready && o.lock && !o.trim_fail && band_ok && spacing <= kSpacingLimitDeg, seen};
 }
 
 Result trim_cannot_converge(const Corners& corners) {
@@ -279,8 +297,9 @@ Result band_search(const LoopParameters& parameters, double reference_hz) {
     if (!bench.lock(reference_hz, seen)) return {false, seen};
     const LogicOutputs o = bench.out();
     const double measured = bench.locked_hz();
+    const bool band_ok = band_chosen_well(parameters, o.band, reference_hz, seen);
     seen += ", " + bench.flags() + ", " + frequency_seen(measured, reference_hz);
-    return {o.lock && !o.band_fail && frequency_locked(measured, reference_hz), seen};
+    return {o.lock && !o.band_fail && band_ok && frequency_locked(measured, reference_hz), seen};
 }
 
 Result band_out_of_range(const LoopParameters& parameters, double reference_hz) {
@@ -447,8 +466,10 @@ Result rate_drop(const Corners& corners) {
     if (std::isnan(relocked)) return {false, seen + ", no LOCK within " + Bench::microseconds(limit)};
     const double measured = bench.locked_hz();
     const bool hold_cleared = !bench.loop->hold();
+    const bool band_ok = band_chosen_well(corners.tt, bench.out().band, low, seen);
     seen += ", LOCK, " + frequency_seen(measured, low) + (hold_cleared ? "" : ", HOLD still latched");
-    return {new_band != old_band && !bench.out().band_fail && hold_cleared && frequency_locked(measured, low), seen};
+    return {new_band != old_band && !bench.out().band_fail && band_ok && hold_cleared && frequency_locked(measured, low),
+            seen};
 }
 
 // The reference is ramped in small steps, which the loop follows, to 1% above what the band
