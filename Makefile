@@ -21,7 +21,7 @@ LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
 MODEL_BIN       := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/loop_model)
 LOGIC_BENCH     := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/logic_bench)
 
-.PHONY: all build test unit signoff loop bench cases lint synth reset band_search logic clean
+.PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence logic clean
 
 all: build
 
@@ -131,6 +131,14 @@ band_search:
 	$(VVP) -n build/band_search/band_search_tb.vvp > build/band_search/run.log
 	@grep -E '^(pass|FAIL|band_search_)' build/band_search/run.log
 	@grep -q '^band_search_failures = 0$$' build/band_search/run.log
+
+sequence:
+	@mkdir -p build/sequence
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/sequence/sequence_tb.vvp \
+	    -s sequence_tb $(RTL_SOURCES) tb/sequence_tb.sv
+	$(VVP) -n build/sequence/sequence_tb.vvp > build/sequence/run.log
+	@grep -E '^(pass|FAIL|sequence_)' build/sequence/run.log
+	@grep -q '^sequence_failures = 0$$' build/sequence/run.log
 
 clean:
 	rm -rf build
