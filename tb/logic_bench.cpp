@@ -344,7 +344,9 @@ Result reference_stop(const Corners& corners) {
                                 ? kNaN
                                 : bench.wait_for(relock_limit, [](const LogicOutputs& o) { return o.lock; }, watch);
     const double end = bench.now();
-    const double drift = bench.edges.worst_drift(stopped, end, locked);
+    const double drift_stopped = bench.edges.worst_drift(stopped, returned, locked);
+    const double drift_relock = bench.edges.worst_drift(returned, end, locked);
+    const double drift = std::max(drift_stopped, drift_relock);
     const bool hold_cleared = !bench.loop->hold();
 
     seen += ", LOR " + (std::isnan(lor_at) ? std::string("never") : Bench::microseconds(lor_at - stopped)) +
@@ -352,8 +354,9 @@ Result reference_stop(const Corners& corners) {
             (std::isnan(cleared) ? std::string("never") : Bench::microseconds(cleared - returned)) +
             " after it, LOCK " + (std::isnan(relocked) ? std::string("not again") : "again") + ", band " +
             (band_kept ? "kept" : "changed") + (lol_seen ? ", LOL seen" : "") +
-            (hold_cleared ? "" : ", HOLD still latched") + ", drift " +
-            format("%.2f%%", drift * 100) + " (limit " + format("%.0f%%", kDriftLimit * 100) + ")";
+            (hold_cleared ? "" : ", HOLD still latched") + ", drift " + format("%.2f%%", drift_stopped * 100) +
+            " while stopped and " + format("%.2f%%", drift_relock * 100) + " through the relock (limit " +
+            format("%.0f%%", kDriftLimit * 100) + ")";
     const bool pass = !std::isnan(lor_at) && lor_at - stopped <= kLorFlagS && lor_held && !std::isnan(cleared) &&
                       !std::isnan(relocked) && hold_cleared && band_kept && !lol_seen && drift <= kDriftLimit;
     return {pass, seen};
