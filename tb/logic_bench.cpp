@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <array>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <functional>
 #include <limits>
@@ -48,6 +49,7 @@ constexpr int kTrimStrobeCycles = 16;     // qed settling at the reset setting, 
 constexpr int kTrimPassCycles = 4 + 6 * kTrimStrobeCycles;
 constexpr double kTrimS = 4 * 2 * kTrimPassCycles * kClockS;  // four tests, each in both CHOP polarities
 constexpr double kSynchroniserS = 4 * kClockS;
+constexpr double kResetReleaseS = 3 * kClockS;
 
 // BOUNDS
 constexpr double kSpacingLimitDeg = 2.0;
@@ -150,10 +152,16 @@ struct Bench {
         wait_for(duration, [](const LogicOutputs&) { return false; }, each);
     }
 
+    // The bus takes writes from the third rising clk edge after rst_n rises
+    void reset() {
+        loop->reset();
+        loop->run_for(kResetReleaseS);
+    }
+
     void enable(double reference_hz) {
         loop->set_output_errors(kOutputErrorsS);
         loop->start_reference(reference_hz);
-        loop->reset();
+        reset();
         loop->write_register(kAddressCtrl, kEnable);
     }
 
@@ -570,21 +578,31 @@ Result registers(const Corners& corners) {
     struct Field {
         int address;
         uint16_t mask;
+        uint16_t reset;
     };
-    std::vector<Field> fields = {{kAddressCtrl, 0x0003},       {kAddressOverride, 0x003f},
-                                 {kAddressBand, 0x003f},       {kAddressIcp, 0x0007},
-                                 {kAddressIcpTableLow, 0x7777}, {kAddressIcpTableHigh, 0x7777},
-                                 {kAddressTrimConfig, 0x1fff}};
-    for (int k = 0; k < 4; ++k) fields.push_back({kAddressTrimI + k, 0x003f});
+    std::vector<Field> fields = {{kAddressCtrl, 0x0003, 0x0000},        {kAddressOverride, 0x003f, 0x0000},
+                                 {kAddressBand, 0x003f, 0x0020},        {kAddressIcp, 0x0007, 0x0004},
+                                 {kAddressIcpTableLow, 0x7777, 0x6777}, {kAddressIcpTableHigh, 0x7777, 0x1234},
+                                 {kAddressTrimConfig, 0x1fff, 0x040a}};
+    for (int k = 0; k < 4; ++k) fields.push_back({kAddressTrimI + k, 0x003f, 0x0020});
 
     Bench bench(corners.tt);
-    bench.loop->reset();
+    bench.reset();
     int misses = 0;
     std::string seen;
     auto miss = [&](const std::string& what) {
         if (++misses <= 3) seen += (seen.empty() ? "" : "; ") + what;
     };
     char text[96];
+
+    // reset values
+    for (const Field& field : fields) {
+        const uint16_t read = bench.loop->read_register(field.address);
+        if (read != field.reset) {
+            std::snprintf(text, sizeof text, "address %d reset to 0x%04x, not 0x%04x", field.address, read, field.reset);
+            miss(text);
+        }
+    }
 
     // each field alone
     for (const Field& field : fields)
@@ -623,7 +641,7 @@ Result registers(const Corners& corners) {
             miss(text);
         }
 
-    std::snprintf(text, sizeof text, "%zu fields in four patterns, then all at once, then address %d: %d misses",
+    std::snprintf(text, sizeof text, "%zu registers from reset, in four patterns, all at once, then address %d: %d misses",
                   fields.size(), kAddressUnused, misses);
     return {misses == 0, seen.empty() ? std::string(text) : std::string(text) + ": " + seen};
 }
