@@ -19,12 +19,13 @@ LOOP_HEADERS    := $(wildcard model/loop/*.hpp) $(HEADERS)
 LOOP_OBJECTS    := build/loop/loop.o build/loop/parameters.o
 LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
 MODEL_BIN       := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/loop_model)
+LOGIC_BENCH     := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/logic_bench)
 
-.PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence plots clean
+.PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence plots logic clean
 
 all: build
 
-build: $(MEASURE_BINS) $(TEST_BINS) $(MODEL_BIN)
+build: $(MEASURE_BINS) $(TEST_BINS) $(MODEL_BIN) $(LOGIC_BENCH)
 
 build/bin/%: model/measure/%.cpp $(HEADERS)
 	@mkdir -p $(@D)
@@ -130,6 +131,14 @@ synth:
 
 reset:
 	bash tb/reset.sh
+
+# LOGIC BENCH
+build/bin/logic_bench: tb/logic_bench.cpp $(LOOP_HEADERS) $(LOOP_OBJECTS) build/loop/verilated_logic.o $(LOGIC_LIBRARIES)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(LOOP_OBJECTS) build/loop/verilated_logic.o $(LOGIC_LIBRARIES) -pthread
+
+logic: build/bin/logic_bench
+	build/bin/logic_bench
 
 band_search:
 	@mkdir -p build/band_search
