@@ -166,6 +166,28 @@ Closed loop
   0.1 V for a few ns until C1 refills C2 through R. The closed-loop bench keeps the pump frozen for
   8 ns after the ring starts, so the loop starts from the preset frequency.
 
+Logic and loop model
+--------------------
+
+- The sequencer's timers first ran one cycle long (loaded with N and left at zero). They are
+  loaded with N - 1.
+- A reference lost 1 us after leaving standby raised LOL, not LOR, and the band search then moved
+  the output by 18 to 49% (model, tt, ss and ff). Waking from standby set the same guard as a
+  relock after LOR, under which a HOLD within one window counts as LOL (the rule against a rate
+  drop cycling HOLD and LOR). Only a relock after LOR sets the guard now, so a HOLD after standby
+  raises LOR and freezes the pump: 0.9% of drift at tt and ff in the model.
+- The model's hold latch stayed set after LOL, so the pump stayed open through the new search. In
+  the circuit the latch is held clear while ARM is low, and the model now does the same.
+- The model stopped with an error when VCTRL left the ring table, which ended at 0.25 and 1.45 V,
+  in the logic bench's cases of a reference out of range, a rate drop and a reference beyond the
+  band. The ring deck's control ramp already ran from 0.1 to 1.7 V, so the table now spans 0.15 to
+  1.65 V at no cost in run time.
+- The loop bandwidth collapses at the low end of the control range. The ring's control footer is
+  a standard-threshold device, so its gain falls from about 140 MHz/V near 0.9 V to about
+  2 MHz/V below 0.6 V. At the band's 0.45 V end the model gives 1.2 MHz (tt) and 1.5 MHz (ss),
+  against 20 to 24 MHz at the 1.25 V end. No ICP code reaches 10 MHz there. The fix is in the
+  ring (a low-threshold control footer, with the bands and VPRESET recentred) and is not built.
+
 Benches
 -------
 
