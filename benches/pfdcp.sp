@@ -64,11 +64,14 @@ set wr_singlescale
 set wr_vecnames
 
 * Each run is one transient whose phase is stepped cycle by cycle: cycle k has REF rising at
-* start + k T and FB phi after it. In the 25 ps and 1 ps sweeps a phase holds for one cycle, and
-* its charge is integrated from 650 ps before its REF edge, where no pulse of +-300 ps flows.
-* The whole-period sweep holds each phase for three cycles, armed, armed and disarmed, since the
-* pulse watch acts on the cycle after; the last two are integrated from T/2 + 250 ps after the
-* FB edge before them, where neither a cell pulse nor a forced one flows at any phase. The 1 ps
+* start + k T and FB phi after it. In the 25 ps sweep a phase holds for two cycles and in the
+* 1 ps sweep for one; the last cycle's charge is integrated from 650 ps before its REF edge,
+* where no pulse of +-300 ps flows. A cell remembers the FB edge before, so after a 25 ps step
+* the first cycle is not steady.
+* The whole-period sweep holds each phase for four cycles, three armed and one disarmed: a cell
+* remembers the FB edge before, and the pulse watch acts on the cycle after, so the first two
+* are not steady. The last two are integrated from T/2 + 250 ps after the FB edge before them,
+* where neither a cell pulse nor a forced one flows at any phase. The 1 ps
 * sweep is centred on the 25 ps sweep's zero crossing and keeps the tight tolerance; the others
 * need less than 0.2 fC and run at reltol 3e-3. CLR is high through the first cycle.
 op
@@ -88,7 +91,7 @@ foreach run 1 2 3
   * PHASES OF THE RUN
   if $run = 1
     let points = (vector(25) - 12) * 25
-    let hold_cycles = 1
+    let hold_cycles = 2
     option reltol=3e-3
   end
   if $run = 2
@@ -98,7 +101,7 @@ foreach run 1 2 3
   end
   if $run = 3
     let points = vector(32) * 50 - 800
-    let hold_cycles = 3
+    let hold_cycles = 4
     option reltol=3e-3
   end
   let cycles = lead_cycles + length(points) * hold_cycles
@@ -148,7 +151,7 @@ foreach run 1 2 3
     let arm_pwl[1] = $supply
     let slot = 0
     while slot lt length(points)
-      let disarm = start + (lead_cycles + slot * 3 + 1) * period + points[slot] * 1e-12 + quiet
+      let disarm = start + (lead_cycles + slot * 4 + 2) * period + points[slot] * 1e-12 + quiet
       let rearm = disarm + period
       let base = 8 * slot + 2
       let arm_pwl[base] = disarm
@@ -192,10 +195,10 @@ foreach run 1 2 3
     let phi_ps = points[slot]
     let from = start + (lead_cycles + slot * hold_cycles) * period - lead
     if $run = 3
-      let to = from + 2 * period
-      meas tran hold_peak max v(hold) from=$&from to=$&to
-      let from = start + (lead_cycles + slot * 3) * period + phi_ps * 1e-12 + quiet
+      let from = start + (lead_cycles + slot * 4 + 1) * period + phi_ps * 1e-12 + quiet
       let to = from + period
+      let armed_from = from - 2 * period
+      meas tran hold_peak max v(hold) from=$&armed_from to=$&to
       meas tran charge integ i(vctrl) from=$&from to=$&to
       let charge_fc = charge * 1e15
       echo "$&phi_ps $&charge_fc $&hold_peak" >> pfdcp_full_armed.txt
@@ -206,6 +209,7 @@ foreach run 1 2 3
       let charge_fc = charge * 1e15
       echo "$&phi_ps $&charge_fc $&hold_peak" >> pfdcp_full_disarmed.txt
     else
+      let from = from + (hold_cycles - 1) * period
       let to = from + period
       meas tran charge integ i(vctrl) from=$&from to=$&to
       meas tran hold_peak max v(hold) from=$&from to=$&to
@@ -279,12 +283,13 @@ destroy all
 * PUMP CURRENT AND COMPLIANCE
 * REF high with FB low holds UP on, and FB high with REF low holds DN on. No FB270 edge comes,
 * so neither the hold latch nor the pulse watch acts. On each side the ICP codes 0 to 7 hold
-* 40 ns each, then code 4 holds while VCTRL steps every 6 ns; the last 10 ns and 2 ns are read.
+* 40 ns each, then code 4 holds while VCTRL steps by 0.1 V every 60 ns, which the bulk loop
+* needs to settle; the last 10 ns of each are read.
 let code_time = 40e-9
-let volt_time = 6e-9
-let volts = vector(37) * 0.05
-let volts[36] = $supply
-let phase_time = 8 * code_time + 37 * volt_time
+let volt_time = 60e-9
+let volts = vector(19) * 0.1
+let volts[18] = $supply
+let phase_time = 8 * code_time + 19 * volt_time
 let up_start = 2e-9
 let up_end = up_start + phase_time
 let dn_start = up_end + 4e-9
@@ -322,7 +327,7 @@ alter @vclr[pwl] = clr_pwl
 let icp2_pwl = vector(2 * 37) * 0
 let icp1_pwl = vector(2 * 37) * 0
 let icp0_pwl = vector(2 * 37) * 0
-let vctrl_pwl = vector(2 * 153) * 0
+let vctrl_pwl = vector(2 * 81) * 0
 let vctrl_pwl[1] = 0.85
 let side = 0
 while side lt 2
@@ -367,20 +372,20 @@ while side lt 2
     let code = code + 1
   end
   let sweep_start = side_start + 8 * code_time
-  let base = 2 * (1 + 76 * side)
+  let base = 2 * (1 + 40 * side)
   let vctrl_pwl[base] = sweep_start - edge
   let vctrl_pwl[base + 1] = 0.85
   let volt = 0
-  while volt lt 37
+  while volt lt 19
     let at = sweep_start + volt * volt_time
-    let base = 2 * (2 + 76 * side + 2 * volt)
+    let base = 2 * (2 + 40 * side + 2 * volt)
     let vctrl_pwl[base] = at
     let vctrl_pwl[base + 1] = volts[volt]
     let vctrl_pwl[base + 2] = at + volt_time - edge
     let vctrl_pwl[base + 3] = volts[volt]
     let volt = volt + 1
   end
-  let base = 2 * (76 + 76 * side)
+  let base = 2 * (40 + 40 * side)
   let vctrl_pwl[base] = side_start + phase_time
   let vctrl_pwl[base + 1] = 0.85
   let side = side + 1
@@ -389,7 +394,7 @@ alter @vicp2[pwl] = icp2_pwl
 alter @vicp1[pwl] = icp1_pwl
 alter @vicp0[pwl] = icp0_pwl
 alter @vctrl[pwl] = vctrl_pwl
-tran 50p $&finish
+tran 0.5n $&finish
 
 echo "code current_ua" > pfdcp_icp.txt
 let code = 0
@@ -406,12 +411,12 @@ while code lt 8
 end
 echo "vctrl_v up_ua dn_ua" > pfdcp_compliance.txt
 let volt = 0
-while volt lt 37
+while volt lt 19
   let to = up_start + 8 * code_time + (volt + 1) * volt_time - edge
-  let from = to - 2e-9
+  let from = to - 10e-9
   meas tran up_current avg i(vctrl) from=$&from to=$&to
   let to = dn_start + 8 * code_time + (volt + 1) * volt_time - edge
-  let from = to - 2e-9
+  let from = to - 10e-9
   meas tran dn_current avg i(vctrl) from=$&from to=$&to
   let vctrl_v = volts[volt]
   let up_ua = up_current * 1e6

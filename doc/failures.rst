@@ -95,12 +95,26 @@ Detector and pump
   while ARM was low. It now acts armed or not, and the forced pulse takes the short way: DN when
   FB is high at REF's rising edge, UP otherwise. With FB through two inverters to the direction
   flip-flop the decision fell 100 ps early (at 700 ps of phase error instead of 800) and forced
-  the long way; FB now reaches it directly.
+  the long way. With FB direct it fell 40 to 45 ps early at tt and ss, and two minimum inverters
+  on the clock made it 40 ps late at ss. One inverter on FB and two of twice minimum on REF put
+  it between 800 and 825 ps at tt and ss.
+- In the whole-period sweep a phase's first two cycles are not steady: a cell remembers the
+  previous FB edge, and the pulse watch forces on the cycle after the one it watched. Measured in
+  its second cycle, the armed sweep showed a false zero at 650 ps. Each phase now holds for four
+  cycles and the last two are measured.
 - The pump's IBIAS diode held the bias output at 0.41 V at ss, -40 C, below the sink's
   compliance. The diode and its three mirrors are low-threshold devices.
 - The whole-period sweep integrated each cycle from a fixed point before REF, so a forced pulse,
   which follows the FB edge, was split between a phase's first and second cycle. Those cycles are
   integrated from half a period after the FB edge before them.
+- At ss the 25 ps sweep, one cycle a phase, dipped between 175 and 200 ps: a cell remembers the
+  previous FB edge, so the first cycle after a 25 ps step is not steady. Each phase holds for two
+  cycles and the second is measured.
+- The blind-phase figure took phase zero as the lock point. With the static offset of -39 ps at
+  ss, the charge at -50 ps was under 2% of the largest and counted as a blind phase. The lock
+  point is now the sweep's own upward zero crossing.
+- The compliance sweep stepped VCTRL every 6 ns, so the bulk loop never settled and UP read 34 to
+  53 uA. Each 0.1 V step now holds 60 ns.
 - The pfdcp bench ran about a hundred transients from their operating points. It now steps the
   phase cycle by cycle in three transients, one for each sweep.
 

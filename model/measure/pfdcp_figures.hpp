@@ -149,9 +149,28 @@ inline double detector_delay_ps(const Table& pulses, double supply) {
     return 0.5 * (up + dn);
 }
 
+// Upward zero crossing of the charge nearest to zero phase, where the loop locks; zero phase if
+// the charge never crosses upwards (a detector of the wrong sign).
+inline double lock_phase_ps(const PhaseSweep& sweep) {
+    double lock = 0;
+    double nearest = INFINITY;
+    for (size_t i = 0; i + 1 < sweep.size(); ++i) {
+        const double q0 = sweep.charge_fc[i];
+        const double q1 = sweep.charge_fc[i + 1];
+        if (!(q0 <= 0 && q1 > 0)) continue;
+        const double phase = sweep.phase_ps[i] + (sweep.phase_ps[i + 1] - sweep.phase_ps[i]) * (-q0) / (q1 - q0);
+        if (std::fabs(phase) < nearest) {
+            nearest = std::fabs(phase);
+            lock = phase;
+        }
+    }
+    return lock;
+}
+
 // Widest run of phases, taken round the period, where the charge is zero or pushes the long
-// way to lock. Charge under 2% of the sweep's largest counts as zero. The lock point itself
-// and the two ends of the shortest way (+-T/2) take either sign.
+// way to lock. Charge under 2% of the sweep's largest counts as zero. Phases are taken from the
+// lock point, which moves with the static offset; the lock point itself and the two ends of the
+// shortest way (+-T/2 from it) take either sign.
 inline double blind_ps(const PhaseSweep& sweep, double period_ps) {
     const double step = sweep_step(sweep);
     if (std::fabs(step * sweep.size() - period_ps) > 0.5 * step)
@@ -160,10 +179,11 @@ inline double blind_ps(const PhaseSweep& sweep, double period_ps) {
     for (double q : sweep.charge_fc) largest = std::max(largest, std::fabs(q));
     if (largest == 0) throw std::runtime_error("no charge anywhere in the full sweep");
     const double zero = 0.02 * largest;
+    const double lock = lock_phase_ps(sweep);
 
     std::vector<bool> blind(sweep.size());
     for (size_t i = 0; i < sweep.size(); ++i) {
-        double phase = std::remainder(sweep.phase_ps[i], period_ps);
+        double phase = std::remainder(sweep.phase_ps[i] - lock, period_ps);
         const double q = sweep.charge_fc[i];
         if (std::fabs(phase) <= 0.5 * step) continue;
         if (std::fabs(q) < zero) {

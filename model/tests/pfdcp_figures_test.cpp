@@ -32,6 +32,11 @@ double ideal_100_swapped(double phase) { return -ideal_charge(phase, 100); }
 double dead_3(double phase) { return std::fabs(phase) <= 3 ? 0 : 0.08 * (phase - std::copysign(3.0, phase)); }
 double offset_7(double phase) { return 0.08 * (phase + 7); }
 
+// Ideal detectors locking at -45 and +45 ps: 5 ps from the lock point pumps only 0.4 fC,
+// under 2% of the largest charge.
+double offset_45(double phase) { return ideal_charge(std::remainder(phase + 45, 1600), 100); }
+double offset_45_late(double phase) { return ideal_charge(std::remainder(phase - 45, 1600), 100); }
+
 // Ideal detector over one period (T = 1600 ps), blind from 700 to 900 ps, 10 fC a side.
 double blind_armed(double phase) {
     if (std::fabs(phase) < 25 || std::fabs(phase) >= 700) return 0;
@@ -128,6 +133,14 @@ int main() {
     CHECK_NEAR(blind_ps(two_runs, 1600), 150, 1e-9);
     CHECK_NEAR(blind_ps(sweep_of(-800, 50, 32, ideal_100_swapped), 1600), 750, 1e-9);
     CHECK(check::throws([&] { blind_ps(armed, 3200); }));
+
+    // LOCK POINT moved by a static offset: the phase next to it is not blind
+    const PhaseSweep offset_sweep = sweep_of(-800, 50, 32, offset_45);
+    CHECK_NEAR(lock_phase_ps(offset_sweep), -45, 1e-9);
+    CHECK_NEAR(blind_ps(offset_sweep, 1600), 0, 1e-9);
+    const PhaseSweep offset_mirror = sweep_of(-800, 50, 32, offset_45_late);
+    CHECK_NEAR(lock_phase_ps(offset_mirror), 45, 1e-9);
+    CHECK_NEAR(blind_ps(offset_mirror, 1600), 0, 1e-9);
 
     // FALSE HOLDS
     PhaseSweep holds = armed;
