@@ -74,10 +74,26 @@ since the command sets no resistor or capacitor corner apart from the process.
      - 43.2
    * - ss, 1.71 V, 125 C, res and cap low
      - scratch
-     - SS_LOWRC_SLOPE
+     - 0.447
+     - 0
+     - 269.7
+     - 2.31
+     - -38.6
+     - 0 / 0
+     - 0
+     - 1.838
+     - 39.5
    * - ff, 1.89 V, -40 C, res and cap high
      - scratch
-     - FF_HIGHRC_SLOPE
+     - 0.467
+     - 0
+     - 149.8
+     - 2.03
+     - -19.6
+     - 0 / 0
+     - 0
+     - 1.557
+     - 41.8
 
 .. list-table:: ``hold`` bench
    :header-rows: 1
@@ -100,7 +116,24 @@ since the command sets no resistor or capacitor corner apart from the process.
      - 1.937
      - 0.017
      - -50.2
-   * - HOLD_ROWS
+   * - ff, 1.71 V, 125 C, res and cap low
+     - scratch
+     - 0
+     - 1.827
+     - 0.041
+     - -57.2
+   * - ss, 1.71 V, 125 C, res and cap low
+     - scratch
+     - 0
+     - 1.942
+     - 0.037
+     - -55.2
+   * - ff, 1.89 V, -40 C, res and cap high
+     - scratch
+     - 0
+     - 1.766
+     - 0.017
+     - -55.2
 
 The ``bias`` deck, with the pump's low-threshold input diode at IB_CP, gave 119 mV of headroom
 above the sink's 1% compliance point at ss, -40 C (port 0.843 V, compliance 0.724 V) and 279 mV
