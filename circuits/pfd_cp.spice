@@ -42,7 +42,7 @@ xcount2 C1 FB270 REF_ROSE C2 VDD VSS pfd_dffr
 xseen_set UP_B DN_B SEEN_B SEEN VDD VSS pfd_nand3
 xseen_clr SEEN SEEN_CLR_B SEEN_B VDD VSS pfd_nand2
 xnone_d SEEN C1 NONE_D VDD VSS pfd_nor2
-xnone NONE_D FB270 CLR NONE VDD VSS pfd_dffr
+xnone NONE_D FB270 CLR NONE VDD VSS pfd_dffr        ; CLR clears it with the hold latch
 
 * The seen latch clears just after the flip-flops have sampled it.
 xclr1 FB270 F1 VDD VSS pfd_inv
