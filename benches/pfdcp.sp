@@ -1,4 +1,4 @@
-pfdcp: pump charge per cycle against phase, HOLD, pump current and compliance
+pfdcp: pump charge per cycle against phase around lock
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -66,14 +66,11 @@ set wr_vecnames
 * Each run is one transient whose phase is stepped cycle by cycle: cycle k has REF rising at
 * start + k T and FB phi after it. In the 25 ps sweep a phase holds for two cycles and in the
 * 1 ps sweep for one; the last cycle's charge is integrated from 650 ps before its REF edge,
-* where no pulse of +-300 ps flows. A cell remembers the FB edge before, so after a 25 ps step
-* the first cycle is not steady.
-* The whole-period sweep holds each phase for four cycles, three armed and one disarmed: a cell
-* remembers the FB edge before, and the pulse watch acts on the cycle after, so the first two
-* are not steady. The last two are integrated from T/2 + 250 ps after the FB edge before them,
-* where neither a cell pulse nor a forced one flows at any phase. The 1 ps
-* sweep is centred on the 25 ps sweep's zero crossing and keeps the tight tolerance; the others
-* need less than 0.2 fC and run at reltol 3e-3. CLR is high through the first cycle.
+* where no pulse of +-300 ps flows, and the run ends 650 ps after the last such window. A cell
+* remembers the FB edge before, so after a 25 ps step the first cycle is not steady. The 1 ps
+* sweep is centred on the 25 ps sweep's zero crossing and keeps the tight tolerance; the 25 ps
+* sweep needs less than 0.2 fC and runs at reltol 3e-3. Both need the 10 ps step: 20 ps moved
+* charges of the 25 ps sweep by up to 0.8 fC. CLR is high through the first cycle.
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -83,11 +80,10 @@ let edge = 60e-12
 let width = period/2 - edge
 let start = 1e-9
 let lead = 650e-12
-let quiet = period / 2 + 250e-12
 let lead_cycles = 2
 set centre_ps = 0
 
-foreach run 1 2 3
+foreach run 1 2
   * PHASES OF THE RUN
   if $run = 1
     let points = (vector(25) - 12) * 25
@@ -99,22 +95,13 @@ foreach run 1 2 3
     let hold_cycles = 1
     option reltol=1e-3
   end
-  if $run = 3
-    let points = vector(32) * 50 - 800
-    let hold_cycles = 4
-    option reltol=3e-3
-  end
   let cycles = lead_cycles + length(points) * hold_cycles
-  let finish = start + (cycles + 1) * period
+  let finish = start + cycles * period
 
-  * EDGES AND ARM
+  * EDGES
   let ref_pwl = vector(8 * cycles + 2) * 0
   let fb_pwl = vector(8 * cycles + 2) * 0
   let fb270_pwl = vector(8 * cycles + 2) * 0
-  let arm_pwl = vector(4) * 0
-  let arm_pwl[1] = $supply
-  let arm_pwl[2] = 1
-  let arm_pwl[3] = $supply
   let cycle = 0
   while cycle lt cycles
     let slot = floor((cycle - lead_cycles) / hold_cycles)
@@ -146,27 +133,9 @@ foreach run 1 2 3
     let fb270_pwl[base + 5] = $supply
     let cycle = cycle + 1
   end
-  if $run = 3
-    let arm_pwl = vector(8 * length(points) + 2) * 0
-    let arm_pwl[1] = $supply
-    let slot = 0
-    while slot lt length(points)
-      let disarm = start + (lead_cycles + slot * 4 + 2) * period + points[slot] * 1e-12 + quiet
-      let rearm = disarm + period
-      let base = 8 * slot + 2
-      let arm_pwl[base] = disarm
-      let arm_pwl[base + 1] = $supply
-      let arm_pwl[base + 2] = disarm + edge
-      let arm_pwl[base + 4] = rearm
-      let arm_pwl[base + 6] = rearm + edge
-      let arm_pwl[base + 7] = $supply
-      let slot = slot + 1
-    end
-  end
   alter @vref[pwl] = ref_pwl
   alter @vfb[pwl] = fb_pwl
   alter @vfb270[pwl] = fb270_pwl
-  alter @varm[pwl] = arm_pwl
   let clr_pwl = vector(6) * 0
   let clr_pwl[1] = $supply
   let clr_pwl[2] = start + period
@@ -182,39 +151,18 @@ foreach run 1 2 3
   end
   if $run = 2
     echo "phi_ps charge_fc hold_v" > pfdcp_fine.txt
-    wrdata pfdcp_pulses.txt v(xdut.up) v(xdut.dn)
-  end
-  if $run = 3
-    echo "phi_ps charge_fc hold_v" > pfdcp_full_armed.txt
-    echo "phi_ps charge_fc hold_v" > pfdcp_full_disarmed.txt
+    wrdata pfdcp_pulses.txt v(ref) v(xdut.up) v(xdut.dn)
   end
   let found = 0
   let last_charge = 0
   let slot = 0
   while slot lt length(points)
     let phi_ps = points[slot]
-    let from = start + (lead_cycles + slot * hold_cycles) * period - lead
-    if $run = 3
-      let from = start + (lead_cycles + slot * 4 + 1) * period + phi_ps * 1e-12 + quiet
-      let to = from + period
-      let armed_from = from - 2 * period
-      meas tran hold_peak max v(hold) from=$&armed_from to=$&to
-      meas tran charge integ i(vctrl) from=$&from to=$&to
-      let charge_fc = charge * 1e15
-      echo "$&phi_ps $&charge_fc $&hold_peak" >> pfdcp_full_armed.txt
-      let from = to
-      let to = from + period
-      meas tran charge integ i(vctrl) from=$&from to=$&to
-      meas tran hold_peak max v(hold) from=$&from to=$&to
-      let charge_fc = charge * 1e15
-      echo "$&phi_ps $&charge_fc $&hold_peak" >> pfdcp_full_disarmed.txt
-    else
-      let from = from + (hold_cycles - 1) * period
-      let to = from + period
-      meas tran charge integ i(vctrl) from=$&from to=$&to
-      meas tran hold_peak max v(hold) from=$&from to=$&to
-      let charge_fc = charge * 1e15
-    end
+    let from = start + (lead_cycles + (slot + 1) * hold_cycles - 1) * period - lead
+    let to = from + period
+    meas tran charge integ i(vctrl) from=$&from to=$&to
+    meas tran hold_peak max v(hold) from=$&from to=$&to
+    let charge_fc = charge * 1e15
     if $run = 1
       echo "$&phi_ps $&charge_fc $&hold_peak" >> pfdcp_coarse.txt
       if slot gt 0
@@ -236,193 +184,6 @@ foreach run 1 2 3
     let slot = slot + 1
   end
   destroy all
-end
-
-* REFERENCE STOPPED LOW after its third pulse, FB running, armed
-let cycles = 7
-let finish = start + cycles * period
-let ref_pwl = vector(8 * 3 + 2) * 0
-let fb_pwl = vector(8 * cycles + 2) * 0
-let fb270_pwl = vector(8 * cycles + 2) * 0
-let cycle = 0
-while cycle lt cycles
-  let rise_ref = start + cycle * period
-  let rise_fb270 = rise_ref + 0.75 * period
-  let base = 8 * cycle + 2
-  if cycle lt 3
-    let ref_pwl[base] = rise_ref
-    let ref_pwl[base + 2] = rise_ref + edge
-    let ref_pwl[base + 4] = rise_ref + edge + width
-    let ref_pwl[base + 6] = rise_ref + 2 * edge + width
-    let ref_pwl[base + 3] = $supply
-    let ref_pwl[base + 5] = $supply
-  end
-  let fb_pwl[base] = rise_ref
-  let fb_pwl[base + 2] = rise_ref + edge
-  let fb_pwl[base + 4] = rise_ref + edge + width
-  let fb_pwl[base + 6] = rise_ref + 2 * edge + width
-  let fb_pwl[base + 3] = $supply
-  let fb_pwl[base + 5] = $supply
-  let fb270_pwl[base] = rise_fb270
-  let fb270_pwl[base + 2] = rise_fb270 + edge
-  let fb270_pwl[base + 4] = rise_fb270 + edge + width
-  let fb270_pwl[base + 6] = rise_fb270 + 2 * edge + width
-  let fb270_pwl[base + 3] = $supply
-  let fb270_pwl[base + 5] = $supply
-  let cycle = cycle + 1
-end
-alter @vref[pwl] = ref_pwl
-alter @vfb[pwl] = fb_pwl
-alter @vfb270[pwl] = fb270_pwl
-alter @varm[pwl] = [ 0 $supply 1 $supply ]
-option reltol=1e-3
-tran 10p $&finish
-wrdata pfdcp_hold.txt v(ref) v(hold)
-destroy all
-
-* PUMP CURRENT AND COMPLIANCE
-* REF high with FB low holds UP on, and FB high with REF low holds DN on. No FB270 edge comes,
-* so neither the hold latch nor the pulse watch acts. On each side the ICP codes 0 to 7 hold
-* 40 ns each, then code 4 holds while VCTRL steps by 0.1 V every 60 ns, which the bulk loop
-* needs to settle; the last 10 ns of each are read.
-let code_time = 40e-9
-let volt_time = 60e-9
-let volts = vector(19) * 0.1
-let volts[18] = $supply
-let phase_time = 8 * code_time + 19 * volt_time
-let up_start = 2e-9
-let up_end = up_start + phase_time
-let dn_start = up_end + 4e-9
-let finish = dn_start + phase_time
-
-let ref_pwl = vector(10) * 0
-let ref_pwl[2] = up_start
-let ref_pwl[4] = up_start + edge
-let ref_pwl[5] = $supply
-let ref_pwl[6] = up_end + 1.5e-9
-let ref_pwl[7] = $supply
-let ref_pwl[8] = up_end + 1.5e-9 + edge
-let fb_pwl = vector(14) * 0
-let fb_pwl[2] = up_end + 0.5e-9
-let fb_pwl[4] = up_end + 0.5e-9 + edge
-let fb_pwl[5] = $supply
-let fb_pwl[6] = up_end + 2.5e-9
-let fb_pwl[7] = $supply
-let fb_pwl[8] = up_end + 2.5e-9 + edge
-let fb_pwl[10] = dn_start - edge
-let fb_pwl[12] = dn_start
-let fb_pwl[13] = $supply
-alter @vref[pwl] = ref_pwl
-alter @vfb[pwl] = fb_pwl
-alter @vfb270[pwl] = [ 0 0 1 0 ]
-alter @varm[pwl] = [ 0 $supply 1 $supply ]
-let clr_pwl = vector(6) * 0
-let clr_pwl[1] = $supply
-let clr_pwl[2] = 1e-9
-let clr_pwl[3] = $supply
-let clr_pwl[4] = 1e-9 + edge
-alter @vclr[pwl] = clr_pwl
-
-* code bits and control voltage, stepped alike on both sides
-let icp2_pwl = vector(2 * 37) * 0
-let icp1_pwl = vector(2 * 37) * 0
-let icp0_pwl = vector(2 * 37) * 0
-let vctrl_pwl = vector(2 * 81) * 0
-let vctrl_pwl[1] = 0.85
-let side = 0
-while side lt 2
-  let side_start = up_start
-  if side = 1
-    let side_start = dn_start
-  end
-  let code = 0
-  while code lt 10
-    let at = side_start + code * code_time
-    let until = at + code_time - edge
-    let value = code
-    if code gt 7
-      let value = 4
-      let at = side_start + 8 * code_time
-      let until = side_start + phase_time
-      if code = 9
-        let at = until
-      end
-    end
-    let bit2 = floor(value / 4)
-    let bit1 = floor(value / 2) - 2 * bit2
-    let bit0 = value - 2 * floor(value / 2)
-    let base = 2 * (1 + 18 * side + code)
-    if code lt 8
-      let base = 2 * (1 + 18 * side + 2 * code)
-      let icp2_pwl[base + 2] = until
-      let icp2_pwl[base + 3] = bit2 * $supply
-      let icp1_pwl[base + 2] = until
-      let icp1_pwl[base + 3] = bit1 * $supply
-      let icp0_pwl[base + 2] = until
-      let icp0_pwl[base + 3] = bit0 * $supply
-    else
-      let base = 2 * (1 + 18 * side + 16 + code - 8)
-    end
-    let icp2_pwl[base] = at
-    let icp2_pwl[base + 1] = bit2 * $supply
-    let icp1_pwl[base] = at
-    let icp1_pwl[base + 1] = bit1 * $supply
-    let icp0_pwl[base] = at
-    let icp0_pwl[base + 1] = bit0 * $supply
-    let code = code + 1
-  end
-  let sweep_start = side_start + 8 * code_time
-  let base = 2 * (1 + 40 * side)
-  let vctrl_pwl[base] = sweep_start - edge
-  let vctrl_pwl[base + 1] = 0.85
-  let volt = 0
-  while volt lt 19
-    let at = sweep_start + volt * volt_time
-    let base = 2 * (2 + 40 * side + 2 * volt)
-    let vctrl_pwl[base] = at
-    let vctrl_pwl[base + 1] = volts[volt]
-    let vctrl_pwl[base + 2] = at + volt_time - edge
-    let vctrl_pwl[base + 3] = volts[volt]
-    let volt = volt + 1
-  end
-  let base = 2 * (40 + 40 * side)
-  let vctrl_pwl[base] = side_start + phase_time
-  let vctrl_pwl[base + 1] = 0.85
-  let side = side + 1
-end
-alter @vicp2[pwl] = icp2_pwl
-alter @vicp1[pwl] = icp1_pwl
-alter @vicp0[pwl] = icp0_pwl
-alter @vctrl[pwl] = vctrl_pwl
-tran 0.5n $&finish
-
-echo "code current_ua" > pfdcp_icp.txt
-let code = 0
-while code lt 8
-  let to = up_start + (code + 1) * code_time - edge
-  let from = to - 10e-9
-  meas tran up_current avg i(vctrl) from=$&from to=$&to
-  let to = dn_start + (code + 1) * code_time - edge
-  let from = to - 10e-9
-  meas tran dn_current avg i(vctrl) from=$&from to=$&to
-  let current_ua = (up_current - dn_current) / 2 * 1e6
-  echo "$&code $&current_ua" >> pfdcp_icp.txt
-  let code = code + 1
-end
-echo "vctrl_v up_ua dn_ua" > pfdcp_compliance.txt
-let volt = 0
-while volt lt 19
-  let to = up_start + 8 * code_time + (volt + 1) * volt_time - edge
-  let from = to - 10e-9
-  meas tran up_current avg i(vctrl) from=$&from to=$&to
-  let to = dn_start + 8 * code_time + (volt + 1) * volt_time - edge
-  let from = to - 10e-9
-  meas tran dn_current avg i(vctrl) from=$&from to=$&to
-  let vctrl_v = volts[volt]
-  let up_ua = up_current * 1e6
-  let dn_ua = -dn_current * 1e6
-  echo "$&vctrl_v $&up_ua $&dn_ua" >> pfdcp_compliance.txt
-  let volt = volt + 1
 end
 .endc
 

@@ -19,31 +19,14 @@ int main() {
     try {
         const PhaseSweep coarse = read_phase_sweep(base + "pfdcp_coarse.txt");
         const PhaseSweep fine = read_phase_sweep(base + "pfdcp_fine.txt");
-        const PhaseSweep disarmed = read_phase_sweep(base + "pfdcp_full_disarmed.txt");
-        const PhaseSweep armed = read_phase_sweep(base + "pfdcp_full_armed.txt");
         const Table pulses = read_table(base + "pfdcp_pulses.txt");
-        const Table hold = read_table(base + "pfdcp_hold.txt");
-        const std::vector<double> currents = code_currents_ua(read_table(base + "pfdcp_icp.txt"), "pfdcp_icp.txt");
-        const Table compliance = read_table(base + "pfdcp_compliance.txt");
 
-        const double supply = supply_of(hold);
-        const double period_ps = reference_period(hold, supply) * 1e12;
-        const double delay_ps = detector_delay_ps(pulses, supply);
-        const DetectorGain gain = detector_gain(fine, armed, delay_ps, period_ps);
-
+        const double supply = supply_of(pulses);
         std::printf("slope_min_rel = %.4f\n", slope_min_rel(coarse));
         std::printf("dead_zone_ps = %.1f\n", dead_zone_ps(fine));
-        std::printf("delay_ps = %.1f\n", delay_ps);
-        std::printf("gain_inside_fc_per_ps = %.5f\n", gain.inside_fc_per_ps);
-        std::printf("gain_outside_fc_per_ps = %.5f\n", gain.outside_fc_per_ps);
-        std::printf("gain_ratio = %.3f\n", gain.inside_fc_per_ps / gain.outside_fc_per_ps);
+        std::printf("delay_ps = %.1f\n", detector_delay_ps(pulses, supply));
+        std::printf("gain_inside_fc_per_ps = %.5f\n", gain_inside(fine));
         std::printf("static_offset_ps = %.1f\n", zero_charge_phase_ps(fine));
-        std::printf("blind_ps = %.0f\n", blind_ps(disarmed, period_ps));
-        std::printf("blind_armed_ps = %.0f\n", blind_ps(armed, period_ps));
-        std::printf("hold_false = %d\n", false_holds(armed, supply));
-        std::printf("hold_delay_ns = %.3f\n", hold_delay_ns(hold, supply));
-        std::printf("icp_code4_ua = %.2f\n", currents[4]);
-        std::printf("pump_mismatch_pct = %.2f\n", pump_mismatch_pct(compliance, 0.45, 1.25, "pfdcp_compliance.txt"));
     } catch (const std::exception& error) {
         std::fprintf(stderr, "pfdcp_figures: %s\n", error.what());
         return 1;

@@ -1,4 +1,4 @@
-// Detector and pump figures from the pfdcp bench: charge per cycle against phase, and HOLD.
+// Detector and pump figures from the pfdcp and pfdperiod benches: charge per cycle against phase, and HOLD.
 #pragma once
 
 #include <algorithm>
@@ -108,30 +108,29 @@ inline double fitted_slope(const PhaseSweep& sweep, double low, double high) {
     return (n * sxy - sx * sy) / (n * sxx - sx * sx);
 }
 
-struct DetectorGain {
-    double inside_fc_per_ps;   // within +-d, where both pulses flow
-    double outside_fc_per_ps;  // between d and the blind zone at T/2 - d, one pulse only
-};
+// Gain within +-d, where both pulses flow: the fit of the 1 ps sweep around lock.
+inline double gain_inside(const PhaseSweep& fine) {
+    return fitted_slope(fine, fine.phase_ps.front(), fine.phase_ps.back());
+}
 
-// Inside is the fit of the 1 ps sweep around lock. Outside is the fit of the full sweep on
+// Gain between d and the blind zone at T/2 - d, one pulse only: the fit of the full sweep on
 // each side over d + 25 ps to T/2 - d - 25 ps, clear of both corners, averaged.
-inline DetectorGain detector_gain(const PhaseSweep& fine, const PhaseSweep& full, double delay_ps, double period_ps) {
+inline double gain_outside(const PhaseSweep& full, double delay_ps, double period_ps) {
     if (!(delay_ps > 0)) throw std::runtime_error("detector delay is not positive");
     const double low = delay_ps + 25;
     const double high = 0.5 * period_ps - delay_ps - 25;
-    DetectorGain gain{};
-    gain.inside_fc_per_ps = fitted_slope(fine, fine.phase_ps.front(), fine.phase_ps.back());
-    gain.outside_fc_per_ps = 0.5 * (fitted_slope(full, -high, -low) + fitted_slope(full, low, high));
-    return gain;
+    return 0.5 * (fitted_slope(full, -high, -low) + fitted_slope(full, low, high));
 }
 
-// Mean high time of every complete pulse of v, in ps.
-inline double mean_pulse_width_ps(const std::vector<double>& time, const std::vector<double>& v, double level) {
+// Mean high time of every complete pulse of v that rises between from and to, in ps.
+inline double mean_pulse_width_ps(const std::vector<double>& time, const std::vector<double>& v, double level,
+                                  double from = -INFINITY, double to = INFINITY) {
     const auto rising = crossings(time, v, level, true);
     const auto falling = crossings(time, v, level, false);
     double sum = 0;
     int count = 0;
     for (double start : rising) {
+        if (start < from || start > to) continue;
         const auto end = std::upper_bound(falling.begin(), falling.end(), start);
         if (end == falling.end()) break;
         sum += *end - start;
@@ -141,11 +140,12 @@ inline double mean_pulse_width_ps(const std::vector<double>& time, const std::ve
     return sum / count * 1e12;
 }
 
-// In lock UP lasts d + phi and DN d - phi, so their mean is d.
-inline double detector_delay_ps(const Table& pulses, double supply) {
+// In lock UP lasts d + phi and DN d - phi, so their mean is d. Only pulses rising between from
+// and to count.
+inline double detector_delay_ps(const Table& pulses, double supply, double from = -INFINITY, double to = INFINITY) {
     const auto& time = pulses.column("time");
-    const double up = mean_pulse_width_ps(time, pulses.column("v(xdut.up)"), 0.5 * supply);
-    const double dn = mean_pulse_width_ps(time, pulses.column("v(xdut.dn)"), 0.5 * supply);
+    const double up = mean_pulse_width_ps(time, pulses.column("v(xdut.up)"), 0.5 * supply, from, to);
+    const double dn = mean_pulse_width_ps(time, pulses.column("v(xdut.dn)"), 0.5 * supply, from, to);
     return 0.5 * (up + dn);
 }
 

@@ -94,15 +94,18 @@ int main() {
     // GAIN INSIDE AND OUTSIDE +-d: 0.08 on the 1 ps sweep, 0.04 from 125 to 575 ps
     const PhaseSweep around_lock = sweep_of(-20, 1, 41, ideal_100);
     const PhaseSweep period_sweep = sweep_of(-800, 50, 32, ideal_100);
-    const DetectorGain gain = detector_gain(around_lock, period_sweep, 100, 1600);
-    CHECK_NEAR(gain.inside_fc_per_ps, 0.08, 1e-9);
-    CHECK_NEAR(gain.outside_fc_per_ps, 0.04, 1e-9);
+    CHECK_NEAR(gain_inside(around_lock), 0.08, 1e-9);
+    CHECK_NEAR(gain_outside(period_sweep, 100, 1600), 0.04, 1e-9);
     PhaseSweep lopsided = period_sweep;
     for (size_t i = 0; i < lopsided.size(); ++i)
         if (lopsided.phase_ps[i] > 0) lopsided.charge_fc[i] *= 2;  // 0.08 on the UP side
-    CHECK_NEAR(detector_gain(around_lock, lopsided, 100, 1600).outside_fc_per_ps, 0.06, 1e-9);
-    CHECK(check::throws([&] { detector_gain(around_lock, period_sweep, 0, 1600); }));
-    CHECK(check::throws([&] { detector_gain(around_lock, period_sweep, 370, 1600); }));
+    CHECK_NEAR(gain_outside(lopsided, 100, 1600), 0.06, 1e-9);
+    PhaseSweep lopsided_down = period_sweep;
+    for (size_t i = 0; i < lopsided_down.size(); ++i)
+        if (lopsided_down.phase_ps[i] < 0) lopsided_down.charge_fc[i] *= 2;  // 0.08 on the DN side
+    CHECK_NEAR(gain_outside(lopsided_down, 100, 1600), 0.06, 1e-9);
+    CHECK(check::throws([&] { gain_outside(period_sweep, 0, 1600); }));
+    CHECK(check::throws([&] { gain_outside(period_sweep, 370, 1600); }));
 
     // DEAD ZONE AND OFFSET on the 1 ps sweep
     const PhaseSweep fine = sweep_of(-20, 1, 41, ideal_100);
@@ -159,7 +162,21 @@ int main() {
                             square(t, {1e-9, 1.07e-9, 2.6e-9, 2.67e-9}, 1.8)});
         }
         std::istringstream text(wave_text("time v(xdut.up) v(xdut.dn)", rows));
-        CHECK_NEAR(detector_delay_ps(parse_table(text, "pulses"), 1.8), 100, 1e-6);
+        const Table pulses = parse_table(text, "pulses");
+        CHECK_NEAR(detector_delay_ps(pulses, 1.8), 100, 1e-6);
+        CHECK(check::throws([&] { detector_delay_ps(pulses, 1.8, 3e-9, 4e-9); }));
+        // second pair UP 150 ps, DN 90 ps: each window reads its own pair
+        std::vector<std::vector<double>> uneven;
+        for (int step = 0; step <= 4000; ++step) {
+            const double t = step * 1e-12;
+            uneven.push_back({t, square(t, {1e-9, 1.13e-9, 2.6e-9, 2.75e-9}, 1.8),
+                              square(t, {1e-9, 1.07e-9, 2.6e-9, 2.69e-9}, 1.8)});
+        }
+        std::istringstream uneven_text(wave_text("time v(xdut.up) v(xdut.dn)", uneven));
+        const Table two_pairs = parse_table(uneven_text, "two pairs");
+        CHECK_NEAR(detector_delay_ps(two_pairs, 1.8), 110, 1e-6);
+        CHECK_NEAR(detector_delay_ps(two_pairs, 1.8, 0.5e-9, 1.5e-9), 100, 1e-6);
+        CHECK_NEAR(detector_delay_ps(two_pairs, 1.8, 2e-9, 3e-9), 120, 1e-6);
         std::istringstream flat("time v(xdut.up) v(xdut.dn)\n0 0 0\n1e-9 0 0\n");
         CHECK(check::throws([&] { detector_delay_ps(parse_table(flat, "flat"), 1.8); }));
     }
