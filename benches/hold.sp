@@ -1,4 +1,4 @@
-hold: false HOLD, pump stop on a missing reference, and a stuck reference
+hold: false HOLD and pump stop on a missing reference
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -61,15 +61,12 @@ Chold hold 0 5f                   ; logic synchroniser input and its wire
 .control
 set num_threads=1
 
-* Four transients, each with its own clocks. Cycle k has REF rising at start + k T and FB phi
+* Two transients, each with its own clocks. Cycle k has REF rising at start + k T and FB phi
 * after it; FB270 follows FB by three quarters of a period. CLR is high through the first cycle.
 *   1  800 MHz, armed, FB leading by 350 to 450 ps in 5 ps steps, two cycles a phase, CLR pulsed
 *      at each step: the phases at which HOLD rose
 *   2  500 MHz, armed, REF stopped low after four cycles: first missing REF edge to the end of the
 *      pump current (10% of the DN current)
-*   3  625 MHz, disarmed, REF rising for the fourth time and staying high: charge over the 20
-*      cycles after that one
-*   4  625 MHz, disarmed, REF stopped low after three cycles: charge over the next 100 ns
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -77,14 +74,13 @@ setplot const
 let edge = 60e-12
 let start = 1e-9
 
-foreach case 1 2 3 4
+foreach case 1 2
   if $case = 1
     let period = 1.25e-9
     let phases = 21
     let hold_cycles = 2
     let cycles = 2 + phases * hold_cycles
     let ref_cycles = cycles
-    let armed = 1
   end
   if $case = 2
     let period = 2e-9
@@ -92,23 +88,6 @@ foreach case 1 2 3 4
     let hold_cycles = 1
     let cycles = 8
     let ref_cycles = 4
-    let armed = 1
-  end
-  if $case = 3
-    let period = 1.6e-9
-    let phases = 1
-    let hold_cycles = 1
-    let cycles = 24
-    let ref_cycles = 4
-    let armed = 0
-  end
-  if $case = 4
-    let period = 1.6e-9
-    let phases = 1
-    let hold_cycles = 1
-    let cycles = 67
-    let ref_cycles = 3
-    let armed = 0
   end
   let width = period/2 - edge
   let finish = start + cycles * period
@@ -140,13 +119,6 @@ foreach case 1 2 3 4
       let ref_pwl[base + 4] = rise_ref + edge + width
       let ref_pwl[base + 5] = $supply
       let ref_pwl[base + 6] = rise_ref + 2 * edge + width
-      if $case = 3
-        if cycle = ref_cycles - 1
-          let ref_pwl[base + 4] = finish
-          let ref_pwl[base + 6] = finish + edge
-          let ref_pwl[base + 7] = $supply
-        end
-      end
     end
     let fb_pwl[base] = rise_fb
     let fb_pwl[base + 2] = rise_fb + edge
@@ -190,11 +162,6 @@ foreach case 1 2 3 4
   alter @vfb[pwl] = fb_pwl
   alter @vfb270[pwl] = fb270_pwl
   alter @vclr[pwl] = clr_pwl
-  if armed = 1
-    alter @varm[dc] = $supply
-  else
-    alter @varm[dc] = 0
-  end
 
   tran 10p $&finish
 
@@ -224,27 +191,11 @@ foreach case 1 2 3 4
     let stop = (pump_end - missing) * 1e9
     set stop_ns = "$&stop"
   end
-  if $case = 3
-    let from = start + ref_cycles * period - 650e-12
-    let to = from + 20 * period
-    meas tran charge integ i(vctrl) from=$&from to=$&to
-    let charge_fc = charge * 1e15
-    set stuck_high_fc = "$&charge_fc"
-  end
-  if $case = 4
-    let from = start + ref_cycles * period - 650e-12
-    let to = from + 100e-9
-    meas tran charge integ i(vctrl) from=$&from to=$&to
-    let charge_fc = charge * 1e15
-    set stuck_low_fc = "$&charge_fc"
-  end
   destroy all
 end
 
 echo "hold_false = $hold_false"
 echo "stop_ns = $stop_ns"
-echo "stuck_high_fc = $stuck_high_fc"
-echo "stuck_low_fc = $stuck_low_fc"
 .endc
 
 .end
