@@ -70,7 +70,7 @@ set wr_vecnames
 * remembers the FB edge before, so after a 25 ps step the first cycle is not steady. The 1 ps
 * sweep is centred on the 25 ps sweep's zero crossing and keeps the tight tolerance; the 25 ps
 * sweep needs less than 0.2 fC and runs at reltol 3e-3. Both need the 10 ps step: 20 ps moved
-* charges of the 25 ps sweep by up to 0.8 fC. CLR is high through the first cycle.
+* charges of the 25 ps sweep by up to 0.4 fC at tt. CLR is high through the first cycle.
 op
 let supply = v(vdd)
 set supply = "$&supply"
