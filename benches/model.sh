@@ -42,10 +42,10 @@ simulate ring_run.sp ring_run.log
 need ring_table.txt ring.sp
 need ring_standby.txt ring.sp
 
-deck "$root/benches/pfdcp.sp" "detector and pump" > pfdcp_run.sp
+deck "$root/benches/pfdperiod.sp" "detector and pump over a whole period" > pfdcp_run.sp
 simulate pfdcp_run.sp pfdcp_run.log
 for file in pfdcp_full_armed.txt pfdcp_full_disarmed.txt pfdcp_icp.txt pfdcp_compliance.txt pfdcp_hold.txt; do
-    need $file pfdcp.sp
+    need $file pfdperiod.sp
 done
 
 deck "$root/benches/model_blocks.sp" "filter, switches, preset and leakage" > blocks_run.sp

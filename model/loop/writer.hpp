@@ -69,11 +69,11 @@ inline void write_parameters(std::ostream& out, const std::string& folder, const
     const PhaseSweep armed = read_phase_sweep(path("pfdcp_full_armed.txt"));
     const PhaseSweep disarmed = read_phase_sweep(path("pfdcp_full_disarmed.txt"));
     const double period = sweep_step(armed) * double(armed.size()) * 1e-12;
-    write_value(out, "detector_frequency", 1 / period, "Hz", "pfdcp.sp");
-    write_value(out, "detector_vctrl", kSweepVctrl, "V", "pfdcp.sp");
-    write_value(out, "detector_code", kSweepCode, "1", "pfdcp.sp");
+    write_value(out, "detector_frequency", 1 / period, "Hz", "pfdperiod.sp");
+    write_value(out, "detector_vctrl", kSweepVctrl, "V", "pfdperiod.sp");
+    write_value(out, "detector_code", kSweepCode, "1", "pfdperiod.sp");
     for (const auto& [name, sweep] : {std::pair{"charge_armed", &armed}, std::pair{"charge_disarmed", &disarmed}}) {
-        out << "table " << name << " pfdcp.sp phi:s charge:C\n";
+        out << "table " << name << " pfdperiod.sp phi:s charge:C\n";
         for (size_t i = 0; i < sweep->size(); ++i)
             out << sweep->phase_ps[i] * 1e-12 << " " << sweep->charge_fc[i] * 1e-15 << "\n";
         out << "end\n";
@@ -81,13 +81,13 @@ inline void write_parameters(std::ostream& out, const std::string& folder, const
     const Table icp = read_table(path("pfdcp_icp.txt"));
     if (icp.names != std::vector<std::string>{"code", "current_ua"})
         throw std::runtime_error("pfdcp_icp.txt: header is not code current_ua");
-    out << "table icp pfdcp.sp code:1 current:A\n";
+    out << "table icp pfdperiod.sp code:1 current:A\n";
     for (size_t i = 0; i < icp.rows(); ++i) out << icp.column("code")[i] << " " << icp.column("current_ua")[i] * 1e-6 << "\n";
     out << "end\n";
     const Table compliance = read_table(path("pfdcp_compliance.txt"));
     if (compliance.names != std::vector<std::string>{"vctrl_v", "up_ua", "dn_ua"})
         throw std::runtime_error("pfdcp_compliance.txt: header is not vctrl_v up_ua dn_ua");
-    out << "table compliance pfdcp.sp vctrl:V up:A dn:A\n";
+    out << "table compliance pfdperiod.sp vctrl:V up:A dn:A\n";
     for (size_t i = 0; i < compliance.rows(); ++i)
         out << compliance.column("vctrl_v")[i] << " " << compliance.column("up_ua")[i] * 1e-6 << " "
             << compliance.column("dn_ua")[i] * 1e-6 << "\n";
@@ -95,7 +95,7 @@ inline void write_parameters(std::ostream& out, const std::string& folder, const
     const Table hold = read_table(path("pfdcp_hold.txt"));
     if (hold.names.size() != 3) throw std::runtime_error("pfdcp_hold.txt: not time, v(ref) and v(hold)");
     write_value(out, "hold_delay", hold_delay_s(hold.columns[0], hold.columns[1], hold.columns[2], vdd, period), "s",
-                "pfdcp.sp");
+                "pfdperiod.sp");
 
     // FILTER AND BIAS
     const std::string blocks = path("model_blocks.txt");
