@@ -26,7 +26,7 @@ First review (R1 to R10)
      - high
      - Open the gates at LOCK, trim with the outputs running, READY after the trim.
      - Logic bench start-up case ends READY, TRIM_FAIL clear, model spacing within 2 degrees.
-     - Fix in the logic's description; logic pending.
+     - Built in the logic; the logic bench's start-up case ends READY, TRIM_FAIL clear, worst spacing 0.24 degrees in the model (tt).
    * - R2
      - With B delayed by d in both cells the gain inside +-d is Icp/pi, so the -3 dB bandwidth
        rose to about 47 MHz, over 30 MHz.
@@ -34,7 +34,7 @@ First review (R1 to R10)
      - Budget the bandwidth with Icp/pi; d minus the pump's turn-on at least 30 ps at every
        corner, so lock sits inside +-d.
      - ``pfdcp`` prints the gain inside and outside +-d at every corner; ``loop_bandwidth``.
-     - Gain ratio measured by ``pfdcp``; ``loop_bandwidth`` pending (model).
+     - Gain inside and outside +-d measured by ``pfdcp`` and ``pfdperiod``; ``loop_bandwidth`` open (listed): 20 to 24 MHz at the 1.25 V end, under 2 MHz at the 0.45 V end where the ring barely tunes (model).
    * - R3
      - XOR-and-average nulled the mean of rising and falling spacing; a 1% duty difference left
        1.8 degrees on the rising edges.
@@ -48,32 +48,32 @@ First review (R1 to R10)
      - 6-bit trim, LSB at most 0.9 ps, range at least +-28 ps.
      - ``outbuf`` deck prints LSB and range; 16-sample ``quad`` run; logic bench cannot-converge
        case.
-     - Trim built in ``outbuf``; ``quad`` and logic pending.
+     - Trim built in ``outbuf`` and the logic; the logic bench's cannot-converge case sets TRIM_FAIL (model); ``quad`` pending.
    * - R5
      - Relock after standby could not close in 300 ns from a mid-range preset.
      - high
      - C1 holds VCTRL through standby; PRESET shorts R on leaving it; the gates open on a 300 ns
        timer.
      - ``relock`` at tt, ss, ff after a 100 us standby (model).
-     - PRESET built in ``lpf``; ``relock`` pending (model).
+     - Built. ``relock`` met at tt, ss and ff in the model (100 us standby, 32 restart phases, 500 to 800 MHz).
    * - R6
      - Loss of reference also set loss of lock and restarted the band search.
      - high
      - LOR masks LOL and the band search until REF_DIV counts a whole window again.
      - Logic bench case with REF stopped for 20 us.
-     - Logic pending.
+     - Built. Logic bench, reference stopped 20 us: band kept, LOR 80 ns after the last edge, drift 0.8% (model, tt).
    * - R7
      - The band search ran past the ends of its code.
      - high
      - Clamp, count a clamped move as a change of direction, at most 12 compares, BAND_FAIL.
      - Logic bench cases at 800 and 500 MHz with the ss and ff models, and out of range.
-     - Logic pending.
+     - Built. Logic bench: ss at 800 MHz and ff at 500 MHz lock with BAND_FAIL clear, 1.2 GHz at ss sets BAND_FAIL (model).
    * - R8
      - The hold latch could fire with the reference present when sampled at half a period.
      - medium
      - ARM only in lock; sample DN at three quarters of a period.
      - ``pfdcp`` prints the HOLD delay with REF stopped low and the false HOLD count over +-T/2.
-     - Built (see A1); F1 and F2 open; logic-bench standby case pending.
+     - Built. ``hold_false`` 0 in every armed sweep (``pfdperiod``, ``hold``); the logic clears ARM outside lock; logic-bench standby case raises no LOR.
    * - R9
      - A 5-bit band bank could not give both range and overlap over the kit's corners.
      - high
@@ -109,7 +109,7 @@ Second review (S1 to S3)
        neither cell pulsed.
      - ``pfdcp`` sweeps a whole period with ARM low and prints ``blind_ps``; ``relock`` from the
        worst start phase (model).
-     - Fix built, F3 open; ``relock`` pending (model).
+     - Built. ``blind_ps`` 0 at tt, ss, ff and sf, 50 ps at fs (listed with L6); ``relock`` met in the model from the worst of 32 restart phases.
    * - S2
      - With one toggle flop per output reset together, the sign of each qed test depended on when
        the asynchronous RST was released.
@@ -126,7 +126,8 @@ Second review (S1 to S3)
      - ARM is set on the same 300 ns timer that opens the gates, after standby and after the
        reference returns.
      - Model loss-of-reference run with the loss 1 us after wake-up; logic bench case.
-     - Rule in the logic's description; logic and model pending.
+     - Built. The model's loss 1 us after wake-up raises LOR and freezes the pump: drift 0.9% at tt
+       and ff (model bench).
 
 Architecture changes
 --------------------
@@ -148,14 +149,14 @@ Architecture changes
      - ``pfd_cp`` gains the port FB270 after FB, fed from the ring's 270-degree phase through a
        buffer equal to FB's; ``hold`` samples on it.
      - ``pfdcp`` HOLD cases; the closed loop.
-     - Built; F1 and F2 open.
+     - Built; F1 and F2 fixed.
    * - A2
      - The plan's bias gave currents to qed and cmp, whose ports take none.
      - low
      - ``bias`` has one current output, IB_CP; qed makes its own current from a kit resistor and
        cmp is a StrongARM that needs none.
      - ``bias`` deck; the closed loop.
-     - Built; F4 open.
+     - Built; F4 fixed.
 
 Review of the changes (F1 to F4)
 --------------------------------
@@ -184,14 +185,14 @@ ss at -40 C). The runs were scratch decks outside the benches. Four faults were 
        gained at ss), and set the lag node faster.
      - ``pfdcp`` armed at 800 MHz, 5 ps steps from -450 to -350 ps at ss and ss cold with the
        core's loads, printing ``hold_false``.
-     - Open, listed.
+     - Fixed. ``hold_none_with_reference`` 0 at ss, 125 C and -40 C (``hold`` bench), and at tt, ff and the crossings.
    * - F2 (A1)
      - At 500 MHz, ss, the pump opens 2.26 ns after the first missing REF edge (1.5 ns to the
        3T/4 sample, 0.4 ns to HOLD, 0.34 ns to the switch), against 2 ns; 69 fC reach C1.
      - low
      - EN straight from the flip-flop through a sized NOR, with F1.
      - ``pfdcp`` HOLD case at 500 MHz ss, timed to the end of the pump current.
-     - Open, listed.
+     - Fixed. ``hold_pump_stop`` 1.94 ns at ss (``hold`` bench).
    * - F3 (S1)
      - A reference stuck high gives no pulse in either cell, so while ARM is low the pulse watch
        forces UP every cycle (+31 fC a cycle at tt), a 3% frequency error in about 73 ns.
@@ -199,7 +200,7 @@ ss at -40 C). The runs were scratch decks outside the benches. Four faults were 
      - Force UP only in a cycle in which REF rose (a second latch set by REF's rising edge).
      - ``pfdcp`` case with REF high and ARM low (zero charge); the model's loss-of-reference run
        with REF stuck high inside the 300 ns window.
-     - Open, listed.
+     - Fixed. ``stuck_high_no_charge`` at most 0.04 fC over 20 cycles at every corner (``stuck`` bench).
    * - F4 (A2)
      - The pump's IBIAS diode holds the IB_CP port at 0.55 V (tt) and 0.41 V (ss, -40 C), below
        the sink's stated 0.5 V compliance; the current is 4% low at ss cold.
@@ -207,7 +208,7 @@ ss at -40 C). The runs were scratch decks outside the benches. Four faults were 
      - A low-threshold diode in ``cp`` with its mirrors matched, or the compliance stated as
        0.35 V; the ICP table built from the current delivered.
      - ``bias`` deck with the pump's real IBIAS load.
-     - Open, listed.
+     - Fixed. A low-threshold pump diode: ``bias_compliance`` 119 mV of headroom at ss, -40 C (``bias`` deck).
 
 Second review of the logic against the circuits (L1 to L6)
 ----------------------------------------------------------
@@ -234,7 +235,7 @@ itself. Six faults were shown.
      - At an end code with the sign unchanged the search releases SEARCH and tries to lock;
        BAND_FAIL only if LOCK does not follow. The ring gets 2% of margin at VPRESET at both ends.
      - Ring rows at VPRESET at every corner; logic-bench case at 800 MHz with the ss parameters.
-     - L1_STATE
+     - Built. The ring gives 835 MHz at ss for band 63 and 477 MHz at ff for band 0 at VPRESET (rows ``ring_top_preset``, ``ring_bottom_preset``, ring bench, five corners). The logic tries to lock at an end code; the logic bench's ss 800 MHz case locks on band 62.
    * - L2
      - A reference low at the end of standby leaves the DN cell high with HOLD disarmed, so 40 uA
        pull VCTRL to the pump's floor, 3.3 to 4.7% below the locked frequency, before a
@@ -244,7 +245,7 @@ itself. Six faults were shown.
        pump opens after two FB270 edges with no REF rising edge.
      - ``pfdcp`` case with REF held low and ARM low (charge over 100 ns); the model's run with
        REF stopped inside standby; logic-bench case.
-     - L2_STATE
+     - Built. ``stuck_low_pump_stop`` gives -50 to -59 fC over 100 ns (``stuck`` bench); the logic keeps FREEZE and raises LOR at exit (logic bench, model, ss, 800 MHz, 100 us standby: drift 0.07%).
    * - L3
      - Locked at 800 MHz, REF steps to 500 MHz: HOLD fires, LOR holds until REF_DIV counts a
        window, the phase-only relock drives the ring to the band's floor and HOLD fires again, so
@@ -253,14 +254,14 @@ itself. Six faults were shown.
      - When LOR clears, the window's REF_DIV and FB_DIV counts are compared and a difference over
        2 raises LOL and a new band search. A HOLD within one window after a relock counts as LOL.
      - Logic-bench case at tt, 800 to 500 MHz in lock: LOL and a new band within 50 us.
-     - L3_STATE
+     - Built in the logic (``make sequence``: LOL 4.2 us after the drop). The logic-bench case needs the model's ring table below 0.25 V, now measured to 0.15 V.
    * - L4
      - A loop slipping at 1% differs by 1 +- 1 count a window, never over 2, so it slips a cycle
        every 160 ns with LOCK set.
      - medium
      - A running signed sum of the windows' differences; LOL at an absolute sum of 3.
      - Logic-bench case with FB_DIV 1% slow: LOL within three windows.
-     - L4_STATE
+     - Built in the logic (``make sequence``: LOL 7.8 us after a 1% slip); logic-bench case in the model.
    * - L5
      - Unchopped early trim decisions carry the comparator's offset (3 sigma near 10 mV, about
        6 trim LSB) into the code, about 1.5 to 2 degrees on QB.
@@ -268,7 +269,7 @@ itself. Six faults were shown.
      - The whole 6-bit search runs once in each CHOP polarity and the mean code is kept; the
        model's comparator has an offset term and qed's ripple.
      - Logic-bench case with 10 mV of offset: codes within 1 LSB of the clean run.
-     - L5_STATE
+     - Built. Logic bench with 10 mV of offset: codes within 1 LSB of the clean run (model). The ``qedcmp`` offset copy and the ``quad`` samples come with the quad bench.
    * - L6
      - With ARM high the pump charge was zero from +650 to +950 ps of phase error at tt, so a
        phase jump of more than 600 ps in lock parked the loop with LOCK set.
@@ -277,4 +278,46 @@ itself. Six faults were shown.
        a stuck reference still pumps nothing.
      - ``pfdcp`` armed sweep (``blind_armed_ps`` = 0) with the stuck-reference rows; the model's
        relock after an 800 ps step in lock under 300 ns.
-     - L6_STATE
+     - Built at tt, ss, ff and sf (``blind_armed_ps`` 0, ``pfdperiod`` bench); relock after an 800 ps step 136 ns at tt (model). Open at fs (50 ps, listed): the forced pulse's direction is decided against zero phase, not the lock point.
+
+Findings raised while building the logic and the model
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - M1
+     - A reference lost 1 us after leaving standby raised LOL before LOR, because waking set the
+       guard meant for a relock after LOR, and the band search moved the output by 18 to 49%.
+     - high
+     - Only a relock after LOR sets the guard; a HOLD after standby raises LOR.
+     - Model bench ``lor_drift``; logic-bench case ``loss_after_standby``.
+     - Fixed.
+   * - M2
+     - The ring's gain falls from about 140 MHz/V near 0.9 V to about 2 MHz/V below 0.6 V, so a
+       lock point at the 0.45 V end of a band gives a loop bandwidth near 1 MHz.
+     - high
+     - A low-threshold control footer, with the bands and VPRESET recentred. Not built.
+     - ``loop_bandwidth`` (model, both ends of the searched band).
+     - Open, listed.
+   * - M3
+     - At fs the pulse watch forces UP at -800 ps, the long way to the lock point at -51 ps,
+       because the direction flip-flop decides against zero phase.
+     - medium
+     - Decide the direction at the delayed edges the cells compare. Not built.
+     - ``pd_no_blind_armed`` at fs (``pfdperiod`` bench).
+     - Open, listed.
+   * - M4
+     - The pump's UP and DN currents differ by 5 to 13% over 0.45 to 1.25 V, against 3% in the
+       plan; the static offset is -19 to -42 ps.
+     - medium
+     - Not yet chosen.
+     - ``pfdperiod`` prints ``pump_mismatch_pct``.
+     - Open, listed.
