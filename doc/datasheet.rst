@@ -55,7 +55,8 @@ Pins
      - opens both pump switches
    * - ARM
      - in
-     - enables the hold latch, and while low the detector's missed-pulse kick
+     - enables the hold latch; while low, the pump also opens after two FB270 edges with no
+       reference edge
    * - CLR
      - in
      - clears the hold latch
@@ -84,8 +85,13 @@ Pins
 Known limits of this release
 ----------------------------
 
-- The hold latch can fire with the reference present at 800 MHz in the slow corner (review
-  finding F1), and a reference stuck high is pumped up while ARM is low (F3). Both are open.
+- The loop bandwidth falls under 2 MHz when the loop locks near the 0.45 V end of a band, because
+  the ring's gain collapses below about 0.6 V (model). The band search leaves VCTRL near VPRESET
+  (0.81 to 0.89 V), where the bandwidth is 20 to 24 MHz at tt.
+- At fs the detector's forced pulse takes the long way from about -800 ps of phase error (50 ps
+  of the period), which slows a relock from there.
+- The pump's UP and DN currents differ by 5 to 13% over the control range, which gives a static
+  phase error of 7 to 19 ps in the loop.
 - The ring's switched-off band capacitors keep the charge of the start-up on their floating
   plates, which moves the top band's phase spacing by up to 1 degree at tt. The trim range covers
   it.

@@ -200,7 +200,9 @@ Logic and loop model
 - The model stopped with an error when VCTRL left the ring table, which ended at 0.25 and 1.45 V,
   in the logic bench's cases of a reference out of range, a rate drop and a reference beyond the
   band. The ring deck's control ramp already ran from 0.1 to 1.7 V, so the table now spans 0.15 to
-  1.65 V at no cost in run time.
+  1.65 V at no cost in run time. Those three cases still drove VCTRL to 0.14 and 1.65 V, so the
+  model holds the ring at the table's end frequency outside it, where the measured gain is near
+  zero (bottom) or a few tens of MHz/V (top).
 - The loop bandwidth collapses at the low end of the control range. The ring's control footer is
   a standard-threshold device, so its gain falls from about 140 MHz/V near 0.9 V to about
   2 MHz/V below 0.6 V. At the band's 0.45 V end the model gives 1.2 MHz (tt) and 1.5 MHz (ss),

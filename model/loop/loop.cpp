@@ -117,8 +117,13 @@ void Loop::set_vctrl(double volts) { filter.set(volts, volts); }
 void Loop::set_output_errors(const std::array<double, 4>& delay_s) { output_errors = delay_s; }
 void Loop::set_comparator_offset(double volts) { comparator_offset = volts; }
 
+// Outside the table's 0.15 to 1.65 V the ring is held at the end frequency. The measured gain is
+// near zero below 0.6 V and a few tens of MHz/V at the top, so only runs with the loop already out
+// of range go there, and they read the frequency within about 1%.
 double Loop::output_frequency_hz() const {
-    return applied.stby ? 0.0 : params.ring.frequency_hz(applied.band, filter.vctrl());
+    if (applied.stby) return 0.0;
+    const auto& control = params.ring.vctrl_v;
+    return params.ring.frequency_hz(applied.band, std::clamp(filter.vctrl(), control.front(), control.back()));
 }
 
 double Loop::phase_error_s() const { return last_phase_error; }
