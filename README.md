@@ -56,7 +56,16 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | `make loop` | builds the measurement programs and runs the typical closed loop (tt, 625 MHz, whole transistor loop), printing its figures |
 | `bash .ci/run` | installs what CI uses, builds everything and runs `make test`: the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and each bench's time |
 
-`make bench BENCH=ring CORNER=ss` runs one bench at one corner while designing.
+`make loop` takes about 35 to 45 minutes. It prints the loop's figures and then ends in
+`Error 1`, because `signoff sim` exits non-zero while two rows of the `loop` bench
+(`model_phase_step` and `model_frequency_step`, the model against the transistor loop) get no
+figure: that comparison is not built yet. The lock, power and static error are printed above the
+error.
+
+Other targets: `make bench BENCH=ring CORNER=ss` runs one bench at one corner while designing,
+`make cases` regenerates the logic bench's parameter files from the block benches at tt, ss and ff,
+`make lint`, `make synth` and `make reset` check the logic, `make logic` runs the logic bench, and
+`make plots` redraws the plots from a run's folders (installing matplotlib if it is missing).
 
 The project needs these tools, all on this machine's kind: ngspice 45, g++ (C++17), GNU make,
 Verilator 5 (the logic inside the loop model, and its lint), Icarus Verilog (the reset test),
