@@ -167,7 +167,9 @@ address (15) changes nothing, and unused addresses and bits read 0.
 The ICP table keeps the loop bandwidth near its 19 MHz budget across the bands. The ring's gain
 rises about in proportion to its frequency, so the entries fall as BAND rises, with code 4 (42 uA)
 near 625 MHz and the code steps of the datasheet (20 uA plus 22, 11 and 5.5 uA). The reset values
-are placeholders until the model's bandwidth at each corner confirms them.
+were checked in the loop model at tt, ss and ff: each entry gives 10 to 30 MHz at the 1.25 V end
+of every band that uses it. At the 0.45 V end no code reaches 10 MHz, because the ring's own gain
+collapses there.
 
 Start-up
 --------
@@ -244,7 +246,7 @@ Standby
   do not wait for LOCK, because four windows take about 13 us at 625 MHz and a reference lost in
   that time would drag VCTRL with the hold latch disarmed.
 - LOCK is set again after four agreeing windows. A slip sum of 3 or no LOCK within 12 windows
-  gives LOL, and a HOLD within the first window after the relock also counts as LOL.
+  gives LOL. A HOLD after standby raises LOR, as a lost reference does at any other time.
 - Standby requested before the loop first locked ends with the whole start-up from the ring's
   start.
 
@@ -256,6 +258,8 @@ Loss of reference
 - LOR masks LOL and the band search until REF_DIV counts a whole window again. Its count is then
   compared with FB_DIV's over that window. Within 2 counts, CLR is pulsed, FREEZE released and the
   loop relocks as after standby. Otherwise LOL is set and the band search runs.
+- A HOLD within the first window after that relock counts as LOL, so a reference that came back at
+  another rate cannot cycle HOLD and LOR for ever.
 - A reference lost before the first lock (during the search or acquisition) restarts the band
   search on its return, without LOL.
 
@@ -323,27 +327,36 @@ Verification
 
 The reset test checks every output bit during reset with every input driven and with every input
 unknown, and on each cycle of a start-up after each reset. A scratch copy that left one output
-register out of reset gave ``x_outputs = 1``. The two behavioural benches are not the logic bench
-closed around the model, which the specification requires and which is not built yet.
+register out of reset gave ``x_outputs = 1``.
 
 The sequence bench covers start-up at 625 MHz to READY with the trim codes within one code of their
 nulls, standby entered and left (STBY 40 ns after the gates, PRESET for one cycle, gates and ARM
 300 ns after STBY, no LOR), the reference lost in lock for 20 us (LOR 87 ns after its last edge,
 band kept, no LOL, relock on its return) and during the search (LOR 282 ns after its last edge),
-a HOLD within the first window after a relock (LOL and a new search), a 1% slip (LOL after 7.8 us), a step from 800 to 500 MHz (LOL after 4.2 us and lock on a new
+a HOLD within the first window after a relock from LOR (LOL and a new search), a 1% slip (LOL after 7.8 us), a step from 800 to 500 MHz (LOL after 4.2 us and lock on a new
 band), the reference lost during standby, a trim beyond its range (TRIM_FAIL), a reference above
 the top band (BAND_FAIL) and one just above band 63 inside its tuning range (LOCK, no BAND_FAIL).
 
-Cases the logic bench must run
-------------------------------
+The logic bench
+---------------
 
-- Start-up at tt ending READY with TRIM_FAIL clear, and a case whose spacing error lies beyond the
-  +-28 ps trim range (TRIM_FAIL set).
-- The band search with the ss and ff models at 800 and 500 MHz, ss at 800 MHz ending locked on band
-  63 with BAND_FAIL clear, and a reference outside the range (BAND_FAIL).
-- The reference stopped for 20 us: BAND unchanged, LOR set, drift within 3%; on its return LOR
-  clears and the loop relocks.
-- Locked at 800 MHz, the reference stepped to 500 MHz: LOL and a new band within 50 us.
-- FB_DIV 1% slower than REF_DIV in lock: LOL within three windows.
-- The reference lost 1 us after leaving standby: HOLD armed in time, drift within 3%.
-- Standby entered and left with no LOR raised.
+The logic bench (``tb/logic_bench.cpp``, bench ``logic``) closes the Verilated logic around the
+event-driven loop model. Its parameters are the block benches' at tt, ss and ff, in
+``tests/cases/model_*.params``, which ``make cases`` writes. Each case checks a stated bound and the
+bench prints ``failures``, the number of cases that missed.
+
+- Start-up at tt to READY with TRIM_FAIL clear and the spacing within 2 degrees, and a trim error of
+  40 ps, beyond the trim range (TRIM_FAIL).
+- The band search at 800 MHz with the ss parameters and at 500 MHz with the ff parameters, ending
+  locked with BAND_FAIL clear, and references out of range (1.2 GHz at ss, 250 MHz at ff), which set
+  BAND_FAIL.
+- The reference stopped for 20 us in lock (band kept, LOR within 1 us, drift within 3%, relock on
+  its return), lost 1 us after leaving standby, and stopped inside a 100 us standby at ss and
+  800 MHz (FREEZE kept, LOR).
+- A drop from 800 to 500 MHz in lock (LOL and a new band within 50 us), and a reference 1% beyond
+  the band's reach (LOL within three windows).
+- 10 mV of comparator offset (codes within 1 LSB of the offset-free run), standby in and out with
+  no LOR, and every register written and read back with a write to the unused address.
+
+All 14 cases pass on the generated parameters (``build/bin/logic_bench``), and with the band
+search's step halving removed nine of them fail.
