@@ -17,6 +17,10 @@ the control range.
       │                                       └─ P270 ─► clkbuf ─► FB270 ─► hold                    │
       └─► clkbuf ─► presc16 ─► REF_DIV      bias (beta multiplier): pump current, VPRESET        │
  qed: I toggles, the others sample ─► XOR/XNOR of the chosen test ─► average ─► cmp ─► CMP_OUT ◄───┘
+
+ chequad_ctrl (50 MHz logic): registers, start-up, band search on REF_DIV/FB_DIV, lock, loss of lock
+ and of reference (HOLD), standby, edge-spacing trim ─► BAND ICP TRIM STBY GATE_EN SEARCH PRESET
+ FREEZE ARM CLR QED_* CMP_CLK; flags READY LOCK LOL LOR BAND_FAIL TRIM_FAIL
 ```
 
 ## Results
