@@ -321,3 +321,10 @@ Findings raised while building the logic and the model
      - Not yet chosen.
      - ``pfdperiod`` prints ``pump_mismatch_pct``.
      - Open, listed.
+   * - M5
+     - The bias block's pump current is 6.5 uA at ss, -40 C against 10.0 uA at ss, 125 C
+       (``bias`` deck), so the pump current and the loop bandwidth fall by about a third when cold.
+     - medium
+     - Not yet chosen (a temperature-flat reference for the beta multiplier's resistor).
+     - ``bias`` deck prints ``ib_cp_ua``; the model at ss is hot.
+     - Open, listed.

@@ -203,6 +203,9 @@ Logic and loop model
   1.65 V at no cost in run time. Those three cases still drove VCTRL to 0.14 and 1.65 V, so the
   model holds the ring at the table's end frequency outside it, where the measured gain is near
   zero (bottom) or a few tens of MHz/V (top).
+- Open: the table's 0.15 V point reads up to 2% below the 0.25 V point in the top bands (tt),
+  because the ring's first cycles after leaving standby, at the bottom of the ramp, are not
+  settled. Only runs with VCTRL below 0.25 V (a reference out of range) read it.
 - The loop bandwidth collapses at the low end of the control range. The ring's control footer is
   a standard-threshold device, so its gain falls from about 140 MHz/V near 0.9 V to about
   2 MHz/V below 0.6 V. At the band's 0.45 V end the model gives 1.2 MHz (tt) and 1.5 MHz (ss),

@@ -25,28 +25,46 @@ the control range.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from one CI run of
-`signoff run signoff/chequad.toml` on this tree, whose figures are in
-`build/signoff/chequad/spec/values.csv`. `signoff/pending` lists all that is not met or not built.
+Every figure below comes from one CI run of `signoff run signoff/chequad.toml` on this tree (the
+clean-clone run of `.ci/run` timed below), whose rows are in `build/signoff/chequad/spec/values.csv`
+and whose other figures are in each run's log. Transistor figures are from the schematic (no block
+is drawn yet); model figures are from the event-driven loop model with its parameters measured by
+the block decks at the same corner. `signoff/pending` lists all that is not met or not built.
 
 | quantity | limit | figure | source, run |
 |---|---|---|---|
-| lock: peak-to-peak phase error, last 100 cycles | under 20 ps | tt 0.745, ss 3.418, ff 0.102 ps | schematic, whole transistor loop, `loop` bench |
-| lock time from a quarter-period error (tt, ss, ff) | | tt 188, ss 246, ff 92 ns | schematic, `loop` bench |
-| static phase error, untrimmed (stretch) | under 25 ps | tt 6.3, ss 17.2, ff 3.6 ps | schematic, `loop` bench |
-| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 6.43 mW | schematic, `loop` bench |
-| lowest frequency, every corner | at most 500 MHz | 292 (tt), 200 (ss), 433 (ff), 302 (sf), 264 (fs) MHz | schematic, `ring` bench |
-| highest frequency, every corner | at least 800 MHz | 1133 (tt), 865 (ss), 1509 (ff), 1189 (sf), 1009 (fs) MHz | schematic, `ring` bench |
-| smallest band overlap | at least 15% | 53.0% (ff) | schematic, `ring` bench |
+| lock: peak-to-peak phase error, last 100 cycles | under 20 ps | 0.69 (tt), 2.73 (ss), 2.28 (ff) ps | schematic, whole transistor loop, `loop` bench |
+| lock time from a quarter-period error | | 201 (tt), 246 (ss), 156 (ff) ns | schematic, `loop` bench |
+| static phase error, untrimmed (stretch) | under 25 ps | 8.2 (tt), 19.4 (ss), 3.9 (ff) ps | schematic, `loop` bench |
+| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 6.80 mW | schematic, `loop` bench |
+| lowest frequency, every corner | at most 500 MHz | 311 (tt), 212 (ss), 462 (ff), 321 (sf), 279 (fs) MHz | schematic, `ring` bench |
+| highest frequency, every corner | at least 800 MHz | 1214 (tt), 916 (ss), 1622 (ff), 1265 (sf), 1064 (fs) MHz | schematic, `ring` bench |
+| smallest band overlap | at least 15% | 56.5% (ff) | schematic, `ring` bench |
 | band reversals | 0 | 0 at every corner | schematic, `ring` bench |
-| detector and pump slope, worst step over +-300 ps | at least 0.01 of the mean | 0.49 (ss, mismatch sample 4) | schematic, `pfdcp` bench, five corners and 8 mismatch samples at ss |
-| dead zone, ss with mismatch | under 10 ps | 1 ps (ss, mismatch sample 6) | schematic, `pfdcp` bench |
-| loop bandwidth, peaking, relock, loss of reference, jitter | | not built | model pending |
-| edge spacing after trim, standby gate | | not built | `quad` and `gate` benches pending |
-| control logic, its bench, reset test and flow | | not built | pending |
+| band 63 and band 0 at VPRESET (project rows) | at least 816, at most 490 MHz | 835 (ss), 477 (ff) MHz, the worst corners | schematic, `ring` bench |
+| detector and pump slope, smallest step over +-300 ps | at least 0.01 of the mean | 0.404 (tt); 0.438 (ss, mismatch sample 7) | schematic, `pfdcp` bench, five corners and 8 mismatch samples at ss |
+| dead zone, ss with mismatch | under 10 ps | 0 ps in every sample | schematic, `pfdcp` bench |
+| loop bandwidth, worst of both ends of the searched band | 10 to 30 MHz | 1.52 (tt), 1.92 (ss), 0.75 (ff) MHz at the 0.45 V end; 23.2, 20.1, 24.5 MHz at the 1.25 V end | model, `model` bench |
+| closed-loop peaking (stretch) | under 1 dB | 6.7 (tt), 4.8 (ss), 9.6 (ff) dB, at the 0.45 V end | model, `model` bench |
+| relock after a 100 us standby, worst start phase | under 300 ns | 233 (tt), 239 (ss), 167 (ff) ns | model, `model` bench |
+| loss of reference flagged | under 1 us | 289 ns at tt, ss and ff | model, `model` bench |
+| frequency drift over 10 us after the flag | under 3% | 0.92 (tt), 0.96 (ss), 0.88 (ff) % | model, `model` bench |
+| relock after an 800 ps phase step in lock (project row) | under 300 ns | 138 (tt), 190 (ss), 128 (ff) ns | model, `model` bench |
+| no HOLD with the reference present, 800 MHz, armed (project row) | 0 | 0 at ss, 125 C and -40 C | schematic, `hold` bench |
+| pump stopped after the first missing edge, 500 MHz, ss (project row) | under 2 ns | 1.94 ns | schematic, `hold` bench |
+| charge from a stuck-high reference, 20 cycles, ARM low (project row) | within +-1 fC | at most 0.046 fC (fs) | schematic, `stuck` bench |
+| charge from a reference stopped low, 100 ns, ARM low (project row) | within +-130 fC | -54.7 to -58.6 fC | schematic, `stuck` bench |
+| phases with no charge or the long way, armed (project row) | 0 ps | 0 at tt, ss, ff, sf; 50 ps at fs | schematic, `pfdperiod` bench |
+| logic bench failures | 0 | 0 of 14 cases | model around the Verilated logic, `logic` bench |
+| unknown logic outputs after reset | 0 | 0 | Icarus, `reset` bench |
+| jitter, model against transistors, edge spacing after trim, standby gate, flow | | not built | pending |
 
-The lock transient and the ring's tuning curves at tt, from developer runs of the same benches on
-this tree (`benches/closed_loop.sh` with the tt header), drawn by `doc/plots/plot.py`:
+The model runs about 4 million times faster than the transistor loop per simulated microsecond
+(0.00094 s/us in the model, 4,160 s/us for the whole transistor loop at tt, in the same
+CI run).
+
+The lock transient and the ring's tuning curves at tt, from the `loop` and `ring` runs of the same CI
+run (schematic), drawn by `make plots`:
 
 ![lock at tt](doc/lock_tt.png)
 ![tuning at tt](doc/tuning_tt.png)
@@ -80,17 +98,28 @@ is listed on `signoff/pending`.
 
 ## CI time
 
-Measured by `.ci/run` on 8 cores, with `signoff run` using every core. The whole run took
-3,672 s (61 minutes): build and unit tests take seconds, and the rest is the sign-off.
+Measured by `.ci/run` in a clean clone on 8 cores, with `signoff run` using every core. The whole
+run took 4,744 s (79 minutes), of which the sign-off's spec check took 3,604 s and its faults
+1,058 s; build and unit tests take seconds. That is over the 45 minutes and the 300 CPU-minutes
+we aim at (the hard limit is 120 minutes).
 
 | bench | runs | summed run time | what bounds it |
 |---|---|---|---|
-| `loop` | 3 (tt, ss, ff) | 6,444 s | the 500 ns whole transistor loop, about 30 minutes a corner |
-| `pfdcp` | 13 (five corners, eight mismatch samples at ss) | 8,901 s | about 100 short transients a run |
-| `ring` | 5 | 1,088 s | 64 bands at three control voltages |
+| `loop` | 3 (tt, ss, ff) | 7,483 s | the 500 ns whole transistor loop, 35 to 45 minutes a corner |
+| `pfdcp` | 13 (five corners, eight mismatch samples at ss) | 3,057 s | the 25 ps and 1 ps sweeps, 200 to 330 s a run |
+| `model` | 3 | 1,970 s | its ring and whole-period detector decks; the model itself takes seconds |
+| `pfdperiod` | 5 | 1,758 s | two whole-period sweeps, HOLD, ICP table and compliance |
+| `ring` | 5 | 1,015 s | 64 bands, one control ramp each |
+| `stuck` | 5 | 916 s | stuck-high and stopped-low reference, ARM low |
+| `hold` | 3 | 309 s | false-HOLD sweep at 800 MHz and the pump stop at 500 MHz, ss |
+| `bias` | 2 | 148 s | IB_CP headroom at ss, hot and cold |
+| `logic`, `reset` | 1 each | 2 s | |
+| faults: `pfdcp`, `model`, `logic` | 5, 3, 1 | 1,045 s, 1,633 s, 2 s | the lag-compensation, filter-resistor and band-search faults |
 
-The loop runs are scheduled after the ring and pfdcp runs, so they set the critical path. A later
-session on a two-core machine would need about three times as long.
+In all the benches ran 19,338 CPU-seconds (322 CPU-minutes). signoff starts the benches in the
+order of the locked rows, so the loop runs begin after the ring and pfdcp runs (about 8 minutes
+in) and the faults only after the last loop run: the critical path is about 8 + 45 + 18 minutes.
+A later session on a two-core machine would need about three times as long.
 
 ## Tree
 
