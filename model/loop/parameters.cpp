@@ -41,18 +41,6 @@ struct RawTable {
     std::vector<std::vector<double>> columns;
 };
 
-double number(const std::string& token, const std::string& where) {
-    size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(token, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != token.size() || !std::isfinite(value)) throw std::runtime_error(where + ": not a number: " + token);
-    return value;
-}
-
 class Reader {
 public:
     std::map<std::string, std::pair<double, std::string>> values;  // name: value, unit
@@ -75,7 +63,7 @@ public:
                 if (words.size() != 5) throw std::runtime_error(where + ": value needs a name, number, unit and source");
                 if (values.count(words[1]) || tables.count(words[1]))
                     throw std::runtime_error(where + ": " + words[1] + " given twice");
-                values[words[1]] = {number(words[2], where), words[3]};
+                values[words[1]] = {parse_number(words[2], where), words[3]};
             } else if (words[0] == "table") {
                 if (words.size() < 5) throw std::runtime_error(where + ": table needs a name, source and columns");
                 const std::string name = words[1];
@@ -103,7 +91,7 @@ public:
                     if (cells.size() != table.units.size())
                         throw std::runtime_error(row_where + ": row of " + name + " has " + std::to_string(cells.size()) +
                                                  " values for " + std::to_string(table.units.size()) + " columns");
-                    for (size_t i = 0; i < cells.size(); ++i) table.columns[i].push_back(number(cells[i], row_where));
+                    for (size_t i = 0; i < cells.size(); ++i) table.columns[i].push_back(parse_number(cells[i], row_where));
                 }
                 if (!closed) throw std::runtime_error(origin + ": table " + name + " has no end");
                 if (table.columns[0].empty()) throw std::runtime_error(origin + ": table " + name + " is empty");

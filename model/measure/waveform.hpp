@@ -22,6 +22,19 @@ struct Table {
     size_t rows() const { return columns.empty() ? 0 : columns[0].size(); }
 };
 
+// The whole token as a finite number, or an error that names where it stood.
+inline double parse_number(const std::string& token, const std::string& where) {
+    size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(token, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != token.size() || !std::isfinite(value)) throw std::runtime_error(where + ": not a number: " + token);
+    return value;
+}
+
 // Parses whitespace-separated numbers under one header line of names. ngspice's wrdata with
 // wr_singlescale and wr_vecnames writes exactly this. Anything else is an error, never a zero.
 inline Table parse_table(std::istream& in, const std::string& origin) {
@@ -40,18 +53,7 @@ inline Table parse_table(std::istream& in, const std::string& origin) {
         }
         std::vector<double> row;
         std::string token;
-        while (fields >> token) {
-            size_t used = 0;
-            double value = 0;
-            try {
-                value = std::stod(token, &used);
-            } catch (const std::exception&) {
-                used = 0;
-            }
-            if (used != token.size() || !std::isfinite(value))
-                throw std::runtime_error(origin + ":" + std::to_string(line_number) + ": not a number: " + token);
-            row.push_back(value);
-        }
+        while (fields >> token) row.push_back(parse_number(token, origin + ":" + std::to_string(line_number)));
         if (row.empty()) continue;
         if (row.size() != table.names.size())
             throw std::runtime_error(origin + ":" + std::to_string(line_number) + ": " + std::to_string(row.size()) +
