@@ -11,21 +11,20 @@ TEST_BINS       := $(patsubst model/tests/%.cpp,build/tests/%,$(TEST_SOURCES))
 HEADERS         := $(wildcard model/measure/*.hpp model/tests/*.hpp)
 
 # LOOP MODEL AND THE VERILATED LOGIC
-LOGIC_SOURCES   := $(wildcard rtl/*.sv)
+RTL_TOP         := chequad_ctrl
+RTL_SOURCES     := $(wildcard rtl/*.sv)
 VERILATOR       ?= verilator
 VERILATED       := build/verilated
 VERILATOR_ROOT  ?= $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 LOOP_HEADERS    := $(wildcard model/loop/*.hpp) $(HEADERS)
 LOOP_OBJECTS    := build/loop/loop.o build/loop/parameters.o
 LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
-MODEL_BIN       := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/loop_model)
-LOGIC_BENCH     := $(if $(wildcard rtl/chequad_ctrl.sv),build/bin/logic_bench)
 
 .PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence plots logic clean
 
 all: build
 
-build: $(MEASURE_BINS) $(TEST_BINS) $(MODEL_BIN) $(LOGIC_BENCH)
+build: $(MEASURE_BINS) $(TEST_BINS) build/bin/loop_model build/bin/logic_bench
 
 build/bin/%: model/measure/%.cpp $(HEADERS)
 	@mkdir -p $(@D)
@@ -44,9 +43,8 @@ $(filter build/tests/loop_%,$(TEST_BINS)): build/tests/%: model/tests/%.cpp $(LO
 	$(CXX) $(CXXFLAGS) -o $@ $< $(LOOP_OBJECTS)
 
 # The logic is Verilated with the same compiler flags as the model and no host tuning.
-$(LOGIC_LIBRARIES) &: $(LOGIC_SOURCES)
-	@test -f rtl/chequad_ctrl.sv || { echo "rtl/chequad_ctrl.sv is missing"; exit 1; }
-	$(VERILATOR) --cc --build -Wno-fatal --top-module chequad_ctrl --Mdir $(VERILATED) -CFLAGS "-std=c++17 -O2" $(LOGIC_SOURCES)
+$(LOGIC_LIBRARIES) &: $(RTL_SOURCES)
+	$(VERILATOR) --cc --build --top-module $(RTL_TOP) --Mdir $(VERILATED) -CFLAGS "-std=c++17 -O2" $(RTL_SOURCES)
 
 build/loop/verilated_logic.o: model/loop/verilated_logic.cpp $(LOOP_HEADERS) $(LOGIC_LIBRARIES)
 	@mkdir -p $(@D)
@@ -103,8 +101,6 @@ bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CONTROL LOGIC
-RTL_TOP     := chequad_ctrl
-RTL_SOURCES := $(wildcard rtl/*.sv)
 LIBERTY     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SYNTH_DIR   := build/synth
 IVERILOG    := /usr/local/bin/iverilog
@@ -143,21 +139,13 @@ build/bin/logic_bench: tb/logic_bench.cpp $(LOOP_HEADERS) $(LOOP_OBJECTS) build/
 logic: build/bin/logic_bench
 	build/bin/logic_bench
 
-band_search:
-	@mkdir -p build/band_search
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/band_search/band_search_tb.vvp \
-	    -s band_search_tb $(RTL_SOURCES) tb/band_search_tb.sv
-	$(VVP) -n build/band_search/band_search_tb.vvp > build/band_search/run.log
-	@grep -E '^(pass|FAIL|band_search_)' build/band_search/run.log
-	@grep -q '^band_search_failures = 0$$' build/band_search/run.log
-
-sequence:
-	@mkdir -p build/sequence
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/sequence/sequence_tb.vvp \
-	    -s sequence_tb $(RTL_SOURCES) tb/sequence_tb.sv
-	$(VVP) -n build/sequence/sequence_tb.vvp > build/sequence/run.log
-	@grep -E '^(pass|FAIL|sequence_)' build/sequence/run.log
-	@grep -q '^sequence_failures = 0$$' build/sequence/run.log
+# Behavioural benches of the logic: each tb/NAME_tb.sv prints NAME_failures.
+band_search sequence:
+	@mkdir -p build/$@
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/$@/$@_tb.vvp -s $@_tb $(RTL_SOURCES) tb/$@_tb.sv
+	$(VVP) -n build/$@/$@_tb.vvp > build/$@/run.log
+	@grep -E '^(pass|FAIL|$@_)' build/$@/run.log
+	@grep -q '^$@_failures = 0$$' build/$@/run.log
 
 # PLOTS
 # Redrawn from the run folders of the last whole sign-off run (or PLOT_RUNS=... of a signoff sim).
