@@ -19,18 +19,7 @@ vdd=$SIGNOFF_VDD
 freeze_ns=8
 tstop_ns=500
 cd "$SIGNOFF_DIR"
-printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > .spiceinit
-
-simulate() {  # deck log
-    if ! ngspice -b "$1" > "$2" 2>&1; then
-        echo "closed_loop.sh: ngspice failed on $1, see $SIGNOFF_DIR/$2" >&2
-        exit 1
-    fi
-    if grep -qiE '^(error|.*fatal)' "$2"; then
-        echo "closed_loop.sh: ngspice reported an error in $2" >&2
-        exit 1
-    fi
-}
+source "$root/benches/ngspice_run.sh"
 
 deck() {  # body title [preset]
     echo "* $2 at ${SIGNOFF_CORNER:-?}"

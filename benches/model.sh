@@ -12,18 +12,7 @@ model="$root/build/bin/loop_model"
 command -v ngspice >/dev/null || { echo "model.sh: ngspice is not installed" >&2; exit 2; }
 
 cd "$SIGNOFF_DIR"
-printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > .spiceinit
-
-simulate() {  # deck log
-    if ! ngspice -b "$1" > "$2" 2>&1; then
-        echo "model.sh: ngspice failed on $1, see $SIGNOFF_DIR/$2" >&2
-        exit 1
-    fi
-    if grep -qiE '^(error|.*fatal)' "$2"; then
-        echo "model.sh: ngspice reported an error in $2" >&2
-        exit 1
-    fi
-}
+source "$root/benches/ngspice_run.sh"
 
 deck() {  # body title
     echo "* $2 at $SIGNOFF_CORNER"

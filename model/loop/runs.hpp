@@ -63,25 +63,8 @@ public:
 
     double simulated_s() const { return simulated; }
 
-    // A loop with the logic, locked at `reference` from ENABLE
-    std::unique_ptr<Loop> locked(double reference, Record& record) {
-        auto loop = std::make_unique<Loop>(p, verilated_logic());
-        watch(*loop, record);
-        loop->reset();
-        loop->start_reference(reference);
-        loop->write_register(0, kEnable);
-        const double timeout = loop->time_s() + 400e-6;
-        while (record.lock_time < 0) {
-            if (loop->time_s() > timeout) throw std::runtime_error("no LOCK within 400 us at " + mhz(reference));
-            loop->run_for(1e-6);
-        }
-        loop->run_for(5e-6);
-        return loop;
-    }
-
-    // The band and code after the search, locked or not; LOCK's absence is reported
-    StartUp start_up(double reference) {
-        Record record;
+    // A loop with the logic, run from ENABLE at `reference` until LOCK or 400 us
+    std::unique_ptr<Loop> started(double reference, Record& record) {
         auto loop = std::make_unique<Loop>(p, verilated_logic());
         watch(*loop, record);
         loop->reset();
@@ -89,6 +72,21 @@ public:
         loop->write_register(0, kEnable);
         const double timeout = loop->time_s() + 400e-6;
         while (record.lock_time < 0 && loop->time_s() < timeout) loop->run_for(1e-6);
+        return loop;
+    }
+
+    // A loop locked at `reference`
+    std::unique_ptr<Loop> locked(double reference, Record& record) {
+        auto loop = started(reference, record);
+        if (record.lock_time < 0) throw std::runtime_error("no LOCK within 400 us at " + mhz(reference));
+        loop->run_for(5e-6);
+        return loop;
+    }
+
+    // The band and code after the search, locked or not; LOCK's absence is reported
+    StartUp start_up(double reference) {
+        Record record;
+        auto loop = started(reference, record);
         const LogicOutputs out = loop->outputs();
         account(*loop);
         return {out.band, out.icp, record.lock_time >= 0, out.band_fail};
