@@ -314,7 +314,7 @@ Verification
      - no warning
    * - Yosys to sky130hd (tt), no latch, no unmapped cell
      - ``make synth``
-     - 1,842 cells
+     - 1,852 cells
    * - reset test in Icarus, inputs driven then unknown during reset
      - ``signoff sim signoff/chequad.toml reset --corner tt``
      - ``x_outputs = 0``

@@ -141,53 +141,38 @@ module ctrl_sequencer (
     assign search_measured = state == SEARCH_MEASURE && window_valid;
     assign trim_run        = state == TRIM;
 
+    // IDLE STATE
+    // Taken on reset and whenever ENABLE is cleared.
+    task automatic clear_sequence();
+        state          <= OFF;
+        timer          <= '0;
+        agree_windows  <= '0;
+        windows        <= '0;
+        slip_sum       <= '0;
+        guard          <= 1'b0;
+        was_locked     <= 1'b0;
+        trim_done      <= 1'b0;
+        window_restart <= 1'b0;
+        search_start   <= 1'b0;
+        stby           <= 1'b1;
+        gate_en        <= 1'b0;
+        search         <= 1'b1;
+        preset         <= 1'b0;
+        freeze         <= 1'b1;
+        arm            <= 1'b0;
+        clr            <= 1'b0;
+        lock           <= 1'b0;
+        lol            <= 1'b0;
+        lor            <= 1'b0;
+        ready          <= 1'b0;
+        band_fail      <= 1'b0;
+    endtask
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state          <= OFF;
-            timer          <= '0;
-            agree_windows  <= '0;
-            windows        <= '0;
-            slip_sum       <= '0;
-            guard          <= 1'b0;
-            was_locked     <= 1'b0;
-            trim_done      <= 1'b0;
-            window_restart <= 1'b0;
-            search_start   <= 1'b0;
-            stby           <= 1'b1;
-            gate_en        <= 1'b0;
-            search         <= 1'b1;
-            preset         <= 1'b0;
-            freeze         <= 1'b1;
-            arm            <= 1'b0;
-            clr            <= 1'b0;
-            lock           <= 1'b0;
-            lol            <= 1'b0;
-            lor            <= 1'b0;
-            ready          <= 1'b0;
-            band_fail      <= 1'b0;
+            clear_sequence();
         end else if (!enable) begin
-            state          <= OFF;
-            timer          <= '0;
-            agree_windows  <= '0;
-            windows        <= '0;
-            slip_sum       <= '0;
-            guard          <= 1'b0;
-            was_locked     <= 1'b0;
-            trim_done      <= 1'b0;
-            window_restart <= 1'b0;
-            search_start   <= 1'b0;
-            stby           <= 1'b1;
-            gate_en        <= 1'b0;
-            search         <= 1'b1;
-            preset         <= 1'b0;
-            freeze         <= 1'b1;
-            arm            <= 1'b0;
-            clr            <= 1'b0;
-            lock           <= 1'b0;
-            lol            <= 1'b0;
-            lor            <= 1'b0;
-            ready          <= 1'b0;
-            band_fail      <= 1'b0;
+            clear_sequence();
         end else begin
             window_restart <= 1'b0;
             search_start   <= 1'b0;
