@@ -47,31 +47,27 @@ module band_search (
     assign target_down   = {1'b0, band} - {1'b0, step_now};
     assign compares_next = compares + 4'd1;
 
+    // IDLE STATE
+    // Taken on reset and on CLEAR.
+    task automatic clear_search();
+        active             <= 1'b0;
+        band               <= START_BAND;
+        step               <= FIRST_STEP;
+        have_previous      <= 1'b0;
+        previous_up        <= 1'b0;
+        previous_band      <= START_BAND;
+        previous_magnitude <= '0;
+        moved              <= 1'b0;
+        finished           <= 1'b0;
+        limit_end          <= 1'b0;
+        compares           <= '0;
+    endtask
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            active             <= 1'b0;
-            band               <= START_BAND;
-            step               <= FIRST_STEP;
-            have_previous      <= 1'b0;
-            previous_up        <= 1'b0;
-            previous_band      <= START_BAND;
-            previous_magnitude <= '0;
-            moved              <= 1'b0;
-            finished           <= 1'b0;
-            limit_end          <= 1'b0;
-            compares           <= '0;
+            clear_search();
         end else if (clear) begin
-            active             <= 1'b0;
-            band               <= START_BAND;
-            step               <= FIRST_STEP;
-            have_previous      <= 1'b0;
-            previous_up        <= 1'b0;
-            previous_band      <= START_BAND;
-            previous_magnitude <= '0;
-            moved              <= 1'b0;
-            finished           <= 1'b0;
-            limit_end          <= 1'b0;
-            compares           <= '0;
+            clear_search();
         end else begin
             moved    <= 1'b0;
             finished <= 1'b0;

@@ -93,49 +93,36 @@ module edge_trim (
     assign code_qb = (state != IDLE && state != DONE && test == TEST_QB) ? trial : result_qb;
     assign code_i  = (state != IDLE && state != DONE && test == TEST_CHECK) ? trial : base_i;
 
+    // IDLE STATE
+    // Taken on reset and on CLEAR.
+    task automatic clear_trim();
+        state        <= IDLE;
+        test         <= TEST_IB;
+        pass_chop    <= 1'b0;
+        timer        <= '0;
+        trial        <= MID_CODE;
+        bit_index    <= 3'd5;
+        first_code   <= MID_CODE;
+        first_failed <= 1'b0;
+        seen_late    <= 1'b0;
+        seen_early   <= 1'b0;
+        qed_sel      <= TEST_IB;
+        qed_chop     <= 1'b0;
+        qed_rst      <= 1'b1;
+        cmp_clk      <= 1'b0;
+        finished     <= 1'b0;
+        trim_fail    <= 1'b0;
+        result_i     <= MID_CODE;
+        result_q     <= MID_CODE;
+        result_ib    <= MID_CODE;
+        result_qb    <= MID_CODE;
+    endtask
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state        <= IDLE;
-            test         <= TEST_IB;
-            pass_chop    <= 1'b0;
-            timer        <= '0;
-            trial        <= MID_CODE;
-            bit_index    <= 3'd5;
-            first_code   <= MID_CODE;
-            first_failed <= 1'b0;
-            seen_late    <= 1'b0;
-            seen_early   <= 1'b0;
-            qed_sel      <= TEST_IB;
-            qed_chop     <= 1'b0;
-            qed_rst      <= 1'b1;
-            cmp_clk      <= 1'b0;
-            finished     <= 1'b0;
-            trim_fail    <= 1'b0;
-            result_i     <= MID_CODE;
-            result_q     <= MID_CODE;
-            result_ib    <= MID_CODE;
-            result_qb    <= MID_CODE;
+            clear_trim();
         end else if (clear) begin
-            state        <= IDLE;
-            test         <= TEST_IB;
-            pass_chop    <= 1'b0;
-            timer        <= '0;
-            trial        <= MID_CODE;
-            bit_index    <= 3'd5;
-            first_code   <= MID_CODE;
-            first_failed <= 1'b0;
-            seen_late    <= 1'b0;
-            seen_early   <= 1'b0;
-            qed_sel      <= TEST_IB;
-            qed_chop     <= 1'b0;
-            qed_rst      <= 1'b1;
-            cmp_clk      <= 1'b0;
-            finished     <= 1'b0;
-            trim_fail    <= 1'b0;
-            result_i     <= MID_CODE;
-            result_q     <= MID_CODE;
-            result_ib    <= MID_CODE;
-            result_qb    <= MID_CODE;
+            clear_trim();
         end else begin
             finished <= 1'b0;
             if (timer != 8'd0)
