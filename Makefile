@@ -142,7 +142,7 @@ logic: build/bin/logic_bench
 # Behavioural benches of the logic: each tb/NAME_tb.sv prints NAME_failures.
 band_search sequence:
 	@mkdir -p build/$@
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/$@/$@_tb.vvp -s $@_tb $(RTL_SOURCES) tb/$@_tb.sv
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I tb -o build/$@/$@_tb.vvp -s $@_tb $(RTL_SOURCES) tb/$@_tb.sv
 	$(VVP) -n build/$@/$@_tb.vvp > build/$@/run.log
 	@grep -E '^(pass|FAIL|$@_)' build/$@/run.log
 	@grep -q '^$@_failures = 0$$' build/$@/run.log

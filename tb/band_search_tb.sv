@@ -16,16 +16,7 @@ module band_search_tb;
     logic [15:0] reg_wdata = 16'd0;
     logic        reg_we = 1'b0;
     logic        ref_div = 1'b0, fb_div = 1'b0, cmp_out = 1'b0, hold = 1'b0;
-    logic [15:0] reg_rdata;
-    logic [5:0]  band;
-    logic [2:0]  icp;
-    logic [5:0]  trim_i, trim_q, trim_ib, trim_qb;
-    logic        stby, gate_en, search, preset, freeze, arm, clr;
-    logic [1:0]  qed_sel;
-    logic        qed_chop, qed_rst, cmp_clk;
-    logic        ready, lock, lol, lor, band_fail, trim_fail;
-
-    chequad_ctrl dut (.*);
+    `include "ctrl_outputs.svh"
 
     always #10 clk = !clk;
 

@@ -10,7 +10,7 @@ work=${SIGNOFF_DIR:-build/reset}
 mkdir -p "$work"
 
 # COMPILE
-if ! "$iverilog" -g2012 -Wall -Wno-timescale -o "$work/reset_tb.vvp" -s reset_tb rtl/*.sv tb/reset_tb.sv \
+if ! "$iverilog" -g2012 -Wall -Wno-timescale -I tb -o "$work/reset_tb.vvp" -s reset_tb rtl/*.sv tb/reset_tb.sv \
         > "$work/iverilog.log" 2>&1; then
     cat "$work/iverilog.log" >&2
     echo "reset.sh: iverilog failed, see $work/iverilog.log" >&2
