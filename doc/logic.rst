@@ -106,13 +106,13 @@ address (15) changes nothing, and unused addresses and bits read 0.
      - ICP_TABLE_LOW
      - 14:12, 10:8, 6:4, 2:0
      - ICP for BAND[5:3] = 3, 2, 1, 0, one entry a hexadecimal digit
-     - 0x6777
+     - 0x3445
      - read, write
    * - 9
      - ICP_TABLE_HIGH
      - 14:12, 10:8, 6:4, 2:0
      - ICP for BAND[5:3] = 7, 6, 5, 4
-     - 0x1234
+     - 0x1122
      - read, write
    * - 10
      - TRIM_CONFIG
@@ -165,11 +165,11 @@ address (15) changes nothing, and unused addresses and bits read 0.
      - read
 
 The ICP table keeps the loop bandwidth near its 19 MHz budget across the bands. The ring's gain
-rises about in proportion to its frequency, so the entries fall as BAND rises, with code 4 (42 uA)
-near 625 MHz and the code steps of the datasheet (20 uA plus 22, 11 and 5.5 uA). The reset values
-were checked in the loop model at tt, ss and ff: each entry gives 10 to 30 MHz at the 1.25 V end
-of every band that uses it. At the 0.45 V end no code reaches 10 MHz, because the ring's own gain
-collapses there.
+rises about in proportion to its frequency, so the entries fall as BAND rises, from code 5 in the
+bottom bands to code 1 in the top ones, with the code steps of the datasheet (20 uA plus 22, 11
+and 5.5 uA). The reset values were chosen in the loop model at tt, ss and ff (``loop_model icp``
+on each corner's parameters): each entry gives 10 to 30 MHz at both ends of the control range,
+0.45 and 1.25 V, of every band that uses it, with at least 2.3 MHz to spare.
 
 Start-up
 --------
