@@ -71,6 +71,12 @@ Ring
 - The first band's run is sized from a guess. A guess shorter than ss's period asked for a crossing
   that did not exist, and the failed ``meas`` would void the run. Band 0 is now run twice, first
   from long guesses, and no measure of the table can fail.
+- The ring's gain fell from about 150 MHz/V near 0.9 V to 1 to 6 MHz/V at 0.45 V, so the loop
+  bandwidth at the 0.45 V end was 0.75 to 1.9 MHz. The control footer's gate sat on VCTRL, and no
+  NMOS of the kit, the low-threshold one included, is out of weak inversion at 0.45 V. A PMOS
+  follower now shifts VCTRL up by about 0.6 V onto a second control footer in each half, which
+  tunes the lower half of the range; band 42's gain now varies by 1.9 to 2.1:1 from 0.45 to
+  1.25 V at the five corners.
 
 Detector and pump
 -----------------
