@@ -246,6 +246,37 @@ of reference rows and the phase-step relock (134, 148, 122 ns) stay met. With ev
 group in ``loop_model icp`` the table leaves at least 2.3 MHz to either limit (12.35 MHz at tt,
 band 32, 1.25 V).
 
+The closed loop still locks on transistors (``signoff sim`` of the loop bench at 625 MHz,
+schematic); its model-comparison rows have no figure yet, so the bench exits non-zero:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - preset band
+     - lock time, ns
+     - hold, ps peak to peak
+     - static phase error, ps
+     - supply power, mW
+   * - tt
+     - 42
+     - 205.6 (201 before)
+     - 1.23
+     - 8.1 (8.2 before)
+     - 6.84 (6.80 before)
+   * - ss
+     - 56
+     - 263.4 (246 before)
+     - 4.24
+     - 20.6 (19.4 before)
+     - 5.87
+   * - ff
+     - 21
+     - 175.0 (156 before)
+     - 0.28
+     - 3.2 (3.9 before)
+     - 8.13
+
 The thin margins are ``ring_top_preset`` at ss (0.6%) and ``ring_bottom_preset`` at ff (1.7%),
 against 2.3% and 2.7% before, because the spread between ss (hot) and ff (cold) grew by about
 2.6%. The likely cause is that the shifted footer is well into inversion at VPRESET, where its
