@@ -34,7 +34,7 @@ First review (R1 to R10)
      - Budget the bandwidth with Icp/pi; d minus the pump's turn-on at least 30 ps at every
        corner, so lock sits inside +-d.
      - ``pfdcp`` prints the gain inside and outside +-d at every corner; ``loop_bandwidth``.
-     - Gain inside and outside +-d measured by ``pfdcp`` and ``pfdperiod``; ``loop_bandwidth`` open (listed): 20 to 24 MHz at the 1.25 V end, under 2 MHz at the 0.45 V end where the ring barely tunes (model).
+     - Gain inside and outside +-d measured by ``pfdcp`` and ``pfdperiod``; ``loop_bandwidth`` met: 12.4 to 26.1 MHz at both ends of the control range at tt, ss and ff (model, schematic block benches).
    * - R3
      - XOR-and-average nulled the mean of rising and falling spacing; a 1% duty difference left
        1.8 degrees on the rising edges.
@@ -304,9 +304,15 @@ Findings raised while building the logic and the model
      - The ring's gain falls from about 140 MHz/V near 0.9 V to about 2 MHz/V below 0.6 V, so a
        lock point at the 0.45 V end of a band gives a loop bandwidth near 1 MHz.
      - high
-     - A low-threshold control footer, with the bands and VPRESET recentred. Not built.
-     - ``loop_bandwidth`` (model, both ends of the searched band).
-     - Open, listed.
+     - A low-threshold PMOS follower shifts VCTRL up by about 0.6 V onto a second control
+       footer in each half, which tunes the lower half of the range while the direct footer tunes
+       the upper half; the fixed footer is 1.4 um; ICP table 0x3445 and 0x1122. A low-threshold
+       NMOS footer alone still left a 5 to 18:1 spread of gain (doc/attempts/loop_bandwidth.rst).
+     - ``loop_bandwidth`` (model, both ends of the searched band); ring bench at five corners;
+       loop bench at tt, ss and ff.
+     - Fixed (schematic ring, model): 13.8, 12.4 and 14.3 MHz at the worst lock point (tt, ss,
+       ff), gain within 1.9 to 2.1:1 over 0.45 to 1.25 V. Peaking 1.2 to 1.6 dB, over the 1 dB
+       stretch row.
    * - M3
      - At fs the pulse watch forces UP at -800 ps, the long way to the lock point at -51 ps,
        because the direction flip-flop decides against zero phase.
