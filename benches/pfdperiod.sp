@@ -68,9 +68,11 @@ set wr_vecnames
 * one disarmed: a cell remembers the FB edge before, and the pulse watch acts on the cycle after,
 * so the first two are not steady. The last two are integrated from T/2 + 250 ps after the FB
 * edge before them, where neither a cell pulse nor a forced one flows at any phase. The sweep
-* needs less than 0.2 fC and runs at reltol 3e-3. CLR is high through the first cycle. The UP
-* and DN pulses of the steady armed cycle at zero phase give the detector delay that bounds the
-* outside gain's fit.
+* runs at reltol 3e-3 with 20 ps steps, which take four fifths of the time of 10 ps steps: at
+* fs the charges moved by up to 0.4 fC (1 to 3 fC at the two edges of the forced zone, where
+* any timing change moves them), the outside gain by 0.6% and the delay by 1 ps. CLR is high
+* through the first cycle. The UP and DN pulses of the steady armed cycle at zero phase give the
+* detector delay that bounds the outside gain's fit.
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -148,7 +150,7 @@ let clr_pwl[3] = $supply
 let clr_pwl[4] = start + period + edge
 alter @vclr[pwl] = clr_pwl
 
-tran 10p $&finish
+tran 20p $&finish
 
 * CHARGE OF EACH PHASE
 echo "phi_ps charge_fc hold_v" > pfdcp_full_armed.txt
@@ -224,7 +226,8 @@ destroy all
 * REF high with FB low holds UP on, and FB high with REF low holds DN on. No FB270 edge comes,
 * so neither the hold latch nor the pulse watch acts. On each side the ICP codes 0 to 7 hold
 * 40 ns each, then code 4 holds while VCTRL steps by 0.1 V every 60 ns, which the bulk loop
-* needs to settle; the last 10 ns of each are read.
+* needs to settle; the last 10 ns of each are read. Steps of 2 ns read the same currents as
+* 0.5 ns to 0.1%.
 let code_time = 40e-9
 let volt_time = 60e-9
 let volts = vector(19) * 0.1
@@ -334,7 +337,7 @@ alter @vicp2[pwl] = icp2_pwl
 alter @vicp1[pwl] = icp1_pwl
 alter @vicp0[pwl] = icp0_pwl
 alter @vctrl[pwl] = vctrl_pwl
-tran 0.5n $&finish
+tran 2n $&finish
 
 echo "code current_ua" > pfdcp_icp.txt
 let code = 0

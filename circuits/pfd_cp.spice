@@ -57,14 +57,13 @@ xclr9 F8 F9 VDD VSS pfd_inv
 xclr_nand F4 F9 SEEN_CLR_B VDD VSS pfd_nand2
 
 * DIRECTION OF THE FORCED PULSE
-* FB low when REF rises means that REF leads, so the forced pulse is UP; otherwise DN. The
-* flip-flop alone decides about 40 ps early; one inverter on FB and two on REF centre the
-* decision on half a period.
-xdir_fb FB FB_DIR VDD VSS pfd_inv
-xdir_ck1 REF REF_DIR_B VDD VSS pfd_inv wn=0.84 wp=1.68
-xdir_ck2 REF_DIR_B REF_DIR VDD VSS pfd_inv wn=0.84 wp=1.68
-xdir FB_DIR REF_DIR VSS LEADS VDD VSS pfd_dffr
-xdir_inv LEADS LAGS VDD VSS pfd_inv
+* FB high when REF rises means that FB leads, so the forced pulse is DN; otherwise UP. The
+* decision must fall half a period from the lock point, which lies 40 to 60 ps before zero
+* phase, and not from zero phase. The flip-flop sampling FB itself on REF decides about 45 ps
+* before half a period at every corner; gates on either input move it by 20 to 60 ps, and
+* more at fs.
+xdir FB REF VSS LAGS VDD VSS pfd_dffr ck=0.84        ; clock input as wide as the inverter REF drove before
+xdir_inv LAGS LEADS VDD VSS pfd_inv
 xforce_up NONE LEADS FB FORCE_UP_B VDD VSS pfd_nand3
 xforce_dn NONE LAGS FB FORCE_DN_B VDD VSS pfd_nand3
 
