@@ -68,8 +68,8 @@ set wr_vecnames
 * one disarmed: a cell remembers the FB edge before, and the pulse watch acts on the cycle after,
 * so the first two are not steady. The last two are integrated from T/2 + 250 ps after the FB
 * edge before them, where neither a cell pulse nor a forced one flows at any phase. The sweep
-* runs at reltol 3e-3 with 20 ps steps, which take four fifths of the time of 10 ps steps: at
-* fs the charges moved by up to 0.4 fC (1 to 3 fC at the two edges of the forced zone, where
+* runs at reltol 3e-3 with 20 ps steps, which take 80 to 90% of the time of 10 ps steps: at
+* fs the charges moved by up to 0.4 fC (up to 3.3 fC at the two edges of the forced zone, where
 * any timing change moves them), the outside gain by 0.6% and the delay by 1 ps. CLR is high
 * through the first cycle. The UP and DN pulses of the steady armed cycle at zero phase give the
 * detector delay that bounds the outside gain's fit.

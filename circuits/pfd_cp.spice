@@ -57,12 +57,12 @@ xclr9 F8 F9 VDD VSS pfd_inv
 xclr_nand F4 F9 SEEN_CLR_B VDD VSS pfd_nand2
 
 * DIRECTION OF THE FORCED PULSE
-* FB high when REF rises means that FB leads, so the forced pulse is DN; otherwise UP. The
-* decision must fall half a period from the lock point, which lies 40 to 60 ps before zero
-* phase, and not from zero phase. The flip-flop sampling FB itself on REF decides about 45 ps
-* before half a period at every corner; gates on either input move it by 20 to 60 ps, and
-* more at fs.
-xdir FB REF VSS LAGS VDD VSS pfd_dffr ck=0.84        ; clock input as wide as the inverter REF drove before
+* FB high when REF rises means that FB leads, so the forced pulse is DN; otherwise UP. The short
+* way turns half a period from the lock point, which lies 25 to 60 ps before zero phase, so the
+* decision must fall that much before half a period. The flip-flop sampling FB itself on REF
+* turns 40 to 60 ps before it. A buffer on REF delays the decision by 40 to 55 ps, most at fs,
+* where the lock point lies earliest.
+xdir FB REF VSS LAGS VDD VSS pfd_dffr ck=0.84        ; twice-minimum clock inverter: a lighter load on REF moves the lock point
 xdir_inv LAGS LEADS VDD VSS pfd_inv
 xforce_up NONE LEADS FB FORCE_UP_B VDD VSS pfd_nand3
 xforce_dn NONE LAGS FB FORCE_DN_B VDD VSS pfd_nand3

@@ -143,6 +143,25 @@ Detector and pump
   delayed edges the cells compare.
 - The pfdcp bench ran about a hundred transients from their operating points. It now steps the
   phase cycle by cycle in three transients, one for each sweep.
+- The forced pulse took the long way at fs (L6). The direction flip-flop, with one inverter on
+  FB and a buffer of two on REF, turned at 777 to 797 ps of phase at tt, ss, ff and sf and at
+  812 ps at fs (a scratch deck that read it after each REF edge), while the short way turns half
+  a period from the lock point: at 741 (ss) to 774 ps (ff), because the armed sweep's lock point
+  lies at -26 (ff) to -59 ps (ss). The buffer on REF delayed the decision by 40 to 55 ps, most
+  at fs, where the lock point lies early. The flip-flop now samples FB itself on REF's rising
+  edge and turns at 740 to 745 ps at ss, 750 to 755 ps at tt and 755 to 760 ps at ff, sf and fs
+  (``pfddir`` bench), within 20 ps of the short way's turn at every corner.
+- With that flip-flop's clock inverter at minimum size, REF carried less load and the lock point
+  at fs moved by 10 ps. The clock inverter is twice minimum, as wide as the inverter REF drove
+  before.
+- The pfdperiod deck took about 5 minutes, three quarters of it in the whole-period sweep, whose
+  10 ps steps gave half again as many points as its edges need, and a seventh in the compliance
+  sweep, a DC hold at 0.5 ns steps. They run at 20 ps and 2 ns steps: 251 against 295 s at ff
+  in copies of the deck run one after the other (the sweep 205 against 222 s, the compliance
+  sweep 18 against 42 s), still over 3 minutes. Moving the falling FB edge ahead of each 25 ps
+  step did not make the pfdcp bench's first cycle steady (1.5 fC at 200 ps, ss), so its 25 ps
+  sweep keeps two cycles a phase, and 20 ps steps moved its smallest slope by 10% at tt, so it
+  keeps 10 ps steps.
 
 Output gate, buffer, edge-spacing detector and comparator
 ---------------------------------------------------------
