@@ -162,6 +162,11 @@ Detector and pump
   step did not make the pfdcp bench's first cycle steady (1.5 fC at 200 ps, ss), so its 25 ps
   sweep keeps two cycles a phase, and 20 ps steps moved its smallest slope by 10% at tt, so it
   keeps 10 ps steps.
+- Open: the decision does not follow the lock point under mismatch. In the ss mismatch samples
+  of the pfdcp bench the static offset spans -58 to -13 ps. Copies of the pfdperiod deck run with
+  samples 4 and 6 gave lock points of -26 and -69 ps and ``blind_armed_ps`` 0, but sample 4's
+  disarmed sweep forces DN at 750 ps, 25 ps before the short way turns (``blind_ps`` 50). A
+  decision that follows the lock point needs the pump's own imbalance, not a gate delay.
 
 Output gate, buffer, edge-spacing detector and comparator
 ---------------------------------------------------------
