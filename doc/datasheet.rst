@@ -85,11 +85,9 @@ Pins
 Known limits of this release
 ----------------------------
 
-- The loop bandwidth falls under 2 MHz when the loop locks near the 0.45 V end of a band, because
-  the ring's gain collapses below about 0.6 V (model). The band search leaves VCTRL near VPRESET
-  (0.81 to 0.89 V), where the bandwidth is 20 to 24 MHz at tt.
-- At fs the detector's forced pulse takes the long way from about -800 ps of phase error (50 ps
-  of the period), which slows a relock from there.
+- Under mismatch at ss the detector's forced pulse can take the long way from within 25 ps of
+  half a period from the lock point (one of eight samples, disarmed), which slows a relock from
+  there.
 - The pump's UP and DN currents differ by 5 to 13% over the control range, which gives a static
   phase error of 7 to 19 ps in the loop.
 - The ring's switched-off band capacitors keep the charge of the start-up on their floating

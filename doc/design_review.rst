@@ -109,7 +109,7 @@ Second review (S1 to S3)
        neither cell pulsed.
      - ``pfdcp`` sweeps a whole period with ARM low and prints ``blind_ps``; ``relock`` from the
        worst start phase (model).
-     - Built. ``blind_ps`` 0 at tt, ss, ff and sf, 50 ps at fs (listed with L6); ``relock`` met in the model from the worst of 32 restart phases.
+     - Built. ``blind_ps`` 0 at tt, ss, ff, sf and fs; ``relock`` met in the model from the worst of 32 restart phases.
    * - S2
      - With one toggle flop per output reset together, the sign of each qed test depended on when
        the asynchronous RST was released.
@@ -278,7 +278,7 @@ itself. Six faults were shown.
        a stuck reference still pumps nothing.
      - ``pfdcp`` armed sweep (``blind_armed_ps`` = 0) with the stuck-reference rows; the model's
        relock after an 800 ps step in lock under 300 ns.
-     - Built at tt, ss, ff and sf (``blind_armed_ps`` 0, ``pfdperiod`` bench); relock after an 800 ps step 136 ns at tt (model). Open at fs (50 ps, listed): the forced pulse's direction is decided against zero phase, not the lock point.
+     - Built at tt, ss, ff and sf (``blind_armed_ps`` 0, ``pfdperiod`` bench); Built at fs too (M3): ``blind_armed_ps`` 0 at tt, ss, ff, sf and fs (``pfdperiod`` bench); relock after an 800 ps step 134 to 148 ns (model, tt, ss, ff). Under mismatch at ss the lock point spans -69 to -13 ps and the decision does not follow it: sample 4's disarmed sweep forces DN 25 ps before the short way turns (``blind_ps`` 50, a copy of the ``pfdperiod`` deck, no row).
 
 Findings raised while building the logic and the model
 ------------------------------------------------------
@@ -317,9 +317,11 @@ Findings raised while building the logic and the model
      - At fs the pulse watch forces UP at -800 ps, the long way to the lock point at -51 ps,
        because the direction flip-flop decides against zero phase.
      - medium
-     - Decide the direction at the delayed edges the cells compare. Not built.
-     - ``pd_no_blind_armed`` at fs (``pfdperiod`` bench).
-     - Open, listed.
+     - The direction flip-flop samples FB itself on REF's rising edge, so it turns 40 to 60 ps
+       before half a period, within 20 ps of where the short way turns at every corner.
+     - ``pd_no_blind_armed`` (``pfdperiod`` bench); the ``pfddir`` deck prints where the forced
+       pulse turns.
+     - Fixed at every corner (schematic). Not followed under mismatch (see L6).
    * - M4
      - The pump's UP and DN currents differ by 5 to 13% over 0.45 to 1.25 V, against 3% in the
        plan; the static offset is -19 to -42 ps.

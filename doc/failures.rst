@@ -142,11 +142,9 @@ Detector and pump
   point is now the sweep's own upward zero crossing.
 - The compliance sweep stepped VCTRL every 6 ns, so the bulk loop never settled and UP read 34 to
   53 uA. Each 0.1 V step now holds 60 ns.
-- Open: at fs the armed whole-period sweep forces UP at -800 ps, where DN is the short way to
-  the lock point at -51 ps (``blind_armed_ps`` 50). The direction flip-flop decides relative to
-  zero phase, near +800 ps, while the lock point moves with the static offset (-19 ps at ff to
-  -42 ps at fs). The decision should follow the lock point, for example by sampling at the
-  delayed edges the cells compare.
+- At fs the armed whole-period sweep forced UP at -800 ps, where DN is the short way to the
+  lock point at -51 ps (``blind_armed_ps`` 50), because the direction flip-flop decided relative
+  to zero phase, near +800 ps, while the lock point moves with the static offset. Fixed below.
 - The pfdcp bench ran about a hundred transients from their operating points. It now steps the
   phase cycle by cycle in three transients, one for each sweep.
 - The forced pulse took the long way at fs (L6). The direction flip-flop, with one inverter on

@@ -54,7 +54,7 @@ the block decks at the same corner. `signoff/pending` lists all that is not met 
 | pump stopped after the first missing edge, 500 MHz, ss (project row) | under 2 ns | 1.94 ns | schematic, `hold` bench |
 | charge from a stuck-high reference, 20 cycles, ARM low (project row) | within +-1 fC | at most 0.046 fC (fs) | schematic, `stuck` bench |
 | charge from a reference stopped low, 100 ns, ARM low (project row) | within +-130 fC | -54.7 to -58.6 fC | schematic, `stuck` bench |
-| phases with no charge or the long way, armed (project row) | 0 ps | 0 at tt, ss, ff, sf; 50 ps at fs | schematic, `pfdperiod` bench |
+| phases with no charge or the long way, armed (project row) | 0 ps | 0 at tt, ss, ff, sf, fs | schematic, `pfdperiod` bench |
 | logic bench failures | 0 | 0 of 14 cases | model around the Verilated logic, `logic` bench |
 | unknown logic outputs after reset | 0 | 0 | Icarus, `reset` bench |
 | jitter, model against transistors, edge spacing after trim, standby gate, flow | | not built | pending |
