@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# The closed-loop bench: the corner's ring table, the preset band and control voltage, a free run
-# that finds the feedback phase, then the whole transistor loop from a quarter-period error.
+# The closed-loop bench: the preset band and control voltage from the ring alone, a free run that
+# finds the feedback phase, then the whole transistor loop from a quarter-period error.
 # Only figures go to standard output; each simulation keeps its own log in the run folder.
 set -euo pipefail
 
@@ -17,7 +17,15 @@ command -v ngspice >/dev/null || { echo "closed_loop.sh: ngspice is not installe
 fref=625e6
 vdd=$SIGNOFF_VDD
 freeze_ns=8
-tstop_ns=500
+
+# Run lengths in reference cycles: the free run needs a few edges after the freeze; the settling
+# run gives the slowest corner (lock about 155 cycles after the freeze at ss) a margin of 25
+# cycles before the judged window of 100.
+free_cycles=3
+settle_cycles=180
+window_cycles=100
+free_ns=$(awk -v f=$fref -v t=$freeze_ns -v n=$free_cycles 'BEGIN {printf "%.4f", t + n * 1e9 / f}')
+tstop_ns=$(awk -v f=$fref -v t=$freeze_ns -v n=$((settle_cycles + window_cycles)) 'BEGIN {printf "%.4f", t + n * 1e9 / f}')
 cd "$SIGNOFF_DIR"
 source "$root/benches/ngspice_run.sh"
 
@@ -30,15 +38,14 @@ deck() {  # body title [preset]
     sed 1d "$1"
 }
 
-# RING TABLE AND PRESET
-# The band that the search would choose at VPRESET, and the control voltage where it gives fref
-deck "$root/benches/ring.sp" "ring table" > ring_run.sp
-simulate ring_run.sp ring_run.log
-vpreset=$(awk 'NR == 2 {print $1}' ring_preset.txt)
-[ -n "$vpreset" ] || { echo "closed_loop.sh: ring_preset.txt holds no preset voltage" >&2; exit 1; }
-"$figures" preset ring_table.txt "$vpreset" "$fref" > preset.txt
+# PRESET
+# The band that the search ends on at VPRESET, and the control voltage where it gives fref
+echo ".param fref=$fref" > target.spice
+deck "$root/benches/preset.sp" "preset" target.spice > preset_run.sp
+simulate preset_run.sp preset_run.log
 band=$(awk '$1 == "band" {print $2}' preset.txt)
-vctrl=$(awk '$1 == "vctrl" {print $2}' preset.txt)
+vctrl=$(awk '$1 == "vctrl" {printf "%.4f", $2}' preset.txt)
+[ -n "$band" ] && [ -n "$vctrl" ] || { echo "closed_loop.sh: preset.txt holds no band or control voltage" >&2; exit 1; }
 
 write_preset() {  # ref_delay freeze_ns tstop_ns
     {
@@ -49,7 +56,7 @@ write_preset() {  # ref_delay freeze_ns tstop_ns
 }
 
 # FREE RUN: the feedback phase with the pump frozen
-write_preset 0 100000 16
+write_preset 0 100000 "$free_ns"
 deck "$root/benches/loop.sp" "closed loop" preset.spice > loop_run.sp
 simulate loop_run.sp start_run.log
 "$figures" start loop_wave.txt "$fref" "$vdd" "${freeze_ns}e-9" > start.txt

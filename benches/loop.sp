@@ -58,9 +58,13 @@ Cload_fb_div fb_div 0 5f
 Cload_cmp cmp_out 0 5f
 Cload_hold hold 0 5f
 
-.options klu
+* Bypass skips a device whose terminal voltages moved less than the tolerances since its last
+* evaluation; most of the edge-spacing detector is static in this bench.
+.options klu bypass=1
 .tran {step_ps*1p} {tstop_ns*1n}
 .control
+* Only what the figures read is kept
+save v(ref) v(xdut.fb) v(xdut.vctrl) vdd#branch
 run
 set wr_singlescale
 set wr_vecnames
