@@ -18,11 +18,11 @@ fref=625e6
 vdd=$SIGNOFF_VDD
 freeze_ns=8
 
-# Run lengths in reference cycles: the free run needs a few edges after the freeze; the settling
-# run gives the slowest corner (lock about 155 cycles after the freeze at ss) a margin of 25
-# cycles before the judged window of 100.
+# Run lengths in reference cycles: the free run needs a few edges after the freeze. The phase
+# error still creeps by 1 (tt) to 2.5 ps (ss) for about 150 ns after lock, so the judged window of
+# 100 cycles starts 208 cycles after the freeze, about 90 ns after lock at ss.
 free_cycles=3
-settle_cycles=180
+settle_cycles=208
 window_cycles=100
 free_ns=$(awk -v f=$fref -v t=$freeze_ns -v n=$free_cycles 'BEGIN {printf "%.4f", t + n * 1e9 / f}')
 tstop_ns=$(awk -v f=$fref -v t=$freeze_ns -v n=$((settle_cycles + window_cycles)) 'BEGIN {printf "%.4f", t + n * 1e9 / f}')
