@@ -217,3 +217,21 @@ Benches
 
 - In an ngspice control block ``>`` redirects output, so comparisons use ``gt``. Vectors of one
   analysis are gone after the next, so values are carried in variables.
+- The loop bench took 35 to 45 minutes a corner. It ran the ring's whole 64-band table to read
+  one band and one voltage, its operating point spent about half a minute in gmin stepping, and
+  it kept every node. The preset now comes from the logic's step-halving search at VPRESET and the
+  table's ramp runs of two bands on the ring alone, which give the table's band and VCTRL within
+  1 mV at tt, ss and ff in under a minute. With ngspice's device bypass the operating point takes
+  seconds, and only the four vectors that the figures read are kept.
+- The settling run is still the bench's cost: about 64 time points a ns, half of them at the 20 ps
+  step and most of the rest at the reference's edges. A 32 ps step with ``trtol=14`` ran
+  1.4 times faster but moved the static error at tt from 8.9 to 21.9 ps, so the step and the
+  tolerances stay.
+- A settling run cut to 456 ns, with its window of 100 cycles starting about 40 ns after lock at
+  ss, doubled hold_pp (0.69 to 1.48 ps at tt, 2.7 to about 5 ps at ss), because the phase error
+  creeps by 1 to 2.5 ps for about 150 ns after lock. The window starts 208 cycles after the
+  freeze, where it stood before.
+- Open: the ring table's ramp reads the frequency 0.6 to 2.3 MHz below the ring held at the same
+  VCTRL (band 42 at 0.85 and 0.95 V, tt), so the table gives 625 MHz at 0.883 V where the held
+  ring gives it at 0.876 V, and the closed loop settles at 0.874 V. The loop bench presets VCTRL
+  as the table does.
