@@ -222,7 +222,13 @@ Benches
   it kept every node. The preset now comes from the logic's step-halving search at VPRESET and the
   table's ramp runs of two bands on the ring alone, which give the table's band and VCTRL within
   1 mV at tt, ss and ff in under a minute. With ngspice's device bypass the operating point takes
-  seconds, and only the four vectors that the figures read are kept.
+  13 s instead of 73 s and the transient a fifth less time at the same count of iterations (40 ns
+  of the ff loop), and only the four vectors that the figures read are kept.
+- With bypass the operating point lands on other states of the latches at ss (the detector's
+  direction and reference-watch flip-flops) and at ff (the keepers of the output gates and of the
+  edge-spacing detector, which the plain operating point left near 0.34 V). They are clocked in
+  the first cycles, the start error comes from the same run's free run, and the locked figures
+  agree with the runs before.
 - The settling run is still the bench's cost: about 64 time points a ns, half of them at the 20 ps
   step and most of the rest at the reference's edges. A 32 ps step with ``trtol=14`` ran
   1.4 times faster but moved the static error at tt from 8.9 to 21.9 ps, so the step and the
