@@ -227,8 +227,11 @@ Benches
 - With bypass the operating point lands on other states of the latches at ss (the detector's
   direction and reference-watch flip-flops) and at ff (the keepers of the output gates and of the
   edge-spacing detector, which the plain operating point left near 0.34 V). They are clocked in
-  the first cycles, the start error comes from the same run's free run, and the locked figures
-  agree with the runs before.
+  the first cycles and the start error comes from the same run's free run. The loop bench's
+  hold_pp, static error and power stay within 0.3 ps, 0.7 ps and 0.1% of the runs before at tt,
+  ss and ff. Lock time moves by 10 ns (tt), 5 ns (ss) and 45 ns (ff), because the error nears
+  the 10 ps band around the window's mean by about 0.1 ps a ns, so a shift of a ps in the path
+  or the mean moves the first edge that stays inside.
 - The settling run is still the bench's cost: about 64 time points a ns, half of them at the 20 ps
   step and most of the rest at the reference's edges. A 32 ps step with ``trtol=14`` ran
   1.4 times faster but moved the static error at tt from 8.9 to 21.9 ps, so the step and the
