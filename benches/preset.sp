@@ -63,7 +63,6 @@ let periods[0] = 6n
 let periods[1] = 5n
 let preset = 0
 let stage = 1
-let runs = 0
 let band = 32
 let step = 16
 let step_now = 16
@@ -88,6 +87,7 @@ let index = 0
 let point = 0
 let edge = 0
 let failures = 0
+let measured = 0
 let lower = 0
 let upper = 0
 let lower_f = 0
@@ -100,7 +100,6 @@ let vctrl = 0
 op
 let preset = v(vpreset)
 destroy all
-let level = preset
 
 * BAND SEARCH
 * Step-halving from band 32 by 16 at VPRESET, as the logic's search runs on the count difference:
@@ -108,8 +107,9 @@ let level = preset
 * halved, and the search ends when the step reaches zero, keeping the previous band if it lay
 * nearer. Each run holds the band and VCTRL, leaves standby at 0.3 ns, and takes the frequency
 * over the eight cycles of P0 from its fourth rising edge. The first run is long enough for
-* 150 MHz; later runs size themselves on the slowest band seen so far, because the search
-* reaches a slower band only by halving its step.
+* 150 MHz, later runs for half the slowest frequency seen so far: one step of the search, at most
+* 16 codes, changes the frequency by far less. A run without both edges ends the search, and no
+* voltage is written.
 let stop = 0.5n + 13 / 150e6
 while stage = 1
   let level5 = supply * (floor(band / 32) - 2 * floor(band / 64))
@@ -128,12 +128,20 @@ while stage = 1
   tran $&sample_step $&stop 0 $&sample_step
   meas tran start when v(p0)=0.9 rise=4
   meas tran finish when v(p0)=0.9 rise=12
-  let frequency = 8 / (finish - start)
+  let measured = start gt 0 & finish gt start
+  if measured gt 0
+    let frequency = 8 / (finish - start)
+  end
   destroy all
+  if measured = 0
+    let failures = 1
+    let stage = 0
+    break
+  end
   if slowest = 0 | frequency lt slowest
     let slowest = frequency
   end
-  let stop = 0.5n + 13 * 1.5 / slowest
+  let stop = 0.5n + 13 * 2 / slowest
   echo "search band $&band f $&frequency"
 
   let compares = compares + 1
@@ -188,6 +196,9 @@ end
 * the table's guess, gives the periods that size the chosen band's run, as in the table.
 let chosen = band
 let band = chosen - 1
+if failures gt 0
+  let stage = 0
+end
 if band lt 0
   let band = 0
 end
