@@ -234,8 +234,9 @@ Benches
   or the mean moves the first edge that stays inside.
 - The settling run is still the bench's cost: about 64 time points a ns, half of them at the 20 ps
   step and most of the rest at the reference's edges. A 32 ps step with ``trtol=14`` ran
-  1.4 times faster but moved the static error at tt from 8.9 to 21.9 ps, so the step and the
-  tolerances stay.
+  1.4 times faster but moved the static error at tt from 8.9 to 21.9 ps. ``reltol=2e-3`` saved
+  7% of the points and moved the static error by 0.4 ps and the lock time by 22 ns (tt). The step
+  and the tolerances stay.
 - A settling run cut to 456 ns, with its window of 100 cycles starting about 40 ns after lock at
   ss, doubled hold_pp (0.69 to 1.48 ps at tt, 2.7 to about 5 ps at ss), because the phase error
   creeps by 1 to 2.5 ps for about 150 ns after lock. The window starts 208 cycles after the
