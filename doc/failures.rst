@@ -245,3 +245,31 @@ Benches
 
 - In an ngspice control block ``>`` redirects output, so comparisons use ``gt``. Vectors of one
   analysis are gone after the next, so values are carried in variables.
+- The loop bench took 35 to 45 minutes a corner. It ran the ring's whole 64-band table to read
+  one band and one voltage, its operating point spent about half a minute in gmin stepping, and
+  it kept every node. The preset now comes from the logic's step-halving search at VPRESET and the
+  table's ramp runs of two bands on the ring alone, which give the table's band and VCTRL within
+  1 mV at tt, ss and ff in under a minute. With ngspice's device bypass the operating point takes
+  13 s instead of 73 s and the transient a fifth less time at the same count of iterations (40 ns
+  of the ff loop), and only the four vectors that the figures read are kept.
+- With bypass the operating point lands on other states of the latches at ss (the detector's
+  direction and reference-watch flip-flops) and at ff (the keepers of the output gates and of the
+  edge-spacing detector, which the plain operating point left near 0.34 V). They are clocked in
+  the first cycles and the start error comes from the same run's free run. The loop bench's
+  hold_pp, static error and power stay within 0.3 ps, 0.7 ps and 0.1% of the runs before at tt,
+  ss and ff. Lock time moves by 10 ns (tt), 5 ns (ss) and 45 ns (ff), because the error nears
+  the 10 ps band around the window's mean by about 0.1 ps a ns, so a shift of a ps in the path
+  or the mean moves the first edge that stays inside.
+- The settling run is still the bench's cost: about 64 time points a ns, half of them at the 20 ps
+  step and most of the rest at the reference's edges. A 32 ps step with ``trtol=14`` ran
+  1.4 times faster but moved the static error at tt from 8.9 to 21.9 ps. ``reltol=2e-3`` saved
+  7% of the points and moved the static error by 0.4 ps and the lock time by 22 ns (tt). The step
+  and the tolerances stay.
+- A settling run cut to 456 ns, with its window of 100 cycles starting about 40 ns after lock at
+  ss, doubled hold_pp (0.69 to 1.48 ps at tt, 2.7 to about 5 ps at ss), because the phase error
+  creeps by 1 to 2.5 ps for about 150 ns after lock. The window starts 208 cycles after the
+  freeze, where it stood before.
+- Open: the ring table's ramp reads the frequency 0.6 to 2.3 MHz below the ring held at the same
+  VCTRL (band 42 at 0.85 and 0.95 V, tt), so the table gives 625 MHz at 0.883 V where the held
+  ring gives it at 0.876 V, and the closed loop settles at 0.874 V. The loop bench presets VCTRL
+  as the table does.
