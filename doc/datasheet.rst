@@ -12,8 +12,11 @@ Operation
 The reference drives the reset-free detector directly, with no divider in the loop. The detector
 compares REF with FB, a buffered copy of the ring's 0-degree phase, in two separate cells (UP and
 DN). Inside +-d of lock both cells pulse, so the detector gain there is Icp/pi, twice that outside.
-The pump drives a second-order filter (15 kOhm, 5.1 pF, 0.25 pF) whose voltage VCTRL starves the
-ring lightly; the ring's 6-bit capacitor band sets its range. The outputs are gated for standby and
+The pump drives a second-order filter (15 kOhm, 5.1 pF, 0.25 pF) whose voltage VCTRL tunes the
+ring through two control footers in each half of each stage: one on VCTRL itself, one on VCTRL
+shifted up by about 0.6 V by a low-threshold PMOS follower, so the ring's gain stays within about
+2:1 over VCTRL 0.45 to 1.25 V. The ring's 6-bit capacitor band sets its range, and the logic's
+per-band ICP table holds the loop bandwidth within 10 to 30 MHz over the bands. The outputs are gated for standby and
 buffered into 100 fF each, with a 6-bit delay trim on each output for the edge-spacing
 calibration.
 
