@@ -306,7 +306,7 @@ Findings raised while building the logic and the model
      - high
      - A low-threshold PMOS follower shifts VCTRL up by about 0.6 V onto a second control
        footer in each half, which tunes the lower half of the range while the direct footer tunes
-       the upper half; the fixed footer is 1.4 um; ICP table 0x3445 and 0x1122. A low-threshold
+       the upper half; the fixed footer is 1.4 um; ICP table 0x3445 and 0x0122. A low-threshold
        NMOS footer alone still left a 5 to 18:1 spread of gain (doc/attempts/loop_bandwidth.rst).
      - ``loop_bandwidth`` (model, both ends of the searched band); ring bench at five corners;
        loop bench at tt, ss and ff.

@@ -112,7 +112,7 @@ address (15) changes nothing, and unused addresses and bits read 0.
      - ICP_TABLE_HIGH
      - 14:12, 10:8, 6:4, 2:0
      - ICP for BAND[5:3] = 7, 6, 5, 4
-     - 0x1122
+     - 0x0122
      - read, write
    * - 10
      - TRIM_CONFIG
@@ -166,10 +166,11 @@ address (15) changes nothing, and unused addresses and bits read 0.
 
 The ICP table keeps the loop bandwidth near its 19 MHz budget across the bands. The ring's gain
 rises about in proportion to its frequency, so the entries fall as BAND rises, from code 5 in the
-bottom bands to code 1 in the top ones, with the code steps of the datasheet (20 uA plus 22, 11
+bottom bands to code 0 in the top ones, with the code steps of the datasheet (20 uA plus 22, 11
 and 5.5 uA). The reset values were chosen in the loop model at tt, ss and ff (``loop_model icp``
-on each corner's parameters): each entry gives 10 to 30 MHz at both ends of the control range,
-0.45 and 1.25 V, of every band that uses it, with at least 2.3 MHz to spare.
+on each corner's parameters in ``tests/cases``): each entry gives 10 to 30 MHz at both ends of the
+control range, 0.45 and 1.25 V, of every band that reaches 500 to 800 MHz, with at least 2.2 MHz
+to spare (band 32 at tt).
 
 Start-up
 --------

@@ -66,7 +66,7 @@ module ctrl_registers (
     localparam logic [2:0]  RESET_ICP            = 3'd4;
     localparam logic [5:0]  RESET_TRIM           = 6'd32;
     localparam logic [11:0] RESET_ICP_TABLE_LOW  = 12'o3445;  // entries 3 to 0, reads 0x3445
-    localparam logic [11:0] RESET_ICP_TABLE_HIGH = 12'o1122;  // entries 7 to 4, reads 0x1122
+    localparam logic [11:0] RESET_ICP_TABLE_HIGH = 12'o0122;  // entries 7 to 4, reads 0x0122
     localparam logic [7:0]  RESET_SETTLE         = 8'd10;     // 220 ns from a change to the strobe
     localparam logic [4:0]  RESET_CHECK_BOUND    = 5'd4;
 

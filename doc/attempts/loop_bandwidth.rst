@@ -287,3 +287,22 @@ What it taught. The gain ratio of about 2:1 leaves the bandwidth at 1.4 to 1.9:1
 ends, which fits 10 to 30 MHz with one ICP code per group of eight bands. The peaking follows the
 bandwidth and is highest at the 1.25 V end; at 1 dB or less it would need the 1.25 V end above
 about 20 MHz, and the 0.45 V end would then pass 30 MHz.
+
+Addendum: the top group's ICP entry after the detector's direction change
+--------------------------------------------------------------------------
+
+Change. The detector's direction flip-flop now samples FB on REF (L6), which moves the armed
+sweep's lock point at ss from about -47 to about -60 ps. The model takes the detector's gain from
+the whole-period table in 50 ps steps, and the zero crossing moved into a steeper segment, so the
+gain at lock rose by about 16% at ss. ``make cases`` on the merged tree then gave 14.92 to
+30.35 MHz at ss: band 62 at 0.45 V, searched at 800 MHz with ICP code 1, passed 30 MHz.
+
+Result. The entry for BAND[5:3] = 7 went from code 1 to code 0 (ICP_TABLE_HIGH 0x0122). The
+loop model on the regenerated cases gives 13.64 to 23.08 (tt), 14.92 to 25.94 (ss) and 13.70 to
+24.34 MHz (ff), peaking 1.37, 1.08 and 1.68 dB; ``loop_model icp`` leaves at least 2.2 MHz to
+either limit over every band that reaches 500 to 800 MHz (band 32 at tt).
+
+What it taught. The model's gain at lock follows where the zero crossing falls on the 50 ps grid
+of the whole-period table, so a shift of 13 ps in the lock point moved the bandwidth by 16%. The
+ICP table keeps 2.2 MHz of margin for such moves; a finer table near lock would make the model's
+gain steadier.
