@@ -336,3 +336,13 @@ Findings raised while building the logic and the model
      - Not yet chosen (a temperature-flat reference for the beta multiplier's resistor).
      - ``bias`` deck prints ``ib_cp_ua``; the model at ss is hot.
      - Open, listed.
+   * - M6
+     - The model takes the detector's gain at lock from the whole-period table in 50 ps steps, so
+       a 13 ps shift of the lock point (the direction flip-flop's change at ss) moved the model's
+       bandwidth by 16%, to 30.35 MHz at ss.
+     - medium
+     - The top group's ICP entry at code 0; the table keeps at least 2.2 MHz to either limit. A
+       finer whole-period table near the lock point is not built.
+     - ``loop_bandwidth`` (model); ``loop_model icp`` on ``tests/cases``.
+     - Open: the margin stands in for a steadier model gain; the model-against-transistor rows
+       will judge it.
