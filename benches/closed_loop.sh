@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# The closed-loop bench: the preset band and control voltage from the ring alone, a free run that
-# finds the feedback phase, then the whole transistor loop from a quarter-period error.
+# The closed-loop bench: the corner's ring table, the preset band and control voltage, a free run
+# that finds the feedback phase, then the whole transistor loop from a quarter-period error.
 # Only figures go to standard output; each simulation keeps its own log in the run folder.
 set -euo pipefail
 
@@ -38,11 +38,13 @@ deck() {  # body title [preset]
     sed 1d "$1"
 }
 
-# PRESET
-# The band that the search ends on at VPRESET, and the control voltage where it gives fref
-echo ".param fref=$fref" > target.spice
-deck "$root/benches/preset.sp" "preset" target.spice > preset_run.sp
-simulate preset_run.sp preset_run.log
+# RING TABLE AND PRESET
+# The band that the search would choose at VPRESET, and the control voltage where it gives fref
+deck "$root/benches/ring.sp" "ring table" > ring_run.sp
+simulate ring_run.sp ring_run.log
+vpreset=$(awk 'NR == 2 {print $1}' ring_preset.txt)
+[ -n "$vpreset" ] || { echo "closed_loop.sh: ring_preset.txt holds no preset voltage" >&2; exit 1; }
+"$figures" preset ring_table.txt "$vpreset" "$fref" > preset.txt
 band=$(awk '$1 == "band" {print $2}' preset.txt)
 vctrl=$(awk '$1 == "vctrl" {printf "%.4f", $2}' preset.txt)
 [ -n "$band" ] && [ -n "$vctrl" ] || { echo "closed_loop.sh: preset.txt holds no band or control voltage" >&2; exit 1; }

@@ -245,13 +245,13 @@ Benches
 
 - In an ngspice control block ``>`` redirects output, so comparisons use ``gt``. Vectors of one
   analysis are gone after the next, so values are carried in variables.
-- The loop bench took 35 to 45 minutes a corner. It ran the ring's whole 64-band table to read
-  one band and one voltage, its operating point spent about half a minute in gmin stepping, and
-  it kept every node. The preset now comes from the logic's step-halving search at VPRESET and the
-  table's ramp runs of two bands on the ring alone, which give the table's band and VCTRL within
-  1 mV at tt, ss and ff in under a minute. With ngspice's device bypass the operating point takes
+- The loop bench took 35 to 45 minutes a corner. Its operating point spent about half a minute
+  in gmin stepping, and it kept every node. With ngspice's device bypass the operating point takes
   13 s instead of 73 s and the transient a fifth less time at the same count of iterations (40 ns
-  of the ff loop), and only the four vectors that the figures read are kept.
+  of the ff loop), and only the four vectors that the figures read are kept. A preset deck that
+  ran the logic's search and two bands' ramps on the ring alone gave the table's band and VCTRL
+  within 1 mV in about a minute less than the whole table, but repeated most of the ring deck, so
+  the bench still reads the preset from the ring deck's table.
 - With bypass the operating point lands on other states of the latches at ss (the detector's
   direction and reference-watch flip-flops) and at ff (the keepers of the output gates and of the
   edge-spacing detector, which the plain operating point left near 0.34 V). They are clocked in
