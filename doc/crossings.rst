@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once, outside CI, where the specification's ranges cross the
+Each block's shortest bench was run outside CI where the specification's ranges cross the
 corners: slow transistors cold, fast transistors hot at the low supply, and the kit's resistors
 and capacitors at the extreme opposite to the transistors. Every figure is from the schematic.
 
@@ -223,3 +223,79 @@ settings.
 
 Every row holds in every case, so no case is kept as a row. Note that the top step at ss and
 -40 C is 4.99%, at its limit. The wire ratio is judged at tt only.
+
+After the ring's shifted control footer and the detector's direction change
+---------------------------------------------------------------------------
+
+The ring's second control footer (on VCTRL shifted by a PMOS follower) and the detector's
+direction flip-flop (FB sampled on REF) came after the runs above. The two transistor crossings
+were run again with ``signoff sim`` on the changed schematics (``ring`` and ``pfdcp``, ``--at temp=T
+--at vdd=1.71``, no mismatch samples); the passive cases, which need the kit's files swapped by
+hand, were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 1.71 V
+     - ff, 125 C, 1.71 V
+     - Limit
+   * - lowest frequency (MHz)
+     - 213.4
+     - 339.3
+     - at most 500
+   * - highest frequency (MHz)
+     - 940.2
+     - 1261.7
+     - at least 800
+   * - smallest band overlap (%)
+     - 67.5
+     - 81.5
+     - at least 15
+   * - band reversals
+     - 0
+     - 0
+     - 0
+   * - band 63 at VPRESET (MHz)
+     - 871.7
+     - 1143.4
+     - at least 816
+   * - band 0 at VPRESET (MHz)
+     - 225.5
+     - 372.2
+     - at most 490
+   * - smallest span (%)
+     - 12.8
+     - 18.4
+     - at least 9
+   * - largest top step (%)
+     - 4.91
+     - 3.79
+     - at most 5
+   * - ring gain over 0.45 to 1.25 V, band of 625 MHz (MHz/V)
+     - 76 to 148
+     - 106 to 208
+     -
+   * - standby charge (fC)
+     - 8.7
+     - 11.7
+     -
+   * - detector slope_min_rel
+     - 0.453
+     - 0.563
+     - at least 0.01
+   * - dead zone (ps)
+     - 0
+     - 0
+     - at most 10
+   * - d (ps)
+     - 274.2
+     - 172.6
+     -
+   * - static offset (ps)
+     - -44
+     - -35.6
+     -
+
+Every row holds. The top step at ss and -40 C is 4.91%, near its limit as before. The wire ratio,
+judged at tt only, is 0.744 and 0.801 here.
