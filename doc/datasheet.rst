@@ -91,8 +91,12 @@ Known limits of this release
 - Under mismatch at ss the detector's forced pulse can take the long way from within 25 ps of
   half a period from the lock point (one of eight samples, disarmed), which slows a relock from
   there.
+- The closed-loop peaking is 1.1 to 1.7 dB at the 1.25 V end of a band (model, tt, ss, ff),
+  over the 1 dB aimed at; the bandwidth there is 13.6 to 15.9 MHz.
+- Band 63 at VPRESET is 821 MHz at ss, 0.6% above the 816 MHz that keeps the band search off its
+  top code at 800 MHz.
 - The pump's UP and DN currents differ by 5 to 13% over the control range, which gives a static
-  phase error of 7 to 19 ps in the loop.
+  phase error of 3 to 22 ps in the loop (ff to ss, schematic, ``loop`` bench).
 - The ring's switched-off band capacitors keep the charge of the start-up on their floating
   plates, which moves the top band's phase spacing by up to 1 degree at tt. The trim range covers
   it.

@@ -85,7 +85,8 @@ First review (R1 to R10)
      - medium
      - A time table per bench; quad at most 1,200 cycles at 100 steps a cycle.
      - ``.ci/run`` prints each bench's time; the README keeps the table.
-     - Built.
+     - Built. The clean-clone run takes 59 minutes and 273 CPU-minutes, over the 45 minutes
+       aimed at (M7).
 
 Second review (S1 to S3)
 ------------------------
@@ -346,3 +347,14 @@ Findings raised while building the logic and the model
      - ``loop_bandwidth`` (model); ``loop_model icp`` on ``tests/cases``.
      - Open: the margin stands in for a steadier model gain; the model-against-transistor rows
        will judge it.
+   * - M7
+     - CI took 59 minutes on 8 cores: the three transistor loop runs (28 to 35 minutes each)
+       start about 8 minutes in and the faults only after them, 14 minutes more. About half of
+       the loop's transistors are in the edge-spacing detector, whose clock inverters and
+       flip-flops keep switching while it is held in reset.
+     - medium
+     - Device bypass, only the figures' vectors kept and runs sized in reference cycles cut the
+       loop from 35 to 45 minutes to 28 to 35. A detector whose input clocks stop while it is off
+       after trim would cut the loop further (and qed's power); not built.
+     - ``.ci/run``'s time table.
+     - Open.

@@ -33,35 +33,35 @@ the block decks at the same corner. `signoff/pending` lists all that is not met 
 
 | quantity | limit | figure | source, run |
 |---|---|---|---|
-| lock: peak-to-peak phase error, last 100 cycles | under 20 ps | 0.69 (tt), 2.73 (ss), 2.28 (ff) ps | schematic, whole transistor loop, `loop` bench |
-| lock time from a quarter-period error | | 201 (tt), 246 (ss), 156 (ff) ns | schematic, `loop` bench |
-| static phase error, untrimmed (stretch) | under 25 ps | 8.2 (tt), 19.4 (ss), 3.9 (ff) ps | schematic, `loop` bench |
-| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 6.80 mW | schematic, `loop` bench |
-| lowest frequency, every corner | at most 500 MHz | 311 (tt), 212 (ss), 462 (ff), 321 (sf), 279 (fs) MHz | schematic, `ring` bench |
-| highest frequency, every corner | at least 800 MHz | 1214 (tt), 916 (ss), 1622 (ff), 1265 (sf), 1064 (fs) MHz | schematic, `ring` bench |
-| smallest band overlap | at least 15% | 56.5% (ff) | schematic, `ring` bench |
+| lock: peak-to-peak phase error, last 100 cycles | under 20 ps | 1.20 (tt), 3.86 (ss), 1.40 (ff) ps | schematic, whole transistor loop, `loop` bench |
+| lock time from a quarter-period error | | 212 (tt), 265 (ss), 194 (ff) ns | schematic, `loop` bench |
+| static phase error, untrimmed (stretch) | under 25 ps | 8.4 (tt), 21.8 (ss), 2.9 (ff) ps | schematic, `loop` bench |
+| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 6.82 mW | schematic, `loop` bench |
+| lowest frequency, every corner | at most 500 MHz | 298 (tt), 200 (ss), 443 (ff), 310 (sf), 249 (fs) MHz | schematic, `ring` bench |
+| highest frequency, every corner | at least 800 MHz | 1209 (tt), 908 (ss), 1622 (ff), 1257 (sf), 1042 (fs) MHz | schematic, `ring` bench |
+| smallest band overlap | at least 15% | 72.5% (ff) | schematic, `ring` bench |
 | band reversals | 0 | 0 at every corner | schematic, `ring` bench |
-| band 63 and band 0 at VPRESET (project rows) | at least 816, at most 490 MHz | 835 (ss), 477 (ff) MHz, the worst corners | schematic, `ring` bench |
-| detector and pump slope, smallest step over +-300 ps | at least 0.01 of the mean | 0.404 (tt); 0.438 (ss, mismatch sample 7) | schematic, `pfdcp` bench, five corners and 8 mismatch samples at ss |
+| band 63 and band 0 at VPRESET (project rows) | at least 816, at most 490 MHz | 821 (ss), 482 (ff) MHz, the worst corners | schematic, `ring` bench |
+| detector and pump slope, smallest step over +-300 ps | at least 0.01 of the mean | 0.358 (fs); 0.442 (ss, mismatch sample 5) | schematic, `pfdcp` bench, five corners and 8 mismatch samples at ss |
 | dead zone, ss with mismatch | under 10 ps | 0 ps in every sample | schematic, `pfdcp` bench |
-| loop bandwidth, worst of both ends of the searched band | 10 to 30 MHz | 1.52 (tt), 1.92 (ss), 0.75 (ff) MHz at the 0.45 V end; 23.2, 20.1, 24.5 MHz at the 1.25 V end | model, `model` bench |
-| closed-loop peaking (stretch) | under 1 dB | 6.7 (tt), 4.8 (ss), 9.6 (ff) dB, at the 0.45 V end | model, `model` bench |
-| relock after a 100 us standby, worst start phase | under 300 ns | 233 (tt), 239 (ss), 167 (ff) ns | model, `model` bench |
+| loop bandwidth, worst of both ends of the searched band | 10 to 30 MHz | 13.6 to 23.1 (tt), 14.9 to 25.9 (ss), 13.7 to 24.3 (ff) MHz; the worst against the limits 13.6, 25.9, 13.7 MHz | model, `model` bench |
+| closed-loop peaking (stretch) | under 1 dB | 1.37 (tt), 1.08 (ss), 1.68 (ff) dB, at the 1.25 V end | model, `model` bench |
+| relock after a 100 us standby, worst start phase | under 300 ns | 177 (tt), 223 (ss), 157 (ff) ns | model, `model` bench |
 | loss of reference flagged | under 1 us | 289 ns at tt, ss and ff | model, `model` bench |
-| frequency drift over 10 us after the flag | under 3% | 0.92 (tt), 0.96 (ss), 0.88 (ff) % | model, `model` bench |
-| relock after an 800 ps phase step in lock (project row) | under 300 ns | 138 (tt), 190 (ss), 128 (ff) ns | model, `model` bench |
+| frequency drift over 10 us after the flag | under 3% | 0.86 (tt), 1.05 (ss), 0.85 (ff) % | model, `model` bench |
+| relock after an 800 ps phase step in lock (project row) | under 300 ns | 136 (tt), 149 (ss), 125 (ff) ns | model, `model` bench |
 | no HOLD with the reference present, 800 MHz, armed (project row) | 0 | 0 at ss, 125 C and -40 C | schematic, `hold` bench |
 | pump stopped after the first missing edge, 500 MHz, ss (project row) | under 2 ns | 1.94 ns | schematic, `hold` bench |
-| charge from a stuck-high reference, 20 cycles, ARM low (project row) | within +-1 fC | at most 0.046 fC (fs) | schematic, `stuck` bench |
-| charge from a reference stopped low, 100 ns, ARM low (project row) | within +-130 fC | -54.7 to -58.6 fC | schematic, `stuck` bench |
+| charge from a stuck-high reference, 20 cycles, ARM low (project row) | within +-1 fC | at most 0.067 fC (fs) | schematic, `stuck` bench |
+| charge from a reference stopped low, 100 ns, ARM low (project row) | within +-130 fC | -54.5 to -58.4 fC | schematic, `stuck` bench |
 | phases with no charge or the long way, armed (project row) | 0 ps | 0 at tt, ss, ff, sf, fs | schematic, `pfdperiod` bench |
 | logic bench failures | 0 | 0 of 14 cases | model around the Verilated logic, `logic` bench |
 | unknown logic outputs after reset | 0 | 0 | Icarus, `reset` bench |
 | jitter, model against transistors, edge spacing after trim, standby gate, flow | | not built | pending |
 
-The model runs about 4 million times faster than the transistor loop per simulated microsecond
-(0.00094 s/us in the model, 4,160 s/us for the whole transistor loop at tt, in the same
-CI run).
+The model runs about 3.7 million times faster than the transistor loop per simulated microsecond
+(0.00084 s/us in the model, 3,120 s/us for the whole transistor loop's 501 ns settling run at tt,
+in the same CI run).
 
 The lock transient and the ring's tuning curves at tt, from the `loop` and `ring` runs of the same CI
 run (schematic), drawn by `make plots`:
@@ -78,7 +78,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | `make loop` | builds the measurement programs and runs the typical closed loop (tt, 625 MHz, whole transistor loop), printing its figures |
 | `bash .ci/run` | installs what CI uses, builds everything and runs `make test`: the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and each bench's time |
 
-`make loop` takes about 35 to 45 minutes. It prints the loop's figures and then ends in
+`make loop` takes about 30 minutes. It prints the loop's figures and then ends in
 `Error 1`, because `signoff sim` exits non-zero while two rows of the `loop` bench
 (`model_phase_step` and `model_frequency_step`, the model against the transistor loop) get no
 figure: that comparison is not built yet. The lock, power and static error are printed above the
@@ -99,27 +99,30 @@ is listed on `signoff/pending`.
 ## CI time
 
 Measured by `.ci/run` in a clean clone on 8 cores, with `signoff run` using every core. The whole
-run took 4,744 s (79 minutes), of which the sign-off's spec check took 3,604 s and its faults
-1,058 s; build and unit tests take seconds. That is over the 45 minutes and the 300 CPU-minutes
-we aim at (the hard limit is 120 minutes).
+test run took 3,510 s (59 minutes), of which the sign-off's spec check took 2,605 s and its faults
+813 s; build and unit tests take under two minutes. The benches ran 16,398 CPU-seconds (273
+CPU-minutes), under the 300 we aim at, but the run is over the 45 minutes we aim at (the hard
+limit is 120).
 
 | bench | runs | summed run time | what bounds it |
 |---|---|---|---|
-| `loop` | 3 (tt, ss, ff) | 7,483 s | the 500 ns whole transistor loop, 35 to 45 minutes a corner |
-| `pfdcp` | 13 (five corners, eight mismatch samples at ss) | 3,057 s | the 25 ps and 1 ps sweeps, 200 to 330 s a run |
-| `model` | 3 | 1,970 s | its ring and whole-period detector decks; the model itself takes seconds |
-| `pfdperiod` | 5 | 1,758 s | two whole-period sweeps, HOLD, ICP table and compliance |
-| `ring` | 5 | 1,015 s | 64 bands, one control ramp each |
-| `stuck` | 5 | 916 s | stuck-high and stopped-low reference, ARM low |
-| `hold` | 3 | 309 s | false-HOLD sweep at 800 MHz and the pump stop at 500 MHz, ss |
-| `bias` | 2 | 148 s | IB_CP headroom at ss, hot and cold |
-| `logic`, `reset` | 1 each | 2 s | |
-| faults: `pfdcp`, `model`, `logic` | 5, 3, 1 | 1,045 s, 1,633 s, 2 s | the lag-compensation, filter-resistor and band-search faults |
+| `loop` | 3 (tt, ss, ff) | 5,602 s | the 501 ns whole transistor loop, 28 to 35 minutes a corner |
+| `pfdcp` | 13 (five corners, eight mismatch samples at ss) | 3,007 s | the 25 ps and 1 ps sweeps, 201 to 303 s a run |
+| `model` | 3 | 1,926 s | its ring and whole-period detector decks; the model itself takes seconds |
+| `pfdperiod` | 5 | 1,341 s | two whole-period sweeps, HOLD, ICP table and compliance |
+| `ring` | 5 | 1,179 s | 64 bands, one control ramp each |
+| `stuck` | 5 | 903 s | stuck-high and stopped-low reference, ARM low |
+| `hold` | 3 | 288 s | false-HOLD sweep at 800 MHz and the pump stop at 500 MHz, ss |
+| `bias` | 2 | 143 s | IB_CP headroom at ss, hot and cold |
+| `logic`, `reset` | 1 each | 3 s | |
+| faults: `pfdcp`, `model`, `logic` | 5, 3, 1 | 781 s, 1,223 s, 2 s | the lag-compensation, filter-resistor and band-search faults |
 
-In all the benches ran 19,338 CPU-seconds (322 CPU-minutes). signoff starts the benches in the
-order of the locked rows, so the loop runs begin after the ring and pfdcp runs (about 8 minutes
-in) and the faults only after the last loop run: the critical path is about 8 + 45 + 18 minutes.
-A later session on a two-core machine would need about three times as long.
+signoff starts the benches in the order of the locked rows, so the loop runs begin after the
+ring and pfdcp runs (about 8 minutes in) and the faults only after the last loop run: the
+critical path is about 8 + 35 + 14 minutes. Each fault runs its bench on two cores, so the
+filter-resistor fault's three model runs take two rounds. About half of the loop's transistors
+are in the edge-spacing detector, whose clock inverters and flip-flops keep switching while it is
+held in reset. A later session on a two-core machine would need about two and a half hours.
 
 ## Tree
 
