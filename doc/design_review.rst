@@ -349,12 +349,11 @@ Findings raised while building the logic and the model
        will judge it.
    * - M7
      - CI took 59 minutes on 8 cores: the three transistor loop runs (28 to 35 minutes each)
-       start about 8 minutes in and the faults only after them, 14 minutes more. About half of
-       the loop's transistors are in the edge-spacing detector, whose clock inverters and
-       flip-flops keep switching while it is held in reset.
+       start about 8 minutes in and the faults only after them, 14 minutes more.
      - medium
      - Device bypass, only the figures' vectors kept and runs sized in reference cycles cut the
-       loop from 35 to 45 minutes to 28 to 35. A detector whose input clocks stop while it is off
-       after trim would cut the loop further (and qed's power); not built.
+       loop from 35 to 45 minutes to 28 to 35. A coarser step or looser tolerances moved the
+       static error; qed held static saves only 3% (first 40 ns at tt, scratch run). Not yet
+       chosen.
      - ``.ci/run``'s time table.
      - Open.

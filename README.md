@@ -120,9 +120,10 @@ limit is 120).
 signoff starts the benches in the order of the locked rows, so the loop runs begin after the
 ring and pfdcp runs (about 8 minutes in) and the faults only after the last loop run: the
 critical path is about 8 + 35 + 14 minutes. Each fault runs its bench on two cores, so the
-filter-resistor fault's three model runs take two rounds. About half of the loop's transistors
-are in the edge-spacing detector, whose clock inverters and flip-flops keep switching while it is
-held in reset. A later session on a two-core machine would need about two and a half hours.
+filter-resistor fault's three model runs take two rounds. The loop's cost is its time points (the
+20 ps step and the edges) over about 1,600 transistors: the first 40 ns at tt took 105 s, and
+103 s with the edge-spacing detector's four inputs tied low (a scratch copy of the CI run's deck),
+so the detector's switching while it is held in reset costs little. A later session on a two-core machine would need about two and a half hours.
 
 ## Tree
 
