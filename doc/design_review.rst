@@ -357,3 +357,16 @@ Findings raised while building the logic and the model
        chosen.
      - ``.ci/run``'s time table.
      - Open.
+   * - M8
+     - The ring table reads the frequency on a control ramp. With the shifted footer the loop at
+       tt settles at VCTRL 0.826 V where the table puts 625 MHz at 0.874 V (CI run of dedcd7f;
+       9 mV apart before the change), so the settling run starts about 1% off in frequency and
+       its phase error takes about 200 ns to creep from -200 ps to zero (``doc/lock_tt.png``).
+       The model reads the same table. A lag of the follower's output behind the ramp is the
+       likely cause; not run apart.
+     - medium
+     - Not yet chosen: the table from held control voltages, or a slower ramp, would give the
+       loop bench an exact preset and a shorter settling run, and the model the transistors'
+       lock point.
+     - ``loop`` bench (``preset_vctrl_v`` against the settled VCTRL); ``ring`` bench.
+     - Open.
