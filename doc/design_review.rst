@@ -362,8 +362,9 @@ Findings raised while building the logic and the model
        tt settles at VCTRL 0.826 V where the table puts 625 MHz at 0.874 V (CI run of dedcd7f;
        9 mV apart before the change), so the settling run starts about 1% off in frequency and
        its phase error takes about 200 ns to creep from -200 ps to zero (``doc/lock_tt.png``).
-       The model reads the same table. A lag of the follower's output behind the ramp is the
-       likely cause; not run apart.
+       The model reads the same table. The ring deck's circuit with VCTRL held (band 42, tt,
+       scratch runs) gives 625.3 MHz at 0.826 V and 632.8 MHz at 0.874 V, so the table reads
+       1.2% low there, most likely because the follower's output lags the ramp.
      - medium
      - Not yet chosen: the table from held control voltages, or a slower ramp, would give the
        loop bench an exact preset and a shorter settling run, and the model the transistors'
