@@ -59,7 +59,7 @@ Cload_cmp cmp_out 0 5f
 Cload_hold hold 0 5f
 
 * Bypass skips a device whose terminal voltages moved less than the tolerances since its last
-* evaluation; most of the edge-spacing detector is static in this bench.
+* evaluation; it shortens the operating point most, the transient by about a fifth.
 .options klu bypass=1
 .tran {step_ps*1p} {tstop_ns*1n}
 .control
