@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# The closed-loop bench: the corner's ring table, the preset band and control voltage, a free run
-# that finds the feedback phase, then the whole transistor loop from a quarter-period error.
+# The closed-loop bench: the preset band and control voltage from the ring with VCTRL held, a
+# free run that retunes the preset and finds the feedback phase, then the whole transistor loop
+# from a quarter-period error.
 # Only figures go to standard output; each simulation keeps its own log in the run folder.
 set -euo pipefail
 
@@ -38,16 +39,22 @@ deck() {  # body title [preset]
     sed 1d "$1"
 }
 
-# RING TABLE AND PRESET
-# The band that the search would choose at VPRESET, and the control voltage where it gives fref
-deck "$root/benches/ring.sp" "ring table" > ring_run.sp
-simulate ring_run.sp ring_run.log
-vpreset=$(awk 'NR == 2 {print $1}' ring_preset.txt)
-[ -n "$vpreset" ] || { echo "closed_loop.sh: ring_preset.txt holds no preset voltage" >&2; exit 1; }
-"$figures" preset ring_table.txt "$vpreset" "$fref" > preset.txt
+# PRESET
+# The band that the search would choose at VPRESET and the control voltage where it gives fref,
+# from the ring deck's circuit with VCTRL held
+{
+    echo "* loop preset at ${SIGNOFF_CORNER:-?}"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    sed -n '2,/^\.control/p' "$root/benches/ring.sp" | sed '$d'
+    echo ".csparam fref=$fref"
+    cat "$root/benches/preset.ctl"
+} > preset_run.sp
+simulate preset_run.sp preset_run.log
 band=$(awk '$1 == "band" {print $2}' preset.txt)
 vctrl=$(awk '$1 == "vctrl" {printf "%.4f", $2}' preset.txt)
-[ -n "$band" ] && [ -n "$vctrl" ] || { echo "closed_loop.sh: preset.txt holds no band or control voltage" >&2; exit 1; }
+gain=$(awk '$1 == "gain" {print $2}' preset.txt)
+[ -n "$band" ] && [ -n "$vctrl" ] && [ -n "$gain" ] || { echo "closed_loop.sh: preset.txt holds no band, control voltage or gain" >&2; exit 1; }
 
 write_preset() {  # ref_delay freeze_ns tstop_ns
     {
@@ -57,12 +64,19 @@ write_preset() {  # ref_delay freeze_ns tstop_ns
     } > preset.spice
 }
 
-# FREE RUN: the feedback phase with the pump frozen
+# FREE RUN: the loop's own frequency at the preset and the feedback phase, pump frozen
+# The filter holds VCTRL a few mV off where the preset deck's source held it, so the preset is
+# retuned by the band's gain. That moves the feedback phase at the freeze by a few ps, and
+# start_err_ps gives the error that the loop starts from.
 write_preset 0 100000 "$free_ns"
 deck "$root/benches/loop.sp" "closed loop" preset.spice > loop_run.sp
 simulate loop_run.sp start_run.log
+"$figures" retune "$gain" "$vctrl" loop_wave.txt "$fref" "$vdd" "${freeze_ns}e-9" > retune.txt
 "$figures" start loop_wave.txt "$fref" "$vdd" "${freeze_ns}e-9" > start.txt
+held_vctrl=$vctrl
+vctrl=$(awk '$1 == "vctrl" {printf "%.4f", $2}' retune.txt)
 ref_delay=$(awk '$1 == "ref_delay" {print $2}' start.txt)
+[ -n "$vctrl" ] && [ -n "$ref_delay" ] || { echo "closed_loop.sh: no retuned control voltage or reference delay" >&2; exit 1; }
 
 # CLOSED LOOP from a quarter-period error
 write_preset "$ref_delay" "$freeze_ns" "$tstop_ns"
@@ -70,3 +84,4 @@ simulate loop_run.sp loop_run.log
 "$figures" lock loop_wave.txt "$fref" "$vdd" "${freeze_ns}e-9"
 echo "preset_band = $band"
 echo "preset_vctrl_v = $vctrl"
+echo "held_vctrl_v = $held_vctrl"

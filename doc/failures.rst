@@ -250,8 +250,9 @@ Benches
   13 s instead of 73 s and the transient a fifth less time at the same count of iterations (40 ns
   of the ff loop), and only the four vectors that the figures read are kept. A preset deck that
   ran the logic's search and two bands' ramps on the ring alone gave the table's band and VCTRL
-  within 1 mV in about a minute less than the whole table, but repeated most of the ring deck, so
-  the bench still reads the preset from the ring deck's table.
+  within 1 mV in about a minute less than the whole table, but repeated most of the ring deck.
+  The preset deck that replaced the table (below) appends its own control block to the ring
+  deck's circuit instead.
 - With bypass the operating point lands on other states of the latches at ss (the detector's
   direction and reference-watch flip-flops) and at ff (the keepers of the output gates and of the
   edge-spacing detector, which the plain operating point left near 0.34 V). They are clocked in
@@ -269,7 +270,22 @@ Benches
   ss, doubled hold_pp (0.69 to 1.48 ps at tt, 2.7 to about 5 ps at ss), because the phase error
   creeps by 1 to 2.5 ps for about 150 ns after lock. The window starts 208 cycles after the
   freeze, where it stood before.
-- Open: the ring table's ramp reads the frequency 0.6 to 2.3 MHz below the ring held at the same
-  VCTRL (band 42 at 0.85 and 0.95 V, tt), so the table gives 625 MHz at 0.883 V where the held
-  ring gives it at 0.876 V, and the closed loop settles at 0.874 V. The loop bench presets VCTRL
-  as the table does.
+- The ring table's ramp reads the frequency 0.6 to 2.3 MHz below the ring held at the same VCTRL
+  (band 42 at 0.85 and 0.95 V, tt). With the shifted footer the loop bench's preset from the table
+  started the loop about 1% fast (0.874 V against 0.826 V in lock at tt), and the phase error
+  took about 200 ns to creep from -200 ps to its final value. The bench no longer reads the table.
+  Its preset deck holds VCTRL on the ring deck's circuit, halves the band codes at VPRESET as the
+  search does and keeps the nearer code either side of 625 MHz, then takes secant steps in VCTRL
+  until the band is within 0.02% of 625 MHz: 17 s at tt against about 4 minutes for the whole
+  table. At ss it picks band 55 where the table picked 56. The filter holds VCTRL a few mV from
+  where the deck's source held it (the free run gave 626.2 MHz at tt, 626.0 at ss and 624.7 at
+  ff), so the free run's frequency retunes the preset by the band's gain. Lock came 27 ns (tt)
+  and 25 ns (ss) sooner and hold_pp fell to 1.00 (tt) and 2.40 ps (ss) (``signoff sim`` runs at
+  tt, ss and ff). The model still reads the table (design review M8).
+- A settling run that also did the free run's work (the reference held low for 8 ns, the run
+  stopped there, the reference's phase set from the last two feedback edges, the run resumed)
+  saved the free run's own operating point, but it settled to another static error: -13.1 ps at
+  tt against -8.0 ps from the same preset with the reference present from the start, with VCTRL
+  the same in lock (0.8264 V). The detector keeps some state from a spell without the
+  reference. The bench keeps the separate free run, with the reference running as in the chip's
+  own start (design review M9).

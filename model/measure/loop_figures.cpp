@@ -1,4 +1,4 @@
-// loop_figures preset RING_TABLE VPRESET_V FREF_HZ -> band and control voltage for the preset
+// loop_figures retune GAIN_HZ_PER_V VCTRL_V WAVE FREF_HZ VDD AFTER_S -> control voltage that gives fref
 // loop_figures start WAVE FREF_HZ VDD AFTER_S      -> reference delay for a quarter-period error
 // loop_figures lock WAVE FREF_HZ VDD START_S       -> the loop bench's figures
 #include <cstdio>
@@ -20,9 +20,14 @@ double number(const char* text) {
 
 int run(int argc, char** argv) {
     const std::string mode = argc > 1 ? argv[1] : "";
-    if (mode == "preset" && argc == 5) {
-        const Preset preset = choose_preset(read_ring_table(argv[2]), number(argv[3]), number(argv[4]));
-        std::printf("band %d\nvctrl %.4f\n", preset.band, preset.vctrl);
+    if (mode == "retune" && argc == 8) {
+        const double gain = number(argv[2]);
+        const double vctrl = number(argv[3]);
+        const Table wave = read_table(argv[4]);
+        const double fref = number(argv[5]);
+        const auto fb = crossings(wave.column("time"), wave.column("v(xdut.fb)"), 0.5 * number(argv[6]), true);
+        const double measured = mean_frequency_hz(fb, number(argv[7]));
+        std::printf("free_hz %.6e\nvctrl %.4f\n", measured, retuned_control(gain, vctrl, measured, fref));
         return 0;
     }
     if ((mode == "start" || mode == "lock") && argc == 6) {
@@ -50,7 +55,7 @@ int run(int argc, char** argv) {
             std::fprintf(stderr, "loop_figures: the phase error never settled within 10 ps of its final mean\n");
         return 0;
     }
-    std::fprintf(stderr, "usage: loop_figures preset TABLE VPRESET FREF | start WAVE FREF VDD AFTER | lock WAVE FREF VDD START\n");
+    std::fprintf(stderr, "usage: loop_figures retune GAIN VCTRL WAVE FREF VDD AFTER | start WAVE FREF VDD AFTER | lock WAVE FREF VDD START\n");
     return 2;
 }
 

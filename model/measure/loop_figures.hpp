@@ -1,4 +1,4 @@
-// Closed-loop figures: preset band and control voltage, start phase, and lock from the detector's edges.
+// Closed-loop figures: the preset's retune, start phase, and lock from the detector's edges.
 #pragma once
 
 #include <algorithm>
@@ -7,27 +7,28 @@
 #include <stdexcept>
 #include <vector>
 
-#include "ring_table.hpp"
 #include "waveform.hpp"
 
 namespace chequad {
 
-// PRESET FROM THE RING'S TABLE
+// RETUNE FROM THE FREE RUN
+// The preset deck holds VCTRL through a stiff source; in the loop the filter holds it, and the
+// ring's start moves it by a few mV. The free run, with the pump frozen, gives the loop's own
+// frequency at the preset, and one step along the band's gain puts the preset on the reference.
 
-struct Preset {
-    int band;
-    double vctrl;
-};
+inline double mean_frequency_hz(const std::vector<double>& edges, double after) {
+    std::vector<double> late;
+    for (double t : edges)
+        if (t > after) late.push_back(t);
+    if (late.size() < 3) throw std::runtime_error("fewer than two feedback periods after the start");
+    return double(late.size() - 1) / (late.back() - late.front());
+}
 
-// The band search holds VCTRL at VPRESET and ends on the band whose frequency there lies nearest
-// the reference; the loop then settles where that band gives the reference.
-inline Preset choose_preset(const RingTable& ring, double vpreset, double fref_hz) {
-    if (ring.bands() == 0) throw std::runtime_error("empty ring table");
-    int best = 0;
-    for (int code = 1; code < int(ring.bands()); ++code)
-        if (std::fabs(ring.frequency_hz(code, vpreset) - fref_hz) < std::fabs(ring.frequency_hz(best, vpreset) - fref_hz))
-            best = code;
-    return {best, ring.control_for(best, fref_hz)};
+inline double retuned_control(double gain_hz_per_v, double vctrl, double f_measured_hz, double fref_hz) {
+    if (!(gain_hz_per_v > 0)) throw std::runtime_error("the band's gain is not positive");
+    const double step = (fref_hz - f_measured_hz) / gain_hz_per_v;
+    if (std::fabs(step) > 0.05) throw std::runtime_error("the free run is more than 50 mV of control off the preset");
+    return vctrl + step;
 }
 
 // PHASE ERROR AT THE DETECTOR

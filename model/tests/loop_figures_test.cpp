@@ -1,5 +1,4 @@
 #include <cmath>
-#include <sstream>
 
 #include "../measure/loop_figures.hpp"
 #include "check.hpp"
@@ -19,32 +18,22 @@ std::vector<double> edges(double first, double period, int count, double (*offse
 int main() {
     const double period = 1.6e-9;
 
-    // PRESET: the band nearest the reference at VPRESET wins, then its control voltage for it.
-    // Bands 10 to 12 rise 100 MHz/V; at 0.85 V they give 600, 630 and 660 MHz.
-    std::istringstream table_text(
-        "band vctrl_v f_hz\n"
-        "10 0.45 560e6\n10 0.85 600e6\n10 1.25 640e6\n"
-        "11 0.45 590e6\n11 0.85 630e6\n11 1.25 670e6\n"
-        "12 0.45 620e6\n12 0.85 660e6\n12 1.25 700e6\n");
-    std::istringstream shifted_text(
-        "band vctrl_v f_hz\n"
-        "0 0.45 560e6\n0 0.85 600e6\n0 1.25 640e6\n"
-        "1 0.45 590e6\n1 0.85 630e6\n1 1.25 670e6\n"
-        "2 0.45 620e6\n2 0.85 660e6\n2 1.25 700e6\n");
-    CHECK(check::throws([&] { ring_table(parse_table(table_text, "table"), "table"); }));
-    const RingTable ring = ring_table(parse_table(shifted_text, "table"), "table");
-    Preset preset = choose_preset(ring, 0.85, 625e6);
-    CHECK(preset.band == 1);
-    CHECK_NEAR(preset.vctrl, 0.85 - 0.05, 1e-9);
-    // Judged at VPRESET, not mid control: at 1.05 V the bands give 620, 650 and 680 MHz
-    CHECK(choose_preset(ring, 1.05, 625e6).band == 0);
-    CHECK(choose_preset(ring, 1.05, 645e6).band == 1);
-    CHECK(choose_preset(ring, 0.85, 655e6).band == 2);
-    CHECK_NEAR(choose_preset(ring, 0.85, 655e6).vctrl, 0.85 - 0.05, 1e-9);
-    CHECK_NEAR(choose_preset(ring, 0.85, 605e6).vctrl, 0.85 + 0.05, 1e-9);
-    // A reference that the chosen band never reaches has no control voltage
-    CHECK(check::throws([&] { choose_preset(ring, 0.85, 900e6); }));
-    CHECK(check::throws([&] { choose_preset(ring, 1.3, 625e6); }));
+    // RETUNE: at 100 MHz/V, a free run at 0.80 V that gives 628 MHz moves the preset down by
+    // 30 mV, and one at 622 MHz up by as much.
+    const auto fast = edges(0.5e-9, 1.0 / 628e6, 12);
+    const auto slow = edges(0.5e-9, 1.0 / 622e6, 12);
+    CHECK_NEAR(mean_frequency_hz(fast, 4e-9), 628e6, 1e3);
+    CHECK_NEAR(retuned_control(100e6, 0.80, mean_frequency_hz(fast, 4e-9), 625e6), 0.77, 1e-5);
+    CHECK_NEAR(retuned_control(100e6, 0.80, mean_frequency_hz(slow, 4e-9), 625e6), 0.83, 1e-5);
+    // Only edges after the start count: a slow first period is left out
+    auto late_start = fast;
+    late_start[0] -= 0.3e-9;
+    CHECK_NEAR(mean_frequency_hz(late_start, 1e-9), 628e6, 1e3);
+    CHECK(check::throws([&] { mean_frequency_hz(fast, 20e-9); }));
+    // A gain that is not positive, or a free run far off the preset, fails
+    CHECK(check::throws([&] { retuned_control(0, 0.80, 628e6, 625e6); }));
+    CHECK(check::throws([&] { retuned_control(-100e6, 0.80, 628e6, 625e6); }));
+    CHECK(check::throws([&] { retuned_control(100e6, 0.80, 680e6, 625e6); }));
 
     // PHASE ERROR: a lag is positive, a lead negative
     const auto ref = edges(1e-9, period, 300);
