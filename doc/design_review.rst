@@ -360,14 +360,26 @@ Findings raised while building the logic and the model
    * - M8
      - The ring table reads the frequency on a control ramp. With the shifted footer the loop at
        tt settles at VCTRL 0.826 V where the table puts 625 MHz at 0.874 V (CI run of dedcd7f;
-       9 mV apart before the change), so the settling run starts about 1% off in frequency and
-       its phase error takes about 200 ns to creep from -200 ps to zero (``doc/lock_tt.png``).
-       The model reads the same table. The ring deck's circuit with VCTRL held (band 42, tt,
-       scratch runs) gives 625.3 MHz at 0.826 V and 632.8 MHz at 0.874 V, so the table reads
-       1.2% low there, most likely because the follower's output lags the ramp.
+       9 mV apart before the change), so the settling run started about 1% off in frequency and
+       its phase error took about 200 ns to creep from -200 ps to zero. The model reads the same
+       table. The ring deck's circuit with VCTRL held (band 42, tt) gives 625.0 MHz at 0.834 V
+       (the loop bench's preset deck), so the table reads about 1.2% low there, most likely
+       because the follower's output lags the ramp.
      - medium
-     - Not yet chosen: the table from held control voltages, or a slower ramp, would give the
-       loop bench an exact preset and a shorter settling run, and the model the transistors'
-       lock point.
-     - ``loop`` bench (``preset_vctrl_v`` against the settled VCTRL); ``ring`` bench.
+     - The loop bench takes its preset from the ring deck's circuit with VCTRL held (search at
+       VPRESET, then secant steps to 0.02%) and retunes it by the free run's frequency. The
+       table, and so the model, is not changed yet.
+     - ``loop`` bench (``preset_vctrl_v`` against the settled VCTRL, ``held_vctrl_v``).
+     - Fixed for the loop bench (lock 185, 240 and 165 ns at tt, ss and ff against 212, 265 and
+       194; ``signoff sim`` runs); open for the model's table.
+   * - M9
+     - The loop's static phase error depends on what the detector saw before the pump was
+       enabled: 8.2 ps at tt with the reference running through the 8 ns freeze, 13.2 ps when
+       the reference was held low for those 8 ns (a scratch variant of the loop bench, same
+       preset, VCTRL 0.8264 V in lock in both). The detector keeps a state from a spell without
+       the reference, and its pump then balances at another phase.
+     - medium
+     - Not yet chosen. The latch that holds the state is not yet found (the pulse watch's
+       counters and the direction flip-flop are the suspects); pfd_cp is to be drawn next.
+     - ``loop`` bench (``static_err_ps``); a loop start after a missing reference in a bench.
      - Open.

@@ -284,8 +284,8 @@ Benches
   tt, ss and ff). The model still reads the table (design review M8).
 - A settling run that also did the free run's work (the reference held low for 8 ns, the run
   stopped there, the reference's phase set from the last two feedback edges, the run resumed)
-  saved the free run's own operating point, but it settled to another static error: -13.1 ps at
-  tt against -8.0 ps from the same preset with the reference present from the start, with VCTRL
+  saved the free run's own operating point, but it settled to another static error: 13.2 ps at
+  tt against 8.2 ps from the same preset with the reference present from the start, with VCTRL
   the same in lock (0.8264 V). The detector keeps some state from a spell without the
   reference. The bench keeps the separate free run, with the reference running as in the chip's
   own start (design review M9).
