@@ -61,6 +61,7 @@ let grid = 0.15 + 0.1 * vector(16)
 let grid_count = 16
 let sample_v = vector(256)
 let sample_f = vector(256)
+let slots = vector(256)
 let band_f = vector(16)
 let periods = vector(2)
 let periods[0] = 6n
@@ -142,10 +143,16 @@ while band lt 64
   end
 
   * one sample a cycle and phase: frequency, and VCTRL averaged over the cycle's two edges
+  * Only the steps with a crossing are visited: the k-th is the first step whose running count
+  * of crossings reaches k (the running mean times the step number, rounded).
+  let crossed = any gt 0
+  let running = floor(avg(crossed) * (vector(length(crossed)) + 1) + 0.5)
+  let crossings = running[last]
   let count = 0
-  let index = 0
-  while index le last
-    if any[index] gt 0 & t1[index] ge sample_from
+  let crossing = 1
+  while crossing le crossings
+    let index = floor(mean(running lt crossing) * length(running) + 0.5)
+    if t1[index] ge sample_from
       foreach phase p0 p90 p180 p270
         let flags = up_$phase
         let below = a0_$phase
@@ -164,31 +171,24 @@ while band lt 64
         end
       end
     end
-    let index = index + 1
+    let crossing = crossing + 1
   end
 
-  * nearest sample below and above each grid point
+  * nearest sample below and above each grid point, the first of equal ones as a scan would take
+  let valid = slots lt count
   let failures = 0
   let point = 0
   while point lt grid_count
-    let lower = -1
-    let upper = 9
-    let lower_f = 0
-    let upper_f = 0
-    let index = 0
-    while index lt count
-      if sample_v[index] le grid[point] & sample_v[index] gt lower
-        let lower = sample_v[index]
-        let lower_f = sample_f[index]
-      end
-      if sample_v[index] gt grid[point] & sample_v[index] lt upper
-        let upper = sample_v[index]
-        let upper_f = sample_f[index]
-      end
-      let index = index + 1
-    end
+    let below = valid * (sample_v le grid[point])
+    let above = valid * (sample_v gt grid[point])
+    let lower = vecmax(below * sample_v - (1 - below))
+    let upper = vecmin(above * sample_v + 9 * (1 - above))
     let band_f[point] = 0
     if lower gt 0 & upper lt 9
+      let at_lower = below * (sample_v eq lower)
+      let at_upper = above * (sample_v eq upper)
+      let lower_f = sample_f[vecmin(at_lower * slots + 256 * (1 - at_lower))]
+      let upper_f = sample_f[vecmin(at_upper * slots + 256 * (1 - at_upper))]
       let band_f[point] = lower_f + (upper_f - lower_f) * (grid[point] - lower) / (upper - lower)
     else
       let failures = failures + 1
