@@ -47,26 +47,25 @@ Cload225 p225 0 10f
 Cload270 p270 0 10f
 Cload315 p315 0 10f
 
+.csparam supply={vdd}
+
 .control
 set num_threads=1
 echo "name value" > model_blocks.txt
 
 * filter from the admittance at 1 kHz and 100 MHz, as in the filter deck
 * R C1 in series, C2 across: the low frequency gives C1 + C2; at 100 MHz R and C1 split.
+* Both frequencies come from one analysis (three points: ngspice gives one for two), so each
+* preset level costs one operating point.
 foreach preset_level 0 1
-  if $preset_level = 1
-    alter vpreset_ctl dc=$&v(vdd)
-  end
-  op
-  let supply = v(vdd)
-  alter vpreset_ctl dc=$preset_level*v(vdd)
-  ac lin 1 1k 1k
-  let c_total = -imag(i(vhold_a)) / (2*pi*1e3)
+  alter vpreset_ctl dc=$preset_level*supply
+  ac lin 3 1k 100meg
+  let current = i(vhold_a)
+  let c_total = -imag(current[0]) / (2*pi*1e3)
   set c_total = "$&c_total"
-  ac lin 1 100meg 100meg
   let w_high = 2*pi*1e8
-  let g_high = -real(i(vhold_a))
-  let b_high = -imag(i(vhold_a))
+  let g_high = -real(current[2])
+  let b_high = -imag(current[2])
   let x1 = 1/(w_high*($c_total - b_high/w_high))
   let r_ohm = (1 + (x1*g_high)^2)/g_high
   let c2 = (b_high - x1/(r_ohm^2 + x1^2)) / w_high
@@ -91,7 +90,7 @@ echo "search_r_ohm $&search_r" >> model_blocks.txt
 * held node, ring running and in standby
 let leak_hold = i(vhold_d)
 echo "leak_hold_a $&leak_hold" >> model_blocks.txt
-alter vstby dc=$&v(vdd)
+alter vstby dc=$&supply
 op
 let leak_standby = i(vhold_d)
 echo "leak_standby_a $&leak_standby" >> model_blocks.txt
