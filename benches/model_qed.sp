@@ -41,6 +41,7 @@ Rclk clk_src clk 1k
 Xcmp clk outp outn decision vdet 0 cmp
 
 .options method=trap
+.save v(xqed.side_a) v(xqed.side_b) v(outp) v(outn)    ; what the measures read
 .control
 set num_threads=1
 setplot const

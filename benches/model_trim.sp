@@ -28,6 +28,7 @@ Xbuf_63 in_63 high high high high high high out_63 vdd 0 outbuf
 Cload_63 out_63 0 100f
 
 .options method=trap reltol=1e-4
+.save v(vdd) v(ck) v(out_0) v(out_63)    ; what the measures read
 .control
 set num_threads=1
 tran 5p 8n
