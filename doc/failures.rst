@@ -273,3 +273,25 @@ Benches
   VCTRL (band 42 at 0.85 and 0.95 V, tt), so the table gives 625 MHz at 0.883 V where the held
   ring gives it at 0.876 V, and the closed loop settles at 0.874 V. The loop bench presets VCTRL
   as the table does.
+- The model bench took 455 s at tt and 508 s at ff (one run each, with three to five other
+  simulations on the machine): the pfdperiod deck 224 and 243 s, the ring deck 153 and 153 s,
+  the qed deck 55 and 72 s, the blocks deck 10 and 24 s, the model 11 and 13 s. The ring deck's
+  control loops visited every time step of each band's run and scanned every sample for each grid
+  point, about 0.4 s a band (tt). They now visit only the steps with a crossing and take each grid
+  point's neighbours from vector operations, about 0.08 s a band. The blocks deck solved eight
+  operating points, one for each of its two frequencies and one more at each preset level only to
+  read VDD, about 4 s each at ff. It now solves four, with both frequencies from one AC analysis
+  of three points, because ``ac lin 2`` gives one point. Both decks write the same files at tt, ss
+  and ff, so the model's parameters are unchanged.
+- Open: the bench still takes about 7 minutes, because the pfdperiod deck's whole-period sweep
+  (about 200 s at tt) stays as it is. Its charges move by a few tenths of a fC with any change of
+  its time grid. The same deck started at -150 ps instead of -800 ps gave charges up to 0.44 fC
+  apart at -100 to 150 ps (tt, scratch run), and those eight charges in the tables moved the
+  model's bandwidth at tt from 13.64 to 14.37 MHz. With ngspice's device bypass the sweep took 111
+  instead of 199 s, but its charges moved by up to 0.6 fC and the model's bandwidth at tt to
+  12.81 MHz, a quarter of its margin. On the qed deck bypass saved a fifth and left the
+  model's figures in place at tt and ff, but moved the ripple by 5% (0.71 to 0.68 mV at tt), close
+  to bypass's own voltage tolerance. On the ring deck it gained nothing that stood out from the
+  machine's load and moved the ring bench's figures in their fourth to sixth digit. None of the
+  three uses it. Note that ``option bypass=1`` in a control block does nothing; only the
+  ``.options`` card turns it on.
