@@ -282,7 +282,11 @@ Benches
   operating points, one for each of its two frequencies and one more at each preset level only to
   read VDD, about 4 s each at ff. It now solves four, with both frequencies from one AC analysis
   of three points, because ``ac lin 2`` gives one point. Both decks write the same files at tt, ss
-  and ff, so the model's parameters are unchanged.
+  and ff, so the model's parameters are unchanged. Run side by side with the former decks, with
+  four to six other simulations on the machine, the ring bench took 168 against 187 s at tt,
+  157 against 168 s at fs and 143 against 155 s at sf, with the same figures. In two such runs
+  at tt the model bench took 501 against 523 s (ring deck 149 against 162 s) and 549 against
+  556 s, where the unchanged pfdperiod deck alone took 254 and 235 s.
 - Open: the bench still takes about 7 minutes, because the pfdperiod deck's whole-period sweep
   (about 200 s at tt) stays as it is. Its charges move by a few tenths of a fC with any change of
   its time grid. The same deck started at -150 ps instead of -800 ps gave charges up to 0.44 fC
