@@ -273,20 +273,22 @@ Benches
   VCTRL (band 42 at 0.85 and 0.95 V, tt), so the table gives 625 MHz at 0.883 V where the held
   ring gives it at 0.876 V, and the closed loop settles at 0.874 V. The loop bench presets VCTRL
   as the table does.
-- The model bench took 455 s at tt and 508 s at ff (one run each, with three to five other
-  simulations on the machine): the pfdperiod deck 224 and 243 s, the ring deck 153 and 153 s,
-  the qed deck 55 and 72 s, the blocks deck 10 and 24 s, the model 11 and 13 s. The ring deck's
-  control loops visited every time step of each band's run and scanned every sample for each grid
-  point, about 0.4 s a band (tt). They now visit only the steps with a crossing and take each grid
-  point's neighbours from vector operations, about 0.08 s a band. The blocks deck solved eight
-  operating points, one for each of its two frequencies and one more at each preset level only to
-  read VDD, about 4 s each at ff. It now solves four, with both frequencies from one AC analysis
-  of three points, because ``ac lin 2`` gives one point. Both decks write the same files at tt, ss
-  and ff, so the model's parameters are unchanged. Run side by side with the former decks, with
-  four to six other simulations on the machine, the ring bench took 168 against 187 s at tt,
-  157 against 168 s at fs and 143 against 155 s at sf, with the same figures. In two such runs
-  at tt the model bench took 501 against 523 s (ring deck 149 against 162 s) and 549 against
-  556 s, where the unchanged pfdperiod deck alone took 254 and 235 s.
+- The model bench took 455 s at tt (one run, with three to five other simulations on the
+  machine): the pfdperiod deck 224 s, the ring deck 153 s, the qed deck 55 s, the blocks deck
+  10 s and the model 11 s. At ff the ring deck took 153 s, the pfdperiod deck 243 s, the qed deck
+  72 s and the blocks deck 40 s (a scratch copy). The ring deck's control loops visited every
+  time step of each band's run and scanned every sample for each grid point, about 0.4 s a band
+  (tt). They now visit only the steps with a crossing and take each grid point's neighbours from
+  vector operations, about 0.08 s a band. The blocks deck solved eight operating points, one for
+  each of its two frequencies and one more at each preset level only to read VDD, about 4 s each
+  at ff. It now solves four, with both frequencies from one AC analysis of three points, because
+  ``ac lin 2`` gives one point: 22 s at ff. The qed and trim decks keep only the vectors their
+  measures read (qed 54 against 56 s at tt, side by side). All four decks write the same files at
+  tt, ss and ff, so the model's parameters are unchanged. Run side by side with the former decks,
+  with four to six other simulations on the machine, the ring bench took 168 against 187 s at tt,
+  157 against 168 s at fs and 143 against 155 s at sf, with the same figures. In two such runs at
+  tt the model bench took 501 against 523 s (ring deck 149 against 162 s) and 549 against 556 s,
+  where the unchanged pfdperiod deck alone took 254 and 235 s.
 - Open: the bench still takes about 7 minutes, because the pfdperiod deck's whole-period sweep
   (about 200 s at tt) stays as it is. Its charges move by a few tenths of a fC with any change of
   its time grid. The same deck started at -150 ps instead of -800 ps gave charges up to 0.44 fC
