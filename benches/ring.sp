@@ -174,7 +174,7 @@ while band lt 64
     let crossing = crossing + 1
   end
 
-  * nearest sample below and above each grid point, the first of equal ones as a scan would take
+  * nearest sample below and above each grid point, the first of equal samples
   let valid = slots lt count
   let failures = 0
   let point = 0
