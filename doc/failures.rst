@@ -290,14 +290,16 @@ Benches
   tt the model bench took 501 against 523 s (ring deck 149 against 162 s) and 549 against 556 s,
   where the unchanged pfdperiod deck alone took 254 and 235 s.
 - Open: the bench still takes about 7 minutes, because the pfdperiod deck's whole-period sweep
-  (about 200 s at tt) stays as it is. Its charges move by a few tenths of a fC with any change of
-  its time grid. The same deck started at -150 ps instead of -800 ps gave charges up to 0.44 fC
-  apart at -100 to 150 ps (tt, scratch run), and those eight charges in the tables moved the
-  model's bandwidth at tt from 13.64 to 14.37 MHz. With ngspice's device bypass the sweep took 111
-  instead of 199 s, but its charges moved by up to 0.6 fC and the model's bandwidth at tt to
-  12.81 MHz, a quarter of its margin. On the qed deck bypass saved a fifth and left the
-  model's figures in place at tt and ff, but moved the ripple by 5% (0.71 to 0.68 mV at tt), close
-  to bypass's own voltage tolerance. On the ring deck it gained nothing that stood out from the
-  machine's load and moved the ring bench's figures in their fourth to sixth digit. None of the
-  three uses it. Note that ``option bypass=1`` in a control block does nothing; only the
-  ``.options`` card turns it on.
+  (about 200 s at tt) stays as it is. Its charges near the lock point move with what the sweep
+  ran before them and with the solver's settings, and the model's bandwidth moves with them.
+  Copies of the deck with eight phases from -150 ps (scratch runs) gave charges up to 0.44 fC
+  (tt), 1.06 fC (ss) and 0.29 fC (ff) away from the whole sweep after two lead cycles, and still
+  0.29 fC (tt) and 0.90 fC (ss) after forty. With the two-cycle charges in the tables the model
+  gave 14.37 against 13.64 MHz at tt, 22.85 against 25.94 MHz (highest) at ss and 25.94 against
+  24.34 MHz (highest) at ff. With ngspice's device bypass the sweep took 111 instead of 199 s,
+  but its charges moved by up to 0.6 fC and the model's bandwidth at tt to 12.81 MHz, a quarter
+  of its margin. On the qed deck bypass saved a fifth and left the model's figures in place at tt
+  and ff, but moved the ripple by 5% (0.71 to 0.68 mV at tt), close to bypass's own voltage
+  tolerance. On the ring deck it gained nothing that stood out from the machine's load and moved
+  the ring bench's figures in their fourth to sixth digit. None of the three uses it. Note that
+  ``option bypass=1`` in a control block does nothing; only the ``.options`` card turns it on.
