@@ -298,8 +298,11 @@ Benches
   gave 14.37 against 13.64 MHz at tt, 22.85 against 25.94 MHz (highest) at ss and 25.94 against
   24.34 MHz (highest) at ff. With ngspice's device bypass the sweep took 111 instead of 199 s,
   but its charges moved by up to 0.6 fC and the model's bandwidth at tt to 12.81 MHz, a quarter
-  of its margin. On the qed deck bypass saved a fifth and left the model's figures in place at tt
-  and ff, but moved the ripple by 5% (0.71 to 0.68 mV at tt), close to bypass's own voltage
-  tolerance. On the ring deck it gained nothing that stood out from the machine's load and moved
-  the ring bench's figures in their fourth to sixth digit. None of the three uses it. Note that
-  ``option bypass=1`` in a control block does nothing; only the ``.options`` card turns it on.
+  of its margin. With bypass in every deck (a scratch copy of the bench) the bench still took
+  481 s at tt and 441 s at ss, with six to seven other simulations on the machine, and the model
+  gave 12.82 MHz at tt and 14.27 MHz (lowest, from 14.92) at ss. On the qed deck bypass saved a
+  fifth and left the model's figures in place at tt and ff, but moved the ripple by 5% (0.71 to
+  0.68 mV at tt), close to bypass's own voltage tolerance. On the ring deck it gained nothing that
+  stood out from the machine's load and moved the ring bench's figures in their fourth to sixth
+  digit. None of the decks uses it. Note that ``option bypass=1`` in a control block does
+  nothing; only the ``.options`` card turns it on.
