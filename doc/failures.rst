@@ -289,3 +289,36 @@ Benches
   the same in lock (0.8264 V). The detector keeps some state from a spell without the
   reference. The bench keeps the separate free run, with the reference running as in the chip's
   own start (design review M9).
+- The model bench took 455 s at tt (one run, with three to five other simulations on the
+  machine): the pfdperiod deck 224 s, the ring deck 153 s, the qed deck 55 s, the blocks deck
+  10 s and the model 11 s. At ff the ring deck took 153 s, the pfdperiod deck 243 s, the qed deck
+  72 s and the blocks deck 40 s (a scratch copy). The ring deck's control loops visited every
+  time step of each band's run and scanned every sample for each grid point, about 0.4 s a band
+  (tt). They now visit only the steps with a crossing and take each grid point's neighbours from
+  vector operations, about 0.08 s a band. The blocks deck solved eight operating points, one for
+  each of its two frequencies and one more at each preset level only to read VDD, about 4 s each
+  at ff. It now solves four, with both frequencies from one AC analysis of three points, because
+  ``ac lin 2`` gives one point: 22 s at ff. The qed and trim decks keep only the vectors their
+  measures read (qed 54 against 56 s at tt, side by side). All four decks write the same files at
+  tt, ss and ff, so the model's parameters are unchanged. Run side by side with the former decks,
+  with four to six other simulations on the machine, the ring bench took 168 against 187 s at tt,
+  157 against 168 s at fs and 143 against 155 s at sf, with the same figures. In two such runs at
+  tt the model bench took 501 against 523 s (ring deck 149 against 162 s) and 549 against 556 s,
+  where the unchanged pfdperiod deck alone took 254 and 235 s.
+- Open: the bench still takes about 7 minutes, because the pfdperiod deck's whole-period sweep
+  (about 200 s at tt) stays as it is. Its charges near the lock point move with what the sweep
+  ran before them and with the solver's settings, and the model's bandwidth moves with them.
+  Copies of the deck with eight phases from -150 ps (scratch runs) gave charges up to 0.44 fC
+  (tt), 1.06 fC (ss) and 0.29 fC (ff) away from the whole sweep after two lead cycles, and still
+  0.29 fC (tt) and 0.90 fC (ss) after forty. With the two-cycle charges in the tables the model
+  gave 14.37 against 13.64 MHz at tt, 22.85 against 25.94 MHz (highest) at ss and 25.94 against
+  24.34 MHz (highest) at ff. With ngspice's device bypass the sweep took 111 instead of 199 s,
+  but its charges moved by up to 0.6 fC and the model's bandwidth at tt to 12.81 MHz, a quarter
+  of its margin. With bypass in every deck (a scratch copy of the bench) the bench still took
+  481 s at tt and 441 s at ss, with six to seven other simulations on the machine, and the model
+  gave 12.82 MHz at tt and 14.27 MHz (lowest, from 14.92) at ss. On the qed deck bypass saved a
+  fifth and left the model's figures in place at tt and ff, but moved the ripple by 5% (0.71 to
+  0.68 mV at tt), close to bypass's own voltage tolerance. On the ring deck it gained nothing that
+  stood out from the machine's load and moved the ring bench's figures in their fourth to sixth
+  digit. None of the decks uses it. Note that ``option bypass=1`` in a control block does
+  nothing; only the ``.options`` card turns it on.
