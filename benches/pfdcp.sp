@@ -56,6 +56,10 @@ xdut ref fb fb270 icp2 icp1 icp0 ibias freeze arm clr vctrl hold vdd 0 pfd_cp
 Chold hold 0 5f                   ; logic synchroniser input and its wire
 
 .option chgtol=1e-16 klu          ; cycle charges are a few fC, so the default 10 fC tolerance is too coarse
+* At ff Newton and both gmin stepping methods fail and source stepping finds the operating point
+* after about 15 s; it is tried straight after Newton. With bypass, gmin stepping ended on a false
+* operating point there (latches near mid-rail, IBIAS at the supply).
+.option gminsteps=0
 .save v(vdd) i(vctrl) v(ref) v(hold) v(xdut.up) v(xdut.dn)
 
 .control
@@ -71,8 +75,9 @@ set wr_vecnames
 * sweep is centred on the 25 ps sweep's zero crossing and keeps the tight tolerance; the 25 ps
 * sweep needs less than 0.2 fC and runs at reltol 3e-3. Both need the 10 ps step: 20 ps moved
 * charges of the 25 ps sweep by up to 0.4 fC at tt. CLR is high through the first cycle.
-op
-let supply = v(vdd)
+* Device bypass shortens the 1 ps sweep by about a quarter; in the 25 ps sweep at the same
+* tolerance it doubled the scatter of the charges.
+let supply = @vdd[dc]
 set supply = "$&supply"
 setplot const
 let period = 1.6e-9
@@ -88,12 +93,12 @@ foreach run 1 2
   if $run = 1
     let points = (vector(25) - 12) * 25
     let hold_cycles = 2
-    option reltol=3e-3
+    option reltol=3e-3 bypass=0
   end
   if $run = 2
-    let points = vector(41) - 20 + $centre_ps
+    let points = vector(31) - 15 + $centre_ps
     let hold_cycles = 1
-    option reltol=1e-3
+    option reltol=1e-3 bypass=1
   end
   let cycles = lead_cycles + length(points) * hold_cycles
   let finish = start + cycles * period

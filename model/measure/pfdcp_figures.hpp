@@ -70,7 +70,8 @@ inline double zero_charge_phase_ps(const PhaseSweep& sweep) {
 }
 
 // Width of the run of steps whose gain is below half the mean gain and which holds the
-// zero-charge phase (a zero phase on a step boundary belongs to both steps).
+// zero-charge phase (a zero phase on a step boundary belongs to both steps). A run that reaches
+// either end of the sweep may go on beyond it, so it is an error, not a width.
 inline double dead_zone_ps(const PhaseSweep& sweep) {
     const double half_gain = 0.5 * mean_slope(sweep);
     if (!(half_gain > 0)) throw std::runtime_error("mean gain is not positive");
@@ -88,6 +89,7 @@ inline double dead_zone_ps(const PhaseSweep& sweep) {
     size_t last = first;
     while (first > 0 && weak(first - 1)) --first;
     while (last + 2 < sweep.size() && weak(last + 1)) ++last;
+    if (first == 0 || last + 2 == sweep.size()) throw std::runtime_error("the dead zone reaches the end of the sweep");
     return sweep.phase_ps[last + 1] - sweep.phase_ps[first];
 }
 

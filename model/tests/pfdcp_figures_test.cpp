@@ -122,6 +122,12 @@ int main() {
     CHECK(check::throws([] { zero_charge_phase_ps(sweep_of(-20, 1, 41, ideal_100_swapped)); }));
     CHECK(check::throws([] { dead_zone_ps(sweep_of(-20, 1, 41, ideal_100_swapped)); }));
 
+    // DEAD ZONE AT AN END of the sweep: 6 ps wide one step inside, an error when it reaches either end
+    CHECK_NEAR(dead_zone_ps(sweep_of(-4, 1, 21, dead_3)), 6, 1e-9);
+    CHECK_NEAR(dead_zone_ps(sweep_of(-16, 1, 21, dead_3)), 6, 1e-9);
+    CHECK(check::throws([] { dead_zone_ps(sweep_of(-3, 1, 21, dead_3)); }));
+    CHECK(check::throws([] { dead_zone_ps(sweep_of(-17, 1, 21, dead_3)); }));
+
     // BLIND PHASES over one period: 700 to 900 ps zero, then 100 ps pushed the long way
     const PhaseSweep armed = sweep_of(-800, 50, 32, blind_armed);
     CHECK_NEAR(blind_ps(armed, 1600), 250, 1e-9);
