@@ -72,11 +72,14 @@ set wr_vecnames
 * 1 ps sweep for one; the last cycle's charge is integrated from 650 ps before its REF edge,
 * where no pulse of +-300 ps flows, and the run ends 650 ps after the last such window. A cell
 * remembers the FB edge before, so after a 25 ps step the first cycle is not steady. The 1 ps
-* sweep is centred on the 25 ps sweep's zero crossing and keeps the tight tolerance; the 25 ps
+* sweep is placed by the 25 ps sweep's zero crossing and keeps the tight tolerance; the 25 ps
 * sweep needs less than 0.2 fC and runs at reltol 3e-3. Both need the 10 ps step: 20 ps moved
 * charges of the 25 ps sweep by up to 0.4 fC at tt. CLR is high through the first cycle.
-* Device bypass shortens the 1 ps sweep by about a quarter; in the 25 ps sweep at the same
-* tolerance it doubled the scatter of the charges.
+* The 25 ps sweep reads about 0.45 fC above the 1 ps sweep at the same phase (tt), so its
+* crossing lies 4.5 to 8.5 ps before the 1 ps sweep's at tt, ss, sf, fs and in the ss samples and
+* 2 ps after it at ff. The 1 ps sweep runs from 12 ps before to 18 ps after it. Device bypass
+* shortens the 1 ps sweep by about a quarter; in the 25 ps sweep at its tolerance it raised the
+* scatter of the charges by half.
 let supply = @vdd[dc]
 set supply = "$&supply"
 setplot const
@@ -96,7 +99,7 @@ foreach run 1 2
     option reltol=3e-3 bypass=0
   end
   if $run = 2
-    let points = vector(31) - 15 + $centre_ps
+    let points = vector(31) - 12 + $centre_ps
     let hold_cycles = 1
     option reltol=1e-3 bypass=1
   end
