@@ -171,18 +171,19 @@ Detector and pump
   samples 4 and 6 gave lock points of -26 and -69 ps and ``blind_armed_ps`` 0, but sample 4's
   disarmed sweep forces DN at 750 ps, 25 ps before the short way turns (``blind_ps`` 50). A
   decision that follows the lock point needs the pump's own imbalance, not a gate delay.
-- The pfdcp bench took 201 to 303 s a run in CI. Its per-slot measures take 0.02 s; the cost is
-  the two transients, four fifths of whose time points are at the 10 ps step, at about four Newton
-  iterations each. At ff Newton and both gmin stepping methods failed before source stepping found
-  the operating point (about 15 s), and the deck found it three times. It is found twice now, by
-  source stepping straight after Newton (4 s), with the same solution. Device bypass cut a
-  transient by a third (scratch copies of the deck), but in the 25 ps sweep it raised the charges'
-  scatter about straight lines from 0.10 to 0.15 fC rms at tt and from 0.12 to 0.18 fC at ff,
-  which moved the smallest slope from 0.51 to 0.33 at ff; at reltol 2e-3 the scatter was 0.09 fC,
-  but the sweep took longer than without bypass. Only the 1 ps sweep runs with bypass. With
-  bypass, gmin stepping ended at ff on a false operating point (latches near mid-rail, IBIAS at
-  the supply), and the first eight cycles' charges were off by up to 12 fC. Bypass can't be
-  switched on after the operating point, because ngspice keeps a run's options when it resumes.
+- The pfdcp bench took 201 to 303 s a run in CI. Its per-slot measures take 0.05 s; the cost is
+  the two transients, whose time points lie at the 10 ps step for four fifths of the 25 ps sweep
+  and two thirds of the 1 ps sweep, at about four Newton iterations each (tt). At ff Newton and
+  both gmin stepping methods failed before source stepping found the operating point (about 15 s),
+  and the deck found it three times. It is found twice now, by source stepping straight after
+  Newton (4 s), with the same solution. Device bypass cut a transient by a third (scratch copies
+  of the deck), but in the 25 ps sweep it raised the charges' scatter about straight lines from
+  0.10 to 0.15 fC rms at tt and from 0.12 to 0.18 fC at ff, which moved the smallest slope from
+  0.51 to 0.33 at ff; at reltol 2e-3 the scatter was 0.09 fC, but the sweep took longer than
+  without bypass. Only the 1 ps sweep runs with bypass. With bypass, gmin stepping ended at ff on
+  a false operating point (latches near mid-rail, IBIAS at the supply), and the first eight
+  cycles' charges were off by up to 12 fC. Bypass can't be switched on after the operating point,
+  because ngspice keeps a run's options when it resumes.
 - The 1 ps sweep holds 31 phases instead of 41. Its zero crossing lies 2.5 ps before to 8.5 ps
   after the 25 ps sweep's at the five corners and the eight ss samples, so the sweep runs from
   12 ps before to 18 ps after it and keeps at least 9.6 ps on either side of the zero (ff). A dead
