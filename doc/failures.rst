@@ -188,8 +188,9 @@ Detector and pump
   after the 25 ps sweep's at the five corners and the eight ss samples, so the sweep runs from
   12 ps before to 18 ps after it and keeps at least 9.6 ps on either side of the zero (ff). A dead
   zone that reaches an end of the sweep is an error. Run beside the old deck at the same time, the
-  bench takes 108 against 132 s at tt and 163 against 219 s at ff, the 1 ps sweep 40 against 64 s
-  and 77 against 126 s; the 25 ps sweep is unchanged and is now most of the run.
+  bench takes 15 to 26% less: 108 against 132 s at tt, 166 against 195 s at ss, 163 against 219 s
+  at ff, 189 against 226 s at sf and 161 against 204 s at fs. Its 1 ps sweep takes 35 to 40% less;
+  the 25 ps sweep is unchanged and is now most of the run.
 - Copies of the deck that differed only in tolerances or bypass gave smallest slopes of 0.33 to
   0.51 at tt, so the figure carries that scatter.
 
