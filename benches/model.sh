@@ -26,16 +26,19 @@ need() {  # file deck
 }
 
 # BLOCK DECKS
+# The detector's whole-period deck takes as long as all the others together, so it runs beside
+# them in a folder of its own, one ngspice each.
+mkdir detector
+cp .spiceinit detector/
+deck "$root/benches/pfdperiod.sp" "detector and pump over a whole period" > detector/pfdcp_run.sp
+(cd detector && simulate pfdcp_run.sp pfdcp_run.log) &
+detector_job=$!
+trap 'kill $detector_job 2>/dev/null || true' EXIT
+
 deck "$root/benches/ring.sp" "ring table" > ring_run.sp
 simulate ring_run.sp ring_run.log
 need ring_table.txt ring.sp
 need ring_standby.txt ring.sp
-
-deck "$root/benches/pfdperiod.sp" "detector and pump over a whole period" > pfdcp_run.sp
-simulate pfdcp_run.sp pfdcp_run.log
-for file in pfdcp_full_armed.txt pfdcp_full_disarmed.txt pfdcp_icp.txt pfdcp_compliance.txt pfdcp_hold.txt; do
-    need $file pfdperiod.sp
-done
 
 deck "$root/benches/model_blocks.sp" "filter, switches, preset and leakage" > blocks_run.sp
 simulate blocks_run.sp blocks_run.log
@@ -48,6 +51,12 @@ need model_trim.txt model_trim.sp
 deck "$root/benches/model_qed.sp" "edge-spacing detector gain" > qed_run.sp
 simulate qed_run.sp qed_run.log
 need model_qed.txt model_qed.sp
+
+wait $detector_job || { echo "model.sh: the detector deck failed, see $SIGNOFF_DIR/detector/pfdcp_run.log" >&2; exit 1; }
+for file in pfdcp_full_armed.txt pfdcp_full_disarmed.txt pfdcp_icp.txt pfdcp_compliance.txt pfdcp_hold.txt; do
+    need detector/$file pfdperiod.sp
+    cp detector/$file .
+done
 
 # PARAMETERS AND THE MODEL
 "$model" parameters . "$SIGNOFF_CORNER" "$SIGNOFF_VDD" > model.params
