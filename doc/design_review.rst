@@ -325,7 +325,7 @@ Findings raised while building the logic and the model
      - Fixed at every corner (schematic). Not followed under mismatch (see L6).
    * - M4
      - The pump's UP and DN currents differ by 5 to 13% over 0.45 to 1.25 V, against 3% in the
-       plan; the static offset is -22 to -46 ps.
+       plan; the static offset is -22 to -47 ps (-14 to -59 ps in the ss samples).
      - medium
      - Not yet chosen.
      - ``pfdperiod`` prints ``pump_mismatch_pct``.
