@@ -85,7 +85,7 @@ First review (R1 to R10)
      - medium
      - A time table per bench; quad at most 1,200 cycles at 100 steps a cycle.
      - ``.ci/run`` prints each bench's time; the README keeps the table.
-     - Built. The clean-clone run takes 59 minutes and 273 CPU-minutes, over the 45 minutes
+     - Built. The clean-clone run takes 53 minutes and 265 CPU-minutes, over the 45 minutes
        aimed at (M7).
 
 Second review (S1 to S3)
@@ -351,12 +351,13 @@ Findings raised while building the logic and the model
      - CI took 59 minutes on 8 cores: the three transistor loop runs (28 to 35 minutes each)
        start about 8 minutes in and the faults only after them, 14 minutes more.
      - medium
-     - Device bypass, only the figures' vectors kept and runs sized in reference cycles cut the
-       loop from 35 to 45 minutes to 28 to 35. A coarser step or looser tolerances moved the
-       static error; qed held static saves only 3% (first 40 ns at tt, scratch run). Not yet
-       chosen.
+     - The loop's preset from a held-control deck in place of the ring table, the model bench's
+       detector deck beside its other decks, a faster pfdcp operating point and fine sweep:
+       53 minutes and 265 CPU-minutes, faults 8 minutes. A coarser step, one run for the free
+       run and the settling run, and a shorter settling run moved the figures
+       (doc/attempts/ci_time.rst).
      - ``.ci/run``'s time table.
-     - Open.
+     - Open: 53 minutes against the 45 aimed at, after three recorded attempts.
    * - M8
      - The ring table reads the frequency on a control ramp. With the shifted footer the loop at
        tt settles at VCTRL 0.826 V where the table puts 625 MHz at 0.874 V (CI run of dedcd7f;

@@ -1,0 +1,81 @@
+CI time
+=======
+
+We aim at a whole ``.ci/run`` of at most 45 minutes on 8 cores and 300 CPU-minutes. signoff runs
+8 simulations at a time, starts the benches in the order of the locked rows (ring, pfdcp, model,
+loop, then the rest) and runs the planted faults after every other run, two runs a fault at a
+time. The critical path is therefore the wait for the loop's slot, the slowest of the three
+transistor loop runs (ff), and the slowest fault. Every time below is from a clean-clone run of
+``.ci/run`` unless it says otherwise.
+
+Starting point. The CI run of dedcd7f took 3,510 s (59 minutes): the loop runs began 475 to 532 s
+in and took 28 to 35 minutes, each of them running the whole ring table (about 4 minutes) only for
+its preset and a separate free run (about 2 minutes); the faults took 813 s, because the
+filter-resistor fault's three model runs (7 to 10 minutes each) take two rounds.
+
+Attempt 1: the loop's simulator settings
+----------------------------------------
+
+Change. Device bypass, only the four vectors that the figures read kept, run lengths in reference
+cycles (previous CI runs).
+
+Result. The loop went from 35 to 51 minutes a corner to 28 to 35, and CI to 59 minutes. A 32 ps
+step with ``trtol=14`` ran 1.4 times faster but moved the static error at tt from 8.9 to 21.9 ps,
+and ``reltol=2e-3`` saved 7% of the points while moving the lock time by 22 ns (scratch runs, tt).
+
+Attempt 2: less work in the loop, model and detector benches
+------------------------------------------------------------
+
+Change. The loop bench's preset comes from the ring deck's circuit with VCTRL held (a search and
+secant steps, 17 s at tt) in place of the whole ring table, and the free run retunes it. The model
+bench runs its whole-period detector deck beside its other decks, one ngspice each (4.2 minutes
+at tt against 7.6). The pfdcp bench finds its operating point by source stepping, runs 31 phases
+of 1 ps with device bypass, and the ring deck's control loops visit only the steps with a
+crossing.
+
+Result. CI took 3,173 s (53 minutes) and 265 CPU-minutes of user and system time. The faults took
+471 s against 813. The spec check took 2,641 s against 2,605: the loop runs began 419 to 465 s in
+but took 29 to 36 minutes, because the model benches' second ngspice and the pfdperiod, stuck and
+hold runs shared the machine with them. The ff loop's settling run advanced about 5.2 s a ns in
+its first 19 minutes and 2.9 s a ns once only the three loops ran. The pfdcp runs took 186 to
+270 s against 201 to 303. The figures are the same as the scratch runs of the same code (lock
+1.00, 2.40 and 1.41 ps at tt, ss and ff).
+
+Attempt 3: a cheaper settling run
+---------------------------------
+
+Each was run at tt and ss, and at ff where it says so, with ``signoff sim`` on a copy of the tree
+(schematic); none is kept.
+
+- A 32 ps step alone (the architecture's 50 steps a cycle) moved hold_pp from 1.00 to 3.49 ps at
+  tt and from 2.40 to 6.04 ps at ss, and the static error from 8.2 to 6.5 ps (tt) and 20.9 to
+  17.5 ps (ss), and took 24 against 26 minutes at tt with other runs on the machine.
+- One settling run that also does the free run's work (the reference held low for 8 ns, the run
+  stopped there, the reference's phase set, the run resumed) saves one operating point and 9 ns
+  of simulation, but the loop settled to a static error of 13.2 against 8.2 ps at tt (design
+  review M9), so the free run stays separate.
+- A shorter settling run: the figures of run lengths cut from the same waveforms (tt, ss and ff
+  runs of the held preset). With the judged window 180 reference cycles after the freeze instead
+  of 208, hold_pp rose from 2.40 to 4.62 ps at ss, where the window would start 56 ns after lock;
+  with 160 cycles, to 7.28 ps and 24 ns after lock, with the static error at 23.0 ps. tt and ff
+  held within 0.3 ps down to 160 and 120 cycles. The window stays at 208 cycles, because at ss the
+  phase error still drifts by 2 to 5 ps for about 60 ns after lock.
+- Device bypass in the pfdperiod deck's whole-period sweep took 111 instead of 199 s but moved the
+  model's bandwidth at tt from 13.64 to 12.81 MHz, and in the pfdcp bench's 25 ps sweep it moved
+  the smallest slope at ff from 0.507 to 0.331, so neither sweep uses it.
+
+Analysis
+--------
+
+The critical path of the last run was 7.8 minutes to the loop's slot, 36 minutes of loop at ff
+and 8 minutes of faults, with 1 minute of build and unit tests. The loop's cost is its time
+points over about 1,600 transistors: about 64 points a ns, half at the 20 ps step and the rest at
+the reference's and the ring's edges, and neither the step nor the tolerances can be loosened
+without moving the figures (attempts 1 and 3). With 8 simulations at once on a shared 8 MiB cache
+each run is about half again slower than alone, so the order that signoff imposes puts the loop
+beside the rest of the benches for its first 20 minutes. Under 45 minutes would need the settling
+run cut below what has settled at ss, or a settling run off the transistors: the specification
+allows one with a behavioural oscillator past 30 minutes a corner, but the model is to be judged
+against the transistor loop's own phase and frequency steps, so the transistor runs stay. CI
+therefore stays over 45 minutes (53 in the last run), within its 120-minute limit, and under 300
+CPU-minutes.

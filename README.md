@@ -33,9 +33,9 @@ the block decks at the same corner. `signoff/pending` lists all that is not met 
 
 | quantity | limit | figure | source, run |
 |---|---|---|---|
-| lock: peak-to-peak phase error, last 100 cycles | under 20 ps | 1.20 (tt), 3.86 (ss), 1.40 (ff) ps | schematic, whole transistor loop, `loop` bench |
-| lock time from a quarter-period error | | 212 (tt), 265 (ss), 194 (ff) ns | schematic, `loop` bench |
-| static phase error, untrimmed (stretch) | under 25 ps | 8.4 (tt), 21.8 (ss), 2.9 (ff) ps | schematic, `loop` bench |
+| lock: peak-to-peak phase error, last 100 cycles | under 20 ps | 1.00 (tt), 2.40 (ss), 1.41 (ff) ps | schematic, whole transistor loop, `loop` bench |
+| lock time from a quarter-period error | | 185 (tt), 240 (ss), 165 (ff) ns | schematic, `loop` bench |
+| static phase error, untrimmed (stretch) | under 25 ps | 8.2 (tt), 20.9 (ss), 2.9 (ff) ps | schematic, `loop` bench |
 | supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 6.82 mW | schematic, `loop` bench |
 | lowest frequency, every corner | at most 500 MHz | 298 (tt), 200 (ss), 443 (ff), 310 (sf), 249 (fs) MHz | schematic, `ring` bench |
 | highest frequency, every corner | at least 800 MHz | 1209 (tt), 908 (ss), 1622 (ff), 1257 (sf), 1042 (fs) MHz | schematic, `ring` bench |
@@ -59,8 +59,8 @@ the block decks at the same corner. `signoff/pending` lists all that is not met 
 | unknown logic outputs after reset | 0 | 0 | Icarus, `reset` bench |
 | jitter, model against transistors, edge spacing after trim, standby gate, flow | | not built | pending |
 
-The model runs about 3.7 million times faster than the transistor loop per simulated microsecond
-(0.00084 s/us in the model, 3,120 s/us for the whole transistor loop's 501 ns settling run at tt,
+The model runs about 2.1 million times faster than the transistor loop per simulated microsecond
+(0.0016 s/us in the model, 3,480 s/us for the whole transistor loop's 501 ns settling run at tt,
 in the same CI run).
 
 The lock transient and the ring's tuning curves at tt, from the `loop` and `ring` runs of the same CI
@@ -99,31 +99,33 @@ is listed on `signoff/pending`.
 ## CI time
 
 Measured by `.ci/run` in a clean clone on 8 cores, with `signoff run` using every core. The whole
-test run took 3,510 s (59 minutes), of which the sign-off's spec check took 2,605 s and its faults
-813 s; build and unit tests take under two minutes. The benches ran 16,398 CPU-seconds (273
-CPU-minutes), under the 300 we aim at, but the run is over the 45 minutes we aim at (the hard
-limit is 120).
+test run took 3,173 s (53 minutes), of which the sign-off's spec check took 2,641 s and its faults
+471 s; build and unit tests take under two minutes. Every process of the run used 265 CPU-minutes
+(user and system time, the shell's own count), under the 300 we aim at, but the run is over the
+45 minutes we aim at (the hard limit is 120). The table sums each run's wall time.
 
 | bench | runs | summed run time | what bounds it |
 |---|---|---|---|
-| `loop` | 3 (tt, ss, ff) | 5,602 s | the 501 ns whole transistor loop, 28 to 35 minutes a corner |
-| `pfdcp` | 13 (five corners, eight mismatch samples at ss) | 3,007 s | the 25 ps and 1 ps sweeps, 201 to 303 s a run |
-| `model` | 3 | 1,926 s | its ring and whole-period detector decks; the model itself takes seconds |
-| `pfdperiod` | 5 | 1,341 s | two whole-period sweeps, HOLD, ICP table and compliance |
-| `ring` | 5 | 1,179 s | 64 bands, one control ramp each |
-| `stuck` | 5 | 903 s | stuck-high and stopped-low reference, ARM low |
-| `hold` | 3 | 288 s | false-HOLD sweep at 800 MHz and the pump stop at 500 MHz, ss |
-| `bias` | 2 | 143 s | IB_CP headroom at ss, hot and cold |
-| `logic`, `reset` | 1 each | 3 s | |
-| faults: `pfdcp`, `model`, `logic` | 5, 3, 1 | 781 s, 1,223 s, 2 s | the lag-compensation, filter-resistor and band-search faults |
+| `loop` | 3 (tt, ss, ff) | 5,777 s | the preset deck, the free run and the 501 ns whole transistor loop, 29 to 36 minutes a corner |
+| `pfdcp` | 13 (five corners, eight mismatch samples at ss) | 2,716 s | the 25 ps sweep, then the 1 ps sweep, 186 to 270 s a run (the last two beside the model runs) |
+| `pfdperiod` | 5 | 1,881 s | two whole-period sweeps, HOLD, ICP table and compliance |
+| `model` | 3 | 1,561 s | the whole-period detector deck beside the ring, filter, trim and detector-gain decks; the model itself takes seconds |
+| `ring` | 5 | 1,173 s | 64 bands, one control ramp each |
+| `stuck` | 5 | 1,116 s | stuck-high and stopped-low reference, ARM low |
+| `hold` | 3 | 369 s | false-HOLD sweep at 800 MHz and the pump stop at 500 MHz, ss |
+| `bias` | 2 | 163 s | IB_CP headroom at ss, hot and cold |
+| `logic`, `reset` | 1 each | 5 s | |
+| faults: `pfdcp`, `model`, `logic` | 5, 3, 1 | 658 s, 693 s, 2 s | the lag-compensation, filter-resistor and band-search faults |
 
-signoff starts the benches in the order of the locked rows, so the loop runs begin after the
-ring and pfdcp runs (about 8 minutes in) and the faults only after the last loop run: the
-critical path is about 8 + 35 + 14 minutes. Each fault runs its bench on two cores, so the
-filter-resistor fault's three model runs take two rounds. The loop's cost is its time points (the
-20 ps step and the edges) over about 1,600 transistors: the first 40 ns at tt took 105 s, and
-103 s with the edge-spacing detector's four inputs tied low (a scratch copy of the CI run's deck),
-so the detector's switching while it is held in reset costs little. A later session on a two-core machine would need about two and a half hours.
+signoff starts the benches in the order of the locked rows, 8 at a time, so the loop runs begin
+after the ring and pfdcp runs (7 to 8 minutes in) and the faults only after the last loop run:
+the critical path is about 8 + 36 + 8 minutes. The model bench runs its two longest decks side by
+side, so each fault round of two model runs takes under 4 minutes. The loop's cost is its time
+points (the 20 ps step and the edges) over about 1,600 transistors, and it slows by about half
+while seven other simulations share the machine's memory: the ff loop advanced about 5 s a ns in
+its first 20 minutes and 3 s a ns once it ran beside the other two loops alone. The attempts to
+bring the run under 45 minutes are in `doc/attempts/ci_time.rst`. A later session on a two-core
+machine would need about two and a half hours.
 
 ## Tree
 
