@@ -79,3 +79,22 @@ allows one with a behavioural oscillator past 30 minutes a corner, but the model
 against the transistor loop's own phase and frequency steps, so the transistor runs stay. CI
 therefore stays over 45 minutes (53 in the last run), within its 120-minute limit, and under 300
 CPU-minutes.
+
+The pfdcp bench's run time
+--------------------------
+
+We also aim at 3 minutes a run for the pfdcp bench (13 runs, all in CI's first minutes). The
+attempts are noted in doc/failures.rst (detector section):
+
+1. One transient a sweep, the phase stepped cycle by cycle, in place of about a hundred
+   transients: 10 to 25 minutes a run down to 201 to 303 s in CI.
+2. A 20 ps step, and one cycle a phase in the 25 ps sweep: the smallest slope moved by 10% at tt,
+   and the first cycle after a step stayed 1.5 fC off at ss. Not kept.
+3. The operating point by source stepping straight after Newton, and a 1 ps sweep of 31 phases
+   with device bypass: 108 to 189 s a run beside one other run, 186 to 270 s in CI (the last two
+   samples beside the model runs). Bypass in the 25 ps sweep moved the smallest slope at ff from
+   0.51 to 0.33 and is not used.
+
+The 25 ps sweep (52 cycles at the 10 ps step, about 77 s at tt alone) is now most of each run,
+and in CI's first minutes eight runs share the machine, which makes each one about 1.5 to 1.9
+times slower than alone. The bench stays at 186 to 270 s in CI, over its 3 minutes.
