@@ -21,7 +21,7 @@ freeze_ns=8
 
 # Run lengths in reference cycles: the free run needs a few edges after the freeze. The phase
 # error still creeps by 1 (tt) to 2.5 ps (ss) for about 150 ns after lock, so the judged window of
-# 100 cycles starts 208 cycles after the freeze, about 90 ns after lock at ss.
+# 100 cycles starts 208 cycles after the freeze, about 100 ns after lock at ss.
 free_cycles=3
 settle_cycles=208
 window_cycles=100
