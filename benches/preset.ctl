@@ -36,10 +36,9 @@ destroy all
 * SEARCH, THEN CONTROL VOLTAGE
 * Every point is one run from standby with VCTRL held, timed over the fourth to eighth rising
 * edges of P0, because the first periods are slow; a band too slow to give eight edges counts as
-* 0 Hz. Stage 0 halves the codes at
-* VPRESET (bands rise with the code), stage 1 keeps the nearer of the two codes either side of
-* the reference, as the search does, and stage 2 takes secant steps in VCTRL until the band is
-* within 0.02% of the reference.
+* 0 Hz. Stage 0 halves the codes at VPRESET (bands rise with the code), stage 1 keeps the nearer
+* of the two codes either side of the reference, as the search does, and stage 2 takes secant
+* steps in VCTRL until the band is within 0.02% of the reference.
 while stage lt 3
   if stage = 1
     if band_f[low] lt 0

@@ -342,5 +342,7 @@ Benches
   fifth and left the model's figures in place at tt and ff, but moved the ripple by 5% (0.71 to
   0.68 mV at tt), close to bypass's own voltage tolerance. On the ring deck it gained nothing that
   stood out from the machine's load and moved the ring bench's figures in their fourth to sixth
-  digit. None of the decks uses it. Note that ``option bypass=1`` in a control block does
-  nothing; only the ``.options`` card turns it on.
+  digit. None of these decks uses it. An ``option bypass=1`` in a control block does take effect
+  in the analyses that follow it: the pfdcp deck's 1 ps sweep at tt gave other charges with it
+  than with ``bypass=0`` (up to 0.1 fC, a copy of the CI run's deck), and it cannot change a
+  transient that is resumed.
