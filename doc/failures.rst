@@ -344,5 +344,5 @@ Benches
   stood out from the machine's load and moved the ring bench's figures in their fourth to sixth
   digit. None of these decks uses it. An ``option bypass=1`` in a control block does take effect
   in the analyses that follow it: the pfdcp deck's 1 ps sweep at tt gave other charges with it
-  than with ``bypass=0`` (up to 0.1 fC, a copy of the CI run's deck), and it cannot change a
+  than with ``bypass=0`` (up to 0.16 fC, a copy of the CI run's deck), and it cannot change a
   transient that is resumed.
