@@ -106,10 +106,13 @@ SYNTH_DIR   := build/synth
 IVERILOG    := /usr/local/bin/iverilog
 VVP         := /usr/local/bin/vvp
 
+# LINT_FLAGS=-Wno-fatal lists the warnings without stopping, for the logic bench to count.
+LINT_FLAGS ?=
 lint:
-	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL_SOURCES)
+	verilator --lint-only -Wall $(LINT_FLAGS) --top-module $(RTL_TOP) $(RTL_SOURCES)
 
-# Yosys stops on any latch, before or after mapping, and on any cell left unmapped.
+# Yosys stops on any latch, before or after mapping, and on any cell left unmapped. The count of
+# latches before mapping is written first, so that a stop on a latch still leaves its count.
 synth:
 	@mkdir -p $(SYNTH_DIR)
 	@test -f $(LIBERTY) || { echo "synth: $(LIBERTY) is missing"; exit 1; }
@@ -117,6 +120,7 @@ synth:
 	    read_liberty -lib $(LIBERTY); \
 	    read_slang $(RTL_SOURCES) --top $(RTL_TOP); \
 	    synth -top $(RTL_TOP) -flatten; \
+	    tee -q -o $(SYNTH_DIR)/latches.txt select -count t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH* t:\$$_DLATCHSR*; \
 	    select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH* t:\$$_DLATCHSR*; \
 	    dfflibmap -liberty $(LIBERTY); \
 	    abc -liberty $(LIBERTY); \
