@@ -79,6 +79,11 @@ constexpr double kBelowRangeHz = 250e6;
 constexpr double kLossAfterWakeS = 1e-6;
 constexpr double kRampStep = 0.001;       // reference steps that the loop follows
 constexpr double kRampDwellS = 0.5e-6;
+constexpr double kAboveBottom = 0.003;    // locked this far above the band's lowest frequency
+constexpr double kBelowBottom = 0.007;    // the reference returns this far below it
+constexpr double kShortStopS = 5e-6;
+constexpr double kGlitchDelayS = 1e-6;    // after ARM is set again
+constexpr double kGlitchPeriods = 3;
 
 constexpr double kNaN = std::numeric_limits<double>::quiet_NaN();
 
@@ -522,6 +527,135 @@ Result slow_feedback(const Corners& corners) {
     return {!std::isnan(lol_at), seen};
 }
 
+// The reference stops low in lock until LOR is raised and kShortStopS has passed; the time of
+// its last edge, or NaN if LOR never came
+double lose_reference(Bench& bench, double frequency_hz) {
+    bench.loop->stop_reference(false);
+    bench.loop->run_for(1 / frequency_hz);
+    const double stopped = bench.edges.last_reference();
+    if (std::isnan(bench.wait_for(kShortStopS, [](const LogicOutputs& o) { return o.lor; }))) return kNaN;
+    bench.loop->run_until(stopped + kShortStopS);
+    return stopped;
+}
+
+// What the logic does after the reference returns
+struct AfterReturn {
+    double returned = kNaN, rearmed = kNaN, hold = kNaN, lol = kNaN, searched = kNaN;
+    int lor_rises = 0;
+    bool lor_before = false;
+
+    void observe(const Bench& bench, const LogicOutputs& o) {
+        if (o.lor && !lor_before) ++lor_rises;
+        lor_before = o.lor;
+        if (o.arm && std::isnan(lol) && std::isnan(rearmed)) rearmed = bench.now();
+        if (bench.loop->hold() && std::isnan(hold)) hold = bench.now();
+        if (o.lol && std::isnan(lol)) lol = bench.now();
+        if (!std::isnan(lol) && !o.search && std::isnan(searched)) searched = bench.now();
+    }
+
+    // Watches until `done` holds or kNewBandS after the return has passed
+    void watch(Bench& bench, const std::function<bool(const AfterReturn&)>& done) {
+        bench.wait_for(returned + kNewBandS - bench.now(), [&](const LogicOutputs& o) {
+            observe(bench, o);
+            return done(*this);
+        });
+    }
+
+    std::string text() const {
+        auto at = [&](double time) { return std::isnan(time) ? std::string("none") : Bench::microseconds(time - returned); };
+        return ", ARM again " + at(rearmed) + ", HOLD " + at(hold) + ", LOL " + at(lol) + ", band search ended " +
+               at(searched) + " after the return, " + std::to_string(lor_rises) + " more LOR";
+    }
+};
+
+AfterReturn return_reference(Bench& bench, double frequency_hz) {
+    AfterReturn after;
+    after.lor_before = bench.out().lor;
+    bench.loop->start_reference(frequency_hz);
+    after.returned = bench.now();
+    return after;
+}
+
+bool search_ended(const AfterReturn& after) { return !std::isnan(after.searched); }
+
+// LOCK on a band chosen for `reference_hz`, after a band search has ended
+bool locked_after_search(Bench& bench, const LoopParameters& p, double reference_hz, std::string& seen) {
+    const double limit = (kLockTimeoutWindows + 1) * window_s(reference_hz);
+    if (std::isnan(bench.wait_for(limit, [](const LogicOutputs& o) { return o.lock; }))) {
+        seen += ", no LOCK within " + Bench::microseconds(limit) + " (" + bench.flags() + ")";
+        return false;
+    }
+    const double measured = bench.locked_hz();
+    const bool band_ok = band_chosen_well(p, bench.out().band, reference_hz, seen);
+    seen += ", LOCK on band " + std::to_string(bench.out().band) + ", " + frequency_seen(measured, reference_hz);
+    return band_ok && !bench.out().band_fail && frequency_locked(measured, reference_hz);
+}
+
+// Locked near the bottom of its band, the reference stops and returns just below the band's
+// reach, close enough that the count compare relocks. The ring then runs fast of the reference
+// with VCTRL at the bottom. It only slips, and a slip leaves no reference edge missing, so no
+// HOLD rises here and LOL comes from the slip sum, not from the relock guard.
+Result relock_outside_reach(const Corners& corners) {
+    Bench bench(corners.tt);
+    std::string seen;
+    if (!bench.start(kStartFrequencyHz, seen)) return {false, seen};
+    const LoopParameters& p = bench.loop->parameters();
+    const int old_band = bench.out().band;
+    const double bottom_v = std::max(p.ring.vctrl_v.front(), p.compliance_vctrl_v.front());
+    const double reach = p.ring.frequency_hz(old_band, bottom_v);
+    const double held = reach * (1 + kAboveBottom);
+    const double returned_hz = reach * (1 - kBelowBottom);
+    seen += ", band " + std::to_string(old_band) + " reaches down to " + format("%.1f MHz", reach / 1e6);
+
+    // ramp down to the bottom of the band
+    bool lost = false;
+    auto watch = [&](const LogicOutputs& o) { lost = lost || o.lol || o.lor; };
+    for (double frequency = kStartFrequencyHz; frequency > held && !lost;) {
+        frequency = std::max(held, frequency * (1 - kRampStep));
+        bench.loop->step_reference_frequency(frequency);
+        bench.run_watching(kRampDwellS, watch);
+    }
+    if (lost || !bench.out().lock)
+        return {false, seen + ", lock lost on the ramp to " + format("%.1f MHz", held / 1e6) + " (" + bench.flags() + ")"};
+    seen += ", locked at " + format("%.1f MHz", bench.locked_hz() / 1e6);
+
+    // loss and return
+    if (std::isnan(lose_reference(bench, held))) return {false, seen + ", no LOR after the stop"};
+    const double held_hz = bench.edges.mean_hz(bench.now() - window_s(held) / 4, bench.now());
+    AfterReturn after = return_reference(bench, returned_hz);
+    after.watch(bench, search_ended);
+    seen += ", ring held at " + format("%.1f MHz", held_hz / 1e6) + ", returned at " +
+            format("%.1f MHz", returned_hz / 1e6) + after.text();
+    if (std::isnan(after.rearmed)) return {false, seen + " (the case needs a relock)"};
+    if (std::isnan(after.searched)) return {false, seen};
+    const bool locked = locked_after_search(bench, p, returned_hz, seen);
+    return {locked && bench.out().band != old_band && after.lor_rises == 0, seen};
+}
+
+// The reference stops for a few periods within the first window after a relock from LOR:
+// the HOLD it raises counts as LOL, not as a second LOR.
+Result hold_after_relock(const Corners& corners) {
+    Bench bench(corners.tt);
+    std::string seen;
+    if (!bench.start(kStartFrequencyHz, seen)) return {false, seen};
+    if (std::isnan(lose_reference(bench, kStartFrequencyHz))) return {false, seen + ", no LOR after the stop"};
+    AfterReturn after = return_reference(bench, kStartFrequencyHz);
+    after.watch(bench, [](const AfterReturn& a) { return !std::isnan(a.rearmed); });
+    if (std::isnan(after.rearmed)) return {false, seen + after.text() + " (the case needs a relock)"};
+
+    // missing edges
+    bench.run_watching(kGlitchDelayS, [&](const LogicOutputs& o) { after.observe(bench, o); });
+    bench.loop->stop_reference(false);
+    bench.loop->run_for(kGlitchPeriods / kStartFrequencyHz);
+    bench.loop->start_reference(kStartFrequencyHz);
+    after.watch(bench, search_ended);
+    seen += ", reference stopped for " + format("%.0f", kGlitchPeriods) + " periods " +
+            Bench::microseconds(kGlitchDelayS) + " after ARM" + after.text();
+    if (std::isnan(after.searched)) return {false, seen};
+    const bool locked = locked_after_search(bench, corners.tt, kStartFrequencyHz, seen);
+    return {locked && after.lor_rises == 0, seen};
+}
+
 // The same start-up with and without 10 mV of comparator offset
 Result comparator_offset(const Corners& corners) {
     std::array<LogicOutputs, 2> trimmed;
@@ -678,6 +812,8 @@ int main(int argc, char** argv) {
         {"loss_in_standby_ss_800", [&] { return loss_in_standby(corners); }},
         {"rate_drop_800_500", [&] { return rate_drop(corners); }},
         {"slow_feedback", [&] { return slow_feedback(corners); }},
+        {"relock_outside_reach", [&] { return relock_outside_reach(corners); }},
+        {"hold_after_relock", [&] { return hold_after_relock(corners); }},
         {"comparator_offset", [&] { return comparator_offset(corners); }},
         {"standby", [&] { return standby(corners); }},
         {"registers", [&] { return registers(corners); }},
