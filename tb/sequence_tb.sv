@@ -130,6 +130,23 @@ module sequence_tb;
         end
     endtask
 
+    task automatic report();
+        $display("sequence_checks = %0d", checks);
+        $display("sequence_failures = %0d", failures);
+        $finish;
+    endtask
+
+    // RUN LIMIT
+    // An edge that never comes (a fork waiting on it) ends the bench here as one more failure.
+    // The limit is above the sum of every time-out below, so it cuts no wait that has one.
+    localparam real RUN_LIMIT_NS = 3.0e6;
+
+    initial begin
+        #(RUN_LIMIT_NS);
+        check(1'b0, "sequence ended within the run limit");
+        report();
+    end
+
     task automatic write_register(input logic [3:0] address, input logic [15:0] value);
         @(negedge clk);
         reg_addr  = address;
@@ -347,9 +364,7 @@ module sequence_tb;
         `WAIT_FOR(lock, 200000)
         check(came && band == 63 && !band_fail, "end band in tuning range: LOCK, BAND_FAIL clear");
 
-        $display("sequence_checks = %0d", checks);
-        $display("sequence_failures = %0d", failures);
-        $finish;
+        report();
     end
 
 endmodule
