@@ -140,8 +140,9 @@ build/bin/logic_bench: tb/logic_bench.cpp $(LOOP_HEADERS) $(LOOP_OBJECTS) build/
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $< $(LOOP_OBJECTS) build/loop/verilated_logic.o $(LOGIC_LIBRARIES) -pthread
 
+# The model cases, the behavioural benches, lint and synthesis, as the logic bench runs them in CI
 logic: build/bin/logic_bench
-	build/bin/logic_bench
+	tb/logic.sh
 
 # Behavioural benches of the logic: each tb/NAME_tb.sv prints NAME_failures.
 band_search sequence:
