@@ -261,12 +261,24 @@ Logic and loop model
   2 MHz/V below 0.6 V. At the band's 0.45 V end the model gives 1.2 MHz (tt) and 1.5 MHz (ss),
   against 20 to 24 MHz at the 1.25 V end. No ICP code reaches 10 MHz there. The fix is in the
   ring (a low-threshold control footer, with the bands and VPRESET recentred) and is not built.
+- A case meant to test the relock guard did not reach it. The reference returned within 2 counts
+  but 0.7% below the held band's reach (model, tt, band 43), so the ring ran fast of it. The ring
+  only slips there and no reference edge goes missing, so no HOLD rose, and LOL came from the slip
+  sum 11.5 us after the return with the guard and without it (a scratch copy). In the circuit the
+  ``pfdperiod`` bench's armed sweep over the whole period (schematic, tt, 50 ps steps) kept HOLD
+  under 0.1 mV at every phase, so a slow slip is not expected to raise it there either; a slipping
+  transistor loop was not run. The case stays, and a second case stops the reference for three
+  periods within the first window after a relock. Its HOLD gives LOL with the guard and a second
+  LOR without it.
 
 Benches
 -------
 
 - In an ngspice control block ``>`` redirects output, so comparisons use ``gt``. Vectors of one
   analysis are gone after the next, so values are carried in variables.
+- The sequence bench never ended under the band-search fault. With no LOCK, a fork waited for
+  GATE_EN to fall and another for LOR to rise, and neither came. A run limit of 3 ms, above the
+  sum of its time-outs, now ends it as one more failure.
 - The loop bench took 35 to 45 minutes a corner. Its operating point spent about half a minute
   in gmin stepping, and it kept every node. With ngspice's device bypass the operating point takes
   13 s instead of 73 s and the transient a fifth less time at the same count of iterations (40 ns

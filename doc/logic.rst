@@ -259,8 +259,10 @@ Loss of reference
 - LOR masks LOL and the band search until REF_DIV counts a whole window again. Its count is then
   compared with FB_DIV's over that window. Within 2 counts, CLR is pulsed, FREEZE released and the
   loop relocks as after standby. Otherwise LOL is set and the band search runs.
-- A HOLD within the first window after that relock counts as LOL, so a reference that came back at
-  another rate cannot cycle HOLD and LOR for ever.
+- A HOLD within the first window after that relock counts as LOL, so a reference that keeps
+  dropping edges cannot cycle HOLD and LOR for ever. A reference back within 2 counts but outside
+  the band's reach raises no HOLD, because the ring only slips against it and no edge goes
+  missing. The slip sum gives LOL there.
 - A reference lost before the first lock (during the search or acquisition) restarts the band
   search on its return, without LOL.
 
@@ -304,27 +306,37 @@ Each is a named parameter in the RTL.
 Verification
 ------------
 
+The ``logic`` bench (``tb/logic.sh``) runs the logic bench around the model, the two Icarus
+benches, lint and synthesis, and prints one figure for each, each bounded by a row. It exits
+non-zero when a tool is missing or fails, or a log lacks its figure line. Synthesis that stops on
+a latch still gives its count. ``make logic`` runs the same script, and the other targets below
+run one part of it.
+
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - Run
+     - Run, figure
      - Result
    * - ``verilator --lint-only -Wall``
-     - ``make lint``
+     - ``make lint``, ``lint_warnings``
      - no warning
    * - Yosys to sky130hd (tt), no latch, no unmapped cell
-     - ``make synth``
-     - 1,852 cells
+     - ``make synth``, ``latches``
+     - no latch, 1,852 cells
    * - reset test in Icarus, inputs driven then unknown during reset
      - ``signoff sim signoff/chequad.toml reset --corner tt``
      - ``x_outputs = 0``
    * - band search against a behavioural ring of 64 geometric bands, ten reference frequencies
-     - ``make band_search``
+     - ``make band_search``, ``band_search_failures``
      - 10 of 10 pass
    * - sequences against a behavioural loop, comparator with 3 LSB of offset and hold latch
-     - ``make sequence``
+     - ``make sequence``, ``sequence_failures``
      - 39 of 39 checks pass
+
+The results are from ``signoff sim signoff/chequad.toml logic --corner tt`` on this tree, which
+takes 12 to 15 s. The sequence bench ends at a run limit of 3 ms as one more failure if a wait
+never ends.
 
 The reset test checks every output bit during reset with every input driven and with every input
 unknown, and on each cycle of a start-up after each reset. A scratch copy that left one output
@@ -356,8 +368,24 @@ bench prints ``failures``, the number of cases that missed.
   800 MHz (FREEZE kept, LOR).
 - A drop from 800 to 500 MHz in lock (LOL and a new band within 50 us), and a reference 1% beyond
   the band's reach (LOL within three windows).
+- A relock outside the band's reach: the loop is taken to 0.3% above the band's frequency at the
+  bottom of the ring table (0.15 V) by a ramp of the reference, the reference stops for 5 us and
+  returns 0.7% below that frequency, within 2 counts, so the count compare relocks. LOL and a new
+  band must follow within 50 us of the return, with no second LOR, and then LOCK on the band
+  chosen for the new rate.
+- A HOLD after a relock: the reference stops for 5 us in lock at 625 MHz, returns at the same
+  rate, and stops again for three periods 1 us after ARM is set. The HOLD must give LOL and a new
+  search within 50 us, with no second LOR, and then LOCK.
 - 10 mV of comparator offset (codes within 1 LSB of the offset-free run), standby in and out with
   no LOR, and every register written and read back with a write to the unused address.
 
-All 14 cases pass on the generated parameters (``build/bin/logic_bench``), and with the band
-search's step halving removed nine of them fail.
+All 16 cases pass on the generated parameters (model, ``signoff sim signoff/chequad.toml logic
+--corner tt``). In the relock outside the reach (tt, band 43) the ring held 545.8 MHz and the
+reference returned at 541.1 MHz. ARM was set again 4.2 us after the return, no HOLD rose, LOL came
+from the slip sum at 11.5 us and the search ended on band 35 at 39.9 us. In the HOLD after a
+relock, LOL came 60 ns after the HOLD and the search ended 26.0 us after the return.
+
+Scratch copies with the planted faults, run the same way: with the band search's step halving
+removed 11 of the 16 cases fail; with the relock guard removed only the HOLD after a relock fails
+(a second LOR, no LOL), since the relock outside the reach raises no HOLD and passes without the
+guard.

@@ -86,13 +86,15 @@ error.
 
 Other targets: `make bench BENCH=ring CORNER=ss` runs one bench at one corner while designing,
 `make cases` regenerates the logic bench's parameter files from the block benches at tt, ss and ff,
-`make lint`, `make synth` and `make reset` check the logic, `make logic` runs the logic bench, and
-`make plots` redraws the plots from a run's folders (installing matplotlib if it is missing).
+`make logic` runs the logic bench as CI does (the model cases, the Icarus sequence and band-search
+benches, lint and synthesis), `make lint`, `make synth`, `make sequence` and `make band_search` run
+one part of it, `make reset` runs the reset test, and `make plots` redraws the plots from a run's
+folders (installing matplotlib if it is missing).
 
 The project needs these tools, all on this machine's kind: ngspice 45, g++ (C++17), GNU make,
-Verilator 5 (the logic inside the loop model, and its lint), Icarus Verilog (the reset test),
-Yosys with `read_slang` (the logic's synthesis check), the SKY130 kit under `$PDK_ROOT`, and
-`signoff`, the sign-off command. Only the last line
+Verilator 5 (the logic inside the loop model, and its lint), Icarus Verilog (the reset test and
+the behavioural benches), Yosys with `read_slang` (the logic's synthesis check), the SKY130 kit
+under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line
 `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed on `signoff/pending`.
 
