@@ -346,9 +346,10 @@ The sequence bench covers start-up at 625 MHz to READY with the trim codes withi
 nulls, standby entered and left (STBY 40 ns after the gates, PRESET for one cycle, gates and ARM
 300 ns after STBY, no LOR), the reference lost in lock for 20 us (LOR 87 ns after its last edge,
 band kept, no LOL, relock on its return) and during the search (LOR 282 ns after its last edge),
-a HOLD within the first window after a relock from LOR (LOL and a new search), a 1% slip (LOL after 7.8 us), a step from 800 to 500 MHz (LOL after 4.2 us and lock on a new
-band), the reference lost during standby, a trim beyond its range (TRIM_FAIL), a reference above
-the top band (BAND_FAIL) and one just above band 63 inside its tuning range (LOCK, no BAND_FAIL).
+a HOLD within the first window after a relock from LOR (LOL and a new search), a 1% slip (LOL
+after 8.2 us), a step from 800 to 500 MHz (LOL after 4.2 us and lock on a new band), the reference
+lost during standby, a trim beyond its range (TRIM_FAIL), a reference above the top band
+(BAND_FAIL) and one just above band 63 inside its tuning range (LOCK, no BAND_FAIL).
 
 The logic bench
 ---------------
