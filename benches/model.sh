@@ -26,12 +26,23 @@ need() {  # file deck
 }
 
 # BLOCK DECKS
-# The detector's whole-period deck takes as long as all the others together, so it runs beside
-# them in a folder of its own, one ngspice each.
-mkdir detector
-cp .spiceinit detector/
+# The detector's whole-period deck takes as long as the ring deck, so it runs beside the others
+# in a folder of its own, one ngspice each. The fine sweep near lock runs once rising and once
+# falling in phase, one after each of the two, on the whole-period deck's circuit.
+fine() {  # direction
+    echo "* detector and pump near lock at $SIGNOFF_CORNER"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    sed -n '2,/^\.control/p' "$root/benches/pfdperiod.sp" | sed '$d'
+    echo ".csparam direction=$1"
+    cat "$root/benches/pfdfine.ctl"
+}
+mkdir detector fine_rising fine_falling
+for folder in detector fine_rising fine_falling; do cp .spiceinit $folder/; done
 deck "$root/benches/pfdperiod.sp" "detector and pump over a whole period" > detector/pfdcp_run.sp
-(cd detector && simulate pfdcp_run.sp pfdcp_run.log) &
+fine -1 > fine_falling/fine_run.sp
+fine 1 > fine_rising/fine_run.sp
+(cd detector && simulate pfdcp_run.sp pfdcp_run.log) && (cd fine_falling && simulate fine_run.sp fine_run.log) &
 detector_job=$!
 trap 'kill $detector_job 2>/dev/null || true' EXIT
 
@@ -52,12 +63,29 @@ deck "$root/benches/model_qed.sp" "edge-spacing detector gain" > qed_run.sp
 simulate qed_run.sp qed_run.log
 need model_qed.txt model_qed.sp
 
-wait $detector_job || { echo "model.sh: the detector deck failed, see $SIGNOFF_DIR/detector/pfdcp_run.log" >&2; exit 1; }
+(cd fine_rising && simulate fine_run.sp fine_run.log)
+need fine_rising/pfdcp_fine.txt pfdfine.ctl
+cp fine_rising/pfdcp_fine.txt pfdcp_fine_rising.txt
+
+wait $detector_job || { echo "model.sh: the detector decks failed, see $SIGNOFF_DIR/detector and fine_falling" >&2; exit 1; }
 for file in pfdcp_full_armed.txt pfdcp_full_disarmed.txt pfdcp_icp.txt pfdcp_compliance.txt pfdcp_hold.txt; do
     need detector/$file pfdperiod.sp
     cp detector/$file .
 done
+need fine_falling/pfdcp_fine.txt pfdfine.ctl
+cp fine_falling/pfdcp_fine.txt pfdcp_fine_falling.txt
 
 # PARAMETERS AND THE MODEL
 "$model" parameters . "$SIGNOFF_CORNER" "$SIGNOFF_VDD" > model.params
-"$model" figures model.params
+status=0
+"$model" history . || status=1
+"$model" figures model.params || status=1
+
+# COMMITTED CASE FILE of this corner, which the logic bench closes its loops on
+# A missing or unreadable case file leaves case_diff_pct unprinted, so its row fails; the other
+# figures stand.
+case "$SIGNOFF_CORNER" in
+    tt|ss|ff) "$model" compare model.params "$root/tests/cases/model_$SIGNOFF_CORNER.params" ||
+        echo "model.sh: no comparison with tests/cases/model_$SIGNOFF_CORNER.params" >&2 ;;
+esac
+exit $status

@@ -24,7 +24,6 @@ Loop::Loop(const LoopParameters& parameters, std::unique_ptr<Logic> control)
     : params(parameters), logic(std::move(control)), filter(parameters.filter_c1_f, parameters.filter_c2_f) {
     if (!logic) throw std::runtime_error("loop needs a logic");
     filter.set(params.vpreset_v, params.vpreset_v);
-    comparator_offset = params.cmp_offset_v;
     logic->evaluate(false, inputs);
     applied = logic->outputs();
     clock_next = kClockHalf;
@@ -301,7 +300,7 @@ void Loop::apply_outputs(const LogicOutputs& before) {
     if (next.cmp_clk && !before.cmp_clk) {
         const double excess = tested_excess_s(next.qed_sel);
         const double ripple = params.qed_ripple_v * std::sin(2 * M_PI * 0.5 * output_frequency_hz() * now);
-        const double sides = params.qed_gain_v_per_s * excess * (next.qed_chop ? -1 : 1) + ripple;
+        const double sides = params.qed_gain_v_per_s * excess * (next.qed_chop ? -1 : 1) + ripple + params.qed_offset_v;
         const bool decision = sides + comparator_offset > 0;
         if (decision != inputs.cmp_out) {
             inputs.cmp_out = decision;

@@ -1,4 +1,6 @@
+#include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <cstring>
 #include <iostream>
@@ -19,7 +21,9 @@ int usage() {
                  "usage: loop_model parameters FOLDER CORNER VDD   writes the parameter file from the decks' outputs\n"
                  "       loop_model figures PARAMS                 the model bench's figures\n"
                  "       loop_model check PARAMS                   reads a parameter file, exits non-zero on any fault\n"
-                 "       loop_model icp PARAMS                     bandwidth of every ICP code at both ends of each band\n");
+                 "       loop_model icp PARAMS                     bandwidth of every ICP code at both ends of each band\n"
+                 "       loop_model history FOLDER                 difference of the fine detector sweeps run both ways\n"
+                 "       loop_model compare PARAMS CASE            largest relative difference from a committed case file\n");
     return 2;
 }
 
@@ -44,23 +48,39 @@ int figures(const std::string& path) {
     const auto started = std::chrono::steady_clock::now();
     bool complete = true;
 
-    // BANDWIDTH AND PEAKING at both ends of the band the search picks
-    complete &= section("bandwidth", [&] {
-        Worst peaking;
-        std::vector<std::string> failed;
-        double bw_low = 1e30, bw_high = 0, bw_worst = 0, bw_margin = 1e30;
-        for (double reference : {500e6, 625e6, 800e6}) {
+    // SEARCH at both ends and the middle of the range, each band and code within the bands below
+    complete &= section("search", [&] {
+        const std::vector<int> bands = searchable_bands(p);
+        for (double reference : {kReferenceLow, 625e6, kReferenceHigh}) {
             const StartUp start = runs.start_up(reference);
             std::fprintf(stderr, "search at %.0f MHz: band %d, ICP %d%s%s\n", reference / 1e6, start.band, start.icp,
                          start.locked ? ", locked" : ", no LOCK", start.band_fail ? ", BAND_FAIL" : "");
+            if (std::find(bands.begin(), bands.end(), start.band) == bands.end())
+                throw std::runtime_error("the search at " + std::to_string(int(reference / 1e6)) + " MHz ended on band " +
+                                         std::to_string(start.band) + ", outside the bands judged");
+            if (start.icp != runs.icp_entry(start.band))
+                throw std::runtime_error("the search's ICP code differs from the table's entry for band " +
+                                         std::to_string(start.band));
+        }
+    });
+
+    // BANDWIDTH AND PEAKING at both ends of every band the search can choose, at its ICP entry
+    complete &= section("bandwidth", [&] {
+        const std::vector<int> bands = searchable_bands(p);
+        std::fprintf(stderr, "bands judged: %d to %d\n", bands.front(), bands.back());
+        Worst peaking;
+        std::vector<std::string> failed;
+        double bw_low = 1e30, bw_high = 0, bw_worst = 0, bw_margin = 1e30, worst_vctrl = 0;
+        int worst_band = -1;
+        for (int band : bands) {
+            const int icp = runs.icp_entry(band);
             for (double vctrl : {kControlLow, kControlHigh}) {
-                const double end = p.ring.frequency_hz(start.band, vctrl);
                 char name[96];
-                std::snprintf(name, sizeof name, "%.0f MHz search, band %d at %.2f V, %.1f MHz", reference / 1e6,
-                              start.band, vctrl, end / 1e6);
+                std::snprintf(name, sizeof name, "band %d, ICP %d at %.2f V, %.1f MHz", band, icp, vctrl,
+                              p.ring.frequency_hz(band, vctrl) / 1e6);
                 Response response{};
                 try {
-                    response = runs.response(start.band, start.icp, vctrl);
+                    response = runs.response(band, icp, vctrl);
                 } catch (const std::exception& error) {
                     std::fprintf(stderr, "%s: %s\n", name, error.what());
                     failed.push_back(name);
@@ -72,15 +92,25 @@ int figures(const std::string& path) {
                 bw_low = std::min(bw_low, bw);
                 bw_high = std::max(bw_high, bw);
                 const double margin = std::min(bw - 10, 30 - bw);
-                if (margin < bw_margin) bw_margin = margin, bw_worst = bw;
+                if (margin < bw_margin) bw_margin = margin, bw_worst = bw, worst_band = band, worst_vctrl = vctrl;
             }
         }
         if (!failed.empty())
             throw std::runtime_error(std::to_string(failed.size()) + " lock points gave no response, first " + failed[0]);
+        std::fprintf(stderr, "peaking worst at %s\n", peaking.name.c_str());
         print("bw_mhz", bw_worst);
+        print("bw_band", worst_band);
+        print("bw_vctrl_v", worst_vctrl);
         print("bw_lowest_mhz", bw_low);
         print("bw_highest_mhz", bw_high);
         print("peaking_db", peaking.value);
+    });
+
+    // STATIC PHASE ERROR in lock at 625 MHz, FB minus REF; the loop bench prints its magnitude
+    complete &= section("static error", [&] {
+        const double error = runs.static_error(625e6);
+        print("static_err_ps", std::fabs(error) * 1e12);
+        print("static_phase_ps", error * 1e12);
     });
 
     // RELOCK after a 100 us standby, over the ring's restart phases
@@ -162,6 +192,19 @@ int main(int argc, char** argv) {
         if (argc == 3 && !std::strcmp(argv[1], "figures")) return figures(argv[2]);
         if (argc == 3 && !std::strcmp(argv[1], "check")) return read_parameters(argv[2]), 0;
         if (argc == 3 && !std::strcmp(argv[1], "icp")) return icp_table(argv[2]);
+        if (argc == 3 && !std::strcmp(argv[1], "history")) {
+            const FineSweep fine = read_fine_sweep(argv[2]);
+            std::fprintf(stderr, "fine sweeps: largest difference at %.0f ps\n", fine.history_phase_ps);
+            print("detector_history_fc", fine.history_fc);
+            return 0;
+        }
+        if (argc == 4 && !std::strcmp(argv[1], "compare")) {
+            const ParameterDifference difference = largest_difference(read_parameters(argv[2]), read_parameters(argv[3]));
+            std::fprintf(stderr, "case file %s: %s\n", argv[3],
+                         difference.name.empty() ? "no parameter differs" : ("largest difference at " + difference.name).c_str());
+            print("case_diff_pct", difference.relative * 100);
+            return 0;
+        }
         return usage();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "loop_model: %s\n", error.what());

@@ -9,21 +9,14 @@
 
 namespace chequad {
 
-double ChargeCurve::at(double phase) const {
-    if (phase <= phase_s.front()) return charge_c.front();
-    if (phase >= phase_s.back()) return charge_c.back();
-    const double step = phase_s[1] - phase_s[0];
-    const size_t i = std::min(size_t((phase - phase_s.front()) / step), phase_s.size() - 2);
-    const double fraction = (phase - phase_s[i]) / step;
-    return charge_c[i] + fraction * (charge_c[i + 1] - charge_c[i]);
-}
-
 static double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at) {
     if (at <= x.front()) return y.front();
     if (at >= x.back()) return y.back();
     const size_t i = std::upper_bound(x.begin(), x.end(), at) - x.begin() - 1;
     return y[i] + (y[i + 1] - y[i]) * (at - x[i]) / (x[i + 1] - x[i]);
 }
+
+double ChargeCurve::at(double phase) const { return interpolate(phase_s, charge_c, phase); }
 
 double LoopParameters::pump_current_a(int code, double vctrl, bool up) const {
     if (code < 0 || code >= int(icp_a.size())) throw std::runtime_error("no ICP code " + std::to_string(code));
@@ -130,11 +123,15 @@ public:
 ChargeCurve charge_curve(const RawTable& table, const std::string& name) {
     ChargeCurve curve{table.columns[0], table.columns[1]};
     if (curve.phase_s.size() < 4) throw std::runtime_error(name + ": fewer than four phases");
-    const double step = curve.phase_s[1] - curve.phase_s[0];
     for (size_t i = 1; i < curve.phase_s.size(); ++i)
-        if (!(step > 0) || std::fabs(curve.phase_s[i] - curve.phase_s[i - 1] - step) > 1e-6 * step)
-            throw std::runtime_error(name + ": phases are not evenly rising");
+        if (!(curve.phase_s[i] > curve.phase_s[i - 1])) throw std::runtime_error(name + ": phases do not rise");
     return curve;
+}
+
+// The whole-period sweep's last point lies one step short of the period.
+bool spans_period(const ChargeCurve& curve, double period) {
+    const double span = curve.phase_s.back() - curve.phase_s.front();
+    return span < period && span > 0.9 * period;
 }
 
 void require(bool ok, const std::string& message) {
@@ -186,16 +183,15 @@ LoopParameters parse_parameters(std::istream& in, const std::string& origin) {
     p.trim_lsb_s = reader.value("trim_lsb", "s");
     p.qed_gain_v_per_s = reader.value("qed_gain", "V/s");
     p.qed_ripple_v = reader.value("qed_ripple", "V");
-    p.cmp_offset_v = reader.value("cmp_offset", "V");
+    p.qed_offset_v = reader.value("qed_offset", "V");
     reader.all_used();
 
     // RANGES
     require(p.vdd_v > 1 && p.vdd_v < 2.5, "vdd out of range");
     require(p.detector_frequency_hz > 0, "detector_frequency must be positive");
     require(p.detector_code >= 0 && p.detector_code < 8, "detector_code is not a code");
-    require(std::fabs(p.armed.period_s() * p.detector_frequency_hz - 1) < 0.05,
-            "charge_armed does not span one period of detector_frequency");
-    require(std::fabs(p.disarmed.period_s() * p.detector_frequency_hz - 1) < 0.05,
+    require(spans_period(p.armed, 1 / p.detector_frequency_hz), "charge_armed does not span one period of detector_frequency");
+    require(spans_period(p.disarmed, 1 / p.detector_frequency_hz),
             "charge_disarmed does not span one period of detector_frequency");
     for (double current : p.icp_a) require(current > 0, "icp: a code delivers no current");
     require(p.hold_delay_s > 0, "hold_delay must be positive");
@@ -218,6 +214,81 @@ LoopParameters read_parameters(const std::string& path) {
     LoopParameters p = parse_parameters(in, path);
     p.corner = path;
     return p;
+}
+
+// COMPARISON
+
+namespace {
+
+class Comparison {
+public:
+    ParameterDifference worst;
+
+    void value(const std::string& name, double a, double b) {
+        const double size = std::max(std::fabs(a), std::fabs(b));
+        keep(size > 0 ? std::fabs(a - b) / size : 0, name);
+    }
+
+    void column(const std::string& name, const std::vector<double>& a, const std::vector<double>& b) {
+        if (a.size() != b.size()) {
+            keep(1, name + ": " + std::to_string(a.size()) + " against " + std::to_string(b.size()) + " entries");
+            return;
+        }
+        double size = 0;
+        for (size_t i = 0; i < a.size(); ++i) size = std::max({size, std::fabs(a[i]), std::fabs(b[i])});
+        if (size == 0) return;
+        for (size_t i = 0; i < a.size(); ++i) keep(std::fabs(a[i] - b[i]) / size, name + " entry " + std::to_string(i));
+    }
+
+private:
+    void keep(double relative, const std::string& name) {
+        if (std::isnan(relative)) throw std::runtime_error(name + ": no difference");
+        if (relative > worst.relative) worst = {relative, name};
+    }
+};
+
+std::vector<double> flattened(const std::vector<std::vector<double>>& rows) {
+    std::vector<double> all;
+    for (const auto& row : rows) all.insert(all.end(), row.begin(), row.end());
+    return all;
+}
+
+}  // namespace
+
+ParameterDifference largest_difference(const LoopParameters& a, const LoopParameters& b) {
+    Comparison c;
+    c.value("vdd", a.vdd_v, b.vdd_v);
+    c.value("detector_frequency", a.detector_frequency_hz, b.detector_frequency_hz);
+    c.value("detector_vctrl", a.detector_vctrl_v, b.detector_vctrl_v);
+    c.value("detector_code", a.detector_code, b.detector_code);
+    c.column("charge_armed phase", a.armed.phase_s, b.armed.phase_s);
+    c.column("charge_armed charge", a.armed.charge_c, b.armed.charge_c);
+    c.column("charge_disarmed phase", a.disarmed.phase_s, b.disarmed.phase_s);
+    c.column("charge_disarmed charge", a.disarmed.charge_c, b.disarmed.charge_c);
+    c.column("icp", a.icp_a, b.icp_a);
+    c.column("compliance vctrl", a.compliance_vctrl_v, b.compliance_vctrl_v);
+    c.column("compliance up", a.compliance_up_a, b.compliance_up_a);
+    c.column("compliance dn", a.compliance_dn_a, b.compliance_dn_a);
+    c.value("hold_delay", a.hold_delay_s, b.hold_delay_s);
+
+    c.value("filter_r", a.filter_r_ohm, b.filter_r_ohm);
+    c.value("filter_c1", a.filter_c1_f, b.filter_c1_f);
+    c.value("filter_c2", a.filter_c2_f, b.filter_c2_f);
+    c.value("preset_r", a.preset_r_ohm, b.preset_r_ohm);
+    c.value("search_r", a.search_r_ohm, b.search_r_ohm);
+    c.value("vpreset", a.vpreset_v, b.vpreset_v);
+    c.value("leak_hold", a.leak_hold_a, b.leak_hold_a);
+    c.value("leak_standby", a.leak_standby_a, b.leak_standby_a);
+
+    c.column("ring vctrl", a.ring.vctrl_v, b.ring.vctrl_v);
+    c.column("ring f", flattened(a.ring.f_hz), flattened(b.ring.f_hz));
+    c.value("ring_standby_charge", a.ring_standby_charge_c, b.ring_standby_charge_c);
+
+    c.value("trim_lsb", a.trim_lsb_s, b.trim_lsb_s);
+    c.value("qed_gain", a.qed_gain_v_per_s, b.qed_gain_v_per_s);
+    c.value("qed_ripple", a.qed_ripple_v, b.qed_ripple_v);
+    c.value("qed_offset", a.qed_offset_v, b.qed_offset_v);
+    return c.worst;
 }
 
 }  // namespace chequad

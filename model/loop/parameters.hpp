@@ -13,9 +13,8 @@ namespace chequad {
 
 // One measured curve of the pump against the detector phase (phi = FB rise minus REF rise).
 struct ChargeCurve {
-    std::vector<double> phase_s;   // evenly rising, one whole period
+    std::vector<double> phase_s;   // rising, within one period; finer near lock
     std::vector<double> charge_c;  // charge per cycle into VCTRL, positive raises it
-    double period_s() const { return (phase_s[1] - phase_s[0]) * double(phase_s.size()); }
     double at(double phase) const;  // linear, clamped to the measured ends
 };
 
@@ -62,7 +61,7 @@ struct LoopParameters {
     double trim_lsb_s = 0;
     double qed_gain_v_per_s = 0;       // OUTP - OUTN against the tested interval's excess
     double qed_ripple_v = 0;
-    double cmp_offset_v = 0;
+    double qed_offset_v = 0;           // mean of qed's two sides on test 0, comparator excluded
 
     // Current of code `code` at `vctrl`, UP (up = true) or DN, from the code table and the compliance
     double pump_current_a(int code, double vctrl, bool up) const;
@@ -74,5 +73,14 @@ struct LoopParameters {
 // '#' starts a comment. Every expected name must appear exactly once with its unit.
 LoopParameters parse_parameters(std::istream& in, const std::string& origin);
 LoopParameters read_parameters(const std::string& path);
+
+// Largest relative difference between two parameter sets, and the parameter that gives it.
+// A value is compared with the larger of its two sizes, a table's entry with the largest entry of
+// its column in either set; a table of another length differs by 1.
+struct ParameterDifference {
+    double relative = 0;
+    std::string name;  // empty when nothing differs
+};
+ParameterDifference largest_difference(const LoopParameters& a, const LoopParameters& b);
 
 }  // namespace chequad

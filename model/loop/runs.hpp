@@ -19,6 +19,10 @@ constexpr double kModulation = 5e-12;  // reference phase modulation, inside the
 constexpr double kRelockLimit = 20e-12;
 constexpr double kLowestModulation = 20e3;  // a bandwidth below this is not measured
 constexpr int kEnable = 1, kStandby = 2;  // CTRL bits
+constexpr int kIcpTableLow = 8, kIcpTableHigh = 9;  // register addresses, entries 0 to 3 and 4 to 7
+constexpr int kBandsPerEntry = 8;
+constexpr double kReferenceLow = 500e6, kReferenceHigh = 800e6;
+constexpr int kWindowCounts = 128;  // REF_DIV counts in the search's window
 
 struct StartUp {
     int band;
@@ -90,6 +94,29 @@ public:
         const LogicOutputs out = loop->outputs();
         account(*loop);
         return {out.band, out.icp, record.lock_time >= 0, out.band_fail};
+    }
+
+    // The ICP table's entry for `band`, as the logic holds it after reset
+    int icp_entry(int band) {
+        if (icp_table.empty()) {
+            Loop loop(p, verilated_logic());
+            loop.reset();
+            loop.run_for(100e-9);  // through the reset synchroniser
+            const uint16_t low = loop.read_register(kIcpTableLow), high = loop.read_register(kIcpTableHigh);
+            for (uint16_t word : {low, high})
+                for (int digit = 0; digit < 4; ++digit) icp_table.push_back((word >> (4 * digit)) & 0x7);
+        }
+        return icp_table.at(band / kBandsPerEntry);
+    }
+
+    // Mean phase error (FB minus REF) in lock at `reference`, after the search and LOCK
+    double static_error(double reference) {
+        Record record;
+        auto loop = locked(reference, record);
+        loop->run_for(2e-6);
+        const double mean = locked_error(*loop, record);
+        account(*loop);
+        return mean;
     }
 
     // Swept phase modulation of the reference at a fixed band and code, the loop started in lock
@@ -268,6 +295,31 @@ private:
 
     const LoopParameters& p;
     double simulated = 0;
+    std::vector<int> icp_table;
 };
+
+// Bands that the search can end on for a reference of 500 to 800 MHz. The search compares count
+// windows at VPRESET and ends on one of the two bands whose counts straddle the reference's,
+// keeping the nearer; a count is 1/128 of the window, so it can take the band on the wrong side
+// of the reference only within one count. The lowest band it can end on is therefore the
+// highest whose frequency at VPRESET lies a count under 500 MHz, the highest the lowest a count
+// over 800 MHz, and every band between can be chosen. Of these, only bands whose range over the
+// control voltage meets 500 to 800 MHz are kept.
+inline std::vector<int> searchable_bands(const LoopParameters& p) {
+    const int bands = int(p.ring.bands());
+    auto at_preset = [&](int band) { return p.ring.frequency_hz(band, p.vpreset_v); };
+    const double count = 1.0 / kWindowCounts;
+    int lowest = 0, highest = bands - 1;
+    for (int band = 0; band < bands; ++band)
+        if (at_preset(band) <= kReferenceLow * (1 - count)) lowest = band;
+    for (int band = bands - 1; band >= 0; --band)
+        if (at_preset(band) >= kReferenceHigh * (1 + count)) highest = band;
+    std::vector<int> chosen;
+    for (int band = lowest; band <= highest; ++band)
+        if (p.ring.frequency_hz(band, kControlHigh) >= kReferenceLow && p.ring.frequency_hz(band, kControlLow) <= kReferenceHigh)
+            chosen.push_back(band);
+    if (chosen.empty()) throw std::runtime_error("no band can be searched for 500 to 800 MHz");
+    return chosen;
+}
 
 }  // namespace chequad

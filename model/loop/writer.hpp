@@ -52,6 +52,50 @@ inline double read_named_value(const std::string& path, const std::string& name)
     return found;
 }
 
+// The whole-period sweep with the points inside the fine sweep's span replaced by the fine sweep
+inline PhaseSweep spliced(const PhaseSweep& whole, const PhaseSweep& fine) {
+    if (fine.size() < 2) throw std::runtime_error("fine sweep: fewer than two phases");
+    const double low = fine.phase_ps.front(), high = fine.phase_ps.back();
+    if (low <= whole.phase_ps.front() || high >= whole.phase_ps.back())
+        throw std::runtime_error("fine sweep: not inside the whole-period sweep");
+    PhaseSweep joined;
+    auto take = [&](const PhaseSweep& from, size_t i) {
+        joined.phase_ps.push_back(from.phase_ps[i]);
+        joined.charge_fc.push_back(from.charge_fc[i]);
+        joined.hold_v.push_back(from.hold_v[i]);
+    };
+    for (size_t i = 0; i < whole.size() && whole.phase_ps[i] < low; ++i) take(whole, i);
+    for (size_t i = 0; i < fine.size(); ++i) take(fine, i);
+    for (size_t i = 0; i < whole.size(); ++i)
+        if (whole.phase_ps[i] > high) take(whole, i);
+    return joined;
+}
+
+// Mean of the fine sweeps run rising and falling in phase, in which the history of the point
+// before cancels to first order, and the largest difference between the two
+struct FineSweep {
+    PhaseSweep mean;
+    double history_fc = 0;
+    double history_phase_ps = 0;
+};
+
+inline FineSweep fine_sweep(const PhaseSweep& rising, const PhaseSweep& falling) {
+    if (rising.phase_ps != falling.phase_ps) throw std::runtime_error("fine sweeps: the two directions differ in phase");
+    FineSweep fine;
+    fine.mean = rising;
+    for (size_t i = 0; i < rising.size(); ++i) {
+        fine.mean.charge_fc[i] = 0.5 * (rising.charge_fc[i] + falling.charge_fc[i]);
+        fine.mean.hold_v[i] = std::max(rising.hold_v[i], falling.hold_v[i]);
+        const double difference = std::fabs(rising.charge_fc[i] - falling.charge_fc[i]);
+        if (difference > fine.history_fc) fine.history_fc = difference, fine.history_phase_ps = rising.phase_ps[i];
+    }
+    return fine;
+}
+
+inline FineSweep read_fine_sweep(const std::string& folder) {
+    return fine_sweep(read_phase_sweep(folder + "/pfdcp_fine_rising.txt"), read_phase_sweep(folder + "/pfdcp_fine_falling.txt"));
+}
+
 inline void write_value(std::ostream& out, const std::string& name, double value, const std::string& unit,
                         const std::string& source) {
     char text[64];
@@ -66,14 +110,18 @@ inline void write_parameters(std::ostream& out, const std::string& folder, const
     write_value(out, "vdd", vdd, "V", "corner");
 
     // DETECTOR AND PUMP
-    const PhaseSweep armed = read_phase_sweep(path("pfdcp_full_armed.txt"));
-    const PhaseSweep disarmed = read_phase_sweep(path("pfdcp_full_disarmed.txt"));
-    const double period = sweep_step(armed) * double(armed.size()) * 1e-12;
+    // The fine sweep near lock replaces the whole-period points there. Near lock neither the
+    // pulse watch nor the hold latch acts, so the armed sweep stands for both tables.
+    const PhaseSweep whole_armed = read_phase_sweep(path("pfdcp_full_armed.txt"));
+    const double period = sweep_step(whole_armed) * double(whole_armed.size()) * 1e-12;
+    const FineSweep fine = read_fine_sweep(folder);
+    const PhaseSweep armed = spliced(whole_armed, fine.mean);
+    const PhaseSweep disarmed = spliced(read_phase_sweep(path("pfdcp_full_disarmed.txt")), fine.mean);
     write_value(out, "detector_frequency", 1 / period, "Hz", "pfdperiod.sp");
     write_value(out, "detector_vctrl", kSweepVctrl, "V", "pfdperiod.sp");
     write_value(out, "detector_code", kSweepCode, "1", "pfdperiod.sp");
     for (const auto& [name, sweep] : {std::pair{"charge_armed", &armed}, std::pair{"charge_disarmed", &disarmed}}) {
-        out << "table " << name << " pfdperiod.sp phi:s charge:C\n";
+        out << "table " << name << " pfdperiod.sp,pfdfine.ctl phi:s charge:C\n";
         for (size_t i = 0; i < sweep->size(); ++i)
             out << sweep->phase_ps[i] * 1e-12 << " " << sweep->charge_fc[i] * 1e-15 << "\n";
         out << "end\n";
@@ -125,7 +173,7 @@ inline void write_parameters(std::ostream& out, const std::string& folder, const
     const std::string qed = path("model_qed.txt");
     write_value(out, "qed_gain", read_named_value(qed, "qed_gain_v_per_s"), "V/s", "model_qed.sp");
     write_value(out, "qed_ripple", read_named_value(qed, "qed_ripple_v"), "V", "model_qed.sp");
-    write_value(out, "cmp_offset", read_named_value(qed, "qed_offset_v"), "V", "model_qed.sp");
+    write_value(out, "qed_offset", read_named_value(qed, "qed_offset_v"), "V", "model_qed.sp");
 }
 
 }  // namespace chequad

@@ -38,7 +38,7 @@ inline std::map<std::string, std::string> values() {
         {"trim_lsb", "0.9e-12 s"},
         {"qed_gain", "1.6e9 V/s"},
         {"qed_ripple", "0 V"},
-        {"cmp_offset", "0 V"},
+        {"qed_offset", "0 V"},
     };
 }
 

@@ -2,6 +2,7 @@
 
 #include "../loop/loop.hpp"
 #include "../loop/measure.hpp"
+#include "../loop/runs.hpp"
 #include "check.hpp"
 #include "loop_case.hpp"
 
@@ -176,6 +177,15 @@ int main() {
             CHECK(!loop->hold());
             CHECK_NEAR(taken, 0, 1e-17);
         }
+    }
+
+    // BANDS THE SEARCH CAN CHOOSE: at VPRESET (0.85 V) band 14 is the last a count of the window
+    // under 500 MHz (495.0 MHz) and band 34 the first a count over 800 MHz (809.2 MHz)
+    {
+        const std::vector<int> bands = searchable_bands(loop_case::parameters());
+        CHECK(bands.size() == 21);
+        CHECK(bands.front() == 14);
+        CHECK(bands.back() == 34);
     }
 
     return check::summary("loop_model");

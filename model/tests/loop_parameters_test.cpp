@@ -172,5 +172,98 @@ int main() {
         std::remove(good.c_str());
     }
 
+    // UNEVEN CHARGE TABLE: 5 ps points near lock between 50 ps ones
+    {
+        std::string text = loop_case::text(loop_case::values());
+        const std::string near = "-5e-11 -4e-15\n0 0\n";
+        for (size_t at = text.find(near); at != std::string::npos; at = text.find(near, at + 1))
+            text.replace(at, near.size(), "-5e-11 -4e-15\n-5e-12 -1e-15\n0 0\n5e-12 2e-15\n");
+        std::istringstream in(text);
+        const LoopParameters uneven = parse_parameters(in, "uneven");
+        CHECK_NEAR(uneven.armed.at(-2.5e-12), -0.5e-15, 1e-24);
+        CHECK_NEAR(uneven.armed.at(2.5e-12), 1e-15, 1e-24);
+        CHECK_NEAR(uneven.armed.at(-27.5e-12), -2.5e-15, 1e-24);
+        CHECK_NEAR(uneven.armed.at(27.5e-12), 2e-15 + (4e-15 - 2e-15) * 22.5 / 45, 1e-24);
+        std::string falling = loop_case::text(loop_case::values());
+        const size_t at = falling.find("0 0\n");
+        falling.replace(at, 4, "0 0\n-1e-12 0\n");
+        CHECK(rejects(falling));
+    }
+
+    // FINE SWEEP SPLICED INTO THE WHOLE PERIOD
+    {
+        PhaseSweep whole, rising, falling;
+        for (int k = -4; k < 4; ++k) whole.phase_ps.push_back(k * 200), whole.charge_fc.push_back(k * 10), whole.hold_v.push_back(0);
+        for (int k = -2; k <= 2; ++k) {
+            rising.phase_ps.push_back(k * 50), rising.charge_fc.push_back(k * 3 + 0.2), rising.hold_v.push_back(0);
+            falling.phase_ps.push_back(k * 50), falling.charge_fc.push_back(k * 3 - (k == 1 ? 0.6 : 0.2)), falling.hold_v.push_back(0);
+        }
+        const FineSweep fine = fine_sweep(rising, falling);
+        CHECK_NEAR(fine.mean.charge_fc[0], -6, 1e-12);
+        CHECK_NEAR(fine.mean.charge_fc[3], 2.8, 1e-12);
+        CHECK_NEAR(fine.history_fc, 0.8, 1e-12);
+        CHECK_NEAR(fine.history_phase_ps, 50, 1e-12);
+        const FineSweep swapped = fine_sweep(falling, rising);
+        CHECK_NEAR(swapped.history_fc, 0.8, 1e-12);
+        CHECK_NEAR(swapped.history_phase_ps, 50, 1e-12);
+
+        const PhaseSweep joined = spliced(whole, fine.mean);
+        const std::vector<double> phases = {-800, -600, -400, -200, -100, -50, 0, 50, 100, 200, 400, 600};
+        CHECK(joined.phase_ps == phases);
+        CHECK_NEAR(joined.charge_fc[3], -10, 1e-12);
+        CHECK_NEAR(joined.charge_fc[6], 0, 1e-12);
+        CHECK_NEAR(joined.charge_fc[9], 10, 1e-12);
+
+        PhaseSweep shifted = falling;
+        shifted.phase_ps[4] = 105;
+        CHECK(check::throws([&] { fine_sweep(rising, shifted); }));
+        PhaseSweep wide = fine.mean;
+        wide.phase_ps[4] = 700;
+        CHECK(check::throws([&] { spliced(whole, wide); }));
+        CHECK(check::throws([&] { spliced(whole, PhaseSweep{{0}, {0}, {0}}); }));
+    }
+
+    // DIFFERENCE FROM A CASE FILE
+    {
+        const LoopParameters same = loop_case::parameters();
+        CHECK_NEAR(largest_difference(same, same).relative, 0, 0);
+        CHECK(largest_difference(same, same).name.empty());
+
+        auto parsed = [](const std::string& text) {
+            std::istringstream in(text);
+            return parse_parameters(in, "case");
+        };
+        auto values = loop_case::values();
+        values["filter_r"] = "16.5e3 ohm";  // 10% up
+        values["filter_c1"] = "4e-12 F";    // 20% down
+        const LoopParameters changed = parsed(loop_case::text(values));
+        CHECK_NEAR(largest_difference(changed, same).relative, 0.2, 1e-12);
+        CHECK(largest_difference(changed, same).name == "filter_c1");
+        CHECK_NEAR(largest_difference(same, changed).relative, 0.2, 1e-12);
+        CHECK(largest_difference(same, changed).name == "filter_c1");
+
+        values = loop_case::values();
+        values["filter_r"] = "12e3 ohm";    // 20% down
+        values["filter_c1"] = "5.5e-12 F";  // 10% up
+        const LoopParameters reversed = parsed(loop_case::text(values));
+        CHECK_NEAR(largest_difference(reversed, same).relative, 0.2, 1e-12);
+        CHECK(largest_difference(reversed, same).name == "filter_r");
+
+        LoopParameters longer = same;
+        longer.armed.phase_s.push_back(0.8e-9);
+        longer.armed.charge_c.push_back(0);
+        CHECK_NEAR(largest_difference(longer, same).relative, 1, 0);
+        CHECK(largest_difference(longer, same).name.find("charge_armed") == 0);
+
+        LoopParameters ring = same;
+        ring.ring.f_hz[10][3] *= 1.5;  // half a band's value, against the table's largest entry
+        const double largest = ring.ring.f_hz[63].back();
+        CHECK_NEAR(largest_difference(same, ring).relative, (ring.ring.f_hz[10][3] / 1.5 * 0.5) / largest, 1e-12);
+
+        CHECK(check::throws([&] { largest_difference(same, parsed(with("filter_r", "15k ohm"))); }));
+        CHECK(check::throws([&] { largest_difference(same, read_parameters("/nonexistent/model_tt.params")); }));
+        CHECK(check::throws([&] { largest_difference(same, parsed(without("qed_offset"))); }));
+    }
+
     return check::summary("loop_parameters");
 }
