@@ -268,7 +268,7 @@ itself. Six faults were shown.
        6 trim LSB) into the code, about 1.5 to 2 degrees on QB.
      - medium
      - The whole 6-bit search runs once in each CHOP polarity and the mean code is kept; the
-       model's comparator has an offset term and qed's ripple.
+       model's comparator has an offset term of its own, beside qed's offset and ripple.
      - Logic-bench case with 10 mV of offset: codes within 1 LSB of the clean run.
      - Built. Logic bench with 10 mV of offset: codes within 1 LSB of the clean run (model). The ``qedcmp`` offset copy and the ``quad`` samples come with the quad bench.
    * - L6

@@ -261,6 +261,23 @@ Logic and loop model
   2 MHz/V below 0.6 V. At the band's 0.45 V end the model gives 1.2 MHz (tt) and 1.5 MHz (ss),
   against 20 to 24 MHz at the 1.25 V end. No ICP code reaches 10 MHz there. The fix is in the
   ring (a low-threshold control footer, with the bands and VPRESET recentred) and is not built.
+- The model's charge near lock came from the whole-period sweep's 50 ps points, four cycles each,
+  so its zero lay at -35 ps at tt and its slope jumped between neighbours (design review T6). A
+  fine sweep from -100 to 100 ps in 5 ps steps, four cycles a step, run once rising and once
+  falling in phase (a scratch copy of the detector deck, tt), showed that a step still remembers
+  the one before after four cycles. The two directions stayed 0.085 fC apart on average (up to
+  0.17 fC), and each further cycle closed the gap by only 0.007 fC, a time constant of about 12
+  cycles. Single cycles scattered by up to 0.3 fC with 20 ps steps at reltol 3e-3, and by about
+  0.01 fC with 10 ps steps at 1e-3. The model bench runs the fine sweep both ways, two cycles a
+  step at 10 ps and 1e-3, and the model takes the mean of the two directions, in which that
+  history cancels to first order. They differ by 0.19 fC near lock at tt, and the model's zero
+  moved from -35 to -30.5 ps (``signoff sim`` run at tt).
+- The first bandwidth run over every band read ICP code 0 for every band: the registers read 0
+  until the reset synchroniser releases, two ``clk`` cycles after ``rst_n``. The model reads the
+  ICP table 100 ns after reset.
+- The model bench's first comparison with the committed case file met the old name
+  ``cmp_offset`` and exited non-zero, and ``signoff`` then dropped every figure of the bench. A
+  failed comparison now leaves out only its own figure, so only its row fails.
 
 Benches
 -------

@@ -84,7 +84,7 @@ public:
     void set_ring_phase(double cycles);              // jumps the ring's phase now
     void set_vctrl(double volts);                    // both capacitors, for runs started in lock
     void set_output_errors(const std::array<double, 4>& delay_s);  // untrimmed errors of I, Q, IB, QB
-    void set_comparator_offset(double volts);
+    void set_comparator_offset(double volts);      // the comparator's own, beside qed's; 0 unless set
 
     // Time
     void run_until(double time_s);
