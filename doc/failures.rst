@@ -270,11 +270,19 @@ Logic and loop model
   cycles. Single cycles scattered by up to 0.3 fC with 20 ps steps at reltol 3e-3, and by about
   0.01 fC with 10 ps steps at 1e-3. The model bench runs the fine sweep both ways, two cycles a
   step at 10 ps and 1e-3, and the model takes the mean of the two directions, in which that
-  history cancels to first order. They differ by 0.19 fC near lock at tt, and the model's zero
-  moved from -35 to -30.5 ps (``signoff sim`` run at tt).
+  history cancels to first order. Near lock (-60 to 0 ps) the two directions differ by 0.19 fC
+  at tt, 0.24 fC at ss and 0.15 fC at ff on average, and the model now settles at -30.6 (tt),
+  -42.8 (ss) and -21.8 ps (ff), where the whole-period table's zeros lay at -35, -59 and -26 ps
+  (``signoff sim`` runs of ``make cases``).
 - The first bandwidth run over every band read ICP code 0 for every band: the registers read 0
   until the reset synchroniser releases, two ``clk`` cycles after ``rst_n``. The model reads the
   ICP table 100 ns after reset.
+- Open: the logic bench's ``comparator_offset`` case misses, 2 LSB on QB at tt against 1. The
+  model took qed's offset for the comparator's (``cmp_offset``, design review T9), so the case's
+  offset-free run had no offset at all. qed's offset (2.1 mV at tt) now stays on in both runs and
+  the comparator's own offset adds to it. The trimmed codes move by 0 to 2 LSB for changes of
+  qed's offset under a millivolt (0.5 to 2.5 mV, tried on copies of the case files), so the
+  1 LSB of the earlier runs was no margin.
 - The model bench's first comparison with the committed case file met the old name
   ``cmp_offset`` and exited non-zero, and ``signoff`` then dropped every figure of the bench. A
   failed comparison now leaves out only its own figure, so only its row fails.
