@@ -26,9 +26,10 @@ need() {  # file deck
 }
 
 # BLOCK DECKS
-# The detector's whole-period deck takes as long as the ring deck, so it runs beside the others
-# in a folder of its own, one ngspice each. The fine sweep near lock runs once rising and once
-# falling in phase, one after each of the two, on the whole-period deck's circuit.
+# The detector's whole-period deck takes about as long as the ring, filter, trim and qed decks
+# together, so it runs beside them in a folder of its own, one ngspice each. The fine sweep near
+# lock, on the whole-period deck's circuit, runs once falling in phase after the whole-period
+# deck and once rising after the qed deck.
 fine() {  # direction
     echo "* detector and pump near lock at $SIGNOFF_CORNER"
     echo ".include $SIGNOFF_HEADER"

@@ -48,7 +48,7 @@ int figures(const std::string& path) {
     const auto started = std::chrono::steady_clock::now();
     bool complete = true;
 
-    // SEARCH at both ends and the middle of the range, each band and code within the bands below
+    // SEARCH at 500, 625 and 800 MHz: each band must be one of those judged below, each code its entry
     complete &= section("search", [&] {
         const std::vector<int> bands = searchable_bands(p);
         for (double reference : {kReferenceLow, 625e6, kReferenceHigh}) {
