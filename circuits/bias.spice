@@ -22,10 +22,35 @@ XMS3 VBP KICK VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XCBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22     ; 1 pF, mirror noise rolled off above about 10 MHz
 XCBP VDD VBP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
+* PUMP REFERENCE VOLTAGE
+* VREF is the PNP's Vbe plus a little of the core current across RT. It falls about 1.7 mV/K,
+* so the pump current rises when cold, where the ring and detector lose gain. MP4's current and
+* RT set that slope and the level together.
+XMP4 VREF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; a quarter of the core current
+XRT VREF EMITTER VSS sky130_fd_pr__res_high_po w=1 l=42                                     ; 14 kOhm
+XQ1 VSS VSS EMITTER sky130_fd_pr__pnp_05v5_W3p40L3p40                                         ; substrate PNP, base and collector grounded
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                           ; 1 pF, rolls off the PNP and mirror noise
+
+* V/R AMPLIFIER
+* It holds VR at VREF across RB, five copies of the filter's resistor, so that IB_CP times
+* the filter's R is VREF over five and does not follow the resistor's corner or temperature.
+XMN5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; 5 uA tail, half of MN1
+XMA1 AMP_M VR TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; input pair, low threshold for the tail's headroom hot
+XMA2 AMP_OUT VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA3 AMP_M AMP_M VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; mirror load
+XMA4 AMP_OUT AMP_M VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCAMP VDD AMP_OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                        ; 1.9 pF dominant pole, to VDD so the gate rides the supply
+XMO VR AMP_OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; about 10 uA into RB
+XRB1 VR RB1 VSS sky130_fd_pr__res_high_po w=1 l=45                                            ; each as the filter's R
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=1 l=45
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=1 l=45
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=1 l=45
+XRB5 RB4 VSS VSS sky130_fd_pr__res_high_po w=1 l=45
+
 * PUMP BIAS OUTPUT
-* The output leg has its own diode, off the decoupled core line, because the drain step
-* at the end of standby couples into its gate and a lightly loaded gate recovers in ns.
-XMP3 VBN_OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; copy of MP1
+* The output leg has its own diode, off the decoupled lines, because the drain step at the
+* end of standby couples into its gate and a lightly loaded gate recovers in ns.
+XMP3 VBN_OUT AMP_OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; copy of MO
 XMN4 VBN_OUT VBN_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; copy of MN1
 XMN3 OUT_DRAIN VBN_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA sink
 XMSW IB_CP STBY_B OUT_DRAIN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series switch, 10 mV drop at 10 uA
@@ -37,7 +62,10 @@ XRTOP VDD VPRESET VSS sky130_fd_pr__res_high_po w=0.35 l=105     ; 50 kOhm Theve
 XRBOT VPRESET VSS VSS sky130_fd_pr__res_high_po w=0.35 l=94
 
 * WIRE LOADS
+Cwire_vref VREF VSS 5f        ; 50 um, PNP to the amplifier
+Cwire_vr VR VSS 5f            ; 50 um, across the five resistors
+Cwire_amp_out AMP_OUT VSS 3f  ; amplifier to the two copies
 Cwire_vbn_out VBN_OUT VSS 3f  ; abutted diode and sink
-Cwire_ib_cp IB_CP VSS 20f   ; 200 um route to the pump
+Cwire_ib_cp IB_CP VSS 20f     ; 200 um route to the pump
 
 .ends bias
