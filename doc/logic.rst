@@ -106,13 +106,13 @@ address (15) changes nothing, and unused addresses and bits read 0.
      - ICP_TABLE_LOW
      - 14:12, 10:8, 6:4, 2:0
      - ICP for BAND[5:3] = 3, 2, 1, 0, one entry a hexadecimal digit
-     - 0x3445
+     - 0x2222
      - read, write
    * - 9
      - ICP_TABLE_HIGH
      - 14:12, 10:8, 6:4, 2:0
      - ICP for BAND[5:3] = 7, 6, 5, 4
-     - 0x0122
+     - 0x1231
      - read, write
    * - 10
      - TRIM_CONFIG
@@ -164,13 +164,17 @@ address (15) changes nothing, and unused addresses and bits read 0.
      - 32, 32
      - read
 
-The ICP table keeps the loop bandwidth near its 19 MHz budget across the bands. The ring's gain
-rises about in proportion to its frequency, so the entries fall as BAND rises, from code 5 in the
-bottom bands to code 0 in the top ones, with the code steps of the datasheet (20 uA plus 22, 11
-and 5.5 uA). The reset values were chosen in the loop model at tt, ss and ff (``loop_model icp``
-on each corner's parameters in ``tests/cases``): each entry gives 10 to 30 MHz at both ends of the
-control range, 0.45 and 1.25 V, of every band that reaches 500 to 800 MHz, with at least 2.2 MHz
-to spare (band 32 at tt).
+The ICP table keeps the loop bandwidth within 10 to 30 MHz across the bands, with the code steps
+of the datasheet (20 uA plus 22, 11 and 5.5 uA at 10 uA of pump reference). One entry serves
+eight bands, and each group of bands is used at different frequencies at different corners and
+temperatures: bands 46 to 55 carry 500 to 690 MHz at ss and -40 C, where the ring's gain is
+lowest, and 620 to 800 MHz at tt. The pump reference rises when cold to make up part of that
+(``bias``), and the reset values were chosen in the loop model on the parameters of the ``model``
+bench with that reference at tt, ss, ff, ss at -40 C and ff at 125 C and 1.71 V (``loop_model
+icp``). Each entry was taken for the largest worst-case distance from 10 and 30 MHz over both ends
+of the control range, 0.45 and 1.25 V, of every band that the search can choose at each of those
+five conditions (the band at VPRESET on either side of each frequency from 500 to 800 MHz that can
+reach it).
 
 Start-up
 --------

@@ -60,13 +60,13 @@ module ctrl_registers (
     localparam logic [3:0] ADDR_TRIM_RESULT_B  = 4'd14;
 
     // RESET VALUES
-    // The ICP table's entries fall as the band rises, so that the pump current follows the ring's
-    // gain; they were chosen in the loop model at tt, ss and ff.
+    // The ICP table's entries were chosen in the loop model at tt, ss, ff and at ss, -40 C and
+    // ff, 125 C, 1.71 V, so they need not fall as the band rises.
     localparam logic [5:0]  RESET_BAND           = 6'd32;
     localparam logic [2:0]  RESET_ICP            = 3'd4;
     localparam logic [5:0]  RESET_TRIM           = 6'd32;
-    localparam logic [11:0] RESET_ICP_TABLE_LOW  = 12'o3445;  // entries 3 to 0, reads 0x3445
-    localparam logic [11:0] RESET_ICP_TABLE_HIGH = 12'o0122;  // entries 7 to 4, reads 0x0122
+    localparam logic [11:0] RESET_ICP_TABLE_LOW  = 12'o2222;  // entries 3 to 0, reads 0x2222
+    localparam logic [11:0] RESET_ICP_TABLE_HIGH = 12'o1231;  // entries 7 to 4, reads 0x1231
     localparam logic [7:0]  RESET_SETTLE         = 8'd10;     // 220 ns from a change to the strobe
     localparam logic [4:0]  RESET_CHECK_BOUND    = 5'd4;
 
