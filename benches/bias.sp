@@ -42,8 +42,15 @@ Vdd_e vdd_e 0 {vdd}
 Vstby_e stby_e 0 0
 Rstby_e stby_e stby_e_in 1k
 xbias_e stby_e_in ib_e vpreset_e vdd_e 0 bias
-Xpump_e ib_e ib_e vdd_e vdd_e sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pump reference diode
+Vmeter_e pump_e ib_e 0
+Xpump_e pump_e pump_e vdd_e vdd_e sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pump reference diode
 Clpf_e vpreset_e 0 50f
+
+* F: THE FILTER, VCTRL held by a source, SEARCH and PRESET low through 1 kOhm
+Vlow_f low_f 0 0
+Rlow_f low_f low_f_in 1k
+Vhold_f vctrl_f 0 dc 0.85 ac 1
+xlpf_f vctrl_f vpreset_e low_f_in low_f_in vdd_e 0 lpf
 
 .control
 set num_threads=1
@@ -88,6 +95,25 @@ let ib_cp_headroom_mv = ($port_pump - compliance_v) * 1000
 echo "port_pump_v = $port_pump"
 print compliance_v ib_cp_headroom_mv
 alter vib_a dc=1.0
+
+* pump reference times the filter's R
+* R comes from the filter's admittance at 1 kHz and 100 MHz, as in the filter deck: the low
+* frequency gives C1 + C2, and at 100 MHz R and C1 split.
+op
+let ib_cp_pump_ua = i(vmeter_e) * 1e6
+print ib_cp_pump_ua
+set ib_cp_pump = "$&ib_cp_pump_ua"
+ac lin 3 1k 100meg
+let current = i(vhold_f)
+let c_total = -imag(current[0]) / (2*pi*1e3)
+let w_high = 2*pi*1e8
+let g_high = -real(current[2])
+let b_high = -imag(current[2])
+let x1 = 1/(w_high*(c_total - b_high/w_high))
+let r_ohm = (1 + (x1*g_high)^2)/g_high
+let filter_r_kohm = real(r_ohm) / 1e3
+let ib_cp_r_mv = $ib_cp_pump * filter_r_kohm
+print filter_r_kohm ib_cp_r_mv
 
 * standby
 alter vstby_a dc=$supply
