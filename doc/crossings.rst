@@ -135,10 +135,8 @@ since the command sets no resistor or capacitor corner apart from the process.
      - 0.017
      - -55.2
 
-The ``bias`` deck, with the pump's low-threshold input diode at IB_CP, gave 119 mV of headroom
-above the sink's 1% compliance point at ss, -40 C (port 0.843 V, compliance 0.724 V) and 279 mV
-at ss, 125 C (signoff). Note that the bias current itself is 6.5 uA at ss, -40 C against
-10.0 uA at ss, 125 C in the same runs, so the pump delivers less there.
+The detector decks here drive IBIAS from an ideal 10 uA. The pump's reference from the ``bias``
+block at the crossings is under "Pump reference and loop bandwidth" below.
 
 Every row of the detector and pump held at these crossings; none needed a mend.
 
@@ -299,3 +297,84 @@ hand, were not run again.
 
 Every row holds. The top step at ss and -40 C is 4.91%, near its limit as before. The wire ratio,
 judged at tt only, is 0.744 and 0.801 here.
+
+Pump reference and loop bandwidth
+---------------------------------
+
+The ``bias`` block's pump reference is a voltage near a PNP's Vbe over five copies of the filter's
+resistor, so IB_CP times the filter's R follows the temperature and not the resistor's corner. The
+``bias`` deck (``signoff sim signoff/chequad.toml bias``, schematic) gave the figures below, with
+IB_CP into the pump's low-threshold input diode and R from the filter's admittance in the same
+deck. The bandwidths are from the ``model`` bench at the same condition (``signoff sim`` with
+``--corner`` and ``--at``, schematic block decks), with the detector's whole-period deck driven
+from the ``bias`` block in a working copy and the ICP table 0x2222, 0x1231. The model bench
+judges the band that the search picks at 500, 625 and 800 MHz, at both ends of the control range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - IB_CP (uA)
+     - filter R (kOhm)
+     - IB_CP times R (mV)
+     - headroom (mV)
+     - bandwidth (MHz)
+     - relock (ns)
+   * - tt, 1.8 V, 27 C
+     - 10.32
+     - 15.01
+     - 154.9
+     - 243
+     - 12.12 to 28.5
+     - 185
+   * - ss, 1.71 V, 125 C
+     - 6.62
+     - 17.91
+     - 118.6
+     - 314
+     - 11.51 to 18.47
+     - 223
+   * - ff, 1.89 V, -40 C
+     - 14.25
+     - 12.59
+     - 179.4
+     - 234
+     - 12.59 to 27.7
+     - 161
+   * - ss, 1.71 V, -40 C
+     - 10.59
+     - 16.42
+     - 174.0
+     - 94
+     - 10.40 to 26.01
+     - 229
+   * - ff, 1.71 V, 125 C
+     - 8.84
+     - 13.73
+     - 121.4
+     - 397
+     - 11.6 to 21.58
+     - 165
+   * - sf, 1.89 V, 125 C
+     - 7.63
+     - 15.91
+     - 121.5
+     - 355
+     - not run
+     -
+   * - fs, 1.71 V, 125 C
+     - 7.58
+     - 15.91
+     - 120.6
+     - 508
+     - not run
+     -
+
+Over every band that the search can choose (the band at VPRESET on either side of each frequency
+from 500 to 800 MHz that can reach it), ``loop_model icp`` on the same runs' parameters gives
+9.73 to 27.47 MHz at ss, -40 C (band 48 at 1.25 V is the low one), 10.54 to 29.49 at tt, 11.51
+to 19.12 at ss, 12.30 to 29.34 at ff and 11.11 to 24.42 at ff, 125 C, 1.71 V. No ICP table
+does better on these parameters: one entry serves eight bands, bands 48 to 55 carry the ring's
+lowest gain at ss, -40 C and a high one at tt, and bands 24 to 39 are shared by tt and ff, -40 C.
+The lowest headroom of the pump's reference is 50 mV, at sf and -40 C (``bias`` deck), outside the
+row's corners.

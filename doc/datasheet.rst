@@ -16,9 +16,11 @@ The pump drives a second-order filter (15 kOhm, 5.1 pF, 0.25 pF) whose voltage V
 ring through two control footers in each half of each stage: one on VCTRL itself, one on VCTRL
 shifted up by about 0.6 V by a low-threshold PMOS follower, so the ring's gain stays within about
 2:1 over VCTRL 0.45 to 1.25 V. The ring's 6-bit capacitor band sets its range, and the logic's
-per-band ICP table holds the loop bandwidth within 10 to 30 MHz over the bands. The outputs are gated for standby and
-buffered into 100 fF each, with a 6-bit delay trim on each output for the edge-spacing
-calibration.
+per-band ICP table holds the loop bandwidth within 10 to 30 MHz over the bands. The pump's
+reference is a voltage near a PNP's Vbe over five copies of the filter's resistor, so Icp times R
+follows neither the resistor's corner nor its temperature, and it rises by about 14% from 27 to
+-40 C, where the ring and detector lose gain. The outputs are gated for standby and buffered into
+100 fF each, with a 6-bit delay trim on each output for the edge-spacing calibration.
 
 Pins
 ----

@@ -26,6 +26,24 @@ Bias
   sense resistors with a 50 ps maximum step.
 - A resistor from VBN to VSS, tried to flatten the temperature drift, gave several operating
   points and was dropped.
+- Pump reference from the beta multiplier alone. Its current goes as 1/(mu Cox R^2), 6.5 uA at
+  ss, -40 C and 14.8 uA at ff, 125 C, 1.71 V, so Icp times the filter's R spread 2.3:1 and the
+  loop bandwidth left 10 to 30 MHz at the crossings. The pump reference is now VREF over five
+  copies of the filter's resistor, held by an amplifier, with VREF the PNP's Vbe plus the core
+  current across a resistor.
+- The first V/R amplifier had a low-threshold PMOS input pair. Its output stops about a
+  source-gate drop under the tail, near 1.3 V, while the output device needs its gate near 1.4 V
+  when hot, so at tt, 125 C VR sat at 0.87 V against VREF 0.64 V and the current was 11.4 uA in
+  place of 8.3 uA. An NMOS pair with a PMOS mirror load swings to within a saturation voltage of
+  VDD.
+- The first V/R reference (VREF the Vbe at half the core current plus 14 kOhm, Icp times R 184,
+  163 and 132 mV at -40, 27 and 125 C, tt) gave 9.89 MHz at ss, -40 C and 9.92 MHz at ss with
+  the old ICP table (model bench). No table fitted it: over every band the search can choose at
+  tt, ss, ff and the two crossings the best table still reached 30.75 MHz (tt, band 53, 0.45 V).
+  One entry serves eight bands, and bands 40 to 55 carry the lowest ring gain at ss, -40 C and a
+  high one at tt, while bands 24 to 39 are shared by tt and ff, -40 C. A quarter of the core
+  current in the PNP gives 177, 155 and 120 mV, a steeper fall with temperature at a lower level,
+  which the refitted table (0x2222, 0x1231) fits with about 1% to spare in the model.
 
 Ring
 ----
