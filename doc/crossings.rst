@@ -377,4 +377,7 @@ to 19.12 at ss, 12.30 to 29.34 at ff and 11.11 to 24.42 at ff, 125 C, 1.71 V. No
 does better on these parameters: one entry serves eight bands, bands 48 to 55 carry the ring's
 lowest gain at ss, -40 C and a high one at tt, and bands 24 to 39 are shared by tt and ff, -40 C.
 The lowest headroom of the pump's reference is 50 mV, at sf and -40 C (``bias`` deck), outside the
-row's corners.
+row's corners. From a 1 us supply ramp IB_CP settles to 1% 0.99 us after the ramp at ss, -40 C
+and 0.37 us at tt, because VREF's 1 pF charges from a quarter of the core current and the
+amplifier slews its 1.9 pF from 5 uA. That fits the sequencer's 1 us bias wait after ENABLE, and
+the pump is first used after the band search. Leaving standby takes 4 to 9 ns.

@@ -42,8 +42,11 @@ Bias
   tt, ss, ff and the two crossings the best table still reached 30.75 MHz (tt, band 53, 0.45 V).
   One entry serves eight bands, and bands 40 to 55 carry the lowest ring gain at ss, -40 C and a
   high one at tt, while bands 24 to 39 are shared by tt and ff, -40 C. A quarter of the core
-  current in the PNP gives 177, 155 and 120 mV, a steeper fall with temperature at a lower level,
-  which the refitted table (0x2222, 0x1231) fits with about 1% to spare in the model.
+  current in the PNP gives 177, 155 and 121 mV, a steeper fall with temperature at a lower level.
+  Scaled from the first design's parameters, the refitted table (0x2222, 0x1231) was to fit it
+  with about 1% to spare, but the model bench on the new bias gives 9.73 MHz at ss, -40 C (band
+  48, 1.25 V): the bandwidth there fell about twice as fast as the pump reference. The searched
+  bands are met at every condition; the rest is listed.
 
 Ring
 ----
