@@ -19,14 +19,17 @@ fref=625e6
 vdd=$SIGNOFF_VDD
 freeze_ns=8
 
-# Run lengths in reference cycles: the free run needs a few edges after the freeze. The phase
-# error still creeps by 1 (tt) to 2.5 ps (ss) for about 150 ns after lock, so the judged window of
-# 100 cycles starts 208 cycles after the freeze, about 100 ns after lock at ss.
+# Leaving standby the sequencer raises ARM 300 ns after STBY falls.
+stby_ns=0.5
+arm_ns=$(awk -v t=$stby_ns 'BEGIN {printf "%.4f", t + 300}')
+
+# Run lengths in reference cycles: the free run needs a few edges after the freeze. loop_figures
+# places the judged window once the phase error has stopped creeping, which at ss takes a few
+# times R C1 after lock, and fails if the run ends first.
 free_cycles=3
-settle_cycles=208
-window_cycles=100
+run_cycles=440
 free_ns=$(awk -v f=$fref -v t=$freeze_ns -v n=$free_cycles 'BEGIN {printf "%.4f", t + n * 1e9 / f}')
-tstop_ns=$(awk -v f=$fref -v t=$freeze_ns -v n=$((settle_cycles + window_cycles)) 'BEGIN {printf "%.4f", t + n * 1e9 / f}')
+tstop_ns=$(awk -v f=$fref -v t=$freeze_ns -v n=$run_cycles 'BEGIN {printf "%.4f", t + n * 1e9 / f}')
 cd "$SIGNOFF_DIR"
 source "$root/benches/ngspice_run.sh"
 
@@ -56,10 +59,17 @@ vctrl=$(awk '$1 == "vctrl" {printf "%.4f", $2}' preset.txt)
 gain=$(awk '$1 == "gain" {print $2}' preset.txt)
 [ -n "$band" ] && [ -n "$vctrl" ] && [ -n "$gain" ] || { echo "closed_loop.sh: preset.txt holds no band, control voltage or gain" >&2; exit 1; }
 
+# PUMP CODE
+# The logic's reset ICP table gives the pump code for the preset band.
+"$figures" icp "$root/rtl/ctrl_registers.sv" "$band" > icp.txt
+icp=$(awk '$1 == "icp_code" {print $2}' icp.txt)
+[ -n "$icp" ] || { echo "closed_loop.sh: no pump code for band $band" >&2; exit 1; }
+
 write_preset() {  # ref_delay freeze_ns tstop_ns
     {
-        echo ".param fref=$fref ref_delay=$1 freeze_ns=$2 tstop_ns=$3 step_ps=20"
+        echo ".param fref=$fref ref_delay=$1 freeze_ns=$2 tstop_ns=$3 step_ps=20 stby_ns=$stby_ns arm_ns=$arm_ns"
         for bit in 5 4 3 2 1 0; do echo ".param band$bit=$(( (band >> bit) & 1 ))"; done
+        for bit in 2 1 0; do echo ".param icp$bit=$(( (icp >> bit) & 1 ))"; done
         echo ".ic v(xdut.vctrl)=$vctrl v(xdut.xlpf.x)=$vctrl"
     } > preset.spice
 }
@@ -83,5 +93,7 @@ write_preset "$ref_delay" "$freeze_ns" "$tstop_ns"
 simulate loop_run.sp loop_run.log
 "$figures" lock loop_wave.txt "$fref" "$vdd" "${freeze_ns}e-9"
 echo "preset_band = $band"
+echo "icp_code = $icp"
+echo "arm_ns = $arm_ns"
 echo "preset_vctrl_v = $vctrl"
 echo "held_vctrl_v = $held_vctrl"

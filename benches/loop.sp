@@ -1,7 +1,7 @@
 chequad closed loop at its preset band and control voltage
 * The closed-loop script writes the corner's header, the cells and preset.spice ahead of this
-* deck. preset.spice defines fref, band5..band0, ref_delay, freeze_ns, tstop_ns and step_ps, and
-* sets the filter's preset voltage on its two capacitors.
+* deck. preset.spice defines fref, band5..band0, icp2..icp0, ref_delay, freeze_ns, stby_ns,
+* arm_ns, tstop_ns and step_ps, and sets the filter's preset voltage on its two capacitors.
 
 * SUPPLIES
 * The IP has its own supply source so that power_mw counts the IP alone.
@@ -32,20 +32,28 @@ Rband3 band3_s band3_n 1k
 Rband2 band2_s band2_n 1k
 Rband1 band1_s band1_n 1k
 Rband0 band0_s band0_n 1k
+Vicp2 icp2_s 0 {vdd*icp2}
+Vicp1 icp1_s 0 {vdd*icp1}
+Vicp0 icp0_s 0 {vdd*icp0}
+Ricp2 icp2_s icp2_n 1k
+Ricp1 icp1_s icp1_n 1k
+Ricp0 icp0_s icp0_n 1k
 Vhigh high_s 0 {vdd}
 Rhigh high_s high 1k
 Rlow low 0 1k
-Vstby stby_s 0 pwl(0 {vdd} 0.5n {vdd} 0.56n 0)
+Vstby stby_s 0 pwl(0 {vdd} {stby_ns*1n} {vdd} {stby_ns*1n+60p} 0)
 Rstby stby_s stby 1k
 Vfreeze freeze_s 0 pwl(0 {vdd} {freeze_ns*1n} {vdd} {freeze_ns*1n+60p} 0)
 Rfreeze freeze_s freeze 1k
+Varm arm_s 0 pwl(0 0 {arm_ns*1n} 0 {arm_ns*1n+60p} {vdd})
+Rarm arm_s arm 1k
 
 * DEVICE UNDER TEST
-* ICP code 4; trims at mid code 32; gates open; edge-spacing detector held in reset.
-xdut ref band5_n band4_n band3_n band2_n band1_n band0_n high low low
+* Trims at mid code 32; gates open; edge-spacing detector held in reset.
+xdut ref band5_n band4_n band3_n band2_n band1_n band0_n icp2_n icp1_n icp0_n
 + high low low low low low high low low low low low
 + high low low low low low high low low low low low
-+ stby high low low freeze low low low low low high low
++ stby high low low freeze arm low low low low high low
 + ck_i ck_q ck_ib ck_qb ref_div fb_div cmp_out hold vdd 0 chequad
 
 * LOADS

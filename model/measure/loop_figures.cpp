@@ -1,8 +1,11 @@
+// loop_figures icp RTL_SOURCE BAND                 -> the reset ICP table's code for the band
 // loop_figures retune GAIN_HZ_PER_V VCTRL_V WAVE FREF_HZ VDD AFTER_S -> control voltage that gives fref
 // loop_figures start WAVE FREF_HZ VDD AFTER_S      -> reference delay for a quarter-period error
 // loop_figures lock WAVE FREF_HZ VDD START_S       -> the loop bench's figures
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
+#include <sstream>
 #include <string>
 
 #include "loop_figures.hpp"
@@ -20,6 +23,16 @@ double number(const char* text) {
 
 int run(int argc, char** argv) {
     const std::string mode = argc > 1 ? argv[1] : "";
+    if (mode == "icp" && argc == 4) {
+        std::ifstream file(argv[2]);
+        if (!file) throw std::runtime_error(std::string("cannot read ") + argv[2]);
+        std::stringstream source;
+        source << file.rdbuf();
+        const double band = number(argv[3]);
+        if (band != std::floor(band)) throw std::runtime_error(std::string("not a band code: ") + argv[3]);
+        std::printf("icp_code %d\n", reset_icp_code(source.str(), int(band)));
+        return 0;
+    }
     if (mode == "retune" && argc == 8) {
         const double gain = number(argv[2]);
         const double vctrl = number(argv[3]);
@@ -42,12 +55,14 @@ int run(int argc, char** argv) {
             std::printf("ref_delay %.6e\n", quarter_period_delay(ref, fb, period, from));
             return 0;
         }
+        // Judged window and its largest trend
         const size_t window = 100;
-        const LockFigures lock = lock_figures(phase_errors(ref, fb, period), from, window);
-        const double end = time.back();
-        const double power = mean_power_mw(time, wave.column("idd"), vdd, end - double(window) * period, end);
-        std::printf("hold_pp_ps = %.3f\nstatic_err_ps = %.3f\nstart_err_ps = %.1f\npower_mw = %.4f\n", lock.hold_pp_ps,
-                    lock.static_err_ps, lock.start_err_ps, power);
+        const double creep = 1e-12;
+        const LockFigures lock = lock_figures(phase_errors(ref, fb, period), from, window, creep);
+        const double window_start = from + lock.window_ns * 1e-9;
+        const double power = mean_power_mw(time, wave.column("idd"), vdd, window_start, window_start + double(window) * period);
+        std::printf("hold_pp_ps = %.3f\nstatic_err_ps = %.3f\nstart_err_ps = %.1f\npower_mw = %.4f\nwindow_ns = %.2f\n",
+                    lock.hold_pp_ps, lock.static_err_ps, lock.start_err_ps, power, lock.window_ns);
         // A run that never settles has no lock time; hold_pp_ps already shows it.
         if (std::isfinite(lock.lock_ns))
             std::printf("lock_ns = %.2f\n", lock.lock_ns);
@@ -55,7 +70,7 @@ int run(int argc, char** argv) {
             std::fprintf(stderr, "loop_figures: the phase error never settled within 10 ps of its final mean\n");
         return 0;
     }
-    std::fprintf(stderr, "usage: loop_figures retune GAIN VCTRL WAVE FREF VDD AFTER | start WAVE FREF VDD AFTER | lock WAVE FREF VDD START\n");
+    std::fprintf(stderr, "usage: loop_figures icp RTL_SOURCE BAND | retune GAIN VCTRL WAVE FREF VDD AFTER | start WAVE FREF VDD AFTER | lock WAVE FREF VDD START\n");
     return 2;
 }
 

@@ -2,9 +2,12 @@
 #pragma once
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <limits>
+#include <regex>
 #include <stdexcept>
+#include <string>
 #include <vector>
 
 #include "waveform.hpp"
@@ -29,6 +32,50 @@ inline double retuned_control(double gain_hz_per_v, double vctrl, double f_measu
     const double step = (fref_hz - f_measured_hz) / gain_hz_per_v;
     if (std::fabs(step) > 0.05) throw std::runtime_error("the free run is more than 50 mV of control off the preset");
     return vctrl + step;
+}
+
+// RESET ICP TABLE
+// The pump code that the logic gives a band after the search, read from the register block's
+// source so that the bench follows the table as it is refitted.
+
+// A sized SystemVerilog literal of the table's 12 bits, such as 12'o3445 or 12'h0_e5.
+inline unsigned verilog_table_literal(const std::string& text) {
+    static const std::regex form(R"(\s*(\d+)\s*'\s*([bBoOdDhH])\s*([0-9a-fA-F_]+)\s*)");
+    std::smatch parts;
+    if (!std::regex_match(text, parts, form)) throw std::runtime_error("not a sized literal: " + text);
+    if (std::stoul(parts[1]) != 12) throw std::runtime_error("not 12 bits wide: " + text);
+    const char base_letter = char(std::tolower(parts[2].str()[0]));
+    const unsigned base = base_letter == 'b' ? 2 : base_letter == 'o' ? 8 : base_letter == 'd' ? 10 : 16;
+    unsigned long value = 0;
+    bool any = false;
+    for (char c : parts[3].str()) {
+        if (c == '_') continue;
+        const unsigned digit = std::isdigit(c) ? unsigned(c - '0') : unsigned(std::tolower(c) - 'a' + 10);
+        if (digit >= base) throw std::runtime_error("digit out of its base: " + text);
+        value = value * base + digit;
+        any = true;
+        if (value >= 4096) throw std::runtime_error("more than 12 bits: " + text);
+    }
+    if (!any) throw std::runtime_error("no digits: " + text);
+    return unsigned(value);
+}
+
+// The one assignment of `name` in the source, as the text between = and ;.
+inline std::string verilog_assignment(const std::string& source, const std::string& name) {
+    const std::regex form("\\b" + name + "\\s*=\\s*([^;]*);");
+    auto first = std::sregex_iterator(source.begin(), source.end(), form);
+    const auto count = std::distance(first, std::sregex_iterator());
+    if (count != 1) throw std::runtime_error(name + " is assigned " + std::to_string(count) + " times, not once");
+    return (*first)[1].str();
+}
+
+// Entry k of the table, for BAND[5:3] = k, is bits [3k+2:3k] of {HIGH, LOW}.
+inline int reset_icp_code(const std::string& source, int band) {
+    if (band < 0 || band > 63) throw std::runtime_error("band " + std::to_string(band) + " is not a 6-bit code");
+    const unsigned low = verilog_table_literal(verilog_assignment(source, "RESET_ICP_TABLE_LOW"));
+    const unsigned high = verilog_table_literal(verilog_assignment(source, "RESET_ICP_TABLE_HIGH"));
+    const unsigned table = (high << 12) | low;
+    return int((table >> (3 * (band >> 3))) & 7u);
 }
 
 // PHASE ERROR AT THE DETECTOR
@@ -69,17 +116,52 @@ struct LockFigures {
     double static_err_ps;
     double lock_ns;
     double start_err_ps;
+    double window_ns;  // from the start to the judged window's first edge
 };
 
-// Judged over the last `window` reference cycles; lock is the first edge after `start` from which
-// every error stays within 10 ps of that window's mean.
-inline LockFigures lock_figures(const std::vector<PhaseSample>& samples, double start, size_t window) {
+// The change that the least-squares line through `count` errors from `first` makes across them.
+inline double error_trend(const std::vector<PhaseSample>& run, size_t first, size_t count) {
+    if (count < 2 || first + count > run.size()) throw std::runtime_error("no such window of phase errors");
+    double mean_time = 0, mean_error = 0;
+    for (size_t i = first; i < first + count; ++i) {
+        mean_time += run[i].time;
+        mean_error += run[i].error;
+    }
+    mean_time /= double(count);
+    mean_error /= double(count);
+    double covariance = 0, spread = 0;
+    for (size_t i = first; i < first + count; ++i) {
+        covariance += (run[i].time - mean_time) * (run[i].error - mean_error);
+        spread += (run[i].time - mean_time) * (run[i].time - mean_time);
+    }
+    return covariance / spread * (run[first + count - 1].time - run[first].time);
+}
+
+// The first sample of the judged window: the earliest from which no window of `window` cycles up
+// to the end of the run has a trend over `creep`. Placed earlier, a creeping error would count as
+// ripple in hold_pp and pull the static error toward where it came from.
+inline size_t flat_window_start(const std::vector<PhaseSample>& run, size_t window, double creep) {
+    if (!(creep > 0)) throw std::runtime_error("the creep limit is not positive");
+    if (window < 2 || run.size() < window + 1) throw std::runtime_error("fewer reference cycles than the judged window");
+    const size_t last = run.size() - window;
+    const double final_trend = error_trend(run, last, window);
+    if (!(std::fabs(final_trend) <= creep))
+        throw std::runtime_error("the phase error still creeps by " + std::to_string(final_trend * 1e12) +
+                                 " ps across the run's last window");
+    size_t start = last;
+    while (start > 0 && std::fabs(error_trend(run, start - 1, window)) <= creep) --start;
+    return start;
+}
+
+// Judged over the flat window of `window` reference cycles; lock is the first edge after `start`
+// from which every error stays within 10 ps of that window's mean.
+inline LockFigures lock_figures(const std::vector<PhaseSample>& samples, double start, size_t window, double creep) {
     std::vector<PhaseSample> run;
     for (const auto& s : samples)
         if (s.time >= start) run.push_back(s);
-    if (run.size() < window + 1) throw std::runtime_error("fewer reference cycles than the judged window");
+    const size_t first = flat_window_start(run, window, creep);
     double lo = std::numeric_limits<double>::infinity(), hi = -lo, sum = 0;
-    for (size_t i = run.size() - window; i < run.size(); ++i) {
+    for (size_t i = first; i < first + window; ++i) {
         lo = std::min(lo, run[i].error);
         hi = std::max(hi, run[i].error);
         sum += run[i].error;
@@ -88,7 +170,8 @@ inline LockFigures lock_figures(const std::vector<PhaseSample>& samples, double 
     size_t settled = run.size();
     while (settled > 0 && std::fabs(run[settled - 1].error - mean) <= 10e-12) --settled;
     const double lock_time = settled < run.size() ? run[settled].time - start : std::numeric_limits<double>::infinity();
-    return {(hi - lo) * 1e12, std::fabs(mean) * 1e12, lock_time * 1e9, run.front().error * 1e12};
+    return {(hi - lo) * 1e12, std::fabs(mean) * 1e12, lock_time * 1e9, run.front().error * 1e12,
+            (run[first].time - start) * 1e9};
 }
 
 inline double mean_power_mw(const std::vector<double>& time, const std::vector<double>& current, double vdd,

@@ -1,4 +1,5 @@
 #include <cmath>
+#include <string>
 
 #include "../measure/loop_figures.hpp"
 #include "check.hpp"
@@ -46,13 +47,64 @@ int main() {
     const auto settling = edges(1e-9, period, 300, [](int i) {
         return 4e-12 + 400e-12 * std::exp(-i / 20.0) + 6e-12 * std::sin(i * 0.7);
     });
-    const LockFigures lock = lock_figures(phase_errors(ref, settling, period), 0, 100);
+    const LockFigures lock = lock_figures(phase_errors(ref, settling, period), 0, 100, 1e-12);
     CHECK_NEAR(lock.static_err_ps, 4.0, 0.5);
-    CHECK(lock.hold_pp_ps > 11.0 && lock.hold_pp_ps <= 12.0);
+    CHECK(lock.hold_pp_ps > 11.0 && lock.hold_pp_ps <= 13.0);
     CHECK_NEAR(lock.start_err_ps, 404.0, 0.01);
     // 400 ps * exp(-n/20) drops under 4 ps (10 ps less the ripple) near cycle 92
     CHECK(lock.lock_ns > 80 * 1.6 && lock.lock_ns < 100 * 1.6);
-    CHECK(check::throws([&] { lock_figures(phase_errors(ref, settling, period), 0, 400); }));
+    CHECK(check::throws([&] { lock_figures(phase_errors(ref, settling, period), 0, 400, 1e-12); }));
+
+    // WINDOW: a creep from 105 ps to a 5 ps lead with a time constant of 60 cycles moves the least-
+    // squares line of a window by under 1 ps only from cycle 261 on; a lag creeps the same way.
+    const auto long_ref = edges(1e-9, period, 500);
+    const auto leading_creep = edges(1e-9, period, 500, [](int i) { return -5e-12 - 100e-12 * std::exp(-i / 60.0); });
+    const auto lagging_creep = edges(1e-9, period, 500, [](int i) { return 5e-12 + 100e-12 * std::exp(-i / 60.0); });
+    const LockFigures lead = lock_figures(phase_errors(long_ref, leading_creep, period), 1e-9, 100, 1e-12);
+    const LockFigures lag = lock_figures(phase_errors(long_ref, lagging_creep, period), 1e-9, 100, 1e-12);
+    CHECK_NEAR(lead.window_ns, 261 * 1.6, 0.01);
+    CHECK_NEAR(lag.window_ns, 261 * 1.6, 0.01);
+    CHECK_NEAR(lead.static_err_ps, 5.63, 0.01);
+    CHECK_NEAR(lag.static_err_ps, 5.63, 0.01);
+    CHECK_NEAR(lead.hold_pp_ps, 1.04, 0.01);
+    CHECK_NEAR(error_trend(phase_errors(long_ref, leading_creep, period), 0, 100), 77.46e-12, 0.05e-12);
+    CHECK_NEAR(error_trend(phase_errors(long_ref, lagging_creep, period), 0, 100), -77.46e-12, 0.05e-12);
+    // A flat stretch before a later creep does not hold the window: it starts after the creep
+    const auto late_creep = edges(1e-9, period, 500, [](int i) {
+        return i < 150 ? 30e-12 : -5e-12 - 100e-12 * std::exp(-(i - 150) / 30.0);
+    });
+    CHECK_NEAR(lock_figures(phase_errors(long_ref, late_creep, period), 1e-9, 100, 1e-12).window_ns, 283 * 1.6, 0.01);
+    // A run that ends while the error still creeps, or a limit that is not positive, fails
+    const auto slow_creep = edges(1e-9, period, 300, [](int i) { return -100e-12 * std::exp(-i / 300.0); });
+    CHECK(check::throws([&] { lock_figures(phase_errors(ref, slow_creep, period), 0, 100, 1e-12); }));
+    CHECK(check::throws([&] { lock_figures(phase_errors(long_ref, lagging_creep, period), 1e-9, 100, 0); }));
+    CHECK(check::throws([&] { error_trend(phase_errors(ref, settling, period), 250, 100); }));
+
+    // ICP TABLE: entry k for BAND[5:3] = k, the low half holding entries 3 to 0
+    const std::string octal = "localparam logic [11:0] RESET_ICP_TABLE_LOW  = 12'o3445;  // entries 3 to 0\n"
+                              "localparam logic [11:0] RESET_ICP_TABLE_HIGH = 12'o0122;\n";
+    const std::string swapped = "RESET_ICP_TABLE_LOW = 12'o0122;\nRESET_ICP_TABLE_HIGH = 12'o3445;\n";
+    const std::string hexadecimal = "RESET_ICP_TABLE_HIGH = 12'h0_52;\nRESET_ICP_TABLE_LOW = 12'H725;\n";
+    const int expected[8] = {5, 4, 4, 3, 2, 2, 1, 0};
+    for (int k = 0; k < 8; ++k) {
+        CHECK(reset_icp_code(octal, 8 * k) == expected[k]);
+        CHECK(reset_icp_code(octal, 8 * k + 7) == expected[k]);
+        CHECK(reset_icp_code(hexadecimal, 8 * k + 3) == expected[k]);
+        CHECK(reset_icp_code(swapped, 8 * k) == expected[(k + 4) % 8]);
+    }
+    CHECK(reset_icp_code(octal, 42) == 2);
+    CHECK(reset_icp_code(octal, 55) == 1);
+    CHECK(reset_icp_code("RESET_ICP_TABLE_LOW = 12'b011_100_100_101;\nRESET_ICP_TABLE_HIGH = 12'd82;\n", 0) == 5);
+    // A missing, repeated, garbled or wrongly sized entry, or a band out of range, fails
+    CHECK(check::throws([&] { reset_icp_code("RESET_ICP_TABLE_LOW = 12'o3445;\n", 0); }));
+    CHECK(check::throws([&] { reset_icp_code(octal + "RESET_ICP_TABLE_LOW = 12'o3445;\n", 0); }));
+    CHECK(check::throws([&] { reset_icp_code("RESET_ICP_TABLE_LOW = 12'o3845;\nRESET_ICP_TABLE_HIGH = 12'o0122;\n", 0); }));
+    CHECK(check::throws([&] { reset_icp_code("RESET_ICP_TABLE_LOW = 11'o3445;\nRESET_ICP_TABLE_HIGH = 12'o0122;\n", 0); }));
+    CHECK(check::throws([&] { reset_icp_code("RESET_ICP_TABLE_LOW = 12'o13445;\nRESET_ICP_TABLE_HIGH = 12'o0122;\n", 0); }));
+    CHECK(check::throws([&] { reset_icp_code("RESET_ICP_TABLE_LOW = {3'd3, 9'o445};\nRESET_ICP_TABLE_HIGH = 12'o0122;\n", 0); }));
+    CHECK(check::throws([&] { reset_icp_code("RESET_ICP_TABLE_LOW = 12'o;\nRESET_ICP_TABLE_HIGH = 12'o0122;\n", 0); }));
+    CHECK(check::throws([&] { reset_icp_code(octal, 64); }));
+    CHECK(check::throws([&] { reset_icp_code(octal, -1); }));
 
     // START: the quarter-period delay from a free run
     const auto free_fb = edges(1.3e-9, period, 20);
