@@ -59,10 +59,10 @@ int run(int argc, char** argv) {
         const size_t window = 100;
         const double creep = 1e-12;
         const LockFigures lock = lock_figures(phase_errors(ref, fb, period), from, window, creep);
-        const double window_start = from + lock.window_ns * 1e-9;
-        const double power = mean_power_mw(time, wave.column("idd"), vdd, window_start, window_start + double(window) * period);
-        std::printf("hold_pp_ps = %.3f\nstatic_err_ps = %.3f\nstart_err_ps = %.1f\npower_mw = %.4f\nwindow_ns = %.2f\n",
-                    lock.hold_pp_ps, lock.static_err_ps, lock.start_err_ps, power, lock.window_ns);
+        const double end = time.back();
+        const double power = mean_power_mw(time, wave.column("idd"), vdd, end - double(window) * period, end);
+        std::printf("hold_pp_ps = %.3f\nstatic_err_ps = %.3f\nstart_err_ps = %.1f\npower_mw = %.4f\nflat_ns = %.2f\n",
+                    lock.hold_pp_ps, lock.static_err_ps, lock.start_err_ps, power, lock.flat_ns);
         // A run that never settles has no lock time; hold_pp_ps already shows it.
         if (std::isfinite(lock.lock_ns))
             std::printf("lock_ns = %.2f\n", lock.lock_ns);

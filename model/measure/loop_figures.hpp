@@ -116,7 +116,7 @@ struct LockFigures {
     double static_err_ps;
     double lock_ns;
     double start_err_ps;
-    double window_ns;  // from the start to the judged window's first edge
+    double flat_ns;  // from the start to the first edge of the earliest window that no longer creeps
 };
 
 // The change that the least-squares line through `count` errors from `first` makes across them.
@@ -137,9 +137,9 @@ inline double error_trend(const std::vector<PhaseSample>& run, size_t first, siz
     return covariance / spread * (run[first + count - 1].time - run[first].time);
 }
 
-// The first sample of the judged window: the earliest from which no window of `window` cycles up
-// to the end of the run has a trend over `creep`. Placed earlier, a creeping error would count as
-// ripple in hold_pp and pull the static error toward where it came from.
+// The earliest first sample from which no window of `window` cycles up to the end of the run has
+// a trend over `creep`. A run whose last window still creeps fails: its hold_pp would count the
+// creep as ripple, and its static error would lean toward where the error came from.
 inline size_t flat_window_start(const std::vector<PhaseSample>& run, size_t window, double creep) {
     if (!(creep > 0)) throw std::runtime_error("the creep limit is not positive");
     if (window < 2 || run.size() < window + 1) throw std::runtime_error("fewer reference cycles than the judged window");
@@ -147,21 +147,21 @@ inline size_t flat_window_start(const std::vector<PhaseSample>& run, size_t wind
     const double final_trend = error_trend(run, last, window);
     if (!(std::fabs(final_trend) <= creep))
         throw std::runtime_error("the phase error still creeps by " + std::to_string(final_trend * 1e12) +
-                                 " ps across the run's last window");
+                                 " ps across the last " + std::to_string(window) + " cycles");
     size_t start = last;
     while (start > 0 && std::fabs(error_trend(run, start - 1, window)) <= creep) --start;
     return start;
 }
 
-// Judged over the flat window of `window` reference cycles; lock is the first edge after `start`
-// from which every error stays within 10 ps of that window's mean.
+// Judged over the last `window` reference cycles, which must no longer creep; lock is the first
+// edge after `start` from which every error stays within 10 ps of that window's mean.
 inline LockFigures lock_figures(const std::vector<PhaseSample>& samples, double start, size_t window, double creep) {
     std::vector<PhaseSample> run;
     for (const auto& s : samples)
         if (s.time >= start) run.push_back(s);
-    const size_t first = flat_window_start(run, window, creep);
+    const size_t flat = flat_window_start(run, window, creep);
     double lo = std::numeric_limits<double>::infinity(), hi = -lo, sum = 0;
-    for (size_t i = first; i < first + window; ++i) {
+    for (size_t i = run.size() - window; i < run.size(); ++i) {
         lo = std::min(lo, run[i].error);
         hi = std::max(hi, run[i].error);
         sum += run[i].error;
@@ -171,7 +171,7 @@ inline LockFigures lock_figures(const std::vector<PhaseSample>& samples, double 
     while (settled > 0 && std::fabs(run[settled - 1].error - mean) <= 10e-12) --settled;
     const double lock_time = settled < run.size() ? run[settled].time - start : std::numeric_limits<double>::infinity();
     return {(hi - lo) * 1e12, std::fabs(mean) * 1e12, lock_time * 1e9, run.front().error * 1e12,
-            (run[first].time - start) * 1e9};
+            (run[flat].time - start) * 1e9};
 }
 
 inline double mean_power_mw(const std::vector<double>& time, const std::vector<double>& current, double vdd,

@@ -49,7 +49,7 @@ int main() {
     });
     const LockFigures lock = lock_figures(phase_errors(ref, settling, period), 0, 100, 1e-12);
     CHECK_NEAR(lock.static_err_ps, 4.0, 0.5);
-    CHECK(lock.hold_pp_ps > 11.0 && lock.hold_pp_ps <= 13.0);
+    CHECK(lock.hold_pp_ps > 11.0 && lock.hold_pp_ps <= 12.0);
     CHECK_NEAR(lock.start_err_ps, 404.0, 0.01);
     // 400 ps * exp(-n/20) drops under 4 ps (10 ps less the ripple) near cycle 92
     CHECK(lock.lock_ns > 80 * 1.6 && lock.lock_ns < 100 * 1.6);
@@ -57,23 +57,24 @@ int main() {
 
     // WINDOW: a creep from 105 ps to a 5 ps lead with a time constant of 60 cycles moves the least-
     // squares line of a window by under 1 ps only from cycle 261 on; a lag creeps the same way.
+    // The last 100 of 500 cycles are judged.
     const auto long_ref = edges(1e-9, period, 500);
     const auto leading_creep = edges(1e-9, period, 500, [](int i) { return -5e-12 - 100e-12 * std::exp(-i / 60.0); });
     const auto lagging_creep = edges(1e-9, period, 500, [](int i) { return 5e-12 + 100e-12 * std::exp(-i / 60.0); });
     const LockFigures lead = lock_figures(phase_errors(long_ref, leading_creep, period), 1e-9, 100, 1e-12);
     const LockFigures lag = lock_figures(phase_errors(long_ref, lagging_creep, period), 1e-9, 100, 1e-12);
-    CHECK_NEAR(lead.window_ns, 261 * 1.6, 0.01);
-    CHECK_NEAR(lag.window_ns, 261 * 1.6, 0.01);
-    CHECK_NEAR(lead.static_err_ps, 5.63, 0.01);
-    CHECK_NEAR(lag.static_err_ps, 5.63, 0.01);
-    CHECK_NEAR(lead.hold_pp_ps, 1.04, 0.01);
+    CHECK_NEAR(lead.flat_ns, 261 * 1.6, 0.01);
+    CHECK_NEAR(lag.flat_ns, 261 * 1.6, 0.01);
+    CHECK_NEAR(lead.static_err_ps, 5.062, 0.001);
+    CHECK_NEAR(lag.static_err_ps, 5.062, 0.001);
+    CHECK_NEAR(lead.hold_pp_ps, 100.0 * std::exp(-400 / 60.0) * (1 - std::exp(-99 / 60.0)), 0.001);
     CHECK_NEAR(error_trend(phase_errors(long_ref, leading_creep, period), 0, 100), 77.46e-12, 0.05e-12);
     CHECK_NEAR(error_trend(phase_errors(long_ref, lagging_creep, period), 0, 100), -77.46e-12, 0.05e-12);
-    // A flat stretch before a later creep does not hold the window: it starts after the creep
+    // A flat stretch before a later creep does not count: the error stops creeping after the later one
     const auto late_creep = edges(1e-9, period, 500, [](int i) {
         return i < 150 ? 30e-12 : -5e-12 - 100e-12 * std::exp(-(i - 150) / 30.0);
     });
-    CHECK_NEAR(lock_figures(phase_errors(long_ref, late_creep, period), 1e-9, 100, 1e-12).window_ns, 283 * 1.6, 0.01);
+    CHECK_NEAR(lock_figures(phase_errors(long_ref, late_creep, period), 1e-9, 100, 1e-12).flat_ns, 283 * 1.6, 0.01);
     // A run that ends while the error still creeps, or a limit that is not positive, fails
     const auto slow_creep = edges(1e-9, period, 300, [](int i) { return -100e-12 * std::exp(-i / 300.0); });
     CHECK(check::throws([&] { lock_figures(phase_errors(ref, slow_creep, period), 0, 100, 1e-12); }));
