@@ -72,12 +72,12 @@ Cload_hold hold 0 5f
 .tran {step_ps*1p} {tstop_ns*1n}
 .control
 * Only what the figures read is kept
-save v(ref) v(xdut.fb) v(xdut.vctrl) vdd#branch
+save v(ref) v(xdut.fb) v(xdut.vctrl) v(hold) vdd#branch
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let idd = -i(vdd)
-wrdata loop_wave.txt v(ref) v(xdut.fb) v(xdut.vctrl) idd
+wrdata loop_wave.txt v(ref) v(xdut.fb) v(xdut.vctrl) v(hold) idd
 .endc
 .end

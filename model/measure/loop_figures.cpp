@@ -55,6 +55,10 @@ int run(int argc, char** argv) {
             std::printf("ref_delay %.6e\n", quarter_period_delay(ref, fb, period, from));
             return 0;
         }
+        const double held = first_high(time, wave.column("v(hold)"), 0.5 * vdd, from);
+        if (std::isfinite(held))
+            throw std::runtime_error("HOLD rose at " + std::to_string(held * 1e9) + " ns and stopped the pump");
+
         // Judged window and its largest trend
         const size_t window = 100;
         const double creep = 1e-12;

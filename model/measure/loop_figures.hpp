@@ -174,6 +174,15 @@ inline LockFigures lock_figures(const std::vector<PhaseSample>& samples, double 
             (run[flat].time - start) * 1e9};
 }
 
+// HOLD high in the settling run means that the hold latch stopped the pump, so the error that
+// follows is not the loop's. The first time it is high after `from`, or infinity.
+inline double first_high(const std::vector<double>& time, const std::vector<double>& v, double level, double from) {
+    if (time.size() != v.size() || time.empty()) throw std::runtime_error("no HOLD waveform");
+    for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] >= from && v[i] > level) return time[i];
+    return std::numeric_limits<double>::infinity();
+}
+
 inline double mean_power_mw(const std::vector<double>& time, const std::vector<double>& current, double vdd,
                             double from, double to) {
     if (!(to > from)) throw std::runtime_error("empty power window");

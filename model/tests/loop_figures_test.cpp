@@ -112,6 +112,15 @@ int main() {
     const double delay = quarter_period_delay(edges(0.2e-9, period, 20), free_fb, period, 5e-9);
     CHECK_NEAR(delay, std::fmod(1.3e-9 - 0.4e-9 - 0.2e-9 + 10 * period, period), 1e-15);
 
+    // HOLD: the first sample above half the supply after the start
+    const std::vector<double> hold_time{0, 1e-9, 2e-9, 3e-9, 4e-9};
+    const std::vector<double> hold_pulse{0, 0, 1.8, 0, 0};
+    CHECK_NEAR(first_high(hold_time, hold_pulse, 0.9, 0), 2e-9, 1e-18);
+    CHECK(std::isinf(first_high(hold_time, hold_pulse, 0.9, 2.5e-9)));
+    CHECK(std::isinf(first_high(hold_time, std::vector<double>(5, 0.2), 0.9, 0)));
+    CHECK(check::throws([&] { first_high(hold_time, std::vector<double>{0, 0}, 0.9, 0); }));
+    CHECK(check::throws([&] { first_high({}, {}, 0.9, 0); }));
+
     // POWER: 2 mA at 1.8 V
     const std::vector<double> time{0, 1e-9, 2e-9};
     const std::vector<double> current{2e-3, 2e-3, 2e-3};
