@@ -23,11 +23,12 @@ freeze_ns=8
 stby_ns=0.5
 arm_ns=$(awk -v t=$stby_ns 'BEGIN {printf "%.4f", t + 300}')
 
-# Run lengths in reference cycles: the free run needs a few edges after the freeze. loop_figures
-# places the judged window once the phase error has stopped creeping, which at ss takes a few
-# times R C1 after lock, and fails if the run ends first.
+# Run lengths in reference cycles: the free run needs a few edges after the freeze. The settling
+# run is judged over its last 100 cycles, and loop_figures fails while the error still creeps
+# across them. At ss with the table's code 1 the error creeps from about -100 ps with a time
+# constant near R C1 and stops creeping about 410 cycles after the freeze.
 free_cycles=3
-run_cycles=440
+run_cycles=420
 free_ns=$(awk -v f=$fref -v t=$freeze_ns -v n=$free_cycles 'BEGIN {printf "%.4f", t + n * 1e9 / f}')
 tstop_ns=$(awk -v f=$fref -v t=$freeze_ns -v n=$run_cycles 'BEGIN {printf "%.4f", t + n * 1e9 / f}')
 cd "$SIGNOFF_DIR"

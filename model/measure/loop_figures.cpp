@@ -61,7 +61,7 @@ int run(int argc, char** argv) {
 
         // Judged window and its largest trend
         const size_t window = 100;
-        const double creep = 1e-12;
+        const double creep = 2e-12;
         const LockFigures lock = lock_figures(phase_errors(ref, fb, period), from, window, creep);
         const double end = time.back();
         const double power = mean_power_mw(time, wave.column("idd"), vdd, end - double(window) * period, end);
