@@ -236,14 +236,14 @@ Closed loop
   8 ns after the ring starts, so the loop starts from the preset frequency.
 - The loop bench held ICP at code 4 and ARM low, while the logic's reset table gives code 2 to
   band 42 (tt) and code 1 to band 55 (ss), and ARM rises 300 ns after STBY falls. At code 1 the
-  error swings to about -100 ps within 60 ns of the freeze and then creeps to about -16 ps with a
-  time constant near R C1 (100 ns), so the window 208 cycles after the freeze began 36 ns after
-  lock and counted the creep: 9.45 ps of hold and 22.9 ps of static error, against 1.17 and
-  16.5 ps over the last 100 of 440 cycles (ARM raised, ``signoff sim`` run ``loop_ss_r1``). The
+  error swings to about -100 ps within 60 ns of the freeze and then creeps with a time constant
+  near R C1 (100 ns) to about -18 ps, so the window 208 cycles after the freeze began 36 ns after
+  lock and counted the creep: 9.45 ps of hold and 22.9 ps of static error, against 1.19 and
+  18.2 ps over the last 100 of 440 cycles (ARM raised, ``signoff sim`` run ``loop_ss_r1``). The
   bench now takes the code from the table in the register block's source and raises ARM as the
   sequencer does, and loop_figures fails when the least-squares line through the judged 100
   cycles moves by more than 2 ps. The settling run is 420 cycles long, where that line moves by
-  1.1 ps at ss and 0.1 ps at tt. A 1 ps limit would not do: at ss the line's move falls to about
+  1.2 ps at ss and 0.1 ps at tt. A 1 ps limit would not do: at ss the line's move falls to about
   1 ps by 425 cycles and stays there to 440.
 
 Logic and loop model
