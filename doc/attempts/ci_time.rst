@@ -80,6 +80,18 @@ against the transistor loop's own phase and frequency steps, so the transistor r
 therefore stays over 45 minutes (53 in the last run), within its 120-minute limit, and under 300
 CPU-minutes.
 
+The loop at the product's pump code
+-----------------------------------
+
+The loop bench now runs at the reset ICP table's code for its band (code 2 at tt, 1 at ss) with
+ARM raised as the sequencer does, and judges its last 100 cycles only once they move by under
+2 ps. At ss the error creeps with a time constant near R C1 after lock, so the settling run grew
+from 308 to 420 reference cycles (501 to 680 ns). Run two at a time with two to four other
+simulations on the machine (``signoff sim``, schematic), the bench took 32.4 minutes at ss and
+35.8 minutes at tt, of which the preset deck and the free run took about one minute. At the
+36 minutes of the last CI run's ff loop for 501 ns, the ff run would take about 49 minutes in
+CI, close to the bench's time-out of 50 minutes, and CI would grow by about 13 minutes.
+
 The pfdcp bench's run time
 --------------------------
 
