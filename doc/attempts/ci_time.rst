@@ -86,11 +86,12 @@ The loop at the product's pump code
 The loop bench now runs at the reset ICP table's code for its band (code 2 at tt, 1 at ss) with
 ARM raised as the sequencer does, and judges its last 100 cycles only once they move by under
 2 ps. At ss the error creeps with a time constant near R C1 after lock, so the settling run grew
-from 308 to 420 reference cycles (501 to 680 ns). Run two at a time with two to four other
-simulations on the machine (``signoff sim``, schematic), the bench took 32.4 minutes at ss and
-35.8 minutes at tt, of which the preset deck and the free run took about one minute. At the
-36 minutes of the last CI run's ff loop for 501 ns, the ff run would take about 49 minutes in
-CI, close to the bench's time-out of 50 minutes, and CI would grow by about 13 minutes.
+from 308 to 420 reference cycles (501 to 680 ns). With two to four other simulations on the
+machine (``signoff sim``, schematic), the bench took 32.4 minutes at ss and 35.8 minutes at tt,
+run side by side, and 41.0 minutes at ff, of which the preset deck and the free run took about
+1.5 minutes. At the 36 minutes of the last CI run's ff loop for 501 ns, the ff run would take
+about 49 minutes in CI, close to the bench's time-out of 50 minutes, and CI would grow by about
+13 minutes.
 
 The pfdcp bench's run time
 --------------------------
