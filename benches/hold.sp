@@ -29,6 +29,7 @@ xfb_drv fb_src fb vdd 0 bench_driver
 xfb270_drv fb270_src fb270 vdd 0 bench_driver
 xref_load ref vdd 0 bench_buffer_input
 xfb_load fb vdd 0 bench_buffer_input
+Cwire_ref ref 0 8f                ; wire estimate: reference pin to detector and prescaler
 Cwire_fb fb 0 8f                  ; wire estimate: ring edge to detector and prescaler
 Cwire_fb270 fb270 0 8f            ; wire estimate: ring edge to hold latch
 
@@ -47,7 +48,10 @@ Rarm arm_src arm 1k
 Rclr clr_src clr 1k
 
 * PUMP BIAS AND CONTROL VOLTAGE
-Ibias ibias 0 10u
+Vstby stby_src 0 0
+Rstby stby_src stby 1k
+xbias stby ibias vpreset vdd 0 bias
+Cpreset vpreset 0 50f             ; search switch and its wire
 Cwire_ibias ibias 0 20f           ; route from the bias block
 Vctrl vctrl 0 0.85
 
@@ -61,28 +65,32 @@ Chold hold 0 5f                   ; logic synchroniser input and its wire
 .control
 set num_threads=1
 
-* Two transients, each with its own clocks. Cycle k has REF rising at start + k T and FB phi
+* Four transients, each with its own clocks. Cycle k has REF rising at start + k T and FB phi
 * after it; FB270 follows FB by three quarters of a period. CLR is high through the first cycle.
-*   1  800 MHz, armed, FB leading by 350 to 450 ps in 5 ps steps, two cycles a phase, CLR pulsed
-*      at each step: the phases at which HOLD rose
-*   2  500 MHz, armed, REF stopped low after four cycles: first missing REF edge to the end of the
-*      pump current (10% of the DN current)
+*   1-3  800 MHz, armed, REF at 30, 50 and 70% duty, FB leading by 350 to 450 ps in 5 ps steps,
+*        two cycles a phase, CLR pulsed at each step: the phases at which HOLD rose, all three
+*        counted
+*   4    500 MHz, armed, REF stopped low after four cycles: first missing REF edge to the end of
+*        the pump current (10% of the DN current)
 op
 let supply = v(vdd)
 set supply = "$&supply"
 setplot const
 let edge = 60e-12
 let start = 1e-9
+set hold_false = 0
 
-foreach case 1 2
-  if $case = 1
+foreach case 1 2 3 4
+  let duty = 0.5
+  if $case lt 4
+    let duty = 0.1 + 0.2 * $case
     let period = 1.25e-9
     let phases = 21
     let hold_cycles = 2
     let cycles = 2 + phases * hold_cycles
     let ref_cycles = cycles
   end
-  if $case = 2
+  if $case = 4
     let period = 2e-9
     let phases = 1
     let hold_cycles = 1
@@ -90,6 +98,7 @@ foreach case 1 2
     let ref_cycles = 4
   end
   let width = period/2 - edge
+  let ref_width = duty * period - edge
   let finish = start + cycles * period
 
   * EDGES
@@ -101,7 +110,7 @@ foreach case 1 2
   let cycle = 0
   while cycle lt cycles
     let phi = 0
-    if $case = 1
+    if $case lt 4
       let slot = floor((cycle - 2) / hold_cycles)
       if slot lt 0
         let slot = 0
@@ -116,9 +125,9 @@ foreach case 1 2
       let ref_pwl[base] = rise_ref
       let ref_pwl[base + 2] = rise_ref + edge
       let ref_pwl[base + 3] = $supply
-      let ref_pwl[base + 4] = rise_ref + edge + width
+      let ref_pwl[base + 4] = rise_ref + edge + ref_width
       let ref_pwl[base + 5] = $supply
-      let ref_pwl[base + 6] = rise_ref + 2 * edge + width
+      let ref_pwl[base + 6] = rise_ref + 2 * edge + ref_width
     end
     let fb_pwl[base] = rise_fb
     let fb_pwl[base + 2] = rise_fb + edge
@@ -135,7 +144,8 @@ foreach case 1 2
     let cycle = cycle + 1
   end
 
-  * CLR through the first cycle, and in case 1 for 150 ps at each step, half a period before REF
+  * CLR through the first cycle, and in cases 1 to 3 for 150 ps at each step, half a period
+  * before REF
   let clr_pwl[2] = start + period - period / 2
   let clr_pwl[3] = $supply
   let clr_pwl[4] = start + period - period / 2 + edge
@@ -165,8 +175,8 @@ foreach case 1 2
 
   tran 10p $&finish
 
-  if $case = 1
-    let false_count = 0
+  if $case lt 4
+    let false_count = $hold_false
     let slot = 0
     while slot lt phases
       let from = start + (2 + slot * hold_cycles) * period - period / 2 + 300e-12
@@ -179,7 +189,7 @@ foreach case 1 2
     end
     set hold_false = "$&false_count"
   end
-  if $case = 2
+  if $case = 4
     let last_ref = start + (ref_cycles - 1) * period
     meas tran ref_edge when v(ref)=$supply/2 rise=1 td=$&last_ref
     let missing = ref_edge + period

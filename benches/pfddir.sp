@@ -29,6 +29,7 @@ xfb_drv fb_src fb vdd 0 bench_driver
 xfb270_drv fb270_src fb270 vdd 0 bench_driver
 xref_load ref vdd 0 bench_buffer_input
 xfb_load fb vdd 0 bench_buffer_input
+Cwire_ref ref 0 8f                ; wire estimate: reference pin to detector and prescaler
 Cwire_fb fb 0 8f                  ; wire estimate: ring edge to detector and prescaler
 Cwire_fb270 fb270 0 8f            ; wire estimate: ring edge to hold latch
 
@@ -47,7 +48,10 @@ Rarm arm_src arm 1k
 Rclr clr_src clr 1k
 
 * PUMP BIAS AND CONTROL VOLTAGE
-Ibias ibias 0 10u
+Vstby stby_src 0 0
+Rstby stby_src stby 1k
+xbias stby ibias vpreset vdd 0 bias
+Cpreset vpreset 0 50f             ; search switch and its wire
 Cwire_ibias ibias 0 20f           ; route from the bias block
 Vctrl vctrl 0 0.85
 

@@ -29,6 +29,7 @@ xfb_drv fb_src fb vdd 0 bench_driver
 xfb270_drv fb270_src fb270 vdd 0 bench_driver
 xref_load ref vdd 0 bench_buffer_input
 xfb_load fb vdd 0 bench_buffer_input
+Cwire_ref ref 0 8f                ; wire estimate: reference pin to detector and prescaler
 Cwire_fb fb 0 8f                  ; wire estimate: ring edge to detector and prescaler
 Cwire_fb270 fb270 0 8f            ; wire estimate: ring edge to hold latch
 
@@ -47,7 +48,10 @@ Rarm arm_src arm 1k
 Rclr clr_src clr 1k
 
 * PUMP BIAS AND CONTROL VOLTAGE
-Ibias ibias 0 10u
+Vstby stby_src 0 0
+Rstby stby_src stby 1k
+xbias stby ibias vpreset vdd 0 bias
+Cpreset vpreset 0 50f             ; search switch and its wire
 Cwire_ibias ibias 0 20f           ; route from the bias block
 Vctrl vctrl 0 pwl(0 0.85 1 0.85)
 
@@ -225,11 +229,11 @@ destroy all
 * PUMP CURRENT AND COMPLIANCE
 * REF high with FB low holds UP on, and FB high with REF low holds DN on. No FB270 edge comes,
 * so neither the hold latch nor the pulse watch acts. On each side the ICP codes 0 to 7 hold
-* 40 ns each, then code 4 holds while VCTRL steps by 0.1 V every 60 ns, which the bulk loop
-* needs to settle; the last 10 ns of each are read. Steps of 2 ns read the same currents as
-* 0.5 ns to 0.1%.
-let code_time = 40e-9
-let volt_time = 60e-9
+* 0.3 us each, then code 4 holds while VCTRL steps by 0.1 V every 0.3 us, which the bulk loop
+* needs to settle; the last 50 ns of each are read.
+let code_time = 300e-9
+let volt_time = 300e-9
+let read_time = 50e-9
 let volts = vector(19) * 0.1
 let volts[18] = $supply
 let phase_time = 8 * code_time + 19 * volt_time
@@ -337,16 +341,16 @@ alter @vicp2[pwl] = icp2_pwl
 alter @vicp1[pwl] = icp1_pwl
 alter @vicp0[pwl] = icp0_pwl
 alter @vctrl[pwl] = vctrl_pwl
-tran 2n $&finish
+tran 10n $&finish
 
 echo "code current_ua" > pfdcp_icp.txt
 let code = 0
 while code lt 8
   let to = up_start + (code + 1) * code_time - edge
-  let from = to - 10e-9
+  let from = to - read_time
   meas tran up_current avg i(vctrl) from=$&from to=$&to
   let to = dn_start + (code + 1) * code_time - edge
-  let from = to - 10e-9
+  let from = to - read_time
   meas tran dn_current avg i(vctrl) from=$&from to=$&to
   let current_ua = (up_current - dn_current) / 2 * 1e6
   echo "$&code $&current_ua" >> pfdcp_icp.txt
@@ -356,10 +360,10 @@ echo "vctrl_v up_ua dn_ua" > pfdcp_compliance.txt
 let volt = 0
 while volt lt 19
   let to = up_start + 8 * code_time + (volt + 1) * volt_time - edge
-  let from = to - 10e-9
+  let from = to - read_time
   meas tran up_current avg i(vctrl) from=$&from to=$&to
   let to = dn_start + 8 * code_time + (volt + 1) * volt_time - edge
-  let from = to - 10e-9
+  let from = to - read_time
   meas tran dn_current avg i(vctrl) from=$&from to=$&to
   let vctrl_v = volts[volt]
   let up_ua = up_current * 1e6

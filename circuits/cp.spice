@@ -2,7 +2,10 @@
 .subckt cp UP DN EN ICP2 ICP1 ICP0 IBIAS VCTRL VDD VSS
 
 * SWITCH DRIVE
-xup_nand UP EN UP_SW_B VDD VSS pfd_nand2 wn=2.52 wp=2.52
+* Each switch gate is four stages from the cell: UP's PMOS switch needs one inversion fewer than
+* DN's NMOS switch, so an always-on transmission gate stands in for DN's last inverter.
+xup_nand UP EN UP_NAND VDD VSS pfd_nand2 wn=2.52 wp=2.52
+xup_pass UP_NAND UP_SW_B VDD VSS VDD VSS pfd_tgate w=1.26  ; as slow as DN's last inverter
 xup_inv UP_SW_B UP_SW VDD VSS pfd_inv wn=1.26 wp=2.52
 xdn_nand DN EN DN_SW_B VDD VSS pfd_nand2 wn=2.52 wp=2.52
 xdn_inv DN_SW_B DN_SW VDD VSS pfd_inv wn=1.26 wp=2.52
@@ -35,39 +38,54 @@ xncode NCODE NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 * so the replica loop brings it up with a small forward bias and can trim both ways. The pump
 * devices are four copies of the replica's because wide single devices fall in other model bins.
 xup_src UP_S PCODE VDD VB sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=4 ad=1.392 as=1.392 pd=10.18 ps=10.18   ; four replica sources, each four fifths of a diode
-xup_sw VCTRL UP_SW_B UP_S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; low threshold keeps the source saturated at the top of the range
+xup_sw VCTRL UP_SW_B UP_S VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58      ; short as the DN switch; 30 mV drop at the top of the range, ss cold
 xdn_sw VCTRL DN_SW DN_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; four replica switches
 xdn_src DN_S NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; four sink diodes
 
 * STEERING
 * An idle source flows into DUMP, which a follower holds at VCTRL, so the source nodes never
 * swing and no charge is shared into VCTRL when a switch closes.
-xup_dump DUMP UP_SW UP_S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; as the UP switch
+xup_dump DUMP UP_SW UP_S VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58        ; as the UP switch
 xdn_dump DUMP DN_DUMP_B DN_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the DN switch
 
 * DUMP FOLLOWER
-* The reservoir takes each pulse's imbalance, and the follower only restores the average.
-xf_tail F_TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; 40 uA
-xf_in F_M VCTRL F_TAIL F_TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; high common mode, as the bulk amplifier
-xf_fb DUMP DUMP F_TAIL F_TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf_dio F_M F_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                  ; mirror load
-xf_mir DUMP F_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The reservoir takes each pulse's imbalance, and the follower only restores the average. Two
+* diode-output followers, one on PMOS and one on NMOS inputs, share the output; near either end
+* of the control range one of them runs out of tail headroom and only its current fades.
+xf_tail F_TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       ; 20 uA
+xf_in F_M VCTRL F_TAIL F_TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; well at the source
+xf_fb DUMP DUMP F_TAIL F_TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf_dio F_M F_M VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                  ; wide, so its gate stays under VCTRL at 0.45 V, ff hot
+xf_mir DUMP F_M VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xg_tail G_TAIL NREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58            ; 20 uA
+xg_in G_M VCTRL G_TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xg_fb DUMP DUMP G_TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xg_dio G_M G_M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58            ; wide, so its gate stays over VCTRL at 1.25 V
+xg_mir DUMP G_M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcdump DUMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                  ; reservoir, 1.8 pF
 
 * REPLICA, a quarter of the pump, both switches on
 xrep_src REP_S PCODE VDD VB sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; own n-well at VB
-xrep_psw REP VSS REP_S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; a quarter of the switch, always on
+xrep_psw REP VSS REP_S VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58          ; a quarter of the switch, always on
 xrep_nsw REP VDD REP_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; a quarter of the switch, always on
 xrep_snk REP_N NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; one sink diode
-xcrep REP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                 ; dominant pole of the replica loop
+xcrep REP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                 ; dominant pole of the replica loop, 0.2 pF so that it slews 0.1 V in 0.1 us at code 0, ss cold
 
 * BULK AMPLIFIER
-* The tail current into the load resistor caps the well's forward bias near 0.2 V.
-xamp_tail TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78            ; 4 uA
+* A PMOS pair covers the low end of the control range and an NMOS pair the high end; their
+* currents add in AMP_D. The limiter caps the load current, and so the wells' forward bias, near
+* 0.2 V wherever both pairs conduct.
+xamp_tail TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18            ; 2 uA
 xamp_rep AMP_D REP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; weak inversion, well at the source for common-mode headroom
 xamp_ctl VSS VCTRL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamn_tail NTAIL NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18          ; 2 uA
+xamn_ctl AMN_D VCTRL NTAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamn_rep VDD REP NTAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamn_dio AMN_D AMN_D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xamn_mir AMP_D AMN_D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; NMOS pair's share into AMP_D
 xamp_dio AMP_D AMP_D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xamp_out VB AMP_D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xamp_out VB AMP_D LIM VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                ; twice the diode, so one pair alone reaches the cap
+xamp_lim LIM NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78            ; 4 uA cap
 xamp_load VDD VB VSS sky130_fd_pr__res_high_po w=0.35 l=48                                           ; 50 kOhm
 Cwire_vb VB VSS 2f                                 ; wire estimate: amplifier to the two wells
 Cwire_up_s UP_S VSS 1f                             ; wire estimate: source to switch
