@@ -64,7 +64,7 @@ Chold hold 0 5f                   ; logic synchroniser input and its wire
 * after about 15 s; it is tried straight after Newton. With bypass, gmin stepping ended on a false
 * operating point there (latches near mid-rail, IBIAS at the supply).
 .option gminsteps=0
-.save v(vdd) i(vctrl) v(ref) v(hold) v(xdut.up) v(xdut.dn)
+.save v(vdd) i(vctrl) v(ref) v(fb) v(hold) v(xdut.up) v(xdut.dn)
 
 .control
 set num_threads=1
@@ -158,12 +158,23 @@ foreach run 1 2
   tran 10p $&finish
 
   * CHARGE OF EACH PHASE
+  * The 1 ps sweep's phases are written as they reach the pins: REF and FB carry equal bench
+  * loads but not equal loads in pfd_cp, so the sweep is shifted by the skew of the middle slot.
+  let pin_skew_ps = 0
   if $run = 1
     echo "phi_ps charge_fc hold_v" > pfdcp_coarse.txt
   end
   if $run = 2
     echo "phi_ps charge_fc hold_v" > pfdcp_fine.txt
     wrdata pfdcp_pulses.txt v(ref) v(xdut.up) v(xdut.dn)
+    let middle = 15
+    let rise_ref = start + (lead_cycles + middle) * period
+    let ref_from = rise_ref - 100e-12
+    let fb_from = rise_ref + points[middle] * 1e-12 - 100e-12
+    meas tran ref_pin when v(ref)=$supply/2 rise=1 td=$&ref_from
+    meas tran fb_pin when v(fb)=$supply/2 rise=1 td=$&fb_from
+    let pin_skew_ps = (fb_pin - ref_pin) * 1e12 - points[middle]
+    echo "pin_skew_ps = $&pin_skew_ps"
   end
   let found = 0
   let last_charge = 0
@@ -191,7 +202,8 @@ foreach run 1 2
       let last_charge = charge_fc
     end
     if $run = 2
-      echo "$&phi_ps $&charge_fc $&hold_peak" >> pfdcp_fine.txt
+      let pin_phi_ps = phi_ps + pin_skew_ps
+      echo "$&pin_phi_ps $&charge_fc $&hold_peak" >> pfdcp_fine.txt
     end
     let slot = slot + 1
   end

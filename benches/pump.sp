@@ -20,6 +20,9 @@ Vfb270 fb270_src 0 0
 xref_drv ref_src ref vdd 0 bench_driver
 xfb_drv fb_src fb vdd 0 bench_driver
 xfb270_drv fb270_src fb270 vdd 0 bench_driver
+Cwire_ref ref 0 8f                ; wire estimate: reference pin to detector and prescaler
+Cwire_fb fb 0 8f                  ; wire estimate: ring edge to detector and prescaler
+Cwire_fb270 fb270 0 8f            ; wire estimate: ring edge to hold latch
 
 * CONTROLS through 1 kOhm
 Vicp2 icp2_src 0 pwl(0 0 1 0)
@@ -58,7 +61,7 @@ set num_threads=1
 * held on (FB high, REF low). A cell holds its output while both inputs are low, so each hold is
 * entered from both inputs low, 1 ns after the other input fell. No FB270 edge comes and CLR
 * stays high, so neither the hold latch nor the pulse watch acts. Each step holds 0.3 us, which
-* the bulk loop's 0.8 pF needs to settle, and its last 50 ns are read. The steps run up and down
+* the bulk loop needs to settle, and its last 50 ns are read. The steps run up and down
 * in turn, so that no step is larger than 0.1 V within a code.
 op
 let supply = v(vdd)
@@ -214,11 +217,14 @@ while code lt codes
   let code = code + 1
 end
 shell cat pump_steps.txt
+meas tran well_lowest min v(xdut.xcp.vb)
+let well_peak = ($supply - well_lowest) * 1e3
 
 echo "mismatch_pct = $&worst_mismatch"
 echo "rep_error_mv = $&worst_rep"
 echo "dump_error_mv = $&worst_dump"
 echo "well_forward_mv = $&worst_forward"
+echo "well_forward_peak_mv = $&well_peak"
 .endc
 
 .end
