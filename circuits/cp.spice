@@ -29,18 +29,18 @@ xsw0 PCODE ICP0 LEG0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xleg0 LEG0 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 5.5 uA pumped
 
 * SOURCE BIASES
-xpcode PCODE PCODE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; code diode, gate of the UP sources
-xncode_p NCODE PCODE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; copy into the sink diode
-xncode NCODE NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; sink diode
+xpcode PCODE PCODE VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; code diode, gate of the UP sources; wide, so the sources stay saturated at 1.25 V, ff hot
+xncode_p NCODE PCODE VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; copy into the sink diode
+xncode NCODE NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; sink diode; wide, so the sinks stay saturated at 0.45 V, ff hot
 
 * PUMP
 * The UP source sits in its own n-well at VB. It is drawn a fifth weaker than the code diode,
 * so the replica loop brings it up with a small forward bias and can trim both ways. The pump
 * devices are four copies of the replica's because wide single devices fall in other model bins.
-xup_src UP_S PCODE VDD VB sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=4 ad=1.392 as=1.392 pd=10.18 ps=10.18   ; four replica sources, each four fifths of a diode
-xup_sw VCTRL UP_SW_B UP_S VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58      ; short as the DN switch; 30 mV drop at the top of the range, ss cold
+xup_src UP_S PCODE VDD VB sky130_fd_pr__pfet_01v8 w=9.6 l=1 m=4 ad=2.784 as=2.784 pd=19.78 ps=19.78   ; four replica sources, each four fifths of a diode
+xup_sw VCTRL UP_SW_B UP_S VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58      ; standard device, as short as the DN switch
 xdn_sw VCTRL DN_SW DN_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; four replica switches
-xdn_src DN_S NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; four sink diodes
+xdn_src DN_S NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; four sink diodes
 
 * STEERING
 * An idle source flows into DUMP, which a follower holds at VCTRL, so the source nodes never
@@ -65,10 +65,10 @@ xg_mir DUMP G_M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=
 xcdump DUMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                  ; reservoir, 1.8 pF
 
 * REPLICA, a quarter of the pump, both switches on
-xrep_src REP_S PCODE VDD VB sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; own n-well at VB
+xrep_src REP_S PCODE VDD VB sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 ; own n-well at VB
 xrep_psw REP VSS REP_S VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58          ; a quarter of the switch, always on
 xrep_nsw REP VDD REP_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; a quarter of the switch, always on
-xrep_snk REP_N NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; one sink diode
+xrep_snk REP_N NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; one sink diode
 xcrep REP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                 ; dominant pole of the replica loop, 0.2 pF so that it slews 0.1 V in 0.1 us at code 0, ss cold
 
 * BULK AMPLIFIER
@@ -77,10 +77,12 @@ xcrep REP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10                              
 * 0.2 V wherever both pairs conduct.
 xamp_tail TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18            ; 2 uA
 xamp_rep AMP_D REP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; weak inversion, well at the source for common-mode headroom
-xamp_ctl VSS VCTRL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_ctl AMP_X VCTRL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_dummy AMP_X AMP_X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; as AMP_D, so both inputs see the same drain voltage
 xamn_tail NTAIL NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18          ; 2 uA
 xamn_ctl AMN_D VCTRL NTAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xamn_rep VDD REP NTAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamn_rep AMN_X REP NTAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamn_dummy AMN_X AMN_X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; as AMN_D
 xamn_dio AMN_D AMN_D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xamn_mir AMP_D AMN_D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; NMOS pair's share into AMP_D
 xamp_dio AMP_D AMP_D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -95,8 +95,6 @@ Known limits of this release
   over the 1 dB aimed at; the bandwidth there is 13.6 to 15.9 MHz.
 - Band 63 at VPRESET is 821 MHz at ss, 0.6% above the 816 MHz that keeps the band search off its
   top code at 800 MHz.
-- The pump's UP and DN currents differ by 5 to 13% over the control range, which gives a static
-  phase error of 3 to 21 ps in the loop (ff to ss, schematic, ``loop`` bench).
 - The ring's switched-off band capacitors keep the charge of the start-up on their floating
   plates, which moves the top band's phase spacing by up to 1 degree at tt. The trim range covers
   it.

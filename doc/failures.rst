@@ -193,6 +193,43 @@ Detector and pump
   the 25 ps sweep is unchanged and is now most of the run.
 - Copies of the deck that differed only in tolerances or bypass gave smallest slopes of 0.33 to
   0.51 at tt, so the figure carries that scatter.
+- The bulk amplifier and the DUMP follower had PMOS input pairs only. At ss, -40 C and 1.71 V
+  their tails left saturation above about 1.05 V, so the replica stopped near 1.04 V and DUMP fell
+  80 mV under VCTRL at 1.25 V. At ff, 125 C and 1.71 V the follower's NMOS mirror diode (2/1 at
+  28 uA a side) sat above VCTRL at 0.45 V, which put its input device in triode and held DUMP
+  125 to 165 mV high. Each is now a PMOS half beside an NMOS half sharing the output, and the
+  follower's mirror loads are 8/1 and 16/1: DUMP stays within 15 mV of VCTRL at ss, -40 C and
+  within 31 mV at ff, 125 C, 1.71 V (``pump`` deck).
+- With the NMOS half, the amplifier's output current doubled where both halves conduct, which
+  would have doubled the wells' forward bias. The output mirror is now 2:1 in series with a 4 uA
+  limiter, so the cap stays near 0.2 V wherever either half conducts.
+- With settled steps the mismatch still read 7.7% at code 0, ss, -40 C, because the replica had
+  not caught up: its 0.8 pF was charged by the few percent that the well bias moves a 2.6 uA
+  source, about 0.3 V/us. The replica capacitor is 0.2 pF: 0.58%.
+- A ``.dc`` sweep of VCTRL with a cell held on (REF high, FB low) read no current at one point in
+  seventeen at tt. The held cell's lag node is kept only by its keeper, and where Newton failed
+  between points gmin stepping restarted from scratch and chose the other state. The pump deck
+  steps VCTRL in one transient instead, 0.3 us a step, so each state follows from the clocks.
+- In the same deck's first version both clocks low were taken as idle, but a cell's output node
+  floats while both its inputs are low and kept DN on after the DN step, so DUMP read up to
+  1.1 V off. The idle steps hold REF and FB high, where both cells pull their outputs low.
+- The UP and DN pulses reached the pump's switches unequally: UP's PMOS switch, at l = 0.35 um,
+  from a NAND, and DN's NMOS switch from a NAND and an inverter. With REF carrying less load than
+  FB in the benches as well, the static offset read -22 to -47 ps. The PMOS switches (pump,
+  dump and replica) are standard devices at l = 0.15 um, 1.5 um wide, which drop about 30 mV at
+  the top of the range, ss, -40 C, and an always-on transmission gate stands in UP's path for
+  DN's inverter; the benches load REF as FB. The 1 ps sweep reads the phase at the cells' pins.
+- The pfdcp deck's operating point needs source stepping at ff and sf (scratch copies of the
+  deck's circuit, one transient step at the 25 ps sweep's tolerance), with the bias block or the
+  former ideal source, and Newton converges at tt, ss and fs. It is not a floating node: a
+  1 TOhm shunt at every node (``rshunt``), both clocks high at the start, or up to 1,000 Newton
+  iterations changed nothing. Taking out the pump alone changed nothing either, but with the pump
+  out, taking out any one more group (the hold latch, the reference watch, the pulse watch, the
+  direction flip-flop, the enable or the cells) let Newton converge: Newton from zero does not
+  settle all the detector's latches and keepers together. Each
+  state that source stepping picks is cleared by CLR or clocked within the two lead cycles before
+  the first measured cycle, so the choice is benign. ngspice's transient fallback, which the
+  signoff note names, was not seen in these runs.
 
 Output gate, buffer, edge-spacing detector and comparator
 ---------------------------------------------------------
