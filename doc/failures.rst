@@ -206,6 +206,12 @@ Detector and pump
 - With settled steps the mismatch still read 7.7% at code 0, ss, -40 C, because the replica had
   not caught up: its 0.8 pF was charged by the few percent that the well bias moves a 2.6 uA
   source, about 0.3 V/us. The replica capacitor is 0.2 pF: 0.58%.
+- At ff, 125 C and 1.71 V the mismatch was then 2.4%. At code 7 and 1.25 V the UP sources were
+  near triode (the code diode's gate at 0.51 V), and the amplifier reached its cap with the
+  replica 84 mV under VCTRL; at 0.45 V the sinks were. The PMOS input pair's drains also sat at
+  different voltages (the diode and VSS), an offset in l = 0.5 um devices. The code diode and the
+  sources are twice as wide, the sink diode and the sinks too, and each pair's other drain has a
+  diode like its load: 1.24% at ff, 125 C, 1.71 V and 0.68% at ss, -40 C (``pump`` deck).
 - A ``.dc`` sweep of VCTRL with a cell held on (REF high, FB low) read no current at one point in
   seventeen at tt. The held cell's lag node is kept only by its keeper, and where Newton failed
   between points gmin stepping restarted from scratch and chose the other state. The pump deck
@@ -219,6 +225,12 @@ Detector and pump
   dump and replica) are standard devices at l = 0.15 um, 1.5 um wide, which drop about 30 mV at
   the top of the range, ss, -40 C, and an always-on transmission gate stands in UP's path for
   DN's inverter; the benches load REF as FB. The 1 ps sweep reads the phase at the cells' pins.
+- Open: with REF loaded as FB and the pump's paths equal, the lock point moved from 25 to 60 ps
+  before zero phase to within 6 ps of it (the ``pfdcp`` bench's zero charge, taken back to the
+  clock sources), and the direction flip-flop, tuned to the former lock point, now turns at 765
+  (ss) to 780 ps (fs) (``pfddir`` bench, five corners), 15 (fs) to 34 ps (ss) before the short
+  way turns. A forced pulse between the two takes the long way. The armed whole-period sweep's
+  50 ps grid holds no phase there, so ``blind_armed_ps`` does not see it.
 - The pfdcp deck's operating point needs source stepping at ff and sf (scratch copies of the
   deck's circuit, one transient step at the 25 ps sweep's tolerance), with the bias block or the
   former ideal source, and Newton converges at tt, ss and fs. It is not a floating node: a
