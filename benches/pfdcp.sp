@@ -60,9 +60,10 @@ xdut ref fb fb270 icp2 icp1 icp0 ibias freeze arm clr vctrl hold vdd 0 pfd_cp
 Chold hold 0 5f                   ; logic synchroniser input and its wire
 
 .option chgtol=1e-16 klu          ; cycle charges are a few fC, so the default 10 fC tolerance is too coarse
-* At ff Newton and both gmin stepping methods fail and source stepping finds the operating point
-* after about 15 s; it is tried straight after Newton. With bypass, gmin stepping ended on a false
-* operating point there (latches near mid-rail, IBIAS at the supply).
+* At ff and sf Newton fails from zero and source stepping finds the operating point; it is tried
+* straight after Newton, because with bypass gmin stepping ended on a false operating point at ff
+* (latches near mid-rail). The cells' outputs float while REF and FB are low, so at ss the 1 ps
+* sweep's operating point falls back to ngspice's transient search; the first edges set them.
 .option gminsteps=0
 .save v(vdd) i(vctrl) v(ref) v(fb) v(hold) v(xdut.up) v(xdut.dn)
 

@@ -231,17 +231,23 @@ Detector and pump
   (ss) to 780 ps (fs) (``pfddir`` bench, five corners), 15 (fs) to 34 ps (ss) before the short
   way turns. A forced pulse between the two takes the long way. The armed whole-period sweep's
   50 ps grid holds no phase there, so ``blind_armed_ps`` does not see it.
-- The pfdcp deck's operating point needs source stepping at ff and sf (scratch copies of the
-  deck's circuit, one transient step at the 25 ps sweep's tolerance), with the bias block or the
-  former ideal source, and Newton converges at tt, ss and fs. It is not a floating node: a
-  1 TOhm shunt at every node (``rshunt``), both clocks high at the start, or up to 1,000 Newton
-  iterations changed nothing. Taking out the pump alone changed nothing either, but with the pump
-  out, taking out any one more group (the hold latch, the reference watch, the pulse watch, the
-  direction flip-flop, the enable or the cells) let Newton converge: Newton from zero does not
-  settle all the detector's latches and keepers together. Each
-  state that source stepping picks is cleared by CLR or clocked within the two lead cycles before
-  the first measured cycle, so the choice is benign. ngspice's transient fallback, which the
-  signoff note names, was not seen in these runs.
+- The detector benches' operating points need ngspice's fallbacks. From zero, Newton fails at ff
+  and sf in the pfdcp deck's 25 ps sweep, and source stepping finds the point. In its 1 ps sweep
+  at ss (with bypass) and in the pfdperiod deck at ff, gmin and source stepping fail as well and
+  ngspice's transient fallback ends the search, which signoff flags as a node that may float
+  (``signoff sim`` runs of both benches at the five corners). The floating nodes are the cells'
+  ratioed outputs X: the benches start with REF and FB low, where none of M1, M2 and M6
+  conducts and only leakage holds X. With both clocks high at the start, or with a 1 TOhm shunt
+  at every node (``rshunt``), gmin stepping finds the pfdperiod deck's point at ff (scratch
+  copies of its circuit). Newton alone still fails from zero at ff and sf with either, and with
+  up to 1,000 iterations. With the pump taken out, taking out any one more group (the hold
+  latch, the reference watch, the pulse watch, the direction flip-flop, the enable or the cells)
+  let it converge, so that part is the count of latches and keepers that Newton must settle at
+  once. In the benches it is benign: X is set by the first REF or FB rising edge, and each other
+  latch is cleared by CLR or clocked within the two lead cycles before the first measured cycle.
+  In the chip X also floats while both inputs stay low (standby, or a reference stopped low with
+  the ring stopped), so its state after such a spell is set by leakage until the first edge. A
+  weak keeper on X would make it static at some cost in the cells' speed; it is not tried yet.
 
 Output gate, buffer, edge-spacing detector and comparator
 ---------------------------------------------------------
