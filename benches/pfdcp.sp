@@ -62,8 +62,7 @@ Chold hold 0 5f                   ; logic synchroniser input and its wire
 .option chgtol=1e-16 klu          ; cycle charges are a few fC, so the default 10 fC tolerance is too coarse
 * At ff and sf Newton fails from zero and source stepping finds the operating point; it is tried
 * straight after Newton, because with bypass gmin stepping ended on a false operating point at ff
-* (latches near mid-rail). The cells' outputs float while REF and FB are low, so at ss the 1 ps
-* sweep's operating point falls back to ngspice's transient search; the first edges set them.
+* (latches near mid-rail).
 .option gminsteps=0
 .save v(vdd) i(vctrl) v(ref) v(fb) v(hold) v(xdut.up) v(xdut.dn)
 
@@ -112,9 +111,22 @@ foreach run 1 2
   let finish = start + cycles * period
 
   * EDGES
-  let ref_pwl = vector(8 * cycles + 2) * 0
-  let fb_pwl = vector(8 * cycles + 2) * 0
-  let fb270_pwl = vector(8 * cycles + 2) * 0
+  * REF and FB start high and fall at 0.1 ns, so that each cell's output is driven at the
+  * operating point: with both inputs low it is held only by leakage, and the operating point
+  * then falls back to ngspice's transient search, which took 5.5 minutes at ss.
+  let ref_pwl = vector(8 * cycles + 6) * 0
+  let fb_pwl = vector(8 * cycles + 6) * 0
+  let ref_pwl[1] = $supply
+  let ref_pwl[2] = 0.1e-9
+  let ref_pwl[3] = $supply
+  let ref_pwl[4] = 0.1e-9 + edge
+  let fb_pwl[1] = $supply
+  let fb_pwl[2] = 0.1e-9
+  let fb_pwl[3] = $supply
+  let fb_pwl[4] = 0.1e-9 + edge
+  let fb270_pwl = vector(8 * cycles + 6) * 0
+  let fb270_pwl[2] = 0.1e-9
+  let fb270_pwl[4] = 0.1e-9 + edge
   let cycle = 0
   while cycle lt cycles
     let slot = floor((cycle - lead_cycles) / hold_cycles)
@@ -125,7 +137,7 @@ foreach run 1 2
     let rise_ref = start + cycle * period
     let rise_fb = rise_ref + phi
     let rise_fb270 = rise_fb + 0.75 * period
-    let base = 8 * cycle + 2
+    let base = 8 * cycle + 6
     let ref_pwl[base] = rise_ref
     let ref_pwl[base + 2] = rise_ref + edge
     let ref_pwl[base + 4] = rise_ref + edge + width
