@@ -243,8 +243,15 @@ Detector and pump
   up to 1,000 iterations. With the pump taken out, taking out any one more group (the hold
   latch, the reference watch, the pulse watch, the direction flip-flop, the enable or the cells)
   let it converge, so that part is the count of latches and keepers that Newton must settle at
-  once. In the benches it is benign: X is set by the first REF or FB rising edge, and each other
-  latch is cleared by CLR or clocked within the two lead cycles before the first measured cycle.
+  once. The fallback is slow: the 1 ps sweep's operating point at ss took 337 s, against 3.6 s
+  with both clocks high (a scratch copy), and a run of the pfdcp bench with the lag-compensation
+  fault at tt ran past its 10 minutes. The pfdcp deck's clocks now start high and fall at 0.1 ns.
+  Elsewhere it is benign: X is set by the first REF or FB rising edge, and each other latch is
+  cleared by CLR or clocked within the two lead cycles before the first measured cycle. A copy of
+  the pfdperiod deck at ff with the shunt gave the same figures as the bench's run with the
+  fallback (``blind_armed_ps``, ``delay_ps``, ``hold_delay_ns``, ``icp_code4_ua`` and
+  ``pump_mismatch_pct`` equal, ``gain_outside_fc_per_ps`` 0.04472 against 0.04484), with every
+  cycle's charge within 0.13 fC.
   In the chip X also floats while both inputs stay low (standby, or a reference stopped low with
   the ring stopped), so its state after such a spell is set by leakage until the first edge. A
   weak keeper on X would make it static at some cost in the cells' speed; it is not tried yet.
