@@ -69,7 +69,7 @@ xrep_src REP_S PCODE VDD VB sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 
 xrep_psw REP VSS REP_S VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58          ; a quarter of the switch, always on
 xrep_nsw REP VDD REP_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; a quarter of the switch, always on
 xrep_snk REP_N NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; one sink diode
-xcrep REP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                 ; dominant pole of the replica loop, 0.2 pF so that it slews 0.1 V in 0.1 us at code 0, ss cold
+xcrep REP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                 ; dominant pole of the replica loop, 0.2 pF so that it follows a 0.1 V step within 0.3 us at code 0, ss cold
 
 * BULK AMPLIFIER
 * A PMOS pair covers the low end of the control range and an NMOS pair the high end; their
