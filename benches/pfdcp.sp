@@ -81,9 +81,9 @@ set wr_vecnames
 * charges of the 25 ps sweep by up to 0.4 fC at tt. CLR is high through the first cycle.
 * The 25 ps sweep reads about 0.45 fC above the 1 ps sweep at the same phase (tt), so its
 * crossing lies 4 to 8.5 ps before the 1 ps sweep's at tt, ss, sf, fs and in the ss samples and
-* up to 2.5 ps after it at ff. The 1 ps sweep runs from 12 ps before to 18 ps after it. Device
-* bypass shortens the 1 ps sweep by about a quarter; in the 25 ps sweep at its tolerance it
-* raised the scatter of the charges by half.
+* up to 2.5 ps after it at ff. The 1 ps sweep runs from 12 ps before to 18 ps after it. Neither
+* sweep uses device bypass: it shortened the 1 ps sweep by about a quarter, but with it source
+* stepping failed at ss and the operating point took minutes in ngspice's transient search.
 let supply = @vdd[dc]
 set supply = "$&supply"
 setplot const
@@ -105,7 +105,7 @@ foreach run 1 2
   if $run = 2
     let points = vector(31) - 12 + $centre_ps
     let hold_cycles = 1
-    option reltol=1e-3 bypass=1
+    option reltol=1e-3 bypass=0
   end
   let cycles = lead_cycles + length(points) * hold_cycles
   let finish = start + cycles * period
