@@ -246,6 +246,9 @@ Detector and pump
   once. The fallback is slow: the 1 ps sweep's operating point at ss took 337 s, against 3.6 s
   with both clocks high (a scratch copy), and a run of the pfdcp bench with the lag-compensation
   fault at tt ran past its 10 minutes. The pfdcp deck's clocks now start high and fall at 0.1 ns.
+  Its 1 ps sweep still fell back at tt, ss and in an ss sample, because with device bypass source
+  stepping failed there, and the run took 5.5 minutes at tt; without bypass source stepping
+  finds the point (a copy of the ss sample's deck), so neither sweep uses bypass now.
   Elsewhere it is benign: X is set by the first REF or FB rising edge, and each other latch is
   cleared by CLR or clocked within the two lead cycles before the first measured cycle. A copy of
   the pfdperiod deck at ff with the shunt gave the same figures as the bench's run with the
