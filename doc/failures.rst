@@ -226,9 +226,9 @@ Detector and pump
   the top of the range, ss, -40 C, and an always-on transmission gate stands in UP's path for
   DN's inverter; the benches load REF as FB. The 1 ps sweep reads the phase at the cells' pins.
 - Open: with REF loaded as FB and the pump's paths equal, the lock point moved from 25 to 60 ps
-  before zero phase to within 6 ps of it (the ``pfdcp`` bench's zero charge, taken back to the
+  before zero phase to within 5 ps of it (the ``pfdcp`` bench's zero charge, taken back to the
   clock sources), and the direction flip-flop, tuned to the former lock point, now turns at 765
-  (ss) to 780 ps (fs) (``pfddir`` bench, five corners), 15 (fs) to 34 ps (ss) before the short
+  (ss) to 780 ps (fs) (``pfddir`` bench, five corners), 17 (fs) to 35 ps (ss) before the short
   way turns. A forced pulse between the two takes the long way. The armed whole-period sweep's
   50 ps grid holds no phase there, so ``blind_armed_ps`` does not see it.
 - The detector benches' operating points need ngspice's fallbacks. From zero, Newton fails at ff
