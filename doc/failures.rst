@@ -224,7 +224,9 @@ Detector and pump
   FB in the benches as well, the static offset read -22 to -47 ps. The PMOS switches (pump,
   dump and replica) are standard devices at l = 0.15 um, 1.5 um wide, which drop about 30 mV at
   the top of the range, ss, -40 C, and an always-on transmission gate stands in UP's path for
-  DN's inverter; the benches load REF as FB. The 1 ps sweep reads the phase at the cells' pins.
+  DN's inverter; the benches load REF as FB. The 1 ps sweep reads the phase at the cells' pins,
+  where the static offset is now 3.3 (fs) to 11.5 ps (sf); FB reaches its pins 5.8 to 7.4 ps
+  later than REF, because it drives more gates inside pfd_cp (``pfdcp`` bench, five corners).
 - Open: with REF loaded as FB and the pump's paths equal, the lock point moved from 25 to 60 ps
   before zero phase to within 5 ps of it (the ``pfdcp`` bench's zero charge, taken back to the
   clock sources), and the direction flip-flop, tuned to the former lock point, now turns at 765
