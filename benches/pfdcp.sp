@@ -29,6 +29,7 @@ xfb_drv fb_src fb vdd 0 bench_driver
 xfb270_drv fb270_src fb270 vdd 0 bench_driver
 xref_load ref vdd 0 bench_buffer_input
 xfb_load fb vdd 0 bench_buffer_input
+Cwire_ref ref 0 8f                ; wire estimate: reference pin to detector and prescaler
 Cwire_fb fb 0 8f                  ; wire estimate: ring edge to detector and prescaler
 Cwire_fb270 fb270 0 8f            ; wire estimate: ring edge to hold latch
 
@@ -47,7 +48,10 @@ Rarm arm_src arm 1k
 Rclr clr_src clr 1k
 
 * PUMP BIAS AND CONTROL VOLTAGE
-Ibias ibias 0 10u
+Vstby stby_src 0 0
+Rstby stby_src stby 1k
+xbias stby ibias vpreset vdd 0 bias
+Cpreset vpreset 0 50f             ; search switch and its wire
 Cwire_ibias ibias 0 20f           ; route from the bias block
 Vctrl vctrl 0 pwl(0 0.85 1 0.85)
 
@@ -56,11 +60,11 @@ xdut ref fb fb270 icp2 icp1 icp0 ibias freeze arm clr vctrl hold vdd 0 pfd_cp
 Chold hold 0 5f                   ; logic synchroniser input and its wire
 
 .option chgtol=1e-16 klu          ; cycle charges are a few fC, so the default 10 fC tolerance is too coarse
-* At ff Newton and both gmin stepping methods fail and source stepping finds the operating point
-* after about 15 s; it is tried straight after Newton. With bypass, gmin stepping ended on a false
-* operating point there (latches near mid-rail, IBIAS at the supply).
+* At ff and sf Newton fails from zero and source stepping finds the operating point; it is tried
+* straight after Newton, because with bypass gmin stepping ended on a false operating point at ff
+* (latches near mid-rail).
 .option gminsteps=0
-.save v(vdd) i(vctrl) v(ref) v(hold) v(xdut.up) v(xdut.dn)
+.save v(vdd) i(vctrl) v(ref) v(fb) v(hold) v(xdut.up) v(xdut.dn)
 
 .control
 set num_threads=1
@@ -77,9 +81,9 @@ set wr_vecnames
 * charges of the 25 ps sweep by up to 0.4 fC at tt. CLR is high through the first cycle.
 * The 25 ps sweep reads about 0.45 fC above the 1 ps sweep at the same phase (tt), so its
 * crossing lies 4 to 8.5 ps before the 1 ps sweep's at tt, ss, sf, fs and in the ss samples and
-* up to 2.5 ps after it at ff. The 1 ps sweep runs from 12 ps before to 18 ps after it. Device
-* bypass shortens the 1 ps sweep by about a quarter; in the 25 ps sweep at its tolerance it
-* raised the scatter of the charges by half.
+* up to 2.5 ps after it at ff. The 1 ps sweep runs from 12 ps before to 18 ps after it. Neither
+* sweep uses device bypass: it shortened the 1 ps sweep by about a quarter, but with it source
+* stepping failed at ss and the operating point took minutes in ngspice's transient search.
 let supply = @vdd[dc]
 set supply = "$&supply"
 setplot const
@@ -101,15 +105,28 @@ foreach run 1 2
   if $run = 2
     let points = vector(31) - 12 + $centre_ps
     let hold_cycles = 1
-    option reltol=1e-3 bypass=1
+    option reltol=1e-3 bypass=0
   end
   let cycles = lead_cycles + length(points) * hold_cycles
   let finish = start + cycles * period
 
   * EDGES
-  let ref_pwl = vector(8 * cycles + 2) * 0
-  let fb_pwl = vector(8 * cycles + 2) * 0
-  let fb270_pwl = vector(8 * cycles + 2) * 0
+  * REF and FB start high and fall at 0.1 ns, so that each cell's output is driven at the
+  * operating point: with both inputs low it is held only by leakage, and the operating point
+  * then falls back to ngspice's transient search, which took 5.5 minutes at ss.
+  let ref_pwl = vector(8 * cycles + 6) * 0
+  let fb_pwl = vector(8 * cycles + 6) * 0
+  let ref_pwl[1] = $supply
+  let ref_pwl[2] = 0.1e-9
+  let ref_pwl[3] = $supply
+  let ref_pwl[4] = 0.1e-9 + edge
+  let fb_pwl[1] = $supply
+  let fb_pwl[2] = 0.1e-9
+  let fb_pwl[3] = $supply
+  let fb_pwl[4] = 0.1e-9 + edge
+  let fb270_pwl = vector(8 * cycles + 6) * 0
+  let fb270_pwl[2] = 0.1e-9
+  let fb270_pwl[4] = 0.1e-9 + edge
   let cycle = 0
   while cycle lt cycles
     let slot = floor((cycle - lead_cycles) / hold_cycles)
@@ -120,7 +137,7 @@ foreach run 1 2
     let rise_ref = start + cycle * period
     let rise_fb = rise_ref + phi
     let rise_fb270 = rise_fb + 0.75 * period
-    let base = 8 * cycle + 2
+    let base = 8 * cycle + 6
     let ref_pwl[base] = rise_ref
     let ref_pwl[base + 2] = rise_ref + edge
     let ref_pwl[base + 4] = rise_ref + edge + width
@@ -154,12 +171,23 @@ foreach run 1 2
   tran 10p $&finish
 
   * CHARGE OF EACH PHASE
+  * The 1 ps sweep's phases are written as they reach the pins: REF and FB carry equal bench
+  * loads but not equal loads in pfd_cp, so the sweep is shifted by the skew of the middle slot.
+  let pin_skew_ps = 0
   if $run = 1
     echo "phi_ps charge_fc hold_v" > pfdcp_coarse.txt
   end
   if $run = 2
     echo "phi_ps charge_fc hold_v" > pfdcp_fine.txt
     wrdata pfdcp_pulses.txt v(ref) v(xdut.up) v(xdut.dn)
+    let middle = 15
+    let rise_ref = start + (lead_cycles + middle) * period
+    let ref_from = rise_ref - 100e-12
+    let fb_from = rise_ref + points[middle] * 1e-12 - 100e-12
+    meas tran ref_pin when v(ref)=$supply/2 rise=1 td=$&ref_from
+    meas tran fb_pin when v(fb)=$supply/2 rise=1 td=$&fb_from
+    let pin_skew_ps = (fb_pin - ref_pin) * 1e12 - points[middle]
+    echo "pin_skew_ps = $&pin_skew_ps"
   end
   let found = 0
   let last_charge = 0
@@ -187,7 +215,8 @@ foreach run 1 2
       let last_charge = charge_fc
     end
     if $run = 2
-      echo "$&phi_ps $&charge_fc $&hold_peak" >> pfdcp_fine.txt
+      let pin_phi_ps = phi_ps + pin_skew_ps
+      echo "$&pin_phi_ps $&charge_fc $&hold_peak" >> pfdcp_fine.txt
     end
     let slot = slot + 1
   end

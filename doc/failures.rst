@@ -214,6 +214,73 @@ Detector and pump
   the 25 ps sweep is unchanged and is now most of the run.
 - Copies of the deck that differed only in tolerances or bypass gave smallest slopes of 0.33 to
   0.51 at tt, so the figure carries that scatter.
+- The bulk amplifier and the DUMP follower had PMOS input pairs only. At ss, -40 C and 1.71 V
+  their tails left saturation above about 1.05 V, so the replica stopped near 1.04 V and DUMP fell
+  80 mV under VCTRL at 1.25 V. At ff, 125 C and 1.71 V the follower's NMOS mirror diode (2/1 at
+  28 uA a side) sat above VCTRL at 0.45 V, which put its input device in triode and held DUMP
+  125 to 165 mV high. Each is now a PMOS half beside an NMOS half sharing the output, and the
+  follower's mirror loads are 8/1 and 16/1: DUMP stays within 15 mV of VCTRL at ss, -40 C and
+  within 31 mV at ff, 125 C, 1.71 V (``pump`` deck).
+- With the NMOS half, the amplifier's output current doubled where both halves conduct, which
+  would have doubled the wells' forward bias. The output mirror is now 2:1 in series with a 4 uA
+  limiter, so the cap stays near 0.2 V wherever either half conducts.
+- With settled steps the mismatch still read 7.7% at code 0, ss, -40 C, because the replica had
+  not caught up: its 0.8 pF was charged by the few percent that the well bias moves a 2.6 uA
+  source, about 0.3 V/us. The replica capacitor is 0.2 pF: 0.58%.
+- At ff, 125 C and 1.71 V the mismatch was then 2.4%. At code 7 and 1.25 V the UP sources were
+  near triode (the code diode's gate at 0.51 V), and the amplifier reached its cap with the
+  replica 84 mV under VCTRL; at 0.45 V the sinks were. The PMOS input pair's drains also sat at
+  different voltages (the diode and VSS), an offset in l = 0.5 um devices. The code diode and the
+  sources are twice as wide, the sink diode and the sinks too, and each pair's other drain has a
+  diode like its load: 1.24% at ff, 125 C, 1.71 V and 0.68% at ss, -40 C (``pump`` deck).
+- A ``.dc`` sweep of VCTRL with a cell held on (REF high, FB low) read no current at one point in
+  seventeen at tt. The held cell's lag node is kept only by its keeper, and where Newton failed
+  between points gmin stepping restarted from scratch and chose the other state. The pump deck
+  steps VCTRL in one transient instead, 0.3 us a step, so each state follows from the clocks.
+- In the same deck's first version both clocks low were taken as idle, but a cell's output node
+  floats while both its inputs are low and kept DN on after the DN step, so DUMP read up to
+  1.1 V off. The idle steps hold REF and FB high, where both cells pull their outputs low.
+- The UP and DN pulses reached the pump's switches unequally: UP's PMOS switch, at l = 0.35 um,
+  from a NAND, and DN's NMOS switch from a NAND and an inverter. With REF carrying less load than
+  FB in the benches as well, the static offset read -22 to -47 ps. The PMOS switches (pump,
+  dump and replica) are standard devices at l = 0.15 um, 1.5 um wide, which drop about 30 mV at
+  the top of the range, ss, -40 C, and an always-on transmission gate stands in UP's path for
+  DN's inverter; the benches load REF as FB. The 1 ps sweep reads the phase at the cells' pins,
+  where the static offset is now 3.3 (fs) to 11.5 ps (sf); FB reaches its pins 5.8 to 7.4 ps
+  later than REF, because it drives more gates inside pfd_cp (``pfdcp`` bench, five corners).
+- Open: with REF loaded as FB and the pump's paths equal, the lock point moved from 25 to 60 ps
+  before zero phase to within 5 ps of it (the ``pfdcp`` bench's zero charge, taken back to the
+  clock sources), and the direction flip-flop, tuned to the former lock point, now turns at 765
+  (ss) to 780 ps (fs) (``pfddir`` bench, five corners), 17 (fs) to 35 ps (ss) before the short
+  way turns. A forced pulse between the two takes the long way. The armed whole-period sweep's
+  50 ps grid holds no phase there, so ``blind_armed_ps`` does not see it.
+- The detector benches' operating points need ngspice's fallbacks. From zero, Newton fails at ff
+  and sf in the pfdcp deck's 25 ps sweep, and source stepping finds the point. In its 1 ps sweep
+  at ss (with bypass) and in the pfdperiod deck at ff, gmin and source stepping fail as well and
+  ngspice's transient fallback ends the search, which signoff flags as a node that may float
+  (``signoff sim`` runs of both benches at the five corners). The floating nodes are the cells'
+  ratioed outputs X: the benches start with REF and FB low, where none of M1, M2 and M6
+  conducts and only leakage holds X. With both clocks high at the start, or with a 1 TOhm shunt
+  at every node (``rshunt``), gmin stepping finds the pfdperiod deck's point at ff (scratch
+  copies of its circuit). Newton alone still fails from zero at ff and sf with either, and with
+  up to 1,000 iterations. With the pump taken out, taking out any one more group (the hold
+  latch, the reference watch, the pulse watch, the direction flip-flop, the enable or the cells)
+  let it converge, so that part is the count of latches and keepers that Newton must settle at
+  once. The fallback is slow: the 1 ps sweep's operating point at ss took 337 s, against 3.6 s
+  with both clocks high (a scratch copy), and a run of the pfdcp bench with the lag-compensation
+  fault at tt ran past its 10 minutes. The pfdcp deck's clocks now start high and fall at 0.1 ns.
+  Its 1 ps sweep still fell back at tt, ss and in an ss sample, because with device bypass source
+  stepping failed there, and the run took 5.5 minutes at tt; without bypass source stepping
+  finds the point (a copy of the ss sample's deck), so neither sweep uses bypass now.
+  Elsewhere it is benign: X is set by the first REF or FB rising edge, and each other latch is
+  cleared by CLR or clocked within the two lead cycles before the first measured cycle. A copy of
+  the pfdperiod deck at ff with the shunt gave the same figures as the bench's run with the
+  fallback (``blind_armed_ps``, ``delay_ps``, ``hold_delay_ns``, ``icp_code4_ua`` and
+  ``pump_mismatch_pct`` equal, ``gain_outside_fc_per_ps`` 0.04472 against 0.04484), with every
+  cycle's charge within 0.13 fC.
+  In the chip X also floats while both inputs stay low (standby, or a reference stopped low with
+  the ring stopped), so its state after such a spell is set by leakage until the first edge. A
+  weak keeper on X would make it static at some cost in the cells' speed; it is not tried yet.
 
 Output gate, buffer, edge-spacing detector and comparator
 ---------------------------------------------------------
