@@ -64,6 +64,11 @@ Chold hold 0 5f                   ; logic synchroniser input and its wire
 * straight after Newton, because with bypass gmin stepping ended on a false operating point at ff
 * (latches near mid-rail).
 .option gminsteps=0
+* A node held only by leakage (a cell's output while REF and FB are both low) left source
+* stepping without a solution in ss mismatch sample 6's 1 ps sweep, and the transient search took
+* over 10 minutes. A 1 TOhm shunt from every node gives it a path; it moves a cycle's charge by
+* about 1e-6 fC (1 pA over 1.6 ns).
+.option rshunt=1e12
 .save v(vdd) i(vctrl) v(ref) v(fb) v(hold) v(xdut.up) v(xdut.dn)
 
 .control
