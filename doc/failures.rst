@@ -251,6 +251,9 @@ Detector and pump
   Its 1 ps sweep still fell back at tt, ss and in an ss sample, because with device bypass source
   stepping failed there, and the run took 5.5 minutes at tt; without bypass source stepping
   finds the point (a copy of the ss sample's deck), so neither sweep uses bypass now.
+- Open: in ss mismatch sample 6 the 1 ps sweep's operating point still falls back to the
+  transient search without bypass, and the run passed its 10 minutes (``signoff sim`` run of the
+  pfdcp bench, all its rows); the bench's time limit is 20 minutes until the cause is mended.
   Elsewhere it is benign: X is set by the first REF or FB rising edge, and each other latch is
   cleared by CLR or clocked within the two lead cycles before the first measured cycle. A copy of
   the pfdperiod deck at ff with the shunt gave the same figures as the bench's run with the
