@@ -253,7 +253,9 @@ Detector and pump
   finds the point (a copy of the ss sample's deck), so neither sweep uses bypass now.
 - Open: in ss mismatch sample 6 the 1 ps sweep's operating point still falls back to the
   transient search without bypass, and the run passed its 10 minutes (``signoff sim`` run of the
-  pfdcp bench, all its rows); the bench's time limit is 20 minutes until the cause is mended.
+  pfdcp bench, all its rows). A copy of that sample's deck run alone was still in the transient
+  search 8 minutes after the 1 ps sweep began. The bench's time limit is 20 minutes, which may not
+  be enough; the cause is not mended yet.
   Elsewhere it is benign: X is set by the first REF or FB rising edge, and each other latch is
   cleared by CLR or clocked within the two lead cycles before the first measured cycle. A copy of
   the pfdperiod deck at ff with the shunt gave the same figures as the bench's run with the
