@@ -272,11 +272,13 @@ Detector and pump
   Its 1 ps sweep still fell back at tt, ss and in an ss sample, because with device bypass source
   stepping failed there, and the run took 5.5 minutes at tt; without bypass source stepping
   finds the point (a copy of the ss sample's deck), so neither sweep uses bypass now.
-- Open: in ss mismatch sample 6 the 1 ps sweep's operating point still falls back to the
-  transient search without bypass, and the run passed its 10 minutes (``signoff sim`` run of the
-  pfdcp bench, all its rows). A copy of that sample's deck run alone was still in the transient
-  search 8 minutes after the 1 ps sweep began. The bench's time limit is 20 minutes, which may not
-  be enough; the cause is not mended yet.
+- In ss mismatch sample 6 the 1 ps sweep's operating point still fell back to the transient
+  search without bypass, and the run passed its 10 minutes (``signoff sim`` run of the pfdcp bench,
+  all its rows). A copy of that sample's deck run alone was still in the transient search 8 minutes
+  after the 1 ps sweep began. Mended with ``.option rshunt=1e12`` (1 TOhm from every node, about
+  1e-6 fC a cycle): the same copy with the shunt found both operating points by source stepping and
+  ran in 7.6 minutes beside thirteen other simulations (3.8 CPU-minutes), slope 0.524, dead zone
+  0 ps, static offset 13.6 ps.
   Elsewhere it is benign: X is set by the first REF or FB rising edge, and each other latch is
   cleared by CLR or clocked within the two lead cycles before the first measured cycle. A copy of
   the pfdperiod deck at ff with the shunt gave the same figures as the bench's run with the
