@@ -106,7 +106,7 @@ address (15) changes nothing, and unused addresses and bits read 0.
      - ICP_TABLE_LOW
      - 14:12, 10:8, 6:4, 2:0
      - ICP for BAND[5:3] = 3, 2, 1, 0, one entry a hexadecimal digit
-     - 0x2222
+     - 0x1222
      - read, write
    * - 9
      - ICP_TABLE_HIGH
@@ -170,11 +170,13 @@ eight bands, and each group of bands is used at different frequencies at differe
 temperatures: bands 46 to 55 carry 500 to 690 MHz at ss and -40 C, where the ring's gain is
 lowest, and 620 to 800 MHz at tt. The pump reference rises when cold to make up part of that
 (``bias``), and the reset values were chosen in the loop model on the parameters of the ``model``
-bench with that reference at tt, ss, ff, ss at -40 C and ff at 125 C and 1.71 V (``loop_model
-icp``). Each entry was taken for the largest worst-case distance from 10 and 30 MHz over both ends
-of the control range, 0.45 and 1.25 V, of every band that the search can choose at each of those
-five conditions (the band at VPRESET on either side of each frequency from 500 to 800 MHz that can
-reach it).
+bench with that reference and the repaired pump at tt, ss, ff, ss at -40 C and ff at 125 C and
+1.71 V (``loop_model icp``). Each entry was taken for the largest worst-case distance from 10 and
+30 MHz over both ends of the control range, 0.45 and 1.25 V, of every band that the model judges
+at each of those five conditions (from the highest band a window count under 500 MHz at VPRESET
+to the lowest one over 800 MHz). The margins are thin: 0.07 MHz for bands 48 to 55 (10.07 MHz at
+ss, -40 C, band 48), 0.15 MHz for bands 40 to 47 (29.85 MHz at tt, band 47) and 0.33 MHz for
+bands 24 to 31.
 
 Start-up
 --------
