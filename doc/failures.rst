@@ -47,6 +47,15 @@ Bias
   with about 1% to spare, but the model bench on the new bias gives 9.73 MHz at ss, -40 C (band
   48, 1.25 V): the bandwidth there fell about twice as fast as the pump reference. The searched
   bands are met at every condition; the rest is listed.
+- The Vbe reference does not follow the process. Bands 48 to 55 carry the ring's lowest gain at
+  ss, -40 C and a high one at tt, and the PNP's Vbe is the same at both processes. A VREF of
+  10/14 of the PNP's Vbe and 4/14 of a wide low-threshold NMOS's Vgs in weak inversion, over four
+  copies of the filter's resistor, raised Icp times R only from 174.0 to 175.6 mV at ss, -40 C,
+  because the beta multiplier's current, which sets both diodes' level, follows the resistor
+  corner, and its 1 pF then charged through the resistor chains, so IB_CP settled 1.15 us after a
+  1 us supply ramp at ss. It was not kept: on the repaired pump the Vbe reference with the ICP
+  table at 0x1222, 0x1231 gives the same worst margin (attempt record "Loop bandwidth at the
+  crossings").
 
 Ring
 ----
