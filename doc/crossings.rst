@@ -376,6 +376,9 @@ from 500 to 800 MHz that can reach it), ``loop_model icp`` on the same runs' par
 to 19.12 at ss, 12.30 to 29.34 at ff and 11.11 to 24.42 at ff, 125 C, 1.71 V. No ICP table
 does better on these parameters: one entry serves eight bands, bands 48 to 55 carry the ring's
 lowest gain at ss, -40 C and a high one at tt, and bands 24 to 39 are shared by tt and ff, -40 C.
+These runs drove the pump before its repair. On the repaired pump, with bands 24 to 31 at code 1
+(0x1222, 0x1231), the model gives 10.07 to 29.85 MHz over every judged band at the five
+conditions (attempt record "Loop bandwidth at the crossings").
 The lowest headroom of the pump's reference is 50 mV, at sf and -40 C (``bias`` deck), outside the
 row's corners. From a 1 us supply ramp IB_CP settles to 1% 0.99 us after the ramp at ss, -40 C
 and 0.37 us at tt, because VREF's 1 pF charges from a quarter of the core current and the

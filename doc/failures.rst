@@ -45,8 +45,10 @@ Bias
   current in the PNP gives 177, 155 and 121 mV, a steeper fall with temperature at a lower level.
   Scaled from the first design's parameters, the refitted table (0x2222, 0x1231) was to fit it
   with about 1% to spare, but the model bench on the new bias gives 9.73 MHz at ss, -40 C (band
-  48, 1.25 V): the bandwidth there fell about twice as fast as the pump reference. The searched
-  bands are met at every condition; the rest is listed.
+  48, 1.25 V): the bandwidth there fell about twice as fast as the pump reference. Those runs
+  drove the pump before its repair; on the repaired pump the same reference, with bands 24 to 31
+  at code 1 (0x1222, 0x1231), gives 10.07 to 29.85 MHz over every judged band at the five
+  conditions (model).
 - The Vbe reference does not follow the process. Bands 48 to 55 carry the ring's lowest gain at
   ss, -40 C and a high one at tt, and the PNP's Vbe is the same at both processes. A VREF of
   10/14 of the PNP's Vbe and 4/14 of a wide low-threshold NMOS's Vgs in weak inversion, over four
