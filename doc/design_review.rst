@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed once by reading, before any circuit existed, and a second set of cases was
-raised later against the plan and the specification. Every finding below has its failing case,
+raised later against the plan and the specification. A third review read the built loop, logic
+and model at the temperature ends (T1 to T9). Every finding below has its failing case,
 its severity, the fix taken, the test or run that covers it and its state in this tree. A later
 change of the architecture is entered the same way (A1 and A2). "Pending" means the covering test
 is on ``signoff/pending``.
@@ -270,7 +271,7 @@ itself. Six faults were shown.
      - The whole 6-bit search runs once in each CHOP polarity and the mean code is kept; the
        model's comparator has an offset term of its own, beside qed's offset and ripple.
      - Logic-bench case with 10 mV of offset: codes within 1 LSB of the clean run.
-     - Built. Logic bench with 10 mV of offset: codes within 1 LSB of the clean run (model). The ``qedcmp`` offset copy and the ``quad`` samples come with the quad bench.
+     - Open. With qed's own offset kept in both runs (T9) the 10 mV case moves QB by 2 LSB (C1), listed; earlier it passed within 1 LSB (model). The ``quad`` samples come with the quad bench.
    * - L6
      - With ARM high the pump charge was zero from +650 to +950 ps of phase error at tt, so a
        phase jump of more than 600 ps in lock parked the loop with LOCK set.
@@ -327,16 +328,16 @@ Findings raised while building the logic and the model
      - The pump's UP and DN currents differ by 5 to 13% over 0.45 to 1.25 V, against 3% in the
        plan; the static offset is -22 to -47 ps (-14 to -59 ps in the ss samples).
      - medium
-     - Not yet chosen.
-     - ``pfdperiod`` prints ``pump_mismatch_pct``.
-     - Open, listed.
+     - Settled steps showed the bench's reading; the pump was repaired for its headroom (T4).
+     - ``pump`` deck, rows ``pump_mismatch_cold`` and ``pump_mismatch_hot``.
+     - Fixed (T4): at most 0.68% at ss, -40 C and 1.24% at ff, 125 C, 1.71 V (schematic).
    * - M5
      - The bias block's pump current is 6.5 uA at ss, -40 C against 10.0 uA at ss, 125 C
        (``bias`` deck), so the pump current and the loop bandwidth fall by about a third when cold.
      - medium
-     - Not yet chosen (a temperature-flat reference for the beta multiplier's resistor).
-     - ``bias`` deck prints ``ib_cp_ua``; the model at ss is hot.
-     - Open, listed.
+     - A V/R pump reference off the beta multiplier (T1).
+     - ``bias`` deck rows ``bias_icp_r_*``; model rows at the crossings.
+     - Fixed (T1).
    * - M6
      - The model takes the detector's gain at lock from the whole-period table in 50 ps steps, so
        a 13 ps shift of the lock point (the direction flip-flop's change at ss) moved the model's
@@ -345,8 +346,8 @@ Findings raised while building the logic and the model
      - The top group's ICP entry at code 0; the table keeps at least 2.2 MHz to either limit. A
        finer whole-period table near the lock point is not built.
      - ``loop_bandwidth`` (model); ``loop_model icp`` on ``tests/cases``.
-     - Open: the margin stands in for a steadier model gain; the model-against-transistor rows
-       will judge it.
+     - The settled fine sweep near lock is built (T6); the table's margins are now under 0.4 MHz
+       in three groups (T1), and the model-against-transistor rows will judge the gain.
    * - M7
      - CI took 59 minutes on 8 cores: the three transistor loop runs (28 to 35 minutes each)
        start about 8 minutes in and the faults only after them, 14 minutes more.
@@ -384,3 +385,191 @@ Findings raised while building the logic and the model
        counters and the direction flip-flop are the suspects); pfd_cp is to be drawn next.
      - ``loop`` bench (``static_err_ps``); a loop start after a missing reference in a bench.
      - Open.
+
+Third review of the loop, logic and model as built, at the temperature ends (T1 to T9)
+-------------------------------------------------------------------------------------
+
+Two reviewers read the built tree: one the circuits and their benches, with short operating-point
+runs at the crossings, and one the logic, the model and the logic bench, with small changes of the
+logic tried on a copy. Nine findings were shown, eight faults and one test gap (T3) whose
+predicted failure a run did not reproduce.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - T1
+     - The beta multiplier's pump reference goes as 1/(mu Cox R^2): 6.5 uA at ss, -40 C and 14.8 uA
+       at ff, 125 C, 1.71 V against 9.9 uA at tt. The model at ss, -40 C gave 8.91 MHz (band 46,
+       1.25 V end) even on the decks' ideal 10 uA, so the ring and detector alone take the
+       bandwidth under 10 MHz when cold; no CI run judged the crossings.
+     - high
+     - The pump reference is a substrate PNP's Vbe, plus a little of the beta multiplier's
+       current across 14 kOhm, held by an amplifier across five copies of the filter's resistor,
+       so Icp times R is VREF over five and falls about 0.33 mV/K: 174 to 179 mV at -40 C, 155 mV
+       at tt, 119 to 122 mV at 125 C (``bias`` deck). The beta multiplier stays as the core. Every
+       detector deck drives the pump from ``bias``. ICP table 0x1222, 0x1231.
+     - ``loop_bandwidth`` at tt, ss, ff; project rows ``loop_bandwidth`` and ``relock`` of the
+       model at ss, -40 C and at ff, 125 C, 1.71 V; the ``bias`` deck prints IB_CP and IB_CP
+       times R at every corner and crossing.
+     - Met over every band the model judges: 10.33 to 29.85 (tt), 10.84 to 19.59 (ss), 12.84 to
+       29.46 (ff), 10.07 to 28.64 (ss, -40 C), 10.41 to 27.19 MHz (ff, 125 C, 1.71 V); relock 183,
+       209, 161, 221 and 159 ns (model, ``signoff sim`` runs of the merged tree). The margins are
+       thin (0.07 MHz for bands 48 to 55 at ss, -40 C), because one table entry serves eight bands
+       that carry different frequencies at different corners; three designs of the reference are
+       recorded in ``doc/attempts/loop_bandwidth_crossings.rst``.
+   * - T2
+     - The ``loop`` bench held ICP at code 4 and ARM low, while the reset ICP table gives code 2
+       for band 42 at tt and code 1 for band 55 at ss, and ARM is high in lock, so lock and the
+       static error were taken at 1.4 to 1.7 times the product's gain. At ss at code 1 the phase
+       error creeps from about -100 ps with a time constant near R C1, and the judged window
+       started 36 ns after lock.
+     - medium-high
+     - The bench writes ICP from the reset table's entry for its preset band, read from the
+       register block's source at run time, and raises ARM through 1 kOhm 300 ns after STBY
+       falls, as the sequencer does. The settling run is 420 cycles (680 ns), and
+       ``loop_figures`` fails when the fitted line of the judged last 100 cycles moves by more
+       than 2 ps or HOLD rises.
+     - ``lock`` at tt, ss and ff with the product's code.
+     - Fixed. At ss, band 55 at code 2 (0x1231's entry with the new pump reference): hold 1.06 ps
+       peak to peak, static error 1.0 ps, lock 296 ns, flat from 356 ns (``signoff sim`` run of
+       the merged tree).
+   * - T3
+     - Every detector bench drove REF at 50% duty. Reading predicted a false HOLD under about 42%
+       duty at 800 MHz, ss; a run at 30, 40 and 60% raised none.
+     - low (test gap)
+     - None in the circuit.
+     - ``hold_none_with_reference`` sweeps REF at 30, 50 and 70% duty, ss at -40 and 125 C.
+     - Met: ``hold_false`` 0 at ss, -40 C and 125 C, over all three duties (schematic,
+       ``hold`` bench).
+   * - T4
+     - The pump mismatch on the list was the bench's: the compliance transient stepped every 60 ns
+       before the replica loop settled (5 to 13%, against 1.3% from operating points). REF and FB
+       reached the cell pins 22 ps apart in the benches, UP and DN reached their switches through
+       unequal paths, and at the crossings the replica amplifier and DUMP follower left saturation.
+     - medium
+     - The bulk amplifier and DUMP follower are complementary PMOS and NMOS halves, the
+       amplifier's output a 2:1 mirror behind a 4 uA limiter, the replica capacitor 0.2 pF; the
+       code diodes, sources and sinks are twice as wide, each source still in its own n-well.
+       The PMOS switches are standard devices at l = 0.15, and an always-on transmission gate in
+       UP's path matches DN's last inverter. The benches load REF as FB and give the phase at the
+       pins, and the compliance reads settled 0.3 us steps.
+     - Project rows on the pump mismatch at ss, -40 C and ff, 125 C, 1.71 V; the static offset at
+       the pins on ``pfdcp``.
+     - Fixed (schematic): ``pump_mismatch_cold`` 0.68% and ``pump_mismatch_hot`` 1.24% (``pump``
+       deck); DUMP within 13 to 61 mV of VCTRL and the wells' forward bias at most 190 mV at the
+       crossings and at 125 C. Static offset at the pins 3.3 to 11.5 ps at the five corners
+       (``pfdcp``), where it was -22 to -47 ps.
+   * - T5
+     - The logic bench closes its loops on committed case files written by hand with ``make
+       cases``, so a change of the ring, filter or pump left it judging a circuit that no longer
+       exists.
+     - high
+     - The ``model`` bench prints ``case_diff_pct``, the largest relative difference between
+       the parameters it has just measured and the committed case file of its corner, naming
+       the parameter in its log.
+     - Row ``logic_cases_current`` (tt, ss, ff, at most 0.1%); the filter-resistor fault moved
+       it to 74.7% at tt on a patched copy.
+     - Fixed. The case files were regenerated from the ``model`` bench on the tree as merged;
+       a rerun at tt gave 0 before the merge.
+   * - T6
+     - The model's detector table (32 points at 50 ps, four cycles each) put its zero at -35, -59
+       and -26 ps (tt, ss, ff), where the transistor loop settles at 8.2, 20.9 and 2.9 ps, and its
+       slope jumped between neighbours.
+     - high
+     - A settled fine sweep, -100 to 100 ps in 5 ps steps, two cycles a step, run once rising
+       and once falling in phase and averaged (one direction remembers the step before with a
+       time constant of about 12 cycles), is spliced into both charge tables at every corner.
+       The deck takes the whole-period deck's circuit, so nothing is repeated.
+     - The model prints its static phase error; the model-against-transistor rows compare it.
+     - Fixed in the model. Its static phase error is now 3.0 (tt), 3.3 (ss) and 0.8 ps (ff)
+       against the 1 ps sweep's static offset at the pins of 8.3, 7.8 and 8.6 ps; the comparison
+       with the transistor loop comes with the model-against-transistor rows.
+   * - T7
+     - ``bw_mhz`` judged the bands searched at 500, 625 and 800 MHz only; over every usable band
+       the model found 12.2 MHz at tt (band 32, 1.25 V end) against the printed 13.6.
+     - medium-high
+     - The worst over every band the search can choose at the corner (from the highest band a
+       window count under 500 MHz at VPRESET to the lowest one over 800 MHz, each through its
+       table entry), at 0.45 and 1.25 V, printed with its band; peaking follows.
+     - ``loop_bandwidth``.
+     - Fixed. Bands judged: 30 to 53 (tt), 47 to 63 (ss), 2 to 37 (ff), 46 to 62 (ss, -40 C),
+       23 to 50 (ff, 125 C, 1.71 V); worst 29.85 MHz at tt (band 47, 0.45 V), 10.07 MHz at ss,
+       -40 C (band 48, 1.25 V). Peaking follows every judged band (stretch, 1.3 to 1.8 dB).
+   * - T8
+     - With the relock guard removed the logic bench still passed every case; the sequence and
+       band-search benches that cover it were not run by CI.
+     - medium
+     - The sequence and band-search benches, Verilator's lint and the synthesis run in the
+       ``logic`` bench (``tb/logic.sh``), each a row at 0. Model cases ``relock_outside_reach``
+       and ``hold_after_relock``.
+     - Fault ``relock_no_guard``: 2 logic-bench failures (``hold_after_relock``) and 1 sequence
+       failure on a patched copy; CI judges it on ``logic_sequence``.
+     - Fixed. The reference returning within 2 counts outside the band's reach raises no HOLD,
+       because the ring only slips there (model and the ``pfdperiod`` armed sweep at tt), so LOL
+       comes from the slip sum with or without the guard; the guard is tested by a HOLD in the
+       first window after a relock.
+   * - T9
+     - The model's ``cmp_offset`` was qed's offset on test 0 with a mismatch-free comparator; the
+       comparator's own offset is measured nowhere and the logic bench's 10 mV is typed in.
+     - low
+     - Renamed ``qed_offset``. The model adds qed's offset to qed's sides in every run and the
+       comparator's own offset apart, so the logic bench's offset-free run keeps qed's offset.
+     - The ``quad`` bench prints each sample's comparator offset.
+     - Renamed; the comparator's own offset from the ``quad`` samples comes with that bench.
+       With qed's offset kept, the logic bench's 10 mV case moves QB by 2 LSB (C1).
+
+Findings raised while repairing the corners
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - C1
+     - With qed's offset kept in both runs of the logic bench (T9), 10 mV of comparator offset
+       moves Q by 1 LSB and QB by 2 (model, tt): each test's chopped mean is within 1 LSB, but
+       QB's test measures Q to QB, so Q's step adds to QB's own. The codes move 0 to 2 LSB for
+       changes of qed's offset under 1 mV, so the earlier pass within 1 LSB was not margin.
+     - medium
+     - Not yet chosen (a finer last step of each search, or the spacing rather than the codes
+       judged).
+     - Logic-bench case ``comparator_offset``.
+     - Open, listed (``logic_bench``). The logic faults are judged on the Icarus rows meanwhile.
+   * - C2
+     - The pump's repair moved the lock point to within 5 ps of zero phase, and the direction
+       flip-flop now turns 17 (fs) to 35 ps (ss) before the short way, against 20 ps (``pfddir``
+       deck, five corners). The armed sweep's 50 ps grid does not see it.
+     - low
+     - Not yet chosen; the flip-flop's clock buffer sets the turn.
+     - ``pfddir`` deck; ``pd_no_blind_armed``.
+     - Open, listed.
+   * - C3
+     - In ss mismatch sample 6 the ``pfdcp`` deck's 1 ps sweep found no operating point by source
+       stepping and ngspice's transient search ran past 10 minutes, because a cell's output is
+       held only by leakage while REF and FB are both low.
+     - medium (CI time-out)
+     - The deck starts with REF and FB high and sets ``rshunt`` to 1 TOhm.
+     - ``dead_zone`` and ``pd_monotonic_mismatch`` in all 8 samples.
+     - Fixed: sample 6 ran in 7.6 minutes under load, dead zone 0 ps, slope 0.524 (a copy of its
+       deck).
+   * - C4
+     - The new pump reference reaches 1% of its value 0.99 us after a 1 us supply ramp at ss,
+       -40 C (0.37 us at tt), against 48 ns before, which the sequencer's 1 us bias wait only
+       just covers.
+     - low
+     - None yet; the pump is first used after the band search, several us later.
+     - ``bias`` deck start-up.
+     - Open (no row).
