@@ -16,10 +16,12 @@ The pump drives a second-order filter (15 kOhm, 5.1 pF, 0.25 pF) whose voltage V
 ring through two control footers in each half of each stage: one on VCTRL itself, one on VCTRL
 shifted up by about 0.6 V by a low-threshold PMOS follower, so the ring's gain stays within about
 2:1 over VCTRL 0.45 to 1.25 V. The ring's 6-bit capacitor band sets its range, and the logic's
-per-band ICP table holds the loop bandwidth within 10 to 30 MHz over the bands. The pump's
-reference is a voltage near a PNP's Vbe over five copies of the filter's resistor, so Icp times R
-follows neither the resistor's corner nor its temperature, and it rises by about 14% from 27 to
--40 C, where the ring and detector lose gain. The outputs are gated for standby and buffered into
+per-band ICP table (reset values 0x1222 and 0x1231) holds the loop bandwidth within 10 to 30 MHz
+over every band the search can choose, at tt, ss, ff and at ss, -40 C and ff, 125 C, 1.71 V
+(model). The pump's reference is a voltage near a PNP's Vbe, held by an amplifier across five
+copies of the filter's resistor, so Icp times R follows neither the resistor's corner nor its
+temperature, and it rises by about 13% from 27 to -40 C, where the ring and detector lose gain
+(155 mV at tt, 174 to 179 mV at -40 C, 119 to 122 mV at 125 C, schematic, ``bias`` deck). The outputs are gated for standby and buffered into
 100 fF each, with a 6-bit delay trim on each output for the edge-spacing calibration.
 
 Pins
@@ -93,8 +95,12 @@ Known limits of this release
 - Under mismatch at ss the detector's forced pulse can take the long way from within 25 ps of
   half a period from the lock point (one of eight samples, disarmed), which slows a relock from
   there.
-- The closed-loop peaking is 1.1 to 1.7 dB at the 1.25 V end of a band (model, tt, ss, ff),
-  over the 1 dB aimed at; the bandwidth there is 13.6 to 15.9 MHz.
+- The closed-loop peaking is 1.3 to 1.8 dB over the bands (model, tt, ss, ff), over the 1 dB
+  aimed at.
+- The ICP table keeps the loop bandwidth inside 10 to 30 MHz by as little as 0.07 MHz (bands 48
+  to 55 at ss, -40 C, model), because one entry serves eight bands.
+- The pump reference settles 0.99 us after a 1 us supply ramp at ss, -40 C, just inside the
+  sequencer's 1 us bias wait.
 - Band 63 at VPRESET is 821 MHz at ss, 0.6% above the 816 MHz that keeps the band search off its
   top code at 800 MHz.
 - The ring's switched-off band capacitors keep the charge of the start-up on their floating
