@@ -94,7 +94,8 @@ Known limits of this release
 
 - Under mismatch at ss the detector's forced pulse can take the long way from within 25 ps of
   half a period from the lock point (one of eight samples, disarmed), which slows a relock from
-  there.
+  there. Since the pump's repair moved the lock point to within 5 ps of zero phase, the direction
+  flip-flop turns 17 (fs) to 35 ps (ss) before the short way (``pfddir`` deck).
 - The closed-loop peaking is 1.3 to 1.8 dB over the bands (model, tt, ss, ff), over the 1 dB
   aimed at.
 - The ICP table keeps the loop bandwidth inside 10 to 30 MHz by as little as 0.07 MHz (bands 48
