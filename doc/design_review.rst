@@ -573,3 +573,18 @@ Findings raised while repairing the corners
      - None yet; the pump is first used after the band search, several us later.
      - ``bias`` deck start-up.
      - Open (no row).
+   * - C5
+     - ``pfd_cp`` holds 357 transistors, about 210 of them in the watch logic, the direction
+       flip-flop, the enable and their delay chains, and is drawn next; drawing that logic as
+       ``sky130_fd_sc_hd`` cells would change the timing that F1 to F3 and L6 judge.
+     - low (a decision)
+     - Drawn from the kit's device generators like the cells, hold latch and pump. Those gates
+       are sized for timing (the direction flip-flop's clock, the hold flip-flop for the 2 ns
+       stop, the nine-gate NOR on REF's rise, the enable NOR), the standard cells' fixed sizes
+       and input loads would move the direction decision and REF's pin load, ``pfd_dffr``'s
+       clear sets a master state that the library's reset flip-flop does not copy, and
+       device-level LVS with the pump's separate n-wells is simpler without cell rows and taps.
+       The script draws six gate tiles once (inverter, NAND2, NAND3, NOR2, transmission gate,
+       flip-flop) and places copies.
+     - The layout's LVS against this schematic.
+     - Decided; no schematic change.
