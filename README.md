@@ -15,7 +15,7 @@ the control range.
       │   cp (bulk-driven PMOS)   lpf (R, C1, C2; SEARCH, PRESET)                                   │
       │   hold (missing-edge latch, FB270)    ├─ P0 ─► clkbuf ─► FB ─► pfd_cp, presc16 ─► FB_DIV     │
       │                                       └─ P270 ─► clkbuf ─► FB270 ─► hold                    │
-      └─► clkbuf ─► presc16 ─► REF_DIV      bias (beta multiplier): pump current, VPRESET        │
+      └─► clkbuf ─► presc16 ─► REF_DIV      bias (beta multiplier, V/R pump reference), VPRESET  │
  qed: I toggles, the others sample ─► XOR/XNOR of the chosen test ─► average ─► cmp ─► CMP_OUT ◄───┘
 
  chequad_ctrl (50 MHz logic): registers, start-up, band search on REF_DIV/FB_DIV, lock, loss of lock
@@ -78,7 +78,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | `make loop` | builds the measurement programs and runs the typical closed loop (tt, 625 MHz, whole transistor loop), printing its figures |
 | `bash .ci/run` | installs what CI uses, builds everything and runs `make test`: the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and each bench's time |
 
-`make loop` takes about 30 minutes. It prints the loop's figures and then ends in
+`make loop` takes about 36 minutes. It prints the loop's figures and then ends in
 `Error 1`, because `signoff sim` exits non-zero while two rows of the `loop` bench
 (`model_phase_step` and `model_frequency_step`, the model against the transistor loop) get no
 figure: that comparison is not built yet. The lock, power and static error are printed above the
