@@ -330,7 +330,8 @@ Findings raised while building the logic and the model
      - medium
      - Settled steps showed the bench's reading; the pump was repaired for its headroom (T4).
      - ``pump`` deck, rows ``pump_mismatch_cold`` and ``pump_mismatch_hot``.
-     - Fixed (T4): at most 0.68% at ss, -40 C and 1.24% at ff, 125 C, 1.71 V (schematic).
+     - Fixed (T4): at most 1.11% at ss, -40 C and 2.49% at ff, 125 C, 1.71 V (schematic, the CI run
+       of the README).
    * - M5
      - The bias block's pump current is 6.5 uA at ss, -40 C against 10.0 uA at ss, 125 C
        (``bias`` deck), so the pump current and the loop bandwidth fall by about a third when cold.
@@ -437,9 +438,9 @@ predicted failure a run did not reproduce.
        ``loop_figures`` fails when the fitted line of the judged last 100 cycles moves by more
        than 2 ps or HOLD rises.
      - ``lock`` at tt, ss and ff with the product's code.
-     - Fixed. At ss, band 55 at code 2 (0x1231's entry with the new pump reference): hold 1.06 ps
-       peak to peak, static error 1.0 ps, lock 296 ns, flat from 356 ns (``signoff sim`` run of
-       the merged tree).
+     - Fixed. At the table's codes 3 (tt, band 42), 2 (ss, band 55) and 2 (ff, band 21): hold
+       0.50, 1.06 and 1.88 ps peak to peak, static error 3.6, 1.0 and 1.2 ps, lock 148, 296 and
+       76 ns, the error flat from 278, 356 and 221 ns (schematic, the CI run of the README).
    * - T3
      - Every detector bench drove REF at 50% duty. Reading predicted a false HOLD under about 42%
        duty at 800 MHz, ss; a run at 30, 40 and 60% raised none.
@@ -462,10 +463,10 @@ predicted failure a run did not reproduce.
        pins, and the compliance reads settled 0.3 us steps.
      - Project rows on the pump mismatch at ss, -40 C and ff, 125 C, 1.71 V; the static offset at
        the pins on ``pfdcp``.
-     - Fixed (schematic): ``pump_mismatch_cold`` 0.68% and ``pump_mismatch_hot`` 1.24% (``pump``
-       deck); DUMP within 13 to 61 mV of VCTRL and the wells' forward bias at most 190 mV at the
+     - Fixed (schematic): ``pump_mismatch_cold`` 1.11% and ``pump_mismatch_hot`` 2.49% (``pump``
+       deck, the CI run of the README, with the bias block's current); DUMP within 13 to 61 mV of VCTRL and the wells' forward bias at most 190 mV at the
        crossings and at 125 C. Static offset at the pins 3.3 to 11.5 ps at the five corners
-       (``pfdcp``), where it was -22 to -47 ps.
+       (``pfdcp``; 4.4 to 16.4 ps in the CI run), where it was -22 to -47 ps.
    * - T5
      - The logic bench closes its loops on committed case files written by hand with ``make
        cases``, so a change of the ring, filter or pump left it judging a circuit that no longer
@@ -488,9 +489,9 @@ predicted failure a run did not reproduce.
        time constant of about 12 cycles), is spliced into both charge tables at every corner.
        The deck takes the whole-period deck's circuit, so nothing is repeated.
      - The model prints its static phase error; the model-against-transistor rows compare it.
-     - Fixed in the model. Its static phase error is now 3.0 (tt), 3.3 (ss) and 0.8 ps (ff)
-       against the 1 ps sweep's static offset at the pins of 8.3, 7.8 and 8.6 ps; the comparison
-       with the transistor loop comes with the model-against-transistor rows.
+     - Fixed in the model. With the pump repaired (T4) its static phase error is 3.0 (tt), 3.3
+       (ss) and 0.8 ps (ff) where the transistor loop settles at 3.6, 1.0 and 1.2 ps (the CI run
+       of the README); the step comparison comes with the model-against-transistor rows.
    * - T7
      - ``bw_mhz`` judged the bands searched at 500, 625 and 800 MHz only; over every usable band
        the model found 12.2 MHz at tt (band 32, 1.25 V end) against the printed 13.6.

@@ -111,3 +111,19 @@ attempts are noted in doc/failures.rst (detector section):
 The 25 ps sweep (52 cycles at the 10 ps step, about 77 s at tt alone) is now most of each run,
 and in CI's first minutes eight runs share the machine, which makes each one about 1.5 to 1.9
 times slower than alone. The bench stays at 186 to 270 s in CI, over its 3 minutes.
+
+Measurement after the corner repairs
+------------------------------------
+
+One clean-clone run of ``.ci/run`` after the pump reference, the pump's repair, the crossings'
+rows and the loop bench at the product's pump code (the run of the README's results) took
+3,745 s (62 minutes) and 327 CPU-minutes: the loop runs start about 8 minutes in, the slowest
+(ff) takes 41 minutes for its 680 ns settling run, and the faults 14.5 minutes after it. The
+45-minute aim gives way to 90 minutes, which the run meets. The model and bias runs at the
+crossings add CPU-minutes beside the loops, so the run is over the 300 CPU-minutes aimed at
+before; on a two-core machine it would take about 2.7 hours.
+
+The pfdcp bench ran 120 to 200 s a run, two of 13 runs over 3 minutes (the last two mismatch
+samples, beside the three loop runs). Both sweeps now run without device bypass, and a 1 TOhm
+node shunt lets every operating point converge by source stepping, where sample 6 had spent over
+10 minutes in the transient search.
