@@ -25,8 +25,8 @@ arm_ns=$(awk -v t=$stby_ns 'BEGIN {printf "%.4f", t + 300}')
 
 # Run lengths in reference cycles: the free run needs a few edges after the freeze. The settling
 # run is judged over its last 100 cycles, and loop_figures fails while the error still creeps
-# across them. At ss with the table's code 1 the error creeps from about -100 ps with a time
-# constant near R C1, and a run needs about 400 cycles before its last 100 move by under 2 ps.
+# across them. At ss the error creeps after lock with a time constant near R C1: at the earlier
+# table's code 1 a run needed about 400 cycles before its last 100 moved by under 2 ps.
 free_cycles=3
 run_cycles=420
 free_ns=$(awk -v f=$fref -v t=$freeze_ns -v n=$free_cycles 'BEGIN {printf "%.4f", t + n * 1e9 / f}')
