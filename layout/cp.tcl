@@ -8,8 +8,12 @@ proc cp_rect {layer x1 y1 x2 y2} {
 }
 
 # VIAS, centred, with their metal pads
-proc cp_via1 {x y} {
-    cp_rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+proc cp_via1 {x y {pad across}} {
+    if {$pad eq "across"} {
+        cp_rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    } else {
+        cp_rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    }
     cp_rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     cp_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
@@ -21,8 +25,8 @@ proc cp_via2 {x y} {
 }
 
 proc cp_via3 {x y} {
-    cp_rect m3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    cp_rect m4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+    cp_rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    cp_rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     cp_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
@@ -39,42 +43,55 @@ proc cp_device {name model x y args} {
 }
 
 # DEVICE ROWS
-# A row places kit devices in guard rings that share their sides. A PMOS row has its channel
+# A row places kit devices in their own guard rings, 0.3 um apart. A PMOS row has its channel
 # below it and an NMOS row above it; each drain, source and gate rises or falls on metal 2 to
 # the track of its net, which runs on metal 3 across the channel. Only the gate contacts facing
-# the channel are used; a gate of 0.15 um reaches its via by metal 1 beside the drain.
+# the channel are used; a gate of 0.15 um reaches its via by metal 1 beside the drain, and its
+# far contact gets metal enough for the minimum area. A tap entry starts a new group: a PMOS
+# group gets one n-well over all its rings.
 proc cp_row {channel kind x base devices} {
     global cp_pins
     set tap ""
-    set x [expr {$x - 0.17}]
-    foreach entry $devices {
+    set group_left $x
+    set group_top $base
+    set group_right ""
+    foreach entry [concat $devices {{tap ""}}] {
         if {[lindex $entry 0] eq "gap"} {
-            set x [expr {$x + [lindex $entry 1] + 0.17}]
+            set x [expr {$x + [lindex $entry 1] - 0.3}]
             continue
         }
         if {[lindex $entry 0] eq "tap"} {
+            if {$kind eq "p" && $group_right ne ""} {
+                cp_rect nwell [expr {$group_left - 0.18}] [expr {$base - 0.18}] [expr {$group_right + 0.18}] [expr {$group_top + 0.18}]
+            }
             set tap [lindex $entry 1]
+            set group_left $x
+            set group_top $base
+            set group_right ""
             continue
         }
         lassign $entry name model w l left gate right
         set half_l [expr {$l / 2.0}]
         set half_w [expr {$w / 2.0}]
-        set cx [expr {$x + $half_l + 0.8 - 0.17}]
+        set cx [expr {$x + $half_l + 0.8}]
         if {$kind eq "p"} {
             set cy [expr {$base + $half_w + 0.915}]
             set pad_y [expr {$cy - $half_w - 0.32}]
+            set far_pad [list [expr {$cy + $half_w + 0.205}] [expr {$cy + $half_w + 0.505}]]
             set ring_y [expr {$base + 0.085}]
+            set group_top [expr {max($group_top, $cy + $half_w + 0.915)}]
         } else {
             set cy [expr {$base - $half_w - 0.87}]
             set pad_y [expr {$cy + $half_w + 0.275}]
+            set far_pad [list [expr {$cy - $half_w - 0.46}] [expr {$cy - $half_w - 0.16}]]
             set ring_y [expr {$base - 0.085}]
         }
         cp_device $name sky130_fd_pr__$model $cx $cy w $w l $l nf 1 m 1
 
         set stripe [expr {$half_l + 0.145}]
-        cp_via1 [expr {$cx - $stripe}] $cy
+        cp_via1 [expr {$cx - $stripe}] $cy along
         lappend cp_pins($channel) [list $left [expr {$cx - $stripe}] $cy]
-        cp_via1 [expr {$cx + $stripe}] $cy
+        cp_via1 [expr {$cx + $stripe}] $cy along
         lappend cp_pins($channel) [list $right [expr {$cx + $stripe}] $cy]
         if {$l >= 0.5} {
             cp_via1 $cx $pad_y
@@ -83,6 +100,7 @@ proc cp_row {channel kind x base devices} {
             cp_rect m1 [expr {$cx - 0.145}] [expr {$pad_y - 0.115}] [expr {$cx + 0.67}] [expr {$pad_y + 0.115}]
             cp_via1 [expr {$cx + 0.67}] $pad_y
             lappend cp_pins($channel) [list $gate [expr {$cx + 0.67}] $pad_y]
+            cp_rect m1 [expr {$cx - 0.145}] [lindex $far_pad 0] [expr {$cx + 0.145}] [lindex $far_pad 1]
         }
 
         # Well or substrate tap on the ring's corner toward the channel
@@ -93,9 +111,10 @@ proc cp_row {channel kind x base devices} {
             lappend cp_pins($channel) [list $tap $tap_x $ring_y]
             set tap ""
         }
-        set x [expr {$cx + $half_l + 0.8}]
+        set group_right [expr {$cx + $half_l + 0.8}]
+        set x [expr {$group_right + 0.3}]
     }
-    return [expr {$x - 0.17}]
+    return [expr {$x - 0.3}]
 }
 
 # CHANNELS
@@ -129,7 +148,9 @@ proc cp_end {net end} {
 
 proc cp_channel {channel} {
     global cp_pins cp_track cp_straps
-    foreach pin $cp_pins($channel) {
+    set last_net ""
+    set last_x -100
+    foreach pin [lsort -real -index 1 $cp_pins($channel)] {
         lassign $pin net x y
         set track $cp_track($channel,$net)
         if {$y > $track} {
@@ -137,7 +158,14 @@ proc cp_channel {channel} {
         } else {
             cp_rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $track
         }
-        cp_via2 $x $track
+        # A pin beside one of its own net shares that pin's via
+        if {$net eq $last_net && $x - $last_x < 0.6} {
+            cp_rect m2 $last_x [expr {$track - 0.14}] $x [expr {$track + 0.14}]
+        } else {
+            cp_via2 $x $track
+            set last_x $x
+        }
+        set last_net $net
         lappend span($net) $x
     }
     foreach strap $cp_straps {
@@ -152,7 +180,14 @@ proc cp_channel {channel} {
     foreach net [array names span] {
         set xs [lsort -real $span($net)]
         set y $cp_track($channel,$net)
-        cp_rect m3 [expr {[lindex $xs 0] - 0.19}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.19}] [expr {$y + 0.15}]
+        set x1 [expr {[lindex $xs 0] - 0.19}]
+        set x2 [expr {[lindex $xs end] + 0.19}]
+        if {$x2 - $x1 < 0.8} {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$middle - 0.4}]
+            set x2 [expr {$middle + 0.4}]
+        }
+        cp_rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
     }
 }
 
@@ -175,6 +210,7 @@ proc cp_top_port {net x top} {
     set y [expr {$top - 0.6}]
     cp_via3 $x $y
     cp_via2 $x $y
+    cp_rect m3 [expr {$x - 0.4}] [expr {$y - 0.17}] [expr {$x + 0.4}] [expr {$y + 0.17}]
     cp_rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $top
     cp_label $net [expr {$x - 0.14}] [expr {$top - 0.3}] [expr {$x + 0.14}] $top
 }
@@ -200,8 +236,8 @@ proc draw_cp {} {
     set base_d 41.7
     set base_c 58.6
     set base_b 82.95
-    set base_a 94.95
-    set cp_top 107.75
+    set base_a 95.55
+    set cp_top 108.35
 
     # ROW A, PMOS: UP drive and switches, the UP sources in their own well at VB, DN drive
     set row_a [cp_row upper_p p 1.0 $base_a {
@@ -322,93 +358,97 @@ proc draw_cp {} {
     # Each capacitor's metal 4 is its top plate, and the bar at its right its bottom plate.
     cp_device xcdump sky130_fd_pr__cap_mim_m3_1 16.93 16.2 w 30 l 30
     cp_device xcrep sky130_fd_pr__cap_mim_m3_1 40.29 6.2 w 10 l 10
-    cp_device xamp_load sky130_fd_pr__res_high_po_0p35 52.9 27.91 l 48
-    cp_via1 52.9 2.9          ;# VDD end
-    cp_via2 52.9 2.9
-    cp_via3 52.9 2.9
+    set load_x [expr {$row_d + 1.5}]
+    set right_x [expr {$load_x + 1.15}]
+    set right [expr {$right_x + 0.35}]
+    cp_device xamp_load sky130_fd_pr__res_high_po_0p35 $load_x 27.91 l 48
+    cp_via1 $load_x 2.9          ;# VDD end
+    cp_via2 $load_x 2.9
+    cp_via3 $load_x 2.9
+    cp_rect m3 [expr {$load_x - 0.4}] 2.73 [expr {$load_x + 0.4}] 3.07
 
     # STRAPS
     # Long straps run on metal 4 to the top edge, to the capacitors and to the load; short
     # ones join a net's two tracks inside a channel.
-    set cp_straps {
-        {IBIAS 3.2 lower_p top}
-        {EN 5.2 upper_n top}
-        {ICP2 7.065 lower_n top}
-        {NCODE 11.0 lower_n upper_n}
-        {ICP1 13.505 lower_n top}
-        {ICP0 15.085 lower_n top}
-        {DUMP 18.0 16.0 upper_p}
-        {VCTRL 20.0 lower_n top}
-        {PCODE 24.0 lower_n upper_p}
-        {VB 30.0 lower_n upper_p}
-        {VSS 32.6 1.2 top}
-        {REP 40.0 6.2 lower_p}
-        {VSS 45.96 1.2 lower_p}
-        {VDD 52.9 2.9 top}
+    set cp_straps [subst {
         {UP 0.35 upper_n upper_p}
-        {DN 54.15 upper_n upper_p}
-        {UP_NAND 1.315 upper_n upper_p}
-        {UP_SW_B 8.525 upper_n upper_p}
-        {UP_SW 10.105 upper_n upper_p}
-        {DN_SW 21.405 upper_n upper_p}
-        {DN_DUMP_B 22.985 upper_n upper_p}
-        {DN_SW_B 34.045 upper_n upper_p}
-        {DN_LATE 37.205 upper_n upper_p}
-        {NREF 1.96 lower_n lower_p}
-        {G_M 16.54 lower_n lower_p}
-        {AMN_X 21.4 lower_n lower_p}
-        {AMN_D 23.185 lower_n lower_p}
-        {AMP_D 26.905 lower_n lower_p}
-        {F_M 34.9 lower_n lower_p}
-        {AMP_X 36.44 lower_n lower_p}
-    }
+        {UP_NAND 3.705 upper_n upper_p}
+        {IBIAS 5.2 lower_p top}
+        {ICP2 8.345 lower_n top}
+        {UP_SW 12.795 upper_n upper_p}
+        {UP_SW_B 14.845 upper_n upper_p}
+        {ICP1 16.195 lower_n top}
+        {PCODE 17.355 lower_n upper_p}
+        {ICP0 18.245 lower_n top}
+        {NREF 20.05 lower_n lower_p}
+        {G_M 22.6 lower_n lower_p}
+        {NCODE 23.595 lower_n upper_n}
+        {AMN_X 26.145 lower_n lower_p}
+        {DUMP 28.045 16.0 upper_p}
+        {VCTRL 29.655 lower_n top}
+        {AMN_D 31.3 lower_n lower_p}
+        {VSS 32.6 1.2 top}
+        {DN_SW 34.645 upper_n upper_p}
+        {VB 36.6 lower_n upper_p}
+        {REP 40 6.2 lower_p}
+        {F_M 41.305 lower_n lower_p}
+        {DN_SW_B 42.705 upper_n upper_p}
+        {EN 43.595 upper_n top}
+        {AMP_X 44.945 lower_n lower_p}
+        {VSS 45.96 1.2 lower_p}
+        {DN_LATE 46.945 upper_n upper_p}
+        {DN_DUMP_B 49.295 upper_n upper_p}
+        {AMP_D 54.9 lower_n lower_p}
+        {VDD $load_x 2.9 top}
+        {DN $right_x upper_n upper_p}
+    }]
 
-    # TRACKS
+    # TRACKS, counted from each row
     cp_tracks upper_p p $base_a {
         {UP EN DN_LATE}
         VDD
-        {UP_NAND VSS DN_SW_B}
-        {UP_SW_B DN_SW}
-        {UP_SW VB DN}
-        {VCTRL PCODE}
+        {UP_NAND VSS DN_SW DN_DUMP_B}
+        {UP_SW_B VB DN_SW_B}
+        {UP_SW DN}
+        VCTRL
         UP_S
-        {DUMP DN_DUMP_B}
+        DUMP
+        PCODE
     }
     cp_tracks upper_n n $base_b {
         {UP EN DN_LATE}
         VSS
         {UP_NAND VDD}
         {UP_MID UP_SW_B VCTRL DN_SW_B}
-        {UP_SW DUMP DN_MID}
-        {DN_S DN}
-        {NCODE DN_SW}
-        DN_DUMP_B
+        {UP_SW DN_SW}
+        {DN_S DN_MID}
+        {NCODE DN_DUMP_B}
+        {DUMP DN}
     }
     cp_tracks lower_p p $base_c {
         VDD
-        {IBIAS NCODE G_M VCTRL}
-        {NREF F_TAIL}
+        {IBIAS PCODE F_M AMP_X}
+        {NREF DUMP}
+        F_TAIL
         TAIL
-        {PCODE F_M}
-        DUMP
-        {AMN_X AMN_D REP}
+        {NCODE AMN_X AMN_D VSS}
+        {G_M VCTRL}
         AMP_D
-        {REP_S AMP_X}
-        VSS
+        REP
+        REP_S
         VB
     }
     cp_tracks lower_n n $base_d {
         VSS
         NREF
-        {PCODE G_TAIL REP LIM}
-        {LEG2 NCODE AMP_X NTAIL}
-        {ICP2 LEG1 ICP1 LEG0 DUMP AMP_D}
-        {ICP0 G_M VB}
-        VCTRL
-        F_M
+        {PCODE G_M VB LIM}
+        {LEG2 LEG1 ICP1 LEG0 NCODE AMP_X NTAIL AMP_D}
+        {ICP2 ICP0 F_M}
         AMN_X
+        {DUMP REP}
+        VCTRL
         AMN_D
-        REP_N
+        {G_TAIL REP_N}
         VDD
     }
     foreach channel {upper_p upper_n lower_p lower_n} {
@@ -420,10 +460,10 @@ proc draw_cp {} {
 
     # LOAD'S VB END
     set vb_track $cp_track(lower_p,VB)
-    cp_via1 52.9 52.9         ;# VB end, down to its track
-    cp_rect m2 52.83 $vb_track 52.97 52.9
-    cp_via2 52.9 $vb_track
-    cp_rect m3 30.0 [expr {$vb_track - 0.15}] 53.09 [expr {$vb_track + 0.15}]
+    cp_via1 $load_x 52.9         ;# VB end, down to its track
+    cp_rect m2 [expr {$load_x - 0.07}] $vb_track [expr {$load_x + 0.07}] 52.9
+    cp_via2 $load_x $vb_track
+    cp_rect m3 36.6 [expr {$vb_track - 0.17}] [expr {$load_x + 0.19}] [expr {$vb_track + 0.17}]
 
     # PORTS
     # UP enters on the left edge and DN on the right, each on metal 2 at its upper track.
@@ -433,10 +473,10 @@ proc draw_cp {} {
     cp_rect m2 0 [expr {$y - 0.14}] 0.49 [expr {$y + 0.14}]
     cp_label UP 0 [expr {$y - 0.14}] 0.28 [expr {$y + 0.14}]
     set y $cp_track(upper_p,DN)
-    cp_via2 54.15 $y
-    cp_rect m2 54.01 [expr {$y - 0.14}] 54.5 [expr {$y + 0.14}]
-    cp_label DN 54.22 [expr {$y - 0.14}] 54.5 [expr {$y + 0.14}]
-    foreach {net x} {IBIAS 3.2 EN 5.2 ICP2 7.065 ICP1 13.505 ICP0 15.085 VCTRL 20.0 VSS 32.6 VDD 52.9} {
+    cp_via2 $right_x $y
+    cp_rect m2 [expr {$right_x - 0.14}] [expr {$y - 0.14}] $right [expr {$y + 0.14}]
+    cp_label DN [expr {$right - 0.28}] [expr {$y - 0.14}] $right [expr {$y + 0.14}]
+    foreach {net x} [list IBIAS 5.2 ICP2 8.345 ICP1 16.195 ICP0 18.245 VCTRL 29.655 VSS 32.6 EN 43.595 VDD $load_x] {
         cp_top_port $net $x $cp_top
     }
     select top cell
