@@ -2,8 +2,13 @@ proc cp_um {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
+# Shapes are placed in the drawing's frame, which the guard ring's 1 um margin shifts from the cell's
+proc cp_box {x1 y1 x2 y2} {
+    box values [cp_um [expr {$x1 + 1.0}]]um [cp_um [expr {$y1 + 1.0}]]um [cp_um [expr {$x2 + 1.0}]]um [cp_um [expr {$y2 + 1.0}]]um
+}
+
 proc cp_rect {layer x1 y1 x2 y2} {
-    box values [cp_um $x1]um [cp_um $y1]um [cp_um $x2]um [cp_um $y2]um
+    cp_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -38,7 +43,7 @@ proc cp_device {name model x y args} {
     set bounds [box values]
     set half_width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.0025}]
     set half_height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.0025}]
-    move to [cp_um [expr {$x - $half_width}]]um [cp_um [expr {$y - $half_height}]]um
+    move to [cp_um [expr {$x + 1.0 - $half_width}]]um [cp_um [expr {$y + 1.0 - $half_height}]]um
     select clear
 }
 
@@ -206,17 +211,39 @@ proc cp_strap {net x from to} {
 }
 
 # A port pin on metal 2 at the top edge, reached down to its strap
-proc cp_top_port {net x top} {
+proc cp_top_port {net x top edge} {
     set y [expr {$top - 0.6}]
     cp_via3 $x $y
     cp_via2 $x $y
     cp_rect m3 [expr {$x - 0.4}] [expr {$y - 0.17}] [expr {$x + 0.4}] [expr {$y + 0.17}]
-    cp_rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $top
-    cp_label $net [expr {$x - 0.14}] [expr {$top - 0.3}] [expr {$x + 0.14}] $top
+    cp_rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $edge
+    cp_label $net [expr {$x - 0.14}] [expr {$edge - 0.3}] [expr {$x + 0.14}] $edge
+}
+
+# Substrate ring, its contacts in four strips that stop short of the corners
+proc cp_ring {x1 y1 x2 y2} {
+    cp_rect psubdiff $x1 $y1 $x2 [expr {$y1 + 0.4}]
+    cp_rect psubdiff $x1 [expr {$y2 - 0.4}] $x2 $y2
+    cp_rect psubdiff $x1 $y1 [expr {$x1 + 0.4}] $y2
+    cp_rect psubdiff [expr {$x2 - 0.4}] $y1 $x2 $y2
+    foreach {a b c d} [list \
+            [expr {$x1 + 0.6}] [expr {$y1 + 0.115}] [expr {$x2 - 0.6}] [expr {$y1 + 0.285}] \
+            [expr {$x1 + 0.6}] [expr {$y2 - 0.285}] [expr {$x2 - 0.6}] [expr {$y2 - 0.115}] \
+            [expr {$x1 + 0.115}] [expr {$y1 + 0.6}] [expr {$x1 + 0.285}] [expr {$y2 - 0.6}] \
+            [expr {$x2 - 0.285}] [expr {$y1 + 0.6}] [expr {$x2 - 0.115}] [expr {$y2 - 0.6}]] {
+        cp_rect psubdiffcont $a $b $c $d
+        if {$c - $a > $d - $b} {
+            cp_rect li [expr {$a - 0.1}] $b [expr {$c + 0.1}] $d
+        } else {
+            cp_rect li $a [expr {$b - 0.1}] $c [expr {$d + 0.1}]
+        }
+        cp_rect mcon $a $b $c $d
+        cp_rect m1 [expr {$a - 0.06}] [expr {$b - 0.03}] [expr {$c + 0.06}] [expr {$d + 0.03}]
+    }
 }
 
 proc cp_label {net x1 y1 x2 y2} {
-    box values [cp_um $x1]um [cp_um $y1]um [cp_um $x2]um [cp_um $y2]um
+    cp_box $x1 $y1 $x2 $y2
     label $net c metal2
     port make
 }
@@ -470,15 +497,26 @@ proc draw_cp {} {
     # The others, VDD and VSS included, are metal 2 pins on the top edge.
     set y $cp_track(upper_p,UP)
     cp_via2 0.35 $y
-    cp_rect m2 0 [expr {$y - 0.14}] 0.49 [expr {$y + 0.14}]
-    cp_label UP 0 [expr {$y - 0.14}] 0.28 [expr {$y + 0.14}]
+    cp_rect m2 -1.0 [expr {$y - 0.14}] 0.49 [expr {$y + 0.14}]
+    cp_label UP -1.0 [expr {$y - 0.14}] -0.72 [expr {$y + 0.14}]
     set y $cp_track(upper_p,DN)
     cp_via2 $right_x $y
-    cp_rect m2 [expr {$right_x - 0.14}] [expr {$y - 0.14}] $right [expr {$y + 0.14}]
-    cp_label DN [expr {$right - 0.28}] [expr {$y - 0.14}] $right [expr {$y + 0.14}]
+    cp_rect m2 [expr {$right_x - 0.14}] [expr {$y - 0.14}] [expr {$right + 1.0}] [expr {$y + 0.14}]
+    cp_label DN [expr {$right + 0.72}] [expr {$y - 0.14}] [expr {$right + 1.0}] [expr {$y + 0.14}]
     foreach {net x} [list IBIAS 5.2 ICP2 8.345 ICP1 16.195 ICP0 18.245 VCTRL 29.655 VSS 32.6 EN 43.595 VDD $load_x] {
-        cp_top_port $net $x $cp_top
+        cp_top_port $net $x $cp_top [expr {$cp_top + 1.0}]
     }
+
+    # GUARD RING
+    # A substrate ring at VSS runs round the whole pump, tied to the VSS strap at the bottom and
+    # to the VSS pin at the top.
+    cp_ring -0.8 -0.8 [expr {$right + 0.8}] [expr {$cp_top + 0.8}]
+    cp_rect m4 32.45 -0.6 32.75 1.2
+    cp_via3 32.6 -0.6
+    cp_via2 32.6 -0.6
+    cp_via1 32.6 -0.6
+    cp_rect m3 32.2 -0.77 33.0 -0.43
+    cp_via1 32.6 [expr {$cp_top + 0.6}]
     select top cell
     puts "ROWS $row_a $row_b $row_c $row_d"
 }
