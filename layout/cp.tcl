@@ -1,0 +1,522 @@
+proc cp_um {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# Shapes are placed in the drawing's frame, which the guard ring's 1 um margin shifts from the cell's
+proc cp_box {x1 y1 x2 y2} {
+    box values [cp_um [expr {$x1 + 1.0}]]um [cp_um [expr {$y1 + 1.0}]]um [cp_um [expr {$x2 + 1.0}]]um [cp_um [expr {$y2 + 1.0}]]um
+}
+
+proc cp_rect {layer x1 y1 x2 y2} {
+    cp_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# VIAS, centred, with their metal pads
+proc cp_via1 {x y {pad across}} {
+    if {$pad eq "across"} {
+        cp_rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    } else {
+        cp_rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    }
+    cp_rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    cp_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc cp_via2 {x y} {
+    cp_rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    cp_rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    cp_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc cp_via3 {x y} {
+    cp_rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    cp_rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    cp_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# A kit device from its generator, its centre moved to (x, y)
+proc cp_device {name model x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$model $name {*}$args
+    select cell $name
+    set bounds [box values]
+    set half_width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.0025}]
+    set half_height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.0025}]
+    move to [cp_um [expr {$x + 1.0 - $half_width}]]um [cp_um [expr {$y + 1.0 - $half_height}]]um
+    select clear
+}
+
+# DEVICE ROWS
+# A row places kit devices in their own guard rings, 0.3 um apart. A PMOS row has its channel
+# below it and an NMOS row above it; each drain, source and gate rises or falls on metal 2 to
+# the track of its net, which runs on metal 3 across the channel. Only the gate contacts facing
+# the channel are used; a gate of 0.15 um reaches its via by metal 1 beside the drain, and its
+# far contact gets metal enough for the minimum area. A tap entry starts a new group: a PMOS
+# group gets one n-well over all its rings.
+proc cp_row {channel kind x base devices} {
+    global cp_pins
+    set tap ""
+    set group_left $x
+    set group_top $base
+    set group_right ""
+    foreach entry [concat $devices {{tap ""}}] {
+        if {[lindex $entry 0] eq "gap"} {
+            set x [expr {$x + [lindex $entry 1] - 0.3}]
+            continue
+        }
+        if {[lindex $entry 0] eq "tap"} {
+            if {$kind eq "p" && $group_right ne ""} {
+                cp_rect nwell [expr {$group_left - 0.18}] [expr {$base - 0.18}] [expr {$group_right + 0.18}] [expr {$group_top + 0.18}]
+            }
+            set tap [lindex $entry 1]
+            set group_left $x
+            set group_top $base
+            set group_right ""
+            continue
+        }
+        lassign $entry name model w l left gate right
+        set half_l [expr {$l / 2.0}]
+        set half_w [expr {$w / 2.0}]
+        set cx [expr {$x + $half_l + 0.8}]
+        if {$kind eq "p"} {
+            set cy [expr {$base + $half_w + 0.915}]
+            set pad_y [expr {$cy - $half_w - 0.32}]
+            set far_pad [list [expr {$cy + $half_w + 0.205}] [expr {$cy + $half_w + 0.505}]]
+            set ring_y [expr {$base + 0.085}]
+            set group_top [expr {max($group_top, $cy + $half_w + 0.915)}]
+        } else {
+            set cy [expr {$base - $half_w - 0.87}]
+            set pad_y [expr {$cy + $half_w + 0.275}]
+            set far_pad [list [expr {$cy - $half_w - 0.46}] [expr {$cy - $half_w - 0.16}]]
+            set ring_y [expr {$base - 0.085}]
+        }
+        cp_device $name sky130_fd_pr__$model $cx $cy w $w l $l nf 1 m 1
+
+        set stripe [expr {$half_l + 0.145}]
+        cp_via1 [expr {$cx - $stripe}] $cy along
+        lappend cp_pins($channel) [list $left [expr {$cx - $stripe}] $cy]
+        cp_via1 [expr {$cx + $stripe}] $cy along
+        lappend cp_pins($channel) [list $right [expr {$cx + $stripe}] $cy]
+        if {$l >= 0.5} {
+            cp_via1 $cx $pad_y
+            lappend cp_pins($channel) [list $gate $cx $pad_y]
+        } else {
+            cp_rect m1 [expr {$cx - 0.145}] [expr {$pad_y - 0.115}] [expr {$cx + 0.67}] [expr {$pad_y + 0.115}]
+            cp_via1 [expr {$cx + 0.67}] $pad_y
+            lappend cp_pins($channel) [list $gate [expr {$cx + 0.67}] $pad_y]
+            cp_rect m1 [expr {$cx - 0.145}] [lindex $far_pad 0] [expr {$cx + 0.145}] [lindex $far_pad 1]
+        }
+
+        # Well or substrate tap on the ring's corner toward the channel
+        if {$tap ne ""} {
+            set tap_x [expr {$cx - $half_l - 0.55}]
+            cp_rect mcon [expr {$tap_x - 0.085}] [expr {$ring_y - 0.085}] [expr {$tap_x + 0.085}] [expr {$ring_y + 0.085}]
+            cp_via1 $tap_x $ring_y
+            lappend cp_pins($channel) [list $tap $tap_x $ring_y]
+            set tap ""
+        }
+        set group_right [expr {$cx + $half_l + 0.8}]
+        set x [expr {$group_right + 0.3}]
+    }
+    return [expr {$x - 0.3}]
+}
+
+# CHANNELS
+# Each pin falls or rises on metal 2 to its track, and a track spans its pins and the straps
+# that reach it on metal 3. The tracks of a PMOS row lie above those of its NMOS row, so no
+# pin of one row crosses a pin of the other; a net on both rows joins its two tracks by a strap.
+# Tracks are 0.7 um apart, counted from the row; nets on one track have their own spans.
+proc cp_tracks {channel kind base levels} {
+    global cp_track
+    set step [expr {$kind eq "p" ? -0.7 : 0.7}]
+    set y $base
+    foreach level $levels {
+        set y [expr {$y + $step}]
+        foreach net $level {
+            set cp_track($channel,$net) $y
+        }
+    }
+}
+
+# A strap's end is a number, a channel (the net's track there) or the top edge
+proc cp_end {net end} {
+    global cp_track cp_top
+    if {[string is double -strict $end]} {
+        return $end
+    }
+    if {$end eq "top"} {
+        return [expr {$cp_top - 0.6}]
+    }
+    return $cp_track($end,$net)
+}
+
+proc cp_channel {channel} {
+    global cp_pins cp_track cp_straps
+    set last_net ""
+    set last_x -100
+    foreach pin [lsort -real -index 1 $cp_pins($channel)] {
+        lassign $pin net x y
+        set track $cp_track($channel,$net)
+        if {$y > $track} {
+            cp_rect m2 [expr {$x - 0.07}] $track [expr {$x + 0.07}] $y
+        } else {
+            cp_rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $track
+        }
+        # A pin beside one of its own net shares that pin's via
+        if {$net eq $last_net && $x - $last_x < 0.6} {
+            cp_rect m2 $last_x [expr {$track - 0.14}] $x [expr {$track + 0.14}]
+        } else {
+            cp_via2 $x $track
+            set last_x $x
+        }
+        set last_net $net
+        lappend span($net) $x
+    }
+    foreach strap $cp_straps {
+        lassign $strap net x from to
+        if {[info exists cp_track($channel,$net)]} {
+            set y $cp_track($channel,$net)
+            if {$y >= [cp_end $net $from] && $y <= [cp_end $net $to]} {
+                lappend span($net) $x
+            }
+        }
+    }
+    foreach net [array names span] {
+        set xs [lsort -real $span($net)]
+        set y $cp_track($channel,$net)
+        set x1 [expr {[lindex $xs 0] - 0.19}]
+        set x2 [expr {[lindex $xs end] + 0.19}]
+        if {$x2 - $x1 < 0.8} {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$middle - 0.4}]
+            set x2 [expr {$middle + 0.4}]
+        }
+        cp_rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    }
+}
+
+# A vertical metal 4 strap, with a via to each track of its net that it crosses
+proc cp_strap {net x from to} {
+    global cp_track
+    set y1 [cp_end $net $from]
+    set y2 [cp_end $net $to]
+    cp_rect m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    foreach key [array names cp_track *,$net] {
+        set y $cp_track($key)
+        if {$y >= $y1 && $y <= $y2} {
+            cp_via3 $x $y
+        }
+    }
+}
+
+# A port pin on metal 2 at the top edge, reached down to its strap
+proc cp_top_port {net x top edge} {
+    set y [expr {$top - 0.6}]
+    cp_via3 $x $y
+    cp_via2 $x $y
+    cp_rect m3 [expr {$x - 0.4}] [expr {$y - 0.17}] [expr {$x + 0.4}] [expr {$y + 0.17}]
+    cp_rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $edge
+    cp_label $net [expr {$x - 0.14}] [expr {$edge - 0.3}] [expr {$x + 0.14}] $edge
+}
+
+# Substrate ring, its contacts in four strips that stop short of the corners
+proc cp_ring {x1 y1 x2 y2} {
+    cp_rect psubdiff $x1 $y1 $x2 [expr {$y1 + 0.4}]
+    cp_rect psubdiff $x1 [expr {$y2 - 0.4}] $x2 $y2
+    cp_rect psubdiff $x1 $y1 [expr {$x1 + 0.4}] $y2
+    cp_rect psubdiff [expr {$x2 - 0.4}] $y1 $x2 $y2
+    foreach {a b c d} [list \
+            [expr {$x1 + 0.6}] [expr {$y1 + 0.115}] [expr {$x2 - 0.6}] [expr {$y1 + 0.285}] \
+            [expr {$x1 + 0.6}] [expr {$y2 - 0.285}] [expr {$x2 - 0.6}] [expr {$y2 - 0.115}] \
+            [expr {$x1 + 0.115}] [expr {$y1 + 0.6}] [expr {$x1 + 0.285}] [expr {$y2 - 0.6}] \
+            [expr {$x2 - 0.285}] [expr {$y1 + 0.6}] [expr {$x2 - 0.115}] [expr {$y2 - 0.6}]] {
+        cp_rect psubdiffcont $a $b $c $d
+        if {$c - $a > $d - $b} {
+            cp_rect li [expr {$a - 0.1}] $b [expr {$c + 0.1}] $d
+        } else {
+            cp_rect li $a [expr {$b - 0.1}] $c [expr {$d + 0.1}]
+        }
+        cp_rect mcon $a $b $c $d
+        cp_rect m1 [expr {$a - 0.06}] [expr {$b - 0.03}] [expr {$c + 0.06}] [expr {$d + 0.03}]
+    }
+}
+
+proc cp_label {net x1 y1 x2 y2} {
+    cp_box $x1 $y1 $x2 $y2
+    label $net c metal2
+    port make
+}
+
+proc draw_cp {} {
+    global cp_pins cp_track cp_straps cp_top
+    array unset cp_pins
+    array unset cp_track
+    load cp
+    units internal
+
+    # FLOORPLAN, from the bottom
+    # The reservoir and replica capacitors and the load resistor sit at the bottom, away from
+    # the detector cells. Above them the bias row pair (NMOS row D, PMOS row C) shares the lower
+    # channel, and the switch row pair (NMOS row B, PMOS row A) the upper one. The UP path lies
+    # on the left, next to the UP cell, and the DN path on the right, next to the DN cell.
+    set base_d 41.7
+    set base_c 58.6
+    set base_b 82.95
+    set base_a 95.55
+    set cp_top 108.35
+
+    # ROW A, PMOS: UP drive and switches, the UP sources in their own well at VB, DN drive
+    set row_a [cp_row upper_p p 1.0 $base_a {
+        {tap VDD}
+        {xup_nand_pa pfet_01v8 2.52 0.15 VDD UP UP_NAND}
+        {xup_nand_pb pfet_01v8 2.52 0.15 UP_NAND EN VDD}
+        {xup_pass_p pfet_01v8 1.26 0.15 UP_NAND VSS UP_SW_B}
+        {xup_inv_p pfet_01v8 2.52 0.15 VDD UP_SW_B UP_SW}
+        {xup_sw_1 pfet_01v8 1.5 0.15 VCTRL UP_SW_B UP_S}
+        {xup_dump_1 pfet_01v8 1.5 0.15 UP_S UP_SW DUMP}
+        {xup_sw_2 pfet_01v8 1.5 0.15 VCTRL UP_SW_B UP_S}
+        {xup_dump_2 pfet_01v8 1.5 0.15 UP_S UP_SW DUMP}
+        {xup_sw_3 pfet_01v8 1.5 0.15 VCTRL UP_SW_B UP_S}
+        {xup_dump_3 pfet_01v8 1.5 0.15 UP_S UP_SW DUMP}
+        {xup_sw_4 pfet_01v8 1.5 0.15 VCTRL UP_SW_B UP_S}
+        {xup_dump_4 pfet_01v8 1.5 0.15 UP_S UP_SW DUMP}
+        {gap 1.7}
+        {tap VB}
+        {xup_src_1 pfet_01v8 9.6 1 UP_S PCODE VDD}
+        {xup_src_2 pfet_01v8 9.6 1 VDD PCODE UP_S}
+        {xup_src_3 pfet_01v8 9.6 1 UP_S PCODE VDD}
+        {xup_src_4 pfet_01v8 9.6 1 VDD PCODE UP_S}
+        {gap 1.7}
+        {tap VDD}
+        {xdn_nand_pa pfet_01v8 2.52 0.15 VDD DN DN_SW_B}
+        {xdn_nand_pb pfet_01v8 2.52 0.15 DN_SW_B EN VDD}
+        {xdn_inv_p pfet_01v8 2.52 0.15 VDD DN_SW_B DN_SW}
+        {xdn_late1_p pfet_01v8 0.84 0.15 VDD DN_SW_B DN_LATE}
+        {xdn_late2_p pfet_01v8 2.52 0.15 VDD DN_LATE DN_DUMP_B}
+    }]
+
+    # ROW B, NMOS: UP drive, the DN sinks and switches, DN drive
+    set row_b [cp_row upper_n n 1.0 $base_b {
+        {tap VSS}
+        {xup_nand_na nfet_01v8 2.52 0.15 UP_NAND UP UP_MID}
+        {xup_nand_nb nfet_01v8 2.52 0.15 UP_MID EN VSS}
+        {xup_pass_n nfet_01v8 1.26 0.15 UP_NAND VDD UP_SW_B}
+        {xup_inv_n nfet_01v8 1.26 0.15 VSS UP_SW_B UP_SW}
+        {tap VSS}
+        {xdn_src_1 nfet_01v8 4 1 DN_S NCODE VSS}
+        {xdn_src_2 nfet_01v8 4 1 VSS NCODE DN_S}
+        {xdn_src_3 nfet_01v8 4 1 DN_S NCODE VSS}
+        {xdn_src_4 nfet_01v8 4 1 VSS NCODE DN_S}
+        {xdn_sw_1 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
+        {xdn_dump_1 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
+        {xdn_sw_2 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
+        {xdn_dump_2 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
+        {xdn_sw_3 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
+        {xdn_dump_3 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
+        {xdn_sw_4 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
+        {xdn_dump_4 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
+        {xdn_nand_na nfet_01v8 2.52 0.15 DN_SW_B DN DN_MID}
+        {xdn_nand_nb nfet_01v8 2.52 0.15 DN_MID EN VSS}
+        {xdn_inv_n nfet_01v8 1.26 0.15 VSS DN_SW_B DN_SW}
+        {xdn_late1_n nfet_01v8 0.42 0.15 VSS DN_SW_B DN_LATE}
+        {xdn_late2_n nfet_01v8 1.26 0.15 VSS DN_LATE DN_DUMP_B}
+    }]
+
+    # ROW C, PMOS: references, follower loads, the replica source in its own well at VB, the
+    # follower and amplifier pairs in wells at their tails
+    set row_c [cp_row lower_p p 1.0 $base_c {
+        {tap VDD}
+        {xib pfet_01v8_lvt 4 1 VDD IBIAS IBIAS}
+        {xref_p pfet_01v8_lvt 4 1 NREF IBIAS VDD}
+        {xf_tail pfet_01v8_lvt 8 1 VDD IBIAS F_TAIL}
+        {xamp_tail pfet_01v8_lvt 0.8 1 TAIL IBIAS VDD}
+        {xpcode pfet_01v8 12 1 VDD PCODE PCODE}
+        {xncode_p pfet_01v8 12 1 NCODE PCODE VDD}
+        {xg_dio pfet_01v8_lvt 16 1 VDD G_M G_M}
+        {xg_mir pfet_01v8_lvt 16 1 DUMP G_M VDD}
+        {xamn_dummy pfet_01v8_lvt 1 1 VDD AMN_X AMN_X}
+        {xamn_dio pfet_01v8_lvt 1 1 AMN_D AMN_D VDD}
+        {xamn_mir pfet_01v8_lvt 1 1 VDD AMN_D AMP_D}
+        {xrep_psw pfet_01v8 1.5 0.15 REP VSS REP_S}
+        {gap 1.7}
+        {tap VB}
+        {xrep_src pfet_01v8 9.6 1 REP_S PCODE VDD}
+        {gap 1.7}
+        {tap F_TAIL}
+        {xf_in pfet_01v8_lvt 4 0.5 F_M VCTRL F_TAIL}
+        {xf_fb pfet_01v8_lvt 4 0.5 F_TAIL DUMP DUMP}
+        {gap 1.7}
+        {tap TAIL}
+        {xamp_rep pfet_01v8_lvt 4 0.5 AMP_D REP TAIL}
+        {xamp_ctl pfet_01v8_lvt 4 0.5 TAIL VCTRL AMP_X}
+    }]
+
+    # ROW D, NMOS: reference, code legs, sink diode, follower sinks, replica sink, amplifier
+    set row_d [cp_row lower_n n 1.0 $base_d {
+        {tap VSS}
+        {xref_n nfet_01v8 4 1 VSS NREF NREF}
+        {xleg_base nfet_01v8 2 1 VSS NREF PCODE}
+        {xsw2 nfet_01v8 1 0.15 PCODE ICP2 LEG2}
+        {xleg2 nfet_01v8 2.2 1 LEG2 NREF VSS}
+        {xleg1 nfet_01v8 1.1 1 VSS NREF LEG1}
+        {xsw1 nfet_01v8 1 0.15 LEG1 ICP1 PCODE}
+        {xsw0 nfet_01v8 1 0.15 PCODE ICP0 LEG0}
+        {xleg0 nfet_01v8 0.55 1 LEG0 NREF VSS}
+        {xncode nfet_01v8 4 1 VSS NCODE NCODE}
+        {tap VSS}
+        {xf_dio nfet_01v8 8 1 F_M F_M VSS}
+        {xf_mir nfet_01v8 8 1 VSS F_M DUMP}
+        {xg_fb nfet_01v8 4 0.5 DUMP DUMP G_TAIL}
+        {xg_in nfet_01v8 4 0.5 G_TAIL VCTRL G_M}
+        {xg_tail nfet_01v8 8 1 G_TAIL NREF VSS}
+        {xrep_nsw nfet_01v8 0.42 0.15 REP VDD REP_N}
+        {xrep_snk nfet_01v8 4 1 REP_N NCODE VSS}
+        {xamp_dummy nfet_01v8 1 1 VSS AMP_X AMP_X}
+        {xamn_tail nfet_01v8 0.8 1 VSS NREF NTAIL}
+        {xamn_ctl nfet_01v8 4 0.5 NTAIL VCTRL AMN_D}
+        {xamn_rep nfet_01v8 4 0.5 AMN_X REP NTAIL}
+        {xamp_dio nfet_01v8 1 1 VSS AMP_D AMP_D}
+        {xamp_out nfet_01v8 2 1 VB AMP_D LIM}
+        {xamp_lim nfet_01v8 1.6 1 LIM NREF VSS}
+    }]
+
+    # CAPACITORS AND LOAD
+    # Each capacitor's metal 4 is its top plate, and the bar at its right its bottom plate.
+    cp_device xcdump sky130_fd_pr__cap_mim_m3_1 16.93 16.2 w 30 l 30
+    cp_device xcrep sky130_fd_pr__cap_mim_m3_1 40.29 6.2 w 10 l 10
+    set load_x [expr {$row_d + 1.5}]
+    set right_x [expr {$load_x + 1.15}]
+    set right [expr {$right_x + 0.35}]
+    cp_device xamp_load sky130_fd_pr__res_high_po_0p35 $load_x 27.91 l 48
+    cp_via1 $load_x 2.9          ;# VDD end
+    cp_via2 $load_x 2.9
+    cp_via3 $load_x 2.9
+    cp_rect m3 [expr {$load_x - 0.4}] 2.73 [expr {$load_x + 0.4}] 3.07
+
+    # STRAPS
+    # Long straps run on metal 4 to the top edge, to the capacitors and to the load; short
+    # ones join a net's two tracks inside a channel.
+    set cp_straps [subst {
+        {UP 0.35 upper_n upper_p}
+        {UP_NAND 3.705 upper_n upper_p}
+        {IBIAS 5.2 lower_p top}
+        {ICP2 8.345 lower_n top}
+        {UP_SW 12.795 upper_n upper_p}
+        {UP_SW_B 14.845 upper_n upper_p}
+        {ICP1 16.195 lower_n top}
+        {PCODE 17.355 lower_n upper_p}
+        {ICP0 18.245 lower_n top}
+        {NREF 20.05 lower_n lower_p}
+        {G_M 22.6 lower_n lower_p}
+        {NCODE 23.595 lower_n upper_n}
+        {AMN_X 26.145 lower_n lower_p}
+        {DUMP 28.045 16.0 upper_p}
+        {VCTRL 29.655 lower_n top}
+        {AMN_D 31.3 lower_n lower_p}
+        {VSS 32.6 1.2 top}
+        {DN_SW 34.645 upper_n upper_p}
+        {VB 36.6 lower_n upper_p}
+        {REP 40 6.2 lower_p}
+        {F_M 41.305 lower_n lower_p}
+        {DN_SW_B 42.705 upper_n upper_p}
+        {EN 43.595 upper_n top}
+        {AMP_X 44.945 lower_n lower_p}
+        {VSS 45.96 1.2 lower_p}
+        {DN_LATE 46.945 upper_n upper_p}
+        {DN_DUMP_B 49.295 upper_n upper_p}
+        {AMP_D 54.9 lower_n lower_p}
+        {VDD $load_x 2.9 top}
+        {DN $right_x upper_n upper_p}
+    }]
+
+    # TRACKS, counted from each row
+    cp_tracks upper_p p $base_a {
+        {UP EN DN_LATE}
+        VDD
+        {UP_NAND VSS DN_SW DN_DUMP_B}
+        {UP_SW_B VB DN_SW_B}
+        {UP_SW DN}
+        VCTRL
+        UP_S
+        DUMP
+        PCODE
+    }
+    cp_tracks upper_n n $base_b {
+        {UP EN DN_LATE}
+        VSS
+        {UP_NAND VDD}
+        {UP_MID UP_SW_B VCTRL DN_SW_B}
+        {UP_SW DN_SW}
+        {DN_S DN_MID}
+        {NCODE DN_DUMP_B}
+        {DUMP DN}
+    }
+    cp_tracks lower_p p $base_c {
+        VDD
+        {IBIAS PCODE F_M AMP_X}
+        {NREF DUMP}
+        F_TAIL
+        TAIL
+        {NCODE AMN_X AMN_D VSS}
+        {G_M VCTRL}
+        AMP_D
+        REP
+        REP_S
+        VB
+    }
+    cp_tracks lower_n n $base_d {
+        VSS
+        NREF
+        {PCODE G_M VB LIM}
+        {LEG2 LEG1 ICP1 LEG0 NCODE AMP_X NTAIL AMP_D}
+        {ICP2 ICP0 F_M}
+        AMN_X
+        {DUMP REP}
+        VCTRL
+        AMN_D
+        {G_TAIL REP_N}
+        VDD
+    }
+    foreach channel {upper_p upper_n lower_p lower_n} {
+        cp_channel $channel
+    }
+    foreach strap $cp_straps {
+        cp_strap {*}$strap
+    }
+
+    # LOAD'S VB END
+    set vb_track $cp_track(lower_p,VB)
+    cp_via1 $load_x 52.9         ;# VB end, down to its track
+    cp_rect m2 [expr {$load_x - 0.07}] $vb_track [expr {$load_x + 0.07}] 52.9
+    cp_via2 $load_x $vb_track
+    cp_rect m3 36.6 [expr {$vb_track - 0.17}] [expr {$load_x + 0.19}] [expr {$vb_track + 0.17}]
+
+    # PORTS
+    # UP enters on the left edge and DN on the right, each on metal 2 at its upper track.
+    # The others, VDD and VSS included, are metal 2 pins on the top edge.
+    set y $cp_track(upper_p,UP)
+    cp_via2 0.35 $y
+    cp_rect m2 -1.0 [expr {$y - 0.14}] 0.49 [expr {$y + 0.14}]
+    cp_label UP -1.0 [expr {$y - 0.14}] -0.72 [expr {$y + 0.14}]
+    set y $cp_track(upper_p,DN)
+    cp_via2 $right_x $y
+    cp_rect m2 [expr {$right_x - 0.14}] [expr {$y - 0.14}] [expr {$right + 1.0}] [expr {$y + 0.14}]
+    cp_label DN [expr {$right + 0.72}] [expr {$y - 0.14}] [expr {$right + 1.0}] [expr {$y + 0.14}]
+    foreach {net x} [list IBIAS 5.2 ICP2 8.345 ICP1 16.195 ICP0 18.245 VCTRL 29.655 VSS 32.6 EN 43.595 VDD $load_x] {
+        cp_top_port $net $x $cp_top [expr {$cp_top + 1.0}]
+    }
+
+    # GUARD RING
+    # A substrate ring at VSS runs round the whole pump, tied to the VSS strap at the bottom and
+    # to the VSS pin at the top.
+    cp_ring -0.8 -0.8 [expr {$right + 0.8}] [expr {$cp_top + 0.8}]
+    cp_rect m4 32.45 -0.6 32.75 1.2
+    cp_via3 32.6 -0.6
+    cp_via2 32.6 -0.6
+    cp_via1 32.6 -0.6
+    cp_rect m3 32.2 -0.77 33.0 -0.43
+    cp_via1 32.6 [expr {$cp_top + 0.6}]
+    select top cell
+    puts "ROWS $row_a $row_b $row_c $row_d"
+}
