@@ -382,10 +382,14 @@ Findings raised while building the logic and the model
        preset, VCTRL 0.8264 V in lock in both). The detector keeps a state from a spell without
        the reference, and its pump then balances at another phase.
      - medium
-     - Not yet chosen. The latch that holds the state is not yet found (the pulse watch's
-       counters and the direction flip-flop are the suspects); pfd_cp is to be drawn next.
-     - ``loop`` bench (``static_err_ps``); a loop start after a missing reference in a bench.
-     - Open.
+     - None needed now. Since the pump's repair (T3, T4) the loop balances at the same phase
+       either way: 3.5 ps with the reference held low through the freeze against 3.6 ps with it
+       running (schematic, tt).
+     - ``loop`` bench (``static_err_ps``, 3.6 ps in the CI run of 75622eb) and a variant of it
+       whose reference starts 8 ns later, so it is low through the freeze (``signoff sim
+       signoff/chequad.toml loop --corner tt`` on 264dc7f with that one line changed, not
+       committed): static error 3.535 ps, lock 150 ns.
+     - Closed (schematic, tt); not repeated on the extracted block or at ss and ff.
 
 Third review of the loop, logic and model as built, at the temperature ends (T1 to T9)
 -------------------------------------------------------------------------------------
