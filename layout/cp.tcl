@@ -259,7 +259,8 @@ proc draw_cp {} {
     # The reservoir and replica capacitors and the load resistor sit at the bottom, away from
     # the detector cells. Above them the bias row pair (NMOS row D, PMOS row C) shares the lower
     # channel, and the switch row pair (NMOS row B, PMOS row A) the upper one. The UP path lies
-    # on the left, next to the UP cell, and the DN path on the right, next to the DN cell.
+    # on the left, next to the UP cell, and the DN path on the right, next to the DN cell: the
+    # drive gates at the two ends of rows A and B, the switches inward of them, mirrored.
     set base_d 41.7
     set base_c 58.6
     set base_b 82.95
@@ -287,16 +288,16 @@ proc draw_cp {} {
         {xup_src_2 pfet_01v8 9.6 1 VDD PCODE UP_S}
         {xup_src_3 pfet_01v8 9.6 1 UP_S PCODE VDD}
         {xup_src_4 pfet_01v8 9.6 1 VDD PCODE UP_S}
-        {gap 1.7}
+        {gap 13.75}
         {tap VDD}
-        {xdn_nand_pa pfet_01v8 2.52 0.15 VDD DN DN_SW_B}
-        {xdn_nand_pb pfet_01v8 2.52 0.15 DN_SW_B EN VDD}
-        {xdn_inv_p pfet_01v8 2.52 0.15 VDD DN_SW_B DN_SW}
-        {xdn_late1_p pfet_01v8 0.84 0.15 VDD DN_SW_B DN_LATE}
-        {xdn_late2_p pfet_01v8 2.52 0.15 VDD DN_LATE DN_DUMP_B}
+        {xdn_late2_p pfet_01v8 2.52 0.15 DN_DUMP_B DN_LATE VDD}
+        {xdn_late1_p pfet_01v8 0.84 0.15 DN_LATE DN_SW_B VDD}
+        {xdn_inv_p pfet_01v8 2.52 0.15 DN_SW DN_SW_B VDD}
+        {xdn_nand_pb pfet_01v8 2.52 0.15 VDD EN DN_SW_B}
+        {xdn_nand_pa pfet_01v8 2.52 0.15 DN_SW_B DN VDD}
     }]
 
-    # ROW B, NMOS: UP drive, the DN sinks and switches, DN drive
+    # ROW B, NMOS: UP drive, the DN sinks, the DN switches and drive
     set row_b [cp_row upper_n n 1.0 $base_b {
         {tap VSS}
         {xup_nand_na nfet_01v8 2.52 0.15 UP_NAND UP UP_MID}
@@ -308,19 +309,21 @@ proc draw_cp {} {
         {xdn_src_2 nfet_01v8 4 1 VSS NCODE DN_S}
         {xdn_src_3 nfet_01v8 4 1 DN_S NCODE VSS}
         {xdn_src_4 nfet_01v8 4 1 VSS NCODE DN_S}
-        {xdn_sw_1 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_dump_1 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
-        {xdn_sw_2 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_dump_2 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
-        {xdn_sw_3 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_dump_3 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
-        {xdn_sw_4 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_dump_4 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
-        {xdn_nand_na nfet_01v8 2.52 0.15 DN_SW_B DN DN_MID}
-        {xdn_nand_nb nfet_01v8 2.52 0.15 DN_MID EN VSS}
-        {xdn_inv_n nfet_01v8 1.26 0.15 VSS DN_SW_B DN_SW}
-        {xdn_late1_n nfet_01v8 0.42 0.15 VSS DN_SW_B DN_LATE}
-        {xdn_late2_n nfet_01v8 1.26 0.15 VSS DN_LATE DN_DUMP_B}
+        {gap 15.15}
+        {tap VSS}
+        {xdn_dump_4 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
+        {xdn_sw_4 nfet_01v8 0.42 0.15 DN_S DN_SW VCTRL}
+        {xdn_dump_3 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
+        {xdn_sw_3 nfet_01v8 0.42 0.15 DN_S DN_SW VCTRL}
+        {xdn_dump_2 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
+        {xdn_sw_2 nfet_01v8 0.42 0.15 DN_S DN_SW VCTRL}
+        {xdn_dump_1 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
+        {xdn_sw_1 nfet_01v8 0.42 0.15 DN_S DN_SW VCTRL}
+        {xdn_late2_n nfet_01v8 1.26 0.15 DN_DUMP_B DN_LATE VSS}
+        {xdn_late1_n nfet_01v8 0.42 0.15 DN_LATE DN_SW_B VSS}
+        {xdn_inv_n nfet_01v8 1.26 0.15 DN_SW DN_SW_B VSS}
+        {xdn_nand_nb nfet_01v8 2.52 0.15 VSS EN DN_MID}
+        {xdn_nand_na nfet_01v8 2.52 0.15 DN_MID DN DN_SW_B}
     }]
 
     # ROW C, PMOS: references, follower loads, the replica source in its own well at VB, the
@@ -410,58 +413,59 @@ proc draw_cp {} {
         {NREF 20.05 lower_n lower_p}
         {G_M 22.6 lower_n lower_p}
         {NCODE 23.595 lower_n upper_n}
+        {F_M 25.205 lower_n lower_p}
         {AMN_X 26.145 lower_n lower_p}
-        {DUMP 28.045 16.0 upper_p}
-        {VCTRL 29.655 lower_n top}
+        {DUMP 29.395 16.0 upper_p}
         {AMN_D 31.3 lower_n lower_p}
         {VSS 32.6 1.2 top}
-        {DN_SW 34.645 upper_n upper_p}
+        {VCTRL 33.8 lower_n top}
         {VB 36.6 lower_n upper_p}
         {REP 40 6.2 lower_p}
-        {F_M 41.305 lower_n lower_p}
-        {DN_SW_B 42.705 upper_n upper_p}
-        {EN 43.595 upper_n top}
+        {DN_DUMP_B 41.295 upper_n upper_p}
         {AMP_X 44.945 lower_n lower_p}
         {VSS 45.96 1.2 lower_p}
-        {DN_LATE 46.945 upper_n upper_p}
-        {DN_DUMP_B 49.295 upper_n upper_p}
+        {DN_SW 47.445 upper_n upper_p}
+        {DN_LATE 53.595 upper_n upper_p}
         {AMP_D 54.9 lower_n lower_p}
+        {DN_SW_B 57.695 upper_n upper_p}
+        {EN 59.745 upper_n top}
         {VDD $load_x 2.9 top}
         {DN $right_x upper_n upper_p}
     }]
 
     # TRACKS, counted from each row
     cp_tracks upper_p p $base_a {
-        {UP EN DN_LATE}
+        {UP EN DN}
         VDD
-        {UP_NAND VSS DN_SW DN_DUMP_B}
-        {UP_SW_B VB DN_SW_B}
-        {UP_SW DN}
+        {UP_NAND VSS DN_DUMP_B DN_LATE DN_SW_B}
+        {UP_SW_B VB DN_SW}
+        UP_SW
         VCTRL
         UP_S
         DUMP
         PCODE
     }
     cp_tracks upper_n n $base_b {
-        {UP EN DN_LATE}
+        {UP EN DN}
         VSS
         {UP_NAND VDD}
-        {UP_MID UP_SW_B VCTRL DN_SW_B}
-        {UP_SW DN_SW}
-        {DN_S DN_MID}
+        {UP_MID UP_SW_B DUMP DN_LATE DN_SW_B}
+        {UP_SW VCTRL DN_MID}
+        DN_S
         {NCODE DN_DUMP_B}
-        {DUMP DN}
+        DN_SW
     }
     cp_tracks lower_p p $base_c {
         VDD
-        {IBIAS PCODE F_M AMP_X}
+        {IBIAS PCODE AMP_X}
         {NREF DUMP}
         F_TAIL
         TAIL
-        {NCODE AMN_X AMN_D VSS}
-        {G_M VCTRL}
+        {NCODE F_M}
+        {G_M AMN_X AMN_D VSS}
         AMP_D
         REP
+        VCTRL
         REP_S
         VB
     }
@@ -469,15 +473,15 @@ proc draw_cp {} {
         VSS
         NREF
         {PCODE G_M VB LIM}
-        {LEG2 LEG1 ICP1 LEG0 NCODE AMP_X NTAIL AMP_D}
-        {ICP2 ICP0 F_M}
+        {LEG2 LEG1 LEG0 NCODE AMP_X NTAIL AMP_D}
+        {ICP2 ICP1 ICP0 F_M AMN_D}
         AMN_X
-        {DUMP REP}
-        VCTRL
-        AMN_D
-        {G_TAIL REP_N}
+        {DUMP VCTRL}
+        {G_TAIL REP}
+        REP_N
         VDD
     }
+
     foreach channel {upper_p upper_n lower_p lower_n} {
         cp_channel $channel
     }
@@ -503,7 +507,7 @@ proc draw_cp {} {
     cp_via2 $right_x $y
     cp_rect m2 [expr {$right_x - 0.14}] [expr {$y - 0.14}] [expr {$right + 1.0}] [expr {$y + 0.14}]
     cp_label DN [expr {$right + 0.72}] [expr {$y - 0.14}] [expr {$right + 1.0}] [expr {$y + 0.14}]
-    foreach {net x} [list IBIAS 5.2 ICP2 8.345 ICP1 16.195 ICP0 18.245 VCTRL 29.655 VSS 32.6 EN 43.595 VDD $load_x] {
+    foreach {net x} [list IBIAS 5.2 ICP2 8.345 ICP1 16.195 ICP0 18.245 VSS 32.6 VCTRL 33.8 EN 59.745 VDD $load_x] {
         cp_top_port $net $x $cp_top [expr {$cp_top + 1.0}]
     }
 
