@@ -300,6 +300,29 @@ Detector and pump
   the ring stopped), so its state after such a spell is set by leakage until the first edge. A
   weak keeper on X would make it static at some cost in the cells' speed; it is not tried yet.
 
+Pump layout
+-----------
+
+Found by Magic's full rules, the kit's KLayout deck and LVS on the drawn ``cp`` (``layout/cp.tcl``,
+checked alone through a scratch analog configuration).
+
+- Guard rings of neighbouring devices drawn overlapping, one side shared, did not line up their
+  contact rows: 233 diffusion-contact spacing errors (licon.2). Each ring now stands 0.3 um from
+  the next.
+- PMOS rings of different heights left n-well notches under the 1.27 um spacing (nwell.2a). Each
+  group of PMOS in one well now gets one n-well over all its rings.
+- The source and drain vias of a 0.15 um device, with their metal 1 pads across the stripes, came
+  0.08 um apart (m1.2). The pads now run along the stripes. The generator's unused far gate contact
+  of such a device has 0.067 um2 of metal 1 (m1.6) and gets a patch.
+- Two pins of one net closer than 0.6 um (a tap beside a source, a gate beside its own drain)
+  broke the via2 and metal 2 spacing. The second pin now shares the first one's via.
+- A miscounted channel put the PMOS row's VB track 0.1 um from the NMOS row's VDD track, and the
+  extraction showed the load resistor with both ends on one net. The lower channel is one track
+  taller now.
+- Via pads taller than their 0.3 um track left metal 3 notches (m3.2). Tracks are 0.34 um, so the
+  pads lie inside them, and a track of a single pin and strap is drawn 0.8 um long for the metal 3
+  minimum area.
+
 Output gate, buffer, edge-spacing detector and comparator
 ---------------------------------------------------------
 
