@@ -226,19 +226,19 @@ proc cp_ring {x1 y1 x2 y2} {
     cp_rect psubdiff $x1 [expr {$y2 - 0.4}] $x2 $y2
     cp_rect psubdiff $x1 $y1 [expr {$x1 + 0.4}] $y2
     cp_rect psubdiff [expr {$x2 - 0.4}] $y1 $x2 $y2
-    foreach {a b c d} [list \
+    foreach {left bottom right top} [list \
             [expr {$x1 + 0.6}] [expr {$y1 + 0.115}] [expr {$x2 - 0.6}] [expr {$y1 + 0.285}] \
             [expr {$x1 + 0.6}] [expr {$y2 - 0.285}] [expr {$x2 - 0.6}] [expr {$y2 - 0.115}] \
             [expr {$x1 + 0.115}] [expr {$y1 + 0.6}] [expr {$x1 + 0.285}] [expr {$y2 - 0.6}] \
             [expr {$x2 - 0.285}] [expr {$y1 + 0.6}] [expr {$x2 - 0.115}] [expr {$y2 - 0.6}]] {
-        cp_rect psubdiffcont $a $b $c $d
-        if {$c - $a > $d - $b} {
-            cp_rect li [expr {$a - 0.1}] $b [expr {$c + 0.1}] $d
+        cp_rect psubdiffcont $left $bottom $right $top
+        if {$right - $left > $top - $bottom} {
+            cp_rect li [expr {$left - 0.1}] $bottom [expr {$right + 0.1}] $top
         } else {
-            cp_rect li $a [expr {$b - 0.1}] $c [expr {$d + 0.1}]
+            cp_rect li $left [expr {$bottom - 0.1}] $right [expr {$top + 0.1}]
         }
-        cp_rect mcon $a $b $c $d
-        cp_rect m1 [expr {$a - 0.06}] [expr {$b - 0.03}] [expr {$c + 0.06}] [expr {$d + 0.03}]
+        cp_rect mcon $left $bottom $right $top
+        cp_rect m1 [expr {$left - 0.06}] [expr {$bottom - 0.03}] [expr {$right + 0.06}] [expr {$top + 0.03}]
     }
 }
 
@@ -253,6 +253,7 @@ proc draw_cp {} {
     array unset cp_pins
     array unset cp_track
     load cp
+    set old_units [units]
     units internal
 
     # FLOORPLAN, from the bottom
@@ -498,7 +499,8 @@ proc draw_cp {} {
 
     # PORTS
     # UP enters on the left edge and DN on the right, each on metal 2 at its upper track.
-    # The others, VDD and VSS included, are metal 2 pins on the top edge.
+    # The others, VDD and VSS included, are metal 2 pins on the top edge; the guard ring's
+    # metal 1 all round the cell is VSS as well.
     set y $cp_track(upper_p,UP)
     cp_via2 0.35 $y
     cp_rect m2 -1.0 [expr {$y - 0.14}] 0.49 [expr {$y + 0.14}]
@@ -521,6 +523,5 @@ proc draw_cp {} {
     cp_via1 32.6 -0.6
     cp_rect m3 32.2 -0.77 33.0 -0.43
     cp_via1 32.6 [expr {$cp_top + 0.6}]
-    select top cell
-    puts "ROWS $row_a $row_b $row_c $row_d"
+    units {*}$old_units
 }
