@@ -305,13 +305,12 @@ proc draw_cp {} {
         {xup_nand_nb nfet_01v8 2.52 0.15 UP_MID EN VSS}
         {xup_pass_n nfet_01v8 1.26 0.15 UP_NAND VDD UP_SW_B}
         {xup_inv_n nfet_01v8 1.26 0.15 VSS UP_SW_B UP_SW}
+        {gap 15.15}
         {tap VSS}
         {xdn_src_1 nfet_01v8 4 1 DN_S NCODE VSS}
         {xdn_src_2 nfet_01v8 4 1 VSS NCODE DN_S}
         {xdn_src_3 nfet_01v8 4 1 DN_S NCODE VSS}
         {xdn_src_4 nfet_01v8 4 1 VSS NCODE DN_S}
-        {gap 15.15}
-        {tap VSS}
         {xdn_dump_4 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
         {xdn_sw_4 nfet_01v8 0.42 0.15 DN_S DN_SW VCTRL}
         {xdn_dump_3 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
@@ -413,21 +412,21 @@ proc draw_cp {} {
         {ICP0 18.245 lower_n top}
         {NREF 20.05 lower_n lower_p}
         {G_M 22.6 lower_n lower_p}
-        {NCODE 23.595 lower_n upper_n}
         {F_M 25.205 lower_n lower_p}
         {AMN_X 26.145 lower_n lower_p}
+        {NCODE 28.25 lower_n upper_n}
         {DUMP 29.395 16.0 upper_p}
         {AMN_D 31.3 lower_n lower_p}
         {VSS 32.6 1.2 top}
         {VCTRL 33.8 lower_n top}
+        {AMP_D 34.87 lower_n lower_p}
         {VB 36.6 lower_n upper_p}
         {REP 40 6.2 lower_p}
         {DN_DUMP_B 41.295 upper_n upper_p}
         {AMP_X 44.945 lower_n lower_p}
         {VSS 45.96 1.2 lower_p}
         {DN_SW 47.445 upper_n upper_p}
-        {DN_LATE 53.595 upper_n upper_p}
-        {AMP_D 54.9 lower_n lower_p}
+        {DN_LATE 54.755 upper_n upper_p}
         {DN_SW_B 57.695 upper_n upper_p}
         {EN 59.745 upper_n top}
         {VDD $load_x 2.9 top}
@@ -450,10 +449,10 @@ proc draw_cp {} {
         {UP EN DN}
         VSS
         {UP_NAND VDD}
-        {UP_MID UP_SW_B DUMP DN_LATE DN_SW_B}
-        {UP_SW VCTRL DN_MID}
-        DN_S
-        {NCODE DN_DUMP_B}
+        {UP_MID UP_SW_B DN_S DN_LATE DN_SW_B}
+        {UP_SW NCODE DN_DUMP_B DN_MID}
+        DUMP
+        VCTRL
         DN_SW
     }
     cp_tracks lower_p p $base_c {
@@ -462,9 +461,9 @@ proc draw_cp {} {
         {NREF DUMP}
         F_TAIL
         TAIL
-        {NCODE F_M}
-        {G_M AMN_X AMN_D VSS}
-        AMP_D
+        {NCODE AMP_D}
+        {G_M F_M}
+        {AMN_X AMN_D VSS}
         REP
         VCTRL
         REP_S
@@ -474,11 +473,12 @@ proc draw_cp {} {
         VSS
         NREF
         {PCODE G_M VB LIM}
-        {LEG2 LEG1 LEG0 NCODE AMP_X NTAIL AMP_D}
+        {LEG2 LEG1 LEG0 NCODE AMP_X NTAIL}
         {ICP2 ICP1 ICP0 F_M AMN_D}
         AMN_X
         {DUMP VCTRL}
         {G_TAIL REP}
+        AMP_D
         REP_N
         VDD
     }
