@@ -312,13 +312,13 @@ proc draw_cp {} {
         {xdn_src_3 nfet_01v8 4 1 DN_S NCODE VSS}
         {xdn_src_4 nfet_01v8 4 1 VSS NCODE DN_S}
         {xdn_dump_4 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
-        {xdn_sw_4 nfet_01v8 0.42 0.15 DN_S DN_SW VCTRL}
+        {xdn_sw_4 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
         {xdn_dump_3 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
-        {xdn_sw_3 nfet_01v8 0.42 0.15 DN_S DN_SW VCTRL}
+        {xdn_sw_3 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
         {xdn_dump_2 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
-        {xdn_sw_2 nfet_01v8 0.42 0.15 DN_S DN_SW VCTRL}
+        {xdn_sw_2 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
         {xdn_dump_1 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
-        {xdn_sw_1 nfet_01v8 0.42 0.15 DN_S DN_SW VCTRL}
+        {xdn_sw_1 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
         {xdn_late2_n nfet_01v8 1.26 0.15 DN_DUMP_B DN_LATE VSS}
         {xdn_late1_n nfet_01v8 0.42 0.15 DN_LATE DN_SW_B VSS}
         {xdn_inv_n nfet_01v8 1.26 0.15 DN_SW DN_SW_B VSS}
@@ -434,12 +434,13 @@ proc draw_cp {} {
     }]
 
     # TRACKS, counted from each row
+    # VCTRL runs between quiet nets, away from the switch drive.
     cp_tracks upper_p p $base_a {
         {UP EN DN}
-        VDD
         {UP_NAND VSS DN_DUMP_B DN_LATE DN_SW_B}
         {UP_SW_B VB DN_SW}
         UP_SW
+        VDD
         VCTRL
         UP_S
         DUMP
@@ -447,13 +448,13 @@ proc draw_cp {} {
     }
     cp_tracks upper_n n $base_b {
         {UP EN DN}
-        VSS
+        DN_SW
         {UP_NAND VDD}
         {UP_MID UP_SW_B DN_S DN_LATE DN_SW_B}
         {UP_SW NCODE DN_DUMP_B DN_MID}
-        DUMP
+        VSS
         VCTRL
-        DN_SW
+        DUMP
     }
     cp_tracks lower_p p $base_c {
         VDD
