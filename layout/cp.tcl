@@ -517,12 +517,12 @@ proc draw_cp {} {
     # GUARD RING
     # A substrate ring at VSS runs round the whole pump, tied to the VSS strap at the bottom and
     # to the VSS pin at the top.
-    cp_ring -0.8 -0.8 [expr {$right + 0.8}] [expr {$cp_top + 0.8}]
-    cp_rect m4 32.45 -0.6 32.75 1.2
-    cp_via3 32.6 -0.6
-    cp_via2 32.6 -0.6
-    cp_via1 32.6 -0.6
-    cp_rect m3 32.2 -0.77 33.0 -0.43
-    cp_via1 32.6 [expr {$cp_top + 0.6}]
+    cp_ring -1.0 -1.0 [expr {$right + 1.0}] [expr {$cp_top + 1.0}]
+    cp_rect m4 32.45 -0.8 32.75 1.2
+    cp_via3 32.6 -0.8
+    cp_via2 32.6 -0.8
+    cp_via1 32.6 -0.8
+    cp_rect m3 32.2 -0.97 33.0 -0.63
+    cp_via1 32.6 [expr {$cp_top + 0.8}]
     units {*}$old_units
 }
