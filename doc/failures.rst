@@ -322,6 +322,13 @@ checked alone through a scratch analog configuration).
 - Via pads taller than their 0.3 um track left metal 3 notches (m3.2). Tracks are 0.34 um, so the
   pads lie inside them, and a track of a single pin and strap is drawn 0.8 um long for the metal 3
   minimum area.
+- The first full extraction coupled 3.6 fF of DN_SW and 2.3 fF of UP_SW into VCTRL, several times
+  the switches' own overlap: the DN switches' gate vias stood beside their VCTRL drains and the
+  switch-drive tracks ran next to VCTRL's. The DN switches are turned so their gates sit beside
+  DN_S, and VCTRL's tracks lie between quiet nets (VDD, VSS, DUMP, UP_S): 0.31 and 0.70 fF now.
+  The extraction also gives UP_S 31 fF and DN_S 20 fF of wiring against the 1 fF estimates. The
+  ``pump`` deck at tt on a scratch copy whose ``cp`` is Magic's extracted netlist gave 1.169%
+  mismatch cold and 1.713% hot, against 1.167% and 1.708% on the schematic.
 
 Output gate, buffer, edge-spacing detector and comparator
 ---------------------------------------------------------
