@@ -220,12 +220,16 @@ proc cp_top_port {net x top edge} {
     cp_label $net [expr {$x - 0.14}] [expr {$edge - 0.3}] [expr {$x + 0.14}] $edge
 }
 
-# Substrate ring, its contacts in four strips that stop short of the corners
+# Substrate ring, its contacts in four strips that stop short of the corners, its metal 1 whole
 proc cp_ring {x1 y1 x2 y2} {
     cp_rect psubdiff $x1 $y1 $x2 [expr {$y1 + 0.4}]
     cp_rect psubdiff $x1 [expr {$y2 - 0.4}] $x2 $y2
     cp_rect psubdiff $x1 $y1 [expr {$x1 + 0.4}] $y2
     cp_rect psubdiff [expr {$x2 - 0.4}] $y1 $x2 $y2
+    cp_rect m1 [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y1 + 0.315}]
+    cp_rect m1 [expr {$x1 + 0.085}] [expr {$y2 - 0.315}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
+    cp_rect m1 [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x1 + 0.315}] [expr {$y2 - 0.085}]
+    cp_rect m1 [expr {$x2 - 0.315}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
     foreach {left bottom right top} [list \
             [expr {$x1 + 0.6}] [expr {$y1 + 0.115}] [expr {$x2 - 0.6}] [expr {$y1 + 0.285}] \
             [expr {$x1 + 0.6}] [expr {$y2 - 0.285}] [expr {$x2 - 0.6}] [expr {$y2 - 0.115}] \
