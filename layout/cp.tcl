@@ -220,25 +220,29 @@ proc cp_top_port {net x top edge} {
     cp_label $net [expr {$x - 0.14}] [expr {$edge - 0.3}] [expr {$x + 0.14}] $edge
 }
 
-# Substrate ring, its contacts in four strips that stop short of the corners
+# Substrate ring, its contacts in four strips that stop short of the corners, its metal 1 whole
 proc cp_ring {x1 y1 x2 y2} {
     cp_rect psubdiff $x1 $y1 $x2 [expr {$y1 + 0.4}]
     cp_rect psubdiff $x1 [expr {$y2 - 0.4}] $x2 $y2
     cp_rect psubdiff $x1 $y1 [expr {$x1 + 0.4}] $y2
     cp_rect psubdiff [expr {$x2 - 0.4}] $y1 $x2 $y2
-    foreach {a b c d} [list \
+    cp_rect m1 [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y1 + 0.315}]
+    cp_rect m1 [expr {$x1 + 0.085}] [expr {$y2 - 0.315}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
+    cp_rect m1 [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x1 + 0.315}] [expr {$y2 - 0.085}]
+    cp_rect m1 [expr {$x2 - 0.315}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
+    foreach {left bottom right top} [list \
             [expr {$x1 + 0.6}] [expr {$y1 + 0.115}] [expr {$x2 - 0.6}] [expr {$y1 + 0.285}] \
             [expr {$x1 + 0.6}] [expr {$y2 - 0.285}] [expr {$x2 - 0.6}] [expr {$y2 - 0.115}] \
             [expr {$x1 + 0.115}] [expr {$y1 + 0.6}] [expr {$x1 + 0.285}] [expr {$y2 - 0.6}] \
             [expr {$x2 - 0.285}] [expr {$y1 + 0.6}] [expr {$x2 - 0.115}] [expr {$y2 - 0.6}]] {
-        cp_rect psubdiffcont $a $b $c $d
-        if {$c - $a > $d - $b} {
-            cp_rect li [expr {$a - 0.1}] $b [expr {$c + 0.1}] $d
+        cp_rect psubdiffcont $left $bottom $right $top
+        if {$right - $left > $top - $bottom} {
+            cp_rect li [expr {$left - 0.1}] $bottom [expr {$right + 0.1}] $top
         } else {
-            cp_rect li $a [expr {$b - 0.1}] $c [expr {$d + 0.1}]
+            cp_rect li $left [expr {$bottom - 0.1}] $right [expr {$top + 0.1}]
         }
-        cp_rect mcon $a $b $c $d
-        cp_rect m1 [expr {$a - 0.06}] [expr {$b - 0.03}] [expr {$c + 0.06}] [expr {$d + 0.03}]
+        cp_rect mcon $left $bottom $right $top
+        cp_rect m1 [expr {$left - 0.06}] [expr {$bottom - 0.03}] [expr {$right + 0.06}] [expr {$top + 0.03}]
     }
 }
 
@@ -253,13 +257,15 @@ proc draw_cp {} {
     array unset cp_pins
     array unset cp_track
     load cp
+    set old_units [units]
     units internal
 
     # FLOORPLAN, from the bottom
     # The reservoir and replica capacitors and the load resistor sit at the bottom, away from
     # the detector cells. Above them the bias row pair (NMOS row D, PMOS row C) shares the lower
     # channel, and the switch row pair (NMOS row B, PMOS row A) the upper one. The UP path lies
-    # on the left, next to the UP cell, and the DN path on the right, next to the DN cell.
+    # on the left, next to the UP cell, and the DN path on the right, next to the DN cell: the
+    # drive gates at the two ends of rows A and B, the switches inward of them, mirrored.
     set base_d 41.7
     set base_c 58.6
     set base_b 82.95
@@ -287,40 +293,41 @@ proc draw_cp {} {
         {xup_src_2 pfet_01v8 9.6 1 VDD PCODE UP_S}
         {xup_src_3 pfet_01v8 9.6 1 UP_S PCODE VDD}
         {xup_src_4 pfet_01v8 9.6 1 VDD PCODE UP_S}
-        {gap 1.7}
+        {gap 13.75}
         {tap VDD}
-        {xdn_nand_pa pfet_01v8 2.52 0.15 VDD DN DN_SW_B}
-        {xdn_nand_pb pfet_01v8 2.52 0.15 DN_SW_B EN VDD}
-        {xdn_inv_p pfet_01v8 2.52 0.15 VDD DN_SW_B DN_SW}
-        {xdn_late1_p pfet_01v8 0.84 0.15 VDD DN_SW_B DN_LATE}
-        {xdn_late2_p pfet_01v8 2.52 0.15 VDD DN_LATE DN_DUMP_B}
+        {xdn_late2_p pfet_01v8 2.52 0.15 DN_DUMP_B DN_LATE VDD}
+        {xdn_late1_p pfet_01v8 0.84 0.15 DN_LATE DN_SW_B VDD}
+        {xdn_inv_p pfet_01v8 2.52 0.15 DN_SW DN_SW_B VDD}
+        {xdn_nand_pb pfet_01v8 2.52 0.15 VDD EN DN_SW_B}
+        {xdn_nand_pa pfet_01v8 2.52 0.15 DN_SW_B DN VDD}
     }]
 
-    # ROW B, NMOS: UP drive, the DN sinks and switches, DN drive
+    # ROW B, NMOS: UP drive, the DN sinks, the DN switches and drive
     set row_b [cp_row upper_n n 1.0 $base_b {
         {tap VSS}
         {xup_nand_na nfet_01v8 2.52 0.15 UP_NAND UP UP_MID}
         {xup_nand_nb nfet_01v8 2.52 0.15 UP_MID EN VSS}
         {xup_pass_n nfet_01v8 1.26 0.15 UP_NAND VDD UP_SW_B}
         {xup_inv_n nfet_01v8 1.26 0.15 VSS UP_SW_B UP_SW}
+        {gap 15.15}
         {tap VSS}
         {xdn_src_1 nfet_01v8 4 1 DN_S NCODE VSS}
         {xdn_src_2 nfet_01v8 4 1 VSS NCODE DN_S}
         {xdn_src_3 nfet_01v8 4 1 DN_S NCODE VSS}
         {xdn_src_4 nfet_01v8 4 1 VSS NCODE DN_S}
-        {xdn_sw_1 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_dump_1 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
-        {xdn_sw_2 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_dump_2 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
-        {xdn_sw_3 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_dump_3 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
+        {xdn_dump_4 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
         {xdn_sw_4 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_dump_4 nfet_01v8 0.42 0.15 DN_S DN_DUMP_B DUMP}
-        {xdn_nand_na nfet_01v8 2.52 0.15 DN_SW_B DN DN_MID}
-        {xdn_nand_nb nfet_01v8 2.52 0.15 DN_MID EN VSS}
-        {xdn_inv_n nfet_01v8 1.26 0.15 VSS DN_SW_B DN_SW}
-        {xdn_late1_n nfet_01v8 0.42 0.15 VSS DN_SW_B DN_LATE}
-        {xdn_late2_n nfet_01v8 1.26 0.15 VSS DN_LATE DN_DUMP_B}
+        {xdn_dump_3 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
+        {xdn_sw_3 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
+        {xdn_dump_2 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
+        {xdn_sw_2 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
+        {xdn_dump_1 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
+        {xdn_sw_1 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
+        {xdn_late2_n nfet_01v8 1.26 0.15 DN_DUMP_B DN_LATE VSS}
+        {xdn_late1_n nfet_01v8 0.42 0.15 DN_LATE DN_SW_B VSS}
+        {xdn_inv_n nfet_01v8 1.26 0.15 DN_SW DN_SW_B VSS}
+        {xdn_nand_nb nfet_01v8 2.52 0.15 VSS EN DN_MID}
+        {xdn_nand_na nfet_01v8 2.52 0.15 DN_MID DN DN_SW_B}
     }]
 
     # ROW C, PMOS: references, follower loads, the replica source in its own well at VB, the
@@ -409,59 +416,61 @@ proc draw_cp {} {
         {ICP0 18.245 lower_n top}
         {NREF 20.05 lower_n lower_p}
         {G_M 22.6 lower_n lower_p}
-        {NCODE 23.595 lower_n upper_n}
+        {F_M 25.205 lower_n lower_p}
         {AMN_X 26.145 lower_n lower_p}
-        {DUMP 28.045 16.0 upper_p}
-        {VCTRL 29.655 lower_n top}
+        {NCODE 28.25 lower_n upper_n}
+        {DUMP 29.395 16.0 upper_p}
         {AMN_D 31.3 lower_n lower_p}
         {VSS 32.6 1.2 top}
-        {DN_SW 34.645 upper_n upper_p}
+        {VCTRL 33.8 lower_n top}
+        {AMP_D 34.87 lower_n lower_p}
         {VB 36.6 lower_n upper_p}
         {REP 40 6.2 lower_p}
-        {F_M 41.305 lower_n lower_p}
-        {DN_SW_B 42.705 upper_n upper_p}
-        {EN 43.595 upper_n top}
+        {DN_DUMP_B 41.295 upper_n upper_p}
         {AMP_X 44.945 lower_n lower_p}
         {VSS 45.96 1.2 lower_p}
-        {DN_LATE 46.945 upper_n upper_p}
-        {DN_DUMP_B 49.295 upper_n upper_p}
-        {AMP_D 54.9 lower_n lower_p}
+        {DN_SW 47.445 upper_n upper_p}
+        {DN_LATE 54.755 upper_n upper_p}
+        {DN_SW_B 57.695 upper_n upper_p}
+        {EN 59.745 upper_n top}
         {VDD $load_x 2.9 top}
         {DN $right_x upper_n upper_p}
     }]
 
     # TRACKS, counted from each row
+    # VCTRL runs between quiet nets, away from the switch drive.
     cp_tracks upper_p p $base_a {
-        {UP EN DN_LATE}
+        {UP EN DN}
+        {UP_NAND VSS DN_DUMP_B DN_LATE DN_SW_B}
+        {UP_SW_B VB DN_SW}
+        UP_SW
         VDD
-        {UP_NAND VSS DN_SW DN_DUMP_B}
-        {UP_SW_B VB DN_SW_B}
-        {UP_SW DN}
         VCTRL
         UP_S
         DUMP
         PCODE
     }
     cp_tracks upper_n n $base_b {
-        {UP EN DN_LATE}
-        VSS
+        {UP EN DN}
+        DN_SW
         {UP_NAND VDD}
-        {UP_MID UP_SW_B VCTRL DN_SW_B}
-        {UP_SW DN_SW}
-        {DN_S DN_MID}
-        {NCODE DN_DUMP_B}
-        {DUMP DN}
+        {UP_MID UP_SW_B DN_S DN_LATE DN_SW_B}
+        {UP_SW NCODE DN_DUMP_B DN_MID}
+        VSS
+        VCTRL
+        DUMP
     }
     cp_tracks lower_p p $base_c {
         VDD
-        {IBIAS PCODE F_M AMP_X}
+        {IBIAS PCODE AMP_X}
         {NREF DUMP}
         F_TAIL
         TAIL
-        {NCODE AMN_X AMN_D VSS}
-        {G_M VCTRL}
-        AMP_D
+        {NCODE AMP_D}
+        {G_M F_M}
+        {AMN_X AMN_D VSS}
         REP
+        VCTRL
         REP_S
         VB
     }
@@ -469,15 +478,16 @@ proc draw_cp {} {
         VSS
         NREF
         {PCODE G_M VB LIM}
-        {LEG2 LEG1 ICP1 LEG0 NCODE AMP_X NTAIL AMP_D}
-        {ICP2 ICP0 F_M}
+        {LEG2 LEG1 LEG0 NCODE AMP_X NTAIL}
+        {ICP2 ICP1 ICP0 F_M AMN_D}
         AMN_X
-        {DUMP REP}
-        VCTRL
-        AMN_D
-        {G_TAIL REP_N}
+        {DUMP VCTRL}
+        {G_TAIL REP}
+        AMP_D
+        REP_N
         VDD
     }
+
     foreach channel {upper_p upper_n lower_p lower_n} {
         cp_channel $channel
     }
@@ -494,7 +504,8 @@ proc draw_cp {} {
 
     # PORTS
     # UP enters on the left edge and DN on the right, each on metal 2 at its upper track.
-    # The others, VDD and VSS included, are metal 2 pins on the top edge.
+    # The others, VDD and VSS included, are metal 2 pins on the top edge; the guard ring's
+    # metal 1 all round the cell is VSS as well.
     set y $cp_track(upper_p,UP)
     cp_via2 0.35 $y
     cp_rect m2 -1.0 [expr {$y - 0.14}] 0.49 [expr {$y + 0.14}]
@@ -503,20 +514,19 @@ proc draw_cp {} {
     cp_via2 $right_x $y
     cp_rect m2 [expr {$right_x - 0.14}] [expr {$y - 0.14}] [expr {$right + 1.0}] [expr {$y + 0.14}]
     cp_label DN [expr {$right + 0.72}] [expr {$y - 0.14}] [expr {$right + 1.0}] [expr {$y + 0.14}]
-    foreach {net x} [list IBIAS 5.2 ICP2 8.345 ICP1 16.195 ICP0 18.245 VCTRL 29.655 VSS 32.6 EN 43.595 VDD $load_x] {
+    foreach {net x} [list IBIAS 5.2 ICP2 8.345 ICP1 16.195 ICP0 18.245 VSS 32.6 VCTRL 33.8 EN 59.745 VDD $load_x] {
         cp_top_port $net $x $cp_top [expr {$cp_top + 1.0}]
     }
 
     # GUARD RING
     # A substrate ring at VSS runs round the whole pump, tied to the VSS strap at the bottom and
     # to the VSS pin at the top.
-    cp_ring -0.8 -0.8 [expr {$right + 0.8}] [expr {$cp_top + 0.8}]
-    cp_rect m4 32.45 -0.6 32.75 1.2
-    cp_via3 32.6 -0.6
-    cp_via2 32.6 -0.6
-    cp_via1 32.6 -0.6
-    cp_rect m3 32.2 -0.77 33.0 -0.43
-    cp_via1 32.6 [expr {$cp_top + 0.6}]
-    select top cell
-    puts "ROWS $row_a $row_b $row_c $row_d"
+    cp_ring -1.0 -1.0 [expr {$right + 1.0}] [expr {$cp_top + 1.0}]
+    cp_rect m4 32.45 -0.8 32.75 1.2
+    cp_via3 32.6 -0.8
+    cp_via2 32.6 -0.8
+    cp_via1 32.6 -0.8
+    cp_rect m3 32.2 -0.97 33.0 -0.63
+    cp_via1 32.6 [expr {$cp_top + 0.8}]
+    units {*}$old_units
 }
