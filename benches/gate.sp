@@ -125,6 +125,8 @@ let not_restarted = 0
 let phase = 0
 let phase_runts = 0
 let phase_high = 0
+let phase_entering = 0
+let nominal_low = 1
 
 * BAND
 * A binary search for the highest band at or under 625 MHz, then the nearer of it and the next.
@@ -198,7 +200,7 @@ let step = period / 50
 * restarted ring already runs as it does at 300 ns, to keep the bench short.
 let start = 0.3n
 let settle = ceil(12n / period) * period
-echo "phase runts gated_high_mv" > gate_phases.txt
+echo "phase runts_entering runts_leaving gated_high_mv" > gate_phases.txt
 while phase lt 8
   let offset = phase * period / 8
   let wait = ceil(20n / period) * period
@@ -234,7 +236,9 @@ while phase lt 8
   let gated_from = floor((request + 2 * period + 1n) / sample)
   let gated_to = floor(open / sample)
   let reopened = floor((open + 2 * period) / sample)
+  let asleep = floor(sleep / sample)
   let phase_runts = 0
+  let phase_entering = 0
   let phase_high = 0
   foreach output ck_i ck_q ck_ib ck_qb
     let wave = v($output)
@@ -244,6 +248,9 @@ while phase lt 8
     let high_part = above_half[$&count_from, $&nominal_to]
     let nominal = mean(high_part) * length(high_part) * sample / 4
     let wide = floor(0.9 * nominal / sample)
+    if nominal lt nominal_low
+      let nominal_low = nominal
+    end
     let ahead = last - wide
 
     * crossings between sample i and i + 1, and their running counts
@@ -267,6 +274,9 @@ while phase lt 8
     let pulse_starts = rise_low * inside
     let runts = floor(mean(pulse_starts) * length(pulse_starts) - mean(whole) * length(whole) + 0.5)
     let phase_runts = phase_runts + runts
+    let entering = pulse_starts * (index lt asleep)
+    let entered = whole * (index[0, $&ahead] lt asleep)
+    let phase_entering = phase_entering + floor(mean(entering) * length(entering) - mean(entered) * length(entered) + 0.5)
 
     let level = vecmax(wave[$&gated_from, $&gated_to])
     if level gt phase_high
@@ -282,17 +292,20 @@ while phase lt 8
     let gated_high = phase_high
   end
   let phase_high_mv = phase_high * 1e3
-  echo "$&phase $&phase_runts $&phase_high_mv" >> gate_phases.txt
+  let phase_leaving = phase_runts - phase_entering
+  echo "$&phase $&phase_entering $&phase_leaving $&phase_high_mv" >> gate_phases.txt
   destroy all
   let phase = phase + 1
 end
 let gated_high_mv = gated_high * 1e3
+let nominal_high_ps = nominal_low * 1e12
 
 echo "band = $&band"
 echo "frequency_mhz = $&frequency_mhz"
 echo "runt_pulses = $&runt_pulses"
 echo "gated_high_mv = $&gated_high_mv"
 echo "outputs_not_restarted = $&not_restarted"
+echo "nominal_high_ps = $&nominal_high_ps"
 shell cat gate_phases.txt
 .endc
 .end
