@@ -1,4 +1,4 @@
-* gate: standby entered and left at eight phases of the request, ring, gates, buffers and qed
+* gate: standby entered and left at eight phases of the request, with the ring, gates, buffers and qed's input stage
 
 .include $ROOT/circuits/clkbuf.spice
 

@@ -56,7 +56,7 @@ First review (R1 to R10)
      - C1 holds VCTRL through standby; PRESET shorts R on leaving it; the gates open on a 300 ns
        timer.
      - ``relock`` at tt, ss, ff after a 100 us standby (model).
-     - Built. ``relock`` met at tt, ss and ff in the model (100 us standby, 32 restart phases, 500 to 800 MHz).
+     - Built. ``relock`` met at tt, ss and ff in the model (100 us standby, 32 restart phases, 500 to 800 MHz). The gates open 300 ns after STBY falls with whole first pulses at tt, ss, ff, sf and fs (schematic, ``gate`` bench).
    * - R6
      - Loss of reference also set loss of lock and restarted the band search.
      - high
@@ -589,3 +589,35 @@ Findings raised while repairing the corners
        flip-flop) and places copies.
      - The layout's LVS against this schematic.
      - Decided; no schematic change.
+
+Findings raised while building the gate bench
+---------------------------------------------
+
+The ``gate`` bench runs the ring, the four output gates and trimmed buffers with their 100 fF
+loads and qed's input stage, and enters and leaves standby at eight phases of the request in the
+sequencer's order: STBY two control cycles after GATE_EN falls, 20 ns of standby, and GATE_EN
+back 300 ns after STBY falls at the first phase and about 20 ns after it at the other seven.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - G1
+     - The gate takes EN only while its own clock is low, and STBY stops the ring with P180 and
+       P270 high. With STBY 0.3 ns after GATE_EN (a copy of the gate bench at tt) CK_IB or CK_QB
+       stayed at 1.85 V through standby at 6 of 8 request phases. Clearing ENABLE and the
+       logic's reset drop GATE_EN and raise STBY on the same clock edge.
+     - medium
+     - Standby: none needed, since the sequencer raises STBY 40 ns after GATE_EN, at least eight
+       ring periods in any band. ENABLE and reset: not yet chosen (clearing ENABLE through the
+       standby path's two cycles; the reset cannot be ordered).
+     - ``standby_no_runt`` and ``standby_low`` (``gate`` bench) at tt, ss, ff, sf and fs; a
+       logic check of the GATE_EN to STBY spacing on every path that stops the ring.
+     - Standby met at every corner (0 runts, at most 0.02 mV while gated, schematic, ``gate``
+       bench). ENABLE and reset open, listed.

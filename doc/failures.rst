@@ -326,6 +326,16 @@ Output gate, buffer, edge-spacing detector and comparator
   the hysteresis.
 - The qedcmp deck used ``sgn``, which ngspice lacks, and read the last decision after the stop
   time.
+- Standby could hold CK_IB and CK_QB high. The gate takes EN only while its own clock is low,
+  and STBY stops the ring with P180 and P270 high, so a gate that saw no low phase between
+  GATE_EN falling and STBY rising kept its output high until the ring restarted. With STBY
+  0.3 ns after GATE_EN (a copy of the gate bench at tt) an output stayed at 1.85 V through
+  standby at 6 of the 8 request phases. The sequencer raises STBY two control cycles (40 ns)
+  after GATE_EN, at least eight ring periods in any band, and the gate bench then finds no runt
+  and no output above 0.02 mV while gated at tt, ss, ff, sf and fs. The gate is kept. The logic
+  must drop GATE_EN at least a ring period and the gate's delay before STBY rises on every path
+  that stops the ring; clearing ENABLE and the logic's reset drop GATE_EN and raise STBY on the
+  same edge, and are listed.
 
 Closed loop
 -----------
@@ -501,3 +511,14 @@ Benches
   in the analyses that follow it: the pfdcp deck's 1 ps sweep at tt gave other charges with it
   than with ``bypass=0`` (up to 0.16 fC, a copy of the CI run's deck), and it cannot change a
   transient that is resumed.
+- ``option interp`` gave the gate bench's probe runs output values of up to 180 V in magnitude
+  and ring crossings 0.25 ns apart (tt, 30 ns), where the same run without it stayed within the
+  rails at 515 MHz. The gate deck keeps ngspice's own steps and linearizes the four outputs onto
+  a 5 ps grid before counting pulses.
+- With the whole qed on the outputs the gate bench took 41 s of analysis for 30 ns of ring at tt
+  against 10 s with qed's input stage alone, because qed's flip-flops and XNOR cells are about
+  three quarters of the bench's transistors. The bench carries qed's first inverters and the
+  inverters behind them, and leaves out the flip-flops, which are held in reset outside the trim.
+  Eight whole standby sequences with the sequencer's 300 ns wait would still take about 17
+  minutes a corner, so the bench waits 300 ns at the first request phase and about 20 ns at the
+  other seven, where the restarted ring already runs as it does at 300 ns.
