@@ -619,5 +619,5 @@ back 300 ns after STBY falls at the first phase and about 20 ns after it at the 
        standby path's two cycles; the reset cannot be ordered).
      - ``standby_no_runt`` and ``standby_low`` (``gate`` bench) at tt, ss, ff, sf and fs; a
        logic check of the GATE_EN to STBY spacing on every path that stops the ring.
-     - Standby met at every corner (0 runts, at most 0.02 mV while gated, schematic, ``gate``
-       bench). ENABLE and reset open, listed.
+     - Standby met at every corner: 0 runts, at most 0.089 mV while gated (fs), schematic,
+       ``gate`` bench. ENABLE and reset open, listed.

@@ -332,7 +332,7 @@ Output gate, buffer, edge-spacing detector and comparator
   0.3 ns after GATE_EN (a copy of the gate bench at tt) an output stayed at 1.85 V through
   standby at 6 of the 8 request phases. The sequencer raises STBY two control cycles (40 ns)
   after GATE_EN, at least eight ring periods in any band, and the gate bench then finds no runt
-  and no output above 0.02 mV while gated at tt, ss, ff, sf and fs. The gate is kept. The logic
+  and no output above 0.09 mV while gated at tt, ss, ff, sf and fs. The gate is kept. The logic
   must drop GATE_EN at least a ring period and the gate's delay before STBY rises on every path
   that stops the ring; clearing ENABLE and the logic's reset drop GATE_EN and raise STBY on the
   same edge, and are listed.
