@@ -620,4 +620,7 @@ back 300 ns after STBY falls at the first phase and about 20 ns after it at the 
      - ``standby_no_runt`` and ``standby_low`` (``gate`` bench) at tt, ss, ff, sf and fs; a
        logic check of the GATE_EN to STBY spacing on every path that stops the ring.
      - Standby met at every corner: 0 runts, at most 0.089 mV while gated (fs), schematic,
-       ``gate`` bench. ENABLE and reset open, listed.
+       ``gate`` bench. Also met at ss, -40 C and ff, 125 C, 1.71 V (0 runts, at most 0.24 mV),
+       and at 32 request phases at tt (a copy of the deck with the 20 ns wait at every phase).
+       A copy with EN wired past the gate's latches gave 24 runts at tt, 3 at each phase, so the
+       count sees cut pulses. ENABLE and reset open, listed.
