@@ -102,6 +102,9 @@ Known limits of this release
   to 55 at ss, -40 C, model), because one entry serves eight bands.
 - The pump reference settles 0.99 us after a 1 us supply ramp at ss, -40 C, just inside the
   sequencer's 1 us bias wait.
+- Resetting the logic raises STBY and drops GATE_EN at once, so CK_IB and CK_QB can stay high
+  until the ring runs again. Entering standby or clearing ENABLE closes the gates first and
+  stops the ring 40 ns later, which leaves all four outputs low (``gate`` bench, schematic).
 - Band 63 at VPRESET is 821 MHz at ss, 0.6% above the 816 MHz that keeps the band search off its
   top code at 800 MHz.
 - The ring's switched-off band capacitors keep the charge of the start-up on their floating

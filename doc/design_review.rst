@@ -619,12 +619,15 @@ back 300 ns after STBY falls at the first phase and about 20 ns after it at the 
        logic's reset drop GATE_EN and raise STBY on the same clock edge.
      - medium
      - Standby: none needed, since the sequencer raises STBY 40 ns after GATE_EN, at least eight
-       ring periods in any band. ENABLE and reset: not yet chosen (clearing ENABLE through the
-       standby path's two cycles; the reset cannot be ordered).
+       ring periods in any band. Clearing ENABLE now closes the gates first and raises STBY two
+       control cycles (40 ns) later, as standby entry does. The asynchronous reset cannot be
+       ordered: CK_IB and CK_QB may stay high from a reset until the ring runs again, which the
+       datasheet states.
      - ``standby_no_runt`` and ``standby_low`` (``gate`` bench) at tt, ss, ff, sf and fs; a
        logic check of the GATE_EN to STBY spacing on every path that stops the ring.
      - Standby met at every corner: 0 runts, at most 0.089 mV while gated (fs), schematic,
        ``gate`` bench. Also met at ss, -40 C and ff, 125 C, 1.71 V (0 runts, at most 0.24 mV),
        and at 32 request phases at tt (a copy of the deck with the 20 ns wait at every phase).
        A copy with EN wired past the gate's latches gave 24 runts at tt, 3 at each phase, so the
-       count sees cut pulses. ENABLE and reset open, listed.
+       count sees cut pulses. ENABLE: the sequence bench's disable case sees STBY 40 ns after
+       the gates (Icarus; the same case fails on the earlier logic). Reset: stated, not changed.

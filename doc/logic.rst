@@ -62,8 +62,8 @@ address (15) changes nothing, and unused addresses and bits read 0.
    * - 0
      - CTRL
      - 0
-     - ENABLE: the start-up sequence runs from reset once it is set; cleared, everything but the
-       registers returns to its reset state
+     - ENABLE: the start-up sequence runs from reset once it is set; cleared, the gates close
+       first and two cycles later everything but the registers returns to its reset state
      - 0
      - read, write
    * -

@@ -172,7 +172,19 @@ module ctrl_sequencer (
         if (!reset_n) begin
             clear_sequence();
         end else if (!enable) begin
-            clear_sequence();
+            // DISABLE, gates first
+            // The ring stops with some phases high, and a gate takes its enable only while its
+            // own clock is low, so the gates close as on standby entry before STBY stops it.
+            if (gate_en) begin
+                gate_en <= 1'b0;
+                ready   <= 1'b0;
+                timer   <= STANDBY_CLOSE_CYCLES - 6'd1;
+                state   <= STANDBY_CLOSE;
+            end else if (state == STANDBY_CLOSE && timer != 6'd0) begin
+                timer <= timer - 6'd1;
+            end else begin
+                clear_sequence();
+            end
         end else begin
             window_restart <= 1'b0;
             search_start   <= 1'b0;

@@ -364,6 +364,26 @@ module sequence_tb;
         `WAIT_FOR(lock, 200000)
         check(came && band == 63 && !band_fail, "end band in tuning range: LOCK, BAND_FAIL clear");
 
+        // ENABLE CLEARED WITH THE GATES OPEN
+        `WAIT_FOR(ready, 50000)
+        came = 1'b0;
+        fork
+            begin
+                write_register(4'd0, 16'h0000);
+                @(negedge gate_en);
+                gate_time = $realtime;
+                @(posedge stby);
+                came = 1'b1;
+                check($realtime - gate_time > 39.0,
+                      $sformatf("disable: STBY %0.0f ns after the gates", $realtime - gate_time));
+            end
+            begin
+                #2000;
+            end
+        join_any
+        disable fork;
+        check(came, "disable: gates closed and STBY raised within 2 us");
+
         report();
     end
 
