@@ -1,0 +1,532 @@
+# Draws pfd_cp: gate tiles from the kit's device generators, rows of tiles wired by met2 stubs
+# and met3 tracks, met4 spines between rows, and the pump from layout/cp.tcl.
+# Run by `make layout`; writes build/gds/pfd_cp.gds.
+
+set script_dir [file dirname [file normalize [info script]]]
+set out_dir [file join [file dirname $script_dir] build gds]
+file mkdir $out_dir
+scalegrid 1 2
+snap internal
+
+# ROW GEOMETRY, um from the foot of a row
+set vss_rail {0 0.48}
+set vdd_rail {8.06 8.54}
+set ntop 3.42                       ;# top of every NMOS diffusion
+set pbottom 4.4                     ;# foot of every PMOS diffusion
+set gate_y 3.91                     ;# gate contacts between the two halves
+set well_foot 3.95
+set well_top 8.65
+set band_foot 0.5                   ;# first track over a tile row
+set pitch 0.65                      ;# met3 track pitch
+set channel_gap 0.7                 ;# row top to the first channel track
+
+# PAINTING
+proc q {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.17}] [expr {$x + 0.165}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.17}] [expr {$x + 0.19}] [expr {$y + 0.17}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Rail to met4: a full via stack on a met1 rail.
+proc stack {x y} {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
+proc port_label {name layer x y} {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+    label $name n $layer
+    port make
+}
+
+# DEVICES
+# The generator centres a device on its gate; a PMOS carries 0.18 um of its own well sideways
+# and 0.31 um lengthways.
+set device_count 0
+proc device {kind w l xc y_edge} {
+    global device_count ntop pbottom
+    incr device_count
+    if {$kind eq "n"} {
+        set half_x [expr {$l / 2.0 + 0.29}]
+        set half_y [expr {$w / 2.0 + 0.13}]
+        set yc [expr {$y_edge - $w / 2.0}]
+        set model sky130_fd_pr__nfet_01v8
+    } else {
+        set half_x [expr {$l / 2.0 + 0.47}]
+        set half_y [expr {$w / 2.0 + 0.31}]
+        set yc [expr {$y_edge + $w / 2.0}]
+        set model sky130_fd_pr__pfet_01v8
+    }
+    set x [q [expr {$xc - $half_x}]]
+    set y [q [expr {$yc - $half_y}]]
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$model d$device_count w $w l $l nf 1 guard 0 topc 0 botc 0
+}
+
+# TILES
+# A tile is a list of columns {l pmos nmos}, each device {w gate drain source} or empty. Drains
+# sit left of the gate, sources right, the gate contact right of the source in the gap between
+# the halves. Nets starting with _ join a source to the next column's drain by a met1 bar;
+# VDD and VSS sources strap to the rails; every other terminal gets a via1 pin for the rows.
+set pins [dict create]
+set widths [dict create]
+
+proc tile {name columns} {
+    global pins widths ntop pbottom gate_y well_foot well_top vss_rail vdd_rail
+    load $name
+    set tile_pins {}
+    set x 0.0
+    set count [llength $columns]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $columns $index] l pmos nmos
+        set hl [expr {$l / 2.0}]
+        set drain [expr {$x + 0.215}]
+        set xc [expr {$drain + $hl + 0.145}]
+        set source [expr {$xc + $hl + 0.145}]
+        set gate [expr {$source + 0.43}]
+        set next [lindex $columns [expr {$index + 1}]]
+
+        # devices and their terminals
+        foreach kind {p n} dev [list $pmos $nmos] {
+            if {$dev eq {}} continue
+            lassign $dev w g d s
+            if {$kind eq "n"} {
+                device n $w $l $xc $ntop
+                set bottom [expr {$ntop - $w}]
+                set top $ntop
+                set pin_y [expr {$ntop - 0.21}]
+            } else {
+                device p $w $l $xc $pbottom
+                set bottom $pbottom
+                set top [expr {$pbottom + $w}]
+                set pin_y [expr {$pbottom + 0.21}]
+            }
+            foreach {net px} [list $d $drain $s $source] {
+                if {$net eq "VDD"} {
+                    rect metal1 [expr {$px - 0.115}] [expr {$top - 0.05}] [expr {$px + 0.115}] [expr {[lindex $vdd_rail 0] + 0.1}]
+                } elseif {$net eq "VSS"} {
+                    rect metal1 [expr {$px - 0.115}] [expr {[lindex $vss_rail 1] - 0.1}] [expr {$px + 0.115}] [expr {$bottom + 0.05}]
+                } elseif {[string index $net 0] ne "_"} {
+                    via1 $px $pin_y
+                    lappend tile_pins [list $net $px $pin_y]
+                }
+            }
+            # series bar to the next column's drain
+            if {[string index $s 0] eq "_"} {
+                set bar_y [expr {$kind eq "n" ? $ntop - 0.19 : $pbottom + 0.19}]
+                rect metal1 [expr {$source - 0.1}] [expr {$bar_y - 0.115}] [expr {$source + 1.0}] [expr {$bar_y + 0.115}]
+            }
+        }
+
+        # gate poly from the devices to the contact
+        set foot [expr {$nmos ne {} ? $ntop : $gate_y - 0.075}]
+        set head [expr {$pmos ne {} ? $pbottom : $gate_y + 0.075}]
+        rect poly [expr {$xc - $hl}] $foot [expr {$xc + $hl}] $head
+        rect poly [expr {$xc - $hl}] [expr {$gate_y - 0.075}] $gate [expr {$gate_y + 0.075}]
+        rect poly [expr {$gate - 0.165}] [expr {$gate_y - 0.165}] [expr {$gate + 0.165}] [expr {$gate_y + 0.165}]
+        rect polycont [expr {$gate - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate + 0.085}] [expr {$gate_y + 0.085}]
+        rect locali [expr {$gate - 0.165}] [expr {$gate_y - 0.085}] [expr {$gate + 0.165}] [expr {$gate_y + 0.085}]
+        rect viali [expr {$gate - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate + 0.085}] [expr {$gate_y + 0.085}]
+        via1 $gate $gate_y
+        set g [lindex [expr {$pmos ne {} ? $pmos : $nmos}] 1]
+        lappend tile_pins [list $g $gate $gate_y]
+        set x [expr {$x + 2 * $hl + 1.15}]
+    }
+
+    # rails, taps and well
+    rect metal1 0 [lindex $vss_rail 0] $x [lindex $vss_rail 1]
+    rect metal1 0 [lindex $vdd_rail 0] $x [lindex $vdd_rail 1]
+    rect psubdiff 0 0.095 $x 0.385
+    rect nsubdiff 0 8.16 $x 8.45
+    rect locali 0 0.155 $x 0.325
+    rect locali 0 8.22 $x 8.39
+    for {set tap 0.25} {$tap + 0.25 < $x} {set tap [expr {$tap + 0.5}]} {
+        rect psc $tap 0.155 [expr {$tap + 0.17}] 0.325
+        rect viali $tap 0.155 [expr {$tap + 0.17}] 0.325
+        rect nsc $tap 8.22 [expr {$tap + 0.17}] 8.39
+        rect viali $tap 8.22 [expr {$tap + 0.17}] 8.39
+    }
+    rect nwell -0.2 $well_foot [expr {$x + 0.2}] $well_top
+    save $name
+    dict set pins $name $tile_pins
+    dict set widths $name $x
+}
+
+# ROWS
+# A row places tiles side by side and gives each net with more than one pin, or named in
+# keep, a met3 track; tracks are packed left to right from track_foot. Each pin's met2 stub
+# runs straight to its track. The row's pins, one a net, go to the level above.
+# Items are {cell mirror netmap}; netmap maps the cell's pin nets to the row's nets.
+proc row {items track_foot keep {extend {}}} {
+    global pins widths pitch
+    set x 0.0
+    set points [dict create]
+    set number 0
+    foreach item $items {
+        incr number
+        lassign $item cell mirror netmap
+        set width [dict get $widths $cell]
+        if {$mirror} {
+            box values [q [expr {$x + $width}]]um 0um [q [expr {$x + $width}]]um 0um
+            getcell $cell h child 0 0 parent [q [expr {$x + $width}]]um 0um
+        } else {
+            box values [q $x]um 0um [q $x]um 0um
+            getcell $cell child 0 0 parent [q $x]um 0um
+        }
+        foreach pin [dict get $pins $cell] {
+            lassign $pin net px py
+            if {[dict exists $netmap $net]} {
+                set net [dict get $netmap $net]
+            } else {
+                set net "*$number.$net"
+            }
+            set px [expr {$mirror ? $x + $width - $px : $x + $px}]
+            dict lappend points $net [list $px $py]
+        }
+        set x [expr {$x + $width}]
+    }
+
+    # track intervals, including the spines a net reaches
+    set spans {}
+    dict for {net list} $points {
+        if {[llength $list] < 2 && [lsearch -exact $keep $net] < 0} continue
+        set xs {}
+        foreach point $list { lappend xs [lindex $point 0] }
+        if {[dict exists $extend $net]} { lappend xs {*}[dict get $extend $net] }
+        set xs [lsort -real $xs]
+        set right [expr {max([lindex $xs end], [lindex $xs 0] + 0.45)}]
+        lappend spans [list $net [lindex $xs 0] $right]
+    }
+    set ends {}
+    set tracks [dict create]
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net left right
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] > $left - 1.0} { incr index }
+        if {$index == [llength $ends]} { lappend ends $right } else { lset ends $index $right }
+        set y [expr {$track_foot + $index * $pitch}]
+        dict set tracks $net $y
+        rect metal3 [expr {$left - 0.2}] [expr {$y - 0.17}] [expr {$right + 0.2}] [expr {$y + 0.17}]
+        foreach point [dict get $points $net] {
+            lassign $point px py
+            rect metal2 [expr {$px - 0.1}] [expr {min($py, $y)}] [expr {$px + 0.1}] [expr {max($py, $y)}]
+            via2 $px $y
+        }
+    }
+    set exported [dict create]
+    dict for {net list} $points {
+        if {[string index $net 0] ne "*"} { dict set exported $net [lindex $list 0] }
+    }
+    return [list $x $exported $tracks [llength $ends]]
+}
+
+# A row as its own cell, with the pins of its ports (one point a net) for the level above.
+# Returns the cell's width, the height over its last track, and the track of each net.
+proc composite {name ports items track_foot {keep {}} {extend {}}} {
+    global pins widths pitch
+    load $name
+    lassign [row $items $track_foot $keep $extend] width exported tracks count
+    set cell_pins {}
+    foreach net $ports { lappend cell_pins [list $net {*}[dict get $exported $net]] }
+    save $name
+    dict set pins $name $cell_pins
+    dict set widths $name $width
+    return [list $width [expr {$track_foot + $count * $pitch}] $tracks]
+}
+
+# GATE TILES
+proc inv_tile {name wn wp} {
+    tile $name [list [list 0.15 [list $wp IN OUT VDD] [list $wn IN OUT VSS]]]
+}
+inv_tile inv_1 0.42 0.84
+inv_tile inv_2 0.84 1.68
+inv_tile inv_3 1.26 2.52
+inv_tile inv_4 1.68 3.36
+proc nand2_tile {name wn wp} {
+    tile $name [list [list 0.15 [list $wp A OUT VDD] [list $wn A OUT _mid]] \
+        [list 0.15 [list $wp B OUT VDD] [list $wn B _mid VSS]]]
+}
+nand2_tile nand2_1 0.84 0.84
+nand2_tile nand2_3 2.52 2.52
+tile nand3 {
+    {0.15 {0.84 A OUT VDD} {1.26 A OUT _mid1}}
+    {0.15 {0.84 B OUT VDD} {1.26 B _mid1 _mid2}}
+    {0.15 {0.84 C OUT VDD} {1.26 C _mid2 VSS}}
+}
+proc nor2_tile {name wn wp} {
+    tile $name [list [list 0.15 [list $wp B OUT _mid] [list $wn B OUT VSS]] \
+        [list 0.15 [list $wp A _mid VDD] [list $wn A OUT VSS]]]
+}
+nor2_tile nor2_1 0.42 1.68
+nor2_tile nor2_2 0.84 3.36
+nor2_tile nor2_3 2.52 2.52
+proc tgate_tile {name w} {
+    tile $name [list [list 0.15 {} [list $w EN A Z]] [list 0.15 [list $w EN_B A Z] {}]]
+}
+tgate_tile tgate_1 0.42
+tgate_tile tgate_2 0.84
+
+# Raw devices of the detector cell: M3 over M4, M5, M1, M2, M6 and the keepers.
+tile pfd_core {
+    {0.15 {0.84 A LAG VDD} {0.84 A LAG _lag_n}}
+    {0.15 {} {0.84 B_D _lag_n VSS}}
+    {0.15 {2 A_B X VDD} {}}
+    {0.15 {} {2 B_D X VSS}}
+    {0.15 {} {2 LAG_B X VSS}}
+    {1 {0.42 LAG_B LAG VDD} {0.42 LAG_B LAG VSS}}
+}
+
+# FLIP-FLOP, rising edge with asynchronous clear, in three sizings
+proc dffr {name ck_inv slave_tgate nor} {
+    composite $name {D CK R Q} [list \
+        [list $ck_inv 0 {IN CK OUT CK_B}] \
+        [list $ck_inv 0 {IN CK_B OUT CK_I}] \
+        [list inv_1 0 {IN R OUT R_B}] \
+        [list tgate_1 0 {A D Z M EN CK_B EN_B CK_I}] \
+        [list nand2_1 0 {A M B R_B OUT M_B}] \
+        [list inv_1 0 {IN M_B OUT M_FB}] \
+        [list tgate_1 0 {A M_FB Z M EN CK_I EN_B CK_B}] \
+        [list $slave_tgate 0 {A M_B Z S EN CK_I EN_B CK_B}] \
+        [list $nor 0 {A S B R OUT Q}] \
+        [list inv_1 0 {IN Q OUT S_FB}] \
+        [list tgate_1 0 {A S_FB Z S EN CK_B EN_B CK_I}]] $::band_foot
+}
+dffr pfd_dffr inv_1 tgate_1 nor2_1
+dffr pfd_dffr_dir inv_2 tgate_1 nor2_1
+dffr pfd_dffr_hold inv_2 tgate_2 nor2_2
+
+# DETECTOR CELL AND ITS PUMP GATES, one side of the pump
+composite pfd_cell {A B OUT} [list \
+    {inv_2 0 {IN A OUT A_B}} \
+    {inv_1 0 {IN B OUT B1}} \
+    {inv_1 0 {IN B1 OUT B2}} \
+    {inv_1 0 {IN B2 OUT B3}} \
+    {inv_1 0 {IN B3 OUT B4}} \
+    {inv_1 0 {IN B4 OUT B5}} \
+    {inv_1 0 {IN B5 OUT B_D}} \
+    {pfd_core 0 {A A A_B A_B B_D B_D X X LAG LAG LAG_B LAG_B}} \
+    {inv_1 0 {IN LAG OUT LAG_B}} \
+    {inv_2 0 {IN X OUT OUT_B}} \
+    {inv_4 0 {IN OUT_B OUT OUT}}] $band_foot
+set side_foot [expr {$well_top + $channel_gap}]
+lassign [composite pfd_side {A B OUT OUT_B FORCE_B P} [list \
+    {pfd_cell 0 {A A B B OUT OUT}} \
+    {inv_3 0 {IN OUT OUT OUT_B}} \
+    {nand2_3 0 {A OUT_B B FORCE_B OUT P}}] $side_foot] side_width side_top
+
+# FLOORPLAN
+# The pump sits in the middle of the bottom row, the UP side left of it and the DN side, its
+# mirror image, right of it. Two logic rows above hold the watch, direction, hold and enable
+# logic. Spines on met4 join a net's tracks in different rows; those reaching a side row stand
+# over that side, so none crosses the pump. Power spines run at both ends.
+set gap 2.0
+set has_pump [file exists [file join $script_dir cp.tcl]]
+if {$has_pump} {
+    source [file join $script_dir cp.tcl]
+    draw_cp
+    load cp
+    select top cell
+    lassign [box values] pump_llx pump_lly pump_urx pump_ury
+    set pump_width [expr {($pump_urx - $pump_llx) * 0.005}]
+    set pump_height [expr {($pump_ury - $pump_lly) * 0.005}]
+} else {
+    set pump_width 40.0
+    set pump_height 20.0
+}
+set pump_x [expr {$side_width + $gap}]
+set dn_x [q [expr {$pump_x + $pump_width + $gap}]]
+set total_width [expr {$dn_x + $side_width}]
+set vdd_spine -1.0
+set vss_spine -2.0
+set vdd_spine_right [expr {$total_width + 1.0}]
+set vss_spine_right [expr {$total_width + 2.0}]
+proc left_slot {index} { return [expr {0.6 + 0.8 * $index}] }
+proc right_slot {index} { return [expr {$::total_width - 0.6 - 0.8 * $index}] }
+
+# spines: net, x, rows joined
+set spines [list \
+    [list REF [left_slot 0] {side_up logic1 logic2}] \
+    [list FB [left_slot 1] {side_up logic1}] \
+    [list UP_B [left_slot 2] {side_up logic1}] \
+    [list FORCE_UP_B [left_slot 3] {side_up logic1}] \
+    [list C1 [left_slot 4] {logic1 logic2}] \
+    [list C2 [left_slot 5] {logic1 logic2}] \
+    [list FB270 [left_slot 6] {logic1 logic2}] \
+    [list CLR [left_slot 7] {logic1 logic2}] \
+    [list ARM [left_slot 8] {logic1 logic2}] \
+    [list MISS [left_slot 9] {logic1 logic2}] \
+    [list HOLD_N [left_slot 10] {logic1 logic2}] \
+    [list FREEZE [left_slot 11] {logic1}] \
+    [list HOLD [left_slot 12] {logic2}] \
+    [list REF [right_slot 0] {side_dn logic1}] \
+    [list FB [right_slot 1] {side_dn logic1}] \
+    [list DN_B [right_slot 2] {side_dn logic1}] \
+    [list FORCE_DN_B [right_slot 3] {side_dn logic1}] \
+    [list DN [right_slot 4] {side_dn logic2}] \
+    [list VSS $vss_spine {logic1}] \
+    [list VDD $vdd_spine {logic2}]]
+set row_x [dict create side_up 0.0 side_dn $dn_x logic1 0.0 logic2 0.0]
+
+proc reach {row} {
+    global spines row_x
+    set extend [dict create]
+    set keep {}
+    foreach spine $spines {
+        lassign $spine net x rows
+        if {[lsearch -exact $rows $row] < 0} continue
+        dict lappend extend $net [expr {$x - [dict get $row_x $row]}]
+        lappend keep $net
+    }
+    return [list $keep $extend]
+}
+
+# SIDE ROWS
+set side_track_foot [expr {$side_top + 0.35}]
+lassign [reach side_up] keep extend
+lappend keep UP_P
+dict set extend UP_P [expr {$side_width + 0.5}]
+lassign [composite side_up {} \
+    {{pfd_side 0 {A REF B FB OUT UP OUT_B UP_B FORCE_B FORCE_UP_B P UP_P}}} \
+    $side_track_foot $keep $extend] width up_top up_tracks
+lassign [reach side_dn] keep extend
+lappend keep DN_P
+dict set extend DN_P -0.5
+lassign [composite side_dn {} \
+    {{pfd_side 1 {A FB B REF OUT DN OUT_B DN_B FORCE_B FORCE_DN_B P DN_P}}} \
+    $side_track_foot $keep $extend] width dn_top dn_tracks
+
+# LOGIC ROWS
+# Direction, force gates, pulse watch, its clear chain and the enable
+lassign [reach logic1] keep extend
+lappend keep EN
+lassign [composite logic1 {} {
+    {pfd_dffr_dir 0 {D FB CK REF R VSS Q LAGS}}
+    {inv_1 0 {IN LAGS OUT LEADS}}
+    {nand3 0 {A NONE B LEADS C FB OUT FORCE_UP_B}}
+    {nand3 0 {A NONE B LAGS C FB OUT FORCE_DN_B}}
+    {nand3 0 {A UP_B B DN_B C SEEN_B OUT SEEN}}
+    {nand2_1 0 {A SEEN B SEEN_CLR_B OUT SEEN_B}}
+    {nor2_1 0 {A SEEN B C1 OUT NONE_D}}
+    {pfd_dffr 0 {D NONE_D CK FB270 R CLR Q NONE}}
+    {inv_1 0 {IN FB270 OUT F1}}
+    {inv_1 0 {IN F1 OUT F2}}
+    {inv_1 0 {IN F2 OUT F3}}
+    {inv_1 0 {IN F3 OUT F4}}
+    {inv_1 0 {IN F4 OUT F5}}
+    {inv_1 0 {IN F5 OUT F6}}
+    {inv_1 0 {IN F6 OUT F7}}
+    {inv_1 0 {IN F7 OUT F8}}
+    {inv_1 0 {IN F8 OUT F9}}
+    {nand2_1 0 {A F4 B F9 OUT SEEN_CLR_B}}
+    {inv_1 0 {IN ARM OUT ARM_B}}
+    {nand2_1 0 {A C2 B ARM_B OUT STOP_B}}
+    {inv_1 0 {IN FREEZE OUT FREEZE_B}}
+    {nand3 0 {A FREEZE_B B STOP_B C HOLD_N OUT OFF}}
+    {nor2_3 0 {A MISS B OFF OUT EN}}
+} $side_foot $keep $extend] logic1_width logic1_top logic1_tracks
+
+# Reference watch, its two-stage count, and the hold latch
+lassign [reach logic2] keep extend
+lassign [composite logic2 {} {
+    {inv_1 0 {IN REF OUT REF_B}}
+    {inv_1 0 {IN REF_B OUT R1}}
+    {inv_1 0 {IN R1 OUT R2}}
+    {inv_1 0 {IN R2 OUT R3}}
+    {inv_1 0 {IN R3 OUT R4}}
+    {inv_1 0 {IN R4 OUT R5}}
+    {inv_1 0 {IN R5 OUT R6}}
+    {inv_1 0 {IN R6 OUT R7}}
+    {inv_1 0 {IN R7 OUT R8}}
+    {inv_1 0 {IN R8 OUT REF_LATE}}
+    {nor2_2 0 {A REF_B B REF_LATE OUT REF_ROSE}}
+    {pfd_dffr 0 {D VDD CK FB270 R REF_ROSE Q C1}}
+    {pfd_dffr 0 {D C1 CK FB270 R REF_ROSE Q C2}}
+    {inv_1 0 {IN CLR OUT CLR_B}}
+    {nand2_1 0 {A ARM B CLR_B OUT RESET}}
+    {pfd_dffr_hold 0 {D DN CK FB270 R RESET Q MISS}}
+    {nor2_1 0 {A MISS B HOLD_I OUT HOLD_N}}
+    {nor2_1 0 {A HOLD_N B RESET OUT HOLD_I}}
+    {inv_1 0 {IN HOLD_I OUT HOLD_B}}
+    {inv_2 0 {IN HOLD_B OUT HOLD}}
+} $side_foot $keep $extend] logic2_width logic2_top logic2_tracks
+
+# TOP CELL
+load pfd_cp
+set bottom_top [expr {max($up_top, $pump_height)}]
+set logic1_y [q [expr {$bottom_top + $gap}]]
+set logic2_y [q [expr {$logic1_y + $logic1_top + $gap}]]
+set row_y [dict create side_up 0.0 side_dn 0.0 logic1 $logic1_y logic2 $logic2_y]
+set row_tracks [dict create side_up $up_tracks side_dn $dn_tracks logic1 $logic1_tracks logic2 $logic2_tracks]
+foreach {cell x y} [list side_up 0.0 0.0 side_dn $dn_x 0.0 logic1 0.0 $logic1_y logic2 0.0 $logic2_y] {
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    getcell $cell child 0 0 parent [q $x]um [q $y]um
+}
+
+# spines and their vias to the tracks
+foreach spine $spines {
+    lassign $spine net x rows
+    set ys {}
+    foreach row $rows {
+        set y [expr {[dict get $row_y $row] + [dict get $row_tracks $row $net]}]
+        if {[llength $rows] > 1 || $net eq "VDD" || $net eq "VSS"} { via3 $x $y }
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    if {[llength $ys] > 1} {
+        rect metal4 [expr {$x - 0.2}] [lindex $ys 0] [expr {$x + 0.2}] [lindex $ys end]
+    }
+}
+
+# power: rails to the spines at both ends
+set top_y [expr {$logic2_y + $logic2_top}]
+foreach {net spine spine_right} [list VDD $vdd_spine $vdd_spine_right VSS $vss_spine $vss_spine_right] {
+    rect metal4 [expr {$spine - 0.3}] 0 [expr {$spine + 0.3}] $top_y
+    rect metal4 [expr {$spine_right - 0.3}] 0 [expr {$spine_right + 0.3}] $top_y
+}
+foreach {row left right} [list side_up 1 0 side_dn 0 1 logic1 1 1 logic2 1 1] {
+    set y0 [dict get $row_y $row]
+    set x0 [dict get $row_x $row]
+    set x1 [expr {$row eq "side_up" || $row eq "side_dn" ? $x0 + $side_width : $total_width}]
+    if {$row eq "logic1"} { set x1 [expr {max($logic1_width, $total_width)}] }
+    foreach {net rail spine spine_right} [list VDD $vdd_rail $vdd_spine $vdd_spine_right VSS $vss_rail $vss_spine $vss_spine_right] {
+        set ya [expr {$y0 + [lindex $rail 0]}]
+        set yb [expr {$y0 + [lindex $rail 1]}]
+        set xa [expr {$left ? $spine - 0.3 : $x0}]
+        set xb [expr {$right ? $spine_right + 0.3 : $x1}]
+        rect metal1 $xa $ya $xb $yb
+        if {$left} { stack $spine [expr {($ya + $yb) / 2.0}] }
+        if {$right} { stack $spine_right [expr {($ya + $yb) / 2.0}] }
+    }
+}
+
+# PORTS
+foreach {net row x} [list REF logic2 [left_slot 0] FB logic1 [left_slot 1] FB270 logic1 [left_slot 6] \
+        CLR logic1 [left_slot 7] ARM logic1 [left_slot 8] FREEZE logic1 [left_slot 11] HOLD logic2 [left_slot 12]] {
+    port_label $net metal3 $x [expr {[dict get $row_y $row] + [dict get $row_tracks $row $net]}]
+}
+port_label VDD metal4 $vdd_spine [expr {$top_y - 0.5}]
+port_label VSS metal4 $vss_spine [expr {$top_y - 0.5}]
+
+save pfd_cp
+gds write [file join $out_dir pfd_cp.gds]
