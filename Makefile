@@ -20,7 +20,7 @@ LOOP_HEADERS    := $(wildcard model/loop/*.hpp) $(HEADERS)
 LOOP_OBJECTS    := build/loop/loop.o build/loop/parameters.o
 LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
 
-.PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence plots logic clean
+.PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence plots logic layout layout_plot clean
 
 all: build
 
@@ -160,6 +160,20 @@ plots:
 	@$(PYTHON) -c 'import matplotlib, numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy
 	$(PYTHON) doc/plots/plot.py tuning $(PLOT_RUNS)/ring/tt doc/tuning_tt.png "Ring tuning at tt (schematic, ring bench)"
 	$(PYTHON) doc/plots/plot.py lock $(PLOT_RUNS)/loop/tt doc/lock_tt.png "Lock at tt, 625 MHz (schematic, whole transistor loop)"
+
+# LAYOUT
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/pfd_cp.gds
+
+build/gds/pfd_cp.gds: layout/pfd_cp.tcl $(wildcard layout/cp.tcl)
+	@mkdir -p build/gds build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/pfd_cp.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@test -s $@ || (tail -20 build/layout/magic.log; echo "layout: no $@"; exit 1)
+
+layout_plot: build/gds/pfd_cp.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/pfd_cp.gds doc/pfd_cp_layout.png
 
 clean:
 	rm -rf build

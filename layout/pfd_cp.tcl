@@ -530,3 +530,4 @@ port_label VSS metal4 $vss_spine [expr {$top_y - 0.5}]
 
 save pfd_cp
 gds write [file join $out_dir pfd_cp.gds]
+quit -noprompt
