@@ -167,8 +167,8 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/gds/pfd_cp.gds
 
 build/gds/pfd_cp.gds: layout/pfd_cp.tcl $(wildcard layout/cp.tcl)
+	rm -rf $@ build/layout
 	@mkdir -p build/gds build/layout
-	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/pfd_cp.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	@test -s $@ || (tail -20 build/layout/magic.log; echo "layout: no $@"; exit 1)
 

@@ -168,7 +168,7 @@ proc tile {name columns} {
         rect viali $tap 8.22 [expr {$tap + 0.17}] 8.39
     }
     rect nwell -0.2 $well_foot [expr {$x + 0.2}] $well_top
-    save $name
+
     dict set pins $name $tile_pins
     dict set widths $name $x
 }
@@ -249,7 +249,7 @@ proc composite {name ports items track_foot {keep {}} {extend {}}} {
     lassign [row $items $track_foot $keep $extend] width exported tracks count
     set cell_pins {}
     foreach net $ports { lappend cell_pins [list $net {*}[dict get $exported $net]] }
-    save $name
+
     dict set pins $name $cell_pins
     dict set widths $name $width
     return [list $width [expr {$track_foot + $count * $pitch}] $tracks]
@@ -341,6 +341,7 @@ lassign [composite pfd_side {A B OUT OUT_B FORCE_B P} [list \
 # logic. Spines on met4 join a net's tracks in different rows; those reaching a side row stand
 # over that side, so none crosses the pump. Power spines run at both ends.
 set gap 2.0
+set pump_pins [dict create]
 set has_pump [file exists [file join $script_dir cp.tcl]]
 if {$has_pump} {
     source [file join $script_dir cp.tcl]
@@ -350,6 +351,17 @@ if {$has_pump} {
     lassign [box values] pump_llx pump_lly pump_urx pump_ury
     set pump_width [expr {($pump_urx - $pump_llx) * 0.005}]
     set pump_height [expr {($pump_ury - $pump_lly) * 0.005}]
+    foreach name {UP DN EN ICP2 ICP1 ICP0 IBIAS VCTRL VDD VSS} {
+        box values 0 0 0 0
+        if {[catch {findlabel $name}]} { error "cp: no label $name" }
+        lassign [box values] x1 y1 x2 y2
+        select area
+        set layer [lindex [setlabel layer] 0]
+        dict set pump_pins $name [list [expr {($x1 + $x2 - 2 * $pump_llx) * 0.0025}] \
+            [expr {($y1 + $y2 - 2 * $pump_lly) * 0.0025}] $layer \
+            [expr {($x1 - $pump_llx) * 0.005}] [expr {($y1 - $pump_lly) * 0.005}] \
+            [expr {($x2 - $pump_llx) * 0.005}] [expr {($y2 - $pump_lly) * 0.005}]]
+    }
 } else {
     set pump_width 40.0
     set pump_height 20.0
@@ -420,6 +432,7 @@ lassign [composite side_dn {} \
 # Direction, force gates, pulse watch, its clear chain and the enable
 lassign [reach logic1] keep extend
 lappend keep EN
+if {$has_pump} { dict lappend extend EN [expr {$pump_x + [lindex [dict get $pump_pins EN] 0]}] }
 lassign [composite logic1 {} {
     {pfd_dffr_dir 0 {D FB CK REF R VSS Q LAGS}}
     {inv_1 0 {IN LAGS OUT LEADS}}
@@ -474,7 +487,7 @@ lassign [composite logic2 {} {
 # TOP CELL
 load pfd_cp
 set bottom_top [expr {max($up_top, $pump_height)}]
-set logic1_y [q [expr {$bottom_top + $gap}]]
+set logic1_y [q [expr {$bottom_top + 3.0}]]
 set logic2_y [q [expr {$logic1_y + $logic1_top + $gap}]]
 set row_y [dict create side_up 0.0 side_dn 0.0 logic1 $logic1_y logic2 $logic2_y]
 set row_tracks [dict create side_up $up_tracks side_dn $dn_tracks logic1 $logic1_tracks logic2 $logic2_tracks]
@@ -501,8 +514,9 @@ foreach spine $spines {
 # power: rails to the spines at both ends
 set top_y [expr {$logic2_y + $logic2_top}]
 foreach {net spine spine_right} [list VDD $vdd_spine $vdd_spine_right VSS $vss_spine $vss_spine_right] {
-    rect metal4 [expr {$spine - 0.3}] 0 [expr {$spine + 0.3}] $top_y
-    rect metal4 [expr {$spine_right - 0.3}] 0 [expr {$spine_right + 0.3}] $top_y
+    set foot [expr {$net eq "VDD" ? -2.3 : -3.5}]
+    rect metal4 [expr {$spine - 0.3}] $foot [expr {$spine + 0.3}] $top_y
+    rect metal4 [expr {$spine_right - 0.3}] $foot [expr {$spine_right + 0.3}] $top_y
 }
 foreach {row left right} [list side_up 1 0 side_dn 0 1 logic1 1 1 logic2 1 1] {
     set y0 [dict get $row_y $row]
@@ -520,6 +534,79 @@ foreach {row left right} [list side_up 1 0 side_dn 0 1 logic1 1 1 logic2 1 1] {
     }
 }
 
+# PUMP
+# The pump's own layers are left alone: its top-edge pins rise on met2 to clear its outline
+# before the via stacks, its side pins are met by met2 in the gaps, and its power stacks
+# drop on met4 under the block to straps that join the power spines.
+proc pump_pin {name} {
+    global pump_pins pump_x
+    lassign [dict get $pump_pins $name] x y layer x1 y1 x2 y2
+    return [list [expr {$pump_x + $x}] $y $layer [expr {$pump_x + $x1}] $y1 [expr {$pump_x + $x2}] $y2]
+}
+proc rise {name} {
+    global pump_height
+    lassign [pump_pin $name] x y layer x1 y1 x2 y2
+    set y_top [expr {$pump_height + 0.8}]
+    rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y_top
+    rect metal3 [expr {$x - 0.3}] [expr {$y_top - 0.2}] [expr {$x + 0.3}] [expr {$y_top + 0.2}]
+    via2 $x $y_top
+    via3 $x $y_top
+    return [list $x $y_top]
+}
+if {$has_pump} {
+    box values [q $pump_x]um 0um [q $pump_x]um 0um
+    getcell cp child [expr {$pump_llx * 0.005}]um [expr {$pump_lly * 0.005}]um parent [q $pump_x]um 0um
+
+    # inputs from the pump gates, through the gaps beside the pump
+    foreach {name row net x_turn} [list UP side_up UP_P [expr {$pump_x - 1.0}] DN side_dn DN_P [expr {$dn_x - 1.0}]] {
+        lassign [pump_pin $name] x y layer x1 y1 x2 y2
+        set y_track [expr {[dict get $row_y $row] + [dict get $row_tracks $row $net]}]
+        set x_end [expr {$row eq "side_up" ? $side_width + 0.5 : $dn_x - 0.5}]
+        rect metal3 [expr {min($x_end, $x_turn) - 0.2}] [expr {$y_track - 0.17}] [expr {max($x_end, $x_turn) + 0.2}] [expr {$y_track + 0.17}]
+        via2 $x_turn $y_track
+        rect metal2 [expr {$x_turn - 0.15}] [expr {min($y, $y_track)}] [expr {$x_turn + 0.15}] [expr {max($y, $y_track)}]
+        rect metal2 [expr {min($x_turn, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($x_turn, $x) + 0.15}] [expr {$y + 0.15}]
+    }
+
+    # enable, down from the logic row
+    lassign [rise EN] x y
+    set y_track [expr {$logic1_y + [dict get $logic1_tracks EN]}]
+    via3 $x $y_track
+    rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y_track
+
+    # code, bias and control pins, up to the top edge
+    foreach name {ICP2 ICP1 ICP0 IBIAS VCTRL} {
+        lassign [rise $name] x y
+        rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$top_y + 1.0}]
+        port_label $name metal4 $x [expr {$top_y + 0.6}]
+    }
+
+    # power: a stack from the label to met4, then down to straps under the block or up to
+    # straps over the pump, whichever is nearer
+    set straps {VDD {-2.0 metal3} VSS {-3.2 metal4}}
+    dict set straps VDD_up [list [expr {$bottom_top + 1.7}] metal3]
+    dict set straps VSS_up [list [expr {$bottom_top + 2.4}] metal3]
+    foreach name {VDD VSS} {
+        lassign [pump_pin $name] x y layer x1 y1 x2 y2
+        set levels {metal1 metal2 metal3 metal4}
+        set from [lsearch -exact $levels $layer]
+        if {$from < 0} { error "cp: $name labelled on $layer" }
+        if {$from <= 2} { rect metal3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}] }
+        if {$from <= 0} { via1 $x $y }
+        if {$from <= 1} { via2 $x $y }
+        if {$from <= 2} { via3 $x $y }
+        set key [expr {$y > $pump_height / 2.0 ? "${name}_up" : $name}]
+        lassign [dict get $straps $key] y_strap strap_layer
+        set spine [expr {$name eq "VDD" ? $vdd_spine : $vss_spine}]
+        set spine_right [expr {$name eq "VDD" ? $vdd_spine_right : $vss_spine_right}]
+        rect metal4 [expr {$x - 0.3}] [expr {min($y, $y_strap - 0.3)}] [expr {$x + 0.3}] [expr {max($y, $y_strap + 0.3)}]
+        rect $strap_layer [expr {$spine - 0.3}] [expr {$y_strap - 0.3}] [expr {$spine_right + 0.3}] [expr {$y_strap + 0.3}]
+        if {$strap_layer eq "metal3"} {
+            foreach x_via [list $spine $spine_right $x] { via3 $x_via $y_strap }
+        }
+    }
+}
+
 # PORTS
 foreach {net row x} [list REF logic2 [left_slot 0] FB logic1 [left_slot 1] FB270 logic1 [left_slot 6] \
         CLR logic1 [left_slot 7] ARM logic1 [left_slot 8] FREEZE logic1 [left_slot 11] HOLD logic2 [left_slot 12]] {
@@ -528,6 +615,5 @@ foreach {net row x} [list REF logic2 [left_slot 0] FB logic1 [left_slot 1] FB270
 port_label VDD metal4 $vdd_spine [expr {$top_y - 0.5}]
 port_label VSS metal4 $vss_spine [expr {$top_y - 0.5}]
 
-save pfd_cp
 gds write [file join $out_dir pfd_cp.gds]
 quit -noprompt
