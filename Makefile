@@ -24,7 +24,7 @@ LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
 
 all: build
 
-build: $(MEASURE_BINS) $(TEST_BINS) build/bin/loop_model build/bin/logic_bench
+build: $(MEASURE_BINS) $(TEST_BINS) build/bin/loop_model build/bin/logic_bench build/gds/pfd_cp.gds
 
 build/bin/%: model/measure/%.cpp $(HEADERS)
 	@mkdir -p $(@D)
