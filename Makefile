@@ -164,9 +164,11 @@ plots:
 # LAYOUT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# Always redrawn (seconds), so a pump script that comes or goes is never missed.
+.PHONY: build/gds/pfd_cp.gds
 layout: build/gds/pfd_cp.gds
 
-build/gds/pfd_cp.gds: layout/pfd_cp.tcl $(wildcard layout/cp.tcl)
+build/gds/pfd_cp.gds:
 	rm -rf $@ build/layout
 	@mkdir -p build/gds build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/pfd_cp.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
