@@ -84,6 +84,24 @@ proc device {kind w l xc y_edge} {
     magic::gencell sky130::$model d$device_count w $w l $l nf 1 guard 0 topc 0 botc 0
 }
 
+# Rails, taps and well of a row from x0 to x1
+proc base {x0 x1} {
+    global vss_rail vdd_rail well_foot well_top
+    rect metal1 $x0 [lindex $vss_rail 0] $x1 [lindex $vss_rail 1]
+    rect metal1 $x0 [lindex $vdd_rail 0] $x1 [lindex $vdd_rail 1]
+    rect psubdiff $x0 0.095 $x1 0.385
+    rect nsubdiff $x0 8.16 $x1 8.45
+    rect locali $x0 0.155 $x1 0.325
+    rect locali $x0 8.22 $x1 8.39
+    for {set tap [expr {$x0 + 0.25}]} {$tap + 0.25 < $x1} {set tap [expr {$tap + 0.5}]} {
+        rect psc $tap 0.155 [expr {$tap + 0.17}] 0.325
+        rect viali $tap 0.155 [expr {$tap + 0.17}] 0.325
+        rect nsc $tap 8.22 [expr {$tap + 0.17}] 8.39
+        rect viali $tap 8.22 [expr {$tap + 0.17}] 8.39
+    }
+    rect nwell [expr {$x0 - 0.2}] $well_foot [expr {$x1 + 0.2}] $well_top
+}
+
 # TILES
 # A tile is a list of columns {l pmos nmos}, each device {w gate drain source} or empty. Drains
 # sit left of the gate, sources right, the gate contact right of the source in the gap between
@@ -93,7 +111,7 @@ set pins [dict create]
 set widths [dict create]
 
 proc tile {name columns} {
-    global pins widths ntop pbottom gate_y well_foot well_top vss_rail vdd_rail
+    global pins widths ntop pbottom gate_y vss_rail vdd_rail
     load $name
     set tile_pins {}
     set x 0.0
@@ -154,20 +172,7 @@ proc tile {name columns} {
         set x [expr {$x + 2 * $hl + 1.15}]
     }
 
-    # rails, taps and well
-    rect metal1 0 [lindex $vss_rail 0] $x [lindex $vss_rail 1]
-    rect metal1 0 [lindex $vdd_rail 0] $x [lindex $vdd_rail 1]
-    rect psubdiff 0 0.095 $x 0.385
-    rect nsubdiff 0 8.16 $x 8.45
-    rect locali 0 0.155 $x 0.325
-    rect locali 0 8.22 $x 8.39
-    for {set tap 0.25} {$tap + 0.25 < $x} {set tap [expr {$tap + 0.5}]} {
-        rect psc $tap 0.155 [expr {$tap + 0.17}] 0.325
-        rect viali $tap 0.155 [expr {$tap + 0.17}] 0.325
-        rect nsc $tap 8.22 [expr {$tap + 0.17}] 8.39
-        rect viali $tap 8.22 [expr {$tap + 0.17}] 8.39
-    }
-    rect nwell -0.2 $well_foot [expr {$x + 0.2}] $well_top
+    base 0 $x
 
     dict set pins $name $tile_pins
     dict set widths $name $x
@@ -177,7 +182,7 @@ proc tile {name columns} {
 # A row places tiles side by side and gives each net with more than one pin, or named in
 # keep, a met3 track; tracks are packed left to right from track_foot. Each pin's met2 stub
 # runs straight to its track. The row's pins, one a net, go to the level above.
-# Items are {cell mirror netmap}; netmap maps the cell's pin nets to the row's nets.
+# Items are {cell mirror netmap}, or {gap width} for a filler; netmap maps the cell's pin nets to the row's nets.
 proc row {items track_foot keep {extend {}}} {
     global pins widths pitch
     set x 0.0
@@ -186,6 +191,11 @@ proc row {items track_foot keep {extend {}}} {
     foreach item $items {
         incr number
         lassign $item cell mirror netmap
+        if {$cell eq "gap"} {
+            base $x [expr {$x + $mirror}]
+            set x [expr {$x + $mirror}]
+            continue
+        }
         set width [dict get $widths $cell]
         if {$mirror} {
             box values [q [expr {$x + $width}]]um 0um [q [expr {$x + $width}]]um 0um
@@ -375,28 +385,33 @@ set vdd_spine_right [expr {$total_width + 1.0}]
 set vss_spine_right [expr {$total_width + 2.0}]
 proc left_slot {index} { return [expr {0.6 + 0.8 * $index}] }
 proc right_slot {index} { return [expr {$::total_width - 0.6 - 0.8 * $index}] }
+proc inner_left_slot {index} { return [expr {$::side_width - 0.6 - 0.8 * $index}] }
+proc inner_right_slot {index} { return [expr {$::dn_x + 0.6 + 0.8 * $index}] }
 
 # spines: net, x, rows joined
+# The pump's inputs are matched: UP_B and DN_B, FORCE_UP_B and FORCE_DN_B rise on mirrored
+# spines beside the pump to gates at the middle of the first logic row.
 set spines [list \
-    [list REF [left_slot 0] {side_up logic1 logic2}] \
-    [list FB [left_slot 1] {side_up logic1}] \
-    [list UP_B [left_slot 2] {side_up logic1}] \
-    [list FORCE_UP_B [left_slot 3] {side_up logic1}] \
-    [list C1 [left_slot 4] {logic1 logic2}] \
-    [list C2 [left_slot 5] {logic1 logic2}] \
-    [list FB270 [left_slot 6] {logic1 logic2}] \
-    [list CLR [left_slot 7] {logic1 logic2}] \
-    [list ARM [left_slot 8] {logic1 logic2}] \
-    [list MISS [left_slot 9] {logic1 logic2}] \
-    [list HOLD_N [left_slot 10] {logic1 logic2}] \
-    [list FREEZE [left_slot 11] {logic1}] \
-    [list HOLD [left_slot 12] {logic2}] \
-    [list REF [right_slot 0] {side_dn logic1}] \
+    [list REF [left_slot 0] {side_up logic2}] \
+    [list FB [left_slot 1] {side_up logic1 logic2}] \
+    [list C1 [left_slot 2] {logic1 logic2}] \
+    [list FB270 [left_slot 3] {logic1 logic2}] \
+    [list ARM [left_slot 4] {logic1 logic2}] \
+    [list MISS [left_slot 5] {logic1 logic2}] \
+    [list HOLD_N [left_slot 6] {logic1 logic2}] \
+    [list LAGS [left_slot 7] {logic1 logic2}] \
+    [list LEADS [left_slot 8] {logic1 logic2}] \
+    [list CLR [left_slot 9] {logic1}] \
+    [list HOLD [left_slot 10] {logic1}] \
+    [list FREEZE [left_slot 11] {logic2}] \
+    [list UP_B [inner_left_slot 0] {side_up logic1}] \
+    [list FORCE_UP_B [inner_left_slot 1] {side_up logic1}] \
+    [list REF [right_slot 0] {side_dn logic2}] \
     [list FB [right_slot 1] {side_dn logic1}] \
-    [list DN_B [right_slot 2] {side_dn logic1}] \
-    [list FORCE_DN_B [right_slot 3] {side_dn logic1}] \
-    [list DN [right_slot 4] {side_dn logic2}] \
-    [list VSS $vss_spine {logic1}] \
+    [list DN_B [inner_right_slot 0] {side_dn logic1}] \
+    [list FORCE_DN_B [inner_right_slot 1] {side_dn logic1}] \
+    [list DN [inner_right_slot 2] {side_dn logic1}] \
+    [list VSS $vss_spine {logic2}] \
     [list VDD $vdd_spine {logic2}]]
 set row_x [dict create side_up 0.0 side_dn $dn_x logic1 0.0 logic2 0.0]
 
@@ -429,19 +444,9 @@ lassign [composite side_dn {} \
     $side_track_foot $keep $extend] width dn_top dn_tracks
 
 # LOGIC ROWS
-# Direction, force gates, pulse watch, its clear chain and the enable
-lassign [reach logic1] keep extend
-lappend keep EN
-if {$has_pump} { dict lappend extend EN [expr {$pump_x + [lindex [dict get $pump_pins EN] 0]}] }
-lassign [composite logic1 {} {
-    {pfd_dffr_dir 0 {D FB CK REF R VSS Q LAGS}}
-    {inv_1 0 {IN LAGS OUT LEADS}}
-    {nand3 0 {A NONE B LEADS C FB OUT FORCE_UP_B}}
-    {nand3 0 {A NONE B LAGS C FB OUT FORCE_DN_B}}
-    {nand3 0 {A UP_B B DN_B C SEEN_B OUT SEEN}}
-    {nand2_1 0 {A SEEN B SEEN_CLR_B OUT SEEN_B}}
-    {nor2_1 0 {A SEEN B C1 OUT NONE_D}}
-    {pfd_dffr 0 {D NONE_D CK FB270 R CLR Q NONE}}
+# Pulse watch with its clear chain, the force gates and the hold latch; the seen gate sits at
+# the middle of the block.
+set logic1_left {
     {inv_1 0 {IN FB270 OUT F1}}
     {inv_1 0 {IN F1 OUT F2}}
     {inv_1 0 {IN F2 OUT F3}}
@@ -452,16 +457,39 @@ lassign [composite logic1 {} {
     {inv_1 0 {IN F7 OUT F8}}
     {inv_1 0 {IN F8 OUT F9}}
     {nand2_1 0 {A F4 B F9 OUT SEEN_CLR_B}}
-    {inv_1 0 {IN ARM OUT ARM_B}}
-    {nand2_1 0 {A C2 B ARM_B OUT STOP_B}}
-    {inv_1 0 {IN FREEZE OUT FREEZE_B}}
-    {nand3 0 {A FREEZE_B B STOP_B C HOLD_N OUT OFF}}
-    {nor2_3 0 {A MISS B OFF OUT EN}}
-} $side_foot $keep $extend] logic1_width logic1_top logic1_tracks
+    {pfd_dffr 0 {D NONE_D CK FB270 R CLR Q NONE}}
+    {nor2_1 0 {A SEEN B C1 OUT NONE_D}}
+    {nand2_1 0 {A SEEN B SEEN_CLR_B OUT SEEN_B}}
+    {nand3 0 {A NONE B LEADS C FB OUT FORCE_UP_B}}
+}
+set logic1_right {
+    {nand3 0 {A UP_B B DN_B C SEEN_B OUT SEEN}}
+    {nand3 0 {A NONE B LAGS C FB OUT FORCE_DN_B}}
+    {inv_1 0 {IN CLR OUT CLR_B}}
+    {nand2_1 0 {A ARM B CLR_B OUT RESET}}
+    {pfd_dffr_hold 0 {D DN CK FB270 R RESET Q MISS}}
+    {nor2_1 0 {A MISS B HOLD_I OUT HOLD_N}}
+    {nor2_1 0 {A HOLD_N B RESET OUT HOLD_I}}
+    {inv_1 0 {IN HOLD_I OUT HOLD_B}}
+    {inv_2 0 {IN HOLD_B OUT HOLD}}
+}
+set left_width 0.0
+foreach item $logic1_left { set left_width [expr {$left_width + [dict get $widths [lindex $item 0]]}] }
+set middle_gap [q [expr {$total_width / 2.0 - $left_width - [dict get $widths nand3] / 2.0}]]
+if {$middle_gap < 0} { error "logic1: the left half is [expr {-$middle_gap}] um too wide" }
+lassign [reach logic1] keep extend
+lassign [composite logic1 {} [concat $logic1_left [list [list gap $middle_gap]] $logic1_right] \
+    $side_foot $keep $extend] logic1_width logic1_top logic1_tracks
 
-# Reference watch, its two-stage count, and the hold latch
+# The direction flip-flop, the reference watch and its count, and the enable. The flip-flop
+# stands at the left end, near the spines, so FB's track here stays short and REF and FB
+# carry about the same wire.
 lassign [reach logic2] keep extend
+lappend keep EN
+if {$has_pump} { dict lappend extend EN [expr {$pump_x + [lindex [dict get $pump_pins EN] 0]}] }
 lassign [composite logic2 {} {
+    {pfd_dffr_dir 0 {D FB CK REF R VSS Q LAGS}}
+    {inv_1 0 {IN LAGS OUT LEADS}}
     {inv_1 0 {IN REF OUT REF_B}}
     {inv_1 0 {IN REF_B OUT R1}}
     {inv_1 0 {IN R1 OUT R2}}
@@ -475,13 +503,11 @@ lassign [composite logic2 {} {
     {nor2_2 0 {A REF_B B REF_LATE OUT REF_ROSE}}
     {pfd_dffr 0 {D VDD CK FB270 R REF_ROSE Q C1}}
     {pfd_dffr 0 {D C1 CK FB270 R REF_ROSE Q C2}}
-    {inv_1 0 {IN CLR OUT CLR_B}}
-    {nand2_1 0 {A ARM B CLR_B OUT RESET}}
-    {pfd_dffr_hold 0 {D DN CK FB270 R RESET Q MISS}}
-    {nor2_1 0 {A MISS B HOLD_I OUT HOLD_N}}
-    {nor2_1 0 {A HOLD_N B RESET OUT HOLD_I}}
-    {inv_1 0 {IN HOLD_I OUT HOLD_B}}
-    {inv_2 0 {IN HOLD_B OUT HOLD}}
+    {inv_1 0 {IN ARM OUT ARM_B}}
+    {nand2_1 0 {A C2 B ARM_B OUT STOP_B}}
+    {inv_1 0 {IN FREEZE OUT FREEZE_B}}
+    {nand3 0 {A FREEZE_B B STOP_B C HOLD_N OUT OFF}}
+    {nor2_3 0 {A MISS B OFF OUT EN}}
 } $side_foot $keep $extend] logic2_width logic2_top logic2_tracks
 
 # TOP CELL
@@ -522,7 +548,7 @@ foreach {row left right} [list side_up 1 0 side_dn 0 1 logic1 1 1 logic2 1 1] {
     set y0 [dict get $row_y $row]
     set x0 [dict get $row_x $row]
     set x1 [expr {$row eq "side_up" || $row eq "side_dn" ? $x0 + $side_width : $total_width}]
-    if {$row eq "logic1"} { set x1 [expr {max($logic1_width, $total_width)}] }
+    if {$row ne "side_up" && $row ne "side_dn"} { set x1 [expr {max([set ${row}_width], $total_width)}] }
     foreach {net rail spine spine_right} [list VDD $vdd_rail $vdd_spine $vdd_spine_right VSS $vss_rail $vss_spine $vss_spine_right] {
         set ya [expr {$y0 + [lindex $rail 0]}]
         set yb [expr {$y0 + [lindex $rail 1]}]
@@ -570,7 +596,7 @@ if {$has_pump} {
 
     # enable, down from the logic row
     lassign [rise EN] x y
-    set y_track [expr {$logic1_y + [dict get $logic1_tracks EN]}]
+    set y_track [expr {$logic2_y + [dict get $logic2_tracks EN]}]
     via3 $x $y_track
     rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y_track
 
@@ -608,8 +634,8 @@ if {$has_pump} {
 }
 
 # PORTS
-foreach {net row x} [list REF logic2 [left_slot 0] FB logic1 [left_slot 1] FB270 logic1 [left_slot 6] \
-        CLR logic1 [left_slot 7] ARM logic1 [left_slot 8] FREEZE logic1 [left_slot 11] HOLD logic2 [left_slot 12]] {
+foreach {net row x} [list REF logic2 [left_slot 0] FB logic1 [left_slot 1] FB270 logic1 [left_slot 3] \
+        CLR logic1 [left_slot 9] ARM logic1 [left_slot 4] FREEZE logic2 [left_slot 11] HOLD logic1 [left_slot 10]] {
     port_label $net metal3 $x [expr {[dict get $row_y $row] + [dict get $row_tracks $row $net]}]
 }
 port_label VDD metal4 $vdd_spine [expr {$top_y - 0.5}]
