@@ -18,7 +18,6 @@ set well_foot 3.95
 set well_top 8.65
 set band_foot 0.5                   ;# first track over a tile row
 set pitch 0.65                      ;# met3 track pitch
-set channel_gap 0.7                 ;# row top to the first channel track
 
 # PAINTING
 proc q {value} { return [expr {round($value * 200.0) / 200.0}] }
@@ -109,9 +108,10 @@ proc base {x0 x1} {
 # VDD and VSS sources strap to the rails; every other terminal gets a via1 pin for the rows.
 set pins [dict create]
 set widths [dict create]
+set tops [dict create]                ;# first free track height of each cell
 
 proc tile {name columns} {
-    global pins widths ntop pbottom gate_y vss_rail vdd_rail
+    global pins widths tops ntop pbottom gate_y vss_rail vdd_rail
     load $name
     set tile_pins {}
     set x 0.0
@@ -176,15 +176,21 @@ proc tile {name columns} {
 
     dict set pins $name $tile_pins
     dict set widths $name $x
+    dict set tops $name $::band_foot
 }
 
 # ROWS
 # A row places tiles side by side and gives each net with more than one pin, or named in
-# keep, a met3 track; tracks are packed left to right from track_foot. Each pin's met2 stub
+# keep, a met3 track; tracks are packed left to right above the tracks of the cells placed. Each pin's met2 stub
 # runs straight to its track. The row's pins, one a net, go to the level above.
 # Items are {cell mirror netmap}, or {gap width} for a filler; netmap maps the cell's pin nets to the row's nets.
-proc row {items track_foot keep {extend {}}} {
-    global pins widths pitch
+proc row {items keep {extend {}}} {
+    global pins widths pitch tops band_foot
+    set track_foot $band_foot
+    foreach item $items {
+        set cell [lindex $item 0]
+        if {$cell ne "gap"} { set track_foot [expr {max($track_foot, [dict get $tops $cell])}] }
+    }
     set x 0.0
     set points [dict create]
     set number 0
@@ -240,7 +246,7 @@ proc row {items track_foot keep {extend {}}} {
         rect metal3 [expr {$left - 0.2}] [expr {$y - 0.17}] [expr {$right + 0.2}] [expr {$y + 0.17}]
         foreach point [dict get $points $net] {
             lassign $point px py
-            rect metal2 [expr {$px - 0.1}] [expr {min($py, $y)}] [expr {$px + 0.1}] [expr {max($py, $y)}]
+            rect metal2 [expr {$px - 0.14}] [expr {min($py, $y)}] [expr {$px + 0.14}] [expr {max($py, $y)}]
             via2 $px $y
         }
     }
@@ -248,21 +254,22 @@ proc row {items track_foot keep {extend {}}} {
     dict for {net list} $points {
         if {[string index $net 0] ne "*"} { dict set exported $net [lindex $list 0] }
     }
-    return [list $x $exported $tracks [llength $ends]]
+    return [list $x $exported $tracks [expr {$track_foot + [llength $ends] * $pitch}]]
 }
 
 # A row as its own cell, with the pins of its ports (one point a net) for the level above.
-# Returns the cell's width, the height over its last track, and the track of each net.
-proc composite {name ports items track_foot {keep {}} {extend {}}} {
-    global pins widths pitch
+# Returns the cell's width, its height and the track of each net.
+proc composite {name ports items {keep {}} {extend {}}} {
+    global pins widths tops well_top
     load $name
-    lassign [row $items $track_foot $keep $extend] width exported tracks count
+    lassign [row $items $keep $extend] width exported tracks top
     set cell_pins {}
     foreach net $ports { lappend cell_pins [list $net {*}[dict get $exported $net]] }
-
     dict set pins $name $cell_pins
     dict set widths $name $width
-    return [list $width [expr {$track_foot + $count * $pitch}] $tracks]
+    dict set tops $name $top
+    puts "ROW $name: width $width, tracks up to $top"
+    return [list $width [expr {max($well_top, $top)}] $tracks]
 }
 
 # GATE TILES
@@ -320,7 +327,7 @@ proc dffr {name ck_inv slave_tgate nor} {
         [list $slave_tgate 0 {A M_B Z S EN CK_I EN_B CK_B}] \
         [list $nor 0 {A S B R OUT Q}] \
         [list inv_1 0 {IN Q OUT S_FB}] \
-        [list tgate_1 0 {A S_FB Z S EN CK_B EN_B CK_I}]] $::band_foot
+        [list tgate_1 0 {A S_FB Z S EN CK_B EN_B CK_I}]]
 }
 dffr pfd_dffr inv_1 tgate_1 nor2_1
 dffr pfd_dffr_dir inv_2 tgate_1 nor2_1
@@ -338,12 +345,11 @@ composite pfd_cell {A B OUT} [list \
     {pfd_core 0 {A A A_B A_B B_D B_D X X LAG LAG LAG_B LAG_B}} \
     {inv_1 0 {IN LAG OUT LAG_B}} \
     {inv_2 0 {IN X OUT OUT_B}} \
-    {inv_4 0 {IN OUT_B OUT OUT}}] $band_foot
-set side_foot [expr {$well_top + $channel_gap}]
+    {inv_4 0 {IN OUT_B OUT OUT}}]
 lassign [composite pfd_side {A B OUT OUT_B FORCE_B P} [list \
     {pfd_cell 0 {A A B B OUT OUT}} \
     {inv_3 0 {IN OUT OUT OUT_B}} \
-    {nand2_3 0 {A OUT_B B FORCE_B OUT P}}] $side_foot] side_width side_top
+    {nand2_3 0 {A OUT_B B FORCE_B OUT P}}]] side_width side_top
 
 # FLOORPLAN
 # The pump sits in the middle of the bottom row, the UP side left of it and the DN side, its
@@ -379,8 +385,10 @@ if {$has_pump} {
 set pump_x [expr {$side_width + $gap}]
 set dn_x [q [expr {$pump_x + $pump_width + $gap}]]
 set total_width [expr {$dn_x + $side_width}]
-set vdd_spine -1.0
-set vss_spine -2.0
+# VSS runs inside VDD on the left and outside it on the right, so each tie reaches its own
+# spine without crossing the other's rail stacks.
+set vdd_spine -2.0
+set vss_spine -1.0
 set vdd_spine_right [expr {$total_width + 1.0}]
 set vss_spine_right [expr {$total_width + 2.0}]
 proc left_slot {index} { return [expr {0.6 + 0.8 * $index}] }
@@ -412,7 +420,7 @@ set spines [list \
     [list FORCE_DN_B [inner_right_slot 1] {side_dn logic1}] \
     [list DN [inner_right_slot 2] {side_dn logic1}] \
     [list VSS $vss_spine {logic2}] \
-    [list VDD $vdd_spine {logic2}]]
+    [list VDD $vdd_spine_right {logic2}]]
 set row_x [dict create side_up 0.0 side_dn $dn_x logic1 0.0 logic2 0.0]
 
 proc reach {row} {
@@ -429,19 +437,18 @@ proc reach {row} {
 }
 
 # SIDE ROWS
-set side_track_foot [expr {$side_top + 0.35}]
 lassign [reach side_up] keep extend
 lappend keep UP_P
 dict set extend UP_P [expr {$side_width + 0.5}]
 lassign [composite side_up {} \
     {{pfd_side 0 {A REF B FB OUT UP OUT_B UP_B FORCE_B FORCE_UP_B P UP_P}}} \
-    $side_track_foot $keep $extend] width up_top up_tracks
+    $keep $extend] width up_top up_tracks
 lassign [reach side_dn] keep extend
 lappend keep DN_P
 dict set extend DN_P -0.5
 lassign [composite side_dn {} \
     {{pfd_side 1 {A FB B REF OUT DN OUT_B DN_B FORCE_B FORCE_DN_B P DN_P}}} \
-    $side_track_foot $keep $extend] width dn_top dn_tracks
+    $keep $extend] width dn_top dn_tracks
 
 # LOGIC ROWS
 # Pulse watch with its clear chain, the force gates and the hold latch; the seen gate sits at
@@ -479,7 +486,7 @@ set middle_gap [q [expr {$total_width / 2.0 - $left_width - [dict get $widths na
 if {$middle_gap < 0} { error "logic1: the left half is [expr {-$middle_gap}] um too wide" }
 lassign [reach logic1] keep extend
 lassign [composite logic1 {} [concat $logic1_left [list [list gap $middle_gap]] $logic1_right] \
-    $side_foot $keep $extend] logic1_width logic1_top logic1_tracks
+    $keep $extend] logic1_width logic1_top logic1_tracks
 
 # The direction flip-flop, the reference watch and its count, and the enable. The flip-flop
 # stands at the left end, near the spines, so FB's track here stays short and REF and FB
@@ -508,7 +515,7 @@ lassign [composite logic2 {} {
     {inv_1 0 {IN FREEZE OUT FREEZE_B}}
     {nand3 0 {A FREEZE_B B STOP_B C HOLD_N OUT OFF}}
     {nor2_3 0 {A MISS B OFF OUT EN}}
-} $side_foot $keep $extend] logic2_width logic2_top logic2_tracks
+} $keep $extend] logic2_width logic2_top logic2_tracks
 
 # TOP CELL
 load pfd_cp
