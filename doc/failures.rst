@@ -414,6 +414,34 @@ Logic and loop model
   ``cmp_offset`` and exited non-zero, and ``signoff`` then dropped every figure of the bench. A
   failed comparison now leaves out only its own figure, so only its row fails.
 
+Layout
+------
+
+Figures here are from the extracted layout of ``pfd_cp`` without the pump (``doc/layout.rst``).
+
+- N-tap too near the well's edge. Each tile's tap strip ran to its edge with the well, and the
+  strip at a row's end sat under 0.18 um inside the well (diff/tap.10). The well now reaches
+  0.2 um past each tile.
+- Rail via stacks under the met3 minimum area (met3.6), since the via2 and via3 pads alone cover
+  0.13 um². Each stack now carries a 0.6 by 0.4 um met3 pad.
+- Stale cells. A second run in the same folder read the first run's cells from disk and placed
+  tiles on copies of themselves, and the GDS was not written. ``make layout`` now starts from an
+  empty folder, saves no cell and always redraws.
+- A gap of 0.1 um between two tiles, left to centre the seen gate, put two tap strips 0.1 um
+  apart (difftap.3, li.3). Gaps are now filled with rails, taps and well.
+- Met2 notches. A 0.2 um stub between a pin's via1 pad and a track's via2 pad 0.095 um above it
+  gave met2 spacing errors once the row tracks moved over the tiles. Stubs are now 0.28 um wide,
+  as the via pads.
+- Unmatched pump inputs. In the first floorplan the seen gate stood 30 um from the block's middle,
+  so DN_B carried 28.6 fF against 20.7 fF on UP_B, and DN 12.0 fF against 4.7 fF on UP, which
+  would skew the pump's DN path. The UP_B, DN_B and force nets now rise on mirrored spines beside
+  the pump to gates at the middle (15.2 against 13.6 fF), and the hold flip-flop stands by DN's
+  spine (10.7 against 3.3 fF, from the flip-flop that only DN drives). REF and FB had 40.7 and
+  58.6 fF until the direction flip-flop moved beside the spines (42.2 and 42.1 fF).
+- Supply short with a stand-in pump whose VDD and VSS labels stood at the same x: both dropped
+  to straps under the block on met4 and met. Each supply now goes to straps below or above the
+  pump, whichever is nearer its label.
+
 Benches
 -------
 
