@@ -433,8 +433,8 @@ Figures here are from the extracted layout of ``pfd_cp`` without the pump (``doc
   gave met2 spacing errors once the row tracks moved over the tiles. Stubs are now 0.28 um wide,
   as the via pads.
 - Unmatched pump inputs. In the first floorplan the seen gate stood 30 um from the block's middle,
-  so DN_B carried 28.6 fF against 20.7 fF on UP_B, and DN 12.0 fF against 4.7 fF on UP, which
-  would skew the pump's DN path. The UP_B, DN_B and force nets now rise on mirrored spines beside
+  so DN_B carried 28.6 fF against 20.7 fF on UP_B, and DN 18.9 fF against under 7.3 fF on UP,
+  which would skew the pump's DN path. The UP_B, DN_B and force nets now rise on mirrored spines beside
   the pump to gates at the middle (15.2 against 13.6 fF), and the hold flip-flop stands by DN's
   spine (10.7 against 3.3 fF, from the flip-flop that only DN drives). REF and FB had 40.7 and
   58.6 fF until the direction flip-flop moved beside the spines (42.2 and 42.1 fF).
