@@ -1,7 +1,3 @@
-# Draws pfd_cp: gate tiles from the kit's device generators, rows of tiles wired by met2 stubs
-# and met3 tracks, met4 spines between rows, and the pump from layout/cp.tcl.
-# Run by `make layout`; writes build/gds/pfd_cp.gds.
-
 set script_dir [file dirname [file normalize [info script]]]
 set out_dir [file join [file dirname $script_dir] build gds]
 file mkdir $out_dir
@@ -64,7 +60,7 @@ proc port_label {name layer x y} {
 # and 0.31 um lengthways.
 set device_count 0
 proc device {kind w l xc y_edge} {
-    global device_count ntop pbottom
+    global device_count
     incr device_count
     if {$kind eq "n"} {
         set half_x [expr {$l / 2.0 + 0.29}]
@@ -123,7 +119,6 @@ proc tile {name columns} {
         set xc [expr {$drain + $hl + 0.145}]
         set source [expr {$xc + $hl + 0.145}]
         set gate [expr {$source + 0.43}]
-        set next [lindex $columns [expr {$index + 1}]]
 
         # devices and their terminals
         foreach kind {p n} dev [list $pmos $nmos] {
@@ -181,9 +176,10 @@ proc tile {name columns} {
 
 # ROWS
 # A row places tiles side by side and gives each net with more than one pin, or named in
-# keep, a met3 track; tracks are packed left to right above the tracks of the cells placed. Each pin's met2 stub
-# runs straight to its track. The row's pins, one a net, go to the level above.
-# Items are {cell mirror netmap}, or {gap width} for a filler; netmap maps the cell's pin nets to the row's nets.
+# keep, a met3 track; tracks are packed left to right above the tracks of the cells placed.
+# Each pin's met2 stub runs straight to its track. Items are {cell mirror netmap}, or
+# {gap width} for a filler; netmap maps the cell's pin nets to the row's nets, and the
+# others stay inside the row. Extend gives x positions, such as spines, a track must reach.
 proc row {items keep {extend {}}} {
     global pins widths pitch tops band_foot
     set track_foot $band_foot
