@@ -393,21 +393,22 @@ proc inner_left_slot {index} { return [expr {$::side_width - 0.6 - 0.8 * $index}
 proc inner_right_slot {index} { return [expr {$::dn_x + 0.6 + 0.8 * $index}] }
 
 # spines: net, x, rows joined
-# The pump's inputs are matched: UP_B and DN_B, FORCE_UP_B and FORCE_DN_B rise on mirrored
+# The hold latch's and the enable's nets stand on the right, where those gates are. The
+# pump's inputs are matched: UP_B and DN_B, FORCE_UP_B and FORCE_DN_B rise on mirrored
 # spines beside the pump to gates at the middle of the first logic row.
 set spines [list \
     [list REF [left_slot 0] {side_up logic2}] \
     [list FB [left_slot 1] {side_up logic1 logic2}] \
     [list C1 [left_slot 2] {logic1 logic2}] \
     [list FB270 [left_slot 3] {logic1 logic2}] \
-    [list ARM [left_slot 4] {logic1 logic2}] \
-    [list MISS [left_slot 5] {logic1 logic2}] \
-    [list HOLD_N [left_slot 6] {logic1 logic2}] \
-    [list LAGS [left_slot 7] {logic1 logic2}] \
-    [list LEADS [left_slot 8] {logic1 logic2}] \
-    [list CLR [left_slot 9] {logic1}] \
-    [list HOLD [left_slot 10] {logic1}] \
-    [list FREEZE [left_slot 11] {logic2}] \
+    [list LAGS [left_slot 4] {logic1 logic2}] \
+    [list LEADS [left_slot 5] {logic1 logic2}] \
+    [list CLR [left_slot 6] {logic1}] \
+    [list MISS [right_slot 2] {logic1 logic2}] \
+    [list HOLD_N [right_slot 3] {logic1 logic2}] \
+    [list ARM [right_slot 4] {logic1 logic2}] \
+    [list HOLD [right_slot 5] {logic1}] \
+    [list FREEZE [right_slot 6] {logic2}] \
     [list UP_B [inner_left_slot 0] {side_up logic1}] \
     [list FORCE_UP_B [inner_left_slot 1] {side_up logic1}] \
     [list REF [right_slot 0] {side_dn logic2}] \
@@ -638,7 +639,7 @@ if {$has_pump} {
 
 # PORTS
 foreach {net row x} [list REF logic2 [left_slot 0] FB logic1 [left_slot 1] FB270 logic1 [left_slot 3] \
-        CLR logic1 [left_slot 9] ARM logic1 [left_slot 4] FREEZE logic2 [left_slot 11] HOLD logic1 [left_slot 10]] {
+        CLR logic1 [left_slot 6] ARM logic1 [right_slot 4] FREEZE logic2 [right_slot 6] HOLD logic1 [right_slot 5]] {
     port_label $net metal3 $x [expr {[dict get $row_y $row] + [dict get $row_tracks $row $net]}]
 }
 port_label VDD metal4 $vdd_spine [expr {$top_y - 0.5}]
