@@ -180,9 +180,9 @@ proc tile {name columns} {
 # Each pin's met2 stub runs straight to its track. Items are {cell mirror netmap}, or
 # {gap width} for a filler; netmap maps the cell's pin nets to the row's nets, and the
 # others stay inside the row. Extend gives x positions, such as spines, a track must reach.
-proc row {items keep {extend {}}} {
-    global pins widths pitch tops band_foot
-    set track_foot $band_foot
+proc row {items keep {extend {}} {foot 0.5}} {
+    global pins widths pitch tops
+    set track_foot $foot
     foreach item $items {
         set cell [lindex $item 0]
         if {$cell ne "gap"} { set track_foot [expr {max($track_foot, [dict get $tops $cell])}] }
@@ -255,10 +255,10 @@ proc row {items keep {extend {}}} {
 
 # A row as its own cell, with the pins of its ports (one point a net) for the level above.
 # Returns the cell's width, its height and the track of each net.
-proc composite {name ports items {keep {}} {extend {}}} {
+proc composite {name ports items {keep {}} {extend {}} {foot 0.5}} {
     global pins widths tops well_top
     load $name
-    lassign [row $items $keep $extend] width exported tracks top
+    lassign [row $items $keep $extend $foot] width exported tracks top
     set cell_pins {}
     foreach net $ports { lappend cell_pins [list $net {*}[dict get $exported $net]] }
     dict set pins $name $cell_pins
@@ -330,6 +330,8 @@ dffr pfd_dffr_dir inv_2 tgate_1 nor2_1
 dffr pfd_dffr_hold inv_2 tgate_2 nor2_2
 
 # DETECTOR CELL AND ITS PUMP GATES, one side of the pump
+# The cell's tracks start level with its pins, so its delay chain and ratioed node carry the
+# shortest stubs.
 composite pfd_cell {A B OUT} [list \
     {inv_2 0 {IN A OUT A_B}} \
     {inv_1 0 {IN B OUT B1}} \
@@ -341,7 +343,7 @@ composite pfd_cell {A B OUT} [list \
     {pfd_core 0 {A A A_B A_B B_D B_D X X LAG LAG LAG_B LAG_B}} \
     {inv_1 0 {IN LAG OUT LAG_B}} \
     {inv_2 0 {IN X OUT OUT_B}} \
-    {inv_4 0 {IN OUT_B OUT OUT}}]
+    {inv_4 0 {IN OUT_B OUT OUT}}] {} {} 2.6
 lassign [composite pfd_side {A B OUT OUT_B FORCE_B P} [list \
     {pfd_cell 0 {A A B B OUT OUT}} \
     {inv_3 0 {IN OUT OUT OUT_B}} \
