@@ -98,9 +98,9 @@ proc base {x0 x1} {
 }
 
 # TILES
-# A tile is a list of columns {l pmos nmos}, each device {w gate drain source} or empty. Drains
-# sit left of the gate, sources right, the gate contact right of the source in the gap between
-# the halves. Nets starting with _ join a source to the next column's drain by a met1 bar;
+# A tile is a list of columns {l pmos nmos ?flip?}, each device {w gate drain source} or empty.
+# Drains sit left of the gate, sources right, the gate contact right of the source in the gap
+# between the halves; a flipped column is the mirror image. Nets starting with _ join a source to the next column's drain by a met1 bar;
 # VDD and VSS sources strap to the rails; every other terminal gets a via1 pin for the rows.
 set pins [dict create]
 set widths [dict create]
@@ -110,15 +110,23 @@ proc tile {name columns} {
     global pins widths tops ntop pbottom gate_y vss_rail vdd_rail
     load $name
     set tile_pins {}
-    set x 0.0
     set count [llength $columns]
+    # A flipped column at either end keeps 0.3 um more from its neighbours' gates and diffusion.
+    set x [expr {[lindex $columns 0 3] eq "flip" ? 0.3 : 0.0}]
     for {set index 0} {$index < $count} {incr index} {
-        lassign [lindex $columns $index] l pmos nmos
+        lassign [lindex $columns $index] l pmos nmos flip
         set hl [expr {$l / 2.0}]
-        set drain [expr {$x + 0.215}]
-        set xc [expr {$drain + $hl + 0.145}]
-        set source [expr {$xc + $hl + 0.145}]
-        set gate [expr {$source + 0.43}]
+        if {$flip eq "flip"} {
+            set gate [expr {$x + 0.215}]
+            set source [expr {$gate + 0.43}]
+            set xc [expr {$source + $hl + 0.145}]
+            set drain [expr {$xc + $hl + 0.145}]
+        } else {
+            set drain [expr {$x + 0.215}]
+            set xc [expr {$drain + $hl + 0.145}]
+            set source [expr {$xc + $hl + 0.145}]
+            set gate [expr {$source + 0.43}]
+        }
 
         # devices and their terminals
         foreach kind {p n} dev [list $pmos $nmos] {
@@ -161,12 +169,24 @@ proc tile {name columns} {
         rect polycont [expr {$gate - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate + 0.085}] [expr {$gate_y + 0.085}]
         rect locali [expr {$gate - 0.165}] [expr {$gate_y - 0.085}] [expr {$gate + 0.165}] [expr {$gate_y + 0.085}]
         rect viali [expr {$gate - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate + 0.085}] [expr {$gate_y + 0.085}]
-        via1 $gate $gate_y
         set g [lindex [expr {$pmos ne {} ? $pmos : $nmos}] 1]
-        lappend tile_pins [list $g $gate $gate_y]
+        if {[string index $g 0] eq "_"} {
+            rect metal1 [expr {$gate - 0.13}] [expr {$gate_y - 0.16}] [expr {$gate + 0.13}] [expr {$gate_y + 0.16}]
+        } else {
+            via1 $gate $gate_y
+            lappend tile_pins [list $g $gate $gate_y]
+        }
+
+        # link from a flipped column's drain to the next column's gate, across the gap
+        set d [lindex $pmos 2]
+        if {$flip eq "flip" && [string index $d 0] eq "_"} {
+            rect metal1 [expr {$drain - 0.115}] [expr {$ntop - 0.05}] [expr {$drain + 0.115}] [expr {$pbottom + 0.05}]
+            rect metal1 [expr {$drain - 0.115}] [expr {$gate_y - 0.115}] [expr {$drain + 0.56}] [expr {$gate_y + 0.115}]
+        }
         set x [expr {$x + 2 * $hl + 1.15}]
     }
 
+    if {[lindex $columns end 3] eq "flip"} { set x [expr {$x + 0.3}] }
     base 0 $x
 
     dict set pins $name $tile_pins
@@ -269,6 +289,20 @@ proc composite {name ports items {keep {}} {extend {}} {foot 0.5}} {
 }
 
 # GATE TILES
+# A chain of minimum inverters in flipped columns, each drain linked in met1 to the next gate.
+proc chain_tile {name stages} {
+    set columns {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set in [expr {$stage == 1 ? "IN" : "_n$stage"}]
+        set out [expr {$stage == $stages ? "OUT" : "_n[expr {$stage + 1}]"}]
+        lappend columns [list 0.15 [list 0.84 $in $out VDD] [list 0.42 $in $out VSS] flip]
+    }
+    tile $name $columns
+}
+chain_tile chain_4 4
+chain_tile chain_5 5
+chain_tile chain_6 6
+chain_tile chain_9 9
 proc inv_tile {name wn wp} {
     tile $name [list [list 0.15 [list $wp IN OUT VDD] [list $wn IN OUT VSS]]]
 }
@@ -334,12 +368,7 @@ dffr pfd_dffr_hold inv_2 tgate_2 nor2_2
 # shortest stubs.
 composite pfd_cell {A B OUT} [list \
     {inv_2 0 {IN A OUT A_B}} \
-    {inv_1 0 {IN B OUT B1}} \
-    {inv_1 0 {IN B1 OUT B2}} \
-    {inv_1 0 {IN B2 OUT B3}} \
-    {inv_1 0 {IN B3 OUT B4}} \
-    {inv_1 0 {IN B4 OUT B5}} \
-    {inv_1 0 {IN B5 OUT B_D}} \
+    {chain_6 0 {IN B OUT B_D}} \
     {pfd_core 0 {A A A_B A_B B_D B_D X X LAG LAG LAG_B LAG_B}} \
     {inv_1 0 {IN LAG OUT LAG_B}} \
     {inv_2 0 {IN X OUT OUT_B}} \
@@ -453,23 +482,16 @@ lassign [composite side_dn {} \
 # Pulse watch with its clear chain, the force gates and the hold latch; the seen gate sits at
 # the middle of the block.
 set logic1_left {
-    {inv_1 0 {IN FB270 OUT F1}}
-    {inv_1 0 {IN F1 OUT F2}}
-    {inv_1 0 {IN F2 OUT F3}}
-    {inv_1 0 {IN F3 OUT F4}}
-    {inv_1 0 {IN F4 OUT F5}}
-    {inv_1 0 {IN F5 OUT F6}}
-    {inv_1 0 {IN F6 OUT F7}}
-    {inv_1 0 {IN F7 OUT F8}}
-    {inv_1 0 {IN F8 OUT F9}}
+    {chain_4 0 {IN FB270 OUT F4}}
+    {chain_5 0 {IN F4 OUT F9}}
     {nand2_1 0 {A F4 B F9 OUT SEEN_CLR_B}}
     {pfd_dffr 0 {D NONE_D CK FB270 R CLR Q NONE}}
     {nor2_1 0 {A SEEN B C1 OUT NONE_D}}
-    {nand2_1 0 {A SEEN B SEEN_CLR_B OUT SEEN_B}}
     {nand3 0 {A NONE B LEADS C FB OUT FORCE_UP_B}}
 }
 set logic1_right {
     {nand3 0 {A UP_B B DN_B C SEEN_B OUT SEEN}}
+    {nand2_1 0 {A SEEN B SEEN_CLR_B OUT SEEN_B}}
     {nand3 0 {A NONE B LAGS C FB OUT FORCE_DN_B}}
     {inv_1 0 {IN CLR OUT CLR_B}}
     {nand2_1 0 {A ARM B CLR_B OUT RESET}}
@@ -497,15 +519,7 @@ lassign [composite logic2 {} {
     {pfd_dffr_dir 0 {D FB CK REF R VSS Q LAGS}}
     {inv_1 0 {IN LAGS OUT LEADS}}
     {inv_1 0 {IN REF OUT REF_B}}
-    {inv_1 0 {IN REF_B OUT R1}}
-    {inv_1 0 {IN R1 OUT R2}}
-    {inv_1 0 {IN R2 OUT R3}}
-    {inv_1 0 {IN R3 OUT R4}}
-    {inv_1 0 {IN R4 OUT R5}}
-    {inv_1 0 {IN R5 OUT R6}}
-    {inv_1 0 {IN R6 OUT R7}}
-    {inv_1 0 {IN R7 OUT R8}}
-    {inv_1 0 {IN R8 OUT REF_LATE}}
+    {chain_9 0 {IN REF_B OUT REF_LATE}}
     {nor2_2 0 {A REF_B B REF_LATE OUT REF_ROSE}}
     {pfd_dffr 0 {D VDD CK FB270 R REF_ROSE Q C1}}
     {pfd_dffr 0 {D C1 CK FB270 R REF_ROSE Q C2}}
