@@ -438,6 +438,14 @@ Figures here are from the extracted layout of ``pfd_cp`` without the pump (``doc
   the pump to gates at the middle (15.2 against 13.6 fF), and the hold flip-flop stands by DN's
   spine (10.7 against 3.3 fF, from the flip-flop that only DN drives). REF and FB had 40.7 and
   58.6 fF until the direction flip-flop moved beside the spines (42.2 and 42.1 fF).
+- Slow delay lines. With every inverter of the detector's delay line joined to the next through
+  a met3 track (about 2 fF a stage against the schematic's 1 fF on two stages), the mean UP and
+  DN pulse in lock grew from 160.8 ps (schematic) to 297.7 ps (pfdcp bench, tt, extracted logic
+  with the pump's schematic). Chain tiles now join each drain to the next gate in met1 across
+  the gap, and the pulse is 217.9 ps.
+- Open: with the extracted logic the hold bench at ss, 125 C gives 39 false holds against 0 and
+  stops the pump in 2.24 ns against 2 ns (21 and 2.24 ns before the chain tiles). The cause is
+  not found.
 - Supply short with a stand-in pump whose VDD and VSS labels stood at the same x: both dropped
   to straps under the block on met4 and met. Each supply now goes to straps below or above the
   pump, whichever is nearer its label.

@@ -53,6 +53,10 @@ to the next column's drain. Every other terminal carries a via1 pin. The tiles a
      - 0.42/1.68, 0.84/3.36, 2.52/2.52
    * - ``tgate_1``, ``tgate_2``
      - transmission gates of 0.42 and 0.84, one device a column
+   * - ``chain_4`` ... ``chain_9``
+     - chains of 0.42/0.84 inverters in mirrored columns, each drain joined to the next gate by
+       met1 across the gap: the detector cell's delay line, the reference watch's and the clear
+       chain
    * - ``pfd_core``
      - the detector cell's ratioed node, lag compensation and the 0.42/1 keepers
    * - ``pfd_dffr``, ``pfd_dffr_dir``, ``pfd_dffr_hold``
@@ -66,7 +70,8 @@ Wiring
 ------
 
 Each net with pins in more than one place in a row gets one met3 track over that row, 0.65 um
-apart and packed from left to right above the tracks of the cells placed in it. A met2 stub runs
+apart and packed from left to right above the tracks of the cells placed in it (the detector
+cell's own start level with its pins). A met2 stub runs
 straight from each pin to its net's track; since each x position holds the pins of one net, the
 stubs never meet. Nets between rows rise on met4 spines at listed positions, and the spines that
 reach a side row stand over that side, so that no wire crosses the pump. Power runs on the rails,
@@ -86,7 +91,7 @@ Floorplan
        the pump
    * - first logic row
      - the seen latch's clear chain and pulse watch, the force gates, and the hold latch; the seen
-       gate stands at the middle of the block
+       gate stands at the middle of the block, with its clear gate beside it
    * - second logic row
      - the direction flip-flop, the reference watch and its two-stage count, and the enable
 
@@ -94,7 +99,9 @@ The pump's inputs are routed as mirror images: UP_B and DN_B, FORCE_UP_B and FOR
 spines beside the pump to gates at the middle of the first logic row. The direction flip-flop
 stands at the left end of the second row, beside the spines, so that REF and FB carry about the
 same wire. DN also feeds the hold flip-flop, which the schematic gives to DN alone; that
-flip-flop stands just right of the middle, on a spine beside the pump.
+flip-flop stands just right of the middle, on a spine beside the pump. The hold latch's and the
+enable's nets (MISS, HOLD_N, ARM) rise on spines at the right end, where those gates are, since
+MISS sets the time to stop the pump.
 
 The pump's pins are found by their labels. UP and DN are met on met2 in the gaps beside the
 pump; EN, ICP2 to ICP0, IBIAS and VCTRL rise on met2 above the pump's outline and on met4 from
@@ -120,9 +127,15 @@ this layout against a copy of the schematic without ``xcp``, with ``--only drc,l
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - ``pfd_cp.area_um2``
-     - 5533 um², with the pump's place held by a 40 by 20 um gap
+     - 5075 um², with the pump's place held by a 40 by 20 um gap
    * - ``pfd_cp.wiring_fF``
-     - 802 fF, without the pump
+     - 680 fF, without the pump
+
+The same script with two stand-in pumps of our own (pins and supply labels only, not
+committed), 40 by 20 um and 50 by 45 um, gave no DRC violation and the same LVS match; the area
+was 5242 and 8534 um². A pump taller than the side rows leaves their upper part empty, so the
+area follows the pump's height. Its top-edge pins must stand at least 0.7 um apart, for their
+met4 spines.
 
 The extracted wiring on the pump's inputs, each net's capacitance to all others:
 
@@ -136,21 +149,71 @@ The extracted wiring on the pump's inputs, each net's capacitance to all others:
    * - UP
      - 3.3
      - DN
-     - 10.7
+     - 10.6
    * - UP_B
-     - 15.2
+     - 14.9
      - DN_B
-     - 13.6
+     - 13.9
    * - FORCE_UP_B
-     - 17.1
+     - 15.0
      - FORCE_DN_B
-     - 15.3
+     - 13.4
    * - REF
-     - 42.2
+     - 36.9
      - FB
-     - 42.1
+     - 41.2
 
 The wire on REF and FB at the pins is new: the schematic carried no estimate there.
 
-Not run yet: DRC and LVS with the pump, the area with it, and any simulation of the extracted
-block (the ``dead_zone_drawn`` row of the ``pfd_cp`` configuration).
+Simulations of the drawn logic
+------------------------------
+
+We ran two benches on the extracted logic with the pump's schematic in its place (the
+extracted netlist above with an ``xcp`` line added), through ``signoff sim`` on a configuration
+kept in ``build/`` that lists that netlist as ``pfd_cp``. The schematic column is the same
+bench on this branch's schematic, which no longer carries wire estimates, through
+``signoff sim signoff/chequad.toml``. Neither is a sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - drawn
+     - schematic
+     - limit
+   * - ``pfdcp.dead_zone_ps``, tt
+     - 0
+     - 0
+     - under 10 ps
+   * - ``pfdcp.static_offset_ps``, tt
+     - 6.6
+     - 10.5
+     -
+   * - ``pfdcp.delay_ps`` (mean UP and DN pulse in lock), tt
+     - 217.9
+     - 160.8
+     -
+   * - ``pfdcp.gain_inside_fc_per_ps``, tt
+     - 0.0801
+     - 0.0942
+     -
+   * - ``pfdcp.slope_min_rel``, tt
+     - 0.560
+     - 0.575
+     - at least 0.01
+   * - ``hold.hold_false``, ss, 125 C
+     - 39
+     - HOLD_SCHEMATIC_FALSE
+     - 0
+   * - ``hold.stop_ns``, ss, 125 C
+     - 2.24
+     - HOLD_SCHEMATIC_STOP
+     - under 2 ns
+
+The extracted wire lengthens the detector's pulse in lock by 57 ps, and the hold latch misses
+both of its rows at ss. A first layout, whose delay lines ran on met3 tracks, gave a 297.7 ps
+pulse, 21 false holds and 2.24 ns, so the false holds do not follow the pulse width alone; their
+cause is not found yet.
+
+Not run yet: DRC and LVS with the pump, the area with it, the ``dead_zone_drawn`` row of the
+``pfd_cp`` configuration, which needs the drawn pump, and the other corners.
