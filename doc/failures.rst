@@ -444,8 +444,9 @@ Figures here are from the extracted layout of ``pfd_cp`` without the pump (``doc
   with the pump's schematic). Chain tiles now join each drain to the next gate in met1 across
   the gap, and the pulse is 217.9 ps.
 - Open: with the extracted logic the hold bench at ss, 125 C gives 39 false holds against 0 and
-  stops the pump in 2.24 ns against 2 ns (21 and 2.24 ns before the chain tiles). The cause is
-  not found.
+  stops the pump in 2.24 ns against 2 ns (21 and 2.24 ns before the chain tiles); the schematic
+  gives 0 and 1.91 ns in the same bench. The cause is not found; the hold flip-flop's clock nets
+  now carry about 10 fF of wire each, which the schematic did not have.
 - Supply short with a stand-in pump whose VDD and VSS labels stood at the same x: both dropped
   to straps under the block on met4 and met. Each supply now goes to straps below or above the
   pump, whichever is nearer its label.

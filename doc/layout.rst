@@ -203,17 +203,20 @@ bench on this branch's schematic, which no longer carries wire estimates, throug
      - at least 0.01
    * - ``hold.hold_false``, ss, 125 C
      - 39
-     - HOLD_SCHEMATIC_FALSE
+     - 0
      - 0
    * - ``hold.stop_ns``, ss, 125 C
      - 2.24
-     - HOLD_SCHEMATIC_STOP
+     - 1.91
      - under 2 ns
 
 The extracted wire lengthens the detector's pulse in lock by 57 ps, and the hold latch misses
 both of its rows at ss. A first layout, whose delay lines ran on met3 tracks, gave a 297.7 ps
 pulse, 21 false holds and 2.24 ns, so the false holds do not follow the pulse width alone; their
-cause is not found yet.
+cause is not found yet. The flip-flop's own nets carry wire the schematic never had: 10 fF
+on each clock net of the hold flip-flop and 5.5 fF on its master nodes, so its setup time and
+clock-to-output delay grow. Tracks level with the flip-flop's pins cut its clock nets only to
+8.3 and 8.5 fF, for 424 um² more area, and were not kept.
 
 Not run yet: DRC and LVS with the pump, the area with it, the ``dead_zone_drawn`` row of the
 ``pfd_cp`` configuration, which needs the drawn pump, and the other corners.
