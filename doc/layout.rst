@@ -213,8 +213,8 @@ bench on this branch's schematic, which no longer carries wire estimates, throug
 The extracted wire lengthens the detector's pulse in lock by 57 ps, and the hold latch misses
 both of its rows at ss. A first layout, whose delay lines ran on met3 tracks, gave a 297.7 ps
 pulse, 21 false holds and 2.24 ns, so the false holds do not follow the pulse width alone; their
-cause is not found yet. The flip-flop's own nets carry wire the schematic never had: 10 fF
-on each clock net of the hold flip-flop and 5.5 fF on its master nodes, so its setup time and
+cause is not found yet. The flip-flop's own nets carry wire the schematic never had: 10.7 and
+10.0 fF on the hold flip-flop's two clock nets and 4.3 to 6.1 fF on its master and slave nodes, so its setup time and
 clock-to-output delay grow. Tracks level with the flip-flop's pins cut its clock nets only to
 8.3 and 8.5 fF, for 424 um² more area, and were not kept.
 
