@@ -345,19 +345,20 @@ tile pfd_core {
 }
 
 # FLIP-FLOP, rising edge with asynchronous clear, in three sizings
+# The four transmission gates flank the clock inverters, to keep the clock nets short.
 proc dffr {name ck_inv slave_tgate nor} {
     composite $name {D CK R Q} [list \
-        [list $ck_inv 0 {IN CK OUT CK_B}] \
-        [list $ck_inv 0 {IN CK_B OUT CK_I}] \
         [list inv_1 0 {IN R OUT R_B}] \
-        [list tgate_1 0 {A D Z M EN CK_B EN_B CK_I}] \
         [list nand2_1 0 {A M B R_B OUT M_B}] \
         [list inv_1 0 {IN M_B OUT M_FB}] \
         [list tgate_1 0 {A M_FB Z M EN CK_I EN_B CK_B}] \
+        [list tgate_1 0 {A D Z M EN CK_B EN_B CK_I}] \
+        [list $ck_inv 0 {IN CK OUT CK_B}] \
+        [list $ck_inv 0 {IN CK_B OUT CK_I}] \
         [list $slave_tgate 0 {A M_B Z S EN CK_I EN_B CK_B}] \
+        [list tgate_1 0 {A S_FB Z S EN CK_B EN_B CK_I}] \
         [list $nor 0 {A S B R OUT Q}] \
-        [list inv_1 0 {IN Q OUT S_FB}] \
-        [list tgate_1 0 {A S_FB Z S EN CK_B EN_B CK_I}]]
+        [list inv_1 0 {IN Q OUT S_FB}]]
 }
 dffr pfd_dffr inv_1 tgate_1 nor2_1
 dffr pfd_dffr_dir inv_2 tgate_1 nor2_1
