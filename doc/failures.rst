@@ -443,10 +443,11 @@ Figures here are from the extracted layout of ``pfd_cp`` without the pump (``doc
   DN pulse in lock grew from 160.8 ps (schematic) to 297.7 ps (pfdcp bench, tt, extracted logic
   with the pump's schematic). Chain tiles now join each drain to the next gate in met1 across
   the gap, and the pulse is 217.9 ps.
-- Open: with the extracted logic the hold bench at ss, 125 C gives 39 false holds against 0 and
-  stops the pump in 2.24 ns against 2 ns (21 and 2.24 ns before the chain tiles); the schematic
-  gives 0 and 1.91 ns in the same bench. The cause is not found; the hold flip-flop's clock nets
-  now carry about 10 fF of wire each, which the schematic did not have.
+- Open: with the extracted logic the hold bench at ss, 125 C gives 42 false holds against 0 and
+  stops the pump in 2.17 ns against 2 ns; the schematic gives 0 and 1.91 ns in the same bench.
+  Before the chain tiles it gave 21 and 2.24 ns, and 39 and 2.24 ns before the flip-flop's
+  transmission gates moved beside its clock inverters, which cut the hold flip-flop's clock
+  nets from 10.7 and 10.0 fF to 5.5 and 8.1 fF. The cause of the false holds is not found.
 - Supply short with a stand-in pump whose VDD and VSS labels stood at the same x: both dropped
   to straps under the block on met4 and met. Each supply now goes to straps below or above the
   pump, whichever is nearer its label.

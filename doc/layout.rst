@@ -127,13 +127,13 @@ this layout against a copy of the schematic without ``xcp``, with ``--only drc,l
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - ``pfd_cp.area_um2``
-     - 5075 um², with the pump's place held by a 40 by 20 um gap
+     - 4944 um², with the pump's place held by a 40 by 20 um gap
    * - ``pfd_cp.wiring_fF``
-     - 680 fF, without the pump
+     - 664 fF, without the pump
 
 The same script with two stand-in pumps of our own (pins and supply labels only, not
 committed), 40 by 20 um and 50 by 45 um, gave no DRC violation and the same LVS match; the area
-was 5242 and 8534 um². A pump taller than the side rows leaves their upper part empty, so the
+was 5111 and 8390 um². A pump taller than the side rows leaves their upper part empty, so the
 area follows the pump's height. Its top-edge pins must stand at least 0.7 um apart, for their
 met4 spines.
 
@@ -149,19 +149,19 @@ The extracted wiring on the pump's inputs, each net's capacitance to all others:
    * - UP
      - 3.3
      - DN
-     - 10.6
+     - 10.1
    * - UP_B
-     - 14.9
+     - 14.4
      - DN_B
-     - 13.9
+     - 13.7
    * - FORCE_UP_B
-     - 15.0
+     - 14.5
      - FORCE_DN_B
-     - 13.4
+     - 13.0
    * - REF
-     - 36.9
+     - 39.8
      - FB
-     - 41.2
+     - 41.7
 
 The wire on REF and FB at the pins is new: the schematic carried no estimate there.
 
@@ -194,29 +194,29 @@ bench on this branch's schematic, which no longer carries wire estimates, throug
      - 160.8
      -
    * - ``pfdcp.gain_inside_fc_per_ps``, tt
-     - 0.0801
+     - 0.0772
      - 0.0942
      -
    * - ``pfdcp.slope_min_rel``, tt
-     - 0.560
+     - 0.542
      - 0.575
      - at least 0.01
    * - ``hold.hold_false``, ss, 125 C
-     - 39
+     - 42
      - 0
      - 0
    * - ``hold.stop_ns``, ss, 125 C
-     - 2.24
+     - 2.17
      - 1.91
      - under 2 ns
 
 The extracted wire lengthens the detector's pulse in lock by 57 ps, and the hold latch misses
-both of its rows at ss. A first layout, whose delay lines ran on met3 tracks, gave a 297.7 ps
-pulse, 21 false holds and 2.24 ns, so the false holds do not follow the pulse width alone; their
-cause is not found yet. The flip-flop's own nets carry wire the schematic never had: 10.7 and
-10.0 fF on the hold flip-flop's two clock nets and 4.3 to 6.1 fF on its master and slave nodes, so its setup time and
-clock-to-output delay grow. Tracks level with the flip-flop's pins cut its clock nets only to
-8.3 and 8.5 fF, for 424 um² more area, and were not kept.
+both of its rows at ss. The hold bench counts the phases at which HOLD rose over its three duty
+cycles. Earlier layouts gave 21 false holds and 2.24 ns with a 297.7 ps pulse (delay lines on
+met3 tracks), and 39 and 2.24 ns with the chain tiles before the flip-flop's gates were moved
+beside its clock inverters, so the false holds do not follow the pulse width alone; their
+cause is not found yet. The flip-flops' own nets carry wire the schematic never had: 5.5 and
+8.1 fF on the hold flip-flop's two clock nets, and 4.9 to 7.8 fF on its master and slave nodes.
 
 Not run yet: DRC and LVS with the pump, the area with it, the ``dead_zone_drawn`` row of the
 ``pfd_cp`` configuration, which needs the drawn pump, and the other corners.
