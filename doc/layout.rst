@@ -3,7 +3,7 @@ pfd_cp layout
 
 The detector and pump ``pfd_cp`` is drawn by one Magic script, ``layout/pfd_cp.tcl``, from the
 kit's device generators. ``make layout`` runs it in batch and writes ``build/gds/pfd_cp.gds``
-(about 2 s); ``make layout_plot`` draws ``doc/pfd_cp_layout.png`` from that file with KLayout.
+(about 3 s); ``make layout_plot`` draws ``doc/pfd_cp_layout.png`` from that file with KLayout.
 The pump ``cp`` is drawn by its own script, ``layout/cp.tcl``, which the top script sources.
 
 .. image:: pfd_cp_layout.png
@@ -71,9 +71,8 @@ Wiring
 
 Each net with pins in more than one place in a row gets one met3 track over that row, 0.65 um
 apart and packed from left to right above the tracks of the cells placed in it (the detector
-cell's own start level with its pins). A met2 stub runs
-straight from each pin to its net's track; since each x position holds the pins of one net, the
-stubs never meet. Nets between rows rise on met4 spines at listed positions, and the spines that
+cell's own start level with its pins). A met2 stub runs straight from each pin to its net's
+track; since each x position holds the pins of one net, the stubs never meet. Nets between rows rise on met4 spines at listed positions, and the spines that
 reach a side row stand over that side, so that no wire crosses the pump. Power runs on the rails,
 which reach met4 spines at both ends of every row.
 
@@ -163,7 +162,8 @@ The extracted wiring on the pump's inputs, each net's capacitance to all others:
      - FB
      - 41.7
 
-The wire on REF and FB at the pins is new: the schematic carried no estimate there.
+The wire on REF and FB inside the block is new: the schematic of ``pfd_cp`` carried no estimate
+there, and the benches put 8 fF at each pin for the wire outside it.
 
 Simulations of the drawn logic
 ------------------------------
