@@ -630,9 +630,11 @@ if {$has_pump} {
 
     # power: a stack from the label to met4, then down to straps under the block or up to
     # straps over the pump, whichever is nearer
-    set straps {VDD {-2.0 metal3} VSS {-3.2 metal4}}
-    dict set straps VDD_up [list [expr {$bottom_top + 1.7}] metal3]
-    dict set straps VSS_up [list [expr {$bottom_top + 2.4}] metal3]
+    # The straps over the pump lie between the pins' pads and the first logic row's rail stacks,
+    # 0.5 um wide and 0.3 um apart.
+    set straps {VDD {-2.0 metal3 0.3} VSS {-3.2 metal4 0.3}}
+    dict set straps VDD_up [list [expr {$bottom_top + 1.55}] metal3 0.25]
+    dict set straps VSS_up [list [expr {$bottom_top + 2.35}] metal3 0.25]
     foreach name {VDD VSS} {
         lassign [pump_pin $name] x y layer x1 y1 x2 y2
         set levels {metal1 metal2 metal3 metal4}
@@ -643,11 +645,11 @@ if {$has_pump} {
         if {$from <= 1} { via2 $x $y }
         if {$from <= 2} { via3 $x $y }
         set key [expr {$y > $pump_height / 2.0 ? "${name}_up" : $name}]
-        lassign [dict get $straps $key] y_strap strap_layer
+        lassign [dict get $straps $key] y_strap strap_layer half
         set spine [expr {$name eq "VDD" ? $vdd_spine : $vss_spine}]
         set spine_right [expr {$name eq "VDD" ? $vdd_spine_right : $vss_spine_right}]
         rect metal4 [expr {$x - 0.3}] [expr {min($y, $y_strap - 0.3)}] [expr {$x + 0.3}] [expr {max($y, $y_strap + 0.3)}]
-        rect $strap_layer [expr {$spine - 0.3}] [expr {$y_strap - 0.3}] [expr {$spine_right + 0.3}] [expr {$y_strap + 0.3}]
+        rect $strap_layer [expr {$spine - 0.3}] [expr {$y_strap - $half}] [expr {$spine_right + 0.3}] [expr {$y_strap + $half}]
         if {$strap_layer eq "metal3"} {
             foreach x_via [list $spine $spine_right $x] { via3 $x_via $y_strap }
         }
