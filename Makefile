@@ -70,8 +70,19 @@ unit: $(TEST_BINS)
 # WHOLE SIGN-OFF, every configuration
 test: build unit signoff
 
+# The smaller configurations run beside the main one, each with its own log, so they add
+# CPU-minutes and no minutes on the critical path.
 signoff: build
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@pids=""; for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	    name=$$(basename $$config .toml); echo; echo "== signoff run $$config"; cat build/signoff_$$name.log; \
+	done; \
+	exit $$status
 
 # TYPICAL CLOSED LOOP
 loop: build
