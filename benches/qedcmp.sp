@@ -3,9 +3,18 @@ edge-spacing detector and comparator bench
 .param period=1.6n
 .param cycles=48
 .param segment={(cycles+6)*period}
-.param skew=3p
-.param run=0
+.param run=2
+.param half=0
+.param skew={(1-2*(run-2*floor(run/2)))*(3p+7p*floor(run/2))}
 .param edge_time=20p
+
+* RUN
+* Half a run a simulation, so that each finishes in under ten minutes: runs 0 and 1 skew by +3 and
+* -3 ps, runs 2 and 3 by +10 and -10 ps, and half 0 takes tests 0 and 1, half 1 tests 2 and 3
+* (signoff sim ... qedcmp --at run=N --at half=H). The control block reads both from these
+* resistors.
+Rrun run_number 0 {1+run}
+Rhalf half_number 0 {1+half}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -34,22 +43,17 @@ Xdrv_qb qb_src qb vdd phase_driver
 * CONTROLS FROM THE LOGIC, through 1 kOhm
 * One segment a test. RST falls 4.5 cycles into it plus a phase of I that moves by an
 * eighth of a cycle from segment to segment and run to run, so each of eight phases is
-* met twice. SEL and CHOP move while RST is high; CLK strobes a fixed count of cycles
-* after the latest release and falls inside the next segment's reset.
-.param phase0={run*2}
-.param phase1={run*2+1-8*floor((run*2+1)/8)}
-.param phase2={run*2+2-8*floor((run*2+2)/8)}
-.param phase3={run*2+3-8*floor((run*2+3)/8)}
+* met twice over the four runs. SEL and CHOP move while RST is high; CLK strobes a fixed count
+* of cycles after the latest release and falls inside the next segment's reset.
+.param first={2*half}
+.param phase0={2*run+first-8*floor((2*run+first)/8)}
+.param phase1={2*run+first+1-8*floor((2*run+first+1)/8)}
 .param release0={4.5*period+phase0*period/8}
 .param release1={segment+4.5*period+phase1*period/8}
-.param release2={2*segment+4.5*period+phase2*period/8}
-.param release3={3*segment+4.5*period+phase3*period/8}
 Vrst rst_src 0 pwl(0 {vdd} {release0} {vdd} {release0+edge_time} 0
-+ {segment} 0 {segment+edge_time} {vdd} {release1} {vdd} {release1+edge_time} 0
-+ {2*segment} 0 {2*segment+edge_time} {vdd} {release2} {vdd} {release2+edge_time} 0
-+ {3*segment} 0 {3*segment+edge_time} {vdd} {release3} {vdd} {release3+edge_time} 0)
++ {segment} 0 {segment+edge_time} {vdd} {release1} {vdd} {release1+edge_time} 0)
 Vsel0 sel0_src 0 pulse(0 {vdd} {segment+period} {edge_time} {edge_time} {segment} {2*segment})
-Vsel1 sel1_src 0 pulse(0 {vdd} {2*segment+period} {edge_time} {edge_time} {2*segment} {4*segment})
+Vsel1 sel1_src 0 {vdd*half}
 Vchop chop_src 0 pulse({vdd*(run-2*floor(run/2))} {vdd*(1-run+2*floor(run/2))} {segment+period} {edge_time} {edge_time} {segment} {2*segment})
 Vclk clk_src 0 pulse(0 {vdd} {(cycles+5.5)*period} {edge_time} {edge_time} 4n {segment})
 Rrst rst_src rst 1k
@@ -63,13 +67,9 @@ Xqed i q ib qb sel1 sel0 chop rst outp outn vdet 0 qed
 Xcmp clk outp outn decision vdet 0 cmp
 
 .options method=trap reltol=1e-4
+.save v(vdd) v(outp) v(outn) v(decision) i(vdet)    ; what the measures read
 .control
 set num_threads=1
-let skews = vector(4)
-let skews[0] = 3e-12
-let skews[1] = -3e-12
-let skews[2] = 10e-12
-let skews[3] = -10e-12
 let reads = vector(4)
 let reads[0] = 1
 let reads[1] = 1
@@ -78,103 +78,78 @@ let reads[3] = -1
 let cycle = 1.6e-9
 let count = 48
 let seg = (count+6)*cycle
+let r = @rrun[resistance] - 1
+let h = @rhalf[resistance] - 1
+let s = (1 - 2*(r - 2*floor(r/2)))*(3e-12 + 7e-12*floor(r/2))
 let wrong_signs = 0
-let wrong_signs_3ps = 0
-let wrong_signs_10ps = 0
 let decisions = 0
 let cycles_needed = 0
-let power_uw = 0
-let corrected = vector(16)
+let corrected = vector(4)*0
 
-* ONE RUN A SKEW
-let r = 0
-while r < 4
-  let s = skews[r]
-  alterparam skew = $&s
-  alterparam run = $&r
-  reset
-  let t_stop = 4*seg + 3*cycle
-  tran 20p $&t_stop
-  let vdd_value = v(vdd)[0]
-  let diff = v(outp) - v(outn)
+let t_stop = 2*seg + 3*cycle
+tran 20p $&t_stop
+let vdd_value = v(vdd)[0]
+let diff = v(outp) - v(outn)
 
 * ONE SEGMENT A TEST
-  let k = 0
-  while k < 4
-    let phase = 2*r + k - 8*floor((2*r + k)/8)
-    let chop = r + k - 2*floor((r + k)/2)
-    let expect = reads[k]*(2*(s gt 0) - 1)*(1 - 2*chop)
-    let t_release = k*seg + 4.5*cycle + phase*cycle/8
-    let t_strobe = k*seg + (count+5.5)*cycle
-    let t_read = t_strobe + 2.5e-9
-    meas tran final find diff at=$&t_strobe
-    meas tran level find v(decision) at=$&t_read
-    let decided = 2*(level gt vdd_value/2) - 1
-    let decisions = decisions + 1
-    if decided*expect < 0
-      let wrong_signs = wrong_signs + 1
-      if abs(s) < 5e-12
-        let wrong_signs_3ps = wrong_signs_3ps + 1
-      else
-        let wrong_signs_10ps = wrong_signs_10ps + 1
-      end
-    end
-    let corrected[4*r+k] = final*(1 - 2*chop)
-
-*   Cycles until the average passes the level that a 1.4 ps error would settle to
-    if abs(s) < 5e-12
-      let target = abs(final)*1.4/3
-      let window = (time gt t_release) * (time lt t_strobe)
-      let short = window * ((diff*expect) lt target)
-      let t_last = vecmax(short*time)
-      let needed = (t_last - t_release)/cycle
-      if final*expect lt target
-        let needed = count
-      end
-      if needed > cycles_needed
-        let cycles_needed = needed
-      end
-    end
-    let k = k + 1
+let j = 0
+while j < 2
+  let k = 2*h + j
+  let phase = 2*r + k - 8*floor((2*r + k)/8)
+  let chop = r + k - 2*floor((r + k)/2)
+  let expect = reads[k]*(2*(s gt 0) - 1)*(1 - 2*chop)
+  let t_release = j*seg + 4.5*cycle + phase*cycle/8
+  let t_strobe = j*seg + (count+5.5)*cycle
+  let t_read = t_strobe + 2.5e-9
+  meas tran final find diff at=$&t_strobe
+  meas tran level find v(decision) at=$&t_read
+  let decided = 2*(level gt vdd_value/2) - 1
+  let decisions = decisions + 1
+  if decided*expect < 0
+    let wrong_signs = wrong_signs + 1
   end
+  let corrected[k] = final*(1 - 2*chop)
+
+* Cycles until the average passes the level that a 1.4 ps error would settle to
+  if abs(s) < 5e-12
+    let target = abs(final)*1.4/3
+    let window = (time gt t_release) * (time lt t_strobe)
+    let short = window * ((diff*expect) lt target)
+    let t_last = vecmax(short*time)
+    let needed = (t_last - t_release)/cycle
+    if final*expect lt target
+      let needed = count
+    end
+    if needed > cycles_needed
+      let cycles_needed = needed
+    end
+  end
+  let j = j + 1
+end
 
 * POWER WHILE RUNNING, first segment
-  let t_from = 10*cycle
-  let t_to = 50*cycle
-  meas tran charge integ i(vdet) from=$&t_from to=$&t_to
-  let power = -charge*vdd_value/(t_to - t_from)*1e6
-  if power > power_uw
-    let power_uw = power
-  end
-  let r = r + 1
-end
+let t_from = 10*cycle
+let t_to = 50*cycle
+meas tran charge integ i(vdet) from=$&t_from to=$&t_to
+let power_uw = -charge*vdd_value/(t_to - t_from)*1e6
 
-* DETECTOR FIGURES, from the chop-corrected averages at the strobe
-let gain_mv_per_ps = 0
-let offset_worst_ps = 0
-let k = 0
-while k < 4
-  let up = corrected[8+k]*reads[k]
-  let down = corrected[12+k]*reads[k]
-  let gain = (up - down)/20*1e3
-  let offset = (corrected[k] + corrected[4+k])*reads[k]/2/gain*1e3
-  if k = 0
-    let gain_mv_per_ps = gain
-  end
-  if abs(offset) > abs(offset_worst_ps)
-    let offset_worst_ps = offset
-  end
-  let k = k + 1
-end
+* READINGS, chop-corrected averages at the strobe, signed so that each test's tested edge is late
+* for a positive skew; runs 2 and 3 together give the gain and offset
+let first_test = 2*h
+let second_test = 2*h + 1
+let first_mv = corrected[first_test]*reads[first_test]*1e3
+let second_mv = corrected[second_test]*reads[second_test]*1e3
+let skew_ps = s*1e12
 
+echo "skew_ps = $&skew_ps"
+echo "first_test = $&first_test"
+echo "second_test = $&second_test"
 echo "wrong_signs = $&wrong_signs"
-echo "wrong_signs_3ps = $&wrong_signs_3ps"
-echo "wrong_signs_10ps = $&wrong_signs_10ps"
 echo "decisions = $&decisions"
 echo "cycles_needed = $&cycles_needed"
 echo "strobe_cycles = $&count"
-echo "gain_mv_per_ps = $&gain_mv_per_ps"
-echo "offset_worst_ps = $&offset_worst_ps"
+echo "first_mv = $&first_mv"
+echo "second_mv = $&second_mv"
 echo "power_uw = $&power_uw"
 .endc
 .end
