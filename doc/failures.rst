@@ -326,6 +326,23 @@ Output gate, buffer, edge-spacing detector and comparator
   the hysteresis.
 - The qedcmp deck used ``sgn``, which ngspice lacks, and read the last decision after the stop
   time.
+- The qedcmp deck never finished a run in 120 minutes. It ran its four runs of four 54-cycle
+  segments in one simulation each, about 350 ns of qed apiece, and kept every node. One such run
+  alone took 15.5 minutes at tt beside two other simulations (qed runs at about 2.6 s a
+  simulated ns). The deck now runs half a run, two segments, selected by ``run`` and ``half``,
+  and keeps only the vectors its measures read.
+- The quad deck's first spacing read 4e10 degrees: ngspice's ``vector(n)`` holds 0 to n-1, not
+  zeros, so every work vector began with the wrong sums. Work vectors are now ``vector(n)*0``.
+- The quad deck's first trim moved IB by two codes on a nominal run whose spacing was already
+  0.3 degrees. qed's averages are not settled in the deck's short windows, and their common mode
+  drifts by up to 9 mV between phases A and B (the sides of every test moved together), so the
+  gain fitted to each CHOP polarity alone came out 36.7 and 18.1 mV for the same edge step. The
+  two polarities now share one gain, and phase B takes them in the reverse order, so the drift
+  cancels in the mean code as it does in the logic's.
+- A pull-up alone on the ring's 90-degree output, the duty-skew row's first stimulus, moved
+  Q's rising edge 22 ps early for a 1.6% duty skew (25 uS), so a 2% skew would have used the
+  whole trim range at nominal. A load on the same node delays both edges alike; 33 uS with 10 fF
+  gives 2.19% with the rising edge 21 ps late, inside the range.
 
 Closed loop
 -----------

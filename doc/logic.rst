@@ -383,8 +383,13 @@ bench prints ``failures``, the number of cases that missed.
 - A HOLD after a relock: the reference stops for 5 us in lock at 625 MHz, returns at the same
   rate, and stops again for three periods 1 us after ARM is set. The HOLD must give LOL and a new
   search within 50 us, with no second LOR, and then LOCK.
-- 10 mV of comparator offset (codes within 1 LSB of the offset-free run), standby in and out with
-  no LOR, and every register written and read back with a write to the unused address.
+- The largest comparator offset of the ``quad`` bench's 16 mismatch samples (codes within 1 LSB of
+  the offset-free run), standby in and out with no LOR, and every register written and read back
+  with a write to the unused address.
+
+The start-up, cannot-converge and comparator-offset cases close on the ``quad`` bench's trim step
+and qed ripple (the mean step of the trimmed buffers and the largest ripple over its 16 samples at
+tt) in place of the block decks' values in the case files.
 
 All 16 cases pass on the generated parameters (model, ``signoff sim signoff/chequad.toml logic
 --corner tt``). In the relock outside the reach (tt, band 43) the ring held 545.8 MHz and the

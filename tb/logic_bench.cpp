@@ -61,9 +61,18 @@ constexpr int kDriftCycles = kPrescale;   // output frequency over one FB_DIV co
 constexpr double kLockedFrequencyTolerance = 1.0 / kWindowCounts;
 constexpr double kNewBandS = 50e-6;
 constexpr double kSlowFeedback = 0.01;
-constexpr double kComparatorOffsetV = 10e-3;
 constexpr int kOffsetCodeTolerance = 1;
 constexpr int kBandTolerance = 1;         // a halving search ends beside the best band at worst
+
+// TRIM CASES
+// The quad bench's 16 mismatch samples at tt (ring, gates, buffers, qed and cmp, schematic;
+// signoff sim signoff/chequad.toml quad --corner tt --samples 16): the mean step of the
+// trimmed buffers, the largest ripple of qed's outputs and the largest comparator offset.
+// The bench prints the input difference at which the comparator turns high (+7.44 mV in
+// samples 3 and 8), which the model adds to qed's sides with the opposite sign.
+constexpr double kQuadTrimLsbS = 0.837e-12;
+constexpr double kQuadRippleV = 0.826e-3;
+constexpr double kComparatorOffsetV = -7.44e-3;
 
 // CASE CONDITIONS
 constexpr double kStartFrequencyHz = 625e6;
@@ -252,6 +261,13 @@ bool band_chosen_well(const LoopParameters& p, int band, double reference_hz, st
     return std::abs(band - nearest) <= kBandTolerance;
 }
 
+// The trim cases close on the quad bench's step and ripple in place of the block decks'
+LoopParameters trim_parameters(LoopParameters parameters) {
+    parameters.trim_lsb_s = kQuadTrimLsbS;
+    parameters.qed_ripple_v = kQuadRippleV;
+    return parameters;
+}
+
 // CASES
 
 struct Result {
@@ -277,7 +293,7 @@ bool frequency_locked(double measured, double reference) {
 }
 
 Result start_up(const Corners& corners) {
-    Bench bench(corners.tt);
+    Bench bench(trim_parameters(corners.tt));
     std::string seen;
     if (!bench.start(kStartFrequencyHz, seen)) return {false, seen};
     const LogicOutputs o = bench.out();
@@ -290,7 +306,7 @@ Result start_up(const Corners& corners) {
 }
 
 Result trim_cannot_converge(const Corners& corners) {
-    Bench bench(corners.tt);
+    Bench bench(trim_parameters(corners.tt));
     std::array<double, 4> errors = kOutputErrorsS;
     errors[1] = kUnreachableErrorS;
     bench.enable(kStartFrequencyHz);
@@ -656,12 +672,12 @@ Result hold_after_relock(const Corners& corners) {
     return {locked && after.lor_rises == 0, seen};
 }
 
-// The same start-up with and without 10 mV of comparator offset
+// The same start-up with and without the quad bench's largest comparator offset
 Result comparator_offset(const Corners& corners) {
     std::array<LogicOutputs, 2> trimmed;
     std::string seen;
     for (int run = 0; run < 2; ++run) {
-        Bench bench(corners.tt);
+        Bench bench(trim_parameters(corners.tt));
         bench.loop->set_comparator_offset(run == 0 ? 0.0 : kComparatorOffsetV);
         std::string started;
         if (!bench.start(kStartFrequencyHz, started))
@@ -670,7 +686,7 @@ Result comparator_offset(const Corners& corners) {
     }
     int worst = 0;
     for (int k = 0; k < 4; ++k) worst = std::max(worst, std::abs(trimmed[0].trim[k] - trimmed[1].trim[k]));
-    seen = "offset-free " + code_list(trimmed[0]) + "; with " + format("%.0f mV", kComparatorOffsetV * 1e3) + " " +
+    seen = "offset-free " + code_list(trimmed[0]) + "; with " + format("%.1f mV", kComparatorOffsetV * 1e3) + " " +
            code_list(trimmed[1]) + "; largest difference " + std::to_string(worst) + " LSB" +
            (trimmed[1].trim_fail ? ", TRIM_FAIL with offset" : "");
     return {worst <= kOffsetCodeTolerance && !trimmed[0].trim_fail && !trimmed[1].trim_fail, seen};
