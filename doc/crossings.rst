@@ -384,3 +384,17 @@ row's corners. From a 1 us supply ramp IB_CP settles to 1% 0.99 us after the ram
 and 0.37 us at tt, because VREF's 1 pF charges from a quarter of the core current and the
 amplifier slews its 1.9 pF from 5 uA. That fits the sequencer's 1 us bias wait after ENABLE, and
 the pump is first used after the band search. Leaving standby takes 4 to 9 ns.
+
+Edge-spacing detector and comparator
+------------------------------------
+
+The ``qedcmp`` deck drives ``qed`` and ``cmp`` from four bench drivers loaded as the buffers are,
+at 625 MHz, with the tested edge of every test off its place by a skew: +3 ps (run 0), -3 ps
+(run 1), +10 ps (run 2) or -10 ps (run 3). Each run holds four segments, one a test, with RST
+released at a phase of I that moves by an eighth of a cycle from segment to segment and from run
+to run, so runs 0 and 2 together meet each of the eight release phases once, and the four runs
+twice. The comparator strobes 48 cycles after each release. A simulation takes half a run (two
+segments, ``signoff sim signoff/chequad.toml qedcmp --at run=N --at half=H``), because the whole
+deck never finished in 120 minutes (design failures). Every figure is from the schematic.
+
+QEDTABLE
