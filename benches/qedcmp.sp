@@ -4,17 +4,16 @@ edge-spacing detector and comparator bench
 .param cycles=48
 .param segment={(cycles+6)*period}
 .param run=2
-.param half=0
+.param test=0
 .param skew={(1-2*(run-2*floor(run/2)))*(3p+7p*floor(run/2))}
 .param edge_time=20p
 
-* RUN
-* Half a run a simulation, so that each finishes in under ten minutes: runs 0 and 1 skew by +3 and
-* -3 ps, runs 2 and 3 by +10 and -10 ps, and half 0 takes tests 0 and 1, half 1 tests 2 and 3
-* (signoff sim ... qedcmp --at run=N --at half=H). The control block reads both from these
-* resistors.
+* RUN AND TEST
+* One test of one run a simulation, so that each finishes in a few minutes: runs 0 and 1 skew by
+* +3 and -3 ps, runs 2 and 3 by +10 and -10 ps (signoff sim ... qedcmp --at run=N --at test=K).
+* The control block reads both from these resistors.
 Rrun run_number 0 {1+run}
-Rhalf half_number 0 {1+half}
+Rtest test_number 0 {1+test}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -41,20 +40,15 @@ Xdrv_ib ib_src ib vdd phase_driver
 Xdrv_qb qb_src qb vdd phase_driver
 
 * CONTROLS FROM THE LOGIC, through 1 kOhm
-* One segment a test. RST falls 4.5 cycles into it plus a phase of I that moves by an
-* eighth of a cycle from segment to segment and run to run, so each of eight phases is
-* met twice over the four runs. SEL and CHOP move while RST is high; CLK strobes a fixed count
-* of cycles after the latest release and falls inside the next segment's reset.
-.param first={2*half}
-.param phase0={2*run+first-8*floor((2*run+first)/8)}
-.param phase1={2*run+first+1-8*floor((2*run+first+1)/8)}
-.param release0={4.5*period+phase0*period/8}
-.param release1={segment+4.5*period+phase1*period/8}
-Vrst rst_src 0 pwl(0 {vdd} {release0} {vdd} {release0+edge_time} 0
-+ {segment} 0 {segment+edge_time} {vdd} {release1} {vdd} {release1+edge_time} 0)
-Vsel0 sel0_src 0 pulse(0 {vdd} {segment+period} {edge_time} {edge_time} {segment} {2*segment})
-Vsel1 sel1_src 0 {vdd*half}
-Vchop chop_src 0 pulse({vdd*(run-2*floor(run/2))} {vdd*(1-run+2*floor(run/2))} {segment+period} {edge_time} {edge_time} {segment} {2*segment})
+* RST falls 4.5 cycles in plus a phase of I that moves by an eighth of a cycle from test to test
+* and run to run, so that runs 0 and 2 meet each of the eight phases once and the four runs
+* twice. SEL and CHOP are set while RST is high; CLK strobes a fixed count of cycles later.
+.param phase={2*run+test-8*floor((2*run+test)/8)}
+.param release={4.5*period+phase*period/8}
+Vrst rst_src 0 pwl(0 {vdd} {release} {vdd} {release+edge_time} 0)
+Vsel0 sel0_src 0 {vdd*(test-2*floor(test/2))}
+Vsel1 sel1_src 0 {vdd*floor(test/2)}
+Vchop chop_src 0 {vdd*(run+test-2*floor((run+test)/2))}
 Vclk clk_src 0 pulse(0 {vdd} {(cycles+5.5)*period} {edge_time} {edge_time} 4n {segment})
 Rrst rst_src rst 1k
 Rsel1 sel1_src sel1 1k
@@ -79,77 +73,61 @@ let cycle = 1.6e-9
 let count = 48
 let seg = (count+6)*cycle
 let r = @rrun[resistance] - 1
-let h = @rhalf[resistance] - 1
+let k = @rtest[resistance] - 1
 let s = (1 - 2*(r - 2*floor(r/2)))*(3e-12 + 7e-12*floor(r/2))
 let wrong_signs = 0
-let decisions = 0
 let cycles_needed = 0
-let corrected = vector(4)*0
 
-let t_stop = 2*seg + 3*cycle
+let t_stop = seg + 3*cycle
 tran 20p $&t_stop
 let vdd_value = v(vdd)[0]
 let diff = v(outp) - v(outn)
 
-* ONE SEGMENT A TEST
-let j = 0
-while j < 2
-  let k = 2*h + j
-  let phase = 2*r + k - 8*floor((2*r + k)/8)
-  let chop = r + k - 2*floor((r + k)/2)
-  let expect = reads[k]*(2*(s gt 0) - 1)*(1 - 2*chop)
-  let t_release = j*seg + 4.5*cycle + phase*cycle/8
-  let t_strobe = j*seg + (count+5.5)*cycle
-  let t_read = t_strobe + 2.5e-9
-  meas tran final find diff at=$&t_strobe
-  meas tran level find v(decision) at=$&t_read
-  let decided = 2*(level gt vdd_value/2) - 1
-  let decisions = decisions + 1
-  if decided*expect < 0
-    let wrong_signs = wrong_signs + 1
-  end
-  let corrected[k] = final*(1 - 2*chop)
-
-* Cycles until the average passes the level that a 1.4 ps error would settle to
-  if abs(s) < 5e-12
-    let target = abs(final)*1.4/3
-    let window = (time gt t_release) * (time lt t_strobe)
-    let short = window * ((diff*expect) lt target)
-    let t_last = vecmax(short*time)
-    let needed = (t_last - t_release)/cycle
-    if final*expect lt target
-      let needed = count
-    end
-    if needed > cycles_needed
-      let cycles_needed = needed
-    end
-  end
-  let j = j + 1
+* DECISION
+let phase = 2*r + k - 8*floor((2*r + k)/8)
+let chop = r + k - 2*floor((r + k)/2)
+let expect = reads[k]*(2*(s gt 0) - 1)*(1 - 2*chop)
+let t_release = 4.5*cycle + phase*cycle/8
+let t_strobe = (count+5.5)*cycle
+let t_read = t_strobe + 2.5e-9
+meas tran final find diff at=$&t_strobe
+meas tran level find v(decision) at=$&t_read
+let decided = 2*(level gt vdd_value/2) - 1
+if decided*expect < 0
+  let wrong_signs = 1
 end
 
-* POWER WHILE RUNNING, first segment
+* Cycles until the average passes the level that a 1.4 ps error would settle to
+if abs(s) < 5e-12
+  let target = abs(final)*1.4/3
+  let window = (time gt t_release) * (time lt t_strobe)
+  let short = window * ((diff*expect) lt target)
+  let t_last = vecmax(short*time)
+  let cycles_needed = (t_last - t_release)/cycle
+  if final*expect lt target
+    let cycles_needed = count
+  end
+end
+
+* POWER WHILE RUNNING
 let t_from = 10*cycle
 let t_to = 50*cycle
 meas tran charge integ i(vdet) from=$&t_from to=$&t_to
 let power_uw = -charge*vdd_value/(t_to - t_from)*1e6
 
-* READINGS, chop-corrected averages at the strobe, signed so that each test's tested edge is late
-* for a positive skew; runs 2 and 3 together give the gain and offset
-let first_test = 2*h
-let second_test = 2*h + 1
-let first_mv = corrected[first_test]*reads[first_test]*1e3
-let second_mv = corrected[second_test]*reads[second_test]*1e3
+* READING, the chop-corrected average at the strobe, signed so that the tested edge is late for a
+* positive skew; runs 2 and 3 together give the gain and offset
+let reading_mv = final*(1 - 2*chop)*reads[k]*1e3
 let skew_ps = s*1e12
+let release_phase = phase
 
 echo "skew_ps = $&skew_ps"
-echo "first_test = $&first_test"
-echo "second_test = $&second_test"
+echo "test = $&k"
+echo "release_phase = $&release_phase"
 echo "wrong_signs = $&wrong_signs"
-echo "decisions = $&decisions"
 echo "cycles_needed = $&cycles_needed"
 echo "strobe_cycles = $&count"
-echo "first_mv = $&first_mv"
-echo "second_mv = $&second_mv"
+echo "reading_mv = $&reading_mv"
 echo "power_uw = $&power_uw"
 .endc
 .end

@@ -329,8 +329,9 @@ Output gate, buffer, edge-spacing detector and comparator
 - The qedcmp deck never finished a run in 120 minutes. It ran its four runs of four 54-cycle
   segments in one simulation each, about 350 ns of qed apiece, and kept every node. One such run
   alone took 15.5 minutes at tt beside two other simulations (qed runs at about 2.6 s a
-  simulated ns). The deck now runs half a run, two segments, selected by ``run`` and ``half``,
-  and keeps only the vectors its measures read.
+  simulated ns). Half a run, two segments, still ran past 10 minutes beside two other
+  simulations. The deck now runs one segment, one test of one run, selected by ``run`` and
+  ``test``, and keeps only the vectors its measures read.
 - The quad deck's first spacing read 4e10 degrees: ngspice's ``vector(n)`` holds 0 to n-1, not
   zeros, so every work vector began with the wrong sums. Work vectors are now ``vector(n)*0``.
 - The quad deck's first trim moved IB by two codes on a nominal run whose spacing was already
