@@ -1,7 +1,7 @@
 quad: edge spacing of the four outputs before and after trim, on the ring, gates, buffers, qed and cmp
 
-* Band 42 with VCTRL at 0.834 V gives 625.0 MHz at tt: the loop bench's preset deck (the ring deck's
-* circuit with VCTRL held, search at VPRESET and secant steps) in the CI run of the README.
+* Band 42 with VCTRL at 0.834 V gave 625.0 MHz at tt in the loop bench's preset deck (the ring
+* deck's circuit with VCTRL held, design review M8); with these taps the ring runs at 626 MHz.
 .param band5=1 band4=0 band3=1 band2=0 band1=1 band0=0
 .param vctrl_v=0.834
 .param period=1.6n

@@ -393,8 +393,9 @@ at 625 MHz, with the tested edge of every test off its place by a skew: +3 ps (r
 (run 1), +10 ps (run 2) or -10 ps (run 3). Each run holds four segments, one a test, with RST
 released at a phase of I that moves by an eighth of a cycle from segment to segment and from run
 to run, so runs 0 and 2 together meet each of the eight release phases once, and the four runs
-twice. The comparator strobes 48 cycles after each release. A simulation takes half a run (two
-segments, ``signoff sim signoff/chequad.toml qedcmp --at run=N --at half=H``), because the whole
-deck never finished in 120 minutes (design failures). Every figure is from the schematic.
+twice. The comparator strobes 48 cycles after each release. A simulation takes one test of one
+run (``signoff sim signoff/chequad.toml qedcmp --at run=N --at test=K``), because the whole deck
+never finished in 120 minutes and half a run passed 10 minutes (design failures). Every figure is
+from the schematic, without mismatch.
 
 QEDTABLE

@@ -147,7 +147,14 @@ and sample to sample. The comparator's offset cannot do this, because it moves t
 polarities' codes apart and their mean stays. A difference that follows CHOP is one of qed's
 interval cells or flip-flops, whose minimum-size devices set each interval's edges.
 
-SETTLEDCHECK
+The short windows do not cause it. Two copies of sample 3's deck (the same cells and seed, SEL
+held on test 1 and CHOP held low or high for 170 ns, every code 32, run directly with ngspice
+outside the bench) let the averages settle: OUTP - OUTN settled at -53.1 and +54.1 mV, where
+the side means over the bench's two-cycle window after release read -49.3 and +49.1 mV. The
+short window reads the settled detector within 4 to 5 mV, about 2 ps of the tested interval.
+These copies did not measure the edges, and their readings have the opposite sign to the bench's
+for sample 3 (+65.6 and -55.7 mV), so their mismatch draw may differ from the bench's sample; the
+check shows the windows' accuracy, not that sample's offset.
 
 Next
 ----
