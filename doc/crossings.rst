@@ -398,4 +398,119 @@ run (``signoff sim signoff/chequad.toml qedcmp --at run=N --at test=K``), becaus
 never finished in 120 minutes and half a run passed 10 minutes (design failures). Every figure is
 from the schematic, without mismatch.
 
-QEDTABLE
+.. list-table:: ``qedcmp`` deck, one simulation a row
+   :header-rows: 1
+
+   * - Condition
+     - run (skew)
+     - test
+     - RST release phase (eighths)
+     - reading (mV)
+     - wrong sign
+     - cycles to 1.4 ps
+     - power (uW)
+   * - tt, 1.8 V, 27 C
+     - 0 (+3 ps)
+     - 0
+     - 0
+     - 9.16
+     - 0
+     - 3.6
+     - 1016
+   * - tt, 1.8 V, 27 C
+     - 0 (+3 ps)
+     - 1
+     - 1
+     - 8.91
+     - 0
+     - 8.5
+     - 1009
+   * - tt, 1.8 V, 27 C
+     - 0 (+3 ps)
+     - 2
+     - 2
+     - 7.13
+     - 0
+     - 38.3
+     - 1016
+   * - tt, 1.8 V, 27 C
+     - 0 (+3 ps)
+     - 3
+     - 3
+     - 9.17
+     - 0
+     - 3.6
+     - 1009
+   * - ss, 1.71 V, -40 C
+     - 2 (+10 ps)
+     - 0
+     - 4
+     - 17.12
+     - 0
+     - not computed
+     - 878
+   * - ss, 1.71 V, -40 C
+     - 2 (+10 ps)
+     - 1
+     - 5
+     - 28.09
+     - 0
+     - not computed
+     - 865
+   * - ss, 1.71 V, -40 C
+     - 2 (+10 ps)
+     - 2
+     - 6
+     - 17.89
+     - 0
+     - not computed
+     - 878
+   * - ss, 1.71 V, -40 C
+     - 2 (+10 ps)
+     - 3
+     - 7
+     - 28.48
+     - 0
+     - not computed
+     - 865
+   * - ff, 1.71 V, 125 C
+     - 2 (+10 ps)
+     - 0
+     - 4
+     - 22.67
+     - 0
+     - not computed
+     - 1009
+   * - ff, 1.71 V, 125 C
+     - 2 (+10 ps)
+     - 1
+     - 5
+     - 24.36
+     - 0
+     - not computed
+     - 1002
+   * - ff, 1.71 V, 125 C
+     - 2 (+10 ps)
+     - 2
+     - 6
+     - 22.19
+     - 0
+     - not computed
+     - 1009
+   * - ff, 1.71 V, 125 C
+     - 2 (+10 ps)
+     - 3
+     - 7
+     - 23.59
+     - 0
+     - not computed
+     - 1002
+
+
+Runs 0 (tests 0 to 3) at tt and 2 (tests 0 to 3) at the two crossings were run, one simulation
+each, three at a time beside other simulations, 5 to 7 minutes each. Every decision has the right
+sign. At tt the +3 ps run meets release phases 0 to 3; the slowest average passes the level of a
+1.4 ps error 38 cycles after release (test 2), inside the 48 before the strobe. Runs 1 and 3, and
+run 2 at tt, which meet phases 4 to 7 at tt, were not run. At the crossings the +10 ps readings
+are 17.1 to 28.5 mV (ss, -40 C) and 22.2 to 24.4 mV (ff, 125 C, 1.71 V), against 20 ps times the
+gain of about 1.1 mV/ps at tt; the detector and comparator keep their sign at both.

@@ -130,7 +130,10 @@ Second review (S1 to S3)
        on its own rising edge; XNOR for QB to I.
      - ``qedcmp`` deck: every test's sign at eight RST release phases.
      - Fixed in ``qed``. Shown at tt in two split copies of the deck (16 of 16 averaged signs
-       right); the committed deck runs for over 30 minutes and has not finished a run yet.
+       right). The committed deck now runs one test of one run a simulation (5 to 7 minutes): run 0
+       at tt (release phases 0 to 3, +3 ps) and run 2 at ss, -40 C and ff, 125 C, 1.71 V (phases 4
+       to 7, +10 ps) decide every sign right (schematic, ``signoff sim``); phases 4 to 7 at tt were
+       not run with the committed deck.
    * - S3
      - After standby ARM waited for LOCK (about 10 us); a reference lost in that time dragged VCTRL
        by about 7% before FREEZE.
