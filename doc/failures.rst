@@ -356,6 +356,24 @@ Output gate, buffer, edge-spacing detector and comparator
   the hysteresis.
 - The qedcmp deck used ``sgn``, which ngspice lacks, and read the last decision after the stop
   time.
+- The qedcmp deck never finished a run in 120 minutes. It ran its four runs of four 54-cycle
+  segments in one simulation each, about 350 ns of qed apiece, and kept every node. One such run
+  alone took 15.5 minutes at tt beside two other simulations (qed runs at about 2.6 s a
+  simulated ns). Half a run, two segments, still ran past 10 minutes beside two other
+  simulations. The deck now runs one segment, one test of one run, selected by ``run`` and
+  ``test``, and keeps only the vectors its measures read.
+- The quad deck's first spacing read 4e10 degrees: ngspice's ``vector(n)`` holds 0 to n-1, not
+  zeros, so every work vector began with the wrong sums. Work vectors are now ``vector(n)*0``.
+- The quad deck's first trim moved IB by two codes on a nominal run whose spacing was already
+  0.3 degrees. qed's averages are not settled in the deck's short windows, and their common mode
+  drifts by up to 9 mV between phases A and B (the sides of every test moved together), so the
+  gain fitted to each CHOP polarity alone came out 36.7 and 18.1 mV for the same edge step. The
+  two polarities now share one gain, and phase B takes them in the reverse order, so the drift
+  cancels in the mean code as it does in the logic's.
+- A pull-up alone on the ring's 90-degree output, the duty-skew row's first stimulus, moved
+  Q's rising edge 22 ps early for a 1.6% duty skew (25 uS), so a 2% skew would have used the
+  whole trim range at nominal. A load on the same node delays both edges alike; 33 uS with 10 fF
+  gives 2.19% with the rising edge 21 ps late, inside the range.
 - Standby could hold CK_IB and CK_QB high. The gate takes EN only while its own clock is low,
   and STBY stops the ring with P180 and P270 high, so a gate that saw no low phase between
   GATE_EN falling and STBY rising kept its output high until the ring restarted. With STBY
@@ -364,8 +382,9 @@ Output gate, buffer, edge-spacing detector and comparator
   after GATE_EN, at least eight ring periods in any band, and the gate bench then finds no runt
   and no output above 0.09 mV while gated at tt, ss, ff, sf and fs. The gate is kept. The logic
   must drop GATE_EN at least a ring period and the gate's delay before STBY rises on every path
-  that stops the ring; clearing ENABLE and the logic's reset drop GATE_EN and raise STBY on the
-  same edge, and are listed.
+  that stops the ring. Clearing ENABLE dropped GATE_EN and raised STBY on the same edge; it now
+  closes the gates two cycles first, as standby does. The asynchronous reset still does both at
+  once, which the datasheet states.
 
 Closed loop
 -----------
