@@ -52,6 +52,7 @@ Vstby stby_src 0 0
 Rstby stby_src stby 1k
 xbias stby ibias vpreset vdd 0 bias
 Cpreset vpreset 0 50f             ; search switch and its wire
+Cwire_ibias ibias 0 20f           ; route from the bias block
 Vctrl vctrl 0 0.85
 
 * DEVICE UNDER TEST
