@@ -613,7 +613,29 @@ Findings raised while repairing the corners
        The script draws six gate tiles once (inverter, NAND2, NAND3, NOR2, transmission gate,
        flip-flop) and places copies.
      - The layout's LVS against this schematic.
-     - Decided; no schematic change.
+     - Drawn: ``layout/pfd_cp.tcl`` places gate, chain and flip-flop tiles in rows and sources
+       ``layout/cp.tcl`` for the pump. DRC and LVS clean (``signoff run signoff/pfd_cp.toml``).
+   * - C6
+     - The drawn block misses rows that its schematic meets. On the extraction (``signoff sim
+       signoff/chequad.toml`` with ``pfd_cp``'s layout key, tree of 8805278) the mean UP and DN
+       pulse in lock is 213 ps at tt against 196 on the schematic (CI run of 75622eb), the hold bench gives 42 false
+       HOLDs at ss (-40 C and 125 C) and a 2.36 to 2.38 ns pump stop, ``pd_no_blind_armed`` gives
+       50 to 150 ps at tt, ss, sf and fs, ``pd_monotonic`` 0.0018 at tt, and the ``pfdcp`` sweep
+       has no rising zero crossing at ff and sf. In a copy of the hold bench at tt the hold
+       flip-flop's DN fell 10 ps before FB270 at the pin, so its master's feedback gate opened
+       before the master had followed DN and MISS rose. The side rows stand at the bottom beside
+       the pump, so REF and FB carry 72 fF each, DN 26 fF and EN 35 fF of wire, against 2 to
+       8 fF estimated.
+     - high
+     - Not yet chosen. Candidates: the side rows beside the pump's inputs near the logic rows
+       (shorter REF, FB, DN, MISS and EN), a shorter detector delay chain, the hold flip-flop
+       beside the pump's enable. Until then ``chequad.toml`` simulates ``pfd_cp``'s schematic
+       with its wire estimates, which LVS refuses as ideal elements: without them the model's
+       loop bandwidth reached 34.4 MHz at tt (bands 40 to 47, ICP 3) and no ICP table kept
+       every band of tt and ss inside 10 to 30 MHz (``signoff sim ... model`` on the tree of
+       bee8380, not a sign-off run).
+     - ``pfdcp``, ``pfdperiod``, ``hold`` and ``loop`` benches with ``pfd_cp``'s layout key.
+     - Open, listed (``pfd_cp_layout``).
 
 Findings raised while building the gate bench
 ---------------------------------------------

@@ -8,7 +8,6 @@ The pump ``cp`` is drawn by its own script, ``layout/cp.tcl``, which the top scr
 
 .. image:: pfd_cp_layout.png
 
-The plot is from the layout without the pump, whose place is left empty on this branch.
 
 Gate tiles
 ----------
@@ -112,111 +111,111 @@ VSS on met4.
 Results
 -------
 
-All figures are from the extracted layout of this branch, which does not hold the pump yet.
-They come from ``signoff run`` on a configuration kept in ``build/`` that lists ``pfd_cp`` with
-this layout against a copy of the schematic without ``xcp``, with ``--only drc,lvs,pex``:
+``signoff run signoff/pfd_cp.toml`` on the tree of bee8380, whose schematics had no wire
+estimates, gave:
 
 .. list-table::
    :header-rows: 1
 
    * - check
      - result
-   * - LVS
-     - 308 devices and 9 ports match
+   * - LVS (Magic's extraction, netgen)
+     - match, with the schematics of ``pfd_cp`` and its children, which no longer carry wire
+       estimates
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - ``pfd_cp.area_um2``
-     - 4944 um², with the pump's place held by a 40 by 20 um gap
-   * - ``pfd_cp.wiring_fF``
-     - 664 fF, without the pump
+     - 18,034 um², the pump alone 7,438 um² (the stretch bound of 8,000 is missed)
+   * - planted fault: the UP sources' n-well and the UP switches' n-well drawn as one
+     - LVS fails (VB joined to VDD)
+   * - ``dead_zone_drawn``
+     - not measured: the deck's bias block is not drawn; at ff no value (below)
 
-The same script with two stand-in pumps of our own (pins and supply labels only, not
-committed), 40 by 20 um and 50 by 45 um, gave no DRC violation and the same LVS match; the area
-was 5111 and 8390 um². A pump taller than the side rows leaves their upper part empty, so the
-area follows the pump's height. Its top-edge pins must stand at least 0.7 um apart, for their
-met4 spines.
+The side rows stand at the bottom beside the pump and the logic rows above it, so the area is
+set by the pump's height and much of the side rows' height is empty. REF and FB run across the
+block to both detector cells and the direction flip-flop and carry 72 fF each on the
+extraction, DN 26 fF to the hold flip-flop, EN 35 fF from the enable down to the pump.
 
-The extracted wiring on the pump's inputs, each net's capacitance to all others:
+The drawn block against its schematic
+-------------------------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - UP side
-     - fF
-     - DN side
-     - fF
-   * - UP
-     - 3.3
-     - DN
-     - 10.1
-   * - UP_B
-     - 14.4
-     - DN_B
-     - 13.7
-   * - FORCE_UP_B
-     - 14.5
-     - FORCE_DN_B
-     - 13.0
-   * - REF
-     - 39.8
-     - FB
-     - 41.7
-
-The wire on REF and FB inside the block is new: the schematic of ``pfd_cp`` carried no estimate
-there, and the benches put 8 fF at each pin for the wire outside it.
-
-Simulations of the drawn logic
-------------------------------
-
-We ran two benches on the extracted logic with the pump's schematic in its place (the
-extracted netlist above with an ``xcp`` line added), through ``signoff sim`` on a configuration
-kept in ``build/`` that lists that netlist as ``pfd_cp``. The schematic column is the same
-bench on this branch's schematic, which no longer carries wire estimates, through
-``signoff sim signoff/chequad.toml``. Neither is a sign-off run.
+The extracted column is from ``signoff sim signoff/chequad.toml`` with ``pfd_cp``'s layout key
+(tree of 8805278: ``pfdcp``, ``pfdperiod``, ``hold`` and ``pump`` benches, and the ``loop`` bench
+at tt, ss and ff). The schematic column is the clean-clone CI run of 75622eb, whose schematics
+still carried their wire estimates. Neither the extracted runs nor the schematic's are mismatch
+runs except where a row says so.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - drawn
+     - extracted
      - schematic
      - limit
-   * - ``pfdcp.dead_zone_ps``, tt
-     - 0
-     - 0
-     - under 10 ps
-   * - ``pfdcp.static_offset_ps``, tt
-     - 6.6
-     - 10.5
-     -
-   * - ``pfdcp.delay_ps`` (mean UP and DN pulse in lock), tt
-     - 217.9
-     - 160.8
-     -
-   * - ``pfdcp.gain_inside_fc_per_ps``, tt
-     - 0.0772
-     - 0.0942
-     -
-   * - ``pfdcp.slope_min_rel``, tt
-     - 0.542
-     - 0.575
+   * - ``pfdcp.slope_min_rel`` (``pd_monotonic``)
+     - 0.0018 (tt), 0.542 (ss), 0.458 (fs); no rising zero crossing at ff and sf
+     - 0.536 (tt), 0.458 (ss), 0.568 (ff), 0.541 (sf), 0.468 (fs)
      - at least 0.01
-   * - ``hold.hold_false``, ss, 125 C
-     - 42
+   * - the same, 7 of 8 mismatch samples at ss
+     - 0.48 to 0.65
+     - at least 0.441
+     - at least 0.01
+   * - ``pfdcp.dead_zone_ps``
+     - 0 at tt, ss, fs and in 7 samples at ss
+     - 0 everywhere
+     - under 10 ps
+   * - ``pfdcp.delay_ps``, mean UP and DN pulse in lock
+     - 210 (tt), 300 (ss), 254 (fs)
+     - 196 (tt), 272 (ss), 228 (fs)
+     -
+   * - ``pfdcp.static_offset_ps``, at the cells' pins
+     - -2.3 (tt), 17.5 (ss), 3.6 (fs)
+     - 8.8 (tt), 10.3 (ss), 4.4 (fs)
+     -
+   * - ``pfdperiod.blind_armed_ps`` (``pd_no_blind_armed``)
+     - 50 (tt), 150 (ss), 0 (ff), 50 (sf), 100 (fs)
+     - 0 at every corner
      - 0
+   * - ``hold.hold_false``, ss at -40 C and 125 C
+     - 42, 42
+     - 0, 0
      - 0
-   * - ``hold.stop_ns``, ss, 125 C
-     - 2.17
-     - 1.91
+   * - ``hold.stop_ns``, ss at -40 C and 125 C
+     - 2.38, 2.36
+     - 1.92 (ss)
      - under 2 ns
+   * - ``pump.mismatch_pct``, ss at -40 C; ff at 125 C, 1.71 V
+     - 1.09, 2.49
+     - 1.11, 2.49
+     - at most 3
+   * - ``loop.hold_pp_ps``, last 100 cycles
+     - 0.087 (tt), 0.219 (ss), 0.761 (ff)
+     - 0.50 (tt), 1.06 (ss), 1.88 (ff)
+     - under 20 ps
+   * - ``loop.static_err_ps``
+     - 12.0 (tt), 4.0 (ss), 14.1 (ff)
+     - 3.6 (tt), 1.0 (ss), 1.2 (ff)
+     - under 25 ps
+   * - ``loop.lock_ns`` from a quarter-period error
+     - 59 (tt), 110 (ss), 199 (ff)
+     - 148 (tt), 296 (ss), 76 (ff)
+     -
+   * - ``loop.power_mw``
+     - 7.81 (tt), 6.63 (ss), 9.27 (ff)
+     - 6.85 (tt)
+     - under 12 mW
 
-The extracted wire lengthens the detector's pulse in lock by 57 ps, and the hold latch misses
-both of its rows at ss. The hold bench counts the phases at which HOLD rose over its three duty
-cycles. Earlier layouts gave 21 false holds and 2.24 ns with a 297.7 ps pulse (delay lines on
-met3 tracks), and 39 and 2.24 ns with the chain tiles before the flip-flop's gates were moved
-beside its clock inverters, so the false holds do not follow the pulse width alone; their
-cause is not found yet. The flip-flops' own nets carry wire the schematic never had: 5.5 and
-8.1 fF on the hold flip-flop's two clock nets, and 4.9 to 7.8 fF on its master and slave nodes.
+The closed loop locks on the drawn block at tt, ss and ff, but the block misses ``pd_monotonic`` at
+tt and ff, ``pd_no_blind_armed`` at four corners and both hold rows at ss (design review C6), so
+``signoff/chequad.toml`` still simulates ``pfd_cp``'s schematic and the extraction's misses stand
+on the pending list as ``pfd_cp_layout``. The schematic keeps its wire estimates for that: without
+them the model's loop bandwidth left 10 to 30 MHz at tt. LVS refuses the estimates as ideal
+elements, so the analog configuration's LVS, and the checks that follow it, stand on the pending
+list too; the LVS match and the caught well fault above were run with the estimates taken out
+(tree of bee8380). In a copy of the hold bench at tt on an earlier
+extraction, DN fell 10 ps before FB270 at the pin when FB led REF by 373 ps at 800 MHz; the hold
+flip-flop's master feedback gate then opened before the master had followed DN, and MISS rose.
+The longer pulse comes from the drawn wire on REF, FB and the cells' inner nodes.
 
-Not run yet: DRC and LVS with the pump, the area with it, the ``dead_zone_drawn`` row of the
-``pfd_cp`` configuration, which needs the drawn pump, and the other corners.
+A whole ``loop`` run on the extraction takes 50 to 65 minutes a corner on one core, against 35 to
+41 on the schematic.

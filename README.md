@@ -25,11 +25,15 @@ the control range.
 
 ## Results
 
-Every figure below comes from one CI run of `signoff run signoff/chequad.toml` on this tree (the
-clean-clone run of `.ci/run` timed below), whose rows are in `build/signoff/chequad/spec/values.csv`
-and whose other figures are in each run's log. Transistor figures are from the schematic (no block
-is drawn yet); model figures are from the event-driven loop model with its parameters measured by
-the block decks at the same corner. `signoff/pending` lists all that is not met or not built.
+Unless its row names another run, every figure below comes from the clean-clone CI run of
+`.ci/run` on 75622eb (`signoff run signoff/chequad.toml`), whose rows are in
+`build/signoff/chequad/spec/values.csv` and whose other figures are in each run's log. Transistor
+figures are from the schematics; model figures are from the event-driven loop model with its
+parameters measured by the block decks at the same corner. The detector and pump `pfd_cp` is
+now drawn, but its extraction misses detector rows that the schematic meets, so the benches
+still simulate the schematic; `doc/layout.rst` gives the extracted and schematic figures side by
+side, each with its run.
+`signoff/pending` lists all that is not met or not built.
 
 | quantity | limit | figure | source, run |
 |---|---|---|---|
@@ -64,7 +68,16 @@ the block decks at the same corner. `signoff/pending` lists all that is not met 
 | logic bench failures | 0 | 1 of 16 cases (comparator_offset, listed) | model around the Verilated logic, `logic` bench |
 | sequence and band-search bench failures, lint warnings, latches (project rows) | 0 | 0, 0, 0, 0 | Icarus, Verilator and Yosys, `logic` bench |
 | unknown logic outputs after reset | 0 | 0 | Icarus, `reset` bench |
-| jitter, model against transistors, edge spacing after trim, standby gate, flow | | not built | pending |
+| edge spacing after trim, worst of the four, 16 mismatch samples at tt | within 2 degrees | 1.65 to 6.50 degrees, 14 samples over 2 (missed, listed) | schematic, `quad` bench (`signoff sim signoff/chequad.toml quad --corner tt --samples 16`, tree of dd33907) |
+| the same before trim (stretch) | | 0.33 to 3.09 degrees | schematic, the same run |
+| one output's duty skewed by 2.19%, after trim (project row, design review R3) | within 2 degrees | 0.29 degrees (5.19 before) | schematic, `quad` bench, same tree, nominal |
+| comparator offset in the 16 samples | | -5.8 to +7.4 mV | schematic, the same run |
+| standby: runt pulses on any output, eight request phases, entered and left | 0 | 0 at tt, ss, ff, sf and fs | schematic, `gate` bench (`signoff sim ... gate --corner C`, tree of 9f8874a) |
+| standby: highest output level while gated | at most 180 mV | 0.0063 (tt) to 0.089 (fs) mV | schematic, the same runs |
+| drawn `pfd_cp`: DRC (the kit's KLayout deck and Magic's full rules), LVS | 0 errors, a match | 0 errors, match | `signoff run signoff/pfd_cp.toml` on the tree of bee8380, whose schematics had no wire estimates; on this tree LVS refuses the estimates (listed) |
+| drawn `pfd_cp`: area, pump capacitors included (stretch) | under 8,000 um2 | 18,034 um2 (missed; the pump alone is 7,438) | the same run |
+| drawn `pfd_cp`: detector and loop on the extraction | | misses `pd_monotonic` at tt, `pd_no_blind_armed` at four corners and the hold rows at ss; the loop locks at tt, ss and ff, 0.09 to 0.76 ps peak to peak (table in `doc/layout.rst`) | `signoff sim` with the layout key, tree of 8805278 (listed) |
+| jitter, model against transistors, flow | | not built | pending |
 
 The model runs about 3 million times faster than the transistor loop per simulated microsecond
 (0.0010 s/us in the model, 3,000 s/us for the whole transistor loop's 680 ns settling run at tt,
@@ -75,6 +88,12 @@ run (schematic), drawn by `make plots`:
 
 ![lock at tt](doc/lock_tt.png)
 ![tuning at tt](doc/tuning_tt.png)
+
+The drawn detector and pump (`make layout`, then `make layout_plot`): the UP and DN sides beside
+the pump, the watch, direction, hold and enable logic in two rows above, the MIM capacitors at
+the bottom. The floorplan and its figures are in `doc/layout.rst`.
+
+![pfd_cp layout](doc/pfd_cp_layout.png)
 
 ## Set-up and use
 
@@ -100,8 +119,9 @@ folders (installing matplotlib if it is missing).
 
 The project needs these tools, all on this machine's kind: ngspice 45, g++ (C++17), GNU make,
 Verilator 5 (the logic inside the loop model, and its lint), Icarus Verilog (the reset test and
-the behavioural benches), Yosys with `read_slang` (the logic's synthesis check), the SKY130 kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line
+the behavioural benches), Yosys with `read_slang` (the logic's synthesis check), Magic (the
+layout script; `make build` draws the layout), Netgen and KLayout (which `signoff` runs for LVS
+and DRC), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line
 `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed on `signoff/pending`.
 
@@ -146,5 +166,6 @@ rounds. A later session on a two-core machine would need about three hours.
 | `tb/` | the logic's reset test (Icarus), its behavioural benches and the logic bench around the model |
 | `model/` | C++17 measurements (`measure/`), the event-driven loop model (`loop/`) and their tests (`tests/`) |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | design review, failures, the control logic's sequences, plots |
+| `layout/` | the Magic scripts that draw `pfd_cp` and its pump, and the layout plot's script |
+| `doc/` | design review, failures, the control logic's sequences, the layout, plots |
 | `tests/` | planted faults (`faults/`) and the logic bench's generated parameter files (`cases/`) |
