@@ -476,7 +476,7 @@ Logic and loop model
 Layout
 ------
 
-Figures here are from the extracted layout of ``pfd_cp`` without the pump (``doc/layout.rst``).
+Figures here are from the extracted layout of ``pfd_cp``, without the pump unless said (``doc/layout.rst``).
 
 - N-tap too near the well's edge. Each tile's tap strip ran to its edge with the well, and the
   strip at a row's end sat under 0.18 um inside the well (diff/tap.10). The well now reaches
@@ -510,6 +510,22 @@ Figures here are from the extracted layout of ``pfd_cp`` without the pump (``doc
 - Supply short with a stand-in pump whose VDD and VSS labels stood at the same x: both dropped
   to straps under the block on met4 and met. Each supply now goes to straps below or above the
   pump, whichever is nearer its label.
+- With the pump in place, the VDD and VSS straps over the pump stood 0.1 um apart on met3
+  (met3.2, 16 marks in Magic, 1 in KLayout). They are now 0.5 um wide and 0.3 um apart, between
+  the pump's pin pads and the first logic row's rail stacks.
+- The whole drawn block misses the detector's rows (design review C6): on its extraction the hold
+  bench gives 42 false holds at ss, -40 C and 125 C, and stops the pump in 2.36 to 2.38 ns;
+  ``pd_monotonic`` is 0.0018 at tt and the ``pfdcp`` sweep has no rising zero crossing at ff and
+  sf; ``pd_no_blind_armed`` is 50 to 150 ps at four corners. In a copy of the hold bench at tt,
+  DN fell 10 ps before FB270 at the pin with FB 373 ps ahead of REF at 800 MHz, and the hold
+  flip-flop's master feedback gate opened before the master had followed DN, so MISS rose: a
+  setup violation, which the longer drawn pulse (213 against 196 ps at tt) brings on. The side
+  rows sit at the bottom beside the pump, so REF and FB carry 72 fF each, DN 26 fF and EN 35 fF.
+  Not mended yet; ``chequad.toml`` simulates the schematic meanwhile.
+- Taking the wire estimates out of the schematics, as LVS requires, raised the model's loop
+  bandwidth at tt to 34.4 MHz (bands 40 to 47 at ICP 3), and no ICP table kept every band of tt
+  and ss inside 10 to 30 MHz. The schematics keep their estimates until the drawn block replaces
+  them in the benches; the analog configuration's LVS is listed meanwhile.
 
 Benches
 -------

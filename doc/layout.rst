@@ -217,5 +217,5 @@ extraction, DN fell 10 ps before FB270 at the pin when FB led REF by 373 ps at 8
 flip-flop's master feedback gate then opened before the master had followed DN, and MISS rose.
 The longer pulse comes from the drawn wire on REF, FB and the cells' inner nodes.
 
-A whole ``loop`` run on the extraction takes 50 to 65 minutes a corner on one core, against 35 to
-41 on the schematic.
+A whole ``loop`` run on the extraction took 51 (ss), 56 (tt) and 70 (ff) minutes, three at once
+beside other simulations, against 34 to 41 on the schematic.
