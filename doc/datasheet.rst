@@ -4,7 +4,9 @@ chequad datasheet
 chequad is a divider-less charge-pump PLL that generates four sampling clocks, 90 degrees apart,
 at the reference rate of 500 to 800 MHz, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). The
 figures of this release are from the schematic. Each names its run in the README's results table.
-Area is not reported yet, because no block is drawn.
+The detector and pump ``pfd_cp`` is drawn: 18,034 um² with its pump capacitors, of which the pump
+takes 7,438 um² (``signoff run signoff/pfd_cp.toml``, ``doc/layout.rst``). The other blocks and the
+logic are not drawn yet, so no total area is given.
 
 Operation
 ---------
@@ -91,6 +93,14 @@ Pins
 
 Known limits of this release
 ----------------------------
+
+- Edge spacing after trim misses 2 degrees in 14 of 16 mismatch samples (1.65 to 6.50 degrees,
+  ``quad`` bench, schematic, tt): under mismatch the edge-spacing detector's own readings are off
+  by 3 to 47 ps of interval. Before trim the spacing is 0.33 to 3.09 degrees.
+- The drawn ``pfd_cp`` misses detector rows that its schematic meets (``pd_monotonic`` at tt, the
+  armed sweep's blind phases at four corners, false HOLDs and a 2.4 ns pump stop at ss); the loop
+  still locks on it at tt, ss and ff (``doc/layout.rst``). The figures of this release are the
+  schematic's.
 
 - Under mismatch at ss the detector's forced pulse can take the long way from within 25 ps of
   half a period from the lock point (one of eight samples, disarmed), which slows a relock from
