@@ -127,8 +127,16 @@ is listed on `signoff/pending`.
 
 ## CI time
 
-Measured by `.ci/run` in a clean clone on 8 cores, with `signoff run` using every core. The whole
-test run took 3,745 s (62 minutes), of which the sign-off's spec check took 2,786 s and its faults
+The table below is from the clean-clone run of 75622eb, before the drawn block, the quad and gate
+benches and the analog configuration. A clean-clone run of 0979ac8, which adds them, ran the
+quad bench's 17 runs (7.4 to 8.5 minutes each on 8 busy cores) and the gate bench's 5 (12 to 15
+minutes) first, as the locked rows order them, and started the loop runs only 33 minutes in; 57
+minutes in, the loops had simulated 264 to 362 of their 680 ns. That run did not end within the
+time of this writing, and its gate run at ff ran out of the 15-minute time-out, which is now 30.
+CI time stands on the pending list (`ci_time`).
+
+Measured by `.ci/run` in a clean clone of 75622eb on 8 cores, with `signoff run` using every
+core. The whole test run took 3,745 s (62 minutes), of which the sign-off's spec check took 2,786 s and its faults
 870 s; build and unit tests take under two minutes. That is within the 90 minutes we aim at (the
 hard limit is 120). Every process of the run used 327 CPU-minutes (user and system time, the
 shell's own count). The table sums each run's wall time.
