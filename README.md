@@ -130,9 +130,11 @@ is listed on `signoff/pending`.
 The table below is from the clean-clone run of 75622eb, before the drawn block, the quad and gate
 benches and the analog configuration. A clean-clone run of 0979ac8, which adds them, ran the
 quad bench's 17 runs (7.4 to 8.5 minutes each on 8 busy cores) and the gate bench's 5 (12 to 15
-minutes) first, as the locked rows order them, and started the loop runs only 33 minutes in; 57
-minutes in, the loops had simulated 264 to 362 of their 680 ns. That run did not end within the
-time of this writing, and its gate run at ff ran out of the 15-minute time-out, which is now 30.
+minutes) first, as the locked rows order them, and started the loop runs only 33 minutes in; its
+sign-off spec check took 4,830 s (80 minutes), with the faults still to come, so that whole run
+takes about 100 minutes. Its gate run at ff ran out of the 15-minute time-out, which is now 30; a
+separate `signoff sim ... gate --corner ff` on 1e615cd beside the last loop run met both standby
+rows (0 runts, 0.019 mV).
 CI time stands on the pending list (`ci_time`).
 
 Measured by `.ci/run` in a clean clone of 75622eb on 8 cores, with `signoff run` using every
