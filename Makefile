@@ -175,7 +175,7 @@ plots:
 # LAYOUT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Always redrawn (seconds), so a pump script that comes or goes is never missed.
+# Always redrawn (seconds), from an empty folder: Magic would read stale device cells.
 .PHONY: build/gds/pfd_cp.gds
 layout: build/gds/pfd_cp.gds
 
