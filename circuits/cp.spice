@@ -89,8 +89,4 @@ xamp_dio AMP_D AMP_D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 xamp_out VB AMP_D LIM VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                ; twice the diode, so one pair alone reaches the cap
 xamp_lim LIM NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78            ; 4 uA cap
 xamp_load VDD VB VSS sky130_fd_pr__res_high_po_0p35 l=48                                            ; 50 kOhm
-Cwire_vb VB VSS 2f                                 ; wire estimate: amplifier to the two wells
-Cwire_up_s UP_S VSS 1f                             ; wire estimate: source to switch
-Cwire_dn_s DN_S VSS 1f                             ; wire estimate: source to switch
-Cwire_dump DUMP VSS 2f                             ; wire estimate: steering switches to the follower
 .ends cp

@@ -8,7 +8,7 @@ xrst ARM CLR_B RESET VDD VSS pfd_nand2
 * SAMPLE OF DN
 * DN goes straight to the flip-flop, so a DN pulse that ends just before the sample is not
 * stretched by gates in front of it. MISS feeds the pump's enable directly.
-xff DN FB RESET MISS VDD VSS pfd_dffr qn=0.84 qp=3.36 ck=0.84 ws=0.84 ; clock, slave and output sized for speed
+xff DN FB RESET MISS VDD VSS pfd_dffr qn=0.84 qp=3.36 ck=1.26 ws=0.84 ; clock, slave and output sized for speed
 
 * STICKY LATCH, set by MISS, cleared with the flip-flop
 xset MISS HOLD_I HOLD_N VDD VSS pfd_nor2
@@ -18,6 +18,4 @@ xkeep HOLD_N RESET HOLD_I VDD VSS pfd_nor2
 xo1 HOLD_I HOLD_B VDD VSS pfd_inv
 xo2p HOLD HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; drives the logic's synchroniser
 xo2n HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Cwire_miss MISS VSS 1f                              ; wire estimate: flip-flop to latch and enable gate
-Cwire_hold_i HOLD_I VSS 1f                          ; wire estimate: latch to its buffer
 .ends hold

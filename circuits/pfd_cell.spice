@@ -9,9 +9,6 @@ xd3 B2 B3 VDD VSS pfd_inv
 xd4 B3 B4 VDD VSS pfd_inv
 xd5 B4 B5 VDD VSS pfd_inv
 xd6 B5 B_D VDD VSS pfd_inv
-Cwire_b2 B2 VSS 1f                                 ; wire estimate: abutted delay stages
-Cwire_b4 B4 VSS 1f                                 ; wire estimate: abutted delay stages
-Cwire_b_d B_D VSS 1.5f                             ; wire estimate: delay line to the pull-downs
 
 * RATIOED OUTPUT NODE
 xm1 X A_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; saturated pull-up; its speed sets the narrowest pulse
@@ -30,5 +27,4 @@ xkn LAG LAG_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 * OUTPUT RESTORE
 xo1 X OUT_B VDD VSS pfd_inv wn=0.84 wp=1.68        ; light load on the ratioed node
 xo2 OUT_B OUT VDD VSS pfd_inv wn=1.68 wp=3.36       ; drives the pump gates and latches
-Cwire_x X VSS 1f                                   ; wire estimate: ratioed node
 .ends pfd_cell

@@ -77,12 +77,4 @@ xoff FREEZE_B STOP_B HOLD_N OFF VDD VSS pfd_nand3
 xen MISS OFF EN VDD VSS pfd_nor2 wn=2.52 wp=2.52 ; strong fall, a slow rise only on re-enable
 xcp UP_P DN_P EN ICP2 ICP1 ICP0 IBIAS VCTRL VDD VSS cp
 
-* WIRES
-Cwire_up UP VSS 2f                                 ; wire estimate: cell to latch and gate
-Cwire_dn DN VSS 2f                                 ; wire estimate: cell to latch, hold and gate
-Cwire_up_p UP_P VSS 2f                             ; wire estimate: gate to pump
-Cwire_dn_p DN_P VSS 2f                             ; wire estimate: gate to pump
-Cwire_en EN VSS 2f                                 ; wire estimate: enable to pump
-Cwire_ref_watch REF_B VSS 1f                       ; wire estimate: reference watch
-Cwire_vctrl VCTRL VSS 5f                           ; wire estimate: pump drains to the filter pin
 .ends pfd_cp

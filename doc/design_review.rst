@@ -616,26 +616,44 @@ Findings raised while repairing the corners
      - Drawn: ``layout/pfd_cp.tcl`` places gate, chain and flip-flop tiles in rows and sources
        ``layout/cp.tcl`` for the pump. DRC and LVS clean (``signoff run signoff/pfd_cp.toml``).
    * - C6
-     - The drawn block misses rows that its schematic meets. On the extraction (``signoff sim
-       signoff/chequad.toml`` with ``pfd_cp``'s layout key, tree of 8805278) the mean UP and DN
-       pulse in lock is 213 ps at tt against 196 on the schematic (CI run of 75622eb), the hold bench gives 42 false
-       HOLDs at ss (-40 C and 125 C) and a 2.36 to 2.38 ns pump stop, ``pd_no_blind_armed`` gives
-       50 to 150 ps at tt, ss, sf and fs, ``pd_monotonic`` 0.0018 at tt, and the ``pfdcp`` sweep
-       has no rising zero crossing at ff and sf. In a copy of the hold bench at tt the hold
-       flip-flop's DN fell 10 ps before FB270 at the pin, so its master's feedback gate opened
-       before the master had followed DN and MISS rose. The side rows stand at the bottom beside
-       the pump, so REF and FB carry 72 fF each, DN 26 fF and EN 35 fF of wire, against 2 to
-       8 fF estimated.
+     - The drawn block misses rows that its schematic meets. On the first drawing's extraction
+       (``signoff sim signoff/chequad.toml`` with ``pfd_cp``'s layout key, tree of 8805278) the
+       mean UP and DN pulse in lock is 213 ps at tt against 196 on the schematic (CI run of
+       75622eb), the hold bench gives 42 false HOLDs at ss (-40 C and 125 C) and a 2.36 to
+       2.38 ns pump stop, ``pd_no_blind_armed`` gives 50 to 150 ps at tt, ss, sf and fs,
+       ``pd_monotonic`` 0.0018 at tt, and the ``pfdcp`` sweep has no rising zero crossing at ff
+       and sf. The side rows stood at the bottom beside the pump, so REF and FB carried 72 fF
+       each, DN 26 fF and EN 35 fF of wire, against 2 to 8 fF estimated.
      - high
-     - Not yet chosen. Candidates: the side rows beside the pump's inputs near the logic rows
-       (shorter REF, FB, DN, MISS and EN), a shorter detector delay chain, the hold flip-flop
-       beside the pump's enable. Until then ``chequad.toml`` simulates ``pfd_cp``'s schematic
-       with its wire estimates, which LVS refuses as ideal elements: without them the model's
-       loop bandwidth reached 34.4 MHz at tt (bands 40 to 47, ICP 3) and no ICP table kept
-       every band of tt and ss inside 10 to 30 MHz (``signoff sim ... model`` on the tree of
-       bee8380, not a sign-off run).
-     - ``pfdcp``, ``pfdperiod``, ``hold`` and ``loop`` benches with ``pfd_cp``'s layout key.
-     - Open, listed (``pfd_cp_layout``).
+     - The side rows moved to the top of the pump's sides, under the first logic row (REF 43 fF,
+       FB 45 fF); DN's spine one slot from DN_B; the hold flip-flop's clock inverters doubled.
+       The schematics lost their wire estimates (LVS matches), and every bench that holds
+       ``pfd_cp`` simulates its extraction. Still to do for the hold rows: a compact flip-flop
+       tile, the flip-flop and enable beside the pump's EN pin, less wire on the DN cell's fall
+       path (attempt record "The hold rows on the drawn detector").
+     - ``pfdcp``, ``pfdperiod``, ``hold``, ``model`` and ``loop`` benches on the extraction.
+     - Partly fixed: ``pd_monotonic`` 0.73 (tt), 0.53 (ss), 0.64 (ff) and no dead zone (``signoff
+       sim`` of ``pfdcp`` on the extraction); the loop locks at tt, ss and ff. The hold rows stay
+       missed after three attempts (42 false HOLDs, 2.35 to 2.37 ns at ss), listed.
+   * - C7
+     - The drawn pump moves the detector's zero and steepens its charge near lock. At zero phase
+       the extracted block gives -5.6 fC a cycle against -0.3 fC on the schematic (copies of the
+       ``pfdcp`` deck at tt), almost all of it in the 250 ps after the switches close: UP_S
+       carries 30.9 fF of wire and DN_S 20.6 fF (1 fF each estimated), the DN dump switch stays
+       closed 104 ps after the DN switch closes and closes again 99 ps after it opens (55 and
+       53 ps on the schematic), and UP_S climbs from 1.0 to 1.34 V while UP's switch turns off.
+       The static offset at the cells' pins is 42.5 ps (tt) and 63.7 ps (ss), the charge near
+       lock rises 0.18 fC/ps at tt against 0.085, and the model's loop bandwidth is 59.9 (tt),
+       34.7 (ss) and 68.7 MHz (ff) at the reset table; ICP code 0 still leaves every table entry
+       over 30 MHz at ff. Relock at ss, -40 C takes 653 ns.
+     - high
+     - Not yet chosen. Candidates: each pump source with its own switch and dump beside it (four
+       slices with short source nodes), the DN dump's two late inverters drawn with less wire so
+       its overlap and gap come back to the schematic's, then the ICP table refitted on the
+       extraction.
+     - ``pfdcp`` (``static_offset_ps``, ``gain_inside_fc_per_ps``) and ``model`` benches on the
+       extraction; ``loop`` (``static_err_ps``: 25.4 ps at tt, 37.2 ps at ss).
+     - Open, listed (``loop_bandwidth`` and its crossing rows, ``relock_slow_cold``).
 
 Findings raised while building the gate bench
 ---------------------------------------------

@@ -513,19 +513,31 @@ Figures here are from the extracted layout of ``pfd_cp``, without the pump unles
 - With the pump in place, the VDD and VSS straps over the pump stood 0.1 um apart on met3
   (met3.2, 16 marks in Magic, 1 in KLayout). They are now 0.5 um wide and 0.3 um apart, between
   the pump's pin pads and the first logic row's rail stacks.
-- The whole drawn block misses the detector's rows (design review C6): on its extraction the hold
-  bench gives 42 false holds at ss, -40 C and 125 C, and stops the pump in 2.36 to 2.38 ns;
-  ``pd_monotonic`` is 0.0018 at tt and the ``pfdcp`` sweep has no rising zero crossing at ff and
-  sf; ``pd_no_blind_armed`` is 50 to 150 ps at four corners. In a copy of the hold bench at tt,
-  DN fell 10 ps before FB270 at the pin with FB 373 ps ahead of REF at 800 MHz, and the hold
-  flip-flop's master feedback gate opened before the master had followed DN, so MISS rose: a
-  setup violation, which the longer drawn pulse (213 against 196 ps at tt) brings on. The side
-  rows sit at the bottom beside the pump, so REF and FB carry 72 fF each, DN 26 fF and EN 35 fF.
-  Not mended yet; ``chequad.toml`` simulates the schematic meanwhile.
-- Taking the wire estimates out of the schematics, as LVS requires, raised the model's loop
-  bandwidth at tt to 34.4 MHz (bands 40 to 47 at ICP 3), and no ICP table kept every band of tt
-  and ss inside 10 to 30 MHz. The schematics keep their estimates until the drawn block replaces
-  them in the benches; the analog configuration's LVS is listed meanwhile.
+- The whole drawn block missed the detector's rows (design review C6): with the side rows at
+  the bottom beside the pump, REF and FB carried 72 fF each, ``pd_monotonic`` was 0.0018 at tt
+  and the ``pfdcp`` sweep had no rising zero crossing at ff and sf. The side rows now stand at
+  the top of the pump's sides, just under the first logic row (REF 43 fF, FB 45 fF), and the
+  sweep gives a slope of 0.73 (tt), 0.53 (ss) and 0.64 (ff) with no dead zone (``signoff sim``
+  of the ``pfdcp`` bench on the extraction).
+- The hold rows stay missed on the extraction: 42 false holds at ss, -40 C and 125 C, and the
+  pump stopped 2.35 to 2.37 ns after the first missing edge. The hold flip-flop takes 515 ps from
+  FB270 to MISS at ss, -40 C (its inner nets carry 5 to 8 fF of track each), and DN falls 603 ps
+  after REF, after FB270 at the 450 ps lead. Three attempts are recorded (attempt record "The
+  hold rows on the drawn detector"); the flip-flop's doubled clock inverters are kept.
+- A delay line of four inverters in place of six, to end DN earlier, left the detector with a
+  dead zone from 0 to 75 ps at ss (charge under 0.3 fC) and no rising zero crossing. Reverted.
+- The drawn pump's source nodes shift the detector's zero. At zero phase the extracted block
+  gives -5.6 fC a cycle against -0.3 fC on the schematic (copies of the ``pfdcp`` deck at tt),
+  almost all of it in the 250 ps after the switches close: UP_S carries 30.9 fF of wire and DN_S
+  20.6 fF (1 fF each estimated), the DN dump switch stays closed for 104 ps after the DN switch
+  closes and closes again 99 ps after it opens (55 and 53 ps on the schematic), and UP_S climbs
+  from 1.0 to 1.34 V while UP's switch turns off. The static
+  offset at the cells' pins is 42.5 ps at tt and 63.7 ps at ss (8.8 and 10.3 on the schematic),
+  and the loop's static error 37 ps at ss. Not mended (design review C7).
+- Taking the wire estimates out of the schematics, as LVS requires, raised the schematic's model
+  loop bandwidth at tt to 34.4 MHz (bands 40 to 47 at ICP 3) before the drawn block replaced the
+  schematic in the benches. Every bench that holds ``pfd_cp`` now simulates its extraction, and
+  the ICP table is fitted to the extracted model runs.
 
 Benches
 -------

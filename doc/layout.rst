@@ -84,9 +84,10 @@ Floorplan
    * - row
      - contents
    * - bottom
-     - the UP side (``pfd_cell`` with REF on A, its inverter and pump NAND), the pump, and the DN
-       side, the same cell mirrored, so the two detector cells are matched and mirrored about
-       the pump
+     - the pump, with the UP side (``pfd_cell`` with REF on A, its inverter and pump NAND) left of
+       the top of its left edge and the DN side, the same cell mirrored, right of the top of its
+       right edge, so the two detector cells are matched and mirrored about the pump and stand
+       just under the first logic row
    * - first logic row
      - the seen latch's clear chain and pulse watch, the force gates, and the hold latch; the seen
        gate stands at the middle of the block, with its clear gate beside it
@@ -94,7 +95,9 @@ Floorplan
      - the direction flip-flop, the reference watch and its two-stage count, and the enable
 
 The pump's inputs are routed as mirror images: UP_B and DN_B, FORCE_UP_B and FORCE_DN_B rise on
-spines beside the pump to gates at the middle of the first logic row. The direction flip-flop
+spines beside the pump to gates at the middle of the first logic row, and UP_P and DN_P run down
+the gaps to the pump's inputs. DN's spine to the hold flip-flop stands one slot apart from DN_B,
+its inverse, and the UP side keeps the same slots empty. The direction flip-flop
 stands at the left end of the second row, beside the spines, so that REF and FB carry about the
 same wire. DN also feeds the hold flip-flop, which the schematic gives to DN alone; that
 flip-flop stands just right of the middle, on a spine beside the pump. The hold latch's and the
@@ -111,8 +114,7 @@ VSS on met4.
 Results
 -------
 
-``signoff run signoff/pfd_cp.toml`` on the tree of bee8380, whose schematics had no wire
-estimates, gave:
+``signoff run signoff/pfd_cp.toml`` on this tree ends SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -120,21 +122,25 @@ estimates, gave:
    * - check
      - result
    * - LVS (Magic's extraction, netgen)
-     - match, with the schematics of ``pfd_cp`` and its children, which no longer carry wire
-       estimates
+     - match, with the schematics of ``pfd_cp`` and its children, which carry no wire estimates
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - ``pfd_cp.area_um2``
      - 18,034 um², the pump alone 7,438 um² (the stretch bound of 8,000 is missed)
    * - planted fault: the UP sources' n-well and the UP switches' n-well drawn as one
      - LVS fails (VB joined to VDD)
-   * - ``dead_zone_drawn``
-     - not measured: the deck's bias block is not drawn; at ff no value (below)
+   * - ``dead_zone_drawn``, extracted
+     - 0 ps at tt, ss and ff
 
-The side rows stand at the bottom beside the pump and the logic rows above it, so the area is
-set by the pump's height and much of the side rows' height is empty. REF and FB run across the
-block to both detector cells and the direction flip-flop and carry 72 fF each on the
-extraction, DN 26 fF to the hold flip-flop, EN 35 fF from the enable down to the pump.
+The block's own bench feeds IBIAS from a stand-in for the bias block (``benches/bias_standin.spice``,
+an ideal 10.3 uA sink, the bias block's current at tt), so that it holds drawn cells only; every
+bench of ``chequad`` feeds ``pfd_cp`` from the bias block itself.
+
+The side rows stand at the top of the pump's sides and the logic rows above them, so the area is
+set by the pump's height and the space under the side rows is empty. On the extraction REF
+carries 42.9 fF and FB 45.3 fF of wire, DN 11.7 fF against 3.3 fF on UP (the hold flip-flop's
+spine), UP_P and DN_P 9.5 and 9.3 fF, EN 34.1 fF and MISS 17.0 fF. Inside the pump UP_S carries
+30.9 fF and DN_S 20.6 fF (design review C7).
 
 The drawn block against its schematic
 -------------------------------------

@@ -362,7 +362,7 @@ proc dffr {name ck_inv slave_tgate nor} {
 }
 dffr pfd_dffr inv_1 tgate_1 nor2_1
 dffr pfd_dffr_dir inv_2 tgate_1 nor2_1
-dffr pfd_dffr_hold inv_2 tgate_2 nor2_2
+dffr pfd_dffr_hold inv_3 tgate_2 nor2_2
 
 # DETECTOR CELL AND ITS PUMP GATES, one side of the pump
 # The cell's tracks start level with its pins, so its delay chain and ratioed node carry the
@@ -427,7 +427,9 @@ proc inner_right_slot {index} { return [expr {$::dn_x + 0.6 + 0.8 * $index}] }
 # spines: net, x, rows joined
 # The hold latch's and the enable's nets stand on the right, where those gates are. The
 # pump's inputs are matched: UP_B and DN_B, FORCE_UP_B and FORCE_DN_B rise on mirrored
-# spines beside the pump to gates at the middle of the first logic row.
+# spines beside the pump to gates at the middle of the first logic row. DN's spine to the hold
+# flip-flop stands one slot apart from DN_B, its inverse, whose coupling slowed DN's edges
+# against UP's (about 20 ps at tt beside it); the UP side keeps the same slots empty.
 set spines [list \
     [list REF [left_slot 0] {side_up logic2}] \
     [list FB [left_slot 1] {side_up logic1 logic2}] \
@@ -441,13 +443,13 @@ set spines [list \
     [list ARM [right_slot 4] {logic1 logic2}] \
     [list HOLD [right_slot 5] {logic1}] \
     [list FREEZE [right_slot 6] {logic2}] \
-    [list UP_B [inner_left_slot 0] {side_up logic1}] \
-    [list FORCE_UP_B [inner_left_slot 1] {side_up logic1}] \
+    [list UP_B [inner_left_slot 2] {side_up logic1}] \
+    [list FORCE_UP_B [inner_left_slot 3] {side_up logic1}] \
     [list REF [right_slot 0] {side_dn logic2}] \
     [list FB [right_slot 1] {side_dn logic1}] \
-    [list DN_B [inner_right_slot 0] {side_dn logic1}] \
-    [list FORCE_DN_B [inner_right_slot 1] {side_dn logic1}] \
-    [list DN [inner_right_slot 2] {side_dn logic1}] \
+    [list DN_B [inner_right_slot 2] {side_dn logic1}] \
+    [list FORCE_DN_B [inner_right_slot 3] {side_dn logic1}] \
+    [list DN [inner_right_slot 0] {side_dn logic1}] \
     [list VSS $vss_spine {logic2}] \
     [list VDD $vdd_spine_right {logic2}]]
 set row_x [dict create side_up 0.0 side_dn $dn_x logic1 0.0 logic2 0.0]
@@ -536,9 +538,13 @@ load pfd_cp
 set bottom_top [expr {max($up_top, $pump_height)}]
 set logic1_y [q [expr {$bottom_top + 3.0}]]
 set logic2_y [q [expr {$logic1_y + $logic1_top + $gap}]]
-set row_y [dict create side_up 0.0 side_dn 0.0 logic1 $logic1_y logic2 $logic2_y]
+# The side rows stand at the top of the pump's sides, just under the first logic row, so REF,
+# FB, DN and the pump gates' nets reach the logic on short spines; UP_P and DN_P run down the
+# gaps to the pump's inputs.
+set side_y [q [expr {$bottom_top - max($up_top, $dn_top)}]]
+set row_y [dict create side_up $side_y side_dn $side_y logic1 $logic1_y logic2 $logic2_y]
 set row_tracks [dict create side_up $up_tracks side_dn $dn_tracks logic1 $logic1_tracks logic2 $logic2_tracks]
-foreach {cell x y} [list side_up 0.0 0.0 side_dn $dn_x 0.0 logic1 0.0 $logic1_y logic2 0.0 $logic2_y] {
+foreach {cell x y} [list side_up 0.0 $side_y side_dn $dn_x $side_y logic1 0.0 $logic1_y logic2 0.0 $logic2_y] {
     box values [q $x]um [q $y]um [q $x]um [q $y]um
     getcell $cell child 0 0 parent [q $x]um [q $y]um
 }

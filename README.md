@@ -30,9 +30,8 @@ Unless its row names another run, every figure below comes from the clean-clone 
 `build/signoff/chequad/spec/values.csv` and whose other figures are in each run's log. Transistor
 figures are from the schematics; model figures are from the event-driven loop model with its
 parameters measured by the block decks at the same corner. The detector and pump `pfd_cp` is
-now drawn, but its extraction misses detector rows that the schematic meets, so the benches
-still simulate the schematic; `doc/layout.rst` gives the extracted and schematic figures side by
-side, each with its run.
+drawn, and every bench that holds it simulates its extraction; `doc/layout.rst` gives the
+extracted and schematic figures side by side, each with its run.
 `signoff/pending` lists all that is not met or not built.
 
 | quantity | limit | figure | source, run |
