@@ -374,6 +374,13 @@ Output gate, buffer, edge-spacing detector and comparator
   Q's rising edge 22 ps early for a 1.6% duty skew (25 uS), so a 2% skew would have used the
   whole trim range at nominal. A load on the same node delays both edges alike; 33 uS with 10 fF
   gives 2.19% with the rising edge 21 ps late, inside the range.
+- Edge spacing after trim missed 2 degrees in 14 of 16 mismatch samples (1.65 to 6.50 degrees,
+  ``quad`` bench, tt). qed's interval cells and flip-flops had 0.42 um NMOS, and the kit's model
+  gives such a device a threshold sigma of 55 mV, four times what its area alone gives, so each
+  interval read up to 47 ps off in both CHOP polarities and the chopped mean kept it. Widening
+  every NMOS of the edge paths behind qed's first inverters to 1.26 to 5 um, with the PMOS,
+  switches and drivers to match, brings the same samples to 0.33 to 2.75 degrees, 3 still over 2
+  (attempt record "Edge spacing after trim", attempt 3).
 - Standby could hold CK_IB and CK_QB high. The gate takes EN only while its own clock is low,
   and STBY stops the ring with P180 and P270 high, so a gate that saw no low phase between
   GATE_EN falling and STBY rising kept its output high until the ring restarted. With STBY

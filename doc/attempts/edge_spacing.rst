@@ -156,8 +156,209 @@ These copies did not measure the edges, and their readings have the opposite sig
 for sample 3 (+65.6 and -55.7 mV), so their mismatch draw may differ from the bench's sample; the
 check shows the windows' accuracy, not that sample's offset.
 
+Attempt 3: qed sized for matching
+---------------------------------
+
+Every device that an interval's two edges pass moves that interval in both CHOP polarities alike.
+An edge of an output passes qed's two input inverters, the flip-flop's clock inverter, slave
+switches and output inverter, then an input of the interval cell, its series stacks and output
+inverter, and the selector switch. When CHOP swaps the sides, each cell and its switches go with
+their interval, so their error keeps its sign in the chopped mean; only what lies after the
+switches (the sides, the RC sections and the comparator) cancels.
+
+The kit's NMOS threshold spread grows faster than one over the square root of W L at small
+sizes: the model multiplies the area term by factors in 1/L, 1/W and 1/(W L). From the model's
+expression a 0.42/0.15 NMOS has a sigma of 55 mV, a 0.84/0.15 one 24 mV, 1.26/0.15 16 mV and
+1.68/0.15 13 mV; a PMOS follows the area alone (23, 16.5, 13.5 and 11.7 mV). In qed every cell's
+pull-down, its input and output inverters and each flip-flop's clock inverter had 0.42 um NMOS.
+
+We kept qed's first inverters (the buffers' load, 0.84/1.68) and widened the edge paths in two
+steps, every length 0.15 um; the master, the keepers, the data inputs and the reset devices are
+unchanged:
+
+.. list-table:: widths in um, NMOS/PMOS
+   :header-rows: 1
+
+   * - devices
+     - before
+     - first sizing
+     - second sizing
+   * - second input inverters (clock and aux)
+     - 0.84/1.68
+     - 0.84/1.68
+     - 1.68/3.36
+   * - flip-flop clock inverter
+     - 0.42/0.84
+     - 0.84/1.68
+     - 1.26/2.52
+   * - flip-flop buffer into the slave
+     - 0.84/1.68
+     - 1.68/3.36
+     - 2.52/5.04
+   * - slave switches
+     - 0.84/0.84
+     - 1.26/1.26
+     - 1.68/1.68
+   * - flip-flop true output
+     - 0.84/1.68
+     - 3.36/6.72
+     - 5.04/10.08
+   * - cell input inverters
+     - 0.42/0.84
+     - 0.84/1.68
+     - 1.68/3.36
+   * - cell stacks
+     - 0.42/0.42
+     - 1.26/1.26
+     - 1.68/2.52
+   * - cell output inverter
+     - 0.42/0.84
+     - 1.68/3.36
+     - 2.52/5.04
+   * - selector switches
+     - 0.84/0.84
+     - 0.84/0.84
+     - 1.68/1.68
+
+The first sizing (tree of 823cc79) met the duty-skew row at 0.03 degrees after trim (5.19
+before, ``signoff sim signoff/chequad.toml quad --corner tt --samples 0``). Its 16-sample run was
+stopped after six samples to run the second sizing: 1.59 to 2.05 degrees after trim against 2.61
+to 6.50 before this attempt in the same samples (samples 1 to 6: 2.05, 1.90, 1.90, 1.73, 1.77,
+1.59), sample 1 still over 2. The second sizing takes every NMOS of the edge paths behind the
+first inverters to at least 1.26 um and most to 1.68 um or more, widens the selector switches and
+the second input inverters, and the ``gate`` bench's copy of qed's input stage follows its second
+inverters.
+
+The second sizing (tree of 24b6f65), ``signoff sim signoff/chequad.toml quad --corner tt
+--samples 16 -j 3``:
+
+.. list-table:: ``quad`` bench, 16 mismatch samples at tt
+   :header-rows: 1
+
+   * - sample
+     - before trim (deg)
+     - after trim (deg)
+     - codes Q, IB, QB
+     - searches on a limit
+     - comparator offset (mV)
+   * - 1
+     - 3.07
+     - 0.96
+     - 25, 38, 23
+     - 0
+     - -0.11
+   * - 2
+     - 1.39
+     - 1.28
+     - 38, 33, 42
+     - 0
+     - 1.77
+   * - 3
+     - 2.17
+     - 1.18
+     - 28, 44, 27
+     - 0
+     - 7.44
+   * - 4
+     - 0.73
+     - 0.94
+     - 28, 33, 29
+     - 0
+     - -0.11
+   * - 5
+     - 2.80
+     - 1.39
+     - 23, 43, 21
+     - 0
+     - -5.78
+   * - 6
+     - 1.97
+     - 1.18
+     - 29, 20, 16
+     - 0
+     - -2.00
+   * - 7
+     - 1.81
+     - 2.75
+     - 31, 15, 33
+     - 0
+     - -0.11
+   * - 8
+     - 2.44
+     - 2.23
+     - 21, 32, 16
+     - 0
+     - 7.44
+   * - 9
+     - 0.96
+     - 0.68
+     - 34, 37, 34
+     - 0
+     - -0.11
+   * - 10
+     - 1.61
+     - 2.39
+     - 31, 33, 29
+     - 0
+     - 3.66
+   * - 11
+     - 2.01
+     - 0.45
+     - 27, 37, 43
+     - 0
+     - -0.11
+   * - 12
+     - 1.51
+     - 1.76
+     - 41, 39, 24
+     - 0
+     - -3.89
+   * - 13
+     - 0.77
+     - 1.85
+     - 33, 28, 41
+     - 0
+     - 1.77
+   * - 14
+     - 0.89
+     - 1.37
+     - 24, 24, 25
+     - 0
+     - -2.00
+   * - 15
+     - 0.32
+     - 0.46
+     - 32, 35, 33
+     - 0
+     - 1.77
+   * - 16
+     - 0.80
+     - 0.33
+     - 29, 32, 34
+     - 0
+     - -2.00
+
+After trim the worst spacing is 0.33 to 2.75 degrees, against 1.65 to 6.50 in attempt 2 with the
+same seeds (the spacing before trim, 0.32 to 3.07 degrees, is within 0.2 degree of attempt 2's in
+every sample). Three samples still miss 2 degrees: 7 (2.75), 10 (2.39) and 8 (2.23). No search
+ends on a code limit, where four did in attempt 2. The duty-skew run of the same command meets its
+row: 0.05 degrees after trim, 5.22 before, with CK_Q's duty 2.47% off CK_I's.
+
+Each test's two polarities still disagree: their difference, less twice the gain times the
+measured excess, is 0.1 to 43 mV (sample 10, test 2), up to 18 ps of the tested interval, against
+47 ps in attempt 2. Between the two sizings this difference fell in some tests and grew in others
+of the same sample (sample 4, test 0: 15.0 to 6.0 ps; sample 6, test 0: 9.9 to 11.5 ps; sample 3,
+test 1: 11.0 to 11.2 ps). Part of what is left therefore lies in devices that the second sizing
+did not widen or loaded more: qed's first inverters (0.84/1.68, the buffers' load), which now
+drive second inverters twice as wide, the flip-flops' 0.42 um keepers, which fight the slave
+switches until the clock inverter has switched, and the master. Which of these holds it was not
+located.
+
 Next
 ----
 
-The remaining attempt is in ``qed``: flip-flops and interval cells sized for matching (the
-comparator's input pair is 4 by 0.5 um for the same reason), checked with the ``quad`` samples.
+The row is still missed in 3 of 16 samples. The rest of the disagreement can be located with
+copies of one sample's deck (samples 7 and 10), each with one group of qed's devices widened
+further, and that group then sized. The first inverters cannot grow without loading the buffers
+more; if they hold the rest, the second inverters go back towards 0.84/1.68, which shortens the
+first inverters' edge.
