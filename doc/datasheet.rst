@@ -94,9 +94,9 @@ Pins
 Known limits of this release
 ----------------------------
 
-- Edge spacing after trim misses 2 degrees in 14 of 16 mismatch samples (1.65 to 6.50 degrees,
+- Edge spacing after trim misses 2 degrees in 3 of 16 mismatch samples (0.33 to 2.75 degrees,
   ``quad`` bench, schematic, tt): under mismatch the edge-spacing detector's own readings are off
-  by 3 to 47 ps of interval. Before trim the spacing is 0.33 to 3.09 degrees.
+  by up to 18 ps of interval. Before trim the spacing is 0.32 to 3.07 degrees.
 - The drawn ``pfd_cp`` misses detector rows that its schematic meets (``pd_monotonic`` at tt, the
   armed sweep's blind phases at four corners, false HOLDs and a 2.4 ns pump stop at ss); the loop
   still locks on it at tt, ss and ff (``doc/layout.rst``). The figures of this release are the

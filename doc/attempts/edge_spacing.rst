@@ -342,7 +342,16 @@ After trim the worst spacing is 0.33 to 2.75 degrees, against 1.65 to 6.50 in at
 same seeds (the spacing before trim, 0.32 to 3.07 degrees, is within 0.2 degree of attempt 2's in
 every sample). Three samples still miss 2 degrees: 7 (2.75), 10 (2.39) and 8 (2.23). No search
 ends on a code limit, where four did in attempt 2. The duty-skew run of the same command meets its
-row: 0.05 degrees after trim, 5.22 before, with CK_Q's duty 2.47% off CK_I's.
+row: 0.05 degrees after trim, 5.22 before, with CK_Q's duty 2.47% off CK_I's. The same case
+on the tree before this attempt, rerun, gave 2.19% and 0.29 degrees, and on the first sizing
+2.75%, so qed's sizing moves the buffers' edges as the bench reads them, though its first
+inverters are unchanged; why was not located, and the row's 2% is met in all three.
+
+Nothing else broke in the two runs made: ``signoff sim signoff/chequad.toml qedcmp --corner tt
+--at run=0 --at test=0`` reads 8.57 mV for the 3 ps skew (9.16 before) with no wrong sign, 3.1
+cycles to 1.4 ps (3.6) and 2.85 mW while qed runs (1.02 mW before); the ``gate`` bench at tt finds
+no runt and at most 0.019 mV on a gated output. The other qedcmp runs and tests, the ``loop``
+bench's power in lock and the model's qed figures (``model_qed`` deck) were not rerun.
 
 Each test's two polarities still disagree: their difference, less twice the gain times the
 measured excess, is 0.1 to 43 mV (sample 10, test 2), up to 18 ps of the tested interval, against

@@ -68,9 +68,9 @@ side, each with its run.
 | logic bench failures | 0 | 1 of 16 cases (comparator_offset, listed) | model around the Verilated logic, `logic` bench |
 | sequence and band-search bench failures, lint warnings, latches (project rows) | 0 | 0, 0, 0, 0 | Icarus, Verilator and Yosys, `logic` bench |
 | unknown logic outputs after reset | 0 | 0 | Icarus, `reset` bench |
-| edge spacing after trim, worst of the four, 16 mismatch samples at tt | within 2 degrees | 1.65 to 6.50 degrees, 14 samples over 2 (missed, listed) | schematic, `quad` bench (`signoff sim signoff/chequad.toml quad --corner tt --samples 16`, tree of dd33907) |
-| the same before trim (stretch) | | 0.33 to 3.09 degrees | schematic, the same run |
-| one output's duty skewed by 2.19%, after trim (project row, design review R3) | within 2 degrees | 0.29 degrees (5.19 before) | schematic, `quad` bench, same tree, nominal |
+| edge spacing after trim, worst of the four, 16 mismatch samples at tt | within 2 degrees | 0.33 to 2.75 degrees, 3 samples over 2 (missed, listed) | schematic, `quad` bench (`signoff sim signoff/chequad.toml quad --corner tt --samples 16 -j 3`, tree of 24b6f65) |
+| the same before trim (stretch) | | 0.32 to 3.07 degrees | schematic, the same run |
+| one output's duty skewed by 2.47%, after trim (project row, design review R3) | within 2 degrees | 0.05 degrees (5.22 before) | schematic, `quad` bench, the same run's nominal case |
 | comparator offset in the 16 samples | | -5.8 to +7.4 mV | schematic, the same run |
 | standby: runt pulses on any output, eight request phases, entered and left | 0 | 0 at tt, ss, ff, sf and fs | schematic, `gate` bench (`signoff sim ... gate --corner C`, tree of 9f8874a) |
 | standby: highest output level while gated | at most 180 mV | 0.0063 (tt) to 0.089 (fs) mV | schematic, the same runs |
