@@ -44,9 +44,10 @@ First review (R1 to R10)
      - ``quad`` case with one buffer's duty skewed by 2%.
      - Fix built in ``qed``. Project rows ``edge_spacing_duty_skew`` and
        ``edge_spacing_duty_skew_applied``: a pull-up of 33 uS and 10 fF on the ring's 90-degree
-       output skew CK_Q's duty by 2.19%, and the trim leaves 0.29 degrees, with Q's rising edge
-       5.2 degrees off before it (schematic, ``quad`` bench, ``signoff sim`` at tt without
-       mismatch). Without the pull the outputs' duties differ from CK_I's by 0.19 to 1.87% in the
+       output skew CK_Q's duty by 2.47%, and the trim leaves 0.05 degrees, with Q's rising edge
+       5.22 degrees off before it (schematic, ``quad`` bench, ``signoff sim`` at tt without
+       mismatch, tree of 24b6f65, after qed was sized for matching; 2.19% and 0.29 degrees
+       before). Without the pull the outputs' duties differ from CK_I's by 0.19 to 1.87% in the
        16 mismatch samples (``quad`` bench).
    * - R4
      - A 5-bit, 1 ps trim gave +-15.5 ps against an untrimmed 3 sigma of 22 ps.
@@ -55,11 +56,11 @@ First review (R1 to R10)
      - ``outbuf`` deck prints LSB and range; 16-sample ``quad`` run; logic bench cannot-converge
        case.
      - Trim built in ``outbuf`` and the logic; the logic bench's cannot-converge case sets TRIM_FAIL (model). The 16-sample ``quad`` run (schematic, ``signoff sim
-       signoff/chequad.toml quad --corner tt --samples 16``): 0.33 to 3.09 degrees before trim,
-       within the range, but 4 of the 96 halving searches end on a code limit (samples 2, 5, 12
-       and 15) and 14 samples miss 2 degrees after trim (1.65 to 6.50 degrees), because qed's own
-       readings under mismatch are 3 to 47 ps of interval off (``edge_spacing`` listed; attempt
-       record "Edge spacing after trim").
+       signoff/chequad.toml quad --corner tt --samples 16 -j 3``, tree of 24b6f65, after qed was
+       sized for matching): 0.32 to 3.07 degrees before trim, no search on a code limit, and 3
+       samples miss 2 degrees after trim (0.33 to 2.75 degrees; samples 7, 8 and 10), because
+       qed's own readings under mismatch are still up to 18 ps of interval off (``edge_spacing``
+       listed; attempt record "Edge spacing after trim", attempt 3).
    * - R5
      - Relock after standby could not close in 300 ns from a mid-range preset.
      - high
@@ -286,7 +287,7 @@ itself. Six faults were shown.
      - Logic-bench case with 10 mV of offset: codes within 1 LSB of the clean run.
      - The logic-bench case passes with the ``quad`` bench's largest comparator offset (C1). In the
        16 ``quad`` samples the chopped mean cancels the comparator's offset, but not qed's own,
-       which moves with CHOP and leaves 14 samples over 2 degrees (``edge_spacing`` listed).
+       which moves with CHOP and leaves 3 samples over 2 degrees (``edge_spacing`` listed).
    * - L6
      - With ARM high the pump charge was zero from +650 to +950 ps of phase error at tt, so a
        phase jump of more than 600 ps in lock parked the loop with LOCK set.
