@@ -170,7 +170,7 @@ PLOT_RUNS ?= build/signoff/chequad/spec
 plots:
 	@$(PYTHON) -c 'import matplotlib, numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib numpy
 	$(PYTHON) doc/plots/plot.py tuning $(PLOT_RUNS)/ring/tt doc/tuning_tt.png "Ring tuning at tt (schematic, ring bench)"
-	$(PYTHON) doc/plots/plot.py lock $(PLOT_RUNS)/loop/tt doc/lock_tt.png "Lock at tt, 625 MHz (schematic, whole transistor loop)"
+	$(PYTHON) doc/plots/plot.py lock $(PLOT_RUNS)/loop/tt doc/lock_tt.png "Lock at tt, 625 MHz (whole transistor loop, extracted pfd_cp)"
 
 # LAYOUT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -3,10 +3,11 @@ chequad datasheet
 
 chequad is a divider-less charge-pump PLL that generates four sampling clocks, 90 degrees apart,
 at the reference rate of 500 to 800 MHz, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). The
-figures of this release are from the schematic. Each names its run in the README's results table.
-The detector and pump ``pfd_cp`` is drawn: 18,034 um² with its pump capacitors, of which the pump
-takes 7,438 um² (``signoff run signoff/pfd_cp.toml``, ``doc/layout.rst``). The other blocks and the
-logic are not drawn yet, so no total area is given.
+detector and pump ``pfd_cp`` is drawn: 18,034 um² with its pump capacitors, of which the pump
+takes 7,438 um² (``signoff run signoff/pfd_cp.toml``, ``doc/layout.rst``), and every figure of a
+bench that holds it, the loop model's included, is from its extraction. The other blocks and the
+logic are not drawn yet, so no total area is given; they are simulated from their schematics with
+estimated wire loads. Each figure names its run in the README's results table.
 
 Operation
 ---------
@@ -18,9 +19,10 @@ The pump drives a second-order filter (15 kOhm, 5.1 pF, 0.25 pF) whose voltage V
 ring through two control footers in each half of each stage: one on VCTRL itself, one on VCTRL
 shifted up by about 0.6 V by a low-threshold PMOS follower, so the ring's gain stays within about
 2:1 over VCTRL 0.45 to 1.25 V. The ring's 6-bit capacitor band sets its range, and the logic's
-per-band ICP table (reset values 0x1222 and 0x1231) holds the loop bandwidth within 10 to 30 MHz
-over every band the search can choose, at tt, ss, ff and at ss, -40 C and ff, 125 C, 1.71 V
-(model). The pump's reference is a voltage near a PNP's Vbe, held by an amplifier across five
+per-band ICP table (reset values 0x1222 and 0x1231) was fitted to hold the loop bandwidth within
+10 to 30 MHz over every band the search can choose, at tt, ss, ff and at ss, -40 C and ff, 125 C,
+1.71 V, with the detector's schematic (model); the drawn detector and pump do not meet it (Known
+limits). The pump's reference is a voltage near a PNP's Vbe, held by an amplifier across five
 copies of the filter's resistor, so Icp times R follows neither the resistor's corner nor its
 temperature, and it rises by about 13% from 27 to -40 C, where the ring and detector lose gain
 (155 mV at tt, 174 to 179 mV at -40 C, 119 to 122 mV at 125 C, schematic, ``bias`` deck). The outputs are gated for standby and buffered into
@@ -97,10 +99,15 @@ Known limits of this release
 - Edge spacing after trim misses 2 degrees in 3 of 16 mismatch samples (0.33 to 2.75 degrees,
   ``quad`` bench, schematic, tt): under mismatch the edge-spacing detector's own readings are off
   by up to 18 ps of interval. Before trim the spacing is 0.32 to 3.07 degrees.
-- The drawn ``pfd_cp`` misses detector rows that its schematic meets (``pd_monotonic`` at tt, the
-  armed sweep's blind phases at four corners, false HOLDs and a 2.4 ns pump stop at ss); the loop
-  still locks on it at tt, ss and ff (``doc/layout.rst``). The figures of this release are the
-  schematic's.
+- The drawn pump moves the detector's zero by 34 to 63 ps and steepens its charge near lock
+  (0.17 fC/ps at tt against 0.085 on the schematic), so the model's loop bandwidth is 34.7 (ss)
+  to 68.7 MHz (ff) at the reset ICP table, above 30 MHz in every table entry at ff even at the
+  lowest code, and a relock at ss, -40 C takes 653 ns (model, extracted ``pfd_cp``). The
+  transistor loop locks on the extraction at tt and ss with 25 and 37 ps of static phase error.
+- On the extraction the hold flip-flop sets HOLD with the reference present at 800 MHz when FB
+  leads by 350 to 450 ps (ss), the pump stops 2.35 to 2.37 ns after a missing edge (ss), a
+  reference stuck high pumps up to 5.8 fC in 20 cycles (ss), and the armed sweep has 100 ps (ss)
+  and 200 ps (fs) of phases where the pump gives no charge or pushes the long way.
 
 - Under mismatch at ss the detector's forced pulse can take the long way from within 25 ps of
   half a period from the lock point (one of eight samples, disarmed), which slows a relock from
@@ -108,8 +115,8 @@ Known limits of this release
   flip-flop turns 17 (fs) to 35 ps (ss) before the short way (``pfddir`` deck).
 - The closed-loop peaking is 1.3 to 1.8 dB over the bands (model, tt, ss, ff), over the 1 dB
   aimed at.
-- The ICP table keeps the loop bandwidth inside 10 to 30 MHz by as little as 0.07 MHz (bands 48
-  to 55 at ss, -40 C, model), because one entry serves eight bands.
+- On the schematic the ICP table keeps the loop bandwidth inside 10 to 30 MHz by as little as
+  0.07 MHz (bands 48 to 55 at ss, -40 C, model), because one entry serves eight bands.
 - The pump reference settles 0.99 us after a 1 us supply ramp at ss, -40 C, just inside the
   sequencer's 1 us bias wait.
 - Resetting the logic raises STBY and drops GATE_EN at once, so CK_IB and CK_QB can stay high

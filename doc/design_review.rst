@@ -633,9 +633,10 @@ Findings raised while repairing the corners
        tile, the flip-flop and enable beside the pump's EN pin, less wire on the DN cell's fall
        path (attempt record "The hold rows on the drawn detector").
      - ``pfdcp``, ``pfdperiod``, ``hold``, ``model`` and ``loop`` benches on the extraction.
-     - Partly fixed: ``pd_monotonic`` 0.73 (tt), 0.53 (ss), 0.64 (ff) and no dead zone (``signoff
-       sim`` of ``pfdcp`` on the extraction); the loop locks at tt, ss and ff. The hold rows stay
-       missed after three attempts (42 false HOLDs, 2.35 to 2.37 ns at ss), listed.
+     - Partly fixed: ``pd_monotonic`` 0.747 (tt), 0.533 (ss), 0.636 (ff) and no dead zone at any
+       corner or ss sample; the loop locks at tt, ss and ff (0.161, 0.504, 0.062 ps peak to peak),
+       CI run of e39cad3. The hold rows stay missed after three attempts (42 false HOLDs, 2.35 to
+       2.37 ns at ss), listed.
    * - C7
      - The drawn pump moves the detector's zero and steepens its charge near lock. At zero phase
        the extracted block gives -5.6 fC a cycle against -0.3 fC on the schematic (copies of the
@@ -643,8 +644,8 @@ Findings raised while repairing the corners
        carries 30.9 fF of wire and DN_S 20.6 fF (1 fF each estimated), the DN dump switch stays
        closed 104 ps after the DN switch closes and closes again 99 ps after it opens (55 and
        53 ps on the schematic), and UP_S climbs from 1.0 to 1.34 V while UP's switch turns off.
-       The static offset at the cells' pins is 42.5 ps (tt) and 63.7 ps (ss), the charge near
-       lock rises 0.18 fC/ps at tt against 0.085, and the model's loop bandwidth is 59.9 (tt),
+       The static offset at the cells' pins is 42.0 ps (tt) and 63.0 ps (ss), the charge near
+       lock rises 0.17 fC/ps at tt against 0.085, and the model's loop bandwidth is 59.9 (tt),
        34.7 (ss) and 68.7 MHz (ff) at the reset table; ICP code 0 still leaves every table entry
        over 30 MHz at ff. Relock at ss, -40 C takes 653 ns.
      - high
@@ -653,7 +654,7 @@ Findings raised while repairing the corners
        its overlap and gap come back to the schematic's, then the ICP table refitted on the
        extraction.
      - ``pfdcp`` (``static_offset_ps``, ``gain_inside_fc_per_ps``) and ``model`` benches on the
-       extraction; ``loop`` (``static_err_ps``: 25.4 ps at tt, 37.2 ps at ss).
+       extraction; ``loop`` (``static_err_ps``: 25.1 ps at tt, 35.9 ps at ss, 18.4 ps at ff, CI run of e39cad3).
      - Open, listed (``loop_bandwidth`` and its crossing rows, ``relock_slow_cold``).
 
 Findings raised while building the gate bench

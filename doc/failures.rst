@@ -539,8 +539,8 @@ Figures here are from the extracted layout of ``pfd_cp``, without the pump unles
   20.6 fF (1 fF each estimated), the DN dump switch stays closed for 104 ps after the DN switch
   closes and closes again 99 ps after it opens (55 and 53 ps on the schematic), and UP_S climbs
   from 1.0 to 1.34 V while UP's switch turns off. The static
-  offset at the cells' pins is 42.5 ps at tt and 63.7 ps at ss (8.8 and 10.3 on the schematic),
-  and the loop's static error 37 ps at ss. Not mended (design review C7).
+  offset at the cells' pins is 42.0 ps at tt and 63.0 ps at ss (8.8 and 10.3 on the schematic),
+  and the loop's static error 35.9 ps at ss (CI run of e39cad3). Not mended (design review C7).
 - Taking the wire estimates out of the schematics, as LVS requires, raised the schematic's model
   loop bandwidth at tt to 34.4 MHz (bands 40 to 47 at ICP 3) before the drawn block replaced the
   schematic in the benches. Every bench that holds ``pfd_cp`` now simulates its extraction, and

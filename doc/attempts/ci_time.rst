@@ -127,3 +127,15 @@ The pfdcp bench ran 120 to 200 s a run, two of 13 runs over 3 minutes (the last 
 samples, beside the three loop runs). Both sweeps now run without device bypass, and a 1 TOhm
 node shunt lets every operating point converge by source stepping, where sample 6 had spent over
 10 minutes in the transient search.
+
+Measurement with the drawn block, the quad and gate benches
+-----------------------------------------------------------
+
+One clean-clone run of ``.ci/run`` on e39cad3, with the quad bench's 17 runs, the gate bench's 5,
+every bench that holds ``pfd_cp`` on its extraction and the analog configuration beside the main
+one, took 5,671 s (95 minutes) and 578 CPU-minutes. The locked rows put the quad and gate runs
+before the loops, which began about 32 minutes in and took 37 (ss), 42 (tt) and 45 minutes (ff);
+the faults took 16 minutes after the last of them. This is within the 120-minute limit and over
+the 90 minutes aimed at; no attempt at the time has been made since, and ``ci_time`` stays listed.
+The CI run of 8da4782, with the same benches on ``pfd_cp``'s schematic, took 5,791 s, so the
+extraction did not lengthen the run.
