@@ -161,13 +161,12 @@ double Loop::pump_current() const {
     return current;
 }
 
-// The measured curve gives the charge of a steady cycle at the sweep's code and control
-// voltage. It is delivered as one pulse of the cell that the charge's sign names, lasting
-// the charge over the sweep's current, so the code table and compliance scale it.
+// The measured curves give the charge of a steady cycle at the present code and the sweeps'
+// control voltage. It is delivered as one pulse of the cell that the charge's sign names,
+// lasting the charge over the code's current there, so the compliance scales it.
 void Loop::start_cycle_charge(double charge_c, double time) {
-    const double sweep_current = params.icp_a[params.detector_code];
     pulse_sign = charge_c > 0 ? 1 : charge_c < 0 ? -1 : 0;
-    pulse_end = time + std::fabs(charge_c) / sweep_current;
+    pulse_end = time + std::fabs(charge_c) / params.icp_a.at(applied.icp);
 }
 
 // EVENTS
@@ -196,8 +195,8 @@ void Loop::reference_rise(double time) {
         const double fraction = cycles_fraction(ring_phase);
         const double phase = fraction < 0.5 ? -fraction / frequency : (1 - fraction) / frequency;
         last_phase_error = phase;
-        const ChargeCurve& curve = applied.arm ? params.armed : params.disarmed;
-        start_cycle_charge(curve.at(sweep_phase(phase, 1 / frequency, 1 / params.detector_frequency_hz)), time);
+        const double at = sweep_phase(phase, 1 / frequency, 1 / params.detector_frequency_hz);
+        start_cycle_charge(params.cycle_charge_c(applied.icp, at, applied.arm), time);
     }
     reference_rose = true;
     feedback_rose = false;

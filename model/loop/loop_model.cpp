@@ -160,6 +160,11 @@ int figures(const std::string& path) {
 int icp_table(const std::string& path) {
     const LoopParameters p = read_parameters(path);
     Runs runs(p);
+    if (p.low.code == p.high.code)
+        std::fprintf(stderr, "one detector curve, at ICP %d, scaled by each code's current\n", p.low.code);
+    else
+        std::fprintf(stderr, "detector curves at ICP %d and %d; other codes are interpolated or extrapolated in their current\n",
+                     p.low.code, p.high.code);
     std::printf("band code f_low_mhz bw_low_mhz f_high_mhz bw_high_mhz\n");
     for (int band = 0; band < int(p.ring.bands()); ++band) {
         const double low = p.ring.frequency_hz(band, kControlLow), high = p.ring.frequency_hz(band, kControlHigh);
@@ -193,9 +198,15 @@ int main(int argc, char** argv) {
         if (argc == 3 && !std::strcmp(argv[1], "check")) return read_parameters(argv[2]), 0;
         if (argc == 3 && !std::strcmp(argv[1], "icp")) return icp_table(argv[2]);
         if (argc == 3 && !std::strcmp(argv[1], "history")) {
-            const FineSweep fine = read_fine_sweep(argv[2]);
-            std::fprintf(stderr, "fine sweeps: largest difference at %.0f ps\n", fine.history_phase_ps);
-            print("detector_history_fc", fine.history_fc);
+            const auto [low, high] = fine_codes(argv[2]);
+            FineSweep worst;
+            int worst_code = low;
+            for (int code : {low, high}) {
+                const FineSweep fine = read_fine_sweep(argv[2], code);
+                if (fine.history_fc >= worst.history_fc) worst = fine, worst_code = code;
+            }
+            std::fprintf(stderr, "fine sweeps: largest difference at ICP %d, %.0f ps\n", worst_code, worst.history_phase_ps);
+            print("detector_history_fc", worst.history_fc);
             return 0;
         }
         if (argc == 4 && !std::strcmp(argv[1], "compare")) {

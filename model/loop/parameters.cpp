@@ -25,6 +25,16 @@ double LoopParameters::pump_current_a(int code, double vctrl, bool up) const {
     return icp_a[code] * interpolate(compliance_vctrl_v, curve, vctrl) / at_sweep;
 }
 
+double LoopParameters::cycle_charge_c(int code, double phase, bool armed) const {
+    if (code < 0 || code >= int(icp_a.size())) throw std::runtime_error("no ICP code " + std::to_string(code));
+    const double charge_low = (armed ? low.armed : low.disarmed).at(phase);
+    const double current_low = icp_a[low.code];
+    if (low.code == high.code) return charge_low * icp_a[code] / current_low;
+    const double charge_high = (armed ? high.armed : high.disarmed).at(phase);
+    const double weight = (icp_a[code] - current_low) / (icp_a[high.code] - current_low);
+    return charge_low + weight * (charge_high - charge_low);
+}
+
 // READER
 
 namespace {
@@ -138,6 +148,13 @@ void require(bool ok, const std::string& message) {
     if (!ok) throw std::runtime_error(message);
 }
 
+int code(double value, const std::string& name) {
+    require(value == std::floor(value) && value >= 0 && value < 8, name + " is not a code");
+    return int(value);
+}
+
+bool same_curve(const ChargeCurve& a, const ChargeCurve& b) { return a.phase_s == b.phase_s && a.charge_c == b.charge_c; }
+
 }  // namespace
 
 LoopParameters parse_parameters(std::istream& in, const std::string& origin) {
@@ -148,9 +165,18 @@ LoopParameters parse_parameters(std::istream& in, const std::string& origin) {
     p.vdd_v = reader.value("vdd", "V");
     p.detector_frequency_hz = reader.value("detector_frequency", "Hz");
     p.detector_vctrl_v = reader.value("detector_vctrl", "V");
-    p.detector_code = int(reader.value("detector_code", "1"));
-    p.armed = charge_curve(reader.table("charge_armed", {"s", "C"}), "charge_armed");
-    p.disarmed = charge_curve(reader.table("charge_disarmed", {"s", "C"}), "charge_disarmed");
+    if (reader.tables.count("charge_armed")) {
+        p.low.code = code(reader.value("detector_code", "1"), "detector_code");
+        p.low.armed = charge_curve(reader.table("charge_armed", {"s", "C"}), "charge_armed");
+        p.low.disarmed = charge_curve(reader.table("charge_disarmed", {"s", "C"}), "charge_disarmed");
+        p.high = p.low;
+    } else {
+        for (auto [curves, end] : {std::pair{&p.low, "_low"}, std::pair{&p.high, "_high"}}) {
+            curves->code = code(reader.value(std::string("detector_code") + end, "1"), std::string("detector_code") + end);
+            for (auto [curve, name] : {std::pair{&curves->armed, "charge_armed"}, std::pair{&curves->disarmed, "charge_disarmed"}})
+                *curve = charge_curve(reader.table(name + std::string(end), {"s", "C"}), name + std::string(end));
+        }
+    }
     const auto& icp = reader.table("icp", {"1", "A"});
     for (size_t i = 0; i < icp.columns[0].size(); ++i)
         require(icp.columns[0][i] == double(i), "icp: codes are not 0, 1, 2, ... in order");
@@ -189,11 +215,18 @@ LoopParameters parse_parameters(std::istream& in, const std::string& origin) {
     // RANGES
     require(p.vdd_v > 1 && p.vdd_v < 2.5, "vdd out of range");
     require(p.detector_frequency_hz > 0, "detector_frequency must be positive");
-    require(p.detector_code >= 0 && p.detector_code < 8, "detector_code is not a code");
-    require(spans_period(p.armed, 1 / p.detector_frequency_hz), "charge_armed does not span one period of detector_frequency");
-    require(spans_period(p.disarmed, 1 / p.detector_frequency_hz),
-            "charge_disarmed does not span one period of detector_frequency");
+    for (const DetectorCurves* curves : {&p.low, &p.high})
+        for (const ChargeCurve* curve : {&curves->armed, &curves->disarmed})
+            require(spans_period(*curve, 1 / p.detector_frequency_hz),
+                    "a charge curve of code " + std::to_string(curves->code) + " does not span one period of detector_frequency");
     for (double current : p.icp_a) require(current > 0, "icp: a code delivers no current");
+    require(p.low.code <= p.high.code, "detector_code_low is above detector_code_high");
+    if (p.low.code == p.high.code) {
+        require(same_curve(p.low.armed, p.high.armed) && same_curve(p.low.disarmed, p.high.disarmed),
+                "the two curves of one detector code differ");
+    } else {
+        require(p.icp_a[p.high.code] > p.icp_a[p.low.code], "detector_code_high delivers no more current than detector_code_low");
+    }
     require(p.hold_delay_s > 0, "hold_delay must be positive");
     require(p.filter_r_ohm > 0 && p.filter_c1_f > 0 && p.filter_c2_f > 0, "filter values must be positive");
     require(p.preset_r_ohm > 0 && p.preset_r_ohm <= p.filter_r_ohm, "preset_r must be positive and at most R");
@@ -240,6 +273,18 @@ public:
         for (size_t i = 0; i < a.size(); ++i) keep(std::fabs(a[i] - b[i]) / size, name + " entry " + std::to_string(i));
     }
 
+    // Another code is a wholly other curve.
+    void curves(const std::string& end, const DetectorCurves& a, const DetectorCurves& b) {
+        if (a.code != b.code) {
+            keep(1, "detector_code" + end + ": " + std::to_string(a.code) + " against " + std::to_string(b.code));
+            return;
+        }
+        column("charge_armed" + end + " phase", a.armed.phase_s, b.armed.phase_s);
+        column("charge_armed" + end + " charge", a.armed.charge_c, b.armed.charge_c);
+        column("charge_disarmed" + end + " phase", a.disarmed.phase_s, b.disarmed.phase_s);
+        column("charge_disarmed" + end + " charge", a.disarmed.charge_c, b.disarmed.charge_c);
+    }
+
 private:
     void keep(double relative, const std::string& name) {
         if (std::isnan(relative)) throw std::runtime_error(name + ": no difference");
@@ -260,11 +305,8 @@ ParameterDifference largest_difference(const LoopParameters& a, const LoopParame
     c.value("vdd", a.vdd_v, b.vdd_v);
     c.value("detector_frequency", a.detector_frequency_hz, b.detector_frequency_hz);
     c.value("detector_vctrl", a.detector_vctrl_v, b.detector_vctrl_v);
-    c.value("detector_code", a.detector_code, b.detector_code);
-    c.column("charge_armed phase", a.armed.phase_s, b.armed.phase_s);
-    c.column("charge_armed charge", a.armed.charge_c, b.armed.charge_c);
-    c.column("charge_disarmed phase", a.disarmed.phase_s, b.disarmed.phase_s);
-    c.column("charge_disarmed charge", a.disarmed.charge_c, b.disarmed.charge_c);
+    c.curves("_low", a.low, b.low);
+    c.curves("_high", a.high, b.high);
     c.column("icp", a.icp_a, b.icp_a);
     c.column("compliance vctrl", a.compliance_vctrl_v, b.compliance_vctrl_v);
     c.column("compliance up", a.compliance_up_a, b.compliance_up_a);

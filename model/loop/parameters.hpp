@@ -30,6 +30,12 @@ inline double sweep_phase(double phase, double period, double sweep_period) {
     return std::copysign(outer, phase);
 }
 
+// The detector and pump's charge per cycle at one ICP code, armed and disarmed
+struct DetectorCurves {
+    int code = 0;
+    ChargeCurve armed, disarmed;
+};
+
 struct LoopParameters {
     std::string corner;
     double vdd_v = 0;
@@ -37,8 +43,7 @@ struct LoopParameters {
     // DETECTOR AND PUMP
     double detector_frequency_hz = 0;  // frequency of the phase sweeps
     double detector_vctrl_v = 0;       // control voltage of the sweeps and the code table
-    int detector_code = 0;             // ICP code of the sweeps
-    ChargeCurve armed, disarmed;
+    DetectorCurves low, high;          // at the two codes of the sweeps; one code gives both
     std::vector<double> icp_a;         // delivered current for codes 0..7
     std::vector<double> compliance_vctrl_v, compliance_up_a, compliance_dn_a;
     double hold_delay_s = 0;           // missing REF rise to HOLD
@@ -65,12 +70,21 @@ struct LoopParameters {
 
     // Current of code `code` at `vctrl`, UP (up = true) or DN, from the code table and the compliance
     double pump_current_a(int code, double vctrl, bool up) const;
+
+    // Charge of a steady cycle at code `code` and the sweeps' control voltage, at the sweep
+    // phase `phase`: linear in the code's current through the curves at the two codes, or the
+    // one curve scaled by the current when both are at one code
+    double cycle_charge_c(int code, double phase, bool armed) const;
 };
 
 // The text format, one line a value or a table:
 //   value NAME NUMBER UNIT SOURCE
 //   table NAME SOURCE COLUMN:UNIT ...   then its rows, then "end"
 // '#' starts a comment. Every expected name must appear exactly once with its unit.
+// The detector curves are detector_code_low and _high with charge_armed_low, _high and
+// charge_disarmed_low, _high. A file of one curve, detector_code with charge_armed and
+// charge_disarmed, is read as both; the case files of the logic bench are of that kind until
+// they are written again.
 LoopParameters parse_parameters(std::istream& in, const std::string& origin);
 LoopParameters read_parameters(const std::string& path);
 

@@ -7,6 +7,7 @@
 #include <sstream>
 #include <ostream>
 #include <string>
+#include <utility>
 
 #include "../measure/pfdcp_figures.hpp"
 #include "../measure/ring_table.hpp"
@@ -14,7 +15,8 @@
 
 namespace chequad {
 
-// Conditions of the detector deck's sweeps and code table
+// Conditions of the detector deck's sweeps and code table; the fine sweeps near lock run at
+// the codes that model.sh names in pfdcp_fine_codes.txt
 constexpr double kSweepVctrl = 0.85;
 constexpr int kSweepCode = 4;
 
@@ -92,8 +94,28 @@ inline FineSweep fine_sweep(const PhaseSweep& rising, const PhaseSweep& falling)
     return fine;
 }
 
-inline FineSweep read_fine_sweep(const std::string& folder) {
-    return fine_sweep(read_phase_sweep(folder + "/pfdcp_fine_rising.txt"), read_phase_sweep(folder + "/pfdcp_fine_falling.txt"));
+inline FineSweep read_fine_sweep(const std::string& folder, int code) {
+    const std::string base = folder + "/pfdcp_fine_icp" + std::to_string(code);
+    return fine_sweep(read_phase_sweep(base + "_rising.txt"), read_phase_sweep(base + "_falling.txt"));
+}
+
+// Lowest and highest code of the fine sweeps
+inline std::pair<int, int> fine_codes(const std::string& folder) {
+    const std::string path = folder + "/pfdcp_fine_codes.txt";
+    std::pair<int, int> codes;
+    for (auto [code, name] : {std::pair{&codes.first, "code_low"}, std::pair{&codes.second, "code_high"}}) {
+        const double value = read_named_value(path, name);
+        if (value != std::floor(value) || value < 0 || value > 7) throw std::runtime_error(path + ": " + name + " is not a code");
+        *code = int(value);
+    }
+    if (codes.first > codes.second) throw std::runtime_error(path + ": code_low is above code_high");
+    return codes;
+}
+
+// The whole-period sweep with every charge times `factor`
+inline PhaseSweep scaled(PhaseSweep sweep, double factor) {
+    for (double& charge : sweep.charge_fc) charge *= factor;
+    return sweep;
 }
 
 inline void write_value(std::ostream& out, const std::string& name, double value, const std::string& unit,
@@ -110,25 +132,36 @@ inline void write_parameters(std::ostream& out, const std::string& folder, const
     write_value(out, "vdd", vdd, "V", "corner");
 
     // DETECTOR AND PUMP
-    // The fine sweep near lock replaces the whole-period points there. Near lock neither the
-    // pulse watch nor the hold latch acts, so the armed sweep stands for both tables.
-    const PhaseSweep whole_armed = read_phase_sweep(path("pfdcp_full_armed.txt"));
-    const double period = sweep_step(whole_armed) * double(whole_armed.size()) * 1e-12;
-    const FineSweep fine = read_fine_sweep(folder);
-    const PhaseSweep armed = spliced(whole_armed, fine.mean);
-    const PhaseSweep disarmed = spliced(read_phase_sweep(path("pfdcp_full_disarmed.txt")), fine.mean);
-    write_value(out, "detector_frequency", 1 / period, "Hz", "pfdperiod.sp");
-    write_value(out, "detector_vctrl", kSweepVctrl, "V", "pfdperiod.sp");
-    write_value(out, "detector_code", kSweepCode, "1", "pfdperiod.sp");
-    for (const auto& [name, sweep] : {std::pair{"charge_armed", &armed}, std::pair{"charge_disarmed", &disarmed}}) {
-        out << "table " << name << " pfdperiod.sp,pfdfine.ctl phi:s charge:C\n";
-        for (size_t i = 0; i < sweep->size(); ++i)
-            out << sweep->phase_ps[i] * 1e-12 << " " << sweep->charge_fc[i] * 1e-15 << "\n";
-        out << "end\n";
-    }
+    // One curve at each code of the fine sweeps: the fine sweep at that code near lock, the
+    // whole-period sweep at code 4 scaled by the code table's current elsewhere. Near lock
+    // neither the pulse watch nor the hold latch acts, so the armed fine sweep stands for both.
     const Table icp = read_table(path("pfdcp_icp.txt"));
     if (icp.names != std::vector<std::string>{"code", "current_ua"})
         throw std::runtime_error("pfdcp_icp.txt: header is not code current_ua");
+    const auto current_ua = [&](int code) {
+        for (size_t i = 0; i < icp.rows(); ++i)
+            if (icp.column("code")[i] == code) return icp.column("current_ua")[i];
+        throw std::runtime_error("pfdcp_icp.txt: no code " + std::to_string(code));
+    };
+    const PhaseSweep whole_armed = read_phase_sweep(path("pfdcp_full_armed.txt"));
+    const PhaseSweep whole_disarmed = read_phase_sweep(path("pfdcp_full_disarmed.txt"));
+    const double period = sweep_step(whole_armed) * double(whole_armed.size()) * 1e-12;
+    write_value(out, "detector_frequency", 1 / period, "Hz", "pfdperiod.sp");
+    write_value(out, "detector_vctrl", kSweepVctrl, "V", "pfdperiod.sp");
+    const auto [code_low, code_high] = fine_codes(folder);
+    for (const auto& [code, end] : {std::pair{code_low, "_low"}, std::pair{code_high, "_high"}}) {
+        const FineSweep fine = read_fine_sweep(folder, code);
+        const double factor = current_ua(code) / current_ua(kSweepCode);
+        const PhaseSweep armed = spliced(scaled(whole_armed, factor), fine.mean);
+        const PhaseSweep disarmed = spliced(scaled(whole_disarmed, factor), fine.mean);
+        write_value(out, std::string("detector_code") + end, code, "1", "model.sh");
+        for (const auto& [name, sweep] : {std::pair{"charge_armed", &armed}, std::pair{"charge_disarmed", &disarmed}}) {
+            out << "table " << name << end << " pfdperiod.sp,pfdfine.ctl phi:s charge:C\n";
+            for (size_t i = 0; i < sweep->size(); ++i)
+                out << sweep->phase_ps[i] * 1e-12 << " " << sweep->charge_fc[i] * 1e-15 << "\n";
+            out << "end\n";
+        }
+    }
     out << "table icp pfdperiod.sp code:1 current:A\n";
     for (size_t i = 0; i < icp.rows(); ++i) out << icp.column("code")[i] << " " << icp.column("current_ua")[i] * 1e-6 << "\n";
     out << "end\n";

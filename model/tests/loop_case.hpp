@@ -6,6 +6,7 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <utility>
 
 #include "../loop/parameters.hpp"
 
@@ -16,7 +17,30 @@ constexpr double kGain = 70e6;        // ring, Hz per V in every band
 constexpr double kR = 15e3, kC1 = 5e-12, kC2 = 0.25e-12;
 constexpr double kSweepHz = 625e6;
 
+constexpr int kCodeLow = 2, kCodeHigh = 6;  // of the two detector curves
+
 inline double band_hz(int band) { return 350e6 * std::pow(1.025, band); }  // at 0.85 V
+inline double icp_a(int code) { return 20e-6 + 5e-6 * code; }
+
+// A charge table over one period: slope times phase plus offset, every 50 ps
+inline std::string curve(const std::string& name, double slope, double offset = 0) {
+    std::ostringstream out;
+    out.precision(12);
+    out << "table " << name << " case phi:s charge:C\n";
+    for (int k = -16; k < 16; ++k) out << k * 50e-12 << " " << slope * k * 50e-12 + offset << "\n";
+    out << "end\n";
+    return out.str();
+}
+
+// The linear detector at both codes, its slope in proportion to the code's current
+inline std::string curves() {
+    std::string text;
+    for (auto [code, end] : {std::pair{kCodeLow, "_low"}, std::pair{kCodeHigh, "_high"}}) {
+        const double slope = kCharge * icp_a(code) / icp_a(4);
+        text += curve(std::string("charge_armed") + end, slope) + curve(std::string("charge_disarmed") + end, slope);
+    }
+    return text;
+}
 
 // Values by name; a test replaces or drops one to garble the file.
 inline std::map<std::string, std::string> values() {
@@ -24,7 +48,8 @@ inline std::map<std::string, std::string> values() {
         {"vdd", "1.8 V"},
         {"detector_frequency", "625e6 Hz"},
         {"detector_vctrl", "0.85 V"},
-        {"detector_code", "4 1"},
+        {"detector_code_low", "2 1"},
+        {"detector_code_high", "6 1"},
         {"hold_delay", "2e-9 s"},
         {"filter_r", "15e3 ohm"},
         {"filter_c1", "5e-12 F"},
@@ -42,18 +67,15 @@ inline std::map<std::string, std::string> values() {
     };
 }
 
-inline std::string text(const std::map<std::string, std::string>& named, bool with_ring = true) {
+inline std::string text(const std::map<std::string, std::string>& named, bool with_ring = true,
+                        const std::string& charge = curves()) {
     std::ostringstream out;
     out.precision(12);
     out << "# hand-made case\n";
     for (const auto& entry : named) out << "value " << entry.first << " " << entry.second << " case\n";
-    for (const char* name : {"charge_armed", "charge_disarmed"}) {
-        out << "table " << name << " case phi:s charge:C\n";
-        for (int k = -16; k < 16; ++k) out << k * 50e-12 << " " << kCharge * k * 50e-12 << "\n";
-        out << "end\n";
-    }
+    out << charge;
     out << "table icp case code:1 current:A\n";
-    for (int code = 0; code < 8; ++code) out << code << " " << 20e-6 + 5e-6 * code << "\n";
+    for (int code = 0; code < 8; ++code) out << code << " " << icp_a(code) << "\n";
     out << "end\n";
     out << "table compliance case vctrl:V up:A dn:A\n0 40e-6 40e-6\n1.8 40e-6 40e-6\nend\n";
     if (with_ring) {

@@ -16,14 +16,15 @@ static FixedLogic* fixed_logic(std::unique_ptr<Logic>& owner) {
 }
 
 // Loop at `band` with the pump on and VCTRL where the ring gives `frequency`
-static std::unique_ptr<Loop> running_loop(int band, int icp, bool freeze, double frequency, FixedLogic*& handle) {
+static std::unique_ptr<Loop> running_loop(int band, int icp, bool freeze, double frequency, FixedLogic*& handle,
+                                          const LoopParameters& parameters = loop_case::parameters()) {
     std::unique_ptr<Logic> owner;
     handle = fixed_logic(owner);
     handle->state.band = band;
     handle->state.icp = icp;
     handle->state.freeze = freeze;
     handle->state.arm = true;
-    auto loop = std::make_unique<Loop>(loop_case::parameters(), std::move(owner));
+    auto loop = std::make_unique<Loop>(parameters, std::move(owner));
     loop->set_vctrl(loop->parameters().ring.control_for(band, frequency));
     return loop;
 }
@@ -99,23 +100,42 @@ int main() {
         CHECK_NEAR(loop->vctrl_v(), loop->parameters().ring.control_for(20, 600e6), 1e-12);
     }
 
-    // CHARGE PER CYCLE REPRODUCES THE CURVE, SIGN AND CODE SCALING
+    // CHARGE PER CYCLE REPRODUCES THE CURVES, SIGN AND CODE
     // The ring runs at the reference's rate with FB phi after REF; one cycle's charge is
-    // compared with the curve, at code 4 (the sweep's) and code 6 (50 uA, 1.25 times).
-    for (int code : {4, 6}) {
+    // compared with the linear detector at the code's current: code 2 and 6 are the curves' own,
+    // 3 and 4 lie between them, 1 below.
+    auto cycle_charge = [](int code, double phi, const LoopParameters& parameters) {
+        FixedLogic* logic;
+        auto loop = running_loop(23, code, false, 625e6, logic, parameters);
+        loop->start_reference(625e6);  // first rise at 0.8 ns
+        loop->set_ring_phase(-(0.8e-9 + phi) * 625e6 + 5);  // FB rises phi after each REF rise
+        const double before = stored_charge(*loop);
+        loop->run_until(2.39e-9);  // the first REF rise at 0.8 ns and its pulse
+        return stored_charge(*loop) - before;
+    };
+    for (int code : {1, 2, 3, 4, 6}) {
         for (double phi : {-300e-12, -20e-12, 15e-12, 250e-12, 700e-12}) {
-            FixedLogic* logic;
-            auto loop = running_loop(23, code, false, 625e6, logic);
-            const auto& p = loop->parameters();
-            loop->start_reference(625e6);  // first rise at 0.8 ns
-            const double wrapped = phi;
-            loop->set_ring_phase(-(0.8e-9 + phi) * 625e6 + 5);  // FB rises phi after each REF rise
-            const double before = stored_charge(*loop);
-            loop->run_until(2.39e-9);  // the first REF rise at 0.8 ns and its pulse
-            const double charge = stored_charge(*loop) - before;
-            const double expected = p.armed.at(wrapped) * p.icp_a[code] / p.icp_a[4];
-            CHECK_NEAR(charge, expected, 0.02 * std::fabs(expected) + 1e-18);
+            const double expected = loop_case::kCharge * loop_case::icp_a(code) / loop_case::icp_a(4) * phi;
+            CHECK_NEAR(cycle_charge(code, phi, loop_case::parameters()), expected, 0.02 * std::fabs(expected) + 1e-18);
         }
+    }
+
+    // The same with a charge-sharing offset that does not scale: +2 fC at code 2 (30 uA) and
+    // -1 fC at code 6 (50 uA), so +0.5 fC at code 4, where scaling code 2's curve would give
+    // 2.67 fC. Each cycle's charge is compared within 2%.
+    {
+        std::string charge;
+        for (auto [end, slope, offset] : {std::tuple{"_low", 60e-6, 2e-15}, std::tuple{"_high", 100e-6, -1e-15}})
+            for (const char* name : {"charge_armed", "charge_disarmed"})
+                charge += loop_case::curve(name + std::string(end), slope, offset);
+        std::istringstream in(loop_case::text(loop_case::values(), true, charge));
+        const LoopParameters shared = parse_parameters(in, "shared");
+        const std::vector<std::tuple<int, double, double>> cases = {
+            {4, 15e-12, 1.2e-15 + 0.5e-15},  {4, -50e-12, -4e-15 + 0.5e-15}, {4, 0, 0.5e-15},
+            {2, 15e-12, 0.9e-15 + 2e-15},    {6, -20e-12, -2e-15 - 1e-15},  {3, 100e-12, 7e-15 + 1.25e-15},
+        };
+        for (auto [code, phi, expected] : cases)
+            CHECK_NEAR(cycle_charge(code, phi, shared), expected, 0.02 * std::fabs(expected) + 1e-18);
     }
 
     // KNOWN LOOP, KNOWN BANDWIDTH

@@ -37,8 +37,10 @@ int main() {
     CHECK_NEAR(p.filter_c1_f, 5e-12, 1e-24);
     CHECK(p.icp_a.size() == 8);
     CHECK_NEAR(p.pump_current_a(6, 0.3, true), 50e-6, 1e-15);
-    CHECK_NEAR(p.armed.at(100e-12), 8e-15, 1e-21);
-    CHECK_NEAR(p.armed.at(-125e-12), -10e-15, 1e-21);
+    CHECK_NEAR(p.low.armed.at(100e-12), 6e-15, 1e-21);
+    CHECK_NEAR(p.high.armed.at(-125e-12), -12.5e-15, 1e-21);
+    CHECK_NEAR(p.cycle_charge_c(4, 100e-12, true), 8e-15, 1e-21);
+    CHECK_NEAR(p.cycle_charge_c(4, -125e-12, false), -10e-15, 1e-21);
     CHECK(p.ring.bands() == 64);
 
     // CURVE PHASE AT OTHER REFERENCE PERIODS
@@ -174,16 +176,21 @@ int main() {
 
     // UNEVEN CHARGE TABLE: 5 ps points near lock between 50 ps ones
     {
-        std::string text = loop_case::text(loop_case::values());
+        std::string even;
+        for (const char* name : {"charge_armed_low", "charge_disarmed_low", "charge_armed_high", "charge_disarmed_high"})
+            even += loop_case::curve(name, loop_case::kCharge);
+        std::string text = loop_case::text(loop_case::values(), true, even);
         const std::string near = "-5e-11 -4e-15\n0 0\n";
         for (size_t at = text.find(near); at != std::string::npos; at = text.find(near, at + 1))
             text.replace(at, near.size(), "-5e-11 -4e-15\n-5e-12 -1e-15\n0 0\n5e-12 2e-15\n");
         std::istringstream in(text);
         const LoopParameters uneven = parse_parameters(in, "uneven");
-        CHECK_NEAR(uneven.armed.at(-2.5e-12), -0.5e-15, 1e-24);
-        CHECK_NEAR(uneven.armed.at(2.5e-12), 1e-15, 1e-24);
-        CHECK_NEAR(uneven.armed.at(-27.5e-12), -2.5e-15, 1e-24);
-        CHECK_NEAR(uneven.armed.at(27.5e-12), 2e-15 + (4e-15 - 2e-15) * 22.5 / 45, 1e-24);
+        for (const ChargeCurve* curve : {&uneven.low.armed, &uneven.high.disarmed}) {
+            CHECK_NEAR(curve->at(-2.5e-12), -0.5e-15, 1e-24);
+            CHECK_NEAR(curve->at(2.5e-12), 1e-15, 1e-24);
+            CHECK_NEAR(curve->at(-27.5e-12), -2.5e-15, 1e-24);
+            CHECK_NEAR(curve->at(27.5e-12), 2e-15 + (4e-15 - 2e-15) * 22.5 / 45, 1e-24);
+        }
         std::string falling = loop_case::text(loop_case::values());
         const size_t at = falling.find("0 0\n");
         falling.replace(at, 4, "0 0\n-1e-12 0\n");
@@ -223,6 +230,126 @@ int main() {
         CHECK(check::throws([&] { spliced(whole, PhaseSweep{{0}, {0}, {0}}); }));
     }
 
+    // DETECTOR CURVES AT TWO CODES
+    // Codes 2 and 6 deliver 30 and 50 uA; code 4 (40 uA) lies halfway, code 3 a quarter of the
+    // way, code 7 (55 uA) a quarter beyond. Each curve is a slope and a charge-sharing offset.
+    {
+        auto parsed = [](const std::map<std::string, std::string>& values, const std::string& charge) {
+            std::istringstream in(loop_case::text(values, true, charge));
+            return parse_parameters(in, "case");
+        };
+        auto pair = [](const std::string& end, double slope, double offset, double disarmed_extra = 0) {
+            return loop_case::curve("charge_armed" + end, slope, offset) +
+                   loop_case::curve("charge_disarmed" + end, slope, offset + disarmed_extra);
+        };
+        // disarmed: +0.4 fC more at code 2, +0.8 fC more at code 6
+        const std::string low = pair("_low", 60e-6, 2e-15, 0.4e-15), high = pair("_high", 100e-6, -1e-15, 0.8e-15);
+
+        // rising with the current, the tables in either order
+        for (const std::string& charge : {low + high, high + low}) {
+            const LoopParameters two = parsed(loop_case::values(), charge);
+            CHECK(two.low.code == 2 && two.high.code == 6);
+            CHECK_NEAR(two.cycle_charge_c(2, 100e-12, true), 6e-15 + 2e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(6, 100e-12, true), 10e-15 - 1e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(4, 100e-12, true), 8e-15 + 0.5e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(4, -100e-12, false), -8e-15 + 0.5e-15 + 0.6e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(6, 100e-12, false), 10e-15 - 1e-15 + 0.8e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(2, 100e-12, false), 6e-15 + 2e-15 + 0.4e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(4, 0, true), 0.5e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(3, 100e-12, true), 7e-15 + 1.25e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(7, -100e-12, true), -11e-15 - 1.75e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(0, 100e-12, true), 4e-15 + 3.5e-15, 1e-21);
+            CHECK(check::throws([&] { two.cycle_charge_c(8, 0, true); }));
+            CHECK(check::throws([&] { two.cycle_charge_c(-1, 0, true); }));
+        }
+
+        // falling with the current: the larger curve at the lower code
+        {
+            const LoopParameters two = parsed(loop_case::values(), pair("_high", 60e-6, 2e-15) + pair("_low", 100e-6, -1e-15));
+            CHECK_NEAR(two.cycle_charge_c(2, 100e-12, true), 10e-15 - 1e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(4, 100e-12, true), 8e-15 + 0.5e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(3, 100e-12, false), 9e-15 - 0.25e-15, 1e-21);
+            CHECK_NEAR(two.cycle_charge_c(6, -100e-12, true), -6e-15 + 2e-15, 1e-21);
+        }
+
+        // one code: the same curve twice, scaled by the current
+        {
+            auto values = loop_case::values();
+            values["detector_code_low"] = values["detector_code_high"] = "4 1";
+            const LoopParameters one = parsed(values, pair("_low", 80e-6, 0) + pair("_high", 80e-6, 0));
+            CHECK_NEAR(one.cycle_charge_c(4, 100e-12, true), 8e-15, 1e-21);
+            CHECK_NEAR(one.cycle_charge_c(6, -100e-12, true), -10e-15, 1e-21);
+            CHECK_NEAR(one.cycle_charge_c(0, 100e-12, false), 4e-15, 1e-21);
+            CHECK(rejects(loop_case::text(values, true, pair("_low", 80e-6, 0) + pair("_high", 80e-6, 1e-16))));
+        }
+
+        // a file of one curve, as the case files before two codes
+        {
+            auto values = loop_case::values();
+            values.erase("detector_code_low");
+            values.erase("detector_code_high");
+            values["detector_code"] = "4 1";
+            const std::string single = pair("", 80e-6, 1e-15);
+            const LoopParameters one = parsed(values, single);
+            CHECK(one.low.code == 4 && one.high.code == 4);
+            CHECK_NEAR(one.cycle_charge_c(4, 100e-12, true), 9e-15, 1e-21);
+            CHECK_NEAR(one.cycle_charge_c(2, -100e-12, false), (-8e-15 + 1e-15) * 0.75, 1e-21);
+            CHECK(rejects(loop_case::text(values, true, single + pair("_high", 100e-6, 0))));
+            CHECK(rejects(loop_case::text(values, true, loop_case::curve("charge_armed", 80e-6))));
+            values.erase("detector_code");
+            CHECK(rejects(loop_case::text(values, true, single)));
+            CHECK_NEAR(largest_difference(one, loop_case::parameters()).relative, 1, 0);
+        }
+
+        // missing or garbled curves and codes
+        CHECK(rejects(without("detector_code_high")));
+        CHECK(rejects(without("detector_code_low")));
+        CHECK(rejects(with("detector_code_low", "2.5 1")));
+        CHECK(rejects(with("detector_code_high", "8 1")));
+        CHECK(rejects(with("detector_code_low", "2 A")));
+        CHECK(rejects(with("detector_code_low", "7 1")));  // above the high code
+        CHECK(rejects(loop_case::text(loop_case::values(), true, low)));
+        CHECK(rejects(loop_case::text(loop_case::values(), true, low + loop_case::curve("charge_armed_high", 100e-6))));
+        CHECK(rejects(loop_case::text(loop_case::values(), true, low + high + loop_case::curve("charge_armed_high", 1e-6))));
+        CHECK(rejects(loop_case::text(loop_case::values(), true, "")));
+        {
+            std::string garbled = loop_case::text(loop_case::values(), true, low + high);
+            const size_t at = garbled.find("table charge_armed_high");
+            garbled.insert(garbled.find('\n', at) + 1, "-9e-10 x\n");
+            CHECK(rejects(garbled));
+            std::string short_row = loop_case::text(loop_case::values(), true, low + high);
+            short_row.insert(short_row.find('\n', short_row.find("table charge_disarmed_low")) + 1, "-9e-10\n");
+            CHECK(rejects(short_row));
+            std::string half = loop_case::text(loop_case::values(), true, low + high);
+            const size_t from = half.find("table charge_disarmed_high");
+            const size_t cut = half.find("\n0 ", from) + 1;
+            half.replace(cut, half.find("end\n", cut) - cut, "");  // the positive half of the period lost
+            CHECK(rejects(half));
+        }
+    }
+
+    // FINE SWEEP CODES AND THE WHOLE PERIOD SCALED
+    {
+        const std::string folder = "/tmp";
+        const std::string path = folder + "/pfdcp_fine_codes.txt";
+        std::ofstream(path) << "name value\ncode_low 1\ncode_high 3\n";
+        CHECK(fine_codes(folder) == std::pair(1, 3));
+        std::ofstream(path) << "name value\ncode_low 3\ncode_high 3\n";
+        CHECK(fine_codes(folder) == std::pair(3, 3));
+        std::ofstream(path) << "name value\ncode_low 3\ncode_high 1\n";
+        CHECK(check::throws([&] { fine_codes(folder); }));
+        std::ofstream(path) << "name value\ncode_low 1.5\ncode_high 3\n";
+        CHECK(check::throws([&] { fine_codes(folder); }));
+        std::ofstream(path) << "name value\ncode_low 1\n";
+        CHECK(check::throws([&] { fine_codes(folder); }));
+        std::remove(path.c_str());
+        CHECK(check::throws([&] { fine_codes(folder); }));
+
+        const PhaseSweep half = scaled(PhaseSweep{{-100, 0, 100}, {-8, 1, 10}, {0, 0, 0}}, 0.5);
+        CHECK(half.charge_fc == std::vector<double>({-4, 0.5, 5}));
+        CHECK(half.phase_ps == std::vector<double>({-100, 0, 100}));
+    }
+
     // DIFFERENCE FROM A CASE FILE
     {
         const LoopParameters same = loop_case::parameters();
@@ -250,10 +377,15 @@ int main() {
         CHECK(largest_difference(reversed, same).name == "filter_r");
 
         LoopParameters longer = same;
-        longer.armed.phase_s.push_back(0.8e-9);
-        longer.armed.charge_c.push_back(0);
+        longer.high.armed.phase_s.push_back(0.8e-9);
+        longer.high.armed.charge_c.push_back(0);
         CHECK_NEAR(largest_difference(longer, same).relative, 1, 0);
-        CHECK(largest_difference(longer, same).name.find("charge_armed") == 0);
+        CHECK(largest_difference(longer, same).name.find("charge_armed_high") == 0);
+
+        LoopParameters recoded = same;
+        recoded.low.code = 3;
+        CHECK_NEAR(largest_difference(same, recoded).relative, 1, 0);
+        CHECK(largest_difference(same, recoded).name.find("detector_code_low") == 0);
 
         LoopParameters ring = same;
         ring.ring.f_hz[10][3] *= 1.5;  // half a band's value, against the table's largest entry
