@@ -8,7 +8,10 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNE
 done
 root=$(pwd)
 model="$root/build/bin/loop_model"
-[ -x "$model" ] || { echo "model.sh: $model is not built" >&2; exit 2; }
+figures="$root/build/bin/loop_figures"
+for tool in "$model" "$figures"; do
+    [ -x "$tool" ] || { echo "model.sh: $tool is not built" >&2; exit 2; }
+done
 command -v ngspice >/dev/null || { echo "model.sh: ngspice is not installed" >&2; exit 2; }
 
 cd "$SIGNOFF_DIR"
@@ -25,27 +28,55 @@ need() {  # file deck
     [ -s "$1" ] || { echo "model.sh: $2 wrote no $1" >&2; exit 1; }
 }
 
+# CODES OF THE FINE SWEEPS
+# The lowest and the highest code of the logic's reset ICP table, one entry for each eighth of
+# the bands; the model interpolates the detector curve between the two.
+codes=()
+for band in 0 8 16 24 32 40 48 56; do
+    code=$("$figures" icp "$root/rtl/ctrl_registers.sv" $band | awk '$1 == "icp_code" {print $2}')
+    [ -n "$code" ] || { echo "model.sh: no pump code for band $band" >&2; exit 1; }
+    codes+=("$code")
+done
+low=$(printf '%s\n' "${codes[@]}" | sort -n | head -n 1)
+high=$(printf '%s\n' "${codes[@]}" | sort -n | tail -n 1)
+printf 'name value\ncode_low %s\ncode_high %s\n' "$low" "$high" > pfdcp_fine_codes.txt
+
 # BLOCK DECKS
 # The detector's whole-period deck takes about as long as the ring, filter, trim and qed decks
 # together, so it runs beside them in a folder of its own, one ngspice each. The fine sweep near
-# lock, on the whole-period deck's circuit, runs once falling in phase after the whole-period
-# deck and once rising after the qed deck.
-fine() {  # direction
-    echo "* detector and pump near lock at $SIGNOFF_CORNER"
+# lock, on the whole-period deck's circuit, runs at the lowest code once falling in phase after
+# the whole-period deck and once rising after the qed deck. At the highest code both directions
+# run one after the other in a third folder beside them, which keeps the bench's wall time and
+# costs two sweeps more of CPU time. One code needs no third folder.
+fine() {  # direction code
+    echo "* detector and pump near lock at $SIGNOFF_CORNER, ICP $2"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     sed -n '2,/^\.control/p' "$root/benches/pfdperiod.sp" | sed '$d'
     echo ".csparam direction=$1"
+    echo ".csparam icp_code=$2"
     cat "$root/benches/pfdfine.ctl"
 }
-mkdir detector fine_rising fine_falling
-for folder in detector fine_rising fine_falling; do cp .spiceinit $folder/; done
+sweeps=$(printf '%s\n' "$low" "$high" | sort -un)
+mkdir detector
+cp .spiceinit detector/
+for code in $sweeps; do
+    for direction in rising falling; do
+        mkdir fine_icp${code}_$direction
+        cp .spiceinit fine_icp${code}_$direction/
+    done
+    fine -1 $code > fine_icp${code}_falling/fine_run.sp
+    fine 1 $code > fine_icp${code}_rising/fine_run.sp
+done
 deck "$root/benches/pfdperiod.sp" "detector and pump over a whole period" > detector/pfdcp_run.sp
-fine -1 > fine_falling/fine_run.sp
-fine 1 > fine_rising/fine_run.sp
-(cd detector && simulate pfdcp_run.sp pfdcp_run.log) && (cd fine_falling && simulate fine_run.sp fine_run.log) &
+(cd detector && simulate pfdcp_run.sp pfdcp_run.log) && (cd fine_icp${low}_falling && simulate fine_run.sp fine_run.log) &
 detector_job=$!
-trap 'kill $detector_job 2>/dev/null || true' EXIT
+high_job=""
+if [ "$high" != "$low" ]; then
+    (cd fine_icp${high}_falling && simulate fine_run.sp fine_run.log) && (cd fine_icp${high}_rising && simulate fine_run.sp fine_run.log) &
+    high_job=$!
+fi
+trap 'kill $detector_job $high_job 2>/dev/null || true' EXIT
 
 deck "$root/benches/ring.sp" "ring table" > ring_run.sp
 simulate ring_run.sp ring_run.log
@@ -64,17 +95,22 @@ deck "$root/benches/model_qed.sp" "edge-spacing detector gain" > qed_run.sp
 simulate qed_run.sp qed_run.log
 need model_qed.txt model_qed.sp
 
-(cd fine_rising && simulate fine_run.sp fine_run.log)
-need fine_rising/pfdcp_fine.txt pfdfine.ctl
-cp fine_rising/pfdcp_fine.txt pfdcp_fine_rising.txt
+(cd fine_icp${low}_rising && simulate fine_run.sp fine_run.log)
 
-wait $detector_job || { echo "model.sh: the detector decks failed, see $SIGNOFF_DIR/detector and fine_falling" >&2; exit 1; }
+wait $detector_job || { echo "model.sh: the detector decks failed, see $SIGNOFF_DIR/detector and fine_icp${low}_falling" >&2; exit 1; }
 for file in pfdcp_full_armed.txt pfdcp_full_disarmed.txt pfdcp_icp.txt pfdcp_compliance.txt pfdcp_hold.txt; do
     need detector/$file pfdperiod.sp
     cp detector/$file .
 done
-need fine_falling/pfdcp_fine.txt pfdfine.ctl
-cp fine_falling/pfdcp_fine.txt pfdcp_fine_falling.txt
+if [ -n "$high_job" ]; then
+    wait $high_job || { echo "model.sh: the fine sweeps at ICP $high failed, see $SIGNOFF_DIR/fine_icp${high}_*" >&2; exit 1; }
+fi
+for code in $sweeps; do
+    for direction in rising falling; do
+        need fine_icp${code}_$direction/pfdcp_fine.txt pfdfine.ctl
+        cp fine_icp${code}_$direction/pfdcp_fine.txt pfdcp_fine_icp${code}_$direction.txt
+    done
+done
 
 # PARAMETERS AND THE MODEL
 "$model" parameters . "$SIGNOFF_CORNER" "$SIGNOFF_VDD" > model.params

@@ -1,5 +1,6 @@
 * Control block of the model bench's fine detector deck, which model.sh appends to the pfdperiod
-* deck's circuit with direction set by .csparam (1 rising, -1 falling). Writes pfdcp_fine.txt.
+* deck's circuit with direction (1 rising, -1 falling) and icp_code set by .csparam. Writes
+* pfdcp_fine.txt.
 .control
 set num_threads=1
 set wr_singlescale
@@ -68,6 +69,26 @@ end
 alter @vref[pwl] = ref_pwl
 alter @vfb[pwl] = fb_pwl
 alter @vfb270[pwl] = fb270_pwl
+
+* ICP CODE, held through the sweep
+let bit2 = floor(icp_code / 4)
+let bit1 = floor(icp_code / 2) - 2 * bit2
+let bit0 = icp_code - 2 * floor(icp_code / 2)
+let icp2_pwl = vector(4) * 0
+let icp1_pwl = vector(4) * 0
+let icp0_pwl = vector(4) * 0
+let icp2_pwl[2] = 1
+let icp1_pwl[2] = 1
+let icp0_pwl[2] = 1
+let icp2_pwl[1] = bit2 * $supply
+let icp2_pwl[3] = bit2 * $supply
+let icp1_pwl[1] = bit1 * $supply
+let icp1_pwl[3] = bit1 * $supply
+let icp0_pwl[1] = bit0 * $supply
+let icp0_pwl[3] = bit0 * $supply
+alter @vicp2[pwl] = icp2_pwl
+alter @vicp1[pwl] = icp1_pwl
+alter @vicp0[pwl] = icp0_pwl
 let clr_pwl = vector(6) * 0
 let clr_pwl[1] = $supply
 let clr_pwl[2] = start + period
