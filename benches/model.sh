@@ -47,7 +47,10 @@ printf 'name value\ncode_low %s\ncode_high %s\n' "$low" "$high" > pfdcp_fine_cod
 # lock, on the whole-period deck's circuit, runs at the lowest code once falling in phase after
 # the whole-period deck and once rising after the qed deck. At the highest code both directions
 # run one after the other in a third folder beside them, which keeps the bench's wall time and
-# costs two sweeps more of CPU time. One code needs no third folder.
+# costs two sweeps more of CPU time. One code needs no third folder. At tt on the extracted
+# pfd_cp (signoff sim -j 1 ... model --corner tt, tree of 1fd33fc) a sweep took 87 to 102 s and
+# the decks 206 s, about 9.9 CPU-minutes; with the two sweeps at code 4 (tree of 148b117) the
+# decks took 187 s, about 6.0 CPU-minutes.
 fine() {  # direction code
     echo "* detector and pump near lock at $SIGNOFF_CORNER, ICP $2"
     echo ".include $SIGNOFF_HEADER"
