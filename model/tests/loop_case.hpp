@@ -1,4 +1,4 @@
-// A hand-made parameter file of known gains: a linear detector, flat pump and ring gain.
+// A hand-made parameter file of known gains: a linear detector at two codes, flat pump and ring gain.
 #pragma once
 
 #include <cmath>
@@ -48,8 +48,8 @@ inline std::map<std::string, std::string> values() {
         {"vdd", "1.8 V"},
         {"detector_frequency", "625e6 Hz"},
         {"detector_vctrl", "0.85 V"},
-        {"detector_code_low", "2 1"},
-        {"detector_code_high", "6 1"},
+        {"detector_code_low", std::to_string(kCodeLow) + " 1"},
+        {"detector_code_high", std::to_string(kCodeHigh) + " 1"},
         {"hold_delay", "2e-9 s"},
         {"filter_r", "15e3 ohm"},
         {"filter_c1", "5e-12 F"},
