@@ -73,7 +73,11 @@ struct LoopParameters {
 
     // Charge of a steady cycle at code `code` and the sweeps' control voltage, at the sweep
     // phase `phase`: linear in the code's current through the curves at the two codes, or the
-    // one curve scaled by the current when both are at one code
+    // one curve scaled by the current when both are at one code. At tt on the extracted pfd_cp
+    // the curve interpolated at code 2 from codes 1 and 3 lay within 0.034 fC of a fine sweep
+    // at code 2 from -100 to 100 ps, where code 4's curve scaled to code 2 was 0.88 fC off (the
+    // model bench's tt folder of signoff sim ... model --corner tt on 1fd33fc, its fine deck
+    // rerun by hand at code 2; code 4's sweeps from the same run on 148b117).
     double cycle_charge_c(int code, double phase, bool armed) const;
 };
 
