@@ -1,3 +1,4 @@
+#include <filesystem>
 #include <sstream>
 
 #include "../loop/measure.hpp"
@@ -330,7 +331,8 @@ int main() {
 
     // FINE SWEEP CODES AND THE WHOLE PERIOD SCALED
     {
-        const std::string folder = "/tmp";
+        const std::string folder = "/tmp/loop_parameters_test_codes";
+        std::filesystem::create_directories(folder);
         const std::string path = folder + "/pfdcp_fine_codes.txt";
         std::ofstream(path) << "name value\ncode_low 1\ncode_high 3\n";
         CHECK(fine_codes(folder) == std::pair(1, 3));
@@ -342,7 +344,7 @@ int main() {
         CHECK(check::throws([&] { fine_codes(folder); }));
         std::ofstream(path) << "name value\ncode_low 1\n";
         CHECK(check::throws([&] { fine_codes(folder); }));
-        std::remove(path.c_str());
+        std::filesystem::remove_all(folder);
         CHECK(check::throws([&] { fine_codes(folder); }));
 
         const PhaseSweep half = scaled(PhaseSweep{{-100, 0, 100}, {-8, 1, 10}, {0, 0, 0}}, 0.5);
