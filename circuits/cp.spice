@@ -9,10 +9,9 @@ xup_pass UP_NAND UP_SW_B VDD VSS VDD VSS pfd_tgate w=1.26  ; as slow as DN's las
 xup_inv UP_SW_B UP_SW VDD VSS pfd_inv wn=1.26 wp=2.52
 xdn_nand DN EN DN_SW_B VDD VSS pfd_nand2 wn=2.52 wp=2.52
 xdn_inv DN_SW_B DN_SW VDD VSS pfd_inv wn=1.26 wp=2.52
-* The DN dump switch opens two gates after the DN switch closes, as on the UP side, so the
-* gap with both switches open falls at the pulse's end and its charge goes into DUMP.
-xdn_late1 DN_SW_B DN_LATE VDD VSS pfd_inv
-xdn_late2 DN_LATE DN_DUMP_B VDD VSS pfd_inv wn=1.26 wp=2.52
+* Each dump switch takes its gate from its own switch's gate through one inverter, as on the UP
+* side, so the gap with both switches open falls at the pulse's end and its charge goes into DUMP.
+xdn_dump_inv DN_SW DN_DUMP VDD VSS pfd_inv wn=0.42 wp=0.84
 
 * REFERENCE, 10 uA from the bias block
 xib IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; diode the bias block sinks through
@@ -36,17 +35,34 @@ xncode NCODE NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 * PUMP
 * The UP source sits in its own n-well at VB. It is drawn a fifth weaker than the code diode,
 * so the replica loop brings it up with a small forward bias and can trim both ways. The pump
-* devices are four copies of the replica's because wide single devices fall in other model bins.
-xup_src UP_S PCODE VDD VB sky130_fd_pr__pfet_01v8 w=9.6 l=1 m=4 ad=2.784 as=2.784 pd=19.78 ps=19.78   ; four replica sources, each four fifths of a diode
-xup_sw VCTRL UP_SW_B UP_S VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58      ; standard device, as short as the DN switch
-xdn_sw VCTRL DN_SW DN_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; four replica switches
-xdn_src DN_S NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; four sink diodes
-
-* STEERING
+* is four slices of the replica's size because wide single devices fall in other model bins.
+* Each slice's source has its own switch and dump beside it, so its source node stays short.
 * An idle source flows into DUMP, which a follower holds at VCTRL, so the source nodes never
 * swing and no charge is shared into VCTRL when a switch closes.
-xup_dump DUMP UP_SW UP_S VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58        ; as the UP switch
-xdn_dump DUMP DN_DUMP_B DN_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the DN switch
+xup_src1 UP_S1 PCODE VDD VB sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 ; a replica source, four fifths of a diode
+xup_sw1 VCTRL UP_SW_B UP_S1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; standard device, as short as the DN switch
+xup_dump1 DUMP UP_SW UP_S1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the UP switch
+xup_src2 UP_S2 PCODE VDD VB sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xup_sw2 VCTRL UP_SW_B UP_S2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xup_dump2 DUMP UP_SW UP_S2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xup_src3 UP_S3 PCODE VDD VB sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xup_sw3 VCTRL UP_SW_B UP_S3 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xup_dump3 DUMP UP_SW UP_S3 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xup_src4 UP_S4 PCODE VDD VB sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xup_sw4 VCTRL UP_SW_B UP_S4 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xup_dump4 DUMP UP_SW UP_S4 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdn_src1 DN_S1 NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a sink diode
+xdn_sw1 VCTRL DN_SW DN_S1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the replica switch
+xdn_dump1 DUMP DN_DUMP DN_S1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the DN switch
+xdn_src2 DN_S2 NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn_sw2 VCTRL DN_SW DN_S2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_dump2 DUMP DN_DUMP DN_S2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_src3 DN_S3 NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn_sw3 VCTRL DN_SW DN_S3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_dump3 DUMP DN_DUMP DN_S3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_src4 DN_S4 NCODE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn_sw4 VCTRL DN_SW DN_S4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_dump4 DUMP DN_DUMP DN_S4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DUMP FOLLOWER
 * The reservoir takes each pulse's imbalance, and the follower only restores the average. Two

@@ -122,6 +122,165 @@ proc cp_row {channel kind x base devices} {
     return [expr {$x - 0.3}]
 }
 
+# PUMP SLICES
+# A slice is a source with its own switch and dump beside it: the switch and dump abut with no
+# ring between them, their shared source stripes are joined in metal 1, and a metal 1 bar past
+# the dump's far gate contact reaches the source's drain. Slices come in mirrored pairs about a
+# tap between the two sources: on the UP side the sources share an n-well at VB and the taps are
+# the well's, the switches and dumps sit in n-wells at VDD with their own taps; on the DN side the
+# tap is a substrate tap. Only the drive, bias and supply nets reach the tracks, so a slice's
+# source node is the bar alone.
+proc cp_tap {kind net x y1 y2 pin_y channel} {
+    global cp_pins
+    set diffusion [expr {$kind eq "p" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$kind eq "p" ? "nsubdiffcont" : "psubdiffcont"}]
+    cp_rect $diffusion [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2
+    cp_rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
+    cp_rect li [expr {$x - 0.085}] [expr {$y1 + 0.02}] [expr {$x + 0.085}] [expr {$y2 - 0.02}]
+    cp_rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
+    cp_rect m1 [expr {$x - 0.145}] [expr {$y1 + 0.09}] [expr {$x + 0.145}] [expr {$y2 - 0.09}]
+    cp_via1 $x $pin_y along
+    lappend cp_pins($channel) [list $net $x $pin_y]
+}
+
+# A bare device of a slice; side is where its gate pin goes (-1 left, 1 right)
+proc cp_bare {channel kind name model w l cx left gate right side} {
+    global cp_pins
+    set half_w [expr {$w / 2.0}]
+    set half_l [expr {$l / 2.0}]
+    set cy [cp_slice_y $kind $w]
+    if {$kind eq "p"} {
+        set pad_y [expr {$cy - $half_w - 0.32}]
+        set far_pad [list [expr {$cy + $half_w + 0.205}] [expr {$cy + $half_w + 0.505}]]
+    } else {
+        set pad_y [expr {$cy + $half_w + 0.275}]
+        set far_pad [list [expr {$cy - $half_w - 0.46}] [expr {$cy - $half_w - 0.16}]]
+    }
+    cp_device $name sky130_fd_pr__$model $cx $cy w $w l $l nf 1 m 1 guard 0
+    set stripe [expr {$half_l + 0.145}]
+    foreach net [list $left $right] x [list [expr {$cx - $stripe}] [expr {$cx + $stripe}]] {
+        if {$net ne ""} {
+            cp_via1 $x $cy along
+            lappend cp_pins($channel) [list $net $x $cy]
+        }
+    }
+    if {$l >= 0.5} {
+        cp_via1 $cx $pad_y
+        lappend cp_pins($channel) [list $gate $cx $pad_y]
+    } else {
+        set pin_x [expr {$cx + $side * 0.67}]
+        cp_rect m1 [expr {min($cx - $side * 0.145, $pin_x)}] [expr {$pad_y - 0.115}] [expr {max($cx - $side * 0.145, $pin_x)}] [expr {$pad_y + 0.115}]
+        cp_via1 $pin_x $pad_y
+        lappend cp_pins($channel) [list $gate $pin_x $pad_y]
+        cp_rect m1 [expr {$cx - 0.145}] [lindex $far_pad 0] [expr {$cx + 0.145}] [lindex $far_pad 1]
+    }
+}
+
+# Centre height of a slice device: a PMOS row's devices stand on its foot, an NMOS row's hang
+proc cp_slice_y {kind w} {
+    global cp_slice_base
+    if {$kind eq "p"} {
+        return [expr {$cp_slice_base + $w / 2.0 + 0.915}]
+    }
+    return [expr {$cp_slice_base - $w / 2.0 - 0.87}]
+}
+
+# Four slices in two mirrored pairs, the pairs centred at first and first + pitch
+proc cp_slices {channel kind first base} {
+    global cp_slice_base
+    set cp_slice_base $base
+    if {$kind eq "p"} {
+        set side UP
+        set src_model pfet_01v8
+        set switch_model pfet_01v8
+        set src_w 9.6
+        set switch_w 1.5
+        set supply VDD
+        set src_gate PCODE
+        set switch_gate UP_SW_B
+        set dump_gate UP_SW
+        set src_offset 1.3          ;# from the VB tap, 0.27 um of diffusion spacing
+        set dump_offset 4.1         ;# n-well spacing from the sources' well
+        set pitch 12.6
+    } else {
+        set side DN
+        set src_model nfet_01v8
+        set switch_model nfet_01v8
+        set src_w 4
+        set switch_w 0.42
+        set supply VSS
+        set src_gate NCODE
+        set switch_gate DN_SW
+        set dump_gate DN_DUMP
+        set src_offset 1.3
+        set dump_offset 3.2         ;# the dump's gate pin clear of the sink's gate contact
+        set pitch 10.4
+    }
+    set switch_offset [expr {$dump_offset + 1.0}]
+    set src_y [cp_slice_y $kind $src_w]
+    set switch_y [cp_slice_y $kind $switch_w]
+    set half_switch [expr {$switch_w / 2.0}]
+    set bar_y [expr {$kind eq "p" ? $switch_y + $half_switch + 0.77 : $switch_y - $half_switch - 0.77}]
+    set slice 0
+    foreach centre [list $first [expr {$first + $pitch}]] {
+        foreach s {-1 1} {
+            incr slice
+            set src_x [expr {$centre + $s * $src_offset}]
+            set dump_x [expr {$centre + $s * $dump_offset}]
+            set switch_x [expr {$centre + $s * $switch_offset}]
+            # outer and inner stripes, by the slice's side
+            if {$s < 0} {
+                cp_bare $channel $kind x[string tolower $side]_sw$slice $switch_model $switch_w 0.15 $switch_x VCTRL $switch_gate "" -1
+                cp_bare $channel $kind x[string tolower $side]_dump$slice $switch_model $switch_w 0.15 $dump_x "" $dump_gate DUMP 1
+                cp_bare $channel $kind x[string tolower $side]_src$slice $src_model $src_w 1 $src_x "" $src_gate $supply 0
+            } else {
+                cp_bare $channel $kind x[string tolower $side]_sw$slice $switch_model $switch_w 0.15 $switch_x "" $switch_gate VCTRL 1
+                cp_bare $channel $kind x[string tolower $side]_dump$slice $switch_model $switch_w 0.15 $dump_x DUMP $dump_gate "" -1
+                cp_bare $channel $kind x[string tolower $side]_src$slice $src_model $src_w 1 $src_x $supply $src_gate "" 0
+            }
+
+            # source node: the switch's and dump's stripes, a riser between their far gate
+            # contacts, and the bar to the source's drain
+            set switch_stripe [expr {$switch_x - $s * 0.22}]
+            set dump_stripe [expr {$dump_x + $s * 0.22}]
+            set src_stripe [expr {$src_x + $s * 0.645}]
+            set riser [expr {($switch_stripe + $dump_stripe) / 2.0}]
+            cp_rect m1 [expr {min($switch_stripe, $dump_stripe) - 0.115}] [expr {$switch_y - $half_switch}] [expr {max($switch_stripe, $dump_stripe) + 0.115}] [expr {$switch_y + $half_switch}]
+            cp_rect m1 [expr {$riser - 0.115}] [expr {min($switch_y, $bar_y)}] [expr {$riser + 0.115}] [expr {max($switch_y, $bar_y)}]
+            cp_rect m1 [expr {min($riser, $src_stripe) - 0.115}] [expr {$bar_y - 0.115}] [expr {max($riser, $src_stripe) + 0.115}] [expr {$bar_y + 0.115}]
+        }
+
+        # tap between the two sources
+        set src_bottom [expr {$src_y - $src_w / 2.0}]
+        set src_top [expr {$src_y + $src_w / 2.0}]
+        if {$kind eq "p"} {
+            cp_tap p VB $centre $src_bottom $src_top [expr {$src_bottom + 0.4}] $channel
+            cp_rect nwell [expr {$centre - $src_offset - 0.97}] [expr {$src_y - $src_w / 2.0 - 0.5}] [expr {$centre + $src_offset + 0.97}] [expr {$src_y + $src_w / 2.0 + 0.5}]
+        } else {
+            cp_tap n VSS $centre $src_bottom $src_top [expr {$src_top - 0.4}] $channel
+        }
+    }
+
+    # The switches and dumps of the UP side sit in three n-wells at VDD, each with a tap at its
+    # outer end or in its middle.
+    if {$kind eq "p"} {
+        set tap_offset [expr {$switch_offset + 1.2}]
+        set well_y1 [expr {$switch_y - $half_switch - 0.5}]
+        set well_y2 [expr {$switch_y + $half_switch + 0.5}]
+        set tap_y1 [expr {$switch_y - $half_switch}]
+        set tap_y2 [expr {$switch_y + $half_switch}]
+        set left_tap [expr {$first - $tap_offset}]
+        set middle_tap [expr {$first + $pitch / 2.0}]
+        set right_tap [expr {$first + $pitch + $tap_offset}]
+        foreach x [list $left_tap $middle_tap $right_tap] {
+            cp_tap p VDD $x $tap_y1 $tap_y2 $switch_y $channel
+        }
+        cp_rect nwell [expr {$left_tap - 0.385}] $well_y1 [expr {$first - $dump_offset + 0.545}] $well_y2
+        cp_rect nwell [expr {$first + $dump_offset - 0.545}] $well_y1 [expr {$first + $pitch - $dump_offset + 0.545}] $well_y2
+        cp_rect nwell [expr {$first + $pitch + $dump_offset - 0.545}] $well_y1 [expr {$right_tap + 0.385}] $well_y2
+    }
+}
+
 # CHANNELS
 # Each pin falls or rises on metal 2 to its track, and a track spans its pins and the straps
 # that reach it on metal 3. The tracks of a PMOS row lie above those of its NMOS row, so no
@@ -265,66 +424,46 @@ proc draw_cp {} {
     # the detector cells. Above them the bias row pair (NMOS row D, PMOS row C) shares the lower
     # channel, and the switch row pair (NMOS row B, PMOS row A) the upper one. The UP path lies
     # on the left, next to the UP cell, and the DN path on the right, next to the DN cell: the
-    # drive gates at the two ends of rows A and B, the switches inward of them, mirrored.
+    # drive gates at the two ends of rows A and B, the UP slices in row A and the DN slices in
+    # row B inward of them.
     set base_d 41.7
     set base_c 58.6
     set base_b 82.95
-    set base_a 95.55
-    set cp_top 108.35
+    set base_a 97.65
+    set cp_top 110.45
+    set dn_drive 54.1            ;# DN drive's last three gates where EN's and DN's straps meet them
 
-    # ROW A, PMOS: UP drive and switches, the UP sources in their own well at VB, DN drive
-    set row_a [cp_row upper_p p 1.0 $base_a {
+    # ROW A, PMOS: UP drive, the UP slices, DN drive
+    set up_drive [cp_row upper_p p 1.0 $base_a {
         {tap VDD}
         {xup_nand_pa pfet_01v8 2.52 0.15 VDD UP UP_NAND}
         {xup_nand_pb pfet_01v8 2.52 0.15 UP_NAND EN VDD}
         {xup_pass_p pfet_01v8 1.26 0.15 UP_NAND VSS UP_SW_B}
         {xup_inv_p pfet_01v8 2.52 0.15 VDD UP_SW_B UP_SW}
-        {xup_sw_1 pfet_01v8 1.5 0.15 VCTRL UP_SW_B UP_S}
-        {xup_dump_1 pfet_01v8 1.5 0.15 UP_S UP_SW DUMP}
-        {xup_sw_2 pfet_01v8 1.5 0.15 VCTRL UP_SW_B UP_S}
-        {xup_dump_2 pfet_01v8 1.5 0.15 UP_S UP_SW DUMP}
-        {xup_sw_3 pfet_01v8 1.5 0.15 VCTRL UP_SW_B UP_S}
-        {xup_dump_3 pfet_01v8 1.5 0.15 UP_S UP_SW DUMP}
-        {xup_sw_4 pfet_01v8 1.5 0.15 VCTRL UP_SW_B UP_S}
-        {xup_dump_4 pfet_01v8 1.5 0.15 UP_S UP_SW DUMP}
-        {gap 1.7}
-        {tap VB}
-        {xup_src_1 pfet_01v8 9.6 1 UP_S PCODE VDD}
-        {xup_src_2 pfet_01v8 9.6 1 VDD PCODE UP_S}
-        {xup_src_3 pfet_01v8 9.6 1 UP_S PCODE VDD}
-        {xup_src_4 pfet_01v8 9.6 1 VDD PCODE UP_S}
-        {gap 13.75}
+    }]
+    set up_first [expr {$up_drive + 8.4}]
+    cp_slices upper_p p $up_first $base_a
+    set row_a [cp_row upper_p p $dn_drive $base_a {
         {tap VDD}
-        {xdn_late2_p pfet_01v8 2.52 0.15 DN_DUMP_B DN_LATE VDD}
-        {xdn_late1_p pfet_01v8 0.84 0.15 DN_LATE DN_SW_B VDD}
+        {xdn_dump_inv_p pfet_01v8 0.84 0.15 DN_DUMP DN_SW VDD}
         {xdn_inv_p pfet_01v8 2.52 0.15 DN_SW DN_SW_B VDD}
         {xdn_nand_pb pfet_01v8 2.52 0.15 VDD EN DN_SW_B}
         {xdn_nand_pa pfet_01v8 2.52 0.15 DN_SW_B DN VDD}
     }]
 
-    # ROW B, NMOS: UP drive, the DN sinks, the DN switches and drive
-    set row_b [cp_row upper_n n 1.0 $base_b {
+    # ROW B, NMOS: UP drive, the DN slices next to the DN drive
+    cp_row upper_n n 1.0 $base_b {
         {tap VSS}
         {xup_nand_na nfet_01v8 2.52 0.15 UP_NAND UP UP_MID}
         {xup_nand_nb nfet_01v8 2.52 0.15 UP_MID EN VSS}
         {xup_pass_n nfet_01v8 1.26 0.15 UP_NAND VDD UP_SW_B}
         {xup_inv_n nfet_01v8 1.26 0.15 VSS UP_SW_B UP_SW}
-        {gap 15.15}
+    }
+    set dn_first [expr {$dn_drive - 15.5}]
+    cp_slices upper_n n $dn_first $base_b
+    set row_b [cp_row upper_n n $dn_drive $base_b {
         {tap VSS}
-        {xdn_src_1 nfet_01v8 4 1 DN_S NCODE VSS}
-        {xdn_src_2 nfet_01v8 4 1 VSS NCODE DN_S}
-        {xdn_src_3 nfet_01v8 4 1 DN_S NCODE VSS}
-        {xdn_src_4 nfet_01v8 4 1 VSS NCODE DN_S}
-        {xdn_dump_4 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
-        {xdn_sw_4 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_dump_3 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
-        {xdn_sw_3 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_dump_2 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
-        {xdn_sw_2 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_dump_1 nfet_01v8 0.42 0.15 DUMP DN_DUMP_B DN_S}
-        {xdn_sw_1 nfet_01v8 0.42 0.15 VCTRL DN_SW DN_S}
-        {xdn_late2_n nfet_01v8 1.26 0.15 DN_DUMP_B DN_LATE VSS}
-        {xdn_late1_n nfet_01v8 0.42 0.15 DN_LATE DN_SW_B VSS}
+        {xdn_dump_inv_n nfet_01v8 0.42 0.15 DN_DUMP DN_SW VSS}
         {xdn_inv_n nfet_01v8 1.26 0.15 DN_SW DN_SW_B VSS}
         {xdn_nand_nb nfet_01v8 2.52 0.15 VSS EN DN_MID}
         {xdn_nand_na nfet_01v8 2.52 0.15 DN_MID DN DN_SW_B}
@@ -409,8 +548,8 @@ proc draw_cp {} {
         {UP_NAND 3.705 upper_n upper_p}
         {IBIAS 5.2 lower_p top}
         {ICP2 8.345 lower_n top}
-        {UP_SW 12.795 upper_n upper_p}
-        {UP_SW_B 14.845 upper_n upper_p}
+        {UP_SW_B 9.8 upper_n upper_p}
+        {UP_SW 10.6 upper_n upper_p}
         {ICP1 16.195 lower_n top}
         {PCODE 17.355 lower_n upper_p}
         {ICP0 18.245 lower_n top}
@@ -426,11 +565,11 @@ proc draw_cp {} {
         {AMP_D 34.87 lower_n lower_p}
         {VB 36.6 lower_n upper_p}
         {REP 40 6.2 lower_p}
-        {DN_DUMP_B 41.295 upper_n upper_p}
         {AMP_X 44.945 lower_n lower_p}
         {VSS 45.96 1.2 lower_p}
-        {DN_SW 47.445 upper_n upper_p}
-        {DN_LATE 54.755 upper_n upper_p}
+        {VSS 37.3 upper_n upper_p}
+        {DN_DUMP 54.755 upper_n upper_p}
+        {DN_SW 55.645 upper_n upper_p}
         {DN_SW_B 57.695 upper_n upper_p}
         {EN 59.745 upper_n top}
         {VDD $load_x 2.9 top}
@@ -438,27 +577,31 @@ proc draw_cp {} {
     }]
 
     # TRACKS, counted from each row
-    # VCTRL runs between quiet nets, away from the switch drive.
+    # VB has a track of its own between VDD and VSS, away from the switch drive; VCTRL and DUMP
+    # lie farthest from the rows, behind the supply tracks.
     cp_tracks upper_p p $base_a {
         {UP EN DN}
-        {UP_NAND VSS DN_DUMP_B DN_LATE DN_SW_B}
-        {UP_SW_B VB DN_SW}
-        UP_SW
+        {UP_NAND DN_SW_B}
+        {UP_SW_B DN_SW}
+        {UP_SW DN_DUMP}
         VDD
-        VCTRL
-        UP_S
-        DUMP
+        VB
+        VSS
         PCODE
+        DUMP
+        VCTRL
     }
     cp_tracks upper_n n $base_b {
         {UP EN DN}
-        DN_SW
-        {UP_NAND VDD}
-        {UP_MID UP_SW_B DN_S DN_LATE DN_SW_B}
-        {UP_SW NCODE DN_DUMP_B DN_MID}
+        {UP_MID DN_MID}
+        {UP_NAND DN_SW_B}
+        {UP_SW_B DN_SW}
+        {UP_SW DN_DUMP}
+        VDD
         VSS
-        VCTRL
+        NCODE
         DUMP
+        VCTRL
     }
     cp_tracks lower_p p $base_c {
         VDD
