@@ -143,7 +143,8 @@ proc cp_tap {kind net x y1 y2 pin_y channel} {
     lappend cp_pins($channel) [list $net $x $pin_y]
 }
 
-# A bare device of a slice; side is where its gate pin goes (-1 left, 1 right)
+# A bare device of a slice; side is where its gate pin goes (-1 left, 1 right). A switch's gate
+# pin stands on its source's side, away from its VCTRL drain.
 proc cp_bare {channel kind name model w l cx left gate right side} {
     global cp_pins
     set half_w [expr {$w / 2.0}]
@@ -216,7 +217,7 @@ proc cp_slices {channel kind first base} {
         set dump_offset 3.2         ;# the dump's gate pin clear of the sink's gate contact
         set pitch 10.4
     }
-    set switch_offset [expr {$dump_offset + 1.0}]
+    set switch_offset [expr {$dump_offset + 1.3}]   ;# room for both gate pins between the two
     set src_y [cp_slice_y $kind $src_w]
     set switch_y [cp_slice_y $kind $switch_w]
     set half_switch [expr {$switch_w / 2.0}]
@@ -230,11 +231,11 @@ proc cp_slices {channel kind first base} {
             set switch_x [expr {$centre + $s * $switch_offset}]
             # outer and inner stripes, by the slice's side
             if {$s < 0} {
-                cp_bare $channel $kind x[string tolower $side]_sw$slice $switch_model $switch_w 0.15 $switch_x VCTRL $switch_gate "" -1
+                cp_bare $channel $kind x[string tolower $side]_sw$slice $switch_model $switch_w 0.15 $switch_x VCTRL $switch_gate "" 1
                 cp_bare $channel $kind x[string tolower $side]_dump$slice $switch_model $switch_w 0.15 $dump_x "" $dump_gate DUMP 1
                 cp_bare $channel $kind x[string tolower $side]_src$slice $src_model $src_w 1 $src_x "" $src_gate $supply 0
             } else {
-                cp_bare $channel $kind x[string tolower $side]_sw$slice $switch_model $switch_w 0.15 $switch_x "" $switch_gate VCTRL 1
+                cp_bare $channel $kind x[string tolower $side]_sw$slice $switch_model $switch_w 0.15 $switch_x "" $switch_gate VCTRL -1
                 cp_bare $channel $kind x[string tolower $side]_dump$slice $switch_model $switch_w 0.15 $dump_x DUMP $dump_gate "" -1
                 cp_bare $channel $kind x[string tolower $side]_src$slice $src_model $src_w 1 $src_x $supply $src_gate "" 0
             }
@@ -264,7 +265,7 @@ proc cp_slices {channel kind first base} {
     # The switches and dumps of the UP side sit in three n-wells at VDD, each with a tap at its
     # outer end or in its middle.
     if {$kind eq "p"} {
-        set tap_offset [expr {$switch_offset + 1.2}]
+        set tap_offset [expr {$switch_offset + 0.9}]
         set well_y1 [expr {$switch_y - $half_switch - 0.5}]
         set well_y2 [expr {$switch_y + $half_switch + 0.5}]
         set tap_y1 [expr {$switch_y - $half_switch}]
@@ -445,7 +446,7 @@ proc draw_cp {} {
     cp_slices upper_p p $up_first $base_a
     set row_a [cp_row upper_p p $dn_drive $base_a {
         {tap VDD}
-        {xdn_dump_inv_p pfet_01v8 0.84 0.15 DN_DUMP DN_SW VDD}
+        {xdn_dump_inv_p pfet_01v8 2.52 0.15 DN_DUMP DN_SW VDD}
         {xdn_inv_p pfet_01v8 2.52 0.15 DN_SW DN_SW_B VDD}
         {xdn_nand_pb pfet_01v8 2.52 0.15 VDD EN DN_SW_B}
         {xdn_nand_pa pfet_01v8 2.52 0.15 DN_SW_B DN VDD}
@@ -459,11 +460,11 @@ proc draw_cp {} {
         {xup_pass_n nfet_01v8 1.26 0.15 UP_NAND VDD UP_SW_B}
         {xup_inv_n nfet_01v8 1.26 0.15 VSS UP_SW_B UP_SW}
     }
-    set dn_first [expr {$dn_drive - 15.5}]
+    set dn_first [expr {$dn_drive - 15.8}]
     cp_slices upper_n n $dn_first $base_b
     set row_b [cp_row upper_n n $dn_drive $base_b {
         {tap VSS}
-        {xdn_dump_inv_n nfet_01v8 0.42 0.15 DN_DUMP DN_SW VSS}
+        {xdn_dump_inv_n nfet_01v8 1.26 0.15 DN_DUMP DN_SW VSS}
         {xdn_inv_n nfet_01v8 1.26 0.15 DN_SW DN_SW_B VSS}
         {xdn_nand_nb nfet_01v8 2.52 0.15 VSS EN DN_MID}
         {xdn_nand_na nfet_01v8 2.52 0.15 DN_MID DN DN_SW_B}
