@@ -286,15 +286,20 @@ proc cp_slices {channel kind first base} {
 # Each pin falls or rises on metal 2 to its track, and a track spans its pins and the straps
 # that reach it on metal 3. The tracks of a PMOS row lie above those of its NMOS row, so no
 # pin of one row crosses a pin of the other; a net on both rows joins its two tracks by a strap.
-# Tracks are 0.7 um apart, counted from the row; nets on one track have their own spans.
+# Tracks are 0.7 um apart, counted from the row; nets on one track have their own spans. A
+# level named =NET is a shield of a supply net, with no pins, across the whole channel.
 proc cp_tracks {channel kind base levels} {
-    global cp_track
+    global cp_track cp_shields
     set step [expr {$kind eq "p" ? -0.7 : 0.7}]
     set y $base
     foreach level $levels {
         set y [expr {$y + $step}]
         foreach net $level {
-            set cp_track($channel,$net) $y
+            if {[string index $net 0] eq "="} {
+                lappend cp_shields [list $channel [string range $net 1 end] $y]
+            } else {
+                set cp_track($channel,$net) $y
+            }
         }
     }
 }
@@ -312,7 +317,8 @@ proc cp_end {net end} {
 }
 
 proc cp_channel {channel} {
-    global cp_pins cp_track cp_straps
+    global cp_pins cp_track cp_straps cp_shields
+    set ends {}
     set last_net ""
     set last_x -100
     foreach pin [lsort -real -index 1 $cp_pins($channel)] {
@@ -353,17 +359,33 @@ proc cp_channel {channel} {
             set x2 [expr {$middle + 0.4}]
         }
         cp_rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+        lappend ends $x1 $x2
+    }
+    foreach shield $cp_shields {
+        lassign $shield shield_channel net y
+        if {$shield_channel eq $channel} {
+            set ends [lsort -real $ends]
+            cp_rect m3 [lindex $ends 0] [expr {$y - 0.17}] [lindex $ends end] [expr {$y + 0.17}]
+        }
     }
 }
 
 # A vertical metal 4 strap, with a via to each track of its net that it crosses
 proc cp_strap {net x from to} {
-    global cp_track
+    global cp_track cp_shields
     set y1 [cp_end $net $from]
     set y2 [cp_end $net $to]
     cp_rect m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    set ys {}
     foreach key [array names cp_track *,$net] {
-        set y $cp_track($key)
+        lappend ys $cp_track($key)
+    }
+    foreach shield $cp_shields {
+        if {[lindex $shield 1] eq $net} {
+            lappend ys [lindex $shield 2]
+        }
+    }
+    foreach y $ys {
         if {$y >= $y1 && $y <= $y2} {
             cp_via3 $x $y
         }
@@ -413,9 +435,10 @@ proc cp_label {net x1 y1 x2 y2} {
 }
 
 proc draw_cp {} {
-    global cp_pins cp_track cp_straps cp_top
+    global cp_pins cp_track cp_straps cp_top cp_shields
     array unset cp_pins
     array unset cp_track
+    set cp_shields {}
     load cp
     set old_units [units]
     units internal
@@ -430,8 +453,8 @@ proc draw_cp {} {
     set base_d 41.7
     set base_c 58.6
     set base_b 82.95
-    set base_a 97.65
-    set cp_top 110.45
+    set base_a 98.35
+    set cp_top 111.15
     set dn_drive 54.1            ;# DN drive's last three gates where EN's and DN's straps meet them
 
     # ROW A, PMOS: UP drive, the UP slices, DN drive
@@ -550,7 +573,7 @@ proc draw_cp {} {
         {IBIAS 5.2 lower_p top}
         {ICP2 8.345 lower_n top}
         {UP_SW_B 9.8 upper_n upper_p}
-        {UP_SW 10.6 upper_n upper_p}
+        {UP_SW 11.5 upper_n upper_p}
         {ICP1 16.195 lower_n top}
         {PCODE 17.355 lower_n upper_p}
         {ICP0 18.245 lower_n top}
@@ -570,7 +593,7 @@ proc draw_cp {} {
         {VSS 45.96 1.2 lower_p}
         {VSS 37.3 upper_n upper_p}
         {DN_DUMP 54.755 upper_n upper_p}
-        {DN_SW 55.645 upper_n upper_p}
+        {DN_SW 53.0 upper_n upper_p}
         {DN_SW_B 57.695 upper_n upper_p}
         {EN 59.745 upper_n top}
         {VDD $load_x 2.9 top}
@@ -578,16 +601,18 @@ proc draw_cp {} {
     }]
 
     # TRACKS, counted from each row
-    # VB has a track of its own between VDD and VSS, away from the switch drive; VCTRL and DUMP
-    # lie farthest from the rows, behind the supply tracks.
+    # A supply track lies between each switch's gate and its dump's, which move against each
+    # other. VB has a track of its own between VSS and a VDD shield, away from the switch drive;
+    # VCTRL and DUMP lie farthest from the rows, behind the supply tracks.
     cp_tracks upper_p p $base_a {
         {UP EN DN}
         {UP_NAND DN_SW_B}
         {UP_SW_B DN_SW}
-        {UP_SW DN_DUMP}
         VDD
-        VB
+        {UP_SW DN_DUMP}
         VSS
+        VB
+        =VDD
         PCODE
         DUMP
         VCTRL
@@ -597,9 +622,9 @@ proc draw_cp {} {
         {UP_MID DN_MID}
         {UP_NAND DN_SW_B}
         {UP_SW_B DN_SW}
+        VSS
         {UP_SW DN_DUMP}
         VDD
-        VSS
         NCODE
         DUMP
         VCTRL
