@@ -286,20 +286,16 @@ proc cp_slices {channel kind first base} {
 # Each pin falls or rises on metal 2 to its track, and a track spans its pins and the straps
 # that reach it on metal 3. The tracks of a PMOS row lie above those of its NMOS row, so no
 # pin of one row crosses a pin of the other; a net on both rows joins its two tracks by a strap.
-# Tracks are 0.7 um apart, counted from the row; nets on one track have their own spans. A
-# level named =NET is a shield of a supply net, with no pins, across the whole channel.
+# Tracks are 0.7 um apart, counted from the row; nets on one track have their own spans, and
+# an empty level leaves a gap.
 proc cp_tracks {channel kind base levels} {
-    global cp_track cp_shields
+    global cp_track
     set step [expr {$kind eq "p" ? -0.7 : 0.7}]
     set y $base
     foreach level $levels {
         set y [expr {$y + $step}]
         foreach net $level {
-            if {[string index $net 0] eq "="} {
-                lappend cp_shields [list $channel [string range $net 1 end] $y]
-            } else {
-                set cp_track($channel,$net) $y
-            }
+            set cp_track($channel,$net) $y
         }
     }
 }
@@ -317,8 +313,7 @@ proc cp_end {net end} {
 }
 
 proc cp_channel {channel} {
-    global cp_pins cp_track cp_straps cp_shields
-    set ends {}
+    global cp_pins cp_track cp_straps
     set last_net ""
     set last_x -100
     foreach pin [lsort -real -index 1 $cp_pins($channel)] {
@@ -359,33 +354,17 @@ proc cp_channel {channel} {
             set x2 [expr {$middle + 0.4}]
         }
         cp_rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-        lappend ends $x1 $x2
-    }
-    foreach shield $cp_shields {
-        lassign $shield shield_channel net y
-        if {$shield_channel eq $channel} {
-            set ends [lsort -real $ends]
-            cp_rect m3 [lindex $ends 0] [expr {$y - 0.17}] [lindex $ends end] [expr {$y + 0.17}]
-        }
     }
 }
 
 # A vertical metal 4 strap, with a via to each track of its net that it crosses
 proc cp_strap {net x from to} {
-    global cp_track cp_shields
+    global cp_track
     set y1 [cp_end $net $from]
     set y2 [cp_end $net $to]
     cp_rect m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-    set ys {}
     foreach key [array names cp_track *,$net] {
-        lappend ys $cp_track($key)
-    }
-    foreach shield $cp_shields {
-        if {[lindex $shield 1] eq $net} {
-            lappend ys [lindex $shield 2]
-        }
-    }
-    foreach y $ys {
+        set y $cp_track($key)
         if {$y >= $y1 && $y <= $y2} {
             cp_via3 $x $y
         }
@@ -435,10 +414,9 @@ proc cp_label {net x1 y1 x2 y2} {
 }
 
 proc draw_cp {} {
-    global cp_pins cp_track cp_straps cp_top cp_shields
+    global cp_pins cp_track cp_straps cp_top
     array unset cp_pins
     array unset cp_track
-    set cp_shields {}
     load cp
     set old_units [units]
     units internal
@@ -453,8 +431,8 @@ proc draw_cp {} {
     set base_d 41.7
     set base_c 58.6
     set base_b 82.95
-    set base_a 98.35
-    set cp_top 111.15
+    set base_a 101.85
+    set cp_top 114.65
     set dn_drive 54.1            ;# DN drive's last three gates where EN's and DN's straps meet them
 
     # ROW A, PMOS: UP drive, the UP slices, DN drive
@@ -601,18 +579,20 @@ proc draw_cp {} {
     }]
 
     # TRACKS, counted from each row
-    # A supply track lies between each switch's gate and its dump's, which move against each
-    # other. VB has a track of its own between VSS and a VDD shield, away from the switch drive;
-    # VCTRL and DUMP lie farthest from the rows, behind the supply tracks.
+    # The switch and dump gates run with an empty level on each side and a supply track between
+    # them, since their load sets how sharply the pump follows a pulse's end. VB has a track of
+    # its own between VSS and VDD; VCTRL and DUMP lie farthest from the rows, behind the supplies.
     cp_tracks upper_p p $base_a {
         {UP EN DN}
         {UP_NAND DN_SW_B}
         {UP_SW_B DN_SW}
-        VDD
-        {UP_SW DN_DUMP}
+        {}
         VSS
         VB
-        =VDD
+        VDD
+        {}
+        {UP_SW DN_DUMP}
+        {}
         PCODE
         DUMP
         VCTRL
@@ -622,8 +602,11 @@ proc draw_cp {} {
         {UP_MID DN_MID}
         {UP_NAND DN_SW_B}
         {UP_SW_B DN_SW}
+        {}
         VSS
+        {}
         {UP_SW DN_DUMP}
+        {}
         VDD
         NCODE
         DUMP
