@@ -11,7 +11,7 @@ xdn_nand DN EN DN_SW_B VDD VSS pfd_nand2 wn=2.52 wp=2.52
 xdn_inv DN_SW_B DN_SW VDD VSS pfd_inv wn=1.26 wp=2.52
 * Each dump switch takes its gate from its own switch's gate through one inverter, as on the UP
 * side, so the gap with both switches open falls at the pulse's end and its charge goes into DUMP.
-xdn_dump_inv DN_SW DN_DUMP VDD VSS pfd_inv wn=1.26 wp=2.52 ; as UP's
+xdn_dump_inv DN_SW DN_DUMP VDD VSS pfd_inv wn=0.42 wp=0.84
 
 * REFERENCE, 10 uA from the bias block
 xib IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; diode the bias block sinks through

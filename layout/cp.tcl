@@ -286,8 +286,7 @@ proc cp_slices {channel kind first base} {
 # Each pin falls or rises on metal 2 to its track, and a track spans its pins and the straps
 # that reach it on metal 3. The tracks of a PMOS row lie above those of its NMOS row, so no
 # pin of one row crosses a pin of the other; a net on both rows joins its two tracks by a strap.
-# Tracks are 0.7 um apart, counted from the row; nets on one track have their own spans, and
-# an empty level leaves a gap.
+# Tracks are 0.7 um apart, counted from the row; nets on one track have their own spans.
 proc cp_tracks {channel kind base levels} {
     global cp_track
     set step [expr {$kind eq "p" ? -0.7 : 0.7}]
@@ -431,8 +430,8 @@ proc draw_cp {} {
     set base_d 41.7
     set base_c 58.6
     set base_b 82.95
-    set base_a 101.85
-    set cp_top 114.65
+    set base_a 97.65
+    set cp_top 110.45
     set dn_drive 54.1            ;# DN drive's last three gates where EN's and DN's straps meet them
 
     # ROW A, PMOS: UP drive, the UP slices, DN drive
@@ -447,7 +446,7 @@ proc draw_cp {} {
     cp_slices upper_p p $up_first $base_a
     set row_a [cp_row upper_p p $dn_drive $base_a {
         {tap VDD}
-        {xdn_dump_inv_p pfet_01v8 2.52 0.15 DN_DUMP DN_SW VDD}
+        {xdn_dump_inv_p pfet_01v8 0.84 0.15 DN_DUMP DN_SW VDD}
         {xdn_inv_p pfet_01v8 2.52 0.15 DN_SW DN_SW_B VDD}
         {xdn_nand_pb pfet_01v8 2.52 0.15 VDD EN DN_SW_B}
         {xdn_nand_pa pfet_01v8 2.52 0.15 DN_SW_B DN VDD}
@@ -465,7 +464,7 @@ proc draw_cp {} {
     cp_slices upper_n n $dn_first $base_b
     set row_b [cp_row upper_n n $dn_drive $base_b {
         {tap VSS}
-        {xdn_dump_inv_n nfet_01v8 1.26 0.15 DN_DUMP DN_SW VSS}
+        {xdn_dump_inv_n nfet_01v8 0.42 0.15 DN_DUMP DN_SW VSS}
         {xdn_inv_n nfet_01v8 1.26 0.15 DN_SW DN_SW_B VSS}
         {xdn_nand_nb nfet_01v8 2.52 0.15 VSS EN DN_MID}
         {xdn_nand_na nfet_01v8 2.52 0.15 DN_MID DN DN_SW_B}
@@ -551,7 +550,7 @@ proc draw_cp {} {
         {IBIAS 5.2 lower_p top}
         {ICP2 8.345 lower_n top}
         {UP_SW_B 9.8 upper_n upper_p}
-        {UP_SW 11.5 upper_n upper_p}
+        {UP_SW 10.6 upper_n upper_p}
         {ICP1 16.195 lower_n top}
         {PCODE 17.355 lower_n upper_p}
         {ICP0 18.245 lower_n top}
@@ -571,7 +570,7 @@ proc draw_cp {} {
         {VSS 45.96 1.2 lower_p}
         {VSS 37.3 upper_n upper_p}
         {DN_DUMP 54.755 upper_n upper_p}
-        {DN_SW 53.0 upper_n upper_p}
+        {DN_SW 55.645 upper_n upper_p}
         {DN_SW_B 57.695 upper_n upper_p}
         {EN 59.745 upper_n top}
         {VDD $load_x 2.9 top}
@@ -579,20 +578,16 @@ proc draw_cp {} {
     }]
 
     # TRACKS, counted from each row
-    # The switch and dump gates run with an empty level on each side and a supply track between
-    # them, since their load sets how sharply the pump follows a pulse's end. VB has a track of
-    # its own between VSS and VDD; VCTRL and DUMP lie farthest from the rows, behind the supplies.
+    # VB has a track of its own between VDD and VSS, away from the switch drive; VCTRL and DUMP
+    # lie farthest from the rows, behind the supply tracks.
     cp_tracks upper_p p $base_a {
         {UP EN DN}
         {UP_NAND DN_SW_B}
         {UP_SW_B DN_SW}
-        {}
-        VSS
-        VB
-        VDD
-        {}
         {UP_SW DN_DUMP}
-        {}
+        VDD
+        VB
+        VSS
         PCODE
         DUMP
         VCTRL
@@ -602,12 +597,9 @@ proc draw_cp {} {
         {UP_MID DN_MID}
         {UP_NAND DN_SW_B}
         {UP_SW_B DN_SW}
-        {}
-        VSS
-        {}
         {UP_SW DN_DUMP}
-        {}
         VDD
+        VSS
         NCODE
         DUMP
         VCTRL
