@@ -329,6 +329,27 @@ checked alone through a scratch analog configuration).
   The extraction also gives UP_S 31 fF and DN_S 20 fF of wiring against the 1 fF estimates. The
   ``pump`` deck at tt on a scratch copy whose ``cp`` is Magic's extracted netlist gave 1.169%
   mismatch cold and 1.713% hot, against 1.167% and 1.708% on the schematic.
+- The drawn pump's slope near lock followed the pulse's end (design review D1): every device in
+  its own ring joined UP_S over 30.9 fF of wire and DN_S over 20.6 fF. The pump is now four UP
+  and four DN slices, each source with its switch and dump beside it, joined in met1 (3.2 fF on
+  each UP_S, 1.5 fF on each DN_S), and the DN dump is driven from DN_SW through one inverter. On
+  the extraction at tt the gain near lock fell from 0.172 to 0.112 fC/ps and the static offset
+  from 42.0 to 29.5 ps (schematic 0.091 fC/ps and 15.8 ps); the gain is still 20 to 47% over the
+  schematic's at tt, ss and ff (``signoff sim signoff/chequad.toml pfdcp``, tree of 9c073e6).
+- The switch drive sets the rest of that slope. Copies of the tt deck on the extractions of two
+  intermediate drawings (0.134 and 0.166 fC/ps as drawn) gave 0.093 fC/ps without the wire of
+  the six drive nets (the first), 0.102 fC/ps without that of the UP drive nets alone and 0.217
+  fC/ps without that of the DN drive nets (the second): the slope grows as UP's switch and dump
+  gates run slower than DN's. The DN dump inverter at 1.26/2.52 (as UP's) gave 0.134 fC/ps, at
+  minimum size 0.112. With the larger inverter, a supply track and later empty levels between
+  each switch gate's track and its dump gate's gave 0.166 fC/ps, although they cut the coupling
+  between UP_SW_B and UP_SW from 4.7 to 1.7 fF. Both were taken back. Open: UP_SW_B (16.6 fF of
+  wire, driven through the 1.26 um transmission gate) and UP_SW (15.8 fF) run 28 um across the
+  UP slices.
+- With the minimum DN dump inverter and 13 fF of wire on DN_DUMP, the DN dump stays closed 146
+  ps after the DN switch closes and closes again 101 ps after it opens (gate crossings at half
+  the supply, a copy of the tt deck on the extraction); the schematic gives 27 and 25 ps, and
+  the former two-inverter drive 55 and 52 ps on the schematic. Open.
 
 Output gate, buffer, edge-spacing detector and comparator
 ---------------------------------------------------------

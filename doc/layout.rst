@@ -111,6 +111,145 @@ the block or over the pump, whichever is nearer to their labels. Every port is l
 top cell: REF, FB, FB270, ARM, CLR, FREEZE and HOLD on met3, ICP2 to ICP0, IBIAS, VCTRL, VDD and
 VSS on met4.
 
+Pump
+----
+
+The pump ``cp`` stands in four rows. Rows D and C (NMOS and PMOS) hold the references, code
+legs, follower, replica and bulk amplifier, each device in its own guard ring 0.3 um from the
+next. Rows B and A hold the switch drive at their two ends and, between them, the pump itself in
+slices (design review D1). A slice is one source with its own switch and dump beside it, drawn
+from the kit's generator without rings:
+
+- UP slice, row A: the source (9.6/1) in an n-well at VB and, 1.27 um away, its dump and switch
+  (1.5/0.15 each) in an n-well at VDD. The switch's and dump's source stripes face each other
+  and are joined in met1, and a met1 bar over the dump's far gate contact reaches the source's
+  drain.
+- DN slice, row B: the same with the sink (4/1), its dump and switch (0.42/0.15 each) on the
+  substrate.
+- Four slices a side, in two mirrored pairs about a tap between the two sources (the VB well's
+  tap, a substrate tap on the DN side). The UP switches and dumps sit in three n-wells at VDD,
+  each with its own tap. Each switch's gate pin stands on its source's side, away from its
+  VCTRL drain.
+
+The pump is 67.3 by 112.7 um (7,581 um², from the GDS of 7bcf637, whose outline 9c073e6 keeps),
+2.1 um taller than before for the upper channel's two more levels.
+
+Only the gates, VCTRL, DUMP, the biases and the supplies reach the tracks, so each source node is
+its slice's met1 alone. LVS needs the four nodes apart, so the schematic draws the pump as four
+slices with nodes UP_S1 to UP_S4 and DN_S1 to DN_S4; the circuit is otherwise the one of four
+parallel devices. The DN dump takes its gate from DN_SW through one minimum inverter, as the UP
+dump takes UP_SW from UP_SW_B, so both paths are three gates from the pump's inputs to the dump.
+
+The upper channel, counted from each row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - level
+     - row A's tracks (PMOS)
+     - row B's tracks (NMOS)
+   * - 1
+     - UP, EN, DN
+     - UP, EN, DN
+   * - 2
+     - UP_NAND, DN_SW_B
+     - UP_MID, DN_MID
+   * - 3
+     - UP_SW_B, DN_SW
+     - UP_NAND, DN_SW_B
+   * - 4
+     - UP_SW, DN_DUMP
+     - UP_SW_B, DN_SW
+   * - 5
+     - VDD
+     - UP_SW, DN_DUMP
+   * - 6
+     - VB
+     - VDD
+   * - 7
+     - VSS
+     - VSS
+   * - 8
+     - PCODE
+     - NCODE
+   * - 9
+     - DUMP
+     - DUMP
+   * - 10
+     - VCTRL
+     - VCTRL
+
+VB has its own track between VDD and VSS, and VCTRL and DUMP lie at the middle of the channel,
+behind the supply tracks, away from the rows. The pump's VDD and VSS are not yet brought to the
+block's pins apart from the logic's: the block has one VDD and one VSS pin, on the left power
+spines, and the logic rails join the same spines (``layout/pfd_cp.tcl``).
+
+Extracted wire of the pump's nets, each the sum of the net's C elements in
+``build/extracted/pfd_cp.spice`` (``signoff extract signoff/pfd_cp.toml pfd_cp`` on the tree of
+9c073e6; the drawing before the slices is the same command on the tree of 148b117). The
+extraction names the slice nodes by their position; slices are counted from the left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - slices, fF
+     - before the slices, fF
+   * - UP_S1 to UP_S4
+     - 3.22, 3.21, 3.18, 3.24
+     - 30.86 (one node)
+   * - DN_S1 to DN_S4
+     - 1.50, 1.45, 1.44, 1.44
+     - 20.61 (one node)
+   * - VB
+     - 50.94
+     - 55.93
+   * - DUMP
+     - 128.02
+     - 126.31
+   * - VCTRL
+     - 44.25
+     - 47.10
+   * - UP_SW_B, UP_SW
+     - 16.64, 15.77
+     - 16.30, 14.19
+   * - DN_SW, DN_DUMP
+     - 14.01, 13.12
+     - 13.23, 14.34 (DN_DUMP_B)
+
+VCTRL couples 0.28 fF into each UP_S and 0.11 fF into each DN_S (5.94 and 2.05 fF before),
+but 1.06 fF into DN_SW and 0.99 fF into UP_SW_B (0.31 and 0.49 fF before). VB couples 0.06 to
+0.09 fF into each switch gate net, where its tap pins' stubs cross their tracks (0.006 to 0.18 fF
+before).
+
+The ``pfdcp`` bench (``signoff sim signoff/chequad.toml pfdcp --samples 0``, with
+``--schematic`` for the schematic, tree of 9c073e6, one corner a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - extracted tt, ss, ff
+     - schematic tt, ss, ff
+   * - ``gain_inside_fc_per_ps``
+     - 0.112, 0.070, 0.181
+     - 0.091, 0.058, 0.123
+   * - ``static_offset_ps``
+     - 29.5, 34.9, 18.3
+     - 15.8, 19.0, 11.1
+   * - ``delay_ps``
+     - 216.1, 305.6, 161.9
+     - 160.6, 226.9, 121.4
+
+Against the drawing before the slices (extracted tt: 0.172 fC/ps, 42.0 ps, 214 ps) the gain near
+lock and the offset came down, but the gain stays 23% (tt), 20% (ss) and 47% (ff) over the
+schematic's. Copies of the tt deck on the extraction with the C elements of chosen nets removed
+place the rest in the switch drive: without any wire on UP_NAND, UP_SW_B, UP_SW, DN_SW_B, DN_SW
+and DN_DUMP the extraction gave 0.093 fC/ps and 10.4 ps, without it on the UP nets alone 0.102
+fC/ps, without it on the source nodes 0.150 fC/ps (these copies were of intermediate drawings
+whose tt figures were 0.134 and 0.166 fC/ps). The pulse in lock, ``delay_ps``, is the detector
+cells' and does not move with the pump's drawing.
+
 Results
 -------
 

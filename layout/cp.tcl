@@ -200,7 +200,7 @@ proc cp_slices {channel kind first base} {
         set src_gate PCODE
         set switch_gate UP_SW_B
         set dump_gate UP_SW
-        set src_offset 1.3          ;# from the VB tap, 0.27 um of diffusion spacing
+        set src_offset 1.3          ;# 0.3 um of diffusion clear of the VB tap
         set dump_offset 4.1         ;# n-well spacing from the sources' well
         set pitch 12.6
     } else {
