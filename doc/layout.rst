@@ -255,10 +255,10 @@ cells' and does not move with the pump's drawing.
 The plot shows one cycle near lock on the extraction at tt: a copy of the ``pfdcp`` deck on the
 tree of 9c073e6 with FB held 23 ps after REF at the sources (29.8 ps at the pins, the lock point)
 for six cycles, drawn by ``layout/pump_ends_plot.py`` from the deck's ``wrdata`` of the last one.
-The switch gates follow the cells' pulses by about 200 ps, and UP_SW_B rises from its low level
-to 1.5 V in 400 ps after the pulse (155 ps on the schematic, the same copy of the deck), while
-UP_S1 climbs from 1.0 to 1.45 V and DN_S1 falls from 0.79 to 0.33 V with both switches of their
-slice open.
+The switch gates cross half the supply 220 to 250 ps after the cells' outputs, and UP_SW_B
+rises from its low level to 1.5 V in 400 ps after the pulse (155 ps on the schematic, the same
+copy of the deck). UP_S1 climbs from 1.0 to 1.45 V and DN_S1 falls from 0.79 to 0.33 V as their
+switches turn off.
 
 Results
 -------
