@@ -65,11 +65,16 @@ Chold hold 0 5f                   ; logic synchroniser input and its wire
 .control
 set num_threads=1
 
-* Two transients, each with its own clocks. Cycle k has REF rising at start + k T and FB at the
-* same time; FB270 follows FB by three quarters of a period. CLR is high for the first half cycle.
+* Transients, each with its own clocks. Cycle k has REF rising at start + k T and FB a phase
+* later; FB270 follows FB by three quarters of a period. CLR is high for the first half cycle.
+*   0  625 MHz, disarmed, five ordinary cycles: the mean charge of the third and fourth
 *   1  625 MHz, disarmed, REF rising for the fourth time and staying high: charge over the 20
-*      cycles after that one
+*      cycles from that one
 *   2  625 MHz, disarmed, REF stopped low after three cycles: charge over the next 100 ns
+* Cases 1 and 2 run at the block's own lock phase, where an ordinary cycle pumps no charge. At
+* zero phase the drawn block pumps its offset each cycle (about -5.5 fC at ss), which the
+* stuck-high window would count in the cycle of REF's last rise. Runs of case 0 find the phase
+* at which a cycle's charge is under 0.03 fC; without it after 12 runs, no figure is printed.
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -77,18 +82,32 @@ setplot const
 let period = 1.6e-9
 let edge = 60e-12
 let start = 1e-9
+let phase = 0
+let searches = 0
+let locked = 0
+let found_low = 0
+let found_high = 0
+let low_phase = 0
+let low_charge = 0
+let high_phase = 0
+let high_charge = 0
+let run = 0
 
-foreach case 1 2
-  if $case = 1
+while run lt 3
+  if run = 0
+    let cycles = 5
+    let ref_cycles = 5
+  end
+  if run = 1
     let cycles = 24
     let ref_cycles = 4
   end
-  if $case = 2
+  if run = 2
     let cycles = 67
     let ref_cycles = 3
   end
   let width = period/2 - edge
-  let finish = start + cycles * period
+  let finish = start + cycles * period + phase
 
   * EDGES
   let ref_pwl = vector(8 * ref_cycles + 2) * 0
@@ -97,7 +116,7 @@ foreach case 1 2
   let cycle = 0
   while cycle lt cycles
     let rise_ref = start + cycle * period
-    let rise_fb = rise_ref
+    let rise_fb = rise_ref + phase
     let rise_fb270 = rise_fb + 0.75 * period
     let base = 8 * cycle + 2
     if cycle lt ref_cycles
@@ -107,7 +126,7 @@ foreach case 1 2
       let ref_pwl[base + 4] = rise_ref + edge + width
       let ref_pwl[base + 5] = $supply
       let ref_pwl[base + 6] = rise_ref + 2 * edge + width
-      if $case = 1
+      if run = 1
         if cycle = ref_cycles - 1
           let ref_pwl[base + 4] = finish
           let ref_pwl[base + 6] = finish + edge
@@ -143,25 +162,90 @@ foreach case 1 2
 
   tran 10p $&finish
 
-  if $case = 1
-    let from = start + ref_cycles * period - 650e-12
+  if run = 0
+    let from = start + 2 * period + phase - 650e-12
+    let to = from + 2 * period
+  end
+  if run = 1
+    let from = start + (ref_cycles - 2) * period
     let to = from + 20 * period
-    meas tran charge integ i(vctrl) from=$&from to=$&to
-    let charge_fc = charge * 1e15
-    set stuck_high_fc = "$&charge_fc"
   end
-  if $case = 2
-    let from = start + ref_cycles * period - 650e-12
+  if run = 2
+    let from = start + ref_cycles * period + phase - 650e-12
     let to = from + 100e-9
-    meas tran charge integ i(vctrl) from=$&from to=$&to
-    let charge_fc = charge * 1e15
-    set stuck_low_fc = "$&charge_fc"
   end
+  meas tran charge integ i(vctrl) from=$&from to=$&to
+
+  * Case 1 takes the charge from its mean over the cycle before REF's last rise to its mean 20
+  * cycles later, because an edge's charge into the pump's switches returns at a later edge:
+  * a window that opens on FB's falling edge moved by 0.3 to 0.5 fC per 20 ps at ff and ss.
+  if run = 1
+    let before_end = from + period
+    let after_end = to + period
+    let later = before_end - time
+    let weight_before = later * i(vctrl)
+    meas tran tail_before integ weight_before from=$&from to=$&before_end
+    let later = after_end - time
+    let weight_after = later * i(vctrl)
+    meas tran tail_after integ weight_after from=$&to to=$&after_end
+    let charge = charge + (tail_after - tail_before) / period
+  end
+  set charge = "$&charge"
   destroy all
+
+  * LOCK PHASE
+  * 25 ps steps from zero until the charge changes sign, then false position inside that
+  * bracket, so that the search stays on the upward crossing: at ff a cycle pumps nothing where
+  * FB leads by 60 ps or more, which a secant step can reach.
+  if run = 0
+    let cycle_charge = $charge / 2
+    let searches = searches + 1
+    if cycle_charge lt 0
+      let low_phase = phase
+      let low_charge = cycle_charge
+      let found_low = 1
+    else
+      let high_phase = phase
+      let high_charge = cycle_charge
+      let found_high = 1
+    end
+    if abs(cycle_charge) lt 0.03e-15
+      let locked = 1
+      let run = 1
+    else
+      if found_low & found_high
+        let phase = low_phase - low_charge * (high_phase - low_phase) / (high_charge - low_charge)
+      else
+        if found_low
+          let phase = phase + 25e-12
+        else
+          let phase = phase - 25e-12
+        end
+      end
+    end
+    if (run = 0) & (searches ge 12)
+      let run = 3
+    end
+  else
+    let charge_fc = $charge * 1e15
+    if run = 1
+      set stuck_high_fc = "$&charge_fc"
+    end
+    if run = 2
+      set stuck_low_fc = "$&charge_fc"
+    end
+    let run = run + 1
+  end
 end
 
-echo "stuck_high_fc = $stuck_high_fc"
-echo "stuck_low_fc = $stuck_low_fc"
+let lock_phase_ps = phase * 1e12
+let lock_charge_fc = cycle_charge * 1e15
+echo "lock_phase_ps = $&lock_phase_ps"
+echo "lock_charge_fc = $&lock_charge_fc"
+if locked
+  echo "stuck_high_fc = $stuck_high_fc"
+  echo "stuck_low_fc = $stuck_low_fc"
+end
 .endc
 
 .end
