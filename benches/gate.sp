@@ -130,6 +130,10 @@ let nominal_low = 1
 
 * BAND
 * A binary search for the highest band at or under 625 MHz, then the nearer of it and the next.
+* At least one of the last two is a band that the search has run, whose frequency is kept. A probe
+* runs 14 ns: its fourth rise came by 9.6 ns at ss (band 32, 358 MHz), and a band under about
+* 270 MHz would fail its measure.
+let measured = vector(64) * 0
 let probe = 0
 while probe lt 8
   if probe lt 6
@@ -140,23 +144,28 @@ while probe lt 8
   if trial gt 63
     let trial = 63
   end
-  let level = supply * (floor(trial / 32) - 2 * floor(trial / 64))
-  alter vband5 dc = $&level
-  let level = supply * (floor(trial / 16) - 2 * floor(trial / 32))
-  alter vband4 dc = $&level
-  let level = supply * (floor(trial / 8) - 2 * floor(trial / 16))
-  alter vband3 dc = $&level
-  let level = supply * (floor(trial / 4) - 2 * floor(trial / 8))
-  alter vband2 dc = $&level
-  let level = supply * (floor(trial / 2) - 2 * floor(trial / 4))
-  alter vband1 dc = $&level
-  let level = supply * (trial - 2 * floor(trial / 2))
-  alter vband0 dc = $&level
-  tran 5p 20n 0 20p
-  meas tran edge_a when v(p0)=$&half rise=2
-  meas tran edge_b when v(p0)=$&half rise=4
-  let trial_f = 2 / (edge_b - edge_a)
-  destroy all
+  if measured[trial] gt 0
+    let trial_f = measured[trial]
+  else
+    let level = supply * (floor(trial / 32) - 2 * floor(trial / 64))
+    alter vband5 dc = $&level
+    let level = supply * (floor(trial / 16) - 2 * floor(trial / 32))
+    alter vband4 dc = $&level
+    let level = supply * (floor(trial / 8) - 2 * floor(trial / 16))
+    alter vband3 dc = $&level
+    let level = supply * (floor(trial / 4) - 2 * floor(trial / 8))
+    alter vband2 dc = $&level
+    let level = supply * (floor(trial / 2) - 2 * floor(trial / 4))
+    alter vband1 dc = $&level
+    let level = supply * (trial - 2 * floor(trial / 2))
+    alter vband0 dc = $&level
+    tran 5p 14n 0 20p
+    meas tran edge_a when v(p0)=$&half rise=2
+    meas tran edge_b when v(p0)=$&half rise=4
+    let trial_f = 2 / (edge_b - edge_a)
+    destroy all
+    let measured[trial] = trial_f
+  end
   if probe lt 6
     if trial_f le 625e6
       let band = trial
@@ -176,19 +185,21 @@ if above_f - 625e6 lt 625e6 - below_f
   let period = 1 / above_f
 else
   let period = 1 / below_f
-  let level = supply * (floor(band / 32) - 2 * floor(band / 64))
-  alter vband5 dc = $&level
-  let level = supply * (floor(band / 16) - 2 * floor(band / 32))
-  alter vband4 dc = $&level
-  let level = supply * (floor(band / 8) - 2 * floor(band / 16))
-  alter vband3 dc = $&level
-  let level = supply * (floor(band / 4) - 2 * floor(band / 8))
-  alter vband2 dc = $&level
-  let level = supply * (floor(band / 2) - 2 * floor(band / 4))
-  alter vband1 dc = $&level
-  let level = supply * (band - 2 * floor(band / 2))
-  alter vband0 dc = $&level
 end
+
+* The band inputs are set again, because the last probe run may have been another band.
+let level = supply * (floor(band / 32) - 2 * floor(band / 64))
+alter vband5 dc = $&level
+let level = supply * (floor(band / 16) - 2 * floor(band / 32))
+alter vband4 dc = $&level
+let level = supply * (floor(band / 8) - 2 * floor(band / 16))
+alter vband3 dc = $&level
+let level = supply * (floor(band / 4) - 2 * floor(band / 8))
+alter vband2 dc = $&level
+let level = supply * (floor(band / 2) - 2 * floor(band / 4))
+alter vband1 dc = $&level
+let level = supply * (band - 2 * floor(band / 2))
+alter vband0 dc = $&level
 let frequency_mhz = 1e-6 / period
 let step = period / 50
 

@@ -139,3 +139,61 @@ the faults took 16 minutes after the last of them. This is within the 120-minute
 the 90 minutes aimed at; no attempt at the time has been made since, and ``ci_time`` stays listed.
 The CI run of 8da4782, with the same benches on ``pfd_cp``'s schematic, took 5,791 s, so the
 extraction did not lengthen the run.
+
+Faults on short rows, the gate bench's band probes
+--------------------------------------------------
+
+The whole ``.ci/run`` was not rerun for these changes. Every figure below is from ``signoff sim -j
+2 signoff/chequad.toml BENCH --samples 0`` on the tree of 148b117 (before) or on this change
+(after), with ``pfd_cp`` extracted where a bench holds it. CPU times are the user and system time
+of ``signoff sim`` (``/usr/bin/time -v``) with other simulations on the machine, so they are
+rough, and the savings in CI are estimates from the per-run costs of the CI run of e39cad3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Change
+     - Figures before and after
+     - Cost
+   * - ``filter_resistor_quarter`` judged on ``bias_icp_r_typical`` in place of
+       ``loop_bandwidth``
+     - Icp times R at tt: 154.86 mV on the clean tree (within 140 to 158), 39.22 mV on a patched
+       copy; the filter's R reads 15.01 and 3.80 kOhm (bias bench, tt).
+     - One bias run at tt (the bench's four runs at tt and its crossings took 210 CPU-s) in place
+       of three model runs (59 CPU-minutes for five in CI), about 35 CPU-minutes less in the fault
+       phase, which follows the last loop run.
+   * - ``lag_comp_node`` judged on ``stuck_high_no_charge`` in place of ``pd_monotonic``
+     - Stuck-high charge on a patched copy after ``make layout``: 18.8 (tt), 30.4 (ss), 68.6 (ff),
+       13.1 (sf) and 35.8 fC (fs), against +-1 fC; -0.36 to -0.67 fC on the clean tree.
+     - Five stuck runs, 6.6 CPU-minutes two at a time, in place of five pfdcp runs (about 4.4
+       CPU-minutes each in CI): about 15 CPU-minutes less in the fault phase.
+   * - Gate bench: a probe of the band search runs 14 ns instead of 20, and a band already run
+       is not run again
+     - Identical at tt (band 42, 626.99 MHz, 0 runts, 0.0186 mV gated, nominal high time
+       830 ps), at ss (band 55, 631.93 MHz, 0, 0.0086 mV, 826.25 ps) and at ff (band 22,
+       627.44 MHz, 0, 0.0167 mV, 812.5 ps).
+     - The search's simulated time falls from 160 to 84 ns of about 1,320 ns a run (both of the
+       last two probes repeated a band at tt, ss and ff): about 6%, some 3 CPU-minutes of the
+       bench's 57 in CI. CPU time 177 against 160 s at tt, 159 against 134 s at ss, 226
+       against 205 s at ff.
+
+A first version of the gate change kept the band inputs of the last probe run, which was not the
+chosen band when the nearer of the last two was a repeated probe: at tt the gated level moved from
+0.0186 to 0.0141 mV and the nominal high time from 830 to 813.75 ps. The band inputs are now set
+after the search in every case, which gave the figures above.
+
+The stuck deck now finds the block's own lock phase before its two cases (design review, fourth
+round, D3): one run of five cycles at tt and sf, where zero phase is within 0.03 fC a cycle, and
+four to six at ss, ff and fs. Its five corners took 390 CPU-s two at a time, against 66 and 68
+CPU-s at tt and ss alone before; this adds under 2 CPU-minutes to CI.
+
+Not changed, for want of a change that keeps the figures:
+
+- Quad bench. One duty-skew run at tt took 170 CPU-s alone. Its main transient (72 ns at a 16 ps
+  step and ``reltol=1e-4``) had 9,787 accepted and 4,013 rejected time points; the comparator's
+  offset run had 1,005. The 11.2 ns of ring start-up before phase A is the only span that settling
+  from a stored state could remove, and the tolerance is what the sub-degree spacing needs; neither
+  was tried.
+- The pfdcp, hold and pfdperiod benches and the loop bench's 420 settling cycles were not
+  attempted; the last needs tt, ss and ff loop runs of 35 to 45 minutes each.
