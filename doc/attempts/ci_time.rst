@@ -193,7 +193,38 @@ Not changed, for want of a change that keeps the figures:
 - Quad bench. One duty-skew run at tt took 170 CPU-s alone. Its main transient (72 ns at a 16 ps
   step and ``reltol=1e-4``) had 9,787 accepted and 4,013 rejected time points; the comparator's
   offset run had 1,005. The 11.2 ns of ring start-up before phase A is the only span that settling
-  from a stored state could remove, and the tolerance is what the sub-degree spacing needs; neither
-  was tried.
+  from a stored state could remove; it was not tried. A looser tolerance moved the trim (the
+  duty-skew run at tt, the deck run by hand in its signoff folder, schematic blocks):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - ``reltol``
+       - CPU time
+       - Spacing after trim
+       - Codes Q, IB, QB
+       - Duty skew
+       - qed offset
+     * - 1e-4 (the deck)
+       - 162 s
+       - 0.050 deg
+       - 6, 31, 30
+       - 2.472%
+       - 6.36 mV
+     * - 2e-4
+       - 130 s
+       - 0.472 deg
+       - 7, 30, 31
+       - 2.372%
+       - 10.39 mV
+     * - 3e-4
+       - 89 s
+       - 0.159 deg
+       - 5, 30, 30
+       - 2.638%
+       - 4.28 mV
+
+  The trim's codes and the spacing after trim move well beyond the quad bench's numerical
+  spread, so the deck keeps ``reltol=1e-4``.
 - The pfdcp, hold and pfdperiod benches and the loop bench's 420 settling cycles were not
   attempted; the last needs tt, ss and ff loop runs of 35 to 45 minutes each.
