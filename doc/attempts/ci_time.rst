@@ -224,7 +224,7 @@ Not changed, for want of a change that keeps the figures:
        - 2.638%
        - 4.28 mV
 
-  The trim's codes and the spacing after trim move well beyond the quad bench's numerical
-  spread, so the deck keeps ``reltol=1e-4``.
+  The codes moved by one LSB and the spacing after trim by up to 0.42 degrees, so the deck
+  keeps ``reltol=1e-4``.
 - The pfdcp, hold and pfdperiod benches and the loop bench's 420 settling cycles were not
   attempted; the last needs tt, ss and ff loop runs of 35 to 45 minutes each.
