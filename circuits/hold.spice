@@ -1,14 +1,14 @@
 * MISSING-REFERENCE HOLD LATCH
-.subckt hold FB DN ARM CLR HOLD MISS HOLD_N VDD VSS
+.subckt hold FB WATCH ARM CLR HOLD MISS HOLD_N VDD VSS
 
 * CLEAR WHILE DISARMED OR CLEARED
 xclr_inv CLR CLR_B VDD VSS pfd_inv
 xrst ARM CLR_B RESET VDD VSS pfd_nand2
 
-* SAMPLE OF DN
-* DN goes straight to the flip-flop, so a DN pulse that ends just before the sample is not
-* stretched by gates in front of it. MISS feeds the pump's enable directly.
-xff DN FB RESET MISS VDD VSS pfd_dffr qn=0.84 qp=3.36 ck=1.26 ws=0.84 ; clock, slave and output sized for speed
+* SAMPLE OF THE REFERENCE WATCH
+* WATCH is the watch's first count stage, delayed, so at an FB edge it is high only if no REF
+* rose since the last FB edge. MISS feeds the pump's enable directly.
+xff WATCH FB RESET MISS VDD VSS pfd_dffr qn=0.84 qp=3.36 ck=1.26 ws=0.84 ; clock, slave and output sized for speed
 
 * STICKY LATCH, set by MISS, cleared with the flip-flop
 xset MISS HOLD_I HOLD_N VDD VSS pfd_nor2

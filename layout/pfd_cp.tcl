@@ -310,6 +310,8 @@ inv_tile inv_1 0.42 0.84
 inv_tile inv_2 0.84 1.68
 inv_tile inv_3 1.26 2.52
 inv_tile inv_4 1.68 3.36
+inv_tile inv_rise 0.42 1.68
+inv_tile inv_fall 1.26 0.42
 proc nand2_tile {name wn wp} {
     tile $name [list [list 0.15 [list $wp A OUT VDD] [list $wn A OUT _mid]] \
         [list 0.15 [list $wp B OUT VDD] [list $wn B _mid VSS]]]
@@ -362,6 +364,7 @@ proc dffr {name ck_inv slave_tgate nor} {
 }
 dffr pfd_dffr inv_1 tgate_1 nor2_1
 dffr pfd_dffr_dir inv_2 tgate_1 nor2_1
+dffr pfd_dffr_watch inv_1 tgate_1 nor2_2
 dffr pfd_dffr_hold inv_3 tgate_2 nor2_2
 
 # DETECTOR CELL AND ITS PUMP GATES, one side of the pump
@@ -425,20 +428,20 @@ proc inner_left_slot {index} { return [expr {$::side_width - 0.6 - 0.8 * $index}
 proc inner_right_slot {index} { return [expr {$::dn_x + 0.6 + 0.8 * $index}] }
 
 # spines: net, x, rows joined
-# The hold latch's and the enable's nets stand on the right, where those gates are. The
-# pump's inputs are matched: UP_B and DN_B, FORCE_UP_B and FORCE_DN_B rise on mirrored
-# spines beside the pump to gates at the middle of the first logic row. DN's spine to the hold
-# flip-flop stands one slot apart from DN_B, its inverse, whose coupling slowed DN's edges
-# against UP's (about 20 ps at tt beside it); the UP side keeps the same slots empty.
+# The hold latch's nets stand on the right, where those gates are; C1, MISS and RESET rise
+# between the cells that use them, clear of the pump's pins. The pump's inputs are matched:
+# UP_B and DN_B, FORCE_UP_B and FORCE_DN_B rise on mirrored spines beside the pump to gates at
+# the middle of the first logic row, and UP and DN stay inside their side rows.
 set spines [list \
     [list REF [left_slot 0] {side_up logic2}] \
     [list FB [left_slot 1] {side_up logic1 logic2}] \
-    [list C1 [left_slot 2] {logic1 logic2}] \
+    [list C1 56.0 {logic1 logic2}] \
     [list FB270 [left_slot 3] {logic1 logic2}] \
     [list LAGS [left_slot 4] {logic1 logic2}] \
     [list LEADS [left_slot 5] {logic1 logic2}] \
     [list CLR [left_slot 6] {logic1}] \
-    [list MISS [right_slot 2] {logic1 logic2}] \
+    [list MISS 80.0 {logic1 logic2}] \
+    [list RESET 70.0 {logic1 logic2}] \
     [list HOLD_N [right_slot 3] {logic1 logic2}] \
     [list ARM [right_slot 4] {logic1 logic2}] \
     [list HOLD [right_slot 5] {logic1}] \
@@ -449,7 +452,6 @@ set spines [list \
     [list FB [right_slot 1] {side_dn logic1}] \
     [list DN_B [inner_right_slot 2] {side_dn logic1}] \
     [list FORCE_DN_B [inner_right_slot 3] {side_dn logic1}] \
-    [list DN [inner_right_slot 0] {side_dn logic1}] \
     [list VSS $vss_spine {logic2}] \
     [list VDD $vdd_spine_right {logic2}]]
 set row_x [dict create side_up 0.0 side_dn $dn_x logic1 0.0 logic2 0.0]
@@ -482,8 +484,8 @@ lassign [composite side_dn {} \
     $keep $extend] width dn_top dn_tracks
 
 # LOGIC ROWS
-# Pulse watch with its clear chain, the force gates and the hold latch; the seen gate sits at
-# the middle of the block.
+# Pulse watch with its clear chain, the force gates, the hold latch and the enable; the seen
+# gate sits at the middle of the block.
 set logic1_left {
     {chain_4 0 {IN FB270 OUT F4}}
     {chain_5 0 {IN F4 OUT F9}}
@@ -498,7 +500,6 @@ set logic1_right {
     {nand3 0 {A NONE B LAGS C FB OUT FORCE_DN_B}}
     {inv_1 0 {IN CLR OUT CLR_B}}
     {nand2_1 0 {A ARM B CLR_B OUT RESET}}
-    {pfd_dffr_hold 0 {D DN CK FB270 R RESET Q MISS}}
     {nor2_1 0 {A MISS B HOLD_I OUT HOLD_N}}
     {nor2_1 0 {A HOLD_N B RESET OUT HOLD_I}}
     {inv_1 0 {IN HOLD_I OUT HOLD_B}}
@@ -512,26 +513,31 @@ lassign [reach logic1] keep extend
 lassign [composite logic1 {} [concat $logic1_left [list [list gap $middle_gap]] $logic1_right] \
     $keep $extend] logic1_width logic1_top logic1_tracks
 
-# The direction flip-flop, the reference watch and its count, and the enable. The flip-flop
-# stands at the left end, near the spines, so FB's track here stays short and REF and FB
-# carry about the same wire.
+# The direction flip-flop, the reference watch and its count, the hold flip-flop and the
+# enable. The direction flip-flop stands at the left end, near the spines, so FB's track here
+# stays short and REF and FB carry about the same wire. The hold flip-flop follows the first
+# count stage, and the enable gate stands over the pump's EN pin.
 lassign [reach logic2] keep extend
 lappend keep EN
 if {$has_pump} { dict lappend extend EN [expr {$pump_x + [lindex [dict get $pump_pins EN] 0]}] }
 lassign [composite logic2 {} {
     {pfd_dffr_dir 0 {D FB CK REF R VSS Q LAGS}}
     {inv_1 0 {IN LAGS OUT LEADS}}
-    {inv_1 0 {IN REF OUT REF_B}}
+    {inv_2 0 {IN REF OUT REF_B}}
     {chain_9 0 {IN REF_B OUT REF_LATE}}
     {nor2_2 0 {A REF_B B REF_LATE OUT REF_ROSE}}
-    {pfd_dffr 0 {D VDD CK FB270 R REF_ROSE Q C1}}
-    {pfd_dffr 0 {D C1 CK FB270 R REF_ROSE Q C2}}
+    {pfd_dffr_watch 0 {D VDD CK FB270 R REF_ROSE Q C1}}
+    {inv_rise 0 {IN C1 OUT C1_B}}
+    {inv_fall 0 {IN C1_B OUT C1_D}}
+    {pfd_dffr_hold 0 {D C1_D CK FB270 R RESET Q MISS}}
+    {nor2_3 0 {A MISS B OFF OUT EN}}
+    {pfd_dffr 0 {D C1_D CK FB270 R REF_ROSE Q C2}}
     {inv_1 0 {IN ARM OUT ARM_B}}
     {nand2_1 0 {A C2 B ARM_B OUT STOP_B}}
     {inv_1 0 {IN FREEZE OUT FREEZE_B}}
     {nand3 0 {A FREEZE_B B STOP_B C HOLD_N OUT OFF}}
-    {nor2_3 0 {A MISS B OFF OUT EN}}
 } $keep $extend] logic2_width logic2_top logic2_tracks
+if {$logic2_width > $total_width} { error "logic2: [expr {$logic2_width - $total_width}] um too wide" }
 
 # TOP CELL
 load pfd_cp
