@@ -21,7 +21,7 @@ xdn_or DN_B FORCE_DN_B DN_P VDD VSS pfd_nand2 wn=2.52 wp=2.52
 * REFERENCE WATCH
 * Each REF rising edge clears a two-stage count of FB270 edges. C1 low at an FB270 edge means
 * that REF rose in the cycle just ended; C2 high means that two FB270 edges passed without one.
-xref_inv REF REF_B VDD VSS pfd_inv wn=0.84 wp=1.68 ; the clear starts here; REF then carries FB's load
+xref_inv REF REF_B VDD VSS pfd_inv wn=0.84 wp=1.68 ; REF then carries FB's load
 xref_d1 REF_B R1 VDD VSS pfd_inv
 xref_d2 R1 R2 VDD VSS pfd_inv
 xref_d3 R2 R3 VDD VSS pfd_inv
@@ -31,13 +31,17 @@ xref_d6 R5 R6 VDD VSS pfd_inv
 xref_d7 R6 R7 VDD VSS pfd_inv
 xref_d8 R7 R8 VDD VSS pfd_inv
 xref_d9 R8 REF_LATE VDD VSS pfd_inv
-xref_rose REF_B REF_LATE REF_ROSE VDD VSS pfd_nor2 wn=0.84 wp=3.36 ; nine gates wide, clears both stages
+xref_pulse REF_B REF_LATE REF_PULSE VDD VSS pfd_nor2 wn=0.84 wp=3.36 ; nine gates wide
+
+* The NOR alone rose too slowly on the drawn stages' load, so the clear is buffered.
+xref_pulse_inv REF_PULSE REF_PULSE_B VDD VSS pfd_inv wn=0.84 wp=1.68
+xref_rose REF_PULSE_B REF_ROSE VDD VSS pfd_inv wn=1.68 wp=3.36 ; clears both stages
 xcount1 VDD FB270 REF_ROSE C1 VDD VSS pfd_dffr qn=0.84 qp=3.36 ; fast clear for the hold sample
 
-* C1 raced the flip-flops that sample it on the same FB270 edge at ff. The delay is skewed:
-* C1's fall passes fast, its rise after the edge slowly.
+* C1 raced the flip-flops that sample it on the same FB270 edge at ff, so they take it
+* delayed. The delay is skewed: C1's fall passes fast, its rise after the edge slowly.
 xwatch_b C1 C1_B VDD VSS pfd_inv wn=0.42 wp=1.68
-xwatch_d C1_B C1_D VDD VSS pfd_inv wn=1.26 wp=0.42
+xwatch_d C1_B C1_D VDD VSS pfd_inv wn=1.26 wp=0.84
 xcount2 C1_D FB270 REF_ROSE C2 VDD VSS pfd_dffr
 
 * PULSE WATCH
@@ -46,7 +50,7 @@ xcount2 C1_D FB270 REF_ROSE C2 VDD VSS pfd_dffr
 * or not. A stuck reference never rises, so it pumps nothing.
 xseen_set UP_B DN_B SEEN_B SEEN VDD VSS pfd_nand3
 xseen_clr SEEN SEEN_CLR_B SEEN_B VDD VSS pfd_nand2
-xnone_d SEEN C1 NONE_D VDD VSS pfd_nor2
+xnone_d SEEN C1_D NONE_D VDD VSS pfd_nor2
 xnone NONE_D FB270 CLR NONE VDD VSS pfd_dffr        ; CLR clears it with the hold latch
 
 * The seen latch clears just after the flip-flops have sampled it.

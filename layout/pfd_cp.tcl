@@ -311,7 +311,7 @@ inv_tile inv_2 0.84 1.68
 inv_tile inv_3 1.26 2.52
 inv_tile inv_4 1.68 3.36
 inv_tile inv_rise 0.42 1.68
-inv_tile inv_fall 1.26 0.42
+inv_tile inv_fall 1.26 0.84
 proc nand2_tile {name wn wp} {
     tile $name [list [list 0.15 [list $wp A OUT VDD] [list $wn A OUT _mid]] \
         [list 0.15 [list $wp B OUT VDD] [list $wn B _mid VSS]]]
@@ -428,14 +428,14 @@ proc inner_left_slot {index} { return [expr {$::side_width - 0.6 - 0.8 * $index}
 proc inner_right_slot {index} { return [expr {$::dn_x + 0.6 + 0.8 * $index}] }
 
 # spines: net, x, rows joined
-# The hold latch's nets stand on the right, where those gates are; C1, MISS and RESET rise
+# The hold latch's nets stand on the right, where those gates are; C1_D, MISS and RESET rise
 # between the cells that use them, clear of the pump's pins. The pump's inputs are matched:
 # UP_B and DN_B, FORCE_UP_B and FORCE_DN_B rise on mirrored spines beside the pump to gates at
 # the middle of the first logic row, and UP and DN stay inside their side rows.
 set spines [list \
     [list REF [left_slot 0] {side_up logic2}] \
     [list FB [left_slot 1] {side_up logic1 logic2}] \
-    [list C1 56.0 {logic1 logic2}] \
+    [list C1_D 56.0 {logic1 logic2}] \
     [list FB270 [left_slot 3] {logic1 logic2}] \
     [list LAGS [left_slot 4] {logic1 logic2}] \
     [list LEADS [left_slot 5] {logic1 logic2}] \
@@ -484,14 +484,14 @@ lassign [composite side_dn {} \
     $keep $extend] width dn_top dn_tracks
 
 # LOGIC ROWS
-# Pulse watch with its clear chain, the force gates, the hold latch and the enable; the seen
-# gate sits at the middle of the block.
+# Pulse watch with its clear chain, the force gates and the hold latch's sticky latch; the
+# seen gate sits at the middle of the block.
 set logic1_left {
     {chain_4 0 {IN FB270 OUT F4}}
     {chain_5 0 {IN F4 OUT F9}}
     {nand2_1 0 {A F4 B F9 OUT SEEN_CLR_B}}
     {pfd_dffr 0 {D NONE_D CK FB270 R CLR Q NONE}}
-    {nor2_1 0 {A SEEN B C1 OUT NONE_D}}
+    {nor2_1 0 {A SEEN B C1_D OUT NONE_D}}
     {nand3 0 {A NONE B LEADS C FB OUT FORCE_UP_B}}
 }
 set logic1_right {
@@ -525,7 +525,9 @@ lassign [composite logic2 {} {
     {inv_1 0 {IN LAGS OUT LEADS}}
     {inv_2 0 {IN REF OUT REF_B}}
     {chain_9 0 {IN REF_B OUT REF_LATE}}
-    {nor2_2 0 {A REF_B B REF_LATE OUT REF_ROSE}}
+    {nor2_2 0 {A REF_B B REF_LATE OUT REF_PULSE}}
+    {inv_2 0 {IN REF_PULSE OUT REF_PULSE_B}}
+    {inv_4 0 {IN REF_PULSE_B OUT REF_ROSE}}
     {pfd_dffr_watch 0 {D VDD CK FB270 R REF_ROSE Q C1}}
     {inv_rise 0 {IN C1 OUT C1_B}}
     {inv_fall 0 {IN C1_B OUT C1_D}}
