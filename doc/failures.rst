@@ -545,6 +545,21 @@ Figures here are from the extracted layout of ``pfd_cp``, without the pump unles
   loop bandwidth at tt to 34.4 MHz (bands 40 to 47 at ICP 3) before the drawn block replaced the
   schematic in the benches. Every bench that holds ``pfd_cp`` now simulates its extraction, and
   the ICP table is fitted to the extracted model runs.
+- The hold flip-flop, sampling the watch's first count stage C1 on the same FB270 edge that
+  sets C1, took C1's new value at ff on the extraction, and HOLD stayed high through the
+  ``pfdcp`` sweep (``signoff run signoff/pfd_cp.toml``, branch ``hold``). C1 now reaches the
+  flip-flop, C2 and the pulse watch through a skewed pair of inverters that passes its fall fast
+  and its rise slowly. With 0.42 um PMOS in the second inverter the delayed copy rose 1.46 ns
+  after FB270 at ss, -40 C, longer than the 800 MHz period; that PMOS is now 0.84 um.
+- Open: the watch's clear misses a 30% duty reference at 800 MHz on the extraction at ss. REF
+  reaches the block as a runt (1.26 V peak at -40 C), REF_B is low for 190 ps and the clear
+  never rises, so C1 is not cleared. The hold bench counts 21 false holds at -40 C and 20 at
+  125 C; at -40 C all 21 are from the 30% case (copies of the deck, one case a run). A NAND on REF and two latches did not mend it (attempt record "The hold
+  rows on the drawn detector", attempts 7 to 9).
+- With DN's spine to the hold flip-flop removed (UP and DN 3.28 fF each) and the reference
+  inverter doubled, the ``pfdcp`` bench's static offset on the extraction is 53.7 ps (tt),
+  71.3 ps (ss) and 41.4 ps (ff), against 42.0 and 63.0 ps in the CI run of e39cad3; the
+  closed loop was not rerun.
 
 Benches
 -------

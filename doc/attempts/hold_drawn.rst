@@ -66,11 +66,97 @@ Result. The detector no longer works: at ss the ``pfdcp`` sweep's charge stays w
 from 0 to 75 ps of phase and has no rising zero crossing; at tt the dead zone reaches the end of
 the sweep. The ``hold`` runs were stopped after 12 minutes without a figure. Reverted.
 
+Attempt 4: the hold flip-flop samples the reference watch
+---------------------------------------------------------
+
+Attempts 4 to 9 were run on branch ``hold`` with ``signoff sim -j 2 signoff/chequad.toml hold
+--corner ss --samples 0`` on the extraction, and ``signoff run signoff/pfd_cp.toml``, unless
+said; the copies of decks were taken from those runs' folders.
+
+Change. Design review D4: the hold flip-flop samples the watch's first count stage C1 (set by
+FB270, cleared by REF's rise) in place of DN, and DN's spine to the flip-flop is removed, so UP
+and DN carry 3.28 fF each. The flip-flop stayed in the first logic row, with the enable gate
+moved beside it.
+
+Result. On the schematic (``signoff sim ... hold --corner ss --schematic``) 0 false holds and
+a stop of 1.90 (-40 C) and 1.91 ns (125 C). On the extraction the ``pfdcp`` bench of ``signoff
+run signoff/pfd_cp.toml`` set HOLD through the whole sweep at ff: C1 and the hold flip-flop
+share the FB270 edge, and the flip-flop took C1's new value. With C1 delayed by two minimum
+inverters HOLD was set at ss and ff instead. A copy of that deck at ss, 125 C showed why: C1
+fell 740 ps after REF (REF_B 250 ps, the clear REF_ROSE 220 ps on 21 fF, C1 270 ps on 19.5 fF)
+and its delayed copy another 210 ps later, after FB270 at phases where FB leads by 300 ps. The
+``hold`` bench at ss, -40 C gave 41 false holds.
+
+Attempt 5: the hold flip-flop beside the watch, over the pump's EN pin
+---------------------------------------------------------------------
+
+Change. The hold flip-flop and the enable gate moved to the second logic row, right of C1, with
+the enable gate over the pump's EN pin; MISS and RESET rise to the first row on spines beside
+them, and C1's spine stands between its users. C1's output NOR from 0.42/1.68 to 0.84/3.36 um,
+the reference inverter from 0.42/0.84 to 0.84/1.68 um (REF 43.9 fF against FB's 44.5 fF), and C1
+reaches the flip-flop through a skewed pair (0.42/1.68 and 1.26/0.42 um) that passes its fall
+fast and its rise slowly.
+
+Result. ``signoff run signoff/pfd_cp.toml`` passes. ``hold`` at ss: 21 false holds at -40 C and
+at 125 C, stop 2.37 and 2.31 ns. Copies of the deck at ss, -40 C, one case each, gave 0 false
+holds at 50% and 70% duty and all 21 at 30% duty: the 30% REF reaches the block as a runt
+(1.26 V at its peak, 230 ps between its mid-level crossings), REF_B stays low 190 ps, and
+REF_ROSE never rises, so C1 is never cleared. The watch before attempt 4 had the same NOR on the
+same load, feeding the pulse watch and C2; it was not run at 30% duty. At 70% duty REF_ROSE rose 500 ps after REF and still covered
+the FB270 edge, so C1 was not set there. In the stop case FB270 rose 1.480 ns after the missing
+edge; the flip-flop's CK_I followed 180 ps later, its slave node 100 ps later, MISS 220 ps later
+and EN 120 ps later, and the pump current fell under 10% 265 ps after EN. FB270 to MISS is
+500 ps, as before the move: the flip-flop tile itself sets it, not the wire of MISS or EN. C1's
+delayed copy rose 1.46 ns after FB270, longer than the 800 MHz period.
+
+Attempt 6: a buffered clear
+---------------------------
+
+Change. The clear's NOR drives two inverters (0.84/1.68 and 1.68/3.36 um) that drive REF_ROSE,
+so the NOR sees one gate. The slow inverter of the skewed pair from 0.42 to 0.84 um PMOS, and the
+pulse watch's NOR takes C1's delayed copy, so C1 itself drives only the pair.
+
+Result. ``hold`` at ss: 21 (-40 C) and 20 (125 C) false holds, stop 2.33 and 2.32 ns;
+``signoff run signoff/pfd_cp.toml`` passes. In a copy at ss, -40 C, 30% duty, the NOR's output
+rose 290 ps after REF in the first cycle only: the runt leaves REF_B low too briefly for it. On
+the schematic (``--schematic``, ss) 0 false holds and a stop of 1.90 (-40 C) and 1.91 ns
+(125 C). The ``pfdcp`` bench in the ``pfd_cp`` run: no dead zone, static offset 53.7 (tt), 71.3
+(ss) and 41.4 ps (ff). Kept.
+
+Attempt 7: the clear started by a NAND on REF
+---------------------------------------------
+
+Change. REF_PULSE_B = NAND(REF, REF delayed and inverted by eight inverters behind the
+reference inverter), then a 1.68/3.36 um inverter drives REF_ROSE.
+
+Result. 21 false holds at both temperatures, stop 2.33 and 2.31 ns. At 30% duty the NAND's
+output fell to 0.56 V only, for 183 ps, and the inverter behind it did not switch. Reverted.
+
+Attempt 8: a latch set by REF's rise
+------------------------------------
+
+Change. A NAND latch set by a three-gate pulse from REF and reset six gates later through four
+inverters, so that the clear no longer follows REF's width.
+
+Result. 63 false holds: the three-gate pulse on REF's slow edge never set the latch; the
+``pfdcp`` bench's static offset moved to 100.5 ps at tt. Reverted.
+
+Attempt 9: the latch set by REF's level
+---------------------------------------
+
+Change. The latch of attempt 8 set by REF_B itself.
+
+Result. 20 false holds and a stop of 4.32 and 4.31 ns: while REF is high the latch and its
+four inverters form a ring, and MISS came one period late. Reverted.
+
 What is left
 ------------
 
-Both rows need the drawn flip-flop and the DN cell's fall path to come close to the schematic: a
-compact flip-flop tile with its inner nets in met1 inside the tile, the flip-flop and the enable
-gate beside the pump's EN pin so that MISS and EN are short, and the DN cell's output stage and
-delay-line nodes with less wire. Until then both rows stand on ``signoff/pending`` with the
-figures of attempt 2.
+The state of attempt 6 is kept. The false holds come from the reference watch's clear, which
+cannot follow a 30% duty reference at 800 MHz at ss on the drawn block: the clear needs an edge
+detector that a runt of 1.26 V still sets, without a ring while REF stays high (a set input
+taken from a pulse no wider than the reset delay). The stop needs FB270 to pump-off 370 ps
+shorter: the hold flip-flop as one compact tile with its inner nets in met1, and MISS taken into
+the pump's drive gates in place of the enable gate, which saves the enable stage (120 ps) and
+part of the pump's own 265 ps. That change lies in the pump's schematic and drawing. Both rows
+stay on ``signoff/pending``, whose figures are still those of attempt 2.
