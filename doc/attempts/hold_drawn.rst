@@ -121,7 +121,8 @@ Result. ``hold`` at ss: 21 (-40 C) and 20 (125 C) false holds, stop 2.33 and 2.3
 rose 290 ps after REF in the first cycle only: the runt leaves REF_B low too briefly for it. On
 the schematic (``--schematic``, ss) 0 false holds and a stop of 1.90 (-40 C) and 1.91 ns
 (125 C). The ``pfdcp`` bench in the ``pfd_cp`` run: no dead zone, static offset 53.7 (tt), 71.3
-(ss) and 41.4 ps (ff). Kept.
+(ss) and 41.4 ps (ff). At tt (``--corner tt``) 21 false holds at -40 C and 125 C, stop 2.12
+and 2.14 ns; at ff 0 (-40 C) and 5 (125 C), stop 1.99 and 2.01 ns. Kept.
 
 Attempt 7: the clear started by a NAND on REF
 ---------------------------------------------
