@@ -4,9 +4,11 @@
 * SWITCH DRIVE
 * Each switch gate is four stages from the cell: UP's PMOS switch needs one inversion fewer than
 * DN's NMOS switch, so an always-on transmission gate stands in for DN's last inverter.
-xup_nand UP EN UP_NAND VDD VSS pfd_nand2 wn=2.52 wp=2.52
-xup_pass UP_NAND UP_SW_B VDD VSS VDD VSS pfd_tgate w=1.26  ; as slow as DN's last inverter
-xup_inv UP_SW_B UP_SW VDD VSS pfd_inv wn=1.26 wp=2.52
+* The UP path is the stronger one because its switch gates are four 1.5 um PMOS on a 28 um track;
+* at DN's sizes the drawn UP switches turned off late and the pump balanced 30 ps off lock.
+xup_nand UP EN UP_NAND VDD VSS pfd_nand2 wn=3.78 wp=5.04  ; NMOS as wide as row B allows over row C's well
+xup_pass UP_NAND UP_SW_B VDD VSS VDD VSS pfd_tgate w=3.78  ; four 1.5 um PMOS gates and their track
+xup_inv UP_SW_B UP_SW VDD VSS pfd_inv wn=0.63 wp=1.26      ; half size, a light load on UP_SW_B
 xdn_nand DN EN DN_SW_B VDD VSS pfd_nand2 wn=2.52 wp=2.52
 xdn_inv DN_SW_B DN_SW VDD VSS pfd_inv wn=1.26 wp=2.52
 * Each dump switch takes its gate from its own switch's gate through one inverter, as on the UP

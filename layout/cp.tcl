@@ -437,10 +437,10 @@ proc draw_cp {} {
     # ROW A, PMOS: UP drive, the UP slices, DN drive
     set up_drive [cp_row upper_p p 1.0 $base_a {
         {tap VDD}
-        {xup_nand_pa pfet_01v8 2.52 0.15 VDD UP UP_NAND}
-        {xup_nand_pb pfet_01v8 2.52 0.15 UP_NAND EN VDD}
-        {xup_pass_p pfet_01v8 1.26 0.15 UP_NAND VSS UP_SW_B}
-        {xup_inv_p pfet_01v8 2.52 0.15 VDD UP_SW_B UP_SW}
+        {xup_nand_pa pfet_01v8 5.04 0.15 VDD UP UP_NAND}
+        {xup_nand_pb pfet_01v8 5.04 0.15 UP_NAND EN VDD}
+        {xup_pass_p pfet_01v8 3.78 0.15 UP_NAND VSS UP_SW_B}
+        {xup_inv_p pfet_01v8 1.26 0.15 VDD UP_SW_B UP_SW}
     }]
     set up_first [expr {$up_drive + 8.4}]
     cp_slices upper_p p $up_first $base_a
@@ -455,10 +455,10 @@ proc draw_cp {} {
     # ROW B, NMOS: UP drive, the DN slices next to the DN drive
     cp_row upper_n n 1.0 $base_b {
         {tap VSS}
-        {xup_nand_na nfet_01v8 2.52 0.15 UP_NAND UP UP_MID}
-        {xup_nand_nb nfet_01v8 2.52 0.15 UP_MID EN VSS}
-        {xup_pass_n nfet_01v8 1.26 0.15 UP_NAND VDD UP_SW_B}
-        {xup_inv_n nfet_01v8 1.26 0.15 VSS UP_SW_B UP_SW}
+        {xup_nand_na nfet_01v8 3.78 0.15 UP_NAND UP UP_MID}
+        {xup_nand_nb nfet_01v8 3.78 0.15 UP_MID EN VSS}
+        {xup_pass_n nfet_01v8 3.78 0.15 UP_NAND VDD UP_SW_B}
+        {xup_inv_n nfet_01v8 0.63 0.15 VSS UP_SW_B UP_SW}
     }
     set dn_first [expr {$dn_drive - 15.8}]
     cp_slices upper_n n $dn_first $base_b
