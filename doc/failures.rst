@@ -350,6 +350,16 @@ checked alone through a scratch analog configuration).
   ps after the DN switch closes and closes again 101 ps after it opens (gate crossings at half
   the supply, a copy of the tt deck on the extraction); the schematic gives 27 and 25 ps, and
   the former two-inverter drive 55 and 52 ps on the schematic. Open.
+- The UP switch gates ran slower than DN's on the extraction, and the pump balanced with FB
+  about 30 ps off REF. Copies of the tt deck on the extraction without the wire of the UP drive
+  nets moved the balance to -23.5 ps, without that of the DN drive nets to +60.9 ps, and without
+  both to 12.4 ps (schematic 15.8 ps); the slope near lock grew with the imbalance, from 0.088 to
+  0.263 fC/ps. Sizing both paths up alike (transmission gate and DN's last inverter doubled, the
+  dump inverters too) made it worse, 0.183 fC/ps and 42.2 ps, because DN's lighter gates gained
+  more. Only the UP path is stronger now (NAND 3.78/5.04, transmission gate 3.78, dump inverter
+  halved to 0.63/1.26): 0.102 fC/ps and 21.5 ps on the extraction at tt against 0.090 fC/ps and
+  18.6 ps on the schematic (``signoff sim signoff/chequad.toml pfdcp``, tree of 03bbbde). The
+  slope is still 13%, 20% and 35% over the schematic's at tt, ss and ff. Open.
 
 Output gate, buffer, edge-spacing detector and comparator
 ---------------------------------------------------------

@@ -140,6 +140,30 @@ slices with nodes UP_S1 to UP_S4 and DN_S1 to DN_S4; the circuit is otherwise th
 parallel devices. The DN dump takes its gate from DN_SW through one minimum inverter, as the UP
 dump takes UP_SW from UP_SW_B, so both paths are three gates from the pump's inputs to the dump.
 
+The UP switch drive is stronger than DN's, because UP_SW_B carries four 1.5 um PMOS gates and
+runs about 28 um across the UP slices (18.3 fF of wire) where DN_SW carries four 0.42 um NMOS
+gates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - UP path, W (um)
+     - DN path, W (um)
+   * - NAND
+     - NMOS 3.78, PMOS 5.04
+     - 2.52, 2.52
+   * - last stage to the switch gate
+     - transmission gate 3.78
+     - inverter 1.26 / 2.52
+   * - dump gate inverter
+     - 0.63 / 1.26
+     - 0.42 / 0.84
+
+The UP NAND's NMOS is as wide as row B allows above row C's n-well. With the DN path's sizes on
+both sides the UP switches turned off late on the extraction and the pump balanced about 30 ps
+off lock.
+
 The upper channel, counted from each row:
 
 .. list-table::
@@ -249,6 +273,34 @@ and DN_DUMP the extraction gave 0.093 fC/ps and 10.4 ps, without it on the UP ne
 fC/ps, without it on the source nodes 0.150 fC/ps (these copies were of intermediate drawings
 whose tt figures were 0.134 and 0.166 fC/ps). The pulse in lock, ``delay_ps``, is the detector
 cells' and does not move with the pump's drawing.
+
+With the stronger UP drive above, the same bench on the tree of 03bbbde (one corner a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - extracted tt, ss, ff
+     - schematic tt, ss, ff
+   * - ``gain_inside_fc_per_ps``
+     - 0.102, 0.069, 0.165
+     - 0.090, 0.057, 0.122
+   * - ``static_offset_ps``
+     - 21.5, 16.5, 16.0
+     - 18.6, 22.7, 14.6
+   * - ``delay_ps``
+     - 216.5, 305.7, 162.1
+     - 160.6, 226.8, 121.5
+
+The offsets now lie within 7 ps of the schematic's, but the gain stays 13% (tt), 20% (ss) and 35%
+(ff) over it, and its spread from ss to ff is 2.4 times (2.1 on the schematic). Copies of the tt
+deck on the extraction of 9c073e6 show that the excess follows the balance of the two drive paths:
+with the C elements of the UP drive nets (UP_NAND, UP_SW_B, UP_SW) removed the pump balanced at
+-23.5 ps and gave 0.102 fC/ps, with those of the DN drive nets (DN_SW_B, DN_SW, DN_DUMP) removed at
++60.9 ps and 0.263 fC/ps, and with both removed at 12.4 ps and 0.088 fC/ps. The drive's wire on the
+extraction of 03bbbde (the sum of each net's C elements in the netlist of the tt run above) is 12.5
+fF on UP_NAND, 18.3 fF on UP_SW_B and 15.1 fF on UP_SW; DN_SW_B, DN_SW and DN_DUMP carry 8.8, 14.0
+and 13.1 fF. ``signoff run signoff/pfd_cp.toml`` on the tree of 03bbbde ends SIGNOFF PASS.
 
 .. image:: pump_pulse_ends.png
 
