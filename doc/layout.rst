@@ -294,13 +294,14 @@ With the stronger UP drive above, the same bench on the tree of 03bbbde (one cor
 
 The offsets now lie within 7 ps of the schematic's, but the gain stays 13% (tt), 20% (ss) and 35%
 (ff) over it, and its spread from ss to ff is 2.4 times (2.1 on the schematic). Copies of the tt
-deck on the extraction of 9c073e6 show that the excess follows the balance of the two drive paths:
-with the C elements of the UP drive nets (UP_NAND, UP_SW_B, UP_SW) removed the pump balanced at
--23.5 ps and gave 0.102 fC/ps, with those of the DN drive nets (DN_SW_B, DN_SW, DN_DUMP) removed at
-+60.9 ps and 0.263 fC/ps, and with both removed at 12.4 ps and 0.088 fC/ps. The drive's wire on the
-extraction of 03bbbde (the sum of each net's C elements in the netlist of the tt run above) is 12.5
-fF on UP_NAND, 18.3 fF on UP_SW_B and 15.1 fF on UP_SW; DN_SW_B, DN_SW and DN_DUMP carry 8.8, 14.0
-and 13.1 fF. ``signoff run signoff/pfd_cp.toml`` on the tree of 03bbbde ends SIGNOFF PASS.
+deck on the extraction of 621ef7e (the pfdcp figures of 9c073e6 at tt) show that the excess follows
+the balance of the two drive paths: with the C elements of the UP drive nets (UP_NAND, UP_SW_B,
+UP_SW) removed the pump balanced at -23.5 ps and gave 0.102 fC/ps, with those of the DN drive nets
+(DN_SW_B, DN_SW, DN_DUMP) removed at +60.9 ps and 0.263 fC/ps, and with both removed at 12.4 ps and
+0.088 fC/ps. The drive's wire on the extraction of 03bbbde (the sum of each net's C elements in the
+netlist of the tt run above) is 12.5 fF on UP_NAND, 18.3 fF on UP_SW_B and 15.1 fF on UP_SW;
+DN_SW_B, DN_SW and DN_DUMP carry 8.8, 14.0 and 13.1 fF. ``signoff run signoff/pfd_cp.toml`` on the
+tree of 03bbbde ends SIGNOFF PASS.
 
 .. image:: pump_pulse_ends.png
 
