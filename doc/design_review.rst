@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed once by reading, before any circuit existed, and a second set of cases was
 raised later against the plan and the specification. A third review read the built loop, logic
-and model at the temperature ends (T1 to T9). Every finding below has its failing case,
-its severity, the fix taken, the test or run that covers it and its state in this tree. A later
-change of the architecture is entered the same way (A1 and A2). "Pending" means the covering test
-is on ``signoff/pending``.
+and model at the temperature ends (T1 to T9), and a fourth the drawn detector and pump in the loop
+(D1 to D5). Every finding below has its failing case, its severity, the fix taken, the test or
+run that covers it and its state in this tree. A later change of the architecture is entered the
+same way (A1 and A2). "Pending" means the covering test is on ``signoff/pending``.
 
 First review (R1 to R10)
 ------------------------
@@ -694,3 +694,91 @@ back 300 ns after STBY falls at the first phase and about 20 ns after it at the 
        A copy with EN wired past the gate's latches gave 24 runts at tt, 3 at each phase, so the
        count sees cut pulses. ENABLE: the sequence bench's disable case sees STBY 40 ns after
        the gates (Icarus; the same case fails on the earlier logic). Reset: stated, not changed.
+
+Fourth review of the drawn block in the loop (D1 to D5)
+-------------------------------------------------------
+
+The fourth review read the drawn block's schematics, layout scripts and notes, the detector
+benches and the model's use of the detector curve, and compared the ``pfdcp`` bench at tt on the
+extraction and on the schematic (static offset 42.0 against 10.6 ps, pulse in lock 214 against
+161 ps, slope near lock 0.172 against 0.093 fC/ps, tree of 148b117).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - D1
+     - The slope near lock follows the pulse's end, not the pump current: 0.103, 0.172 and
+       0.244 fC/ps at ss, tt and ff on the extraction against pulses of 306, 214 and 160 ps. The
+       pulses end while the source nodes still recharge: every pump device stood in its own
+       guard ring, so UP_S joined four sources and eight switch and dump devices over 30.9 fF of
+       wire (DN_S 20.6 fF), and the DN dump's first inverter was minimum size.
+     - high
+     - The pump is four UP and four DN slices, mirrored, each source with its switch and dump
+       beside it in one well, no inner rings, the source node in met1 (3.2 fF on each UP_S, 1.5
+       fF on each DN_S); the DN dump is driven from DN_SW through one inverter, as UP's dump is
+       from UP_SW_B.
+     - ``pfdcp`` (``gain_inside_fc_per_ps``, ``static_offset_ps``, ``delay_ps``) at tt, ss and ff
+       on the extraction and the schematic; ``doc/layout.rst`` (Pump).
+     - Partly fixed. Slope 0.1017, 0.0687 and 0.1647 fC/ps at tt, ss and ff on the
+       extraction against 0.0896, 0.0570 and 0.1224 on the schematic, offset within 7 ps of the
+       schematic's (``pfdcp``, tree of 03bbbde, with the UP drive strengthened); the 10% aim is
+       missed after three attempts (``doc/attempts/pump_slope.rst``).
+   * - D2
+     - The model delivered the one measured charge curve scaled by the pump current, so every
+       code scaled the charge-sharing part too, and a code away from the sweep's was an
+       extrapolation.
+     - high
+     - The model bench sweeps the detector near lock at the lowest and highest code of the reset
+       ICP table (both directions each), and a cycle's charge is linear in the pump current
+       between the two curves.
+     - Model unit tests (known answers at six codes, curves in both orders, garbled and missing
+       curves refused); a sweep at code 2 by hand against the curve interpolated from codes 1
+       and 3 (within 0.034 fC over +-100 ps, slope 0.0944 against 0.0941 fC/ps, tt, extraction
+       of 148b117).
+     - Fixed. The old scaling from code 4 was 0.88 fC off at code 2.
+   * - D3
+     - The ``stuck`` deck started at zero phase and opened its window 650 ps before the last REF
+       rise, so the stuck-high figure held one ordinary cycle and its offset charge.
+     - medium
+     - The deck first finds the block's own lock phase (five-cycle runs, false position, to
+       under 0.03 fC a cycle; no figure if it fails in 12 runs), and the stuck-high charge is
+       the change of the cycle-mean charge from the cycle before REF's last rise to 20 cycles
+       later.
+     - ``stuck_high_no_charge`` and ``stuck_low_pump_stop`` at tt, ss, ff, sf and fs.
+     - Fixed. Met at five corners on the extraction of the pump before its slices
+       (-0.36, -0.44, -0.67, -0.35 and -0.62 fC at tt, ss, ff, sf and fs, tree of 8d995f8); the
+       lag-compensation fault is now judged on this row (18.8 to 68.6 fC on a patched copy).
+   * - D4
+     - HOLD sampled DN, which races the reference at 800 MHz: a false HOLD comes when the lead
+       plus DN's fall passes three quarters of a period (450 + 603 ps against 937.5 ps at ss,
+       -40 C), and the hold spine loaded DN with 11.7 fF against 3.3 fF on UP.
+     - high
+     - The hold flip-flop samples the watch's first count stage through a skewed
+       pair of inverters (its fall fast, its rise slow, so the flip-flop sharing FB270 takes the
+       old value); DN's spine is gone (UP and DN 3.28 fF each); the hold flip-flop and the enable
+       gate stand beside the watch over the pump's EN pin; the watch's clear is buffered. MISS
+       into the pump's drive gates and a compact flip-flop tile are not built.
+     - ``hold_none_with_reference`` and ``hold_pump_stop`` at ss, -40 C and 125 C.
+     - Open, listed. On the extraction at ss 21 (-40 C) and 20 (125 C) false holds
+       against 42, all in the 30% duty case, where REF reaches the block as a 1.26 V runt and the
+       watch's clear never fires; stop 2.33 and 2.32 ns (0 and 1.90 ns on the schematic); the
+       flip-flop tile itself takes 500 ps from FB270 to MISS (``doc/attempts/hold_drawn.rst``,
+       attempts 4 to 9).
+   * - D5
+     - VB, the 50 kOhm node on the UP sources' well, shared a track line with UP_SW_B and DN_SW;
+       VCTRL ran beside UP_S; the pump's supplies join the logic's rails.
+     - medium
+     - VB on its own track between VDD and VSS; VCTRL and DUMP in the middle of the channel
+       behind the supply tracks. The pump's rails still join the logic's at the block's one
+       VDD and VSS pin pair.
+     - Extracted coupling of VB and VCTRL to the switch gates; static offset on the extraction.
+     - Partly fixed. VB couples 0.06 to 0.09 fF into each switch gate net; VCTRL
+       now couples 1.06 fF into DN_SW and 0.99 fF into UP_SW_B (0.31 and 0.49 fF before), from
+       the extraction of 9c073e6. Separate pump rails need the block's pin plan changed; open.
