@@ -766,11 +766,14 @@ extraction and on the schematic (static offset 42.0 against 10.6 ps, pulse in lo
        gate stand beside the watch over the pump's EN pin; the watch's clear is buffered. MISS
        into the pump's drive gates and a compact flip-flop tile are not built.
      - ``hold_none_with_reference`` and ``hold_pump_stop`` at ss, -40 C and 125 C.
-     - Open, listed. On the extraction at ss 21 (-40 C) and 20 (125 C) false holds
-       against 42, all in the 30% duty case, where REF reaches the block as a 1.26 V runt and the
+     - Open, listed, and worse away from ss. On the extraction 21 (-40 C) and 20 (125 C) false
+       holds at ss against 42, but 19 to 21 at tt, sf and fs where there were none, all in the
+       30% duty case, where REF reaches the block as a 1.26 V runt and the
        watch's clear never fires; stop 2.33 and 2.32 ns (0 and 1.90 ns on the schematic); the
        flip-flop tile itself takes 500 ps from FB270 to MISS (``doc/attempts/hold_drawn.rst``,
-       attempts 4 to 9).
+       attempts 4 to 9). The stop now misses at tt, sf and fs too (2.08 to 2.21 ns;
+       ``signoff sim`` of the hold bench at five corners, tree of 63dae09). Sampling DN again, with
+       the balanced loads kept, is the first thing to weigh.
    * - D5
      - VB, the 50 kOhm node on the UP sources' well, shared a track line with UP_SW_B and DN_SW;
        VCTRL ran beside UP_S; the pump's supplies join the logic's rails.

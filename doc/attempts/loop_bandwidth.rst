@@ -306,3 +306,29 @@ What it taught. The model's gain at lock follows where the zero crossing falls o
 of the whole-period table, so a shift of 13 ps in the lock point moved the bandwidth by 16%. The
 ICP table keeps 2.2 MHz of margin for such moves; a finer table near lock would make the model's
 gain steadier.
+
+Addendum: the ICP table on the drawn block
+------------------------------------------
+
+Change. None kept. After the pump was drawn in slices with the stronger UP drive and the hold
+latch sampling the reference watch (design review D1, D4), the model bench ran on the extraction
+at tt, ss and ff with their temperature and supply combinations (``signoff sim
+signoff/chequad.toml model --corner tt,ss,ff``, tree of 63dae09, the fine sweeps at codes 1 and 3,
+D2), and ``loop_model icp`` printed every code's bandwidth at both ends of each band at tt, ss,
+ff, ss -40 C and ff 125 C 1.71 V.
+
+Result. At the reset table (0x1222, 0x1231) the bandwidth runs 13.17 to 38.87 (tt), 14.44 to
+25.49 (ss) and 18.75 to 43.92 MHz (ff), 14.45 to 36.91 at ss -40 C and 15.79 to 42.07 at ff
+125 C 1.71 V (model, extracted pfd_cp); relock at ss -40 C is 197 ns (653 before). No table fits:
+with an entry for eight bands the best code leaves -8.65 MHz at entry 5 (bands 40 to 47), and even
+an entry for each band misses for bands 26 to 41 and 48 to 49 (band 41 at code 0 runs 13.1 MHz at
+ss to 38.7 MHz at ff). Within one band the bandwidth spreads up to three times over the five runs,
+where 10 to 30 MHz with 1 MHz of margin allows 2.6 times; code 0 is the lowest current, and a
+lower code only scales both ends.
+
+What it taught. The table cannot absorb the spread: the extracted slope near lock is 35% over the
+schematic's at ff and 20% at ss (``doc/attempts/pump_slope.rst``), on top of Icp x R at 119 (ss)
+to 179 mV (ff) from the bias block and the ring's gain. The repair is in the design: the slope's
+corner spread brought back to the schematic's (the pump's drive paths timed alike as drawn), a
+pump current that tracks the ring's gain over the corners, or a lower ICP floor with the table
+refitted. The table stays fitted to the schematic until then.
