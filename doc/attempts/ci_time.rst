@@ -228,3 +228,15 @@ Not changed, for want of a change that keeps the figures:
   keeps ``reltol=1e-4``.
 - The pfdcp, hold and pfdperiod benches and the loop bench's 420 settling cycles were not
   attempted; the last needs tt, ss and ff loop runs of 35 to 45 minutes each.
+
+Measurement after the pump's slices and the shorter faults
+----------------------------------------------------------
+
+One clean-clone run of ``.ci/run`` on 6f744c5 (the pump in slices, the hold latch on the
+reference watch, the model's fine sweeps at two codes, the faults on short rows and the shorter
+gate search above) took 2,787 s (46 minutes) and 271 CPU-minutes on 8 cores: the loop runs began
+about 16 minutes in and took 22 to 26 minutes a corner, and the faults 224 s after the last of
+them. This meets the 65 minutes and 420 CPU-minutes aimed at, but most of the fall is the
+machine's speed: the ``quad`` bench, whose deck did not change, took 3,547 s against 7,363 in the
+run of e39cad3. The model bench's second pair of fine sweeps adds about 4 CPU-minutes a run. On a
+two-core machine the run would still take over two hours.
