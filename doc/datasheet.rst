@@ -99,22 +99,24 @@ Known limits of this release
 - Edge spacing after trim misses 2 degrees in 3 of 16 mismatch samples (0.33 to 2.75 degrees,
   ``quad`` bench, schematic, tt): under mismatch the edge-spacing detector's own readings are off
   by up to 18 ps of interval. Before trim the spacing is 0.32 to 3.07 degrees.
-- The drawn pump moves the detector's zero by 34 to 63 ps and steepens its charge near lock
-  (0.17 fC/ps at tt against 0.085 on the schematic), so the model's loop bandwidth is 34.7 (ss)
-  to 68.7 MHz (ff) at the reset ICP table, above 30 MHz in every table entry at ff even at the
-  lowest code, and a relock at ss, -40 C takes 653 ns (model, extracted ``pfd_cp``). The
-  transistor loop locks on the extraction at tt and ss with 25 and 37 ps of static phase error.
-- On the extraction the hold flip-flop sets HOLD with the reference present at 800 MHz when FB
-  leads by 350 to 450 ps (ss), the pump stops 2.35 to 2.37 ns after a missing edge (ss), a
-  reference stuck high pumps up to 5.8 fC in 20 cycles (ss), and the armed sweep has 100 ps (ss)
-  and 200 ps (fs) of phases where the pump gives no charge or pushes the long way.
+- On the drawn pump the charge near lock rises 0.113 (tt), 0.072 (ss) and 0.175 fC/ps (ff)
+  against 0.090, 0.057 and 0.122 on the schematic, and the model's loop bandwidth at the reset
+  ICP table is 13.2 to 38.9 (tt), 14.4 to 25.5 (ss) and 18.8 to 43.9 MHz (ff), 36.9 MHz at ss,
+  -40 C and 42.1 MHz at ff, 125 C, 1.71 V; no ICP table keeps every band inside 10 to 30 MHz
+  over the corners (model, extracted ``pfd_cp``, CI run of 6f744c5). Relock after standby takes
+  143 to 199 ns. The transistor loop locks on the extraction at tt, ss and ff with 3.5 to 10.7 ps
+  of static phase error.
+- On the extraction HOLD rises with the reference present at 800 MHz when REF's duty is 30%
+  (19 to 21 of 63 phases at tt, ss, sf and fs), the pump stops 2.08 to 2.33 ns after a missing
+  edge at tt, ss, sf and fs, and the armed sweep has 50 ps of phases (tt, ss, sf, fs) where the
+  pump gives no charge or pushes the long way.
 
 - Under mismatch at ss the detector's forced pulse can take the long way from within 25 ps of
   half a period from the lock point (one of eight samples, disarmed), which slows a relock from
   there. Since the pump's repair moved the lock point to within 5 ps of zero phase, the direction
   flip-flop turns 17 (fs) to 35 ps (ss) before the short way (``pfddir`` deck).
-- The closed-loop peaking is 1.3 to 1.8 dB over the bands (model, tt, ss, ff), over the 1 dB
-  aimed at.
+- The closed-loop peaking is 1.1 to 1.4 dB over the bands (model, tt, ss, ff, extracted
+  ``pfd_cp``), over the 1 dB aimed at.
 - On the schematic the ICP table keeps the loop bandwidth inside 10 to 30 MHz by as little as
   0.07 MHz (bands 48 to 55 at ss, -40 C, model), because one entry serves eight bands.
 - The pump reference settles 0.99 us after a 1 us supply ramp at ss, -40 C, just inside the

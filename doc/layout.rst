@@ -341,14 +341,19 @@ bench of ``chequad`` feeds ``pfd_cp`` from the bias block itself.
 The side rows stand at the top of the pump's sides and the logic rows above them, so the area is
 set by the pump's height and the space under the side rows is empty. On the extraction REF
 carries 42.9 fF and FB 45.3 fF of wire, DN 11.7 fF against 3.3 fF on UP (the hold flip-flop's
-spine), UP_P and DN_P 9.5 and 9.3 fF, EN 34.1 fF and MISS 17.0 fF. Inside the pump UP_S carries
-30.9 fF and DN_S 20.6 fF (design review C7).
+spine), UP_P and DN_P 9.5 and 9.3 fF, EN 34.1 fF and MISS 17.0 fF. Inside the pump UP_S carried
+30.9 fF and DN_S 20.6 fF (design review C7). These are the figures of the drawing of e39cad3;
+since the hold flip-flop samples the reference watch (D4) DN's spine is gone and UP and DN carry
+3.28 fF each, and the pump's slices are described under Pump.
 
 The drawn block against its schematic
 -------------------------------------
 
-The extracted column is from the clean-clone CI run of e39cad3 (``signoff run
-signoff/chequad.toml``, every bench that holds ``pfd_cp`` on its extraction). The first drawing,
+The column "pump in slices" is from the clean-clone CI run of 6f744c5 (``signoff run
+signoff/chequad.toml``, every bench that holds ``pfd_cp`` on its extraction; the hold rows at 27 C
+and -40 and 125 C from ``signoff sim`` of the hold bench on 63dae09, the same drawing), with the
+hold latch sampling the reference watch (design review D4). The column "shared source nodes" is
+from the CI run of e39cad3, before the pump's slices (D1). The first drawing,
 with the side rows at the bottom beside the pump, is from ``signoff sim signoff/chequad.toml`` on
 the tree of 8805278. The schematic column is the clean-clone CI run of 75622eb, whose schematics
 still carried their wire estimates. Mismatch samples only where a row says so.
@@ -357,56 +362,67 @@ still carried their wire estimates. Mismatch samples only where a row says so.
    :header-rows: 1
 
    * - figure
-     - extracted
+     - extracted, pump in slices
+     - extracted, shared source nodes
      - first drawing
      - schematic
      - limit
    * - ``pfdcp.slope_min_rel`` (``pd_monotonic``)
+     - 0.727 (tt), 0.530 (ss), 0.702 (ff), 0.738 (sf), 0.647 (fs)
      - 0.747 (tt), 0.533 (ss), 0.636 (ff), 0.595 (sf), 0.545 (fs)
      - 0.0018 (tt), 0.542 (ss), 0.458 (fs); no rising zero crossing at ff and sf
      - 0.536 (tt), 0.458 (ss), 0.568 (ff), 0.541 (sf), 0.468 (fs)
      - at least 0.01
    * - the same, 8 mismatch samples at ss
+     - 0.469 to 0.610
      - 0.487 to 0.614
      - 0.48 to 0.65 (7 samples)
      - at least 0.441
      - at least 0.01
    * - ``pfdcp.dead_zone_ps``
      - 0 at every corner and in every sample
+     - 0 at every corner and in every sample
      - 0 at tt, ss, fs and in 7 samples at ss
      - 0 everywhere
      - under 10 ps
    * - ``pfdcp.delay_ps``, mean UP and DN pulse in lock
+     - 219 (tt), 310 (ss), 165 (ff)
      - 214 (tt), 306 (ss), 160 (ff)
      - 210 (tt), 300 (ss)
      - 196 (tt), 272 (ss)
      -
    * - ``pfdcp.static_offset_ps``, at the cells' pins
+     - 29.8 (tt), 27.7 (ss), 25.5 (ff), 34.3 (sf), 12.6 (fs); 10.5 to 42.1 in the ss samples
      - 42.0 (tt), 63.0 (ss), 27.8 (ff), 33.8 (sf), 44.0 (fs); 46 to 86 in the ss samples
      - -2.3 (tt), 17.5 (ss), 3.6 (fs)
      - 8.8 (tt), 10.3 (ss), 6.6 (ff), 16.4 (sf), 4.4 (fs)
      -
    * - ``pfdcp.gain_inside_fc_per_ps``, near lock
+     - 0.113 (tt), 0.072 (ss), 0.175 (ff)
      - 0.172 (tt), 0.103 (ss), 0.244 (ff)
      -
      - 0.085 (tt)
      -
    * - ``pfdperiod.blind_armed_ps`` (``pd_no_blind_armed``)
+     - 50 (tt), 50 (ss), 0 (ff), 50 (sf), 50 (fs)
      - 100 (tt), 100 (ss), 50 (ff), 50 (sf), 200 (fs)
      - 50 (tt), 150 (ss), 0 (ff), 50 (sf), 100 (fs)
      - 0 at every corner
      - 0
    * - ``hold.hold_false``, ss, 27 C, -40 C and 125 C
+     - 20, 21, 20 (all at 30% duty)
      - 42, 42, 42
      - 42 (-40 C), 42 (125 C)
      - 0
      - 0
    * - ``hold.stop_ns``, ss, 27 C, -40 C and 125 C
+     - 2.33, 2.33, 2.33
      - 2.35, 2.37, 2.35
      - 2.38 (-40 C), 2.36 (125 C)
      - 1.92 (ss)
      - under 2 ns
    * - ``stuck.stuck_high_fc``, 20 cycles
+     - -0.39 (tt), -0.42 (ss), -0.41 (ff), -0.40 (sf), -0.47 (fs), from the lock phase (D3)
      - 0.02 (tt), -5.81 (ss), -1.13 (ff), -0.16 (sf), -4.55 (fs)
      -
      - at most 0.086 in magnitude
@@ -414,39 +430,46 @@ still carried their wire estimates. Mismatch samples only where a row says so.
    * - ``pump.mismatch_pct``, ss at -40 C; ff at 125 C, 1.71 V
      - 1.09, 2.49
      - 1.09, 2.49
+     - 1.09, 2.49
      - 1.11, 2.49
      - at most 3
    * - ``model.bw_mhz``, highest over the judged bands at the reset table
+     - 38.9 (tt), 25.5 (ss), 43.9 (ff)
      - 59.9 (tt), 34.7 (ss), 68.7 (ff)
      -
      - 29.85 (tt), 19.59 (ss), 29.46 (ff)
      - 10 to 30 MHz
    * - ``loop.hold_pp_ps``, last 100 cycles
+     - 0.214 (tt), 0.608 (ss), 0.125 (ff)
      - 0.161 (tt), 0.504 (ss), 0.062 (ff)
      - 0.087 (tt), 0.219 (ss), 0.761 (ff)
      - 0.50 (tt), 1.06 (ss), 1.88 (ff)
      - under 20 ps
    * - ``loop.static_err_ps``
+     - 10.1 (tt), 3.5 (ss), 10.7 (ff)
      - 25.1 (tt), 35.9 (ss), 18.4 (ff)
      - 12.0 (tt), 4.0 (ss), 14.1 (ff)
      - 3.6 (tt), 1.0 (ss), 1.2 (ff)
      - under 25 ps (stretch)
    * - ``loop.lock_ns`` from a quarter-period error
+     - 124 (tt), 278 (ss), 207 (ff)
      - 110 (tt), 185 (ss), 234 (ff)
      - 59 (tt), 110 (ss), 199 (ff)
      - 148 (tt), 296 (ss), 76 (ff)
      -
    * - ``loop.power_mw``
+     - 8.10 (tt), 6.91 (ss), 9.62 (ff)
      - 7.99 (tt), 6.80 (ss), 9.50 (ff)
      - 7.81 (tt), 6.63 (ss), 9.27 (ff)
      - 6.85 (tt)
      - under 12 mW
 
 The side rows' move cured the flat spot at the first drawing's lock point and the missing zero
-crossings, and the loop locks at every corner. The drawn pump's source nodes move the zero by
-28 to 63 ps and double the charge's slope near lock, which raises the loop's bandwidth out of its
-range (design review C7); the hold flip-flop and the DN cell's fall path keep the hold rows
-missed (C6, attempt record "The hold rows on the drawn detector").
+crossings, and the loop locks at every corner. The pump's slices brought the charge's slope near
+lock from twice the schematic's to 1.2 to 1.4 times it and the loop's static error under 11 ps,
+but the bandwidth still leaves its range at tt and ff (design review C7, D1). The hold rows stay
+missed: the watch's clear does not fire on a 30% duty REF, and the hold flip-flop's tile takes
+500 ps from FB270 to MISS (C6, D4, attempt record "The hold rows on the drawn detector").
 
 In the CI run of e39cad3 a whole ``loop`` run on the extraction took 42 (tt), 37 (ss) and 45
 minutes (ff), three at once beside the other benches; on the first drawing, with other
