@@ -303,15 +303,13 @@ netlist of the tt run above) is 12.5 fF on UP_NAND, 18.3 fF on UP_SW_B and 15.1 
 DN_SW_B, DN_SW and DN_DUMP carry 8.8, 14.0 and 13.1 fF. ``signoff run signoff/pfd_cp.toml`` on the
 tree of 03bbbde ends SIGNOFF PASS.
 
-.. image:: pump_pulse_ends.png
-
-The plot shows one cycle near lock on the extraction at tt: a copy of the ``pfdcp`` deck on the
-tree of 9c073e6 with FB held 23 ps after REF at the sources (29.8 ps at the pins, the lock point)
-for six cycles, drawn by ``layout/pump_ends_plot.py`` from the deck's ``wrdata`` of the last one.
-The switch gates cross half the supply 220 to 250 ps after the cells' outputs, and UP_SW_B
+One cycle near lock on the extraction at tt, from a copy of the ``pfdcp`` deck on the tree of
+9c073e6 with FB held 23 ps after REF at the sources (29.8 ps at the pins, the lock point) for six
+cycles, the switch gates cross half the supply 220 to 250 ps after the cells' outputs, and UP_SW_B
 rises from its low level to 1.5 V in 400 ps after the pulse (155 ps on the schematic, the same
 copy of the deck). UP_S1 climbs from 1.0 to 1.45 V and DN_S1 falls from 0.79 to 0.33 V as their
-switches turn off.
+switches turn off. That copy of the deck is not in the tree, so no plot of it is kept; a
+waveform plot of the pulse ends needs a committed deck that holds the lock phase.
 
 Results
 -------
