@@ -165,17 +165,10 @@ LoopParameters parse_parameters(std::istream& in, const std::string& origin) {
     p.vdd_v = reader.value("vdd", "V");
     p.detector_frequency_hz = reader.value("detector_frequency", "Hz");
     p.detector_vctrl_v = reader.value("detector_vctrl", "V");
-    if (reader.tables.count("charge_armed")) {
-        p.low.code = code(reader.value("detector_code", "1"), "detector_code");
-        p.low.armed = charge_curve(reader.table("charge_armed", {"s", "C"}), "charge_armed");
-        p.low.disarmed = charge_curve(reader.table("charge_disarmed", {"s", "C"}), "charge_disarmed");
-        p.high = p.low;
-    } else {
-        for (auto [curves, end] : {std::pair{&p.low, "_low"}, std::pair{&p.high, "_high"}}) {
-            curves->code = code(reader.value(std::string("detector_code") + end, "1"), std::string("detector_code") + end);
-            for (auto [curve, name] : {std::pair{&curves->armed, "charge_armed"}, std::pair{&curves->disarmed, "charge_disarmed"}})
-                *curve = charge_curve(reader.table(name + std::string(end), {"s", "C"}), name + std::string(end));
-        }
+    for (auto [curves, end] : {std::pair{&p.low, "_low"}, std::pair{&p.high, "_high"}}) {
+        curves->code = code(reader.value(std::string("detector_code") + end, "1"), std::string("detector_code") + end);
+        for (auto [curve, name] : {std::pair{&curves->armed, "charge_armed"}, std::pair{&curves->disarmed, "charge_disarmed"}})
+            *curve = charge_curve(reader.table(name + std::string(end), {"s", "C"}), name + std::string(end));
     }
     const auto& icp = reader.table("icp", {"1", "A"});
     for (size_t i = 0; i < icp.columns[0].size(); ++i)

@@ -86,9 +86,7 @@ struct LoopParameters {
 //   table NAME SOURCE COLUMN:UNIT ...   then its rows, then "end"
 // '#' starts a comment. Every expected name must appear exactly once with its unit.
 // The detector curves are detector_code_low and _high with charge_armed_low, _high and
-// charge_disarmed_low, _high. A file of one curve, detector_code with charge_armed and
-// charge_disarmed, is read as both; the case files of the logic bench are of that kind until
-// they are written again.
+// charge_disarmed_low, _high.
 LoopParameters parse_parameters(std::istream& in, const std::string& origin);
 LoopParameters read_parameters(const std::string& path);
 

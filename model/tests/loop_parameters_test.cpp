@@ -284,24 +284,6 @@ int main() {
             CHECK(rejects(loop_case::text(values, true, pair("_low", 80e-6, 0) + pair("_high", 80e-6, 1e-16))));
         }
 
-        // a file of one curve, as the case files before two codes
-        {
-            auto values = loop_case::values();
-            values.erase("detector_code_low");
-            values.erase("detector_code_high");
-            values["detector_code"] = "4 1";
-            const std::string single = pair("", 80e-6, 1e-15);
-            const LoopParameters one = parsed(values, single);
-            CHECK(one.low.code == 4 && one.high.code == 4);
-            CHECK_NEAR(one.cycle_charge_c(4, 100e-12, true), 9e-15, 1e-21);
-            CHECK_NEAR(one.cycle_charge_c(2, -100e-12, false), (-8e-15 + 1e-15) * 0.75, 1e-21);
-            CHECK(rejects(loop_case::text(values, true, single + pair("_high", 100e-6, 0))));
-            CHECK(rejects(loop_case::text(values, true, loop_case::curve("charge_armed", 80e-6))));
-            values.erase("detector_code");
-            CHECK(rejects(loop_case::text(values, true, single)));
-            CHECK_NEAR(largest_difference(one, loop_case::parameters()).relative, 1, 0);
-        }
-
         // missing or garbled curves and codes
         CHECK(rejects(without("detector_code_high")));
         CHECK(rejects(without("detector_code_low")));
