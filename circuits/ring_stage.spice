@@ -4,16 +4,18 @@
 XPA OUTA INA HA VDD sky130_fd_pr__pfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18 ; minimum length, the top band needs the speed
 XHA HA HEADA VDD VDD sky130_fd_pr__pfet_01v8 w=17.4 l=0.15 ad=5.046 as=5.046 pd=35.38 ps=35.38 ; three times the inverter, so band 63 clears 800 MHz at ss
 XNA OUTA INA FA VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 ; half the PMOS for equal edges
-XFA FA VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; fixed footer, sets the band's floor
-XCA FA VC VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; control footer, tunes the upper half of the range, long for flicker
-XDA FA VS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; shifted control footer, tunes the lower half
+XFA FA VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; fixed footer, sets the band's floor and holds the speed at VPRESET
+XCA FA VC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; control footer, tunes the upper half of the range, long for flicker
+XEA FA VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low threshold, starts the upper half earlier where the shifted footer fades when cold
+XDA FA VS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shifted control footer, tunes the lower half
 
 XPB OUTB INB HB VDD sky130_fd_pr__pfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18
 XHB HB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=17.4 l=0.15 ad=5.046 as=5.046 pd=35.38 ps=35.38
 XNB OUTB INB FB VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
-XFB FB FOOTB VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XCB FB VCB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDB FB VSB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XFB FB FOOTB VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XCB FB VCB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEB FB VCB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDB FB VSB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CROSS-COUPLED PAIR
 XLPA OUTA OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; a seventh of the inverter keeps the halves apart and still lets it switch
