@@ -785,3 +785,35 @@ extraction and on the schematic (static offset 42.0 against 10.6 ps, pulse in lo
      - Partly fixed. VB couples 0.06 to 0.09 fF into each switch gate net; VCTRL
        now couples 1.06 fF into DN_SW and 0.99 fF into UP_SW_B (0.31 and 0.49 fF before), from
        the extraction of 9c073e6. Separate pump rails need the block's pin plan changed; open.
+
+Raised while refitting the ICP table on the drawn block (D6)
+------------------------------------------------------------
+
+Raised from the model runs of the clean-clone CI run of 6f744c5 (extracted ``pfd_cp``), read
+with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - D6
+     - The model judged the bandwidth only at the two ends of the control range, 0.45 and
+       1.25 V, but the ring's gain (1/f) df/dV peaks near 0.85 V, where the direct and the
+       shifted control footers overlap and where the search leaves the loop (VPRESET about
+       0.89 V): at tt, band 41, 0.208, 0.266 and 0.136 per volt at 0.45, 0.85 and 1.25 V; at
+       ss -40 C it dips at 0.65 V instead. The highest bandwidth at tt was 38.87 MHz at the
+       ends and is 49.68 MHz at 0.85 V (band 53), model on the same parameters.
+     - high
+     - The model judges the bandwidth every 0.1 V from 0.45 to 1.25 V (``bw_vctrl_v`` names the
+       worst point) and ``loop_model icp`` prints each code's lowest and highest bandwidth over
+       the range. The ring's gain is to be made flat over the range
+       (``doc/attempts/loop_bandwidth.rst``).
+     - ``loop_bandwidth`` and its two crossing rows (model bench, tt, ss, ff, ss -40 C, ff
+       125 C 1.71 V).
+     - Judgement fixed; the gain's shape open (``loop_bandwidth`` listed).

@@ -21,7 +21,7 @@ int usage() {
                  "usage: loop_model parameters FOLDER CORNER VDD   writes the parameter file from the decks' outputs\n"
                  "       loop_model figures PARAMS                 the model bench's figures\n"
                  "       loop_model check PARAMS                   reads a parameter file, exits non-zero on any fault\n"
-                 "       loop_model icp PARAMS                     bandwidth of every ICP code at both ends of each band\n"
+                 "       loop_model icp PARAMS                     lowest and highest bandwidth of every ICP code over each band's control range\n"
                  "       loop_model history FOLDER                 difference of the fine detector sweeps run both ways\n"
                  "       loop_model compare PARAMS CASE            largest relative difference from a committed case file\n");
     return 2;
@@ -64,7 +64,8 @@ int figures(const std::string& path) {
         }
     });
 
-    // BANDWIDTH AND PEAKING at both ends of every band the search can choose, at its ICP entry
+    // BANDWIDTH AND PEAKING over the control range (every 0.1 V) of every band the search can
+    // choose, at its ICP entry
     complete &= section("bandwidth", [&] {
         const std::vector<int> bands = searchable_bands(p);
         std::fprintf(stderr, "bands judged: %d to %d\n", bands.front(), bands.back());
@@ -74,7 +75,7 @@ int figures(const std::string& path) {
         int worst_band = -1;
         for (int band : bands) {
             const int icp = runs.icp_entry(band);
-            for (double vctrl : {kControlLow, kControlHigh}) {
+            for (double vctrl : control_grid()) {
                 char name[96];
                 std::snprintf(name, sizeof name, "band %d, ICP %d at %.2f V, %.1f MHz", band, icp, vctrl,
                               p.ring.frequency_hz(band, vctrl) / 1e6);
@@ -165,22 +166,26 @@ int icp_table(const std::string& path) {
     else
         std::fprintf(stderr, "detector curves at ICP %d and %d; other codes are interpolated or extrapolated in their current\n",
                      p.low.code, p.high.code);
-    std::printf("band code f_low_mhz bw_low_mhz f_high_mhz bw_high_mhz\n");
+    std::printf("band code f_low_mhz f_high_mhz bw_min_mhz bw_max_mhz\n");
     for (int band = 0; band < int(p.ring.bands()); ++band) {
         const double low = p.ring.frequency_hz(band, kControlLow), high = p.ring.frequency_hz(band, kControlHigh);
         if (high < 500e6 * 0.98 || low > 800e6 * 1.02) continue;
         for (int code = 0; code < 8; ++code) {
-            auto bandwidth = [&](double vctrl) {
+            // lowest and highest over the control grid; "none" where a point gives no response
+            double lowest = 1e30, highest = 0;
+            bool complete = true;
+            for (double vctrl : control_grid()) {
                 try {
-                    char text[32];
-                    std::snprintf(text, sizeof text, "%.2f", runs.response(band, code, vctrl).bandwidth_hz / 1e6);
-                    return std::string(text);
+                    const double bw = runs.response(band, code, vctrl).bandwidth_hz / 1e6;
+                    lowest = std::min(lowest, bw), highest = std::max(highest, bw);
                 } catch (const std::exception&) {
-                    return std::string("none");
+                    complete = false;
                 }
-            };
-            std::printf("%d %d %.1f %s %.1f %s\n", band, code, low / 1e6, bandwidth(kControlLow).c_str(), high / 1e6,
-                        bandwidth(kControlHigh).c_str());
+            }
+            if (complete)
+                std::printf("%d %d %.1f %.1f %.2f %.2f\n", band, code, low / 1e6, high / 1e6, lowest, highest);
+            else
+                std::printf("%d %d %.1f %.1f none none\n", band, code, low / 1e6, high / 1e6);
         }
     }
     return 0;

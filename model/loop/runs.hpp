@@ -15,6 +15,7 @@ namespace chequad {
 
 constexpr double kControlLow = 0.45;   // control range of the ring
 constexpr double kControlHigh = 1.25;
+constexpr int kControlSteps = 8;       // bandwidth judged every 0.1 V across the range, not only at its ends
 constexpr double kModulation = 5e-12;  // reference phase modulation, inside the detector's linear band
 constexpr double kRelockLimit = 20e-12;
 constexpr double kLowestModulation = 20e3;  // a bandwidth below this is not measured
@@ -23,6 +24,13 @@ constexpr int kIcpTableLow = 8, kIcpTableHigh = 9;  // register addresses, entri
 constexpr int kBandsPerEntry = 8;
 constexpr double kReferenceLow = 500e6, kReferenceHigh = 800e6;
 constexpr int kWindowCounts = 128;  // REF_DIV counts in the search's window
+
+// Control voltages at which the bandwidth is judged: the ring's gain peaks inside the range.
+inline std::vector<double> control_grid() {
+    std::vector<double> grid;
+    for (int i = 0; i <= kControlSteps; ++i) grid.push_back(kControlLow + (kControlHigh - kControlLow) * i / kControlSteps);
+    return grid;
+}
 
 struct StartUp {
     int band;
