@@ -61,10 +61,10 @@ gain=$(awk '$1 == "gain" {print $2}' preset.txt)
 [ -n "$band" ] && [ -n "$vctrl" ] && [ -n "$gain" ] || { echo "closed_loop.sh: preset.txt holds no band, control voltage or gain" >&2; exit 1; }
 
 # PUMP CODE
-# The logic's reset ICP table gives the pump code for the preset band.
-"$figures" icp "$root/rtl/ctrl_registers.sv" "$band" > icp.txt
+# The logic's reset ICP table gives the pump code for the reference's frequency bin.
+"$figures" icp "$root/rtl/ctrl_registers.sv" "$fref" > icp.txt
 icp=$(awk '$1 == "icp_code" {print $2}' icp.txt)
-[ -n "$icp" ] || { echo "closed_loop.sh: no pump code for band $band" >&2; exit 1; }
+[ -n "$icp" ] || { echo "closed_loop.sh: no pump code at $fref Hz" >&2; exit 1; }
 
 write_preset() {  # ref_delay freeze_ns tstop_ns
     {

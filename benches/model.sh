@@ -29,12 +29,13 @@ need() {  # file deck
 }
 
 # CODES OF THE FINE SWEEPS
-# The lowest and the highest code of the logic's reset ICP table, one entry for each eighth of
-# the bands; the model interpolates the detector curve between the two.
+# The lowest and the highest code of the logic's reset ICP table, one entry for each of the
+# reference's eight frequency bins (read at a frequency inside each); the model interpolates the
+# detector curve between the two.
 codes=()
-for band in 0 8 16 24 32 40 48 56; do
-    code=$("$figures" icp "$root/rtl/ctrl_registers.sv" $band | awk '$1 == "icp_code" {print $2}')
-    [ -n "$code" ] || { echo "model.sh: no pump code for band $band" >&2; exit 1; }
+for fref in 515e6 546e6 580e6 617e6 655e6 695e6 737e6 780e6; do
+    code=$("$figures" icp "$root/rtl/ctrl_registers.sv" $fref | awk '$1 == "icp_code" {print $2}')
+    [ -n "$code" ] || { echo "model.sh: no pump code at $fref Hz" >&2; exit 1; }
     codes+=("$code")
 done
 low=$(printf '%s\n' "${codes[@]}" | sort -n | head -n 1)

@@ -786,8 +786,8 @@ extraction and on the schematic (static offset 42.0 against 10.6 ps, pulse in lo
        now couples 1.06 fF into DN_SW and 0.99 fF into UP_SW_B (0.31 and 0.49 fF before), from
        the extraction of 9c073e6. Separate pump rails need the block's pin plan changed; open.
 
-Raised while refitting the ICP table on the drawn block (D6)
-------------------------------------------------------------
+Raised while refitting the ICP table on the drawn block (D6, D7)
+----------------------------------------------------------------
 
 Raised from the model runs of the clean-clone CI run of 6f744c5 (extracted ``pfd_cp``), read
 with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
@@ -817,3 +817,23 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
      - ``loop_bandwidth`` and its two crossing rows (model bench, tt, ss, ff, ss -40 C, ff
        125 C 1.71 V).
      - Judgement fixed; the gain's shape open (``loop_bandwidth`` listed).
+   * - D7
+     - The ICP table held one code for each group of eight bands, but one band runs at
+       different frequencies over the corners (band 37 at 0.45 V: 514 MHz at tt, 748 MHz at ff)
+       while the loop's gain follows the frequency: at band 37 the product of the detector's
+       slope, the filter's R and the frequency differs 1.86 times between tt and ff, which one
+       entry must absorb on top of the ring's gain over the control range. With the ring's
+       gain made linear in a scratch copy of the parameters, groups of bands still spread 2.4
+       times and frequency bins 1.8 times (allowed 2.64 with 1 MHz of margin).
+     - high
+     - The logic measures the reference: a count window is 2048 reference periods, and its
+       length in ``clk`` cycles picks one of eight bins about 6% apart; the table's entry k is
+       the code for bin k, set from every window until LOCK and kept in lock
+       (``doc/logic.rst``). The model takes the code at each judged point from the reference's
+       bin, both codes on a bin's edge. An architecture change: the per-band table of the
+       architecture is now a per-frequency table.
+     - Logic bench ``icp_from_reference`` (a table whose entries hold their own index: codes 0,
+       4, 4, 7 at 515 and 655 MHz at tt, 655 MHz at ff, 780 MHz at ss); ``loop_figures`` unit
+       tests of the bins (known windows at 500, 625 and 800 MHz, a bin's edge, garbled
+       frequencies refused); the model's search check at 500, 625 and 800 MHz.
+     - Built; the reset table not yet refitted (``loop_bandwidth`` listed).

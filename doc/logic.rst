@@ -105,13 +105,13 @@ address (15) changes nothing, and unused addresses and bits read 0.
    * - 8
      - ICP_TABLE_LOW
      - 14:12, 10:8, 6:4, 2:0
-     - ICP for BAND[5:3] = 3, 2, 1, 0, one entry a hexadecimal digit
+     - ICP for frequency bins 3, 2, 1, 0 (below), one entry a hexadecimal digit
      - 0x1222
      - read, write
    * - 9
      - ICP_TABLE_HIGH
      - 14:12, 10:8, 6:4, 2:0
-     - ICP for BAND[5:3] = 7, 6, 5, 4
+     - ICP for frequency bins 7, 6, 5, 4
      - 0x1231
      - read, write
    * - 10
@@ -151,6 +151,12 @@ address (15) changes nothing, and unused addresses and bits read 0.
      - the search ended on 0 or 63 with its sign unchanged
      - 0
      - read
+   * -
+     -
+     - 15:13
+     - the reference's frequency bin, which picks the ICP table's entry
+     - 3
+     - read
    * - 13
      - TRIM_RESULT_A
      - 5:0, 13:8
@@ -164,27 +170,38 @@ address (15) changes nothing, and unused addresses and bits read 0.
      - 32, 32
      - read
 
-The ICP table keeps the loop bandwidth within 10 to 30 MHz across the bands, with the code steps
-of the datasheet (20 uA plus 22, 11 and 5.5 uA at 10 uA of pump reference). One entry serves
-eight bands, and each group of bands is used at different frequencies at different corners and
-temperatures: bands 46 to 55 carry 500 to 690 MHz at ss and -40 C, where the ring's gain is
-lowest, and 620 to 800 MHz at tt. The pump reference rises when cold to make up part of that
-(``bias``), and the reset values were chosen in the loop model on the parameters of the ``model``
-bench with that reference and the repaired pump at tt, ss, ff, ss at -40 C and ff at 125 C and
-1.71 V (``loop_model icp``). Each entry was taken for the largest worst-case distance from 10 and
-30 MHz over both ends of the control range, 0.45 and 1.25 V, of every band that the model judges
-at each of those five conditions (from the highest band a window count under 500 MHz at VPRESET
-to the lowest one over 800 MHz). The margins are thin: 0.07 MHz for bands 48 to 55 (10.07 MHz at
-ss, -40 C, band 48), 0.15 MHz for bands 40 to 47 (29.85 MHz at tt, band 47) and 0.33 MHz for
-bands 24 to 31.
+Pump code from the reference's frequency
+----------------------------------------
+
+The ICP table holds one pump code for each of eight frequency bins of the reference, not for
+groups of bands: the loop's gain follows the frequency the ring runs at, and one band runs at
+different frequencies at different corners (band 37 at 0.45 V: 514 MHz at tt, 748 MHz at ff, on
+the ring's tuning table of the model runs of 6f744c5), so a table by band had to serve both. Each
+count window is 2048 reference periods (128 REF_DIV counts), and its length in ``clk`` cycles,
+102400 over the reference in MHz, picks the bin: a window of at most 193, 182, 171, 161, 152, 143
+or 135 cycles starts bins 1 to 7 (530.6, 562.6, 598.8, 636.0, 673.7, 716.1 and 758.5 MHz, about
+6% apart; bin 0 below, bin 7 up to 800 MHz and above). Every whole window sets the bin until
+LOCK, so the code is in place before SEARCH and FREEZE are released; in lock the bin is kept,
+so the pump code never moves while locked, and a loss of lock measures it again. After reset
+the bin is 3 (625 MHz) until the first window. SEARCH_RESULT[15:13] reads it. The logic bench's
+``icp_from_reference`` case writes a table whose entries hold their own index and locks at 515
+and 655 MHz at tt, 655 MHz at ff and 780 MHz at ss: the code in lock is the bin each time (0, 4,
+4, 7), the same at tt and ff where the bands differ (44 and 24), and stays through four windows.
+
+The model judges the bandwidth every 0.1 V from 0.45 to 1.25 V of every band the search can
+choose, at the code of the reference's bin there, and at both codes where a window can land on
+either side of a bin's edge (``loop_model figures``; ``loop_model icp`` prints every code's
+bandwidth at each of those points with its bins). The reset values 0x1222 and 0x1231 were
+fitted to the earlier table by band and are not yet refitted to the bins
+(``doc/attempts/loop_bandwidth.rst``).
 
 Start-up
 --------
 
 - After ENABLE is set the bias settles for 1 us with STBY, SEARCH and FREEZE asserted and the gates
   closed. STBY is then released, so the ring starts at BAND 32 with VCTRL tied to VPRESET.
-- After 200 ns the band search runs (below). ICP then comes from the chosen band's table entry,
-  SEARCH is released 60 ns later and FREEZE 100 ns after SEARCH.
+- After 200 ns the band search runs (below). ICP then comes from the table's entry for the
+  reference's frequency bin (above), SEARCH is released 60 ns later and FREEZE 100 ns after SEARCH.
 - LOCK is set when four windows in a row agree within one count. The gates open and ARM is set at
   LOCK, and the trim runs with the outputs running. READY is set after the trim.
 - If LOCK does not follow within 12 windows, the band search runs again and LOL is set, unless the

@@ -64,6 +64,7 @@ module chequad_ctrl (
     logic [5:0]  search_band;
     logic [3:0]  search_compares;
     logic        search_limit_end;
+    logic [2:0]  freq_bin;
     logic [5:0]  result_i, result_q, result_ib, result_qb;
 
     ctrl_registers registers (
@@ -74,20 +75,43 @@ module chequad_ctrl (
         .icp_table, .settle_cycles, .check_bound,
         .ready(ready_flag), .lock(lock_flag), .lol(lol_flag), .lor(lor_flag),
         .band_fail(band_fail_flag), .trim_fail(trim_fail_flag),
-        .search_band, .search_compares, .search_limit_end,
+        .search_band, .search_compares, .search_limit_end, .freq_bin,
         .result_i, .result_q, .result_ib, .result_qb
     );
 
     // COUNT WINDOWS
     logic               window_restart, window_done;
     logic signed [11:0] window_diff;
+    logic [8:0]         window_cycles;
     logic               ref_stalled, fb_running, ref_recent;
 
     count_window windows (
         .clk, .reset_n,
         .ref_gray(ref_gray_sync), .fb_gray(fb_gray_sync), .restart(window_restart),
-        .window_done, .window_diff, .ref_stalled, .fb_running, .ref_recent
+        .window_done, .window_diff, .window_cycles, .ref_stalled, .fb_running, .ref_recent
     );
+
+    // REFERENCE FREQUENCY BIN
+    // The pump code comes from the reference's frequency, not from the band: one band runs at
+    // different frequencies over the corners, and the loop's gain follows the frequency. A window
+    // of at most 193, 182, 171, 161, 152, 143 or 135 cycles starts bins 1 to 7 (530.6, 562.6,
+    // 598.8, 636.0, 673.7, 716.1 and 758.5 MHz, about 6% apart); below and above 500 to 800 MHz
+    // the end bins hold. Each whole window measures it until LOCK, which keeps the pump code
+    // still in lock; losing lock measures again.
+    localparam logic [2:0] RESET_FREQ_BIN = 3'd3;  // 625 MHz, until the first window
+
+    function automatic logic [2:0] frequency_bin(input logic [8:0] cycles);
+        frequency_bin = 3'(int'(cycles <= 9'd193) + int'(cycles <= 9'd182) + int'(cycles <= 9'd171) +
+                           int'(cycles <= 9'd161) + int'(cycles <= 9'd152) + int'(cycles <= 9'd143) +
+                           int'(cycles <= 9'd135));
+    endfunction
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            freq_bin <= RESET_FREQ_BIN;
+        else if (window_done && !lock_flag)
+            freq_bin <= frequency_bin(window_cycles);
+    end
 
     // BAND SEARCH
     logic search_start, search_measured, search_moved, search_finished;
@@ -139,7 +163,7 @@ module chequad_ctrl (
     logic [2:0] icp_entry;
 
     assign band_selected = override_band ? band_value : search_band;
-    assign icp_entry     = 3'(icp_table >> (3 * band_selected[5:3]));
+    assign icp_entry     = 3'(icp_table >> (3 * freq_bin));
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin

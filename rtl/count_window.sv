@@ -7,6 +7,7 @@ module count_window (
     input  logic               restart,        // drop the window in progress
     output logic               window_done,    // one cycle, window_diff valid
     output logic signed [11:0] window_diff,    // FB_DIV minus REF_DIV counts
+    output logic [8:0]         window_cycles,  // clk cycles the window took, 128 (800 MHz) to 205 (500 MHz)
     output logic               ref_stalled,    // no REF_DIV count for REF_STALL_CYCLES
     output logic               fb_running,     // FB_DIV counted since REF_DIV last did
     output logic               ref_recent      // REF_DIV counted in the last 100 ns
@@ -17,6 +18,7 @@ module count_window (
     localparam int REF_RECENT_CYCLES = 5;    // 100 ns
     localparam int FB_RUNNING_COUNTS = 2;
     localparam logic [9:0] FB_TOTAL_MAX = 10'h3FF;
+    localparam logic [8:0] CYCLES_MAX   = 9'h1FF;
 
     function automatic logic [5:0] gray_to_binary(input logic [5:0] gray);
         logic [5:0] binary;
@@ -73,8 +75,10 @@ module count_window (
     // WINDOW
     // Windows follow each other with no gap, so their differences add up to the phase slip.
     // A stalled reference restarts the window, so that only a whole one is ever compared.
+    // A window is 2048 reference periods, so its length in 20 ns cycles is 102400 over fref in MHz.
     logic [7:0] ref_total;
     logic [9:0] fb_total;
+    logic [8:0] cycle_total;
     logic [8:0] ref_total_next;
     logic [10:0] fb_total_next;
 
@@ -83,24 +87,30 @@ module count_window (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            ref_total   <= '0;
-            fb_total    <= '0;
-            window_done <= 1'b0;
-            window_diff <= '0;
+            ref_total     <= '0;
+            fb_total      <= '0;
+            cycle_total   <= '0;
+            window_done   <= 1'b0;
+            window_diff   <= '0;
+            window_cycles <= '0;
         end else begin
             window_done <= 1'b0;
             if (restart || ref_stalled) begin
-                ref_total <= '0;
-                fb_total  <= '0;
-            end else if (ref_total_next >= 9'(WINDOW_COUNTS)) begin
-                window_done <= 1'b1;
-                window_diff <= $signed({1'b0, fb_total_next}) - $signed({3'b0, ref_total_next});
                 ref_total   <= '0;
                 fb_total    <= '0;
+                cycle_total <= '0;
+            end else if (ref_total_next >= 9'(WINDOW_COUNTS)) begin
+                window_done   <= 1'b1;
+                window_diff   <= $signed({1'b0, fb_total_next}) - $signed({3'b0, ref_total_next});
+                window_cycles <= cycle_total == CYCLES_MAX ? CYCLES_MAX : cycle_total + 9'd1;
+                ref_total     <= '0;
+                fb_total      <= '0;
+                cycle_total   <= '0;
             end else begin
-                ref_total <= ref_total_next[7:0];
-                fb_total  <= fb_total_next > {1'b0, FB_TOTAL_MAX} ? FB_TOTAL_MAX
-                                                                  : fb_total_next[9:0];
+                ref_total   <= ref_total_next[7:0];
+                fb_total    <= fb_total_next > {1'b0, FB_TOTAL_MAX} ? FB_TOTAL_MAX
+                                                                    : fb_total_next[9:0];
+                cycle_total <= cycle_total == CYCLES_MAX ? CYCLES_MAX : cycle_total + 9'd1;
             end
         end
     end

@@ -22,7 +22,7 @@ module ctrl_registers (
     output logic [5:0]  trim_q_value,
     output logic [5:0]  trim_ib_value,
     output logic [5:0]  trim_qb_value,
-    output logic [23:0] icp_table,       // eight 3-bit entries, entry k at [3k+2:3k]
+    output logic [23:0] icp_table,       // eight 3-bit entries, entry k (frequency bin k) at [3k+2:3k]
     output logic [7:0]  settle_cycles,
     output logic [4:0]  check_bound,
 
@@ -36,6 +36,7 @@ module ctrl_registers (
     input  logic [5:0]  search_band,
     input  logic [3:0]  search_compares,
     input  logic        search_limit_end,
+    input  logic [2:0]  freq_bin,
     input  logic [5:0]  result_i,
     input  logic [5:0]  result_q,
     input  logic [5:0]  result_ib,
@@ -60,8 +61,9 @@ module ctrl_registers (
     localparam logic [3:0] ADDR_TRIM_RESULT_B  = 4'd14;
 
     // RESET VALUES
-    // The ICP table's entries were chosen in the loop model at tt, ss, ff and at ss, -40 C and
-    // ff, 125 C, 1.71 V, so they need not fall as the band rises.
+    // The ICP table has one entry for each frequency bin of the reference (chequad_ctrl); its
+    // reset values were chosen in the loop model at tt, ss, ff and at ss, -40 C and ff, 125 C,
+    // 1.71 V (doc/logic.rst).
     localparam logic [5:0]  RESET_BAND           = 6'd32;
     localparam logic [2:0]  RESET_ICP            = 3'd4;
     localparam logic [5:0]  RESET_TRIM           = 6'd32;
@@ -140,7 +142,7 @@ module ctrl_registers (
             ADDR_ICP_TABLE_HIGH: read_value = table_high_read;
             ADDR_TRIM_CONFIG:    read_value = {3'd0, check_bound, settle_cycles};
             ADDR_STATUS:         read_value = {10'd0, trim_fail, band_fail, lor, lol, lock, ready};
-            ADDR_SEARCH_RESULT:  read_value = {3'd0, search_limit_end, search_compares, 2'd0,
+            ADDR_SEARCH_RESULT:  read_value = {freq_bin, search_limit_end, search_compares, 2'd0,
                                                search_band};
             ADDR_TRIM_RESULT_A:  read_value = {2'd0, result_q, 2'd0, result_ib};
             ADDR_TRIM_RESULT_B:  read_value = {2'd0, result_i, 2'd0, result_qb};

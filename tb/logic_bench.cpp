@@ -27,6 +27,7 @@ constexpr int kAddressTrimI = 4;
 constexpr int kAddressIcpTableLow = 8;
 constexpr int kAddressIcpTableHigh = 9;
 constexpr int kAddressTrimConfig = 10;
+constexpr int kAddressSearchResult = 12;
 constexpr int kAddressUnused = 15;
 constexpr int kAddresses = 16;
 constexpr uint16_t kEnable = 0x1;
@@ -342,6 +343,45 @@ Result band_out_of_range(const LoopParameters& parameters, double reference_hz) 
     if (std::isnan(failed)) seen += ", no BAND_FAIL within " + Bench::microseconds(limit);
     if (ever_locked) seen += ", LOCK seen";
     return {!std::isnan(failed) && !ever_locked, seen};
+}
+
+// The pump code follows the reference's frequency bin, not the band: with each table entry
+// holding its own index, the code in lock is the bin, the same at tt and ff (where the bands
+// differ), read back in SEARCH_RESULT[15:13], and kept through lock
+Result icp_from_reference(const Corners& corners) {
+    struct Point {
+        const LoopParameters* parameters;
+        const char* corner;
+        double reference_hz;
+        int bin;
+    };
+    const Point points[] = {{&corners.tt, "tt", 515e6, 0}, {&corners.tt, "tt", 655e6, 4},
+                            {&corners.ff, "ff", 655e6, 4}, {&corners.ss, "ss", 780e6, 7}};
+    std::string seen;
+    bool pass = true;
+    for (const Point& point : points) {
+        Bench bench(*point.parameters);
+        bench.loop->set_output_errors(kOutputErrorsS);
+        bench.loop->start_reference(point.reference_hz);
+        bench.reset();
+        bench.loop->write_register(kAddressIcpTableLow, 0x3210);
+        bench.loop->write_register(kAddressIcpTableHigh, 0x7654);
+        bench.loop->write_register(kAddressCtrl, kEnable);
+        const double limit = lock_limit_s(point.reference_hz);
+        const bool locked = !std::isnan(bench.wait_for(limit, [](const LogicOutputs& o) { return o.lock; }));
+        const int at_lock = bench.out().icp;
+        bool kept = true;
+        bench.run_watching(4 * window_s(point.reference_hz),
+                           [&](const LogicOutputs& o) { kept = kept && o.icp == at_lock; });
+        const int read_bin = bench.loop->read_register(kAddressSearchResult) >> 13;
+        const bool ok = locked && at_lock == point.bin && read_bin == point.bin && kept;
+        pass = pass && ok;
+        seen += std::string(seen.empty() ? "" : "; ") + point.corner + " " +
+                format("%.0f MHz", point.reference_hz / 1e6) + ": band " + std::to_string(bench.out().band) +
+                ", ICP " + std::to_string(at_lock) + " (bin " + std::to_string(point.bin) + "), read " +
+                std::to_string(read_bin) + (locked ? "" : ", no LOCK") + (kept ? "" : ", ICP moved in lock");
+    }
+    return {pass, seen};
 }
 
 // The reference stops low for kReferenceStopS in lock, then returns at the same rate
@@ -824,6 +864,7 @@ int main(int argc, char** argv) {
         {"band_fail_ss_1200", [&] { return band_out_of_range(corners.ss, kAboveRangeHz); }},
         {"band_fail_ff_250", [&] { return band_out_of_range(corners.ff, kBelowRangeHz); }},
         {"reference_stop_20us", [&] { return reference_stop(corners); }},
+        {"icp_from_reference", [&] { return icp_from_reference(corners); }},
         {"loss_after_standby", [&] { return loss_after_standby(corners); }},
         {"loss_in_standby_ss_800", [&] { return loss_in_standby(corners); }},
         {"rate_drop_800_500", [&] { return rate_drop(corners); }},

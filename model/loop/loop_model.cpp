@@ -21,7 +21,7 @@ int usage() {
                  "usage: loop_model parameters FOLDER CORNER VDD   writes the parameter file from the decks' outputs\n"
                  "       loop_model figures PARAMS                 the model bench's figures\n"
                  "       loop_model check PARAMS                   reads a parameter file, exits non-zero on any fault\n"
-                 "       loop_model icp PARAMS                     lowest and highest bandwidth of every ICP code over each band's control range\n"
+                 "       loop_model icp PARAMS                     every ICP code's bandwidth at each lock point judged\n"
                  "       loop_model history FOLDER                 difference of the fine detector sweeps run both ways\n"
                  "       loop_model compare PARAMS CASE            largest relative difference from a committed case file\n");
     return 2;
@@ -58,14 +58,15 @@ int figures(const std::string& path) {
             if (std::find(bands.begin(), bands.end(), start.band) == bands.end())
                 throw std::runtime_error("the search at " + std::to_string(int(reference / 1e6)) + " MHz ended on band " +
                                          std::to_string(start.band) + ", outside the bands judged");
-            if (start.icp != runs.icp_entry(start.band))
-                throw std::runtime_error("the search's ICP code differs from the table's entry for band " +
-                                         std::to_string(start.band));
+            const std::vector<int> codes = runs.icp_codes(reference);
+            if (std::find(codes.begin(), codes.end(), start.icp) == codes.end())
+                throw std::runtime_error("the search's ICP code differs from the table's entry for " +
+                                         std::to_string(int(reference / 1e6)) + " MHz");
         }
     });
 
     // BANDWIDTH AND PEAKING over the control range (every 0.1 V) of every band the search can
-    // choose, at its ICP entry
+    // choose, at the ICP entry of the reference there (both entries on a bin's edge)
     complete &= section("bandwidth", [&] {
         const std::vector<int> bands = searchable_bands(p);
         std::fprintf(stderr, "bands judged: %d to %d\n", bands.front(), bands.back());
@@ -74,26 +75,29 @@ int figures(const std::string& path) {
         double bw_low = 1e30, bw_high = 0, bw_worst = 0, bw_margin = 1e30, worst_vctrl = 0;
         int worst_band = -1;
         for (int band : bands) {
-            const int icp = runs.icp_entry(band);
             for (double vctrl : control_grid()) {
-                char name[96];
-                std::snprintf(name, sizeof name, "band %d, ICP %d at %.2f V, %.1f MHz", band, icp, vctrl,
-                              p.ring.frequency_hz(band, vctrl) / 1e6);
-                Response response{};
-                try {
-                    response = runs.response(band, icp, vctrl);
-                } catch (const std::exception& error) {
-                    std::fprintf(stderr, "%s: %s\n", name, error.what());
-                    failed.push_back(name);
-                    continue;
+                const double reference = p.ring.frequency_hz(band, vctrl);
+                for (int icp : runs.icp_codes(reference)) {
+                    char name[96];
+                    std::snprintf(name, sizeof name, "band %d, ICP %d at %.2f V, %.1f MHz", band, icp, vctrl,
+                                  reference / 1e6);
+                    Response response{};
+                    try {
+                        response = runs.response(band, icp, vctrl);
+                    } catch (const std::exception& error) {
+                        std::fprintf(stderr, "%s: %s\n", name, error.what());
+                        failed.push_back(name);
+                        continue;
+                    }
+                    std::fprintf(stderr, "%s: %.2f MHz, %.2f dB\n", name, response.bandwidth_hz / 1e6,
+                                 response.peaking_db);
+                    peaking.add(response.peaking_db, name);
+                    const double bw = response.bandwidth_hz / 1e6;
+                    bw_low = std::min(bw_low, bw);
+                    bw_high = std::max(bw_high, bw);
+                    const double margin = std::min(bw - 10, 30 - bw);
+                    if (margin < bw_margin) bw_margin = margin, bw_worst = bw, worst_band = band, worst_vctrl = vctrl;
                 }
-                std::fprintf(stderr, "%s: %.2f MHz, %.2f dB\n", name, response.bandwidth_hz / 1e6, response.peaking_db);
-                peaking.add(response.peaking_db, name);
-                const double bw = response.bandwidth_hz / 1e6;
-                bw_low = std::min(bw_low, bw);
-                bw_high = std::max(bw_high, bw);
-                const double margin = std::min(bw - 10, 30 - bw);
-                if (margin < bw_margin) bw_margin = margin, bw_worst = bw, worst_band = band, worst_vctrl = vctrl;
             }
         }
         if (!failed.empty())
@@ -166,26 +170,21 @@ int icp_table(const std::string& path) {
     else
         std::fprintf(stderr, "detector curves at ICP %d and %d; other codes are interpolated or extrapolated in their current\n",
                      p.low.code, p.high.code);
-    std::printf("band code f_low_mhz f_high_mhz bw_min_mhz bw_max_mhz\n");
-    for (int band = 0; band < int(p.ring.bands()); ++band) {
-        const double low = p.ring.frequency_hz(band, kControlLow), high = p.ring.frequency_hz(band, kControlHigh);
-        if (high < 500e6 * 0.98 || low > 800e6 * 1.02) continue;
-        for (int code = 0; code < 8; ++code) {
-            // lowest and highest over the control grid; "none" where a point gives no response
-            double lowest = 1e30, highest = 0;
-            bool complete = true;
-            for (double vctrl : control_grid()) {
+    // every lock point the bandwidth is judged at, its frequency bins and each code's bandwidth
+    std::printf("band vctrl_v f_mhz bin_low bin_high bw0 bw1 bw2 bw3 bw4 bw5 bw6 bw7\n");
+    for (int band : searchable_bands(p)) {
+        for (double vctrl : control_grid()) {
+            const double reference = p.ring.frequency_hz(band, vctrl);
+            const std::vector<int> bins = frequency_bins(reference);
+            std::printf("%d %.2f %.1f %d %d", band, vctrl, reference / 1e6, bins.front(), bins.back());
+            for (int code = 0; code < 8; ++code) {
                 try {
-                    const double bw = runs.response(band, code, vctrl).bandwidth_hz / 1e6;
-                    lowest = std::min(lowest, bw), highest = std::max(highest, bw);
+                    std::printf(" %.2f", runs.response(band, code, vctrl).bandwidth_hz / 1e6);
                 } catch (const std::exception&) {
-                    complete = false;
+                    std::printf(" none");
                 }
             }
-            if (complete)
-                std::printf("%d %d %.1f %.1f %.2f %.2f\n", band, code, low / 1e6, high / 1e6, lowest, highest);
-            else
-                std::printf("%d %d %.1f %.1f none none\n", band, code, low / 1e6, high / 1e6);
+            std::printf("\n");
         }
     }
     return 0;

@@ -2,12 +2,14 @@
 // loss of reference and a phase step.
 #pragma once
 
+#include <algorithm>
 #include <cmath>
 #include <memory>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
+#include "../measure/frequency_bin.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
 
@@ -21,7 +23,6 @@ constexpr double kRelockLimit = 20e-12;
 constexpr double kLowestModulation = 20e3;  // a bandwidth below this is not measured
 constexpr int kEnable = 1, kStandby = 2;  // CTRL bits
 constexpr int kIcpTableLow = 8, kIcpTableHigh = 9;  // register addresses, entries 0 to 3 and 4 to 7
-constexpr int kBandsPerEntry = 8;
 constexpr double kReferenceLow = 500e6, kReferenceHigh = 800e6;
 constexpr int kWindowCounts = 128;  // REF_DIV counts in the search's window
 
@@ -104,8 +105,8 @@ public:
         return {out.band, out.icp, record.lock_time >= 0, out.band_fail};
     }
 
-    // The ICP table's entry for `band`, as the logic holds it after reset
-    int icp_entry(int band) {
+    // The ICP table's entry for frequency bin `entry`, as the logic holds it after reset
+    int icp_entry(int entry) {
         if (icp_table.empty()) {
             Loop loop(p, verilated_logic());
             loop.reset();
@@ -114,7 +115,17 @@ public:
             for (uint16_t word : {low, high})
                 for (int digit = 0; digit < 4; ++digit) icp_table.push_back((word >> (4 * digit)) & 0x7);
         }
-        return icp_table.at(band / kBandsPerEntry);
+        return icp_table.at(entry);
+    }
+
+    // Every code the logic can take at this reference: one, or two on a bin's edge
+    std::vector<int> icp_codes(double reference) {
+        std::vector<int> codes;
+        for (int bin : frequency_bins(reference)) {
+            const int code = icp_entry(bin);
+            if (std::find(codes.begin(), codes.end(), code) == codes.end()) codes.push_back(code);
+        }
+        return codes;
     }
 
     // Mean phase error (FB minus REF) in lock at `reference`, after the search and LOCK

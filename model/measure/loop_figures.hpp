@@ -10,6 +10,7 @@
 #include <string>
 #include <vector>
 
+#include "frequency_bin.hpp"
 #include "waveform.hpp"
 
 namespace chequad {
@@ -69,13 +70,22 @@ inline std::string verilog_assignment(const std::string& source, const std::stri
     return (*first)[1].str();
 }
 
-// Entry k of the table, for BAND[5:3] = k, is bits [3k+2:3k] of {HIGH, LOW}.
-inline int reset_icp_code(const std::string& source, int band) {
-    if (band < 0 || band > 63) throw std::runtime_error("band " + std::to_string(band) + " is not a 6-bit code");
+// Entry k of the table, for frequency bin k, is bits [3k+2:3k] of {HIGH, LOW}.
+inline int reset_icp_code(const std::string& source, int entry) {
+    if (entry < 0 || entry > 7) throw std::runtime_error("entry " + std::to_string(entry) + " is not a 3-bit bin");
     const unsigned low = verilog_table_literal(verilog_assignment(source, "RESET_ICP_TABLE_LOW"));
     const unsigned high = verilog_table_literal(verilog_assignment(source, "RESET_ICP_TABLE_HIGH"));
     const unsigned table = (high << 12) | low;
-    return int((table >> (3 * (band >> 3))) & 7u);
+    return int((table >> (3 * entry)) & 7u);
+}
+
+// The reset table's code at a reference frequency; one far enough from a bin's edge that every
+// window there gives the same bin
+inline int reset_icp_code_at(const std::string& source, double reference_hz) {
+    const std::vector<int> bins = frequency_bins(reference_hz);
+    if (bins.size() != 1)
+        throw std::runtime_error(std::to_string(reference_hz / 1e6) + " MHz lies on the edge of a frequency bin");
+    return reset_icp_code(source, bins[0]);
 }
 
 // PHASE ERROR AT THE DETECTOR

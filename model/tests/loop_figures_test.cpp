@@ -81,22 +81,19 @@ int main() {
     CHECK(check::throws([&] { lock_figures(phase_errors(long_ref, lagging_creep, period), 1e-9, 100, 0); }));
     CHECK(check::throws([&] { error_trend(phase_errors(ref, settling, period), 250, 100); }));
 
-    // ICP TABLE: entry k for BAND[5:3] = k, the low half holding entries 3 to 0
+    // ICP TABLE: entry k for frequency bin k, the low half holding entries 3 to 0
     const std::string octal = "localparam logic [11:0] RESET_ICP_TABLE_LOW  = 12'o3445;  // entries 3 to 0\n"
                               "localparam logic [11:0] RESET_ICP_TABLE_HIGH = 12'o0122;\n";
     const std::string swapped = "RESET_ICP_TABLE_LOW = 12'o0122;\nRESET_ICP_TABLE_HIGH = 12'o3445;\n";
     const std::string hexadecimal = "RESET_ICP_TABLE_HIGH = 12'h0_52;\nRESET_ICP_TABLE_LOW = 12'H725;\n";
     const int expected[8] = {5, 4, 4, 3, 2, 2, 1, 0};
     for (int k = 0; k < 8; ++k) {
-        CHECK(reset_icp_code(octal, 8 * k) == expected[k]);
-        CHECK(reset_icp_code(octal, 8 * k + 7) == expected[k]);
-        CHECK(reset_icp_code(hexadecimal, 8 * k + 3) == expected[k]);
-        CHECK(reset_icp_code(swapped, 8 * k) == expected[(k + 4) % 8]);
+        CHECK(reset_icp_code(octal, k) == expected[k]);
+        CHECK(reset_icp_code(hexadecimal, k) == expected[k]);
+        CHECK(reset_icp_code(swapped, k) == expected[(k + 4) % 8]);
     }
-    CHECK(reset_icp_code(octal, 42) == 2);
-    CHECK(reset_icp_code(octal, 55) == 1);
     CHECK(reset_icp_code("RESET_ICP_TABLE_LOW = 12'b011_100_100_101;\nRESET_ICP_TABLE_HIGH = 12'd82;\n", 0) == 5);
-    // A missing, repeated, garbled or wrongly sized entry, or a band out of range, fails
+    // A missing, repeated, garbled or wrongly sized entry, or an entry out of range, fails
     CHECK(check::throws([&] { reset_icp_code("RESET_ICP_TABLE_LOW = 12'o3445;\n", 0); }));
     CHECK(check::throws([&] { reset_icp_code(octal + "RESET_ICP_TABLE_LOW = 12'o3445;\n", 0); }));
     CHECK(check::throws([&] { reset_icp_code("RESET_ICP_TABLE_LOW = 12'o3845;\nRESET_ICP_TABLE_HIGH = 12'o0122;\n", 0); }));
@@ -104,8 +101,31 @@ int main() {
     CHECK(check::throws([&] { reset_icp_code("RESET_ICP_TABLE_LOW = 12'o13445;\nRESET_ICP_TABLE_HIGH = 12'o0122;\n", 0); }));
     CHECK(check::throws([&] { reset_icp_code("RESET_ICP_TABLE_LOW = {3'd3, 9'o445};\nRESET_ICP_TABLE_HIGH = 12'o0122;\n", 0); }));
     CHECK(check::throws([&] { reset_icp_code("RESET_ICP_TABLE_LOW = 12'o;\nRESET_ICP_TABLE_HIGH = 12'o0122;\n", 0); }));
-    CHECK(check::throws([&] { reset_icp_code(octal, 64); }));
+    CHECK(check::throws([&] { reset_icp_code(octal, 8); }));
     CHECK(check::throws([&] { reset_icp_code(octal, -1); }));
+
+    // FREQUENCY BINS: a window is 2048 periods in 20 ns cycles, 204.8 at 500 MHz and 128 at 800
+    CHECK_NEAR(window_cycles(500e6), 204.8, 1e-9);
+    CHECK_NEAR(window_cycles(800e6), 128.0, 1e-9);
+    CHECK(frequency_bin_of_cycles(205) == 0);
+    CHECK(frequency_bin_of_cycles(194) == 0);
+    CHECK(frequency_bin_of_cycles(193) == 1);
+    CHECK(frequency_bin_of_cycles(164) == 3);
+    CHECK(frequency_bin_of_cycles(136) == 6);
+    CHECK(frequency_bin_of_cycles(135) == 7);
+    CHECK(frequency_bin_of_cycles(100) == 7);
+    CHECK(frequency_bins(500e6) == std::vector<int>{0});
+    CHECK(frequency_bins(625e6) == std::vector<int>{3});  // 163.8 cycles
+    CHECK(frequency_bins(800e6) == std::vector<int>{7});
+    CHECK(frequency_bins(530.6e6) == (std::vector<int>{0, 1}));  // 193.0 cycles, on the edge
+    // the code follows the frequency both ways: a low reference takes entry 0, a high one entry 7
+    CHECK(reset_icp_code_at(octal, 500e6) == 5);
+    CHECK(reset_icp_code_at(octal, 800e6) == 0);
+    CHECK(reset_icp_code_at(octal, 625e6) == 3);
+    CHECK(check::throws([&] { reset_icp_code_at(octal, 530.6e6); }));
+    CHECK(check::throws([&] { window_cycles(0); }));
+    CHECK(check::throws([&] { window_cycles(-625e6); }));
+    CHECK(check::throws([&] { window_cycles(std::nan("")); }));
 
     // START: the quarter-period delay from a free run
     const auto free_fb = edges(1.3e-9, period, 20);
