@@ -35,7 +35,7 @@ Xsw_c vpreset_c low vpreset_c_off 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=
 Vhold_d vctrl_d 0 0.85
 xbias_d stby ib_d vpreset_d vdd 0 bias
 xlpf_d vctrl_d vpreset_d low low vdd 0 lpf
-xpfd_d low low low high low low ib_d high low low vctrl_d hold_d vdd 0 pfd_cp
+xpfd_d low low low high low low ib_d high low low vctrl_d hold_d vdd vdd 0 pfd_cp
 Chold_d hold_d 0 5f
 xring_d vctrl_d high low low low low low stby p0 p45 p90 p135 p180 p225 p270 p315 vdd 0 ring
 Cload0 p0 0 10f

@@ -56,7 +56,7 @@ Cwire_ibias ibias 0 20f           ; route from the bias block
 Vctrl vctrl 0 0.85
 
 * DEVICE UNDER TEST
-xdut ref fb fb270 icp2 icp1 icp0 ibias freeze arm clr vctrl hold vdd 0 pfd_cp
+xdut ref fb fb270 icp2 icp1 icp0 ibias freeze arm clr vctrl hold vdd vdd 0 pfd_cp
 Chold hold 0 5f                   ; logic synchroniser input and its wire
 
 .option klu reltol=3e-3

@@ -47,7 +47,7 @@ Cwire_ibias ibias 0 20f           ; route from the bias block
 Vctrl vctrl 0 pwl(0 0.45 1 0.45)
 
 * DEVICE UNDER TEST
-xdut ref fb fb270 icp2 icp1 icp0 ibias freeze arm clr vctrl hold vdd 0 pfd_cp
+xdut ref fb fb270 icp2 icp1 icp0 ibias freeze arm clr vctrl hold vdd vdd 0 pfd_cp
 Chold hold 0 5f                   ; logic synchroniser input and its wire
 
 .option klu

@@ -8,7 +8,7 @@
 
 * BIAS AND LOOP
 xbias STBY ib_cp vpreset VDD VSS bias
-xpfd REF fb fb270 ICP2 ICP1 ICP0 ib_cp FREEZE ARM CLR vctrl HOLD VDD VSS pfd_cp
+xpfd REF fb fb270 ICP2 ICP1 ICP0 ib_cp FREEZE ARM CLR vctrl HOLD VDD VDD VSS pfd_cp
 xlpf vctrl vpreset SEARCH PRESET VDD VSS lpf
 xring vctrl BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 STBY p0 p45 p90 p135 p180 p225 p270 p315 VDD VSS ring
 

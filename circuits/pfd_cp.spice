@@ -3,7 +3,7 @@
 .include hold.spice
 .include cp.spice
 
-.subckt pfd_cp REF FB FB270 ICP2 ICP1 ICP0 IBIAS FREEZE ARM CLR VCTRL HOLD VDD VSS
+.subckt pfd_cp REF FB FB270 ICP2 ICP1 ICP0 IBIAS FREEZE ARM CLR VCTRL HOLD VDD VDDCP VSS
 
 * DETECTOR CELLS
 xup_cell REF FB UP VDD VSS pfd_cell
@@ -84,6 +84,10 @@ xstop C2 ARM_B STOP_B VDD VSS pfd_nand2
 xfreeze_inv FREEZE FREEZE_B VDD VSS pfd_inv
 xoff FREEZE_B STOP_B HOLD_N OFF VDD VSS pfd_nand3
 xen MISS OFF EN VDD VSS pfd_nor2 wn=2.52 wp=2.52 ; strong fall, a slow rise only on re-enable
-xcp UP_P DN_P EN ICP2 ICP1 ICP0 IBIAS VCTRL VDD VSS cp
+* The pump has its own supply pin, VDDCP, so that the logic's edges do not reach its wells,
+* sources and replica amplifier through a shared rail. Its ground has no pin of its own: the
+* p-substrate joins every substrate tap, so a second ground pin would be shorted to VSS. The
+* pump's ground instead runs on its own strap to the VSS pin, apart from the logic's rails.
+xcp UP_P DN_P EN ICP2 ICP1 ICP0 IBIAS VCTRL VDDCP VSS cp
 
 .ends pfd_cp

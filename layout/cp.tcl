@@ -127,8 +127,8 @@ proc cp_row {channel kind x base devices} {
 # ring between them, their shared source stripes are joined in metal 1, and a metal 1 bar past
 # the dump's far gate contact reaches the source's drain. Slices come in mirrored pairs about a
 # tap between the two sources: on the UP side the sources share an n-well at VB and the taps are
-# the well's, the switches and dumps sit in n-wells at VDD with their own taps; on the DN side the
-# tap is a substrate tap. Only the drive, bias and supply nets reach the tracks, so a slice's
+# the well's, the switches and dumps sit in n-wells at VDDCP with their own taps; on the DN side
+# the tap is a substrate tap. Only the drive, bias and supply nets reach the tracks, so a slice's
 # source node is the bar alone.
 proc cp_tap {kind net x y1 y2 pin_y channel} {
     global cp_pins
@@ -186,9 +186,10 @@ proc cp_slice_y {kind w} {
     return [expr {$cp_slice_base - $w / 2.0 - 0.87}]
 }
 
-# Four slices in two mirrored pairs, the pairs centred at first and first + pitch
+# Four slices in two mirrored pairs, the pairs centred at first and first + pitch. Each source
+# node's riser and bar meet at the point kept in cp_nodes, in the cell's frame.
 proc cp_slices {channel kind first base} {
-    global cp_slice_base
+    global cp_slice_base cp_nodes
     set cp_slice_base $base
     if {$kind eq "p"} {
         set side UP
@@ -196,7 +197,7 @@ proc cp_slices {channel kind first base} {
         set switch_model pfet_01v8
         set src_w 9.6
         set switch_w 1.5
-        set supply VDD
+        set supply VDDCP
         set src_gate PCODE
         set switch_gate UP_SW_B
         set dump_gate UP_SW
@@ -249,6 +250,7 @@ proc cp_slices {channel kind first base} {
             cp_rect m1 [expr {min($switch_stripe, $dump_stripe) - 0.115}] [expr {$switch_y - $half_switch}] [expr {max($switch_stripe, $dump_stripe) + 0.115}] [expr {$switch_y + $half_switch}]
             cp_rect m1 [expr {$riser - 0.115}] [expr {min($switch_y, $bar_y)}] [expr {$riser + 0.115}] [expr {max($switch_y, $bar_y)}]
             cp_rect m1 [expr {min($riser, $src_stripe) - 0.115}] [expr {$bar_y - 0.115}] [expr {max($riser, $src_stripe) + 0.115}] [expr {$bar_y + 0.115}]
+            set cp_nodes(${side}_S$slice) [list [expr {$riser + 1.0}] [expr {$bar_y + 1.0}]]
         }
 
         # tap between the two sources
@@ -262,7 +264,7 @@ proc cp_slices {channel kind first base} {
         }
     }
 
-    # The switches and dumps of the UP side sit in three n-wells at VDD, each with a tap at its
+    # The switches and dumps of the UP side sit in three n-wells at VDDCP, each with a tap at its
     # outer end or in its middle.
     if {$kind eq "p"} {
         set tap_offset [expr {$switch_offset + 0.9}]
@@ -274,7 +276,7 @@ proc cp_slices {channel kind first base} {
         set middle_tap [expr {$first + $pitch / 2.0}]
         set right_tap [expr {$first + $pitch + $tap_offset}]
         foreach x [list $left_tap $middle_tap $right_tap] {
-            cp_tap p VDD $x $tap_y1 $tap_y2 $switch_y $channel
+            cp_tap p VDDCP $x $tap_y1 $tap_y2 $switch_y $channel
         }
         cp_rect nwell [expr {$left_tap - 0.385}] $well_y1 [expr {$first - $dump_offset + 0.545}] $well_y2
         cp_rect nwell [expr {$first + $dump_offset - 0.545}] $well_y1 [expr {$first + $pitch - $dump_offset + 0.545}] $well_y2
@@ -413,9 +415,10 @@ proc cp_label {net x1 y1 x2 y2} {
 }
 
 proc draw_cp {} {
-    global cp_pins cp_track cp_straps cp_top
+    global cp_pins cp_track cp_straps cp_top cp_nodes
     array unset cp_pins
     array unset cp_track
+    array unset cp_nodes
     load cp
     set old_units [units]
     units internal
@@ -436,20 +439,20 @@ proc draw_cp {} {
 
     # ROW A, PMOS: UP drive, the UP slices, DN drive
     set up_drive [cp_row upper_p p 1.0 $base_a {
-        {tap VDD}
-        {xup_nand_pa pfet_01v8 5.04 0.15 VDD UP UP_NAND}
-        {xup_nand_pb pfet_01v8 5.04 0.15 UP_NAND EN VDD}
+        {tap VDDCP}
+        {xup_nand_pa pfet_01v8 5.04 0.15 VDDCP UP UP_NAND}
+        {xup_nand_pb pfet_01v8 5.04 0.15 UP_NAND EN VDDCP}
         {xup_pass_p pfet_01v8 3.78 0.15 UP_NAND VSS UP_SW_B}
-        {xup_inv_p pfet_01v8 1.26 0.15 VDD UP_SW_B UP_SW}
+        {xup_inv_p pfet_01v8 1.26 0.15 VDDCP UP_SW_B UP_SW}
     }]
     set up_first [expr {$up_drive + 8.4}]
     cp_slices upper_p p $up_first $base_a
     set row_a [cp_row upper_p p $dn_drive $base_a {
-        {tap VDD}
-        {xdn_dump_inv_p pfet_01v8 0.84 0.15 DN_DUMP DN_SW VDD}
-        {xdn_inv_p pfet_01v8 2.52 0.15 DN_SW DN_SW_B VDD}
-        {xdn_nand_pb pfet_01v8 2.52 0.15 VDD EN DN_SW_B}
-        {xdn_nand_pa pfet_01v8 2.52 0.15 DN_SW_B DN VDD}
+        {tap VDDCP}
+        {xdn_dump_inv_p pfet_01v8 0.84 0.15 DN_DUMP DN_SW VDDCP}
+        {xdn_inv_p pfet_01v8 2.52 0.15 DN_SW DN_SW_B VDDCP}
+        {xdn_nand_pb pfet_01v8 2.52 0.15 VDDCP EN DN_SW_B}
+        {xdn_nand_pa pfet_01v8 2.52 0.15 DN_SW_B DN VDDCP}
     }]
 
     # ROW B, NMOS: UP drive, the DN slices next to the DN drive
@@ -457,7 +460,7 @@ proc draw_cp {} {
         {tap VSS}
         {xup_nand_na nfet_01v8 3.78 0.15 UP_NAND UP UP_MID}
         {xup_nand_nb nfet_01v8 3.78 0.15 UP_MID EN VSS}
-        {xup_pass_n nfet_01v8 3.78 0.15 UP_NAND VDD UP_SW_B}
+        {xup_pass_n nfet_01v8 3.78 0.15 UP_NAND VDDCP UP_SW_B}
         {xup_inv_n nfet_01v8 0.63 0.15 VSS UP_SW_B UP_SW}
     }
     set dn_first [expr {$dn_drive - 15.8}]
@@ -473,22 +476,22 @@ proc draw_cp {} {
     # ROW C, PMOS: references, follower loads, the replica source in its own well at VB, the
     # follower and amplifier pairs in wells at their tails
     set row_c [cp_row lower_p p 1.0 $base_c {
-        {tap VDD}
-        {xib pfet_01v8_lvt 4 1 VDD IBIAS IBIAS}
-        {xref_p pfet_01v8_lvt 4 1 NREF IBIAS VDD}
-        {xf_tail pfet_01v8_lvt 8 1 VDD IBIAS F_TAIL}
-        {xamp_tail pfet_01v8_lvt 0.8 1 TAIL IBIAS VDD}
-        {xpcode pfet_01v8 12 1 VDD PCODE PCODE}
-        {xncode_p pfet_01v8 12 1 NCODE PCODE VDD}
-        {xg_dio pfet_01v8_lvt 16 1 VDD G_M G_M}
-        {xg_mir pfet_01v8_lvt 16 1 DUMP G_M VDD}
-        {xamn_dummy pfet_01v8_lvt 1 1 VDD AMN_X AMN_X}
-        {xamn_dio pfet_01v8_lvt 1 1 AMN_D AMN_D VDD}
-        {xamn_mir pfet_01v8_lvt 1 1 VDD AMN_D AMP_D}
+        {tap VDDCP}
+        {xib pfet_01v8_lvt 4 1 VDDCP IBIAS IBIAS}
+        {xref_p pfet_01v8_lvt 4 1 NREF IBIAS VDDCP}
+        {xf_tail pfet_01v8_lvt 8 1 VDDCP IBIAS F_TAIL}
+        {xamp_tail pfet_01v8_lvt 0.8 1 TAIL IBIAS VDDCP}
+        {xpcode pfet_01v8 12 1 VDDCP PCODE PCODE}
+        {xncode_p pfet_01v8 12 1 NCODE PCODE VDDCP}
+        {xg_dio pfet_01v8_lvt 16 1 VDDCP G_M G_M}
+        {xg_mir pfet_01v8_lvt 16 1 DUMP G_M VDDCP}
+        {xamn_dummy pfet_01v8_lvt 1 1 VDDCP AMN_X AMN_X}
+        {xamn_dio pfet_01v8_lvt 1 1 AMN_D AMN_D VDDCP}
+        {xamn_mir pfet_01v8_lvt 1 1 VDDCP AMN_D AMP_D}
         {xrep_psw pfet_01v8 1.5 0.15 REP VSS REP_S}
         {gap 1.7}
         {tap VB}
-        {xrep_src pfet_01v8 9.6 1 REP_S PCODE VDD}
+        {xrep_src pfet_01v8 9.6 1 REP_S PCODE VDDCP}
         {gap 1.7}
         {tap F_TAIL}
         {xf_in pfet_01v8_lvt 4 0.5 F_M VCTRL F_TAIL}
@@ -517,7 +520,7 @@ proc draw_cp {} {
         {xg_fb nfet_01v8 4 0.5 DUMP DUMP G_TAIL}
         {xg_in nfet_01v8 4 0.5 G_TAIL VCTRL G_M}
         {xg_tail nfet_01v8 8 1 G_TAIL NREF VSS}
-        {xrep_nsw nfet_01v8 0.42 0.15 REP VDD REP_N}
+        {xrep_nsw nfet_01v8 0.42 0.15 REP VDDCP REP_N}
         {xrep_snk nfet_01v8 4 1 REP_N NCODE VSS}
         {xamp_dummy nfet_01v8 1 1 VSS AMP_X AMP_X}
         {xamn_tail nfet_01v8 0.8 1 VSS NREF NTAIL}
@@ -536,7 +539,7 @@ proc draw_cp {} {
     set right_x [expr {$load_x + 1.15}]
     set right [expr {$right_x + 0.35}]
     cp_device xamp_load sky130_fd_pr__res_high_po_0p35 $load_x 27.91 l 48
-    cp_via1 $load_x 2.9          ;# VDD end
+    cp_via1 $load_x 2.9          ;# VDDCP end
     cp_via2 $load_x 2.9
     cp_via3 $load_x 2.9
     cp_rect m3 [expr {$load_x - 0.4}] 2.73 [expr {$load_x + 0.4}] 3.07
@@ -573,19 +576,19 @@ proc draw_cp {} {
         {DN_SW 55.645 upper_n upper_p}
         {DN_SW_B 57.695 upper_n upper_p}
         {EN 59.745 upper_n top}
-        {VDD $load_x 2.9 top}
+        {VDDCP $load_x 2.9 top}
         {DN $right_x upper_n upper_p}
     }]
 
     # TRACKS, counted from each row
-    # VB has a track of its own between VDD and VSS, away from the switch drive; VCTRL and DUMP
+    # VB has a track of its own between VDDCP and VSS, away from the switch drive; VCTRL and DUMP
     # lie farthest from the rows, behind the supply tracks.
     cp_tracks upper_p p $base_a {
         {UP EN DN}
         {UP_NAND DN_SW_B}
         {UP_SW_B DN_SW}
         {UP_SW DN_DUMP}
-        VDD
+        VDDCP
         VB
         VSS
         PCODE
@@ -598,14 +601,14 @@ proc draw_cp {} {
         {UP_NAND DN_SW_B}
         {UP_SW_B DN_SW}
         {UP_SW DN_DUMP}
-        VDD
+        VDDCP
         VSS
         NCODE
         DUMP
         VCTRL
     }
     cp_tracks lower_p p $base_c {
-        VDD
+        VDDCP
         {IBIAS PCODE AMP_X}
         {NREF DUMP}
         F_TAIL
@@ -629,7 +632,7 @@ proc draw_cp {} {
         {G_TAIL REP}
         AMP_D
         REP_N
-        VDD
+        VDDCP
     }
 
     foreach channel {upper_p upper_n lower_p lower_n} {
@@ -648,7 +651,7 @@ proc draw_cp {} {
 
     # PORTS
     # UP enters on the left edge and DN on the right, each on metal 2 at its upper track.
-    # The others, VDD and VSS included, are metal 2 pins on the top edge; the guard ring's
+    # The others, VDDCP and VSS included, are metal 2 pins on the top edge; the guard ring's
     # metal 1 all round the cell is VSS as well.
     set y $cp_track(upper_p,UP)
     cp_via2 0.35 $y
@@ -658,7 +661,7 @@ proc draw_cp {} {
     cp_via2 $right_x $y
     cp_rect m2 [expr {$right_x - 0.14}] [expr {$y - 0.14}] [expr {$right + 1.0}] [expr {$y + 0.14}]
     cp_label DN [expr {$right + 0.72}] [expr {$y - 0.14}] [expr {$right + 1.0}] [expr {$y + 0.14}]
-    foreach {net x} [list IBIAS 5.2 ICP2 8.345 ICP1 16.195 ICP0 18.245 VSS 32.6 VCTRL 33.8 EN 59.745 VDD $load_x] {
+    foreach {net x} [list IBIAS 5.2 ICP2 8.345 ICP1 16.195 ICP0 18.245 VSS 32.6 VCTRL 33.8 EN 59.745 VDDCP $load_x] {
         cp_top_port $net $x $cp_top [expr {$cp_top + 1.0}]
     }
 

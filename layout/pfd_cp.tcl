@@ -398,7 +398,7 @@ if {$has_pump} {
     lassign [box values] pump_llx pump_lly pump_urx pump_ury
     set pump_width [expr {($pump_urx - $pump_llx) * 0.005}]
     set pump_height [expr {($pump_ury - $pump_lly) * 0.005}]
-    foreach name {UP DN EN ICP2 ICP1 ICP0 IBIAS VCTRL VDD VSS} {
+    foreach name {UP DN EN ICP2 ICP1 ICP0 IBIAS VCTRL VDDCP VSS} {
         box values 0 0 0 0
         if {[catch {findlabel $name}]} { error "cp: no label $name" }
         lassign [box values] x1 y1 x2 y2
@@ -574,10 +574,8 @@ foreach spine $spines {
 
 # power: rails to the spines at both ends
 set top_y [expr {$logic2_y + $logic2_top}]
-foreach {net spine spine_right} [list VDD $vdd_spine $vdd_spine_right VSS $vss_spine $vss_spine_right] {
-    set foot [expr {$net eq "VDD" ? -2.3 : -3.5}]
-    rect metal4 [expr {$spine - 0.3}] $foot [expr {$spine + 0.3}] $top_y
-    rect metal4 [expr {$spine_right - 0.3}] $foot [expr {$spine_right + 0.3}] $top_y
+foreach spine [list $vdd_spine $vdd_spine_right $vss_spine $vss_spine_right] {
+    rect metal4 [expr {$spine - 0.3}] $side_y [expr {$spine + 0.3}] $top_y
 }
 foreach {row left right} [list side_up 1 0 side_dn 0 1 logic1 1 1 logic2 1 1] {
     set y0 [dict get $row_y $row]
@@ -597,8 +595,8 @@ foreach {row left right} [list side_up 1 0 side_dn 0 1 logic1 1 1 logic2 1 1] {
 
 # PUMP
 # The pump's own layers are left alone: its top-edge pins rise on met2 to clear its outline
-# before the via stacks, its side pins are met by met2 in the gaps, and its power stacks
-# drop on met4 under the block to straps that join the power spines.
+# before the via stacks, its side pins are met by met2 in the gaps, and its supply and ground
+# rise on met4 straps of their own over the top edge.
 proc pump_pin {name} {
     global pump_pins pump_x
     lassign [dict get $pump_pins $name] x y layer x1 y1 x2 y2
@@ -642,14 +640,12 @@ if {$has_pump} {
         port_label $name metal4 $x [expr {$top_y + 0.6}]
     }
 
-    # power: a stack from the label to met4, then down to straps under the block or up to
-    # straps over the pump, whichever is nearer
-    # The straps over the pump lie between the pins' pads and the first logic row's rail stacks,
-    # 0.5 um wide and 0.3 um apart.
-    set straps {VDD {-2.0 metal3 0.3} VSS {-3.2 metal4 0.3}}
-    dict set straps VDD_up [list [expr {$bottom_top + 1.55}] metal3 0.25]
-    dict set straps VSS_up [list [expr {$bottom_top + 2.35}] metal3 0.25]
-    foreach name {VDD VSS} {
+    # power: a stack from each label to met4, then a strap of its own over the top edge
+    # VDDCP is the pump's alone. The pump's VSS runs on met3 over the top edge to the top of the
+    # left VSS spine, where the VSS pin stands, so the pump's and the logic's grounds meet only at
+    # that pin.
+    set star_y [expr {$top_y + 1.4}]
+    foreach name {VDDCP VSS} {
         lassign [pump_pin $name] x y layer x1 y1 x2 y2
         set levels {metal1 metal2 metal3 metal4}
         set from [lsearch -exact $levels $layer]
@@ -658,15 +654,25 @@ if {$has_pump} {
         if {$from <= 0} { via1 $x $y }
         if {$from <= 1} { via2 $x $y }
         if {$from <= 2} { via3 $x $y }
-        set key [expr {$y > $pump_height / 2.0 ? "${name}_up" : $name}]
-        lassign [dict get $straps $key] y_strap strap_layer half
-        set spine [expr {$name eq "VDD" ? $vdd_spine : $vss_spine}]
-        set spine_right [expr {$name eq "VDD" ? $vdd_spine_right : $vss_spine_right}]
-        rect metal4 [expr {$x - 0.3}] [expr {min($y, $y_strap - 0.3)}] [expr {$x + 0.3}] [expr {max($y, $y_strap + 0.3)}]
-        rect $strap_layer [expr {$spine - 0.3}] [expr {$y_strap - $half}] [expr {$spine_right + 0.3}] [expr {$y_strap + $half}]
-        if {$strap_layer eq "metal3"} {
-            foreach x_via [list $spine $spine_right $x] { via3 $x_via $y_strap }
+        if {$name eq "VDDCP"} {
+            rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$top_y + 1.0}]
+            port_label VDDCP metal4 $x [expr {$top_y + 0.6}]
+        } else {
+            rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$star_y + 0.25}]
+            rect metal3 [expr {$vss_spine - 0.3}] [expr {$star_y - 0.25}] [expr {$x + 0.3}] [expr {$star_y + 0.25}]
+            rect metal4 [expr {$vss_spine - 0.3}] $top_y [expr {$vss_spine + 0.3}] [expr {$star_y + 0.25}]
+            via3 $x $star_y
+            via3 $vss_spine $star_y
         }
+    }
+
+    # Probe labels on the slices' source nodes, named as the schematic's nets once flattened
+    foreach node [lsort [array names cp_nodes]] {
+        lassign $cp_nodes($node) x y
+        set x [expr {$pump_x + $x - $pump_llx * 0.005}]
+        set y [expr {$y - $pump_lly * 0.005}]
+        box values [q [expr {$x - 0.05}]]um [q [expr {$y - 0.05}]]um [q [expr {$x + 0.05}]]um [q [expr {$y + 0.05}]]um
+        label xcp_[string tolower $node] c metal1
     }
 }
 
@@ -676,7 +682,7 @@ foreach {net row x} [list REF logic2 [left_slot 0] FB logic1 [left_slot 1] FB270
     port_label $net metal3 $x [expr {[dict get $row_y $row] + [dict get $row_tracks $row $net]}]
 }
 port_label VDD metal4 $vdd_spine [expr {$top_y - 0.5}]
-port_label VSS metal4 $vss_spine [expr {$top_y - 0.5}]
+port_label VSS metal4 $vss_spine [expr {$has_pump ? $star_y : $top_y - 0.5}]
 
 gds write [file join $out_dir pfd_cp.gds]
 quit -noprompt
