@@ -70,6 +70,8 @@ Chold hold 0 5f                   ; logic synchroniser input and its wire
 * about 1e-6 fC (1 pA over 1.6 ns).
 .option rshunt=1e12
 .save v(vdd) i(vctrl) v(ref) v(fb) v(hold) v(xdut.up) v(xdut.dn)
+.save v(xdut.xcp.up_sw_b) v(xdut.xcp.up_sw) v(xdut.xcp.dn_sw) v(xdut.xcp.dn_dump)
+.save v(xdut.xcp.up_s1) v(xdut.xcp.dn_s1)
 
 .control
 set num_threads=1
@@ -196,6 +198,8 @@ foreach run 1 2
   end
   let found = 0
   let last_charge = 0
+  let lock_slot = 0
+  let lock_charge = 1e3
   let slot = 0
   while slot lt length(points)
     let phi_ps = points[slot]
@@ -222,8 +226,39 @@ foreach run 1 2
     if $run = 2
       let pin_phi_ps = phi_ps + pin_skew_ps
       echo "$&pin_phi_ps $&charge_fc $&hold_peak" >> pfdcp_fine.txt
+      if abs(charge_fc) lt lock_charge
+        let lock_charge = abs(charge_fc)
+        let lock_slot = slot
+      end
     end
     let slot = slot + 1
+  end
+
+  * PULSE ENDS
+  * The 1 ps sweep's cycle that pumps least, from 0.2 ns before its REF edge for one period, on
+  * the transient's 10 ps grid
+  if $run = 2
+    let first = floor((start + (lead_cycles + lock_slot) * period - 200e-12) / 10e-12)
+    set first = "$&first"
+    linearize v(ref) v(fb) v(xdut.up) v(xdut.dn) v(xdut.xcp.up_sw_b) v(xdut.xcp.up_sw) v(xdut.xcp.dn_sw) v(xdut.xcp.dn_dump) v(xdut.xcp.up_s1) v(xdut.xcp.dn_s1) i(vctrl)
+    let last = $first + 160
+    if last ge length(time)
+      let last = length(time) - 1
+    end
+    let time_ns = time[$first,last] * 1e9
+    let ref_v = v(ref)[$first,last]
+    let fb_v = v(fb)[$first,last]
+    let up_v = v(xdut.up)[$first,last]
+    let dn_v = v(xdut.dn)[$first,last]
+    let up_sw_b_v = v(xdut.xcp.up_sw_b)[$first,last]
+    let up_sw_v = v(xdut.xcp.up_sw)[$first,last]
+    let dn_sw_v = v(xdut.xcp.dn_sw)[$first,last]
+    let dn_dump_v = v(xdut.xcp.dn_dump)[$first,last]
+    let up_s1_v = v(xdut.xcp.up_s1)[$first,last]
+    let dn_s1_v = v(xdut.xcp.dn_s1)[$first,last]
+    let ictrl_ua = i(vctrl)[$first,last] * 1e6
+    setscale time_ns
+    wrdata pfdcp_edges.txt ref_v fb_v up_v dn_v up_sw_b_v up_sw_v dn_sw_v dn_dump_v up_s1_v dn_s1_v ictrl_ua
   end
   destroy all
 end

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet from a run folder of the ring or closed-loop bench.
+"""Plots for the datasheet from a run folder of the ring, closed-loop or detector bench.
 
     python3 doc/plots/plot.py tuning RUN_DIR OUT.png TITLE
     python3 doc/plots/plot.py lock RUN_DIR OUT.png TITLE
+    python3 doc/plots/plot.py edges RUN_DIR OUT.png TITLE
 """
 import sys
 
@@ -67,7 +68,37 @@ def lock(run, out, title):
     figure.savefig(out)
 
 
+def edges(run, out, title):
+    wave = read(f"{run}/pfdcp_edges.txt")
+    fine = read(f"{run}/pfdcp_fine.txt")
+    phase = fine["phi_ps"][np.argmin(np.abs(fine["charge_fc"]))]
+    time = wave["time_ns"]
+    level = 0.5 * wave["ref_v"].max()
+    time = (time - crossings(time, wave["ref_v"], level)[0]) * 1e3
+    figure, (cells, gates, sources, current) = plt.subplots(4, 1, figsize=(6, 7), dpi=100, sharex=True)
+    for name, label in (("ref_v", "REF"), ("fb_v", "FB"), ("up_v", "UP"), ("dn_v", "DN")):
+        cells.plot(time, wave[name], linewidth=0.8, label=label)
+    cells.set_ylabel("cells (V)")
+    for name, label, style in (("up_sw_b_v", "UP_SW_B, UP switch", "-"), ("up_sw_v", "UP_SW, UP dump", "--"),
+                               ("dn_sw_v", "DN_SW, DN switch", "-"), ("dn_dump_v", "DN_DUMP, DN dump", "--")):
+        gates.plot(time, wave[name], style, linewidth=0.8, label=label)
+    gates.axhline(level, color="0.6", linewidth=0.5)
+    gates.set_ylabel("pump gates (V)")
+    sources.plot(time, wave["up_s1_v"], linewidth=0.8, label="UP_S1")
+    sources.plot(time, wave["dn_s1_v"], linewidth=0.8, label="DN_S1")
+    sources.set_ylabel("source nodes (V)")
+    current.plot(time, wave["ictrl_ua"], linewidth=0.8, color="0.2")
+    current.axhline(0, color="0.6", linewidth=0.5)
+    current.set_ylabel("into VCTRL (uA)")
+    current.set_xlabel(f"time from REF at half supply (ps); FB {phase:.1f} ps after REF at the pins")
+    for axes in (cells, gates, sources):
+        axes.legend(loc="upper right", fontsize=7)
+    cells.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 5 or sys.argv[1] not in ("tuning", "lock"):
+    if len(sys.argv) != 5 or sys.argv[1] not in ("tuning", "lock", "edges"):
         sys.exit(__doc__)
-    {"tuning": tuning, "lock": lock}[sys.argv[1]](*sys.argv[2:])
+    {"tuning": tuning, "lock": lock, "edges": edges}[sys.argv[1]](*sys.argv[2:])
