@@ -360,6 +360,17 @@ checked alone through a scratch analog configuration).
   halved to 0.63/1.26): 0.102 fC/ps and 21.5 ps on the extraction at tt against 0.090 fC/ps and
   18.6 ps on the schematic (``signoff sim signoff/chequad.toml pfdcp``, tree of 03bbbde). The
   slope is still 13%, 20% and 35% over the schematic's at tt, ss and ff. Open.
+- The pump's VDD and VSS joined the logic's rails on the power spines, so the logic's supply
+  currents shared the metal that feeds the pump's wells, sources and replica amplifier (design
+  review D5). The pump now has its own supply pin, VDDCP, on its own met4 strap, and its ground
+  runs on its own straps to the top of the VSS spine, where the VSS pin stands. A second ground
+  pin would be shorted to VSS through the substrate. The extraction holds no wire resistance, so
+  the ``pfdcp`` figures on the extraction at tt moved by under 1% (0.1126 to 0.1122 fC/ps, 29.8
+  to 29.7 ps; ``signoff sim signoff/chequad.toml pfdcp``, trees of bdfd090 and d27d0e8).
+- The extraction named the slices' source nodes by their place in the drawing
+  (``net_48_25_99_565`` and so on), because LVS can match none of the four alike slices of a side
+  to a schematic name, so a deck that probed UP_S1 ran on the schematic alone. The top cell now
+  labels each source node with its flattened schematic name (``xcp_up_s1``).
 
 Output gate, buffer, edge-spacing detector and comparator
 ---------------------------------------------------------

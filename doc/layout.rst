@@ -121,13 +121,13 @@ slices (design review D1). A slice is one source with its own switch and dump be
 from the kit's generator without rings:
 
 - UP slice, row A: the source (9.6/1) in an n-well at VB and, 1.27 um away, its dump and switch
-  (1.5/0.15 each) in an n-well at VDD. The switch's and dump's source stripes face each other
+  (1.5/0.15 each) in an n-well at VDDCP. The switch's and dump's source stripes face each other
   and are joined in met1, and a met1 bar over the dump's far gate contact reaches the source's
   drain.
 - DN slice, row B: the same with the sink (4/1), its dump and switch (0.42/0.15 each) on the
   substrate.
 - Four slices a side, in two mirrored pairs about a tap between the two sources (the VB well's
-  tap, a substrate tap on the DN side). The UP switches and dumps sit in three n-wells at VDD,
+  tap, a substrate tap on the DN side). The UP switches and dumps sit in three n-wells at VDDCP,
   each with its own tap. Each switch's gate pin stands on its source's side, away from its
   VCTRL drain.
 
@@ -185,11 +185,11 @@ The upper channel, counted from each row:
      - UP_SW, DN_DUMP
      - UP_SW_B, DN_SW
    * - 5
-     - VDD
+     - VDDCP
      - UP_SW, DN_DUMP
    * - 6
      - VB
-     - VDD
+     - VDDCP
    * - 7
      - VSS
      - VSS
@@ -203,10 +203,59 @@ The upper channel, counted from each row:
      - VCTRL
      - VCTRL
 
-VB has its own track between VDD and VSS, and VCTRL and DUMP lie at the middle of the channel,
-behind the supply tracks, away from the rows. The pump's VDD and VSS are not yet brought to the
-block's pins apart from the logic's: the block has one VDD and one VSS pin, on the left power
-spines, and the logic rails join the same spines (``layout/pfd_cp.tcl``).
+VB has its own track between VDDCP and VSS, and VCTRL and DUMP lie at the middle of the channel,
+behind the supply tracks, away from the rows.
+
+The pump has a supply pin of its own, VDDCP (design review D5). All of ``cp`` that was on VDD is
+on it: the switch drive, the n-wells of the switches and dumps, the references, the code diode,
+the follower, the replica and the bulk amplifier with its load. From the pump's VDDCP pin at its
+top edge a 0.6 um met4 strap rises over both logic rows to the block's VDDCP pin at the top edge.
+It crosses the logic's rails and tracks on other layers and meets no VDD metal. ``chequad`` ties
+VDDCP to its one supply pin, VDD, and every bench ties it to its supply source.
+
+Ground has no second pin. The p-substrate is one node: the pump's guard ring and taps and the
+logic rows' taps all reach it, so a second ground pin would be joined to VSS through the
+substrate, and LVS would see two ports shorted. The block keeps one VSS pin, and the pump's
+ground reaches it apart from the logic's rails: a 0.6 um met4 strap rises from the pump's VSS pin
+over the top edge, and a 0.5 um met3 strap runs left, above the second logic row, to the top of
+the left VSS spine, where the VSS pin stands. The logic rails join that spine lower down, so the
+two grounds meet at the pin alone. The spines now start at the side rows' foot, since no strap
+runs under the block any more.
+
+``signoff run -j 2 signoff/pfd_cp.toml`` on the tree of d27d0e8 ends SIGNOFF PASS: LVS matches
+with the new pin, DRC is clean, the planted fault of the merged n-wells fails LVS with VB joined
+to VDDCP, and ``dead_zone_drawn`` is 0 ps at tt, ss and ff. The block's bounding box is 17,954
+um² (18,034 um² under Results, before the pin).
+
+Note that the extraction holds no wire resistance (parasitics ``c``), so on the benches both
+supply pins see one source and the separation changes only the coupling between the nets: 0.25
+fF from VDD to VDDCP in the netlist of that sign-off run. The ``pfdcp`` bench on the extraction at tt (``signoff sim -j 1
+signoff/chequad.toml pfdcp --corner tt --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - shared rails (tree of bdfd090)
+     - own VDDCP pin (tree of d27d0e8)
+   * - ``gain_inside_fc_per_ps``
+     - 0.1126
+     - 0.1122
+   * - ``static_offset_ps``
+     - 29.8
+     - 29.7
+   * - ``delay_ps``
+     - 219.0
+     - 218.9
+   * - ``slope_min_rel``
+     - 0.727
+     - 0.729
+   * - ``dead_zone_ps``
+     - 0
+     - 0
+
+Over the phases that both 1 ps sweeps cover (16.7 to 46.0 ps at the pins), their charges,
+interpolated to one phase, differ by 0.032 fC at most and by 0.014 fC at 29.7 ps.
 
 Extracted wire of the pump's nets, each the sum of the net's C elements in
 ``build/extracted/pfd_cp.spice`` (``signoff extract signoff/pfd_cp.toml pfd_cp`` on the tree of
@@ -303,13 +352,55 @@ netlist of the tt run above) is 12.5 fF on UP_NAND, 18.3 fF on UP_SW_B and 15.1 
 DN_SW_B, DN_SW and DN_DUMP carry 8.8, 14.0 and 13.1 fF. ``signoff run signoff/pfd_cp.toml`` on the
 tree of 03bbbde ends SIGNOFF PASS.
 
-One cycle near lock on the extraction at tt, from a copy of the ``pfdcp`` deck on the tree of
-9c073e6 with FB held 23 ps after REF at the sources (29.8 ps at the pins, the lock point) for six
-cycles, the switch gates cross half the supply 220 to 250 ps after the cells' outputs, and UP_SW_B
-rises from its low level to 1.5 V in 400 ps after the pulse (155 ps on the schematic, the same
-copy of the deck). UP_S1 climbs from 1.0 to 1.45 V and DN_S1 falls from 0.79 to 0.33 V as their
-switches turn off. That copy of the deck is not in the tree, so no plot of it is kept; a
-waveform plot of the pulse ends needs a committed deck that holds the lock phase.
+The top cell labels each slice's source node with its schematic name once flattened
+(``xcp_up_s1`` to ``xcp_up_s4``, ``xcp_dn_s1`` to ``xcp_dn_s4``, slices counted from the left),
+so the extraction names them so, and a deck reaches UP_S1 as ``v(xdut.xcp.up_s1)`` on the
+schematic and on the extraction alike. Without the labels LVS matches none of the four alike
+slices of a side to a schematic name, and the extraction named them by their place.
+
+.. image:: pump_edges_tt.png
+
+The plot shows one cycle near lock on the extraction at tt. The ``pfdcp`` deck writes the cycle of
+its 1 ps sweep that pumps least (``pfdcp_edges.txt``, FB 30.0 ps after REF at the pins), and
+``make plots`` draws it with ``doc/plots/plot.py edges``; this one is from ``signoff sim -j 1
+signoff/chequad.toml pfdcp --corner tt --samples 0`` on the tree of d27d0e8. The schematic column
+is the same command with ``--schematic`` (FB 20.3 ps after REF). Times are from REF's crossing of
+half the supply, and every edge is taken at half the supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - interval
+     - extracted, ps
+     - schematic, ps
+   * - UP high, DN high
+     - 226 to 475, 255 to 444
+     - 128 to 310, 149 to 289
+   * - UP switch on (UP_SW_B low), UP dump off (UP_SW high)
+     - 475 to 717, 631 to 832
+     - 260 to 442, 306 to 485
+   * - DN switch on (DN_SW high), DN dump off (DN_DUMP low)
+     - 504 to 687, 648 to 780
+     - 269 to 412, 295 to 438
+   * - UP overlap (switch and dump on), UP gap (both off)
+     - 156, 115
+     - 45, 42
+   * - DN overlap, DN gap
+     - 144, 93
+     - 26, 26
+
+Each dump takes its gate from its switch's gate through one inverter, so both of its edges come
+after the switch's. At the start of the pulse switch and dump are both on, and the source's
+current divides between VCTRL and DUMP. At its end both are off, the source charges its own node,
+and the dump passes that charge to DUMP when it closes again. On the extraction the overlap and
+the gap are 3 to 6 times the schematic's, and the dump gates do not reach the rails: UP_SW peaks
+at 1.44 V and DN_DUMP falls to 0.46 V.
+
+UP_S1 rests at 1.07 V, dips to 0.98 V while its switch is on and peaks at 1.38 V at the end of
+the gap (874 ps); DN_S1 rests at 0.72 V, rises to 0.80 V in the overlap and falls to 0.32 V at
+the end of the gap (824 ps). Both are back at their resting level by 1,200 ps, within the cycle. On the schematic UP_S1
+rises from 1.06 to 1.28 V and DN_S1 falls from 0.72 to 0.57 V. The current into VCTRL swings from
+-23 to +16 uA (-19 to +10 uA on the schematic).
 
 Results
 -------

@@ -91,8 +91,8 @@ def edges(run, out, title):
     current.axhline(0, color="0.6", linewidth=0.5)
     current.set_ylabel("into VCTRL (uA)")
     current.set_xlabel(f"time from REF at half supply (ps); FB {phase:.1f} ps after REF at the pins")
-    for axes in (cells, gates, sources):
-        axes.legend(loc="upper right", fontsize=7)
+    for axes, place in ((cells, "upper left"), (gates, "center left"), (sources, "upper left")):
+        axes.legend(loc=place, fontsize=7)
     cells.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
