@@ -1,5 +1,5 @@
 * Behavioural three-state detector and ideal pump. Never listed.
-.subckt pfd_cp REF FB FB270 ICP2 ICP1 ICP0 IBIAS FREEZE ARM CLR VCTRL HOLD VDD VSS
+.subckt pfd_cp REF FB FB270 ICP2 ICP1 ICP0 IBIAS FREEZE ARM CLR VCTRL HOLD VDD VDDCP VSS
 Aref [REF FB] [refd fbd] bridge_in
 Aup one refd NULL rst up NULL dff
 Adn one fbd NULL rst dn NULL dff

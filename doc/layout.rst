@@ -106,10 +106,10 @@ MISS sets the time to stop the pump.
 
 The pump's pins are found by their labels. UP and DN are met on met2 in the gaps beside the
 pump; EN, ICP2 to ICP0, IBIAS and VCTRL rise on met2 above the pump's outline and on met4 from
-there, EN to the enable and the others to the top edge. The pump's VDD and VSS join straps under
-the block or over the pump, whichever is nearer to their labels. Every port is labelled in the
-top cell: REF, FB, FB270, ARM, CLR, FREEZE and HOLD on met3, ICP2 to ICP0, IBIAS, VCTRL, VDD and
-VSS on met4.
+there, EN to the enable and the others to the top edge. The pump's supply, VDDCP, and its ground
+reach the top edge on straps of their own (Pump, below). Every port is labelled in the top cell:
+REF, FB, FB270, ARM, CLR, FREEZE and HOLD on met3, ICP2 to ICP0, IBIAS, VCTRL, VDD, VDDCP and VSS
+on met4.
 
 Pump
 ----
@@ -405,7 +405,8 @@ rises from 1.06 to 1.28 V and DN_S1 falls from 0.72 to 0.57 V. The current into 
 Results
 -------
 
-``signoff run signoff/pfd_cp.toml`` on this tree ends SIGNOFF PASS:
+``signoff run signoff/pfd_cp.toml`` ends SIGNOFF PASS (tree of f79390b, with the pump's own
+supply pin):
 
 .. list-table::
    :header-rows: 1
@@ -417,9 +418,9 @@ Results
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - ``pfd_cp.area_um2``
-     - 18,034 um², the pump alone 7,438 um² (the stretch bound of 8,000 is missed)
+     - 17,954 um², the pump alone 7,438 um² (the stretch bound of 8,000 is missed)
    * - planted fault: the UP sources' n-well and the UP switches' n-well drawn as one
-     - LVS fails (VB joined to VDD)
+     - LVS fails (VB joined to VDDCP)
    * - ``dead_zone_drawn``, extracted
      - 0 ps at tt, ss and ff
 
