@@ -785,3 +785,55 @@ extraction and on the schematic (static offset 42.0 against 10.6 ps, pulse in lo
      - Partly fixed. VB couples 0.06 to 0.09 fF into each switch gate net; VCTRL
        now couples 1.06 fF into DN_SW and 0.99 fF into UP_SW_B (0.31 and 0.49 fF before), from
        the extraction of 9c073e6. Separate pump rails need the block's pin plan changed; open.
+
+Raised while refitting the ICP table on the drawn block (D6, D7)
+----------------------------------------------------------------
+
+Raised from the model runs of the clean-clone CI run of 6f744c5 (extracted ``pfd_cp``), read
+with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - D6
+     - The model judged the bandwidth only at the two ends of the control range, 0.45 and
+       1.25 V, but the ring's gain (1/f) df/dV peaks near 0.85 V, where the direct and the
+       shifted control footers overlap and where the search leaves the loop (VPRESET about
+       0.89 V): at tt, band 41, 0.208, 0.266 and 0.136 per volt at 0.45, 0.85 and 1.25 V; at
+       ss -40 C it dips at 0.65 V instead. The highest bandwidth at tt was 38.87 MHz at the
+       ends and is 49.68 MHz at 0.85 V (band 53), model on the same parameters.
+     - high
+     - The model judges the bandwidth every 0.1 V from 0.45 to 1.25 V (``bw_vctrl_v`` names the
+       worst point) and ``loop_model icp`` prints each code's lowest and highest bandwidth over
+       the range. The ring's gain is to be made flat over the range
+       (``doc/attempts/loop_bandwidth.rst``).
+     - ``loop_bandwidth`` and its two crossing rows (model bench, tt, ss, ff, ss -40 C, ff
+       125 C 1.71 V).
+     - Judgement fixed; the gain's shape open (``loop_bandwidth`` listed).
+   * - D7
+     - The ICP table held one code for each group of eight bands, but one band runs at
+       different frequencies over the corners (band 37 at 0.45 V: 514 MHz at tt, 748 MHz at ff)
+       while the loop's gain follows the frequency: at band 37 the product of the detector's
+       slope, the filter's R and the frequency differs 1.86 times between tt and ff, which one
+       entry must absorb on top of the ring's gain over the control range. With the ring's
+       gain made linear in a scratch copy of the parameters, groups of bands still spread 2.4
+       times and frequency bins 1.8 times (allowed 2.64 with 1 MHz of margin).
+     - high
+     - The logic measures the reference: a count window is 2048 reference periods, and its
+       length in ``clk`` cycles picks one of eight bins about 6% apart; the table's entry k is
+       the code for bin k, set from every window until LOCK and kept in lock
+       (``doc/logic.rst``). The model takes the code at each judged point from the reference's
+       bin, both codes on a bin's edge. An architecture change: the per-band table of the
+       architecture is now a per-frequency table.
+     - Logic bench ``icp_from_reference`` (a table whose entries hold their own index: codes 0,
+       4, 4, 7 at 515 and 655 MHz at tt, 655 MHz at ff, 780 MHz at ss); ``loop_figures`` unit
+       tests of the bins (known windows at 500, 625 and 800 MHz, a bin's edge, garbled
+       frequencies refused); the model's search check at 500, 625 and 800 MHz.
+     - Built; the reset table not yet refitted (``loop_bandwidth`` listed).
