@@ -109,6 +109,14 @@ Ring
   follower now shifts VCTRL up by about 0.6 V onto a second control footer in each half, which
   tunes the lower half of the range; band 42's gain now varies by 1.9 to 2.1:1 from 0.45 to
   1.25 V at the five corners.
+- Read from the ring deck's tuning table over every band that reaches 500 to 800 MHz, the gain
+  (1/f) df/dV still spread 1.9 to 2.2:1 from 0.45 to 1.25 V (2.95:1 at fs), with a peak near
+  0.85 V where the direct and shifted footers overlap and a fall toward 1.25 V. The frequency goes
+  as 1/(a + b/I) in the footers' current, with a fixed part near 70% of the period, and triode
+  footers add current only linearly in their gate voltage, so the gain falls where the footers
+  are strongest. Resized footers, a low-threshold direct footer beside the standard one and a
+  stronger follower bring it to 1.5 to 1.8:1 and the span to 9.4 to 15.6% (schematic). Source
+  resistors under the footers did not flatten it. The 1.3:1 aimed for is not reached.
 
 Detector and pump
 -----------------

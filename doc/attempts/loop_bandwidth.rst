@@ -332,3 +332,245 @@ to 179 mV (ff) from the bias block and the ring's gain. The repair is in the des
 corner spread brought back to the schematic's (the pump's drive paths timed alike as drawn), a
 pump current that tracks the ring's gain over the corners, or a lower ICP floor with the table
 refitted. The table stays fitted to the schematic until then.
+
+Attempt 5: control footers resized for a flatter gain
+------------------------------------------------------
+
+Aim. The loop model now judges the bandwidth at every 0.1 V from 0.45 to 1.25 V, so the ring's
+gain must be flat over the whole range and not only alike at its two ends. We read the gain from
+the ring deck's own tuning table as kappa(V) = (1/f) df/dV, a central difference over 0.2 V
+divided by the band's frequency at 0.45 V, for every band that reaches 500 to 800 MHz. The aim was
+kappa within 1.3:1 over the nine points at tt, ss, ff, ss -40 C and ff 125 C 1.71 V, and about
+0.11 to 0.15 per volt (a span of 9 to 12%). The design gave 1.9 to 2.2:1 with a peak near 0.85 V,
+where the direct and the shifted footers overlap.
+
+Change. Three changes were run first with the ring deck at tt, ss -40 C and ff 125 C 1.71 V
+(schematic, the design of attempt 4 with the change), each as the largest over smallest kappa
+over the bands that reach 500 to 800 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - tt
+     - ss -40 C
+     - ff 125 C 1.71 V
+   * - none (the design of attempt 4)
+     - 1.97
+     - 1.94
+     - 2.15
+   * - both control footers over a 0.7 kOhm high-resistance poly resistor (w = l = 1 um)
+     - 2.23
+     - 1.86
+     - 2.38
+   * - the shifted footer alone over the same resistor
+     - 1.97
+     - 3.03
+     - 2.18
+   * - follower load 11 instead of 21 kOhm
+     - 1.84
+     - 1.75
+     - 2.01
+
+The resistors lowered the gain but kept the peak, and at ss -40 C the shifted footer's resistor
+deepened the dip at 0.65 V. To size the footers we then fitted each condition's table of the
+design, band 42, as f = 1/(a + b/I), with I the DC current of one half's three footers with their
+drain held at 0.2 V. The fit holds within 0.7% from 0.35 to 1.35 V at tt, ss -40 C and ff 125 C
+1.71 V. We searched the footer sizes, the follower load and the source resistors on this fit at
+the seven conditions, with the frequency at VPRESET held within 1% at tt, not lower at ss and not
+higher at ff (the margins of the preset rows). The search and its DC decks were scratch work
+outside the repository. The sizes kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - before
+     - now
+   * - fixed footer
+     - 1.4 / 0.15 um
+     - 1.6 / 0.15 um
+   * - direct control footer
+     - 3 / 0.3 um
+     - 2 / 0.3 um
+   * - low-threshold direct footer, same gate (new)
+     - none
+     - 0.5 / 0.35 um
+   * - shifted control footer
+     - 2.5 / 0.3 um
+     - 2 / 0.3 um
+   * - follower load
+     - 21 kOhm (l = 20 um)
+     - 11 kOhm (l = 10 um)
+
+The low-threshold footer turns on about 0.1 V before the standard one and fills the dip where the
+shifted footer fades when cold. Stage 0's B half takes it on VC0 like its other direct footer, so
+the standby scheme is unchanged. The stronger follower runs 12 to 58 uA over the range at tt.
+
+Result. Ring deck (``signoff sim -j 3 signoff/chequad.toml ring --corner tt,ss,ff,sf,fs
+--samples 0``, and ``--corner ss --at temp=-40`` and ``--corner ff --at temp=125 --at vdd=1.71``,
+schematic), before on the tree of bdfd090 and after on that of 863414f. Kappa in 1/V at 0.45, 0.65,
+0.85, 1.05 and 1.25 V for the band named, then the largest over smallest kappa over the nine points
+and every band that reaches 500 to 800 MHz, then the smallest span:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - band
+     - kappa before
+     - kappa now
+     - ratio before
+     - ratio now
+     - span before, now
+   * - tt
+     - 41
+     - 0.208 0.220 0.266 0.213 0.136
+     - 0.124 0.139 0.176 0.151 0.106
+     - 1.97
+     - 1.71
+     - 15.9%, 11.0%
+   * - ss (125 C, 1.71 V)
+     - 55
+     - 0.236 0.280 0.337 0.253 0.159
+     - 0.144 0.172 0.217 0.176 0.122
+     - 2.13
+     - 1.81
+     - 19.2%, 13.0%
+   * - ff (-40 C, 1.89 V)
+     - 19
+     - 0.198 0.188 0.221 0.187 0.115
+     - 0.114 0.117 0.149 0.132 0.090
+     - 1.93
+     - 1.71
+     - 13.9%, 9.5%
+   * - ss -40 C
+     - 54
+     - 0.248 0.150 0.195 0.173 0.135
+     - 0.135 0.101 0.136 0.133 0.107
+     - 1.94
+     - 1.53
+     - 12.8%, 9.4%
+   * - ff 125 C 1.71 V
+     - 36
+     - 0.200 0.282 0.325 0.236 0.155
+     - 0.135 0.177 0.203 0.159 0.113
+     - 2.15
+     - 1.84
+     - 18.6%, 12.4%
+   * - sf
+     - all
+     -
+     -
+     - 2.02
+     - 1.79
+     - 14.6%, 10.2%
+   * - fs
+     - all
+     -
+     -
+     - 2.95
+     - 1.76
+     - 23.2%, 15.6%
+
+Every ring row stays met at the five corners (after, with attempt 4's figures in brackets where
+they moved): ``ring_top_preset`` 839.7 MHz at ss (820.8), ``ring_bottom_preset`` 484.6 MHz at ff
+(481.5), ``ring_span`` 9.50% at ff (13.9), ``ring_top_step`` 4.68% at ss (4.60),
+``ring_wire_ratio`` 0.7989 at tt (0.7988, band 42 still nearest 625 MHz), range_low 459.4 MHz at
+ff, range_high 901.8 MHz at ss, band_overlap at least 58.3%, band_order 0. The ring draws
+2.09 mW at tt (2.05 before) and takes 10.3 fC from VCTRL on leaving standby (10.8 before).
+
+The model bench on the extracted pfd_cp (``signoff sim -j 3 signoff/chequad.toml model --corner
+tt,ss,ff --samples 0``, tree of 514076c, which is 863414f merged with main at 361cb1b) gives, with
+the ICP table as it stands:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - bandwidth over the lock points, MHz
+     - peaking, dB
+     - relock, ns
+   * - tt
+     - 12.04 to 35.93 (14.94 to 50.04)
+     - 1.57 (1.39)
+     - 187 (161)
+   * - ss
+     - 9.96 to 31.26 (12.47 to 43.12)
+     - 1.38
+     - 253 (199)
+   * - ff
+     - 15.11 to 42.99 (18.54 to 58.74)
+     - 1.55 (1.36)
+     - 173 (143)
+   * - ss -40 C
+     - 10.73 to 28.55 (13.07 to 45.34)
+     - 1.26
+     - 245 (211)
+   * - ff 125 C 1.71 V
+     - 13.34 to 44.43 (17.2 to 64.87)
+     - 1.62 (1.53)
+     - 365 (307)
+
+The figures in brackets are the attempt 4 ring in the same loop: the same runs' parameter files
+with the ring table and standby charge replaced by those of the ring deck runs on bdfd090, through
+``loop_model figures``. At ss the phase-step relock does not settle within its limit with the new
+ring (the model exits with an error and the ss rows have no figure), where the attempt 4 ring
+relocks in 148 ns. The run of the fast-hot rows at ss, 125 C, 1.71 V is the same condition and
+fails alike. The lowest bandwidth at ss fell from 12.5 to 10.0 MHz because the table's codes were
+chosen for the larger gain. Relock at ff 125 C 1.71 V is over its 300 ns with either ring.
+
+``loop_model icp`` on the five runs of the bandwidth rows (bands judged: tt 30 to 53, ss 46 to 63,
+ff 2 to 36, ss -40 C 46 to 61, ff 125 C 1.71 V 21 to 49; for the attempt 4 ring those of the CI
+run of 6f744c5: 30 to 53, 47 to 63, 2 to 37, 46 to 62, 23 to 50), with the best code for each
+group of eight bands over every point from 0.45 to 1.25 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bands
+     - attempt 4 ring: code, MHz, margin
+     - now: code, MHz, margin
+   * - 0 to 7
+     - 0, 13.24 to 26.77, 3.23
+     - 1, 13.36 to 23.29, 3.36
+   * - 8 to 15
+     - 0, 14.09 to 29.46, 0.54
+     - 1, 14.16 to 25.45, 4.16
+   * - 16 to 23
+     - 0, 12.03 to 33.33, -3.33
+     - 1, 11.75 to 28.50, 1.50
+   * - 24 to 31
+     - 0, 10.34 to 37.30, -7.30
+     - 0, 8.50 to 26.01, -1.50
+   * - 32 to 39
+     - 0, 10.73 to 42.36, -12.36
+     - 0, 8.76 to 28.77, -1.24
+   * - 40 to 47
+     - 0, 9.00 to 39.85, -9.85
+     - 0, 7.33 to 26.36, -2.67
+   * - 48 to 55
+     - 0, 9.56 to 43.13, -13.13
+     - 0, 7.70 to 28.01, -2.30
+   * - 56 to 63
+     - 1, 12.14 to 32.12, -2.12
+     - 1, 11.75 to 26.81, 1.75
+
+Within a group the bandwidth now spreads 1.7 to 3.6 times (2.0 to 4.5 before). With the code
+chosen for each reference bin, as the logic now does, the best code per bin gives 2.63 to
+2.86 times and a worst margin of -0.53 MHz (codes 2, 2, 1, 1, 1, 0, 0, 0 for bins 0 to 7),
+against 3.11 to 3.31 times and -13.13 MHz for the attempt 4 ring, where code 0 was already too
+strong for every bin. The ICP table was not changed.
+
+What it taught. Each footer works mostly in triode, where its current is linear in its gate
+voltage, and the ring's frequency follows f = 1/(a + b/I) with the fixed part a about 70% of the
+period at 0.45 V (66 to 74% over the three fitted runs). For a flat df/dV the footers' current must therefore rise faster at the top of
+the range, by about 1.7 times in slope from 0.45 to 1.25 V. The direct footers add slope only
+where they turn on and the shifted one loses slope as VS nears the supply, so every mix of the two
+gives a peak near 0.85 V (ss -40 C aside) and a fall of 40 to 45% from there to 1.25 V. On the
+fitted model the best mix we found stays at about 1.65 to 1.75:1, with or without source
+resistors or a third footer on VCTRL shifted down by an NMOS follower. The change brings the span
+to 9.4 to 15.6% (12.8 to 23.2% before) and the gain near the aim's level, but not its flatness. A
+flat gain needs a control whose current grows faster than linearly toward 1.25 V at every corner,
+such as a V-to-I converter with a convex transfer into the stages, which was not tried. The ICP
+table must be refitted to the lower gain before the loop rows can be judged again.
