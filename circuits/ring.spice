@@ -17,7 +17,7 @@ XSDN STOP STBYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * range and the direct ones the upper half, which keeps the gain within about 1.8:1 from 0.45 to
 * 1.25 V. The follower sits in its own well so that its shift has no body effect.
 XFOL VS VCTRL VSS VS sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low threshold, keeps VS inside the supply at 1.25 V
-XRFOL VDD VS VSS sky130_fd_pr__res_high_po w=0.35 l=10 ; about 11 kOhm, 12 to 58 uA over the range; the stronger follower keeps the lower half's gain from fading early
+XRFOL VDD VS VSS sky130_fd_pr__res_high_po w=0.35 l=10 ; about 11 kOhm, 12 to 58 uA over the range, enough that the lower half's gain does not fade early
 XCFOL VS VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; holds VS against the footers' gate kicks
 Cwire_vs VS VSS {ring_wire*5f} ; shifted control line along the four stages
 

@@ -574,3 +574,9 @@ to 9.4 to 15.6% (12.8 to 23.2% before) and the gain near the aim's level, but no
 flat gain needs a control whose current grows faster than linearly toward 1.25 V at every corner,
 such as a V-to-I converter with a convex transfer into the stages, which was not tried. The ICP
 table must be refitted to the lower gain before the loop rows can be judged again.
+
+The rest of the spread is not the ring's. Over the judged points of the same model runs, the
+bandwidth at code 0 over the ring's gain at that point is 0.13 (ss), 0.17 (tt, ss -40 C and
+ff 125 C 1.71 V) and 0.25 MHz per MHz/V (ff), so ff stands 1.9 times over ss from the detector,
+pump, bias and filter alone. For alike bandwidths the ring would need that much more gain at ss
+than at ff, where it now has about 1.4 times.
