@@ -477,10 +477,10 @@ Every ring row stays met at the five corners (after, with attempt 4's figures in
 they moved): ``ring_top_preset`` 839.7 MHz at ss (820.8), ``ring_bottom_preset`` 484.6 MHz at ff
 (481.5), ``ring_span`` 9.50% at ff (13.9), ``ring_top_step`` 4.68% at ss (4.60),
 ``ring_wire_ratio`` 0.7989 at tt (0.7988, band 42 still nearest 625 MHz), range_low 459.4 MHz at
-ff, range_high 901.8 MHz at ss, band_overlap at least 58.3%, band_order 0. The ring draws
-2.09 mW at tt (2.05 before) and takes 10.3 fC from VCTRL on leaving standby (10.8 before). The
-gate and quad benches at tt (``signoff sim -j 2 signoff/chequad.toml gate quad --corner tt
---samples 0``, schematic, tree of 514076c) keep their rows: no runt, a gated output at most 0.016 mV, and an
+ff, range_high 901.8 MHz at ss, band_overlap at least 58.3%, band_order 0. The ring draws 2.09 mW
+at tt (2.05 before) and takes 10.3 fC from VCTRL on leaving standby (10.8 before). The gate and
+quad benches at tt (``signoff sim -j 2 signoff/chequad.toml gate quad --corner tt --samples 0``,
+schematic, tree of 514076c) keep their rows: no runt, a gated output at most 0.016 mV, and an
 edge-spacing error of 0.66 degrees with a 2.67% duty skew applied.
 
 The model bench on the extracted pfd_cp (``signoff sim -j 3 signoff/chequad.toml model --corner
