@@ -341,8 +341,12 @@ With the stronger UP drive above, the same bench on the tree of 03bbbde (one cor
      - 216.5, 305.7, 162.1
      - 160.6, 226.8, 121.5
 
-The offsets now lie within 7 ps of the schematic's, but the gain stays 13% (tt), 20% (ss) and 35%
-(ff) over it, and its spread from ss to ff is 2.4 times (2.1 on the schematic). Copies of the tt
+On the tree of 03bbbde the offsets lay within 7 ps of the schematic's, but the gain stayed 13% (tt),
+20% (ss) and 35% (ff) over it, and its spread from ss to ff was 2.4 times (2.1 on the schematic).
+Since the hold flip-flop samples the reference watch (tree of 63dae09 and later) the gain is 25%
+(tt), 26% (ss) and 44% (ff) over the schematic's (0.1122, 0.0718 and 0.1755 against 0.0899,
+0.0571 and 0.1216 fC/ps, ``pfdcp`` on the tree of 361cb1b, ``doc/attempts/pump_slope.rst``,
+attempt 4). Copies of the tt
 deck on the extraction of 621ef7e (the pfdcp figures of 9c073e6 at tt) show that the excess follows
 the balance of the two drive paths: with the C elements of the UP drive nets (UP_NAND, UP_SW_B,
 UP_SW) removed the pump balanced at -23.5 ps and gave 0.102 fC/ps, with those of the DN drive nets
