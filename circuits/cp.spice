@@ -21,15 +21,15 @@ xref_p NREF IBIAS VDDCP VDDCP sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.1
 xref_n NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; reference of the code legs
 
 * CODE LEGS, a quarter of the pump current
-* Steps of about a tenth of the base near the bottom of the ladder, where the table's codes sit:
+* Even steps of about a tenth of the base (20.7 to 35.7 uA at tt), where the table's codes sit:
 * each frequency bin needs its code within about 10% (doc/attempts/loop_bandwidth.rst).
 xleg_base PCODE NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA, 20 uA pumped at code 0
 xsw2 PCODE ICP2 LEG2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xleg2 LEG2 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; 8.4 uA pumped
+xleg2 LEG2 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.92 l=1 ad=0.2668 as=0.2668 pd=2.42 ps=2.42   ; 8.6 uA pumped, twice leg1 (0.84 um gave 7.7: the narrow leg1 runs wider than drawn)
 xsw1 PCODE ICP1 LEG1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xleg1 LEG1 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; 4.2 uA pumped, the narrowest leg at 1 um
+xleg1 LEG1 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; about 4.3 uA pumped, the narrowest leg at 1 um
 xsw0 PCODE ICP0 LEG0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xleg0 LEG0 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; about 2.1 uA pumped, twice the length for half leg1
+xleg0 LEG0 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 2.2 uA pumped, half leg1 (2 um gave 2.7)
 
 * SOURCE BIASES
 xpcode PCODE PCODE VDDCP VDDCP sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; code diode, gate of the UP sources; wide, so the sources stay saturated at 1.25 V, ff hot

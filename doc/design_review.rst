@@ -837,3 +837,16 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
        tests of the bins (known windows at 500, 625 and 800 MHz, a bin's edge, garbled
        frequencies refused); the model's search check at 500, 625 and 800 MHz.
      - Built; the reset table not yet refitted (``loop_bandwidth`` listed).
+   * - D8
+     - The pump's code ladder stepped 24%, 20% and 16% over its lowest codes (20 uA plus 5.5,
+       11 and 22 uA), where the frequency bins' codes sit after the ring's gain was flattened
+       (attempt 5), while each bin needs its code within about 10%: on the model runs of the
+       flattened ring (tree 514076c) bins 2 and 5 fell between two codes and missed 10 MHz by
+       up to 0.53 MHz although a code inside the step would have met both limits.
+     - medium
+     - Code legs of 8.4, 4.2 and 2.1 uA on the 20 uA base: 20 to 35 uA in steps of about a
+       tenth of the base (``circuits/cp.spice``, drawn). The architecture's 20 to 60 uA range
+       becomes 20 to 35 uA; the flattened ring needs at most 1.6 times the base.
+     - ``signoff run signoff/pfd_cp.toml`` (LVS with the new legs, SIGNOFF PASS, tree of
+       2a06de2); ``loop_bandwidth`` and its crossing rows on the model bench; the ICP table refit.
+     - Built.

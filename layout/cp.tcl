@@ -508,11 +508,11 @@ proc draw_cp {} {
         {xref_n nfet_01v8 4 1 VSS NREF NREF}
         {xleg_base nfet_01v8 2 1 VSS NREF PCODE}
         {xsw2 nfet_01v8 1 0.15 PCODE ICP2 LEG2}
-        {xleg2 nfet_01v8 0.84 1 LEG2 NREF VSS}
+        {xleg2 nfet_01v8 0.92 1 LEG2 NREF VSS}
         {xleg1 nfet_01v8 0.42 1 VSS NREF LEG1}
         {xsw1 nfet_01v8 1 0.15 LEG1 ICP1 PCODE}
         {xsw0 nfet_01v8 1 0.15 PCODE ICP0 LEG0}
-        {xleg0 nfet_01v8 0.42 2 LEG0 NREF VSS}
+        {xleg0 nfet_01v8 0.42 2.5 LEG0 NREF VSS}
         {xncode nfet_01v8 4 1 VSS NCODE NCODE}
         {tap VSS}
         {xf_dio nfet_01v8 8 1 F_M F_M VSS}

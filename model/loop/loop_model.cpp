@@ -148,13 +148,25 @@ int figures(const std::string& path) {
 
     // PHASE STEP IN LOCK
     complete &= section("phase step", [&] {
+        // A step that leaves the error outside the limit at the run's end counts as the run's
+        // length, a lower bound, and is named; the other sections still give their figures.
         Worst step;
+        int unsettled = 0;
         for (double reference : {500e6, 625e6, 800e6})
-            for (double delay : {800e-12, -800e-12})
-                step.add(runs.relock_after_step(reference, delay) * 1e9,
-                         std::to_string(int(reference / 1e6)) + " MHz, " + std::to_string(int(delay * 1e12)) + " ps");
+            for (double delay : {800e-12, -800e-12}) {
+                const std::string name =
+                    std::to_string(int(reference / 1e6)) + " MHz, " + std::to_string(int(delay * 1e12)) + " ps";
+                double time = runs.relock_after_step(reference, delay);
+                if (std::isnan(time)) {
+                    std::fprintf(stderr, "phase step at %s: not settled within the %.0f ns run\n", name.c_str(),
+                                 kStepRunS * 1e9);
+                    time = kStepRunS, ++unsettled;
+                }
+                step.add(time * 1e9, name);
+            }
         std::fprintf(stderr, "phase step worst at %s\n", step.name.c_str());
         print("relock_step_ns", step.value);
+        print("relock_step_unsettled", unsettled);
     });
 
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();

@@ -20,6 +20,7 @@ constexpr double kControlHigh = 1.25;
 constexpr int kControlSteps = 8;       // bandwidth judged every 0.1 V across the range, not only at its ends
 constexpr double kModulation = 5e-12;  // reference phase modulation, inside the detector's linear band
 constexpr double kRelockLimit = 20e-12;
+constexpr double kStepRunS = 3e-6;     // run after a phase step
 constexpr double kLowestModulation = 20e3;  // a bandwidth below this is not measured
 constexpr int kEnable = 1, kStandby = 2;  // CTRL bits
 constexpr int kIcpTableLow = 8, kIcpTableHigh = 9;  // register addresses, entries 0 to 3 and 4 to 7
@@ -207,16 +208,20 @@ public:
         return time;
     }
 
+    // Time from a phase step in lock until the error stays within kRelockLimit of its mean before
+    // the step; NaN when the error is still outside it at the end of the run (kStepRunS)
     double relock_after_step(double reference, double step) {
         Record record;
         auto loop = locked(reference, record);
         const double mean = locked_error(*loop, record);
         const double start = loop->time_s();
         loop->step_reference_phase(step);
-        loop->run_for(3e-6);
-        const double time = settled(record, mean, start);
+        loop->run_for(kStepRunS);
         account(*loop);
-        return time;
+        if (record.errors.empty() || record.error_times.back() <= start)
+            throw std::runtime_error("phase step: no detector samples after the step");
+        if (std::fabs(record.errors.back() - mean) > kRelockLimit) return std::nan("");
+        return settled(record, mean, start);
     }
 
     LossFigures loss_of_reference(double reference, LossCase loss) {
