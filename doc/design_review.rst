@@ -786,8 +786,8 @@ extraction and on the schematic (static offset 42.0 against 10.6 ps, pulse in lo
        now couples 1.06 fF into DN_SW and 0.99 fF into UP_SW_B (0.31 and 0.49 fF before), from
        the extraction of 9c073e6. Separate pump rails need the block's pin plan changed; open.
 
-Raised while refitting the ICP table on the drawn block (D6, D7)
-----------------------------------------------------------------
+Raised while refitting the ICP table on the drawn block (D6 to D9)
+-----------------------------------------------------------------
 
 Raised from the model runs of the clean-clone CI run of 6f744c5 (extracted ``pfd_cp``), read
 with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
@@ -816,7 +816,9 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
        (``doc/attempts/loop_bandwidth.rst``).
      - ``loop_bandwidth`` and its two crossing rows (model bench, tt, ss, ff, ss -40 C, ff
        125 C 1.71 V).
-     - Judgement fixed; the gain's shape open (``loop_bandwidth`` listed).
+     - Judgement fixed. The ring's gain is flatter (1.53 to 1.84:1 from 1.9 to 2.2:1, ring bench,
+       attempt 5), not flat; ``loop_bandwidth`` met at tt and ff and missed by 0.26 MHz at ss
+       (model, attempt 7).
    * - D7
      - The ICP table held one code for each group of eight bands, but one band runs at
        different frequencies over the corners (band 37 at 0.45 V: 514 MHz at tt, 748 MHz at ff)
@@ -836,7 +838,7 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
        4, 4, 7 at 515 and 655 MHz at tt, 655 MHz at ff, 780 MHz at ss); ``loop_figures`` unit
        tests of the bins (known windows at 500, 625 and 800 MHz, a bin's edge, garbled
        frequencies refused); the model's search check at 500, 625 and 800 MHz.
-     - Built; the reset table not yet refitted (``loop_bandwidth`` listed).
+     - Built; the reset table refitted to the bins (0x2345, 0x0112, attempt 7).
    * - D8
      - The pump's code ladder stepped 24%, 20% and 16% over its lowest codes (20 uA plus 5.5,
        11 and 22 uA), where the frequency bins' codes sit after the ring's gain was flattened
@@ -850,3 +852,16 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
      - ``signoff run signoff/pfd_cp.toml`` (LVS with the new legs, SIGNOFF PASS, tree of
        2a06de2); ``loop_bandwidth`` and its crossing rows on the model bench; the ICP table refit.
      - Built.
+   * - D9
+     - The detector's armed whole-period curve at ss dips to -1.6 fC at 650 ps between +5.1 and
+       +9.2 fC at 600 and 700 ps (the 50 ps of ``pd_no_blind_armed``), so the loop has a second
+       stable point there: in the model at ss a -800 ps phase step at 500 MHz leaves the error at
+       786 ps (657 ps of the sweep) with LOCK held, and restarts near half a period relock in up
+       to 317 ns at ff 125 C 1.71 V. The faster loop before attempt 5 crossed the dip.
+     - high
+     - Not fixed. The repair is the detector's: no phase inside the half period may give charge
+       the long way (``pd_no_blind_armed``, ``direction_turn``). The model now reports a phase
+       step that never settles as the run's length, named, so the other figures of that run
+       still count.
+     - ``relock_phase_step`` and ``relock_fast_hot`` (model); ``pd_no_blind_armed`` (pfdcp).
+     - Open (listed).

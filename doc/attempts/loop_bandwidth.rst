@@ -583,3 +583,96 @@ bandwidth at code 0 over the ring's gain at that point is 0.13 (ss), 0.17 (tt, s
 ff 125 C 1.71 V) and 0.25 MHz per MHz/V (ff), so ff stands 1.9 times over ss from the detector,
 pump, bias and filter alone. For alike bandwidths the ring would need that much more gain at ss
 than at ff, where it now has about 1.4 times.
+
+Attempt 6: the pump code from the reference's frequency bin
+-----------------------------------------------------------
+
+Change. The logic takes the pump code from the reference's frequency, not from the band
+(design review D7, ``doc/logic.rst``): a count window is 2048 reference periods, its length in
+``clk`` cycles picks one of eight bins about 6% apart, and the table's entry k is the code for
+bin k. The model judges each lock point (every band the search can choose, every 0.1 V) at the
+code of the reference's bin there, and at both codes where a window can land on either side of a
+bin's edge; ``loop_model icp`` prints every code's bandwidth at each judged point with its bins.
+
+Result. On the model runs of the attempt 5 ring (tree 514076c, extracted ``pfd_cp``, the five
+conditions) the best code for each bin gives a spread of 2.63 to 2.86 times within a bin and a
+worst margin of -0.53 MHz (codes 2, 2, 1, 1, 1, 0, 0, 0), where groups of eight bands gave 1.7 to
+3.6 times and -2.67 MHz. On the attempt 4 ring the bins gave 3.11 to 3.31 times; with that ring's
+gain made linear in a scratch copy of its parameters, 1.72 to 1.82 times (groups of bands: up to
+2.39).
+
+What it taught. Within one corner the bins hold the bandwidth tight; what is left is the ring's
+gain over the control range (the peak near 0.85 V against the fall at 1.25 V) and the corners'
+own spread, ss at 125 C lowest and ff at -40 C highest. Bins 2 and 5 fell between two codes of
+the pump's ladder (design review D8).
+
+Attempt 7: an even code ladder and the table refitted
+-----------------------------------------------------
+
+Change. The pump's code legs became 8.6, 4.3 and 2.2 uA on the 20.7 uA base (tt), so the codes
+run 20.7 to 35.6 uA in steps of about 2.2 uA (design review D8; a first try with 8.4, 4.2 and
+2.1 uA drawn legs gave 20.7, 23.4, 25.0, 27.7, 28.4, 31.0, 32.7 and 35.3 uA, uneven, and was
+resized). ``signoff run signoff/pfd_cp.toml`` passes with the new legs (LVS, DRC, dead zone, the
+n-well fault). The model bench ran on the extraction at the five conditions (``signoff sim -j 6
+signoff/chequad.toml model --samples 0``, tree of eb14383 but for the table's entry 6), and the
+table was refitted to the bins on those runs: ICP_TABLE_LOW 0x2345 and ICP_TABLE_HIGH 0x0112,
+codes 5, 4, 3, 2, 2, 1, 1, 0 for bins 0 to 7.
+
+Result (model, extracted ``pfd_cp``, ``loop_model figures`` on those runs with the final table):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - bandwidth, MHz
+     - worst point
+     - relock after standby, ns
+     - phase step, ns
+   * - tt
+     - 12.04 to 25.36
+     - band 37 at 1.25 V
+     - 185
+     - 158.2
+   * - ss (125 C, 1.71 V)
+     - 9.74 to 22.09
+     - band 51 at 1.25 V
+     - 253
+     - not settled (500 MHz, -800 ps)
+   * - ff (-40 C, 1.89 V)
+     - 14.63 to 29.99
+     - band 32 at 0.95 V
+     - 173
+     - 141.8
+   * - ss -40 C
+     - 10.44 to 19.11
+     - band 51 at 1.25 V
+     - 241
+     - 224.2
+   * - ff 125 C 1.71 V
+     - 12.93 to 29.51
+     - band 26 at 0.85 V
+     - 317
+     - 140.8
+
+``loop_bandwidth`` is met at tt and ff (by 0.01 MHz at ff) and missed at ss by 0.26 MHz; both
+crossing rows are met (10.44 and 29.51 MHz). Within each bin the bandwidth still spreads 2.70 to
+2.85 times over the five runs, so no code keeps 1 MHz of margin; with a code exactly where each
+bin needs it the margins would be 0.8 to 1.3 MHz. Per bin the lowest point is ss at 1.25 V and
+the highest ff or ff 125 C 1.71 V near 0.85 V. Scaling each run's bandwidth by a pump reference
+with less or more temperature slope than the bias block's (a scratch sum on the same points)
+made it worse either way: less slope lowers ss -40 C below 10 MHz, more raises ff.
+
+Two relock rows got worse with the lower loop gain: relock after standby at ff 125 C 1.71 V takes
+317 ns (151 ns in the CI run of 6f744c5), at the restart phases that begin near half a period
+(500 MHz, phases 1 and 2 of 32: 317 and 223 ns; 625 MHz, phase 25: 273 ns), and at ss a -800 ps
+step at 500 MHz leaves the loop at a second stable point, 786 ps late, with LOCK held: the armed
+whole-period curve at ss (code 0 and 5 alike) gives -1.6 fC at 650 ps between +5.1 fC at 600 ps
+and +9.2 fC at 700 ps, and 786 ps at 500 MHz maps onto 657 ps of the 625 MHz sweep (design
+review D9). The curve had the same dip in the CI run of 6f744c5; the faster loop then crossed it.
+
+What it taught. With the ring's gain flatter, the frequency bins and an even ladder bring the
+bandwidth inside 10 to 30 MHz at four of the five runs and within 0.26 MHz at ss; the rest needs
+a pump current that follows the process, lower at ff and higher at ss (the detector, pump and
+bias give ff 1.9 times ss's bandwidth for the same ring gain, attempt 5), or a ring gain flat to
+1.3:1. The lower loop gain exposes the detector's blind phases near half a period
+(``pd_no_blind_armed``), which now set two relock rows.
