@@ -240,3 +240,11 @@ them. This meets the 65 minutes and 420 CPU-minutes aimed at, but most of the fa
 machine's speed: the ``quad`` bench, whose deck did not change, took 3,547 s against 7,363 in the
 run of e39cad3. The model bench's second pair of fine sweeps adds about 4 CPU-minutes a run. On a
 two-core machine the run would still take over two hours.
+
+Measurement after the ring's resized footers and the frequency bins
+-------------------------------------------------------------------
+
+One clean-clone run of ``.ci/run`` on 1bb9907 took 2,704 s (45 minutes) and 266 CPU-minutes on 8
+cores; the spec check 2,408 s and the faults 236 s. Nothing was changed for time; the model
+bench judges more points (every 0.1 V of the control range, a few seconds a run) and took
+2,013 s over its five runs against 1,890.

@@ -26,7 +26,7 @@ the control range.
 ## Results
 
 Unless its row names another run, every figure below comes from the clean-clone CI run of
-`.ci/run` on 6f744c5 (`signoff run signoff/chequad.toml`), whose rows are in
+`.ci/run` on 1bb9907 (`signoff run signoff/chequad.toml`), whose rows are in
 `build/signoff/chequad/spec/values.csv` and whose other figures are in each run's log. The
 detector and pump `pfd_cp` is drawn, and every bench that holds it simulates its extraction;
 the other blocks are simulated from their schematics with estimated wire loads. Model figures
@@ -38,50 +38,50 @@ holds blocks that are not drawn yet (the bias block at least).
 
 | quantity | limit | figure | source, run |
 |---|---|---|---|
-| lock: peak-to-peak phase error, last 100 cycles of a 420-cycle settling run | under 20 ps | 0.214 (tt), 0.608 (ss), 0.125 (ff) ps | extracted `pfd_cp`, whole transistor loop at the reset table's ICP code (3, 2, 2) with ARM raised 300 ns after STBY falls, `loop` bench |
-| lock time from a quarter-period error | | 124 (tt), 278 (ss), 207 (ff) ns | extracted `pfd_cp`, `loop` bench |
-| static phase error, untrimmed (stretch) | under 25 ps | 10.1 (tt), 3.5 (ss), 10.7 (ff) ps | extracted `pfd_cp`, `loop` bench |
-| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 8.10 mW | extracted `pfd_cp`, `loop` bench |
-| lowest frequency, every corner | at most 500 MHz | 298 (tt), 200 (ss), 443 (ff), 310 (sf), 249 (fs) MHz | schematic, `ring` bench |
-| highest frequency, every corner | at least 800 MHz | 1209 (tt), 908 (ss), 1622 (ff), 1257 (sf), 1042 (fs) MHz | schematic, `ring` bench |
-| smallest band overlap | at least 15% | 72.5% (ff) | schematic, `ring` bench |
+| lock: peak-to-peak phase error, last 100 cycles of a 420-cycle settling run | under 20 ps | 0.296 (tt), 1.19 (ss), 0.360 (ff) ps | extracted `pfd_cp`, whole transistor loop at the reset table's ICP code for 625 MHz (2) with ARM raised 300 ns after STBY falls, `loop` bench |
+| lock time from a quarter-period error | | 171 (tt), 312 (ss), 228 (ff) ns | extracted `pfd_cp`, `loop` bench |
+| static phase error, untrimmed (stretch) | under 25 ps | 2.5 (tt), 12.0 (ss), 15.1 (ff) ps | extracted `pfd_cp`, `loop` bench |
+| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 8.13 mW | extracted `pfd_cp`, `loop` bench |
+| lowest frequency, every corner | at most 500 MHz | 310 (tt), 210 (ss), 459 (ff), 322 (sf), 267 (fs) MHz | schematic, `ring` bench |
+| highest frequency, every corner | at least 800 MHz | 1204 (tt), 902 (ss), 1616 (ff), 1253 (sf), 1041 (fs) MHz | schematic, `ring` bench |
+| smallest band overlap | at least 15% | 58.3% (ff) | schematic, `ring` bench |
 | band reversals | 0 | 0 at every corner | schematic, `ring` bench |
-| band 63 and band 0 at VPRESET (project rows) | at least 816, at most 490 MHz | 821 (ss), 482 (ff) MHz, the worst corners | schematic, `ring` bench |
-| detector and pump slope, smallest step over +-300 ps | at least 0.01 of the mean | 0.530 (ss); 0.469 (ss, mismatch sample 3) | extracted `pfd_cp`, `pfdcp` bench, five corners and 8 mismatch samples at ss |
+| band 63 and band 0 at VPRESET (project rows) | at least 816, at most 490 MHz | 840 (ss), 485 (ff) MHz, the worst corners | schematic, `ring` bench |
+| detector and pump slope, smallest step over +-300 ps | at least 0.01 of the mean | 0.521 (ss); 0.450 (ss, mismatch sample 7) | extracted `pfd_cp`, `pfdcp` bench, five corners and 8 mismatch samples at ss |
 | dead zone, ss with mismatch | under 10 ps | 0 ps in every sample and at every corner | extracted `pfd_cp`, `pfdcp` bench |
-| static offset of the detector and pump, at the cells' pins | | 29.8 (tt), 27.7 (ss), 25.5 (ff), 34.3 (sf), 12.6 (fs) ps; 10.5 to 42.1 ps in the ss samples (design review C7, D1) | extracted `pfd_cp`, `pfdcp` bench |
-| pump UP/DN mismatch over VCTRL 0.45 to 1.25 V, every code (project rows) | at most 3% | 1.09% (ss, -40 C), 2.49% (ff, 125 C, 1.71 V) | extracted `pfd_cp`, `pump` deck |
+| static offset of the detector and pump, at the cells' pins | | 31.3 (tt), 25.2 (ss), 28.1 (ff), 35.2 (sf), 8.8 (fs) ps; -2.2 to 35.6 ps in the ss samples (design review C7, D1) | extracted `pfd_cp`, `pfdcp` bench at ICP code 4 |
+| pump UP/DN mismatch over VCTRL 0.45 to 1.25 V, every code (project rows) | at most 3% | 1.09% (ss, -40 C), 0.94% (ff, 125 C, 1.71 V) | extracted `pfd_cp`, `pump` deck |
 | Icp times the filter's R (project rows) | bounds from the bandwidth | 155 (tt), 119 (ss), 179 (ff), 121 (sf, fs), 174 (ss, -40 C), 121 (ff, 125 C, 1.71 V) mV | schematic, `bias` deck |
-| loop bandwidth, worst over both ends of every band the search can choose | 10 to 30 MHz | 13.17 to 38.87 (tt), 14.44 to 25.49 (ss), 18.75 to 43.92 (ff) MHz (missed, listed, design review D1) | model on the extracted `pfd_cp`, `model` bench |
-| the same at the crossings (project rows) | 10 to 30 MHz | 36.91 (ss, -40 C), 42.07 (ff, 125 C, 1.71 V) MHz, the highest (missed, listed) | model on the extracted `pfd_cp`, `model` bench |
-| closed-loop peaking (stretch) | under 1 dB | 1.42 (tt), 1.08 (ss), 1.35 (ff) dB | model on the extracted `pfd_cp`, `model` bench |
-| relock after a 100 us standby, worst start phase | under 300 ns | 175 (tt), 199 (ss), 143 (ff); 197 (ss, -40 C), 151 (ff, 125 C, 1.71 V) ns | model on the extracted `pfd_cp`, `model` bench |
+| loop bandwidth, worst over every band the search can choose and every 0.1 V of 0.45 to 1.25 V | 10 to 30 MHz | 12.04 to 25.36 (tt), 9.74 to 22.09 (ss), 14.63 to 29.99 (ff) MHz (missed at ss, listed; design review D6 to D8) | model on the extracted `pfd_cp`, `model` bench |
+| the same at the crossings (project rows) | 10 to 30 MHz | 10.44 (ss, -40 C, the lowest), 29.51 (ff, 125 C, 1.71 V, the highest) MHz | model on the extracted `pfd_cp`, `model` bench |
+| closed-loop peaking (stretch) | under 1 dB | 1.53 (tt), 1.39 (ss), 1.57 (ff) dB | model on the extracted `pfd_cp`, `model` bench |
+| relock after a 100 us standby, worst start phase | under 300 ns | 185 (tt), 253 (ss), 173 (ff); 241 (ss, -40 C), 317 (ff, 125 C, 1.71 V; missed, listed, design review D9) ns | model on the extracted `pfd_cp`, `model` bench |
 | loss of reference flagged | under 1 us | 289 ns at tt, ss and ff | model on the extracted `pfd_cp`, `model` bench |
-| frequency drift over 10 us after the flag | under 3% | 1.30 (tt), 1.10 (ss), 1.04 (ff) % | model on the extracted `pfd_cp`, `model` bench |
-| relock after an 800 ps phase step in lock (project row) | under 300 ns | 144 (tt), 148 (ss), 112 (ff) ns | model on the extracted `pfd_cp`, `model` bench |
-| the model's static phase error, beside the loop's 10.1, 3.5, 10.7 ps | | 31.1 (tt), 22.7 (ss), 28.9 (ff) ps | model on the extracted `pfd_cp`, `model` bench |
+| frequency drift over 10 us after the flag | under 3% | 0.63 (tt), 0.63 (ss), 0.60 (ff) % | model on the extracted `pfd_cp`, `model` bench |
+| relock after an 800 ps phase step in lock (project row) | under 300 ns | 158 (tt), 142 (ff) ns; at ss a -800 ps step at 500 MHz does not settle in the 3,000 ns run (a second stable point, design review D9; missed, listed) | model on the extracted `pfd_cp`, `model` bench |
+| the model's static phase error, beside the loop's 2.5, 12.0, 15.1 ps | | 31.4 (tt), 21.8 (ss), 29.2 (ff) ps | model on the extracted `pfd_cp`, `model` bench |
 | parameters against the committed case files (project row) | at most 0.1% | 0 at tt, ss and ff | model bench |
-| no HOLD with the reference present, 800 MHz, armed, REF at 30, 50 and 70% duty (project row) | 0 | 21 (-40 C) and 20 (125 C) of 63 phases at ss, all at 30% duty (missed after nine attempts, listed; 19 to 21 at tt, sf and fs in a `signoff sim` of the hold bench at five corners on 63dae09) | extracted `pfd_cp`, `hold` bench |
+| no HOLD with the reference present, 800 MHz, armed, REF at 30, 50 and 70% duty (project row) | 0 | 21 (-40 C) and 21 (125 C) of 63 phases at ss, all at 30% duty (missed after nine attempts, listed; 19 to 21 at tt, sf and fs in a `signoff sim` of the hold bench at five corners on 63dae09) | extracted `pfd_cp`, `hold` bench |
 | pump stopped after the first missing edge, 500 MHz, ss (project row) | under 2 ns | 2.33 (-40 C and 125 C) ns (missed, listed; 2.08 to 2.21 ns at tt, sf and fs in the same `signoff sim`) | extracted `pfd_cp`, `hold` bench |
-| charge from a stuck-high reference, 20 cycles, ARM low (project row) | within +-1 fC | -0.39 (tt), -0.42 (ss), -0.41 (ff), -0.40 (sf), -0.47 (fs) fC, from the block's own lock phase (design review D3) | extracted `pfd_cp`, `stuck` bench |
-| charge from a reference stopped low, 100 ns, ARM low (project row) | within +-130 fC | -65.1 (tt), -45.3 (ss), -87.2 (ff), -52.4 (sf), -51.0 (fs) fC | extracted `pfd_cp`, `stuck` bench |
-| phases with no charge or the long way, armed (project row) | 0 ps | 50 (tt, ss, sf, fs), 0 (ff) ps (missed, listed) | extracted `pfd_cp`, `pfdperiod` bench |
-| logic bench failures | 0 | 1 of 16 cases (reference_stop_20us, 3.14% drift through the relock; listed) | model around the Verilated logic, `logic` bench |
+| charge from a stuck-high reference, 20 cycles, ARM low (project row) | within +-1 fC | -0.63 (tt), -0.70 (ss), -0.62 (ff), -0.48 (sf), -0.75 (fs) fC, from the block's own lock phase (design review D3) | extracted `pfd_cp`, `stuck` bench |
+| charge from a reference stopped low, 100 ns, ARM low (project row) | within +-130 fC | -44.1 (tt), -31.4 (ss), -58.6 (ff), -38.2 (sf), -35.3 (fs) fC | extracted `pfd_cp`, `stuck` bench |
+| phases with no charge or the long way, armed (project row) | 0 ps | 50 ps at all five corners (missed, listed; design review D9) | extracted `pfd_cp`, `pfdperiod` bench |
+| logic bench failures | 0 | 0 of 17 cases | model around the Verilated logic, `logic` bench |
 | sequence and band-search bench failures, lint warnings, latches (project rows) | 0 | 0, 0, 0, 0 | Icarus, Verilator and Yosys, `logic` bench |
 | unknown logic outputs after reset | 0 | 0 | Icarus, `reset` bench |
-| edge spacing after trim, worst of the four, 16 mismatch samples at tt | within 2 degrees | 0.33 to 2.75 degrees, 3 samples over 2 (missed, listed) | schematic, `quad` bench (`signoff sim signoff/chequad.toml quad --corner tt --samples 16 -j 3`, tree of 24b6f65) |
-| the same before trim (stretch) | | 0.32 to 3.07 degrees | schematic, the same run |
-| one output's duty skewed by 2.47%, after trim (project row, design review R3) | within 2 degrees | 0.05 degrees (5.22 before) | schematic, `quad` bench, the same run's nominal case |
-| comparator offset in the 16 samples | | -5.8 to +7.4 mV | schematic, the same run |
-| standby: runt pulses on any output, eight request phases, entered and left | 0 | 0 at tt, ss, ff, sf and fs | schematic, `gate` bench (`signoff sim ... gate --corner C`, tree of 9f8874a) |
-| standby: highest output level while gated | at most 180 mV | 0.0063 (tt) to 0.089 (fs) mV | schematic, the same runs |
+| edge spacing after trim, worst of the four, 16 mismatch samples at tt | within 2 degrees | 0.70 to 2.87 degrees, 1 sample over 2 (sample 10; missed, listed) | schematic, `quad` bench |
+| the same before trim (stretch) | | 0.35 to 2.28 degrees | schematic, the same run |
+| one output's duty skewed by 2.67%, after trim (project row, design review R3) | within 2 degrees | 0.66 degrees | schematic, `quad` bench, the same run's nominal case |
+| comparator offset in the 16 samples | | -3.9 to +11.2 mV | schematic, the same run |
+| standby: runt pulses on any output, eight request phases, entered and left | 0 | 0 at tt, ss, ff, sf and fs | schematic, `gate` bench |
+| standby: highest output level while gated | at most 180 mV | 0.0084 (ss) to 0.087 (fs) mV | schematic, the same runs |
 | drawn `pfd_cp`: DRC (the kit's KLayout deck and Magic's full rules), LVS, planted well fault | 0 errors, a match, caught | 0 errors, match, caught (SIGNOFF PASS) | `signoff run signoff/pfd_cp.toml` in the same CI run |
-| drawn `pfd_cp`: area, pump capacitors included (stretch) | under 8,000 um2 | 18,302 um2 (missed; the pump alone is 7,581) | the same run |
+| drawn `pfd_cp`: area, pump capacitors included (stretch) | under 8,000 um2 | 18,165 um2 (missed) | the same run |
 | drawn `pfd_cp`: dead zone on the extraction, bias stand-in | under 10 ps | 0 ps at tt, ss and ff | the same run |
 | jitter, model against transistors, flow | | not built | pending |
 
-The model runs about 5 million times faster than the transistor loop per simulated microsecond
-(0.0004 s/us in the model, about 2,100 s/us for the whole transistor loop's 680 ns settling run
+The model runs about 2 million times faster than the transistor loop per simulated microsecond
+(0.0009 s/us in the model, about 1,950 s/us for the whole transistor loop's 680 ns settling run
 at tt on the extracted `pfd_cp`, in the same CI run).
 
 The lock transient (extracted `pfd_cp`) and the ring's tuning curves (schematic) at tt, from the
@@ -105,7 +105,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | `make loop` | builds the measurement programs and runs the typical closed loop (tt, 625 MHz, whole transistor loop), printing its figures |
 | `bash .ci/run` | installs what CI uses, builds everything and runs `make test`: the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and each bench's time |
 
-`make loop` takes about 36 minutes. It prints the loop's figures and then ends in
+`make loop` runs the loop bench at tt (its tt run took 22 minutes inside the CI run of 1bb9907). It prints the loop's figures and then ends in
 `Error 1`, because `signoff sim` exits non-zero while two rows of the `loop` bench
 (`model_phase_step` and `model_frequency_step`, the model against the transistor loop) get no
 figure: that comparison is not built yet. The lock, power and static error are printed above the
@@ -128,34 +128,32 @@ is listed on `signoff/pending`.
 
 ## CI time
 
-Measured by `.ci/run` in a clean clone of 6f744c5 on 8 cores, with `signoff run` using every
-core and the analog configuration beside it. The whole test run took 2,787 s (46 minutes), of
-which the sign-off's spec check took 2,505 s and its faults 224 s; build and unit tests take
-about two minutes. Every process of the run used 271 CPU-minutes (user and system time, the
+Measured by `.ci/run` in a clean clone of 1bb9907 on 8 cores, with `signoff run` using every
+core and the analog configuration beside it. The whole test run took 2,704 s (45 minutes), of
+which the sign-off's spec check took 2,408 s and its faults 236 s; build and unit tests take
+about two minutes. Every process of the run used 266 CPU-minutes (user and system time, the
 shell's own count). The table sums each run's wall time.
 
 | bench | runs | summed run time | what bounds it |
 |---|---|---|---|
-| `loop` | 3 (tt, ss, ff) | 4,395 s | the preset deck, the free run and the 680 ns whole transistor loop on the extracted `pfd_cp`, 22 to 26 minutes a corner |
-| `quad` | 17 (16 mismatch samples and the duty-skew case, tt) | 3,547 s | ring, gates, buffers, qed and cmp, two CHOP polarities at two code sets, then the edges after trim |
-| `model` | 5 (tt, ss, ff and the two crossings) | 1,890 s | the whole-period detector deck and the fine sweeps at two ICP codes, both directions, beside the ring, filter, trim and detector-gain decks |
-| `gate` | 5 | 1,857 s | standby entered and left at eight request phases with the ring running |
-| `pfdcp` | 16 (five corners, eight mismatch samples at ss; three corners in the analog configuration) | 1,424 s | the 25 ps sweep, then the 1 ps sweep |
-| `pfdperiod` | 5 | 705 s | two whole-period sweeps, HOLD, ICP table and settled compliance steps |
-| `ring` | 5 | 490 s | 64 bands, one control ramp each |
-| `stuck` | 5 | 438 s | the block's own lock phase, then stuck-high and stopped-low reference, ARM low |
-| `bias` | 8 | 437 s | IB_CP and Icp times R at five corners, two crossings and ss at 125 C |
-| `hold` | 3 | 325 s | false-HOLD sweep at 800 MHz and 30, 50, 70% duty, and the pump stop at 500 MHz, ss |
-| `pump` | 2 (the crossings) | 111 s | UP and DN currents at every code over 0.45 to 1.25 V in 0.3 us steps |
-| `logic`, `reset` | 1 each | 9 s | the model cases, Icarus benches, lint and synthesis; the reset test |
-| faults: `stuck`, `bias`, `logic` | 5, 1, 2 | 386 s, 48 s, 12 s | the lag-compensation (layout rebuilt), filter-resistor, band-search and relock-guard faults |
+| `loop` | 3 (tt, ss, ff) | 4,017 s | the preset deck, the free run and the 680 ns whole transistor loop on the extracted `pfd_cp`, about 22 minutes a corner |
+| `quad` | 17 (16 mismatch samples and the duty-skew case, tt) | 3,617 s | ring, gates, buffers, qed and cmp, two CHOP polarities at two code sets, then the edges after trim |
+| `model` | 5 (tt, ss, ff and the two crossings) | 2,013 s | the whole-period detector deck and the fine sweeps at two ICP codes, both directions, beside the ring, filter, trim and detector-gain decks |
+| `gate` | 5 | 1,840 s | standby entered and left at eight request phases with the ring running |
+| `pfdcp` | 16 (five corners, eight mismatch samples at ss; three corners in the analog configuration) | 1,408 s | the 25 ps sweep, then the 1 ps sweep |
+| `pfdperiod` | 5 | 567 s | two whole-period sweeps, HOLD, ICP table and settled compliance steps |
+| `ring` | 5 | 507 s | 64 bands, one control ramp each |
+| `stuck` | 5 | 420 s | the block's own lock phase, then stuck-high and stopped-low reference, ARM low |
+| `bias` | 8 | 424 s | IB_CP and Icp times R at five corners, two crossings and ss at 125 C |
+| `hold` | 3 | 283 s | false-HOLD sweep at 800 MHz and 30, 50, 70% duty, and the pump stop at 500 MHz, ss |
+| `pump` | 2 (the crossings) | 153 s | UP and DN currents at every code over 0.45 to 1.25 V in 0.3 us steps |
+| `logic`, `reset` | 1 each | 13 s | the model cases, Icarus benches, lint and synthesis; the reset test |
+| faults: `stuck`, `bias`, `logic` | 5, 1, 2 | 395 s, 51 s, 13 s | the lag-compensation (layout rebuilt), filter-resistor, band-search and relock-guard faults |
 
-signoff starts the benches in the order of the locked rows, 8 at a time; the loops began about 16
-minutes in and the faults ran after the last of them. Note that most of the fall from the 95
-minutes of the run of e39cad3 is this machine's speed, not the project's changes: the `quad`
-bench, unchanged, took 3,547 s against 7,363, and the `loop` runs 22 to 26 against 37 to 45
-minutes a corner. The changes themselves (the faults on short rows, the shorter gate search)
-took about 55 CPU-minutes off (`doc/attempts/ci_time.rst`).
+signoff starts the benches in the order of the locked rows, 8 at a time, and the faults run after
+the last of them. The run of 6f744c5 took 2,787 s and 271 CPU-minutes; most of the fall from the
+95 minutes of the run of e39cad3 before it is this machine's speed, not the project's changes
+(`doc/attempts/ci_time.rst`).
 
 ## Tree
 
