@@ -859,9 +859,16 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
        786 ps (657 ps of the sweep) with LOCK held, and restarts near half a period relock in up
        to 317 ns at ff 125 C 1.71 V. The faster loop before attempt 5 crossed the dip.
      - high
-     - Not fixed. The repair is the detector's: no phase inside the half period may give charge
-       the long way (``pd_no_blind_armed``, ``direction_turn``). The model now reports a phase
-       step that never settles as the run's length, named, so the other figures of that run
-       still count.
+     - Not fixed. Cause, from a copy of the CI run's ``pfdperiod`` deck at ss (tree of 1bb9907)
+       with UP, DN, UP_P, DN_P, EN and MISS written out: the pump is never stopped (EN stays
+       at 1.66 V or more, MISS under 20 mV), but the UP cell's own pulse shrinks as FB's fall
+       nears the next REF rise: 811, 599 and 169 ps of UP in the cycles at 550, 600 and 650 ps
+       (0 at 700 ps, where the watch forces UP for 834 ps). FB falls 150 ps before REF rises
+       at 650 ps, and the cell's lag compensation is still holding OUT low when A rises, so
+       the pulse is cut; the 169 ps pulse is enough for the watch to see a pulse and not force
+       one. The repair is the detector's: the lag compensation released within that gap, or a
+       watch that forces UP after a cut pulse too (``pd_no_blind_armed``, ``direction_turn``).
+       The model now reports a phase step that never settles as the run's length, named, so
+       the other figures of that run still count.
      - ``relock_phase_step`` and ``relock_fast_hot`` (model); ``pd_no_blind_armed`` (pfdcp).
      - Open (listed).
