@@ -864,8 +864,8 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
        at 1.66 V or more, MISS under 20 mV), but the UP cell's own pulse shrinks as FB's fall
        nears the next REF rise: 811, 599 and 169 ps of UP in the cycles at 550, 600 and 650 ps
        (0 at 700 ps, where the watch forces UP for 834 ps). FB falls 150 ps before REF rises
-       at 650 ps, and the cell's lag compensation is still holding OUT low when A rises, so
-       the pulse is cut; the 169 ps pulse is enough for the watch to see a pulse and not force
+       at 650 ps; most likely the cell's lag compensation still holds OUT low when A rises and
+       cuts the pulse (its node was not written out, so this is not shown); the 169 ps pulse is enough for the watch to see a pulse and not force
        one. The repair is the detector's: the lag compensation released within that gap, or a
        watch that forces UP after a cut pulse too (``pd_no_blind_armed``, ``direction_turn``).
        The model now reports a phase step that never settles as the run's length, named, so
