@@ -30,14 +30,9 @@ need() {  # file deck
 
 # CODES OF THE FINE SWEEPS
 # The lowest and the highest code of the logic's reset ICP table, one entry for each of the
-# reference's eight frequency bins (read at a frequency inside each); the model interpolates the
-# detector curve between the two.
-codes=()
-for fref in 515e6 546e6 580e6 617e6 655e6 695e6 737e6 780e6; do
-    code=$("$figures" icp "$root/rtl/ctrl_registers.sv" $fref | awk '$1 == "icp_code" {print $2}')
-    [ -n "$code" ] || { echo "model.sh: no pump code at $fref Hz" >&2; exit 1; }
-    codes+=("$code")
-done
+# reference's eight frequency bins; the model interpolates the detector curve between the two.
+codes=($("$figures" table "$root/rtl/ctrl_registers.sv" | awk '$1 == "icp_code" {print $2}'))
+[ "${#codes[@]}" -eq 8 ] || { echo "model.sh: the ICP table gave ${#codes[@]} codes, not 8" >&2; exit 1; }
 low=$(printf '%s\n' "${codes[@]}" | sort -n | head -n 1)
 high=$(printf '%s\n' "${codes[@]}" | sort -n | tail -n 1)
 printf 'name value\ncode_low %s\ncode_high %s\n' "$low" "$high" > pfdcp_fine_codes.txt

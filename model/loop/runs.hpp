@@ -25,7 +25,7 @@ constexpr double kLowestModulation = 20e3;  // a bandwidth below this is not mea
 constexpr int kEnable = 1, kStandby = 2;  // CTRL bits
 constexpr int kIcpTableLow = 8, kIcpTableHigh = 9;  // register addresses, entries 0 to 3 and 4 to 7
 constexpr double kReferenceLow = 500e6, kReferenceHigh = 800e6;
-constexpr int kWindowCounts = 128;  // REF_DIV counts in the search's window
+constexpr int kWindowCounts = kBinWindowCounts;  // REF_DIV counts in the search's window
 
 // Control voltages at which the bandwidth is judged: the ring's gain peaks inside the range.
 inline std::vector<double> control_grid() {

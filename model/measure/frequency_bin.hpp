@@ -12,7 +12,9 @@
 namespace chequad {
 
 constexpr double kBinClockHz = 50e6;
-constexpr double kBinWindowPeriods = 2048;
+constexpr int kBinWindowCounts = 128;  // REF_DIV counts a window, as count_window
+constexpr int kBinPrescale = 16;      // REF periods a REF_DIV count, as presc16
+constexpr double kBinWindowPeriods = kBinWindowCounts * kBinPrescale;
 constexpr int kBinStartCycles[7] = {193, 182, 171, 161, 152, 143, 135};  // longest window of bins 1 to 7
 
 inline int frequency_bin_of_cycles(int cycles) {

@@ -1,4 +1,5 @@
 // loop_figures icp RTL_SOURCE FREF_HZ              -> the reset ICP table's code for the reference
+// loop_figures table RTL_SOURCE                    -> the reset ICP table's eight codes, bin 0 first
 // loop_figures retune GAIN_HZ_PER_V VCTRL_V WAVE FREF_HZ VDD AFTER_S -> control voltage that gives fref
 // loop_figures start WAVE FREF_HZ VDD AFTER_S      -> reference delay for a quarter-period error
 // loop_figures lock WAVE FREF_HZ VDD START_S       -> the loop bench's figures
@@ -29,6 +30,14 @@ int run(int argc, char** argv) {
         std::stringstream source;
         source << file.rdbuf();
         std::printf("icp_code %d\n", reset_icp_code_at(source.str(), number(argv[3])));
+        return 0;
+    }
+    if (mode == "table" && argc == 3) {
+        std::ifstream file(argv[2]);
+        if (!file) throw std::runtime_error(std::string("cannot read ") + argv[2]);
+        std::stringstream source;
+        source << file.rdbuf();
+        for (int entry = 0; entry < 8; ++entry) std::printf("icp_code %d\n", reset_icp_code(source.str(), entry));
         return 0;
     }
     if (mode == "retune" && argc == 8) {
@@ -72,7 +81,7 @@ int run(int argc, char** argv) {
             std::fprintf(stderr, "loop_figures: the phase error never settled within 10 ps of its final mean\n");
         return 0;
     }
-    std::fprintf(stderr, "usage: loop_figures icp RTL_SOURCE FREF_HZ | retune GAIN VCTRL WAVE FREF VDD AFTER | start WAVE FREF VDD AFTER | lock WAVE FREF VDD START\n");
+    std::fprintf(stderr, "usage: loop_figures icp RTL_SOURCE FREF_HZ | table RTL_SOURCE | retune GAIN VCTRL WAVE FREF VDD AFTER | start WAVE FREF VDD AFTER | lock WAVE FREF VDD START\n");
     return 2;
 }
 
