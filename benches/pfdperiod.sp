@@ -68,10 +68,13 @@ set wr_singlescale
 set wr_vecnames
 
 * The whole-period sweep is one transient whose phase is stepped cycle by cycle: cycle k has REF
-* rising at start + k T and FB phi after it. Each phase holds for four cycles, three armed and
-* one disarmed: a cell remembers the FB edge before, and the pulse watch acts on the cycle after,
-* so the first two are not steady. The last two are integrated from T/2 + 250 ps after the FB
-* edge before them, where neither a cell pulse nor a forced one flows at any phase. The sweep
+* rising at start + k T and FB phi after it. Each phase holds for six cycles, five armed and
+* one disarmed. A cell remembers the FB edge before, and the pulse watch acts on the cycle after,
+* but at the edge of the forced zone the watch takes three cycles to settle after the phase has
+* moved by 50 ps (on the extracted block at ss, 125 C, the first two armed cycles at 650 ps pumped
+* -0.4 and -2.3 fC, the next ones 11.3 to 13.2 fC, in a ten-cycle copy of this sweep). The last
+* two are integrated from T/2 + 250 ps after the FB edge before them, where neither a cell pulse
+* nor a forced one flows at any phase. The sweep
 * runs at reltol 3e-3 with 20 ps steps, which take 80 to 90% of the time of 10 ps steps: at
 * fs the charges moved by up to 0.4 fC (up to 3.3 fC at the two edges of the forced zone, where
 * any timing change moves them), the outside gain by 0.6% and the delay by 1 ps. CLR is high
@@ -88,7 +91,7 @@ let start = 1e-9
 let quiet = period / 2 + 250e-12
 let lead_cycles = 2
 let points = vector(32) * 50 - 800
-let hold_cycles = 4
+let hold_cycles = 6
 let cycles = lead_cycles + length(points) * hold_cycles
 let finish = start + (cycles + 1) * period
 option reltol=3e-3
@@ -132,7 +135,7 @@ let arm_pwl = vector(8 * length(points) + 2) * 0
 let arm_pwl[1] = $supply
 let slot = 0
 while slot lt length(points)
-  let disarm = start + (lead_cycles + slot * 4 + 2) * period + points[slot] * 1e-12 + quiet
+  let disarm = start + (lead_cycles + slot * hold_cycles + 4) * period + points[slot] * 1e-12 + quiet
   let rearm = disarm + period
   let base = 8 * slot + 2
   let arm_pwl[base] = disarm
@@ -162,7 +165,7 @@ echo "phi_ps charge_fc hold_v" > pfdcp_full_disarmed.txt
 let slot = 0
 while slot lt length(points)
   let phi_ps = points[slot]
-  let from = start + (lead_cycles + slot * 4 + 1) * period + phi_ps * 1e-12 + quiet
+  let from = start + (lead_cycles + slot * hold_cycles + 3) * period + phi_ps * 1e-12 + quiet
   let to = from + period
   let armed_from = from - 2 * period
   meas tran hold_peak max v(hold) from=$&armed_from to=$&to

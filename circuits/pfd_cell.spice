@@ -24,6 +24,14 @@ xlag_inv LAG LAG_B VDD VSS pfd_inv
 xkp LAG LAG_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
 xkn LAG LAG_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak keeper
 
+* PULSE HOLDS LAG RELEASED
+* When A rises while B_D is still high from FB's last edge, M4 and M5 start to set LAG; if B_D
+* falls before LAG has flipped, LAG stops half set and the keepers flip it slowly, so X rose and
+* was cut again some 150 ps later. That short pulse pumped next to nothing, yet the pulse watch
+* counted it as seen (design review D9). Once X has risen, M7 pulls LAG back up, so the cell gives
+* a whole pulse or none, and none is forced by the watch.
+xm7 LAG OUT_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; at minimum width X was still cut at sf; yields to M4 and M5 while X falls
+
 * OUTPUT RESTORE
 xo1 X OUT_B VDD VSS pfd_inv wn=0.84 wp=1.68        ; light load on the ratioed node
 xo2 OUT_B OUT VDD VSS pfd_inv wn=1.68 wp=3.36       ; drives the pump gates and latches

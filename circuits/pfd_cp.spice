@@ -63,15 +63,16 @@ xclr6 F5 F6 VDD VSS pfd_inv
 xclr7 F6 F7 VDD VSS pfd_inv
 xclr8 F7 F8 VDD VSS pfd_inv
 xclr9 F8 F9 VDD VSS pfd_inv
-xclr_nand F4 F9 SEEN_CLR_B VDD VSS pfd_nand2
+xclr_nand F4 F9 SEEN_CLR_B VDD VSS pfd_nand2 wn=2.52 wp=2.52 ; at minimum its five-gate pulse left the seen latch half cleared at sf, 125 C
 
 * DIRECTION OF THE FORCED PULSE
 * FB high when REF rises means that FB leads, so the forced pulse is DN; otherwise UP. The short
-* way turns half a period from the lock point, which lies 25 to 60 ps before zero phase, so the
-* decision must fall that much before half a period. The flip-flop sampling FB itself on REF
-* turns 40 to 60 ps before it. A buffer on REF delays the decision by 40 to 55 ps, most at fs,
-* where the lock point lies earliest.
-xdir FB REF VSS LAGS VDD VSS pfd_dffr ck=0.84        ; twice-minimum clock inverter: a lighter load on REF moves the lock point
+* way turns half a period from the lock point, which now lies 0 to 35 ps after zero phase, so the
+* decision must fall that much after half a period. With the clock inverter at minimum length
+* the flip-flop sampled 45 to 85 ps early (its setup time, longest at ss, 125 C). Its first clock
+* inverter at 0.4 um delays the decision with the gate delays that set the setup time: on the
+* drawn block it turns 14 ps before to 2 ps after half a period from the lock point (pfddir).
+xdir FB REF VSS LAGS VDD VSS pfd_dffr ck=0.84 ckl=0.4 ; twice-minimum width: a lighter load on REF moves the lock point
 xdir_inv LAGS LEADS VDD VSS pfd_inv
 xforce_up NONE LEADS FB FORCE_UP_B VDD VSS pfd_nand3
 xforce_dn NONE LAGS FB FORCE_DN_B VDD VSS pfd_nand3

@@ -1,7 +1,7 @@
 * LOGIC GATES OF THE DETECTOR GROUP, device widths as parameters
-.subckt pfd_inv IN OUT VDD VSS wn=0.42 wp=0.84
-xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; p/n 2 for a centred threshold
-xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.subckt pfd_inv IN OUT VDD VSS wn=0.42 wp=0.84 l=0.15
+xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; p/n 2 for a centred threshold
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends pfd_inv
 
 .subckt pfd_nand2 A B OUT VDD VSS wn=0.84 wp=0.84
@@ -34,8 +34,8 @@ xp A EN_B Z VDD sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd=
 .ends pfd_tgate
 
 * RISING-EDGE FLIP-FLOP WITH ASYNCHRONOUS CLEAR
-.subckt pfd_dffr D CK R Q VDD VSS qn=0.42 qp=1.68 ck=0.42 ws=0.42
-xck_inv CK CK_B VDD VSS pfd_inv wn={ck} wp={2*ck}
+.subckt pfd_dffr D CK R Q VDD VSS qn=0.42 qp=1.68 ck=0.42 ws=0.42 ckl=0.15
+xck_inv CK CK_B VDD VSS pfd_inv wn={ck} wp={2*ck} l={ckl}
 xck_buf CK_B CK_I VDD VSS pfd_inv wn={ck} wp={2*ck}
 
 * MASTER, transparent while CK is low

@@ -786,8 +786,8 @@ extraction and on the schematic (static offset 42.0 against 10.6 ps, pulse in lo
        now couples 1.06 fF into DN_SW and 0.99 fF into UP_SW_B (0.31 and 0.49 fF before), from
        the extraction of 9c073e6. Separate pump rails need the block's pin plan changed; open.
 
-Raised while refitting the ICP table on the drawn block (D6 to D9)
------------------------------------------------------------------
+Raised while refitting the ICP table on the drawn block (D6 to D11)
+------------------------------------------------------------------
 
 Raised from the model runs of the clean-clone CI run of 6f744c5 (extracted ``pfd_cp``), read
 with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
@@ -859,16 +859,38 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
        786 ps (657 ps of the sweep) with LOCK held, and restarts near half a period relock in up
        to 317 ns at ff 125 C 1.71 V. The faster loop before attempt 5 crossed the dip.
      - high
-     - Not fixed. Cause, from a copy of the CI run's ``pfdperiod`` deck at ss (tree of 1bb9907)
-       with UP, DN, UP_P, DN_P, EN and MISS written out: the pump is never stopped (EN stays
-       at 1.66 V or more, MISS under 20 mV), but the UP cell's own pulse shrinks as FB's fall
-       nears the next REF rise: 811, 599 and 169 ps of UP in the cycles at 550, 600 and 650 ps
-       (0 at 700 ps, where the watch forces UP for 834 ps). FB falls 150 ps before REF rises
-       at 650 ps; most likely the cell's lag compensation still holds OUT low when A rises and
-       cuts the pulse (its node was not written out, so this is not shown); the 169 ps pulse is enough for the watch to see a pulse and not force
-       one. The repair is the detector's: the lag compensation released within that gap, or a
-       watch that forces UP after a cut pulse too (``pd_no_blind_armed``, ``direction_turn``).
-       The model now reports a phase step that never settles as the run's length, named, so
-       the other figures of that run still count.
-     - ``relock_phase_step`` and ``relock_fast_hot`` (model); ``pd_no_blind_armed`` (pfdcp).
-     - Open (listed).
+     - Fixed. Cause, from copies of the CI run's ``pfdperiod`` deck (tree of 1bb9907) with the
+       cells' nodes written out and ten cycles a phase: REF rose while the UP cell's B_D was
+       still high from FB's last fall; LAG was half set when B_D fell, so X rose and was cut
+       some 150 ps later. The extracted pump pumps next to nothing for such a pulse, but the seen
+       latch counted it and the watch forced none (at ss the dip was also two cycles of the
+       watch settling, read by the deck, D10). Fix: M7 in each cell, LAG held released by a pulse
+       once started, so a cell gives a whole pulse or none (``doc/failures.rst``); with it the
+       seen latch's clear NAND widened (D11) and the direction flip-flop's first clock inverter
+       lengthened, since the forced pulse went the long way at 750 ps at ss and fs once the
+       lock point had moved after zero phase (``direction_turn``). The model counts a phase step
+       that never settles as the run's length, named, so the run's other figures still count.
+     - ``pd_no_blind_armed`` (pfdperiod, five corners): 0 ps at every corner (``signoff sim``
+       of this tree); ``relock_phase_step`` 142 to 192 ns and ``relock_fast_hot`` 171 ns
+       (model); the direction turn, pfddir at five corners.
+     - Fixed; the clean-clone CI run's figures are in the README.
+   * - D10
+     - The ``pfdperiod`` deck held each phase for three armed cycles and integrated the second,
+       on the claim that the first two are not steady. At the edge of the forced zone the pulse
+       watch takes three cycles after the 50 ps phase step: at ss, 650 ps the armed cycles
+       pumped -0.4, -2.3, then 11.3 to 13.2 fC (ten-cycle copy of the deck, tree of 1bb9907). The
+       model took the unsettled cycle as the detector's charge at that phase.
+     - high
+     - Each phase holds five armed cycles and the fourth is integrated; the disarmed cycle
+       follows as before. The sweep takes half as long again.
+     - ``pd_no_blind_armed``, the model's relock rows (both read the armed curve).
+     - Fixed.
+   * - D11
+     - The seen latch's clear is a five-gate pulse from a minimum NAND. At sf, 125 C it fell only
+       to 0.32 V for about 200 ps and left SEEN at 0.94 V, from where the latch fell back to
+       seen, so at 750 ps no pulse was forced and nothing was pumped (a copy of the extracted
+       deck with M7 in; the CI run's deck had forced there, by the latch's margin).
+     - high
+     - The clear NAND is 2.52 um on both sides; the copy then pumped 17.3 fC there.
+     - ``pd_no_blind_armed`` at sf.
+     - Fixed.

@@ -307,6 +307,39 @@ Detector and pump
   In the chip X also floats while both inputs stay low (standby, or a reference stopped low with
   the ring stopped), so its state after such a spell is set by leakage until the first edge. A
   weak keeper on X would make it static at some cost in the cells' speed; it is not tried yet.
+- A cell pulse cut short, the pulse watch fooled (design review D9). On the extracted block at
+  ss, 125 C, the armed sweep dipped to -2.3 fC at 650 ps (CI run of 1bb9907), and the model parked
+  a -800 ps phase step there. Cause, from copies of that run's pfdperiod deck with the cells'
+  nodes written out: REF rose while the UP cell's delayed FB (B_D) was still high from FB's last
+  fall, so M4 and M5 began to set LAG; B_D fell about 190 ps later with LAG half set (0.37 V),
+  X rose on M1 and was cut again some 150 ps later as the keepers flipped LAG. UP_P then reached
+  1.1 to 1.7 V for about 150 ps, which the extracted pump turns into next to no charge (the
+  switch's turn-on kick of about -2.4 fC and the current after it cancel), yet the seen latch
+  counted the pulse, so the watch forced none. At ff, 700 ps the same runt left 0.25 fC in the
+  steady cycles, and the DN cell gave the matching dips at -550 and -650 ps. Fix: M7 in each cell,
+  a pFET from VDD to LAG driven by OUT_B, so that a pulse once started holds LAG released; the
+  cell gives a whole pulse or none, and none is forced. At minimum width (0.42 um) the runt
+  remained at sf, 700 ps; at 0.84 um no corner showed it (copies of the extracted deck at the five
+  corners, ten cycles a phase).
+- Seen latch half cleared at sf. With M7 in, sf at 750 ps still pumped nothing: the five-gate
+  pulse of SEEN_CLR_B fell only to 0.32 V for about 200 ps through the minimum NAND's two series
+  nFETs at sf, 125 C, and left SEEN at 0.94 V and SEEN_B at 0.8 V, from where the latch fell back
+  to seen. No force followed. The clear NAND is now 2.52 um on both sides; the same copy then
+  pumped 17.3 fC there.
+- Forced pulse the long way after the lock point moved. When the pump's repair put the lock
+  point 10 to 35 ps after zero phase (it lay 25 to 60 ps before), the direction flip-flop still
+  decided 45 to 85 ps before half a period (its setup time, longest at ss, 125 C), so at ss and
+  fs the phase of 750 ps was forced DN, the long way, in every steady cycle. Two buffers on its
+  clock moved the decision 125 to 210 ps, and a tap two stages into the DN cell's delay line 80
+  to 165 ps (copies of the pfddir deck from 600 ps). The flip-flop's first clock inverter at
+  0.4 um length now delays it with the same gate delays that set the setup time: the decision
+  falls 14 ps before to 2 ps after half a period from the lock point at the five corners
+  (pfddir 820, 825, 825, 835 and 810 ps against lock points 34, 23, 28, 35 and 10 ps at tt, ss,
+  ff, sf and fs; extracted block, tree of this change).
+- The pfdperiod deck read an unsettled cycle. At ss, 650 ps the pulse watch took three cycles
+  after the 50 ps phase step to settle (-0.4, -2.3, then 11.3 to 13.2 fC in a ten-cycle copy of
+  the deck), and the deck integrated the second. Each phase now holds five armed cycles and the
+  fourth is integrated; the sweep takes half as long again.
 
 Pump layout
 -----------

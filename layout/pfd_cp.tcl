@@ -312,6 +312,8 @@ inv_tile inv_3 1.26 2.52
 inv_tile inv_4 1.68 3.36
 inv_tile inv_rise 0.42 1.68
 inv_tile inv_fall 1.26 0.84
+# The direction flip-flop's first clock inverter, long for its delay.
+tile inv_2_slow {{0.4 {1.68 IN OUT VDD} {0.84 IN OUT VSS}}}
 proc nand2_tile {name wn wp} {
     tile $name [list [list 0.15 [list $wp A OUT VDD] [list $wn A OUT _mid]] \
         [list 0.15 [list $wp B OUT VDD] [list $wn B _mid VSS]]]
@@ -336,7 +338,7 @@ proc tgate_tile {name w} {
 tgate_tile tgate_1 0.42
 tgate_tile tgate_2 0.84
 
-# Raw devices of the detector cell: M3 over M4, M5, M1, M2, M6 and the keepers.
+# Raw devices of the detector cell: M3 over M4, M5, M1, M2, M6, the keepers and M7.
 tile pfd_core {
     {0.15 {0.84 A LAG VDD} {0.84 A LAG _lag_n}}
     {0.15 {} {0.84 B_D _lag_n VSS}}
@@ -344,18 +346,20 @@ tile pfd_core {
     {0.15 {} {2 B_D X VSS}}
     {0.15 {} {2 LAG_B X VSS}}
     {1 {0.42 LAG_B LAG VDD} {0.42 LAG_B LAG VSS}}
+    {0.15 {0.84 OUT_B LAG VDD} {}}
 }
 
 # FLIP-FLOP, rising edge with asynchronous clear, in three sizings
 # The four transmission gates flank the clock inverters, to keep the clock nets short.
-proc dffr {name ck_inv slave_tgate nor} {
+proc dffr {name ck_inv slave_tgate nor {ck_first ""}} {
+    if {$ck_first eq ""} { set ck_first $ck_inv }
     composite $name {D CK R Q} [list \
         [list inv_1 0 {IN R OUT R_B}] \
         [list nand2_1 0 {A M B R_B OUT M_B}] \
         [list inv_1 0 {IN M_B OUT M_FB}] \
         [list tgate_1 0 {A M_FB Z M EN CK_I EN_B CK_B}] \
         [list tgate_1 0 {A D Z M EN CK_B EN_B CK_I}] \
-        [list $ck_inv 0 {IN CK OUT CK_B}] \
+        [list $ck_first 0 {IN CK OUT CK_B}] \
         [list $ck_inv 0 {IN CK_B OUT CK_I}] \
         [list $slave_tgate 0 {A M_B Z S EN CK_I EN_B CK_B}] \
         [list tgate_1 0 {A S_FB Z S EN CK_B EN_B CK_I}] \
@@ -363,7 +367,7 @@ proc dffr {name ck_inv slave_tgate nor} {
         [list inv_1 0 {IN Q OUT S_FB}]]
 }
 dffr pfd_dffr inv_1 tgate_1 nor2_1
-dffr pfd_dffr_dir inv_2 tgate_1 nor2_1
+dffr pfd_dffr_dir inv_2 tgate_1 nor2_1 inv_2_slow
 dffr pfd_dffr_watch inv_1 tgate_1 nor2_2
 dffr pfd_dffr_hold inv_3 tgate_2 nor2_2
 
@@ -373,7 +377,7 @@ dffr pfd_dffr_hold inv_3 tgate_2 nor2_2
 composite pfd_cell {A B OUT} [list \
     {inv_2 0 {IN A OUT A_B}} \
     {chain_6 0 {IN B OUT B_D}} \
-    {pfd_core 0 {A A A_B A_B B_D B_D X X LAG LAG LAG_B LAG_B}} \
+    {pfd_core 0 {A A A_B A_B B_D B_D X X LAG LAG LAG_B LAG_B OUT_B OUT_B}} \
     {inv_1 0 {IN LAG OUT LAG_B}} \
     {inv_2 0 {IN X OUT OUT_B}} \
     {inv_4 0 {IN OUT_B OUT OUT}}] {} {} 2.6
@@ -489,7 +493,7 @@ lassign [composite side_dn {} \
 set logic1_left {
     {chain_4 0 {IN FB270 OUT F4}}
     {chain_5 0 {IN F4 OUT F9}}
-    {nand2_1 0 {A F4 B F9 OUT SEEN_CLR_B}}
+    {nand2_3 0 {A F4 B F9 OUT SEEN_CLR_B}}
     {pfd_dffr 0 {D NONE_D CK FB270 R CLR Q NONE}}
     {nor2_1 0 {A SEEN B C1_D OUT NONE_D}}
     {nand3 0 {A NONE B LEADS C FB OUT FORCE_UP_B}}
