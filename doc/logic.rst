@@ -106,13 +106,13 @@ address (15) changes nothing, and unused addresses and bits read 0.
      - ICP_TABLE_LOW
      - 14:12, 10:8, 6:4, 2:0
      - ICP for frequency bins 3, 2, 1, 0 (below), one entry a hexadecimal digit
-     - 0x2345
+     - 0x2334
      - read, write
    * - 9
      - ICP_TABLE_HIGH
      - 14:12, 10:8, 6:4, 2:0
      - ICP for frequency bins 7, 6, 5, 4
-     - 0x0112
+     - 0x0011
      - read, write
    * - 10
      - TRIM_CONFIG
@@ -191,13 +191,13 @@ and 655 MHz at tt, 655 MHz at ff and 780 MHz at ss: the code in lock is the bin 
 The model judges the bandwidth every 0.1 V from 0.45 to 1.25 V of every band the search can
 choose, at the code of the reference's bin there, and at both codes where a window can land on
 either side of a bin's edge (``loop_model figures``; ``loop_model icp`` prints every code's
-bandwidth at each of those points with its bins). The reset values 0x2345 and 0x0112 (codes 5,
-4, 3, 2, 2, 1, 1 and 0 for bins 0 to 7, on the pump's ladder of 20.7 to 35.6 uA at tt) were fitted
+bandwidth at each of those points with its bins). The reset values 0x2334 and 0x0011 (codes 4,
+3, 3, 2, 1, 1, 0 and 0 for bins 0 to 7, on the pump's ladder of 20.7 to 35.6 uA at tt) were fitted
 on the model bench's runs at tt, ss, ff, ss at -40 C and ff at 125 C and 1.71 V on the extracted
-``pfd_cp`` (``doc/attempts/loop_bandwidth.rst``, attempt 7): each entry is the code with the
-largest worst-case distance from 10 and 30 MHz over every point of its bin at the five runs. The
-distance is below zero for bin 3 (9.74 MHz at ss, band 51, 1.25 V) and under 1 MHz for the
-others.
+``pfd_cp`` with the repaired detector (``doc/attempts/loop_bandwidth.rst``, attempt 8): each entry
+is the code with the largest worst-case distance from 10 and 30 MHz over every point of its bin
+at the five runs. The distance is below zero for bins 4 and 7 (9.86 MHz at ss -40 C, 30.33 MHz at
+ff) and under 0.5 MHz for the others.
 
 Start-up
 --------

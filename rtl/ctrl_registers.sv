@@ -67,8 +67,8 @@ module ctrl_registers (
     localparam logic [5:0]  RESET_BAND           = 6'd32;
     localparam logic [2:0]  RESET_ICP            = 3'd4;
     localparam logic [5:0]  RESET_TRIM           = 6'd32;
-    localparam logic [11:0] RESET_ICP_TABLE_LOW  = 12'o2345;  // entries 3 to 0, reads 0x2345
-    localparam logic [11:0] RESET_ICP_TABLE_HIGH = 12'o0112;  // entries 7 to 4, reads 0x0112
+    localparam logic [11:0] RESET_ICP_TABLE_LOW  = 12'o2334;  // entries 3 to 0, reads 0x2334
+    localparam logic [11:0] RESET_ICP_TABLE_HIGH = 12'o0011;  // entries 7 to 4, reads 0x0011
     localparam logic [7:0]  RESET_SETTLE         = 8'd10;     // 220 ns from a change to the strobe
     localparam logic [4:0]  RESET_CHECK_BOUND    = 5'd4;
 

@@ -772,7 +772,7 @@ Result registers(const Corners& corners) {
     };
     std::vector<Field> fields = {{kAddressCtrl, 0x0003, 0x0000},        {kAddressOverride, 0x003f, 0x0000},
                                  {kAddressBand, 0x003f, 0x0020},        {kAddressIcp, 0x0007, 0x0004},
-                                 {kAddressIcpTableLow, 0x7777, 0x2345}, {kAddressIcpTableHigh, 0x7777, 0x0112},
+                                 {kAddressIcpTableLow, 0x7777, 0x2334}, {kAddressIcpTableHigh, 0x7777, 0x0011},
                                  {kAddressTrimConfig, 0x1fff, 0x040a}};
     for (int k = 0; k < 4; ++k) fields.push_back({kAddressTrimI + k, 0x003f, 0x0020});
 

@@ -676,3 +676,63 @@ a pump current that follows the process, lower at ff and higher at ss (the detec
 bias give ff 1.9 times ss's bandwidth for the same ring gain, attempt 5), or a ring gain flat to
 1.3:1. The lower loop gain exposes the detector's blind phases near half a period
 (``pd_no_blind_armed``), which now set two relock rows.
+
+Attempt 8: the table refitted after the detector's repair
+---------------------------------------------------------
+
+Change. The detector cells, the seen latch's clear and the direction flip-flop were repaired for
+design review D9 to D11 (``doc/failures.rst``), which raised the detector's charge near lock at
+ff more than at ss. With the table of attempt 7 the model bench (``signoff sim -j 5
+signoff/chequad.toml model --samples 0``, five runs on the extraction) gave 12.29 to 25.88 MHz
+(tt), 11.01 to 24.84 (ss), 15.01 to 31.51 (ff), 10.23 at ss -40 C and 31.29 at ff 125 C 1.71 V:
+the miss moved from ss to ff. ``loop_model icp`` over those five runs (scratch fit, each bin's code
+with the largest worst-case distance from 10 and 30 MHz) gave codes 4, 3, 3, 2, 1, 1, 0, 0 for bins
+0 to 7, ICP_TABLE_LOW 0x2334 and ICP_TABLE_HIGH 0x0011, with a worst distance of -0.33 MHz (bin 7
+at code 0, the ladder's floor) and -0.15 and -0.07 MHz in bins 4 and 5. A scratch scan of a
+common scale on every code (a pump reference 85 to 110% of today's, bandwidth taken as
+proportional to the current) found no scale with every bin inside: the best, 85%, reaches 0.00
+MHz, since each bin's bandwidth spreads 2.83 to 2.87 times over the five runs against the 3 times
+that 10 to 30 MHz allow, and the codes are about 8% apart.
+
+Result (model, extracted ``pfd_cp``, the same bench rerun with the refitted table, whose fine
+sweeps now run at codes 0 and 4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - bandwidth, MHz
+     - worst point
+     - relock after standby, ns
+     - phase step, ns
+   * - tt
+     - 11.95 to 24.94
+     - band 31 at 1.25 V
+     - 213
+     - 160.2
+   * - ss (125 C, 1.71 V)
+     - 10.64 to 24.84
+     - band 47 at 1.25 V
+     - 239
+     - 192
+   * - ff
+     - 14.66 to 30.33
+     - band 36 at 0.85 V
+     - 177
+     - 149.8
+   * - ss -40 C
+     - 9.86 to 18.13
+     - band 53 at 1.25 V
+     - 259
+     - 216.2
+   * - ff 125 C 1.71 V
+     - 13.01 to 29.98
+     - band 49 at 0.85 V
+     - 177
+     - 145.6
+
+``loop_bandwidth`` is missed at ff by 0.33 MHz and ``loop_bandwidth_slow_cold`` by 0.14 MHz;
+``loop_bandwidth_fast_hot`` is met by 0.02 MHz. Every relock row is met, the phase step settles at
+every run. What it taught: with the detector's blind phases gone the relock rows no longer bind,
+and the bandwidth rows are set by the spread within a bin alone; the repair remains a pump current
+that follows the process or a ring gain flatter than 1.5:1, as attempt 7 found.
