@@ -3,8 +3,8 @@ chequad datasheet
 
 chequad is a divider-less charge-pump PLL that generates four sampling clocks, 90 degrees apart,
 at the reference rate of 500 to 800 MHz, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). The
-detector and pump ``pfd_cp`` is drawn: 18,165 um² with its pump capacitors (``signoff run
-signoff/pfd_cp.toml`` in the CI run of 1bb9907, ``doc/layout.rst``), and every figure of a
+detector and pump ``pfd_cp`` is drawn: 18,530 um² with its pump capacitors (``signoff run
+signoff/pfd_cp.toml`` in the CI run of 1a0da2f, ``doc/layout.rst``), and every figure of a
 bench that holds it, the loop model's included, is from its extraction. The other blocks and the
 logic are not drawn yet, so no total area is given; they are simulated from their schematics with
 estimated wire loads. Each figure names its run in the README's results table.
@@ -15,16 +15,20 @@ Operation
 The reference drives the reset-free detector directly, with no divider in the loop. The detector
 compares REF with FB, a buffered copy of the ring's 0-degree phase, in two separate cells (UP and
 DN). Inside +-d of lock both cells pulse, so the detector gain there is Icp/pi, twice that outside.
+Near half a period neither cell pulses; a pulse watch then forces one pulse the short way, UP or
+DN by FB's level at REF's rise, so no phase is blind (0 ps of such phases at every corner,
+``pfdperiod`` bench, extracted ``pfd_cp``, CI run of 1a0da2f). A cell whose pulse has begun
+holds its lag compensation released, so it gives a whole pulse or none.
 The pump drives a second-order filter (15 kOhm, 5.1 pF, 0.25 pF) whose voltage VCTRL tunes the
 ring through control footers in each half of each stage: one on VCTRL itself with a low-threshold
 one beside it, and one on VCTRL shifted up by about 0.6 V by a low-threshold PMOS follower, so the
 ring's gain (1/f) df/dV stays within 1.5 to 1.8:1 over VCTRL 0.45 to 1.25 V (``ring`` deck,
 schematic). The ring's 6-bit capacitor band sets its range. The logic measures the reference's
 frequency with its count window and takes the pump code from an ICP table of eight frequency bins
-about 6% apart (reset values 0x2345 and 0x0112), fitted on the model bench's runs on the
+about 6% apart (reset values 0x2334 and 0x0011), fitted on the model bench's runs on the
 extracted ``pfd_cp`` to hold the loop bandwidth within 10 to 30 MHz over every band the search
 can choose and every control voltage, at tt, ss, ff and at ss, -40 C and ff, 125 C, 1.71 V; it
-misses by 0.26 MHz at ss (Known limits). The pump's reference is a voltage near a PNP's Vbe, held
+misses by 0.33 MHz at ff and by 0.14 MHz at ss, -40 C (Known limits). The pump's reference is a voltage near a PNP's Vbe, held
 by an amplifier across five copies of the filter's resistor, so Icp times R follows neither the
 resistor's corner nor its temperature, and it rises by about 13% from 27 to -40 C (155 mV at tt,
 174 to 179 mV at -40 C, 119 to 122 mV at 125 C, schematic, ``bias`` deck). The pump has its own
@@ -100,29 +104,27 @@ Known limits of this release
 ----------------------------
 
 - Edge spacing after trim misses 2 degrees in 1 of 16 mismatch samples (0.70 to 2.87 degrees,
-  ``quad`` bench, schematic, tt, CI run of 1bb9907): under mismatch the edge-spacing detector's
+  ``quad`` bench, schematic, tt, CI run of 1a0da2f): under mismatch the edge-spacing detector's
   own readings are off by up to 18 ps of interval. Before trim the spacing is 0.35 to 2.28
   degrees.
-- The loop bandwidth reaches 9.74 MHz at ss (band 51 at VCTRL 1.25 V), under the 10 MHz limit;
-  it is 12.0 to 25.4 MHz at tt, 14.6 to 30.0 MHz at ff, 10.4 to 19.1 MHz at ss, -40 C and 12.9 to
-  29.5 MHz at ff, 125 C, 1.71 V (model over every band the search can choose and every 0.1 V of
-  the control range, extracted ``pfd_cp``, CI run of 1bb9907). Within one frequency bin it
-  spreads 2.7 to 2.85 times over the corners, so no pump code keeps 1 MHz from either limit. On
-  the drawn pump the charge near lock is 25% (tt), 26% (ss) and 44% (ff) over the schematic's
-  (``pfdcp`` at ICP code 4, tree of 361cb1b, before the even code ladder).
-- The detector's armed curve at ss gives charge the long way at 650 ps of its 625 MHz sweep
-  (50 ps of such phases at every corner), which is a second stable point of the loop: after a
-  -800 ps phase step at 500 MHz at ss the loop stays 786 ps late with LOCK held (model, CI run of
-  1bb9907). Restarts from standby near half a period relock in up to 317 ns at ff, 125 C, 1.71 V.
+- The loop bandwidth reaches 30.33 MHz at ff (band 36 at VCTRL 0.85 V), over the 30 MHz limit,
+  and 9.86 MHz at ss, -40 C (band 53 at 1.25 V), under the 10 MHz limit; it is 11.95 to 24.94 MHz
+  at tt, 10.64 to 24.84 MHz at ss and 13.01 to 29.98 MHz at ff, 125 C, 1.71 V (model over every
+  band the search can choose and every 0.1 V of the control range, extracted ``pfd_cp``, CI run
+  of 1a0da2f). Within one frequency bin it spreads 2.83 to 2.87 times over the corners, against
+  the 3 times the limits allow, and the pump codes are about 8% apart, so no table keeps every
+  bin inside. On the drawn pump the charge near lock is 25% (tt), 26% (ss) and 44% (ff) over the
+  schematic's (``pfdcp`` at ICP code 4, tree of 361cb1b, before the even code ladder).
 - On the extraction HOLD rises with the reference present at 800 MHz when REF's duty is 30%
   (19 to 21 of 63 phases at tt, ss, sf and fs), and the pump stops 2.08 to 2.33 ns after a
   missing edge at tt, ss, sf and fs.
 
-- Under mismatch at ss the detector's forced pulse can take the long way from within 25 ps of
-  half a period from the lock point (one of eight samples, disarmed), which slows a relock from
-  there. Since the pump's repair moved the lock point to within 5 ps of zero phase, the direction
-  flip-flop turns 17 (fs) to 35 ps (ss) before the short way (``pfddir`` deck).
-- The closed-loop peaking is 1.39 to 1.57 dB at its worst point (model, tt, ss, ff, extracted
+- Under mismatch at ss the detector's forced pulse could take the long way from within 25 ps of
+  half a period from the lock point (one of eight samples, disarmed, before the direction
+  flip-flop's clock was slowed); the decision now falls 14 ps before to 2 ps after half a period
+  from the lock point at the five corners (``pfddir`` deck, extracted ``pfd_cp``, tree of
+  64a2966), and the samples were not run again on it.
+- The closed-loop peaking is 1.33 to 1.58 dB at its worst point (model, tt, ss, ff, extracted
   ``pfd_cp``), over the 1 dB aimed at.
 - The pump reference settles 0.99 us after a 1 us supply ramp at ss, -40 C, just inside the
   sequencer's 1 us bias wait.

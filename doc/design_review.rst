@@ -870,10 +870,10 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
        lengthened, since the forced pulse went the long way at 750 ps at ss and fs once the
        lock point had moved after zero phase (``direction_turn``). The model counts a phase step
        that never settles as the run's length, named, so the run's other figures still count.
-     - ``pd_no_blind_armed`` (pfdperiod, five corners): 0 ps at every corner (``signoff sim``
-       of this tree); ``relock_phase_step`` 142 to 192 ns and ``relock_fast_hot`` 171 ns
-       (model); the direction turn, pfddir at five corners.
-     - Fixed; the clean-clone CI run's figures are in the README.
+     - ``pd_no_blind_armed`` (pfdperiod, five corners): 0 ps at every corner;
+       ``relock_phase_step`` 150 to 192 ns and ``relock_fast_hot`` 177 ns (model); CI run of
+       1a0da2f. The direction turn: ``pfddir`` at five corners, tree of 64a2966.
+     - Fixed.
    * - D10
      - The ``pfdperiod`` deck held each phase for three armed cycles and integrated the second,
        on the claim that the first two are not steady. At the edge of the forced zone the pulse

@@ -56,11 +56,17 @@ to the next column's drain. Every other terminal carries a via1 pin. The tiles a
      - chains of 0.42/0.84 inverters in mirrored columns, each drain joined to the next gate by
        met1 across the gap: the detector cell's delay line, the reference watch's and the clear
        chain
+   * - ``inv_rise``, ``inv_fall``
+     - skewed inverters 0.42/1.68 and 1.26/0.84 (the hold sample's delay)
+   * - ``inv_2_slow``
+     - inverter 0.84/1.68 at L 0.4 um, the direction flip-flop's first clock inverter
    * - ``pfd_core``
-     - the detector cell's ratioed node, lag compensation and the 0.42/1 keepers
-   * - ``pfd_dffr``, ``pfd_dffr_dir``, ``pfd_dffr_hold``
+     - the detector cell's ratioed node, lag compensation, the 0.42/1 keepers and M7 (0.84
+       PMOS from VDD to LAG on OUT_B)
+   * - ``pfd_dffr``, ``pfd_dffr_dir``, ``pfd_dffr_watch``, ``pfd_dffr_hold``
      - the flip-flop in the sizes of the counts and pulse watch, the direction flip-flop
-       (0.84 clock inverters) and the hold flip-flop (clock, slave gate and output NOR sized up)
+       (0.84 clock inverters, the first ``inv_2_slow``), the watch's first count stage (output NOR
+       0.84/3.36) and the hold flip-flop (clock, slave gate and output NOR sized up)
 
 The flip-flops and the detector cell ``pfd_cell`` are rows in their own cells: their inner nets
 run on their own tracks, and only their ports reach the row above.
@@ -409,8 +415,9 @@ rises from 1.06 to 1.28 V and DN_S1 falls from 0.72 to 0.57 V. The current into 
 Results
 -------
 
-``signoff run signoff/pfd_cp.toml`` ends SIGNOFF PASS (tree of f79390b, with the pump's own
-supply pin):
+``signoff run signoff/pfd_cp.toml`` ends SIGNOFF PASS (CI run of 1a0da2f, with the pump's own
+supply pin and the detector's repair: M7 in each cell, the clear NAND at 2.52 um and the
+direction flip-flop's first clock inverter at 0.4 um):
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +429,8 @@ supply pin):
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - ``pfd_cp.area_um2``
-     - 17,954 um², the pump alone 7,438 um² (the stretch bound of 8,000 is missed)
+     - 18,530 um² (the stretch bound of 8,000 is missed); on the tree of f79390b, before the even
+       code ladder and the repair, 17,954 um², the pump alone 7,438 um²
    * - planted fault: the UP sources' n-well and the UP switches' n-well drawn as one
      - LVS fails (VB joined to VDDCP)
    * - ``dead_zone_drawn``, extracted

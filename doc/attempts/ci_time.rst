@@ -248,3 +248,13 @@ One clean-clone run of ``.ci/run`` on 1bb9907 took 2,704 s (45 minutes) and 266 
 cores; the spec check 2,408 s and the faults 236 s. Nothing was changed for time; the model
 bench judges more points (every 0.1 V of the control range, a few seconds a run) and took
 2,013 s over its five runs against 1,890.
+
+Measurement after the detector's repair
+---------------------------------------
+
+One clean-clone run of ``.ci/run`` on 1a0da2f took 2,618 s (44 minutes) and 247 CPU-minutes on 8
+cores; the spec check 2,280 s and the faults 290 s. The pfdperiod deck now holds each phase for
+six cycles instead of four (design review D10) and took 749 s over its five runs against 567; the
+model bench, which runs the same deck, took 1,941 s against 2,013. Nothing else was changed for
+time; the unchanged quad and gate benches took 2,932 and 1,524 s against 3,617 and 1,840, which
+is the machine's load and speed.

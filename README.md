@@ -26,7 +26,7 @@ the control range.
 ## Results
 
 Unless its row names another run, every figure below comes from the clean-clone CI run of
-`.ci/run` on 1bb9907 (`signoff run signoff/chequad.toml`), whose rows are in
+`.ci/run` on 1a0da2f (`signoff run signoff/chequad.toml`), whose rows are in
 `build/signoff/chequad/spec/values.csv` and whose other figures are in each run's log. The
 detector and pump `pfd_cp` is drawn, and every bench that holds it simulates its extraction;
 the other blocks are simulated from their schematics with estimated wire loads. Model figures
@@ -38,34 +38,34 @@ holds blocks that are not drawn yet (the bias block at least).
 
 | quantity | limit | figure | source, run |
 |---|---|---|---|
-| lock: peak-to-peak phase error, last 100 cycles of a 420-cycle settling run | under 20 ps | 0.296 (tt), 1.19 (ss), 0.360 (ff) ps | extracted `pfd_cp`, whole transistor loop at the reset table's ICP code for 625 MHz (2) with ARM raised 300 ns after STBY falls, `loop` bench |
-| lock time from a quarter-period error | | 171 (tt), 312 (ss), 228 (ff) ns | extracted `pfd_cp`, `loop` bench |
-| static phase error, untrimmed (stretch) | under 25 ps | 2.5 (tt), 12.0 (ss), 15.1 (ff) ps | extracted `pfd_cp`, `loop` bench |
-| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 8.13 mW | extracted `pfd_cp`, `loop` bench |
+| lock: peak-to-peak phase error, last 100 cycles of a 420-cycle settling run | under 20 ps | 0.263 (tt), 0.908 (ss), 0.905 (ff) ps | extracted `pfd_cp`, whole transistor loop at the reset table's ICP code for 625 MHz (2) with ARM raised 300 ns after STBY falls, `loop` bench |
+| lock time from a quarter-period error | | 174 (tt), 324 (ss), 223 (ff) ns | extracted `pfd_cp`, `loop` bench |
+| static phase error, untrimmed (stretch) | under 25 ps | 2.3 (tt), 8.8 (ss), 13.8 (ff) ps | extracted `pfd_cp`, `loop` bench |
+| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 8.23 mW | extracted `pfd_cp`, `loop` bench |
 | lowest frequency, every corner | at most 500 MHz | 310 (tt), 210 (ss), 459 (ff), 322 (sf), 267 (fs) MHz | schematic, `ring` bench |
 | highest frequency, every corner | at least 800 MHz | 1204 (tt), 902 (ss), 1616 (ff), 1253 (sf), 1041 (fs) MHz | schematic, `ring` bench |
 | smallest band overlap | at least 15% | 58.3% (ff) | schematic, `ring` bench |
 | band reversals | 0 | 0 at every corner | schematic, `ring` bench |
 | band 63 and band 0 at VPRESET (project rows) | at least 816, at most 490 MHz | 840 (ss), 485 (ff) MHz, the worst corners | schematic, `ring` bench |
-| detector and pump slope, smallest step over +-300 ps | at least 0.01 of the mean | 0.521 (ss); 0.450 (ss, mismatch sample 7) | extracted `pfd_cp`, `pfdcp` bench, five corners and 8 mismatch samples at ss |
+| detector and pump slope, smallest step over +-300 ps | at least 0.01 of the mean | 0.395 (ss); 0.345 (ss, mismatch sample 8) | extracted `pfd_cp`, `pfdcp` bench, five corners and 8 mismatch samples at ss |
 | dead zone, ss with mismatch | under 10 ps | 0 ps in every sample and at every corner | extracted `pfd_cp`, `pfdcp` bench |
-| static offset of the detector and pump, at the cells' pins | | 31.3 (tt), 25.2 (ss), 28.1 (ff), 35.2 (sf), 8.8 (fs) ps; -2.2 to 35.6 ps in the ss samples (design review C7, D1) | extracted `pfd_cp`, `pfdcp` bench at ICP code 4 |
+| static offset of the detector and pump, at the cells' pins | | 33.7 (tt), 25.3 (ss), 28.3 (ff), 35.2 (sf), 13.6 (fs) ps; -16.7 to 53.7 ps in the ss samples (design review C7, D1) | extracted `pfd_cp`, `pfdcp` bench at ICP code 4 |
 | pump UP/DN mismatch over VCTRL 0.45 to 1.25 V, every code (project rows) | at most 3% | 1.09% (ss, -40 C), 0.94% (ff, 125 C, 1.71 V) | extracted `pfd_cp`, `pump` deck |
 | Icp times the filter's R (project rows) | bounds from the bandwidth | 155 (tt), 119 (ss), 179 (ff), 121 (sf, fs), 174 (ss, -40 C), 121 (ff, 125 C, 1.71 V) mV | schematic, `bias` deck |
-| loop bandwidth, worst over every band the search can choose and every 0.1 V of 0.45 to 1.25 V | 10 to 30 MHz | 12.04 to 25.36 (tt), 9.74 to 22.09 (ss), 14.63 to 29.99 (ff) MHz (missed at ss, listed; design review D6 to D8) | model on the extracted `pfd_cp`, `model` bench |
-| the same at the crossings (project rows) | 10 to 30 MHz | 10.44 (ss, -40 C, the lowest), 29.51 (ff, 125 C, 1.71 V, the highest) MHz | model on the extracted `pfd_cp`, `model` bench |
-| closed-loop peaking (stretch) | under 1 dB | 1.53 (tt), 1.39 (ss), 1.57 (ff) dB | model on the extracted `pfd_cp`, `model` bench |
-| relock after a 100 us standby, worst start phase | under 300 ns | 185 (tt), 253 (ss), 173 (ff); 241 (ss, -40 C), 317 (ff, 125 C, 1.71 V; missed, listed, design review D9) ns | model on the extracted `pfd_cp`, `model` bench |
+| loop bandwidth, worst over every band the search can choose and every 0.1 V of 0.45 to 1.25 V | 10 to 30 MHz | 11.95 to 24.94 (tt), 10.64 to 24.84 (ss), 14.66 to 30.33 (ff) MHz (missed at ff by 0.33 MHz after eight attempts, listed; design review D6 to D8) | model on the extracted `pfd_cp`, `model` bench |
+| the same at the crossings (project rows) | 10 to 30 MHz | 9.86 (ss, -40 C, the lowest; missed, listed), 29.98 (ff, 125 C, 1.71 V, the highest) MHz | model on the extracted `pfd_cp`, `model` bench |
+| closed-loop peaking (stretch) | under 1 dB | 1.51 (tt), 1.33 (ss), 1.58 (ff) dB | model on the extracted `pfd_cp`, `model` bench |
+| relock after a 100 us standby, worst start phase | under 300 ns | 213 (tt), 239 (ss), 177 (ff); 259 (ss, -40 C), 177 (ff, 125 C, 1.71 V) ns | model on the extracted `pfd_cp`, `model` bench |
 | loss of reference flagged | under 1 us | 289 ns at tt, ss and ff | model on the extracted `pfd_cp`, `model` bench |
-| frequency drift over 10 us after the flag | under 3% | 0.63 (tt), 0.63 (ss), 0.60 (ff) % | model on the extracted `pfd_cp`, `model` bench |
-| relock after an 800 ps phase step in lock (project row) | under 300 ns | 158 (tt), 142 (ff) ns; at ss a -800 ps step at 500 MHz does not settle in the 3,000 ns run (a second stable point, design review D9; missed, listed) | model on the extracted `pfd_cp`, `model` bench |
-| the model's static phase error, beside the loop's 2.5, 12.0, 15.1 ps | | 31.4 (tt), 21.8 (ss), 29.2 (ff) ps | model on the extracted `pfd_cp`, `model` bench |
+| frequency drift over 10 us after the flag | under 3% | 0.59 (tt), 0.58 (ss), 0.58 (ff) % | model on the extracted `pfd_cp`, `model` bench |
+| relock after an 800 ps phase step in lock (project row) | under 300 ns | 160 (tt), 192 (ss), 150 (ff) ns (design review D9 repaired) | model on the extracted `pfd_cp`, `model` bench |
+| the model's static phase error, beside the loop's 2.3, 8.8, 13.8 ps | | 35.7 (tt), 25.0 (ss), 31.2 (ff) ps | model on the extracted `pfd_cp`, `model` bench |
 | parameters against the committed case files (project row) | at most 0.1% | 0 at tt, ss and ff | model bench |
 | no HOLD with the reference present, 800 MHz, armed, REF at 30, 50 and 70% duty (project row) | 0 | 21 (-40 C) and 21 (125 C) of 63 phases at ss, all at 30% duty (missed after nine attempts, listed; 19 to 21 at tt, sf and fs in a `signoff sim` of the hold bench at five corners on 63dae09) | extracted `pfd_cp`, `hold` bench |
-| pump stopped after the first missing edge, 500 MHz, ss (project row) | under 2 ns | 2.33 (-40 C and 125 C) ns (missed, listed; 2.08 to 2.21 ns at tt, sf and fs in the same `signoff sim`) | extracted `pfd_cp`, `hold` bench |
-| charge from a stuck-high reference, 20 cycles, ARM low (project row) | within +-1 fC | -0.63 (tt), -0.70 (ss), -0.62 (ff), -0.48 (sf), -0.75 (fs) fC, from the block's own lock phase (design review D3) | extracted `pfd_cp`, `stuck` bench |
-| charge from a reference stopped low, 100 ns, ARM low (project row) | within +-130 fC | -44.1 (tt), -31.4 (ss), -58.6 (ff), -38.2 (sf), -35.3 (fs) fC | extracted `pfd_cp`, `stuck` bench |
-| phases with no charge or the long way, armed (project row) | 0 ps | 50 ps at all five corners (missed, listed; design review D9) | extracted `pfd_cp`, `pfdperiod` bench |
+| pump stopped after the first missing edge, 500 MHz, ss (project row) | under 2 ns | 2.32 (-40 C and 125 C) ns (missed, listed; 2.08 to 2.21 ns at tt, sf and fs in the same `signoff sim`) | extracted `pfd_cp`, `hold` bench |
+| charge from a stuck-high reference, 20 cycles, ARM low (project row) | within +-1 fC | -0.43 (tt), -0.50 (ss), -0.57 (ff), -0.56 (sf), -0.61 (fs) fC, from the block's own lock phase (design review D3) | extracted `pfd_cp`, `stuck` bench |
+| charge from a reference stopped low, 100 ns, ARM low (project row) | within +-130 fC | -43.3 (tt), -30.9 (ss), -58.1 (ff), -37.6 (sf), -34.4 (fs) fC | extracted `pfd_cp`, `stuck` bench |
+| phases with no charge or the long way, armed (project row) | 0 ps | 0 ps at all five corners (design review D9 to D11) | extracted `pfd_cp`, `pfdperiod` bench |
 | logic bench failures | 0 | 0 of 17 cases | model around the Verilated logic, `logic` bench |
 | sequence and band-search bench failures, lint warnings, latches (project rows) | 0 | 0, 0, 0, 0 | Icarus, Verilator and Yosys, `logic` bench |
 | unknown logic outputs after reset | 0 | 0 | Icarus, `reset` bench |
@@ -76,7 +76,7 @@ holds blocks that are not drawn yet (the bias block at least).
 | standby: runt pulses on any output, eight request phases, entered and left | 0 | 0 at tt, ss, ff, sf and fs | schematic, `gate` bench |
 | standby: highest output level while gated | at most 180 mV | 0.0084 (ss) to 0.087 (fs) mV | schematic, the same runs |
 | drawn `pfd_cp`: DRC (the kit's KLayout deck and Magic's full rules), LVS, planted well fault | 0 errors, a match, caught | 0 errors, match, caught (SIGNOFF PASS) | `signoff run signoff/pfd_cp.toml` in the same CI run |
-| drawn `pfd_cp`: area, pump capacitors included (stretch) | under 8,000 um2 | 18,165 um2 (missed) | the same run |
+| drawn `pfd_cp`: area, pump capacitors included (stretch) | under 8,000 um2 | 18,530 um2 (missed) | the same run |
 | drawn `pfd_cp`: dead zone on the extraction, bias stand-in | under 10 ps | 0 ps at tt, ss and ff | the same run |
 | jitter, model against transistors, flow | | not built | pending |
 
@@ -105,7 +105,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | `make loop` | builds the measurement programs and runs the typical closed loop (tt, 625 MHz, whole transistor loop), printing its figures |
 | `bash .ci/run` | installs what CI uses, builds everything and runs `make test`: the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and each bench's time |
 
-`make loop` runs the loop bench at tt (its tt run took 22 minutes inside the CI run of 1bb9907). It prints the loop's figures and then ends in
+`make loop` runs the loop bench at tt (its tt run took 22 minutes inside the CI run of 1a0da2f). It prints the loop's figures and then ends in
 `Error 1`, because `signoff sim` exits non-zero while two rows of the `loop` bench
 (`model_phase_step` and `model_frequency_step`, the model against the transistor loop) get no
 figure: that comparison is not built yet. The lock, power and static error are printed above the
@@ -128,31 +128,32 @@ is listed on `signoff/pending`.
 
 ## CI time
 
-Measured by `.ci/run` in a clean clone of 1bb9907 on 8 cores, with `signoff run` using every
-core and the analog configuration beside it. The whole test run took 2,704 s (45 minutes), of
-which the sign-off's spec check took 2,408 s and its faults 236 s; build and unit tests take
-about two minutes. Every process of the run used 266 CPU-minutes (user and system time, the
+Measured by `.ci/run` in a clean clone of 1a0da2f on 8 cores, with `signoff run` using every
+core and the analog configuration beside it. The whole test run took 2,618 s (44 minutes), of
+which the sign-off's spec check took 2,280 s and its faults 290 s; build and unit tests take
+about two minutes. Every process of the run used 247 CPU-minutes (user and system time, the
 shell's own count). The table sums each run's wall time.
 
 | bench | runs | summed run time | what bounds it |
 |---|---|---|---|
-| `loop` | 3 (tt, ss, ff) | 4,017 s | the preset deck, the free run and the 680 ns whole transistor loop on the extracted `pfd_cp`, about 22 minutes a corner |
-| `quad` | 17 (16 mismatch samples and the duty-skew case, tt) | 3,617 s | ring, gates, buffers, qed and cmp, two CHOP polarities at two code sets, then the edges after trim |
-| `model` | 5 (tt, ss, ff and the two crossings) | 2,013 s | the whole-period detector deck and the fine sweeps at two ICP codes, both directions, beside the ring, filter, trim and detector-gain decks |
-| `gate` | 5 | 1,840 s | standby entered and left at eight request phases with the ring running |
-| `pfdcp` | 16 (five corners, eight mismatch samples at ss; three corners in the analog configuration) | 1,408 s | the 25 ps sweep, then the 1 ps sweep |
-| `pfdperiod` | 5 | 567 s | two whole-period sweeps, HOLD, ICP table and settled compliance steps |
-| `ring` | 5 | 507 s | 64 bands, one control ramp each |
-| `stuck` | 5 | 420 s | the block's own lock phase, then stuck-high and stopped-low reference, ARM low |
-| `bias` | 8 | 424 s | IB_CP and Icp times R at five corners, two crossings and ss at 125 C |
+| `loop` | 3 (tt, ss, ff) | 4,029 s | the preset deck, the free run and the 680 ns whole transistor loop on the extracted `pfd_cp`, about 22 minutes a corner |
+| `quad` | 17 (16 mismatch samples and the duty-skew case, tt) | 2,932 s | ring, gates, buffers, qed and cmp, two CHOP polarities at two code sets, then the edges after trim |
+| `model` | 5 (tt, ss, ff and the two crossings) | 1,941 s | the whole-period detector deck and the fine sweeps at two ICP codes, both directions, beside the ring, filter, trim and detector-gain decks |
+| `gate` | 5 | 1,524 s | standby entered and left at eight request phases with the ring running |
+| `pfdcp` | 16 (five corners, eight mismatch samples at ss; three corners in the analog configuration) | 1,189 s | the 25 ps sweep, then the 1 ps sweep |
+| `pfdperiod` | 5 | 749 s | two whole-period sweeps of five armed and one disarmed cycle a phase, HOLD, ICP table and settled compliance steps |
+| `stuck` | 5 | 453 s | the block's own lock phase, then stuck-high and stopped-low reference, ARM low |
+| `ring` | 5 | 426 s | 64 bands, one control ramp each |
+| `bias` | 8 | 413 s | IB_CP and Icp times R at five corners, two crossings and ss at 125 C |
 | `hold` | 3 | 283 s | false-HOLD sweep at 800 MHz and 30, 50, 70% duty, and the pump stop at 500 MHz, ss |
-| `pump` | 2 (the crossings) | 153 s | UP and DN currents at every code over 0.45 to 1.25 V in 0.3 us steps |
-| `logic`, `reset` | 1 each | 13 s | the model cases, Icarus benches, lint and synthesis; the reset test |
-| faults: `stuck`, `bias`, `logic` | 5, 1, 2 | 395 s, 51 s, 13 s | the lag-compensation (layout rebuilt), filter-resistor, band-search and relock-guard faults |
+| `pump` | 2 (the crossings) | 134 s | UP and DN currents at every code over 0.45 to 1.25 V in 0.3 us steps |
+| `logic`, `reset` | 1 each | 11 s | the model cases, Icarus benches, lint and synthesis; the reset test |
+| faults: `stuck`, `bias`, `logic` | 5, 1, 2 | 479 s, 54 s, 16 s | the lag-compensation (layout rebuilt), filter-resistor, band-search and relock-guard faults |
 
 signoff starts the benches in the order of the locked rows, 8 at a time, and the faults run after
-the last of them. The run of 6f744c5 took 2,787 s and 271 CPU-minutes; most of the fall from the
-95 minutes of the run of e39cad3 before it is this machine's speed, not the project's changes
+the last of them. The run of 1bb9907 took 2,704 s and 266 CPU-minutes, with the pfdperiod deck at
+three armed cycles a phase (567 s); the quad and gate benches, unchanged, ran 685 and 316 s faster
+here, which is this machine's load and speed, not the project's changes
 (`doc/attempts/ci_time.rst`).
 
 ## Tree
