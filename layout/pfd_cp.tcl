@@ -349,7 +349,7 @@ tile pfd_core {
     {0.15 {0.84 OUT_B LAG VDD} {}}
 }
 
-# FLIP-FLOP, rising edge with asynchronous clear, in three sizings
+# FLIP-FLOP, rising edge with asynchronous clear, in four sizings
 # The four transmission gates flank the clock inverters, to keep the clock nets short.
 proc dffr {name ck_inv slave_tgate nor {ck_first ""}} {
     if {$ck_first eq ""} { set ck_first $ck_inv }
