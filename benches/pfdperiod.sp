@@ -70,10 +70,10 @@ set wr_vecnames
 * The whole-period sweep is one transient whose phase is stepped cycle by cycle: cycle k has REF
 * rising at start + k T and FB phi after it. Each phase holds for six cycles, five armed and
 * one disarmed. A cell remembers the FB edge before, and the pulse watch acts on the cycle after,
-* but at the edge of the forced zone the watch takes three cycles to settle after the phase has
-* moved by 50 ps (on the extracted block at ss, 125 C, the first two armed cycles at 650 ps pumped
-* -0.4 and -2.3 fC, the next ones 11.3 to 13.2 fC, in a ten-cycle copy of this sweep). The last
-* two are integrated from T/2 + 250 ps after the FB edge before them, where neither a cell pulse
+* but at the edge of the forced zone the watch takes four cycles to settle after the phase has
+* moved by 50 ps (on the extracted block at ss, 125 C, the second and third cycles at 650 ps
+* pumped -0.4 and -2.3 fC, the fourth and later ones 11.3 to 13.2 fC, in a ten-cycle copy of this
+* sweep). The last two, the fifth armed and the disarmed one, are integrated from T/2 + 250 ps after the FB edge before them, where neither a cell pulse
 * nor a forced one flows at any phase. The sweep
 * runs at reltol 3e-3 with 20 ps steps, which take 80 to 90% of the time of 10 ps steps: at
 * fs the charges moved by up to 0.4 fC (up to 3.3 fC at the two edges of the forced zone, where

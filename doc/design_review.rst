@@ -875,13 +875,14 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
        1a0da2f. The direction turn: ``pfddir`` at five corners, tree of 64a2966.
      - Fixed.
    * - D10
-     - The ``pfdperiod`` deck held each phase for three armed cycles and integrated the second,
+     - The ``pfdperiod`` deck held each phase for three armed cycles and integrated the third,
        on the claim that the first two are not steady. At the edge of the forced zone the pulse
-       watch takes three cycles after the 50 ps phase step: at ss, 650 ps the armed cycles
-       pumped -0.4, -2.3, then 11.3 to 13.2 fC (ten-cycle copy of the deck, tree of 1bb9907). The
-       model took the unsettled cycle as the detector's charge at that phase.
+       watch takes four cycles after the 50 ps phase step: at ss, 650 ps the second and third
+       pumped -0.4 and -2.3 fC, the fourth and later 11.3 to 13.2 fC (ten-cycle copy of the
+       deck, tree of 1bb9907). The model took the unsettled cycle as the detector's charge at
+       that phase.
      - high
-     - Each phase holds five armed cycles and the fourth is integrated; the disarmed cycle
+     - Each phase holds five armed cycles and the fifth is integrated; the disarmed cycle
        follows as before. The sweep takes half as long again.
      - ``pd_no_blind_armed``, the model's relock rows (both read the armed curve).
      - Fixed.

@@ -329,17 +329,18 @@ Detector and pump
 - Forced pulse the long way after the lock point moved. When the pump's repair put the lock
   point 10 to 35 ps after zero phase (it lay 25 to 60 ps before), the direction flip-flop still
   decided 45 to 85 ps before half a period (its setup time, longest at ss, 125 C), so at ss and
-  fs the phase of 750 ps was forced DN, the long way, in every steady cycle. Two buffers on its
-  clock moved the decision 125 to 210 ps, and a tap two stages into the DN cell's delay line 80
-  to 165 ps (copies of the pfddir deck from 600 ps). The flip-flop's first clock inverter at
+  fs the phase of 750 ps was forced DN, the long way, in every steady cycle. Clocked two stages
+  into the reference watch's delay line the decision moved 125 to 210 ps later, two stages into
+  the DN cell's delay line 80 to 165 ps (copies of the pfddir deck from 600 ps). The flip-flop's first clock inverter at
   0.4 um length now delays it with the same gate delays that set the setup time: the decision
   falls 14 ps before to 2 ps after half a period from the lock point at the five corners
   (pfddir 820, 825, 825, 835 and 810 ps against lock points 34, 23, 28, 35 and 10 ps at tt, ss,
   ff, sf and fs; extracted block, tree of this change).
-- The pfdperiod deck read an unsettled cycle. At ss, 650 ps the pulse watch took three cycles
-  after the 50 ps phase step to settle (-0.4, -2.3, then 11.3 to 13.2 fC in a ten-cycle copy of
-  the deck), and the deck integrated the second. Each phase now holds five armed cycles and the
-  fourth is integrated; the sweep takes half as long again.
+- The pfdperiod deck read an unsettled cycle. At ss, 650 ps the pulse watch took four cycles
+  after the 50 ps phase step to settle (the second and third pumped -0.4 and -2.3 fC, the
+  fourth and later 11.3 to 13.2 fC, in a ten-cycle copy of the deck), and the deck integrated the
+  third. Each phase now holds five armed cycles and the fifth is integrated; the sweep takes half
+  as long again.
 
 Pump layout
 -----------
