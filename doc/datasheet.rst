@@ -125,7 +125,7 @@ Known limits of this release
   the samples' static offsets are -16.7 to 53.7 ps (``pfdcp``, CI run of 1a0da2f): taking those
   offsets as the lock points of the samples of the same number, samples 4 and 7 turn 38 and 67 ps
   after the short way, so a phase jump that lands in that gap relocks the long way round, at
-  most about 67 ps of phase further than the short way. The armed sweep of those samples was
+  most about 134 ps of phase further than the short way. The armed sweep of those samples was
   not run.
 - The closed-loop peaking is 1.33 to 1.58 dB at its worst point (model, tt, ss, ff, extracted
   ``pfd_cp``), over the 1 dB aimed at.
