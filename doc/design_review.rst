@@ -817,8 +817,9 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
      - ``loop_bandwidth`` and its two crossing rows (model bench, tt, ss, ff, ss -40 C, ff
        125 C 1.71 V).
      - Judgement fixed. The ring's gain is flatter (1.53 to 1.84:1 from 1.9 to 2.2:1, ring bench,
-       attempt 5), not flat; ``loop_bandwidth`` met at tt and ff and missed by 0.26 MHz at ss
-       (model, attempt 7).
+       attempt 5), not flat; ``loop_bandwidth`` missed by 0.26 MHz at ss (model, attempt 7),
+       then, after the detector's repair and the refit (attempt 8), by 0.33 MHz at ff, and its
+       slow cold row by 0.14 MHz (model, CI run of 1a0da2f); listed.
    * - D7
      - The ICP table held one code for each group of eight bands, but one band runs at
        different frequencies over the corners (band 37 at 0.45 V: 514 MHz at tt, 748 MHz at ff)
@@ -838,7 +839,8 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
        4, 4, 7 at 515 and 655 MHz at tt, 655 MHz at ff, 780 MHz at ss); ``loop_figures`` unit
        tests of the bins (known windows at 500, 625 and 800 MHz, a bin's edge, garbled
        frequencies refused); the model's search check at 500, 625 and 800 MHz.
-     - Built; the reset table refitted to the bins (0x2345, 0x0112, attempt 7).
+     - Built; the reset table refitted to the bins (0x2345, 0x0112, attempt 7; 0x2334, 0x0011
+       after the detector's repair, attempt 8).
    * - D8
      - The pump's code ladder stepped 24%, 20% and 16% over its lowest codes (20 uA plus 5.5,
        11 and 22 uA), where the frequency bins' codes sit after the ring's gain was flattened
