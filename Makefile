@@ -20,7 +20,7 @@ LOOP_HEADERS    := $(wildcard model/loop/*.hpp) $(HEADERS)
 LOOP_OBJECTS    := build/loop/loop.o build/loop/parameters.o
 LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
 
-.PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence plots logic layout layout_plot clean
+.PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence plots logic layout layout_plot flow clean
 
 all: build
 
@@ -154,6 +154,10 @@ build/bin/logic_bench: tb/logic_bench.cpp $(LOOP_HEADERS) $(LOOP_OBJECTS) build/
 # The model cases, the behavioural benches, lint and synthesis, as the logic bench runs them in CI
 logic: build/bin/logic_bench
 	tb/logic.sh
+
+# The kit's stock OpenROAD flow on the logic, under build/flow
+flow:
+	flow/run.sh
 
 # Behavioural benches of the logic: each tb/NAME_tb.sv prints NAME_failures.
 band_search sequence:
