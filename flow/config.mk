@@ -6,7 +6,7 @@ export VERILOG_FILES      = $(sort $(wildcard $(CHEQUAD_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(CHEQUAD_ROOT)/flow/chequad_ctrl.sdc
 
-# CTS and the post-route steps drop SDC_FILE, so the hooks read it under this name.
+# The flow drops SDC_FILE after synthesis, so the post-CTS hook reads the SDC under this name.
 export CHEQUAD_SDC = $(CHEQUAD_ROOT)/flow/chequad_ctrl.sdc
 
 # CORNERS
