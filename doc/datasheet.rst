@@ -5,9 +5,10 @@ chequad is a divider-less charge-pump PLL that generates four sampling clocks, 9
 at the reference rate of 500 to 800 MHz, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). The
 detector and pump ``pfd_cp`` is drawn: 18,530 um² with its pump capacitors (``signoff run
 signoff/pfd_cp.toml`` in the CI run of 1a0da2f, ``doc/layout.rst``), and every figure of a
-bench that holds it, the loop model's included, is from its extraction. The other blocks and the
-logic are not drawn yet, so no total area is given; they are simulated from their schematics with
-estimated wire loads. Each figure names its run in the README's results table.
+bench that holds it, the loop model's included, is from its extraction. The logic is placed and
+routed by the kit's stock OpenROAD flow: 25,074 um² of cells at 50 MHz (``flow`` bench, ``doc/flow.rst``).
+The other blocks are not drawn yet, so no total area is given; they are simulated from their
+schematics with estimated wire loads. Each figure names its run in the README's results table.
 
 Operation
 ---------

@@ -258,3 +258,7 @@ six cycles instead of four (design review D10) and took 749 s over its five runs
 model bench, which runs the same deck, took 1,941 s against 2,013. Nothing else was changed for
 time; the unchanged quad and gate benches took 2,932 and 1,524 s against 3,617 and 1,840, which
 is the machine's load and speed.
+
+One more clean-clone run, on f2825c3 (the same tree with the logic's OpenROAD flow added as the
+``flow`` bench, two cores, 554 s), took 2,962 s (49 minutes) and 304 CPU-minutes; every other
+bench gave the same figures and ran 10 to 25% longer than in the run of 1a0da2f.

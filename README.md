@@ -26,7 +26,7 @@ the control range.
 ## Results
 
 Unless its row names another run, every figure below comes from the clean-clone CI run of
-`.ci/run` on 1a0da2f (`signoff run signoff/chequad.toml`), whose rows are in
+`.ci/run` on f2825c3 (`signoff run signoff/chequad.toml`), whose rows are in
 `build/signoff/chequad/spec/values.csv` and whose other figures are in each run's log. The
 detector and pump `pfd_cp` is drawn, and every bench that holds it simulates its extraction;
 the other blocks are simulated from their schematics with estimated wire loads. Model figures
@@ -69,6 +69,9 @@ holds blocks that are not drawn yet (the bias block at least).
 | logic bench failures | 0 | 0 of 17 cases | model around the Verilated logic, `logic` bench |
 | sequence and band-search bench failures, lint warnings, latches (project rows) | 0 | 0, 0, 0, 0 | Icarus, Verilator and Yosys, `logic` bench |
 | unknown logic outputs after reset | 0 | 0 | Icarus, `reset` bench |
+| logic through the kit's stock OpenROAD flow at 50 MHz: route and antenna violations | 0 | 0 and 0 | routed `chequad_ctrl`, sky130hd, `flow` bench |
+| the same: setup and hold slack at ss, 100 C, 1.60 V and ff, -40 C, 1.95 V, 5% derate | at least 0 | setup 5.40 and 7.77 ns, hold 0.43 and 0.10 ns (slow, fast) | the flow's own timing on its extraction, the same run |
+| the same: logic area | | 25,074 um² of cells | the same run |
 | edge spacing after trim, worst of the four, 16 mismatch samples at tt | within 2 degrees | 0.70 to 2.87 degrees, 1 sample over 2 (sample 10; missed, listed) | schematic, `quad` bench |
 | the same before trim (stretch) | | 0.35 to 2.28 degrees | schematic, the same run |
 | one output's duty skewed by 2.67%, after trim (project row, design review R3) | within 2 degrees | 0.66 degrees | schematic, `quad` bench, the same run's nominal case |
@@ -105,7 +108,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | `make loop` | builds the measurement programs and runs the typical closed loop (tt, 625 MHz, whole transistor loop), printing its figures |
 | `bash .ci/run` | installs what CI uses, builds everything and runs `make test`: the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and each bench's time |
 
-`make loop` runs the loop bench at tt (its tt run took 22 minutes inside the CI run of 1a0da2f). It prints the loop's figures and then ends in
+`make loop` runs the loop bench at tt (its tt run took 24 minutes inside the CI run of f2825c3). It prints the loop's figures and then ends in
 `Error 1`, because `signoff sim` exits non-zero while two rows of the `loop` bench
 (`model_phase_step` and `model_frequency_step`, the model against the transistor loop) get no
 figure: that comparison is not built yet. The lock, power and static error are printed above the
@@ -113,6 +116,7 @@ error.
 
 Other targets: `make bench BENCH=ring CORNER=ss` runs one bench at one corner while designing,
 `make cases` regenerates the logic bench's parameter files from the block benches at tt, ss and ff,
+`make flow` runs the logic through the kit's stock OpenROAD flow under `build/flow`,
 `make logic` runs the logic bench as CI does (the model cases, the Icarus sequence and band-search
 benches, lint and synthesis), `make lint`, `make synth`, `make sequence` and `make band_search` run
 one part of it, `make reset` runs the reset test, and `make plots` redraws the plots from a run's
@@ -120,7 +124,8 @@ folders (installing matplotlib if it is missing).
 
 The project needs these tools, all on this machine's kind: ngspice 45, g++ (C++17), GNU make,
 Verilator 5 (the logic inside the loop model, and its lint), Icarus Verilog (the reset test and
-the behavioural benches), Yosys with `read_slang` (the logic's synthesis check), Magic (the
+the behavioural benches), Yosys with `read_slang` (the logic's synthesis check), OpenROAD-flow-scripts
+in `$FLOW_HOME` (the logic's place and route, sky130hd), Magic (the
 layout script; `make build` draws the layout), Netgen and KLayout (which `signoff` runs for LVS
 and DRC), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line
 `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -128,33 +133,33 @@ is listed on `signoff/pending`.
 
 ## CI time
 
-Measured by `.ci/run` in a clean clone of 1a0da2f on 8 cores, with `signoff run` using every
-core and the analog configuration beside it. The whole test run took 2,618 s (44 minutes), of
-which the sign-off's spec check took 2,280 s and its faults 290 s; build and unit tests take
-about two minutes. Every process of the run used 247 CPU-minutes (user and system time, the
+Measured by `.ci/run` in a clean clone of f2825c3 on 8 cores, with `signoff run` using every
+core and the analog configuration beside it. The whole test run took 2,962 s (49 minutes), of
+which the sign-off's spec check took 2,598 s and its faults 306 s; build and unit tests take
+about two minutes. Every process of the run used 304 CPU-minutes (user and system time, the
 shell's own count). The table sums each run's wall time.
 
 | bench | runs | summed run time | what bounds it |
 |---|---|---|---|
-| `loop` | 3 (tt, ss, ff) | 4,029 s | the preset deck, the free run and the 680 ns whole transistor loop on the extracted `pfd_cp`, about 22 minutes a corner |
-| `quad` | 17 (16 mismatch samples and the duty-skew case, tt) | 2,932 s | ring, gates, buffers, qed and cmp, two CHOP polarities at two code sets, then the edges after trim |
-| `model` | 5 (tt, ss, ff and the two crossings) | 1,941 s | the whole-period detector deck and the fine sweeps at two ICP codes, both directions, beside the ring, filter, trim and detector-gain decks |
-| `gate` | 5 | 1,524 s | standby entered and left at eight request phases with the ring running |
-| `pfdcp` | 16 (five corners, eight mismatch samples at ss; three corners in the analog configuration) | 1,189 s | the 25 ps sweep, then the 1 ps sweep |
-| `pfdperiod` | 5 | 749 s | two whole-period sweeps of five armed and one disarmed cycle a phase, HOLD, ICP table and settled compliance steps |
-| `stuck` | 5 | 453 s | the block's own lock phase, then stuck-high and stopped-low reference, ARM low |
-| `ring` | 5 | 426 s | 64 bands, one control ramp each |
-| `bias` | 8 | 413 s | IB_CP and Icp times R at five corners, two crossings and ss at 125 C |
-| `hold` | 3 | 283 s | false-HOLD sweep at 800 MHz and 30, 50, 70% duty, and the pump stop at 500 MHz, ss |
-| `pump` | 2 (the crossings) | 134 s | UP and DN currents at every code over 0.45 to 1.25 V in 0.3 us steps |
-| `logic`, `reset` | 1 each | 11 s | the model cases, Icarus benches, lint and synthesis; the reset test |
-| faults: `stuck`, `bias`, `logic` | 5, 1, 2 | 479 s, 54 s, 16 s | the lag-compensation (layout rebuilt), filter-resistor, band-search and relock-guard faults |
+| `loop` | 3 (tt, ss, ff) | 4,348 s | the preset deck, the free run and the 680 ns whole transistor loop on the extracted `pfd_cp`, about 24 minutes a corner |
+| `quad` | 17 (16 mismatch samples and the duty-skew case, tt) | 3,852 s | ring, gates, buffers, qed and cmp, two CHOP polarities at two code sets, then the edges after trim |
+| `model` | 5 (tt, ss, ff and the two crossings) | 2,244 s | the whole-period detector deck and the fine sweeps at two ICP codes, both directions, beside the ring, filter, trim and detector-gain decks |
+| `gate` | 5 | 1,859 s | standby entered and left at eight request phases with the ring running |
+| `pfdcp` | 16 (five corners, eight mismatch samples at ss; three corners in the analog configuration) | 1,725 s | the 25 ps sweep, then the 1 ps sweep |
+| `pfdperiod` | 5 | 836 s | two whole-period sweeps of five armed and one disarmed cycle a phase, HOLD, ICP table and settled compliance steps |
+| `ring` | 5 | 569 s | 64 bands, one control ramp each |
+| `stuck` | 5 | 569 s | the block's own lock phase, then stuck-high and stopped-low reference, ARM low |
+| `flow` | 1 | 554 s | the stock OpenROAD flow on the logic, two cores |
+| `bias` | 8 | 487 s | IB_CP and Icp times R at five corners, two crossings and ss at 125 C |
+| `hold` | 3 | 338 s | false-HOLD sweep at 800 MHz and 30, 50, 70% duty, and the pump stop at 500 MHz, ss |
+| `pump` | 2 (the crossings) | 130 s | UP and DN currents at every code over 0.45 to 1.25 V in 0.3 us steps |
+| `logic`, `reset` | 1 each | 14 s | the model cases, Icarus benches, lint and synthesis; the reset test |
+| faults: `stuck`, `bias`, `logic` | 5, 1, 2 | 508 s, 55 s, 15 s | the lag-compensation (layout rebuilt), filter-resistor, band-search and relock-guard faults |
 
 signoff starts the benches in the order of the locked rows, 8 at a time, and the faults run after
-the last of them. The run of 1bb9907 took 2,704 s and 266 CPU-minutes, with the pfdperiod deck at
-three armed cycles a phase (567 s); the quad and gate benches, unchanged, ran 685 and 316 s faster
-here, which is this machine's load and speed, not the project's changes
-(`doc/attempts/ci_time.rst`).
+the last of them. The run of 1a0da2f, the same tree without the flow, took 2,618 s and 247
+CPU-minutes; the benches that did not change ran 10 to 25% longer here, beside the flow's two
+cores (`doc/attempts/ci_time.rst`).
 
 ## Tree
 
@@ -164,6 +169,7 @@ here, which is this machine's load and speed, not the project's changes
 | `benches/` | ngspice decks and the closed-loop script |
 | `behav/` | behavioural blocks with the same ports, used to close the first loop; never listed, never in CI |
 | `rtl/` | the control logic `chequad_ctrl` in SystemVerilog, one module a file |
+| `flow/` | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
 | `tb/` | the logic's reset test (Icarus), its behavioural benches and the logic bench around the model |
 | `model/` | C++17 measurements (`measure/`), the event-driven loop model (`loop/`) and their tests (`tests/`) |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
