@@ -261,4 +261,4 @@ is the machine's load and speed.
 
 One more clean-clone run, on f2825c3 (the same tree with the logic's OpenROAD flow added as the
 ``flow`` bench, two cores, 554 s), took 2,962 s (49 minutes) and 304 CPU-minutes; every other
-bench gave the same figures and ran 10 to 25% longer than in the run of 1a0da2f.
+bench gave the same figures, most of them slower than in the run of 1a0da2f (quad 31%, pfdcp 45%).

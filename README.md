@@ -158,7 +158,7 @@ shell's own count). The table sums each run's wall time.
 
 signoff starts the benches in the order of the locked rows, 8 at a time, and the faults run after
 the last of them. The run of 1a0da2f, the same tree without the flow, took 2,618 s and 247
-CPU-minutes; the benches that did not change ran 10 to 25% longer here, beside the flow's two
+CPU-minutes; most benches that did not change ran longer here (quad 31%, pfdcp 45%), beside the flow's two
 cores (`doc/attempts/ci_time.rst`).
 
 ## Tree
