@@ -58,7 +58,8 @@ Results
 ``signoff sim -j 2 signoff/chequad.toml flow --out /tmp/wt-flow/s1`` on the tree of 6f60ec3
 printed these figures from the routed and extracted logic (the flow's OpenRCX extraction, both
 Liberty corners loaded in one session). The flow took 6 min 53 s wall time on two cores. A direct
-run of ``flow/run.sh`` on the same tree gave the same figures in 7 min 29 s.
+run of ``flow/run.sh`` on the same tree gave the same figures in 7 min 29 s. The clean-clone CI run of
+f2825c3 gave the same six figures and area (554 s, beside the other benches).
 
 .. list-table::
    :header-rows: 1
