@@ -36,6 +36,45 @@ resistor's corner nor its temperature, and it rises by about 13% from 27 to -40 
 supply pin inside the drawn block (VDDCP), tied to VDD in the core. The outputs are gated for standby and buffered into
 100 fF each, with a 6-bit delay trim on each output for the edge-spacing calibration.
 
+Figures
+-------
+
+Every row of the specification and of the project, with its limit, its figure at each corner or
+condition it is judged at, and the figure's source, is in ``doc/figures.rst``, written by
+``doc/figures.py`` from the ``values.csv`` of a whole sign-off run (the run is named at the top of
+each table). A row that is not met, or whose part is not built, is marked there as listed in
+``signoff/pending``; the known limits below say why. The main ones, from the README's results
+table:
+
+- Lock on transistors at tt, ss and ff (peak-to-peak error under 20 ps), power under 12 mW at
+  625 MHz: met (whole transistor loop, extracted ``pfd_cp``).
+- Range 500 to 800 MHz with band overlap and no reversals at all five corners: met (schematic ring).
+- Detector slope, dead zone, relock, loss of reference: met (extracted ``pfd_cp``; model).
+- Loop bandwidth 10 to 30 MHz: missed at ff and at ss, -40 C (model); edge spacing after trim:
+  missed in one of 16 mismatch samples (schematic). Jitter: an estimate from the ring's impulse
+  sensitivity and each device's noise (model), in ``doc/jitter.rst``.
+
+.. include:: figures.rst
+
+Areas
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - detector and pump ``pfd_cp``, with its pump capacitors
+     - 18,530 um² (bounding box)
+     - drawn, ``signoff run signoff/pfd_cp.toml``, ``doc/layout.rst``
+   * - control logic ``chequad_ctrl``
+     - 25,074 um² of placed cells at 50 MHz
+     - routed by the kit's stock OpenROAD flow, ``flow`` bench, ``doc/flow.rst``
+   * - ring, filter, bias, gates, buffers, qed, cmp, prescalers
+     - not drawn
+     - schematic only; no total area is given
+
 Pins
 ----
 
@@ -100,6 +139,83 @@ Pins
    * - VDD, VSS
      - supply
      - 1.8 V
+
+Registers
+---------
+
+The logic ``chequad_ctrl`` is programmed on a synchronous bus at its 50 MHz clock (``doc/logic.rst``,
+Registers, gives each field).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields (reset)
+   * - 0
+     - CTRL
+     - ENABLE (0), STANDBY (0)
+   * - 1
+     - OVERRIDE
+     - bits 0 to 5: BAND, ICP, TRIM_I, TRIM_Q, TRIM_IB, TRIM_QB taken from their registers (0)
+   * - 2, 3
+     - BAND, ICP
+     - band while overridden (32); pump code while overridden (4)
+   * - 4 to 7
+     - TRIM_I, TRIM_Q, TRIM_IB, TRIM_QB
+     - each output's trim code while overridden (32)
+   * - 8, 9
+     - ICP_TABLE_LOW, ICP_TABLE_HIGH
+     - pump code for each of the reference's eight frequency bins (0x2334, 0x0011)
+   * - 10
+     - TRIM_CONFIG
+     - SETTLE (10), CHECK_BOUND (4)
+   * - 11
+     - STATUS
+     - READY, LOCK, LOL, LOR, BAND_FAIL, TRIM_FAIL (read only)
+   * - 12
+     - SEARCH_RESULT
+     - band chosen, compares made, end-code flag, the reference's frequency bin (read only)
+   * - 13, 14
+     - TRIM_RESULT_A, TRIM_RESULT_B
+     - trimmed codes of IB, Q and QB, and I's null code from the check (read only)
+
+Modes and sequences
+-------------------
+
+The times are the logic's named parameters (``doc/logic.rst``, Times and counts).
+
+- **Start-up** (ENABLE set): 1 us of bias settling with STBY, SEARCH and FREEZE high and the gates
+  closed; the ring starts at band 32 with VCTRL tied to VPRESET; after 200 ns the band search (a
+  step-halving search of BAND on 128-count windows of REF_DIV against FB_DIV, at most 12
+  compares); ICP from the table's entry for the reference's frequency bin; SEARCH released, FREEZE
+  100 ns later; LOCK after four windows in a row within one count; then GATE_EN and ARM, and the
+  edge-spacing trim with the outputs running; READY after the trim. A window is 2048 reference
+  periods (3.3 us at 625 MHz), so the four agreeing windows alone take about 13 us.
+- **Edge-spacing trim**: IB, Q and QB trimmed in turn against I by qed and cmp, each a 6-bit
+  halving search run with QED_CHOP low and high, the mean kept; a check of QB to I. TRIM_FAIL on an
+  end code or a failed check.
+- **Standby** (STANDBY set): the gates close at each output's low phase, two cycles later FREEZE
+  and STBY; C1 holds VCTRL. Leaving: STBY released with a one-cycle PRESET, FREEZE released if the
+  reference is present; GATE_EN and ARM 300 ns later. Relock within 300 ns of leaving (model; the
+  ``relock`` rows).
+- **Loss of reference**: HOLD with ARM set, or REF_DIV silent for 200 ns, sets LOR and FREEZE; the
+  ring runs on the held VCTRL within 3% (model; ``lor_drift``). On the reference's return within
+  two counts the loop relocks as after standby, otherwise LOL and a new search.
+- **Loss of lock**: a slip sum of three counts, or no LOCK within 12 windows, sets LOL and runs the
+  search and trim again.
+- **Overrides**: OVERRIDE's bits take BAND, ICP or any trim code from its register; the band search
+  or that trim test is then skipped.
+
+Plots
+-----
+
+Each is drawn by ``make plots`` (or ``make layout_plot``) from the run named in its title.
+
+.. image:: lock_tt.png
+.. image:: tuning_tt.png
+.. image:: pump_edges_tt.png
+.. image:: pfd_cp_layout.png
 
 Known limits of this release
 ----------------------------
