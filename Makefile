@@ -20,7 +20,7 @@ LOOP_HEADERS    := $(wildcard model/loop/*.hpp) $(HEADERS)
 LOOP_OBJECTS    := build/loop/loop.o build/loop/parameters.o
 LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
 
-.PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence plots logic layout layout_plot flow clean
+.PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence plots figures logic layout layout_plot flow clean
 
 all: build
 
@@ -176,6 +176,14 @@ plots:
 	$(PYTHON) doc/plots/plot.py tuning $(PLOT_RUNS)/ring/tt doc/tuning_tt.png "Ring tuning at tt (schematic, ring bench)"
 	$(PYTHON) doc/plots/plot.py lock $(PLOT_RUNS)/loop/tt doc/lock_tt.png "Lock at tt, 625 MHz (whole transistor loop, extracted pfd_cp)"
 	$(PYTHON) doc/plots/plot.py edges $(PLOT_RUNS)/pfdcp/tt doc/pump_edges_tt.png "Pulse ends near lock at tt (pfdcp bench, extracted pfd_cp)"
+
+# DATASHEET FIGURES
+# doc/figures.rst from the values of the last whole sign-off run of both configurations;
+# FIGURES_RUN names that run in the tables ("the clean-clone CI run of TREE").
+FIGURES_RUN ?= the last whole sign-off run in build/signoff
+figures:
+	$(PYTHON) doc/figures.py "$(FIGURES_RUN)" > doc/figures.rst.new
+	mv doc/figures.rst.new doc/figures.rst
 
 # LAYOUT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
