@@ -514,3 +514,244 @@ sign. At tt the +3 ps run meets release phases 0 to 3; the slowest average passe
 run 2 at tt, which meet phases 4 to 7 at tt, were not run. At the crossings the +10 ps readings
 are 17.1 to 28.5 mV (ss, -40 C) and 22.2 to 24.4 mV (ff, 125 C, 1.71 V), against 20 ps times the
 gain of about 1.1 mV/ps at tt; the detector and comparator keep their sign at both.
+
+The blocks as they stand: ring, extracted detector and pump, edge-spacing detector
+----------------------------------------------------------------------------------
+
+Run on the tree of 0b7cbb5 (circuits and layout unchanged since; docs only after it), after the
+ring's resized control footers (``doc/attempts/loop_bandwidth.rst``, attempt 5) and the
+detector's repair (design review D9 to D11). Transistor crossings are ``signoff sim
+signoff/chequad.toml BENCH --corner C --at temp=T --at vdd=1.71 --samples 0``; the passive cases
+are the deck that ``signoff sim`` wrote for the ss corner (125 C, 1.71 V, R and C high) and the ff
+corner (-40 C, 1.89 V, R and C low), with the kit's resistor and capacitor parameter and rescap
+files swapped to the other extreme, run by ngspice in a copy of the run folder with sign-off's
+settings and post-processed by the bench's own ``post`` program. The detector benches simulate
+the extracted ``pfd_cp`` (``make layout``), the ring bench the schematic.
+
+.. list-table:: ``ring`` bench (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 1.71 V
+     - ff, 125 C, 1.71 V
+     - ss, 125 C, 1.71 V, R and C low
+     - ff, -40 C, 1.89 V, R and C high
+     - Limit
+   * - lowest frequency (MHz)
+     - 217.3
+     - 358.9
+     - 270.8
+     - 356.1
+     - at most 500
+   * - highest frequency (MHz)
+     - 932.1
+     - 1261.2
+     - 926.3
+     - 1572.4
+     - at least 800
+   * - smallest band overlap (%)
+     - 54.3
+     - 71.5
+     - 71.5
+     - 71.8
+     - at least 15
+   * - band reversals
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - band 63 at VPRESET (MHz)
+     - 880.8
+     - 1179.9
+     - 865.9
+     - 1501.8
+     - at least 816
+   * - band 0 at VPRESET (MHz)
+     - 225.9
+     - 380.9
+     - 285.8
+     - 377.6
+     - at most 490
+   * - smallest span (%)
+     - 9.35
+     - 12.43
+     - 12.08
+     - 10.26
+     - at least 9
+   * - largest top step (%)
+     - 4.66
+     - 3.80
+     - 3.68
+     - 3.17
+     - at most 5
+   * - ring gain, band of 625 MHz (MHz/V)
+     - 75.1
+     - 97.7
+     - 95.0
+     - 80.3
+     -
+   * - wire ratio (judged at tt only)
+     - 0.744
+     - 0.805
+     - 0.741
+     - 0.848
+     - at most 0.8 at tt
+   * - standby charge (fC)
+     - 8.2
+     - 11.2
+     - 9.2
+     - 11.4
+     -
+
+.. list-table:: ``pfdcp``, ``pfdperiod`` and ``stuck`` benches (extracted ``pfd_cp``)
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 1.71 V
+     - ff, 125 C, 1.71 V
+     - ss, 125 C, 1.71 V, R and C low
+     - ff, -40 C, 1.89 V, R and C high
+     - Limit
+   * - slope_min_rel
+     - 0.330
+     - 0.761
+     - 0.403
+     - 0.664
+     - at least 0.01
+   * - dead zone (ps)
+     - 0
+     - 0
+     - 0
+     - 0
+     - at most 10
+   * - d (ps)
+     - 321.2
+     - 187.6
+     - 310.4
+     - 165.4
+     -
+   * - gain inside +-d (fC/ps)
+     - 0.0665
+     - 0.0898
+     - 0.0720
+     - 0.0952
+     -
+   * - static offset at the cells' pins (ps)
+     - 39.1
+     - 20.2
+     - 26.8
+     - 30.0
+     -
+   * - blind phases, disarmed / armed (ps)
+     - 0 / 0
+     - 0 / 0
+     - not run
+     - not run
+     - 0 armed
+   * - false HOLDs over the armed whole-period sweep (625 MHz)
+     - 0
+     - 0
+     - not run
+     - not run
+     -
+   * - HOLD delay (ns)
+     - 2.39
+     - 1.95
+     - not run
+     - not run
+     -
+   * - ICP code 4 (uA)
+     - 24.89
+     - 28.59
+     - not run
+     - not run
+     -
+   * - stuck high / stuck low charge (fC)
+     - -0.40 / -40.8
+     - -0.53 / -41.6
+     - not run
+     - not run
+     - within 1 / within 130
+
+For reference the same decks at the corners themselves (same tree): slope 0.395 (ss) and 0.676
+(ff), d 310.4 and 165.5 ps, gain inside 0.0555 and 0.1242 fC/ps, static offset 25.3 and 28.3 ps.
+The passive cases move the gain inside +-d by +30% at ss with R and C low and -23% at ff with R
+and C high, since the pump current follows the bias block's V/R reference; the loop's bandwidth
+at those cases comes from the model and was not run. The ``hold`` bench's rows are judged in CI
+at ss at -40 and 125 C (listed misses). Every row of these benches holds in every case above.
+
+.. list-table:: ``qedcmp`` deck at tt, 1.8 V, 27 C (schematic), one simulation a row
+   :header-rows: 1
+
+   * - run (skew)
+     - test
+     - RST release phase (eighths)
+     - reading (mV)
+     - wrong sign
+     - cycles to 1.4 ps
+     - power (uW)
+   * - 1 (-3 ps)
+     - 0
+     - 2
+     - -3.93
+     - 0
+     - 38.9
+     - 2851
+   * - 1 (-3 ps)
+     - 1
+     - 3
+     - -6.34
+     - 0
+     - 23.6
+     - 2845
+   * - 1 (-3 ps)
+     - 2
+     - 4
+     - -6.45
+     - 0
+     - 2.6
+     - 2851
+   * - 1 (-3 ps)
+     - 3
+     - 5
+     - -4.37
+     - 0
+     - 35.7
+     - 2844
+   * - 3 (-10 ps)
+     - 0
+     - 6
+     - -18.13
+     - 0
+     - not computed
+     - 2850
+   * - 3 (-10 ps)
+     - 1
+     - 7
+     - -21.45
+     - 0
+     - not computed
+     - 2844
+   * - 3 (-10 ps)
+     - 2
+     - 0
+     - -20.84
+     - 0
+     - not computed
+     - 2850
+   * - 3 (-10 ps)
+     - 3
+     - 1
+     - -19.18
+     - 0
+     - not computed
+     - 2844
+
+With run 0 above, every release phase is met at tt at least once (phases 4 to 7 by runs 1 and 3);
+every decision has the right sign and the slowest average of the -3 ps run passes the 1.4 ps level
+39 cycles after release, inside the 48 before the strobe. The readings of the -3 ps run, -3.9 to
+-6.4 mV, against +7.1 to +9.2 mV for +3 ps in run 0 (an earlier qed), show an offset of about 1.5
+to 2.6 mV that CHOP cancels. Run 2 at tt was not run. qed and cmp draw 2.85 mW in these runs (the
+deck's detector supply over cycles 10 to 50), since qed was sized for matching, against about
+1.0 mW in run 0's simulations on the earlier qed.

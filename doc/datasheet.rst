@@ -254,5 +254,6 @@ Known limits of this release
 - The ring's switched-off band capacitors keep the charge of the start-up on their floating
   plates, which moves the top band's phase spacing by up to 1 degree at tt. The trim range covers
   it.
-- qed and cmp draw about 1 mW while the trim runs, against 0.4 mW planned. The trim range at ff
+- qed and cmp draw 2.85 mW while the trim runs (``qedcmp`` deck at tt, schematic, tree of 0b7cbb5,
+  ``doc/crossings.rst``), against 0.4 mW planned. The trim range at ff
   is 35.7 ps against +-28 ps asked (outbuf deck, schematic).
