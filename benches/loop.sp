@@ -1,7 +1,8 @@
 chequad closed loop at its preset band and control voltage
 * The closed-loop script writes the corner's header, the cells and preset.spice ahead of this
 * deck. preset.spice defines fref, band5..band0, icp2..icp0, ref_delay, freeze_ns, stby_ns,
-* arm_ns, tstop_ns and step_ps, and sets the filter's preset voltage on its two capacitors.
+* arm_ns, tstop_ns and step_ps, and sets the filter's preset voltage on its two capacitors. For
+* the frequency step the script puts a PWL source of the same edges in place of Vref.
 
 * SUPPLIES
 * The IP has its own supply source so that power_mw counts the IP alone.
@@ -72,12 +73,12 @@ Cload_hold hold 0 5f
 .tran {step_ps*1p} {tstop_ns*1n}
 .control
 * Only what the figures read is kept
-save v(ref) v(xdut.fb) v(xdut.vctrl) v(hold) vdd#branch
+save v(ref) v(xdut.fb) v(xdut.vctrl) v(xdut.xlpf.x) v(hold) vdd#branch
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let idd = -i(vdd)
-wrdata loop_wave.txt v(ref) v(xdut.fb) v(xdut.vctrl) v(hold) idd
+wrdata loop_wave.txt v(ref) v(xdut.fb) v(xdut.vctrl) v(xdut.xlpf.x) v(hold) idd
 .endc
 .end

@@ -1,5 +1,5 @@
-# Shell helpers for the command benches, sourced by closed_loop.sh and model.sh from their run
-# folder. A deck that fails, or whose log reports an error, ends the bench.
+# Shell helpers for the command benches, sourced by closed_loop.sh and model_parameters.sh from
+# their run folder. A deck that fails, or whose log reports an error, ends the bench.
 
 printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > .spiceinit
 
@@ -14,4 +14,17 @@ simulate() {  # deck log
         echo "$bench: ngspice reported an error in $2" >&2
         exit 1
     fi
+}
+
+process_tree() {  # pid: it and every process under it
+    local child
+    echo "$1"
+    for child in $(pgrep -P "$1" || true); do process_tree "$child"; done
+}
+
+# The whole tree is listed before any of it is stopped, so that no job starts its next deck.
+stop_jobs() {  # pid...
+    local pids="" pid
+    for pid in "$@"; do pids="$pids $(process_tree "$pid")"; done
+    [ -z "${pids// /}" ] || kill $pids 2>/dev/null || true
 }

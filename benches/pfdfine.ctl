@@ -1,6 +1,6 @@
-* Control block of the model bench's fine detector deck, which model.sh appends to the pfdperiod
-* deck's circuit with direction (1 rising, -1 falling) and icp_code set by .csparam. Writes
-* pfdcp_fine.txt.
+* Control block of the model's fine detector deck, which model_parameters.sh appends to the
+* pfdperiod deck's circuit with direction (1 rising, -1 falling) and icp_code set by .csparam.
+* Writes pfdcp_fine.txt.
 .control
 set num_threads=1
 set wr_singlescale
@@ -11,9 +11,9 @@ set wr_vecnames
 * because a cell remembers the FB edge before; the second is integrated from 650 ps before its
 * REF edge, where no pulse of +-100 ps flows. A slower state of the pump follows the phase with a
 * time constant of about 12 cycles, so a rising and a falling sweep differ by about 0.2 fC at tt;
-* model.sh runs both and the model takes their mean, in which that history cancels to first
-* order. The sweep needs 10 ps steps at reltol 1e-3: 20 ps steps at 3e-3 scattered the charges
-* by up to 0.3 fC. CLR is high through the first cycle.
+* model_parameters.sh runs both and the model takes their mean, in which that history cancels
+* to first order. The sweep needs 10 ps steps at reltol 1e-3: 20 ps steps at 3e-3 scattered the
+* charges by up to 0.3 fC. CLR is high through the first cycle.
 let sense = direction
 op
 let supply = v(vdd)

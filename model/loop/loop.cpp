@@ -52,6 +52,8 @@ void Loop::write_register(int address, uint16_t value) {
     evaluate_logic(clock_high);
 }
 
+void Loop::settle_logic() { evaluate_logic(clock_high); }
+
 uint16_t Loop::read_register(int address) {
     inputs.reg_addr = address;
     evaluate_logic(clock_high);
@@ -113,6 +115,7 @@ double Loop::reference_edge_after(double, bool rising) const {
 void Loop::set_ring_restart_phase(double cycles) { restart_phase = cycles_fraction(cycles); }
 void Loop::set_ring_phase(double cycles) { ring_phase = cycles; }
 void Loop::set_vctrl(double volts) { filter.set(volts, volts); }
+void Loop::set_filter(double vctrl, double c1_node) { filter.set(vctrl, c1_node); }
 void Loop::set_output_errors(const std::array<double, 4>& delay_s) { output_errors = delay_s; }
 void Loop::set_comparator_offset(double volts) { comparator_offset = volts; }
 

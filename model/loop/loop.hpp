@@ -70,6 +70,7 @@ public:
     void reset();                                   // rst_n low for two cycles, then high
     void write_register(int address, uint16_t value);
     uint16_t read_register(int address);
+    void settle_logic();                            // outputs set by hand (FixedLogic) act from now
 
     // Reference: edges from now on; it starts stopped low
     void start_reference(double frequency_hz);
@@ -83,6 +84,7 @@ public:
     void set_ring_restart_phase(double cycles);      // phase at which the ring leaves standby, 0..1
     void set_ring_phase(double cycles);              // jumps the ring's phase now
     void set_vctrl(double volts);                    // both capacitors, for runs started in lock
+    void set_filter(double vctrl, double c1_node);   // each capacitor, for runs from a transistor state
     void set_output_errors(const std::array<double, 4>& delay_s);  // untrimmed errors of I, Q, IB, QB
     void set_comparator_offset(double volts);      // the comparator's own, beside qed's; 0 unless set
 

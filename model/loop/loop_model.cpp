@@ -10,6 +10,7 @@
 #include "loop.hpp"
 #include "measure.hpp"
 #include "runs.hpp"
+#include "state_run.hpp"
 #include "writer.hpp"
 
 using namespace chequad;
@@ -23,7 +24,8 @@ int usage() {
                  "       loop_model check PARAMS                   reads a parameter file, exits non-zero on any fault\n"
                  "       loop_model icp PARAMS                     every ICP code's bandwidth at each lock point judged\n"
                  "       loop_model history FOLDER                 difference of the fine detector sweeps run both ways\n"
-                 "       loop_model compare PARAMS CASE            largest relative difference from a committed case file\n");
+                 "       loop_model compare PARAMS CASE            largest relative difference from a committed case file\n"
+                 "       loop_model state PARAMS STATE             phase error at every REF rise from a transistor run's state\n");
     return 2;
 }
 
@@ -230,6 +232,13 @@ int main(int argc, char** argv) {
             std::fprintf(stderr, "case file %s: %s\n", argv[3],
                          difference.name.empty() ? "no parameter differs" : ("largest difference at " + difference.name).c_str());
             print("case_diff_pct", difference.relative * 100);
+            return 0;
+        }
+        if (argc == 4 && !std::strcmp(argv[1], "state")) {
+            const LoopParameters parameters = read_parameters(argv[2]);
+            const std::vector<CycleError> errors = run_from_state(parameters, read_loop_state(argv[3]));
+            std::printf("reference_s error_s\n");
+            for (const CycleError& cycle : errors) std::printf("%.12e %.12e\n", cycle.reference_s, cycle.error_s);
             return 0;
         }
         return usage();

@@ -16,7 +16,7 @@
 namespace chequad {
 
 // Conditions of the detector deck's sweeps and code table; the fine sweeps near lock run at
-// the codes that model.sh names in pfdcp_fine_codes.txt
+// the codes that model_parameters.sh names in pfdcp_fine_codes.txt
 constexpr double kSweepVctrl = 0.85;
 constexpr int kSweepCode = 4;
 
@@ -127,7 +127,7 @@ inline void write_value(std::ostream& out, const std::string& name, double value
 
 inline void write_parameters(std::ostream& out, const std::string& folder, const std::string& corner, double vdd) {
     const auto path = [&](const std::string& file) { return folder + "/" + file; };
-    out << "# Loop model parameters at " << corner << ", written by benches/model.sh from the block decks\n";
+    out << "# Loop model parameters at " << corner << ", written by benches/model_parameters.sh from the block decks\n";
     out.precision(9);
     write_value(out, "vdd", vdd, "V", "corner");
 
@@ -154,7 +154,7 @@ inline void write_parameters(std::ostream& out, const std::string& folder, const
         const double factor = current_ua(code) / current_ua(kSweepCode);
         const PhaseSweep armed = spliced(scaled(whole_armed, factor), fine.mean);
         const PhaseSweep disarmed = spliced(scaled(whole_disarmed, factor), fine.mean);
-        write_value(out, std::string("detector_code") + end, code, "1", "model.sh");
+        write_value(out, std::string("detector_code") + end, code, "1", "model_parameters.sh");
         for (const auto& [name, sweep] : {std::pair{"charge_armed", &armed}, std::pair{"charge_disarmed", &disarmed}}) {
             out << "table " << name << end << " pfdperiod.sp,pfdfine.ctl phi:s charge:C\n";
             for (size_t i = 0; i < sweep->size(); ++i)

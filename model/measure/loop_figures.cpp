@@ -59,7 +59,8 @@ int run(int argc, char** argv) {
         const auto ref = crossings(time, wave.column("v(ref)"), 0.5 * vdd, true);
         const auto fb = crossings(time, wave.column("v(xdut.fb)"), 0.5 * vdd, true);
         if (mode == "start") {
-            std::printf("ref_delay %.6e\n", quarter_period_delay(ref, fb, period, from));
+            std::printf("ref_delay %.6e\nlock_delay %.6e\n", quarter_period_delay(ref, fb, period, from),
+                        delay_for_error(ref, fb, period, from, 0));
             return 0;
         }
         const double held = first_high(time, wave.column("v(hold)"), 0.5 * vdd, from);

@@ -109,16 +109,22 @@ inline std::vector<PhaseSample> phase_errors(const std::vector<double>& ref_edge
     return samples;
 }
 
-// Delay of the source's first edge that puts the reference a quarter period ahead of the
-// feedback edge seen after `after` in a free-running run with the reference at zero delay.
-inline double quarter_period_delay(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
-                                   double period, double after) {
+// Delay of the source's first edge that puts the feedback edge seen after `after` `error`
+// behind the reference, in a free-running run with the reference at zero delay.
+inline double delay_for_error(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges, double period,
+                              double after, double error) {
     const auto ref = std::find_if(ref_edges.begin(), ref_edges.end(), [&](double t) { return t > after; });
     const auto fb = std::find_if(fb_edges.begin(), fb_edges.end(), [&](double t) { return t > after; });
     if (ref == ref_edges.end() || fb == fb_edges.end()) throw std::runtime_error("no edges after the start");
-    double delay = std::fmod(*fb - 0.25 * period - *ref, period);
+    double delay = std::fmod(*fb - error - *ref, period);
     if (delay < 0) delay += period;
     return delay;
+}
+
+// The settling run's start: the reference a quarter period ahead
+inline double quarter_period_delay(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
+                                   double period, double after) {
+    return delay_for_error(ref_edges, fb_edges, period, after, 0.25 * period);
 }
 
 struct LockFigures {

@@ -131,6 +131,13 @@ int main() {
     const auto free_fb = edges(1.3e-9, period, 20);
     const double delay = quarter_period_delay(edges(0.2e-9, period, 20), free_fb, period, 5e-9);
     CHECK_NEAR(delay, std::fmod(1.3e-9 - 0.4e-9 - 0.2e-9 + 10 * period, period), 1e-15);
+    // In lock: the reference moved by the delay meets the feedback edges with no error; a
+    // feedback edge ahead of the reference wraps into the period
+    const double in_phase = delay_for_error(edges(0.2e-9, period, 20), free_fb, period, 5e-9, 0);
+    CHECK_NEAR(in_phase, 1.1e-9, 1e-15);
+    CHECK_NEAR(phase_errors(edges(0.2e-9 + in_phase, period, 20), free_fb, period)[5].error, 0, 1e-15);
+    CHECK_NEAR(delay_for_error(edges(0.2e-9, period, 20), edges(0.1e-9, period, 20), period, 5e-9, 0), 1.5e-9, 1e-15);
+    CHECK(check::throws([&] { delay_for_error(edges(0.2e-9, period, 20), free_fb, period, 50e-9, 0); }));
 
     // HOLD: the first sample above half the supply after the start
     const std::vector<double> hold_time{0, 1e-9, 2e-9, 3e-9, 4e-9};
