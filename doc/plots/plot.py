@@ -4,6 +4,7 @@
     python3 doc/plots/plot.py tuning RUN_DIR OUT.png TITLE
     python3 doc/plots/plot.py lock RUN_DIR OUT.png TITLE
     python3 doc/plots/plot.py edges RUN_DIR OUT.png TITLE
+    python3 doc/plots/plot.py compare RUN_DIR OUT.png TITLE
 """
 import sys
 
@@ -98,7 +99,39 @@ def edges(run, out, title):
     figure.savefig(out)
 
 
+def transistor_errors(wave_path):
+    wave = read(wave_path)
+    time = wave["time"]
+    level = 0.5 * max(wave["v(ref)"].max(), wave["v(xdut.fb)"].max())
+    ref = crossings(time, wave["v(ref)"], level)
+    fb = crossings(time, wave["v(xdut.fb)"], level)
+    return ref, np.array([(fb[np.argmin(np.abs(fb - edge))] - edge) * 1e12 for edge in ref])
+
+
+# The loop bench's two transistor runs against the model runs from their states
+def compare(run, out, title):
+    runs = (("phase step from the freeze", f"{run}/loop_wave.txt", f"{run}/model_phase_errors.txt"),
+            ("2% reference frequency step", f"{run}/frequency_step/loop_wave.txt",
+             f"{run}/frequency_step/model_errors.txt"))
+    figure, panels = plt.subplots(2, 1, figsize=(6, 5), dpi=100)
+    for axes, (label, wave_path, model_path) in zip(panels, runs):
+        ref, errors = transistor_errors(wave_path)
+        model = read(model_path)
+        first = model["reference_s"][0]
+        kept = ref >= first - 0.4e-9
+        axes.plot(ref[kept] * 1e9, errors[kept], ".", markersize=2, label="transistors")
+        axes.plot(model["reference_s"] * 1e9, model["error_s"] * 1e12, "-", linewidth=0.8, label="model")
+        axes.axhline(0, color="0.6", linewidth=0.5)
+        axes.set_ylabel("phase error (ps)")
+        axes.set_title(label, fontsize=8)
+        axes.legend(loc="upper right", fontsize=7)
+    panels[1].set_xlabel("time (ns)")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 5 or sys.argv[1] not in ("tuning", "lock", "edges"):
+    if len(sys.argv) != 5 or sys.argv[1] not in ("tuning", "lock", "edges", "compare"):
         sys.exit(__doc__)
-    {"tuning": tuning, "lock": lock, "edges": edges}[sys.argv[1]](*sys.argv[2:])
+    {"tuning": tuning, "lock": lock, "edges": edges, "compare": compare}[sys.argv[1]](*sys.argv[2:])

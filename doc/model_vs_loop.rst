@@ -1,0 +1,177 @@
+Model against the transistor loop
+=================================
+
+The loop bench (``benches/closed_loop.sh``) compares the event-driven model with the whole
+transistor loop on two steps, each in a transistor run of its own, and runs the model from the
+state of each run at the freeze. Every transistor figure here is from the whole loop with the
+extracted ``pfd_cp`` and the other blocks as schematics; every model figure is from the model with
+the parameters that the block decks measured in the same bench run at the same corner.
+
+Method
+------
+
+Both transistor runs start from the preset band, the retuned preset VCTRL on both filter
+capacitors and the reset table's ICP code. STBY falls at 0.5 ns, FREEZE at 8 ns and ARM at
+300.5 ns, and both end at 680 ns. They run side by side, one ngspice each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Reference
+     - Judged from
+   * - settling (phase step), ``loop_wave.txt``
+     - pulse source, delayed for a quarter-period error at the freeze
+     - the first REF rise at or after the freeze
+   * - frequency step, ``frequency_step/loop_wave.txt``
+     - PWL source with the same 60 ps edges, delayed for no error at the freeze; from the first
+       source rise 200 cycles after the freeze (329.1 ns) the period is that of 637.5 MHz, phase
+       continuous, each fall half its own period after its rise
+     - that rise
+
+The settling run is the one the lock, static error and power rows judge, unchanged. Both
+references reach the detector through the same pad driver (50 Ohm, pad, two inverters).
+
+The parameters come from ``benches/model_parameters.sh``, which the model bench runs with its
+decks side by side (``parallel``) and the loop bench runs one deck at a time (``serial``) in its
+``model`` folder beside the two transistor runs, so that the loop bench holds at most three
+simulations at once.
+
+``loop_model state PARAMS STATE`` runs the model with its logic outputs held (band, ICP code,
+FREEZE, ARM). ``compare_figures state`` reads the transistor run at the freeze: VCTRL, the C1 node,
+the first REF rise at or after the freeze and the phase error there (FB rise minus the REF rise
+nearest it). The model starts frozen 2.5 periods before that rise, with the two capacitors at
+those voltages and the ring's phase set so that its own frequency gives the same error at that
+rise. Its REF rises fall on the transistor run's, FREEZE falls and ARM rises at the bench's
+times, and the step is taken at the REF rise nearest the source's. It writes the error at every
+REF rise.
+
+``compare_figures phase`` and ``frequency`` pair the two error lists by reference cycle (each
+transistor REF rise with the model's within a quarter period; a cycle without a partner, or
+fewer than 100 cycles, fails) and print
+
+- ``model_err_phase_pct``, ``model_err_freq_pct``: the largest |model - transistors| over the
+  paired cycles from the step on, as a share of the largest |transistor error| over the same
+  cycles;
+- ``model_static_err_ps``: the magnitude of the model's mean error over the last 100 cycles of
+  the phase step, beside the transistors' ``static_err_ps`` over the same window.
+
+Results
+-------
+
+``signoff sim -j 3 signoff/chequad.toml loop --corner tt --samples 0 --out /tmp/cmp_tt``, then
+the same with ``-j 1`` at ss and at ff, one after the other, on the tree of 234fd30:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``model_err_phase_pct``
+     - ``model_err_freq_pct``
+     - static error, model / transistors
+     - largest difference, phase step
+     - largest difference, frequency step
+   * - tt
+     - 58.5 %
+     - 36.7 %
+     - 35.7 / 2.25 ps
+     - 254.9 ps, 26.5 ns after the freeze (transistors 436.0 ps at most)
+     - 117.9 ps, 88.0 ns after the step (transistors 321.1 ps at most)
+   * - ss
+     - 68.1 %
+     - 24.4 %
+     - 25.0 / 8.83 ps
+     - 293.4 ps, 36.4 ns after the freeze (430.9 ps at most)
+     - 82.1 ps, 100.6 ns after the step (335.8 ps at most)
+   * - ff
+     - 103.5 %
+     - 28.9 %
+     - 31.2 / 13.76 ps
+     - 409.6 ps, 11.8 ns after the freeze (395.8 ps at most)
+     - 83.5 ps, 67.6 ns after the step (288.9 ps at most)
+
+Both rows miss the specification's 20 % at every corner run. The lock, static error and power
+figures of the settling run are the same as before the frequency-step run was added (tt: 0.263 ps
+peak to peak, 2.25 ps, 8.2314 mW, against a ``signoff sim`` of the tree of 0b7cbb5; ss and ff
+match the README's 0.908 and 0.905 ps, 8.8 and 13.8 ps).
+
+.. image:: model_vs_loop_tt.png
+
+Where the two part
+------------------
+
+We read the runs cycle by cycle (each cycle's pump charge from C1 and C2, the ring's period
+against the model's table at the same VCTRL) and probed the pump in a scratch copy of the tt
+settling deck, 60 ns long. Four differences account for what we see:
+
+- **The pump's UP side is not ready at the freeze.** The UP sources' gate bias PCODE, a large
+  diode node, starts from about 1.27 V after standby and settles to 0.70 V only about 30 ns after
+  the freeze (time constant near 10 ns, tt). For the first eight cycles after the freeze the
+  transistor pump gives about -1 fC a cycle at a 425 ps lag, where the model's curve gives
+  +13 fC, and the transistor error stays near 430 ps for 20 ns while the model's falls at once.
+  At ss the same holds. At ff the pump starts the other way: about 120 fC a cycle at a 396 ps
+  lag against the model's 17 fC, so VCTRL jumps from 0.87 to 1.49 V within four cycles, swings
+  down to 0.55 V and rings with a period near 20 ns for about 60 ns, while the model's error falls
+  smoothly (the difference, 409.6 ps, exceeds the transistors' largest error); we did not probe
+  the pump's bias at ff. This start is the phase step's largest difference at every corner run.
+  The model has no start-up state of the pump; the sequencer releases FREEZE one control clock
+  (20 ns) after STBY falls, so the model's relock after standby may be off by a part of this.
+- **The transistor loop overshoots, the model does not.** Delayed by the start, the transistor
+  loop integrates more and swings to -113 ps (tt) and -119 ps (ss) before it settles; the model
+  settles without overshoot. Started instead from the transistor's state 16 to 32 ns after the
+  freeze (a scratch comparison on a 216 ns run at tt, its own parameters), the model still misses
+  by 32 to 55 %.
+- **The detector curve's zero lies 33 to 37 ps late.** On the way down after the frequency step
+  the transistor pump gives about 2.7 fC a cycle more than the model's curve at the same error
+  (6.3 against 3.5 fC at 108 ps, 1.7 against -1.4 fC at 12 ps, tt) with a similar slope, so the
+  model's integrator recovers more slowly and the model settles 33 to 48 ps away from the
+  transistors. This is design review T6's offset, still there after the fine sweep. At the
+  detector's ports the loop's FB edge rises in 184 ps (20 to 80%) against REF's 85 ps, while the
+  fine sweep drives both through one bench driver; we have not checked whether that moves the
+  cells' switching time by this much.
+- **The ring table reads 0.5 to 0.6 % slow.** At the same VCTRL the loop's ring runs 0.49 to
+  0.66 % faster than the model's table for band 41 at tt, over 0.88 to 1.06 V; the gain agrees.
+  The table is measured on a VCTRL ramp of about six cycles. In a run from the transistor's
+  VCTRL the offset acts on the model as a 0.55 % frequency step at the start, and it lengthens the
+  model's settling after the phase step.
+
+The frequency step's peak agrees to within the static offset (tt: 341 against 321 ps about 35 ns
+after the step; ss: 317 against 336 ps), and the largest difference comes in the recovery, 68 to
+101 ns after the step, at every corner run.
+
+What was not run: sf and fs (the rows name tt, ss and ff); mismatch samples; a transistor run
+with the freeze later than the pump's start-up, which would separate the first cause from the
+others on transistors; the model with a start-up state of the pump.
+
+Run time
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - each transistor run
+     - block decks, one at a time
+     - bench, wall
+     - bench, CPU
+   * - tt
+     - 877 s
+     - about 8.3 minutes
+     - 15.3 minutes
+     - 38.1 minutes
+   * - ss
+     - 733 s
+     - about 7.5 minutes
+     - 12.7 minutes
+     - 31.6 minutes
+   * - ff
+     - 901 s and 949 s
+     - about 10.5 minutes
+     - 16.4 minutes
+     - 41.9 minutes
+
+These were measured on this machine with other simulations beside them, against 24 to
+27 minutes a corner for the settling run in CI, where 8 cores are busy. The frequency-step run
+is as long as the settling run and runs beside it, and the block decks finish well before the
+two, so the bench's wall time is the settling run's plus the preset and free run (about
+30 s).
