@@ -897,3 +897,45 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
      - The clear NAND is 2.52 um on both sides; the copy then pumped 17.3 fC there.
      - ``pd_no_blind_armed`` at sf.
      - Fixed.
+
+Raised by the model's comparison with the transistor loop (D12, D13)
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - D12
+     - The pump's UP bias PCODE, a large diode node, starts near 1.27 V after standby and settles
+       to 0.70 V about 30 ns after FREEZE falls (tt; time constant near 10 ns). In the loop
+       bench's settling run the transistor pump gives about -1 fC a cycle at a 425 ps lag for
+       eight cycles where a settled pump gives +13 fC; at ff it gives about 120 fC a cycle and
+       VCTRL jumps from 0.87 to 1.49 V and rings for about 60 ns (loop bench, extracted
+       ``pfd_cp``, tree of 234fd30; ``doc/model_vs_loop.rst``). Leaving standby, the sequencer
+       releases FREEZE 20 ns after STBY falls, so the product meets this start too, and the
+       model, which has no start-up state of the pump, may be optimistic on the relock rows.
+     - high
+     - Not built. Either PCODE settled before FREEZE falls (a faster start of the pump's bias,
+       or FREEZE held until it has), or the pump's start measured by a block deck and taken into
+       the model.
+     - ``model_phase_step``; the relock rows; a transistor run leaving standby.
+     - Open.
+   * - D13
+     - The model's detector curve has its zero 33 to 37 ps from the transistor loop's lock point
+       (static error 35.7/25.0/31.2 ps in the model against 2.25/8.83/13.76 ps on transistors
+       at tt/ss/ff), T6's offset still there after the fine sweep: the detector decks drive REF
+       and FB through one bench driver, while in the loop FB reaches the cells in 184 ps (20 to
+       80%) and REF in 85 ps. The model's recovery after a frequency step is slower by about
+       2.7 fC a cycle (``model_frequency_step`` 24 to 37 %).
+     - high
+     - Not built; design review E2's input buffer and pad model in every bench that holds
+       ``pfd_cp`` is the first repair to try.
+     - ``model_frequency_step``, ``model_phase_step``; the model's static error beside the
+       loop's.
+     - Open.

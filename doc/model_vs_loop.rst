@@ -100,9 +100,9 @@ match the README's 0.908 and 0.905 ps, 8.8 and 13.8 ps).
 Where the two part
 ------------------
 
-We read the runs cycle by cycle (each cycle's pump charge from C1 and C2, the ring's period
-against the model's table at the same VCTRL) and probed the pump in a scratch copy of the tt
-settling deck, 60 ns long. Four differences account for what we see:
+The runs were read cycle by cycle (each cycle's pump charge from C1 and C2, the ring's period
+against the model's table at the same VCTRL) and the pump was probed in a scratch copy of the tt
+settling deck, 60 ns long. Four differences account for what they show:
 
 - **The pump's UP side is not ready at the freeze.** The UP sources' gate bias PCODE, a large
   diode node, starts from about 1.27 V after standby and settles to 0.70 V only about 30 ns after
@@ -112,8 +112,8 @@ settling deck, 60 ns long. Four differences account for what we see:
   At ss the same holds. At ff the pump starts the other way: about 120 fC a cycle at a 396 ps
   lag against the model's 17 fC, so VCTRL jumps from 0.87 to 1.49 V within four cycles, swings
   down to 0.55 V and rings with a period near 20 ns for about 60 ns, while the model's error falls
-  smoothly (the difference, 409.6 ps, exceeds the transistors' largest error); we did not probe
-  the pump's bias at ff. This start is the phase step's largest difference at every corner run.
+  smoothly (the difference, 409.6 ps, exceeds the transistors' largest error); the pump's bias was not
+  probed at ff. This start is the phase step's largest difference at every corner run.
   The model has no start-up state of the pump; the sequencer releases FREEZE one control clock
   (20 ns) after STBY falls, so the model's relock after standby may be off by a part of this.
 - **The transistor loop overshoots, the model does not.** Delayed by the start, the transistor
@@ -127,8 +127,8 @@ settling deck, 60 ns long. Four differences account for what we see:
   model's integrator recovers more slowly and the model settles 33 to 48 ps away from the
   transistors. This is design review T6's offset, still there after the fine sweep. At the
   detector's ports the loop's FB edge rises in 184 ps (20 to 80%) against REF's 85 ps, while the
-  fine sweep drives both through one bench driver; we have not checked whether that moves the
-  cells' switching time by this much.
+  fine sweep drives both through one bench driver; whether that moves the
+  cells' switching time by this much was not checked.
 - **The ring table reads 0.5 to 0.6 % slow.** At the same VCTRL the loop's ring runs 0.49 to
   0.66 % faster than the model's table for band 41 at tt, over 0.88 to 1.06 V; the gain agrees.
   The table is measured on a VCTRL ramp of about six cycles. In a run from the transistor's
