@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "jitter_run.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
 #include "runs.hpp"
@@ -23,7 +24,8 @@ int usage() {
                  "       loop_model check PARAMS                   reads a parameter file, exits non-zero on any fault\n"
                  "       loop_model icp PARAMS                     every ICP code's bandwidth at each lock point judged\n"
                  "       loop_model history FOLDER                 difference of the fine detector sweeps run both ways\n"
-                 "       loop_model compare PARAMS CASE            largest relative difference from a committed case file\n");
+                 "       loop_model compare PARAMS CASE            largest relative difference from a committed case file\n"
+                 "       loop_model jitter PARAMS FOLDER           jitter from the kick and noise decks' files in FOLDER\n");
     return 2;
 }
 
@@ -230,6 +232,12 @@ int main(int argc, char** argv) {
             std::fprintf(stderr, "case file %s: %s\n", argv[3],
                          difference.name.empty() ? "no parameter differs" : ("largest difference at " + difference.name).c_str());
             print("case_diff_pct", difference.relative * 100);
+            return 0;
+        }
+        if (argc == 4 && !std::strcmp(argv[1], "jitter")) {
+            const LoopParameters p = read_parameters(argv[2]);
+            Runs runs(p);
+            jitter_figures(p, runs, argv[3]);
             return 0;
         }
         return usage();
