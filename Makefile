@@ -20,7 +20,7 @@ LOOP_HEADERS    := $(wildcard model/loop/*.hpp) $(HEADERS)
 LOOP_OBJECTS    := build/loop/loop.o build/loop/parameters.o
 LOGIC_LIBRARIES := $(VERILATED)/libVchequad_ctrl.a $(VERILATED)/libverilated.a
 
-.PHONY: all build test unit signoff loop bench cases lint synth reset band_search sequence plots logic layout layout_plot flow clean
+.PHONY: all build test unit signoff loop bench cases jitter_check lint synth reset band_search sequence plots logic layout layout_plot flow clean
 
 all: build
 
@@ -107,6 +107,26 @@ cases: build
 	done; \
 	test -z "$$missing" || { echo "cases: no readable parameters at$$missing"; exit 1; }
 
+# JITTER CHECK, outside CI
+# The free ring at a model bench run's preset with a seeded noise current into the kicked node,
+# against the accumulated jitter that the run's ISF gives for it:
+#   make jitter_check JITTER_RUN=build/signoff/chequad/spec/model/ss
+JITTER_RUN ?= build/signoff/chequad/spec/model/ss
+jitter_check: build/bin/jitter_check_figures
+	@for file in header.spice cells.spice isf.txt jitter/preset.txt; do \
+	    test -s $(JITTER_RUN)/$$file || { echo "jitter_check: no $(JITTER_RUN)/$$file"; exit 1; }; done
+	rm -rf build/jitter_check && mkdir -p build/jitter_check
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/jitter_check/.spiceinit
+	{ echo "* free ring with a noise current"; \
+	  echo ".include $(abspath $(JITTER_RUN))/header.spice"; \
+	  echo ".include $(abspath $(JITTER_RUN))/cells.spice"; \
+	  sed -n '2,/^\.control/p' benches/ring.sp | sed '$$d'; \
+	  awk '$$1 == "band" {print ".csparam band=" $$2} $$1 == "vctrl" {print ".csparam vctrl=" $$2}' $(JITTER_RUN)/jitter/preset.txt; \
+	  sed 1d benches/model_noise_check.sp; } > build/jitter_check/check_run.sp
+	cd build/jitter_check && ngspice -b check_run.sp > check_run.log 2>&1
+	@! grep -qiE '^(error|.*fatal)' build/jitter_check/check_run.log || { echo "jitter_check: ngspice reported an error"; exit 1; }
+	build/bin/jitter_check_figures $(JITTER_RUN) build/jitter_check
+
 # ONE BENCH AT ONE CORNER
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -176,6 +196,7 @@ plots:
 	$(PYTHON) doc/plots/plot.py tuning $(PLOT_RUNS)/ring/tt doc/tuning_tt.png "Ring tuning at tt (schematic, ring bench)"
 	$(PYTHON) doc/plots/plot.py lock $(PLOT_RUNS)/loop/tt doc/lock_tt.png "Lock at tt, 625 MHz (whole transistor loop, extracted pfd_cp)"
 	$(PYTHON) doc/plots/plot.py edges $(PLOT_RUNS)/pfdcp/tt doc/pump_edges_tt.png "Pulse ends near lock at tt (pfdcp bench, extracted pfd_cp)"
+	$(PYTHON) doc/plots/plot.py phase_noise $(PLOT_RUNS)/model/ss doc/phase_noise_ss.png "Phase noise by source at ss, 625 MHz (model from ISF and .noise, extracted pfd_cp)"
 
 # LAYOUT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -4,6 +4,7 @@
     python3 doc/plots/plot.py tuning RUN_DIR OUT.png TITLE
     python3 doc/plots/plot.py lock RUN_DIR OUT.png TITLE
     python3 doc/plots/plot.py edges RUN_DIR OUT.png TITLE
+    python3 doc/plots/plot.py phase_noise RUN_DIR OUT.png TITLE
 """
 import sys
 
@@ -98,7 +99,23 @@ def edges(run, out, title):
     figure.savefig(out)
 
 
+def phase_noise(run, out, title):
+    table = read(f"{run}/phase_noise.txt")
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    offset = table["offset_hz"]
+    for name in [name for name in table if name not in ("offset_hz", "total")]:
+        axes.semilogx(offset, table[name], linewidth=0.9, label=name)
+    axes.semilogx(offset, table["total"], color="k", linewidth=1.4, label="total")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", color="0.9", linewidth=0.5)
+    axes.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 5 or sys.argv[1] not in ("tuning", "lock", "edges"):
+    if len(sys.argv) != 5 or sys.argv[1] not in ("tuning", "lock", "edges", "phase_noise"):
         sys.exit(__doc__)
-    {"tuning": tuning, "lock": lock, "edges": edges}[sys.argv[1]](*sys.argv[2:])
+    {"tuning": tuning, "lock": lock, "edges": edges, "phase_noise": phase_noise}[sys.argv[1]](*sys.argv[2:])

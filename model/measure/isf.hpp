@@ -48,14 +48,15 @@ inline KickSchedule kick_schedule(const Table& table, const std::string& origin)
 
 // Rising edges of each output, in time order, from an "output ns fraction_s" table: whole
 // nanoseconds and the rest, because ngspice's echo prints six digits
-inline std::vector<std::vector<double>> output_edges(const Table& table, const std::string& origin) {
+inline std::vector<std::vector<double>> output_edges(const Table& table, const std::string& origin,
+                                                     int outputs = kIsfOutputs) {
     if (table.names != std::vector<std::string>{"output", "ns", "fraction_s"})
         throw std::runtime_error(origin + ": header is not output ns fraction_s");
-    std::vector<std::vector<double>> edges(kIsfOutputs);
+    std::vector<std::vector<double>> edges(static_cast<size_t>(outputs));
     for (size_t row = 0; row < table.rows(); ++row) {
         const double output = table.columns[0][row];
-        if (output != std::floor(output) || output < 0 || output >= kIsfOutputs)
-            throw std::runtime_error(origin + ": output " + std::to_string(output) + " is not 0 to 3");
+        if (output != std::floor(output) || output < 0 || output >= outputs)
+            throw std::runtime_error(origin + ": output " + std::to_string(output) + " is out of range");
         if (table.columns[1][row] != std::floor(table.columns[1][row]) || !(std::fabs(table.columns[2][row]) < 1.001e-9))
             throw std::runtime_error(origin + ": an edge is not whole nanoseconds and a fraction");
         edges[size_t(output)].push_back(table.columns[1][row] * 1e-9 + table.columns[2][row]);
@@ -214,6 +215,58 @@ inline Isf impulse_sensitivity(const std::vector<std::vector<double>>& edges, co
                                      std::to_string(next - std::floor(next)));
     }
     return isf;
+}
+
+// Variance of the time across `lag` edges less its mean, over every start edge: for a phase
+// that walks at random it grows as lag times the variance of one cycle.
+inline double lag_variance(const std::vector<double>& edges, size_t lag) {
+    if (lag == 0 || edges.size() < 2 * lag + 2) throw std::runtime_error("lag variance: fewer edges than two lags");
+    const size_t count = edges.size() - lag;
+    double mean = 0;
+    for (size_t k = 0; k < count; ++k) mean += edges[k + lag] - edges[k];
+    mean /= double(count);
+    double sum = 0;
+    for (size_t k = 0; k < count; ++k) sum += std::pow(edges[k + lag] - edges[k] - mean, 2);
+    return sum / double(count - 1);
+}
+
+// Edge times less a least-squares polynomial in the edge number, which takes out the free ring's
+// slow drift of period; it also takes a little of a random walk's slowest part.
+inline std::vector<double> detrended(const std::vector<double>& edges, int degree) {
+    const size_t terms = size_t(degree) + 1;
+    if (degree < 1 || edges.size() < 4 * terms) throw std::runtime_error("detrend: too few edges for the polynomial");
+    const double scale = double(edges.size() - 1);
+    std::vector<std::vector<double>> normal(terms, std::vector<double>(terms, 0));
+    std::vector<double> right(terms, 0);
+    auto basis = [&](size_t k) {
+        std::vector<double> b(terms, 1);
+        for (size_t i = 1; i < terms; ++i) b[i] = b[i - 1] * (2 * double(k) / scale - 1);
+        return b;
+    };
+    for (size_t k = 0; k < edges.size(); ++k) {
+        const auto b = basis(k);
+        for (size_t r = 0; r < terms; ++r) {
+            for (size_t c = 0; c < terms; ++c) normal[r][c] += b[r] * b[c];
+            right[r] += b[r] * (edges[k] - edges.front());
+        }
+    }
+    const auto fit = solve_least_squares(normal, right);
+    std::vector<double> residual;
+    for (size_t k = 0; k < edges.size(); ++k) {
+        const auto b = basis(k);
+        double value = edges.front();
+        for (size_t i = 0; i < terms; ++i) value += fit[i] * b[i];
+        residual.push_back(edges[k] - value);
+    }
+    return residual;
+}
+
+// The same predicted from the ISF for a white current of one-sided density S into the kicked
+// node: the phase's variance grows as <h^2> S / 2 per second, so over lag periods T
+//   var = lag T <h^2> (S / 2) (T / 2 pi)^2
+inline double predicted_lag_variance(const Isf& isf, double density, size_t lag) {
+    const double period = isf.period_s;
+    return double(lag) * period * std::pow(isf.rms(), 2) * 0.5 * density * std::pow(period / (2 * M_PI), 2);
 }
 
 }  // namespace chequad
