@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "jitter_run.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
 #include "runs.hpp"
@@ -25,7 +26,8 @@ int usage() {
                  "       loop_model icp PARAMS                     every ICP code's bandwidth at each lock point judged\n"
                  "       loop_model history FOLDER                 difference of the fine detector sweeps run both ways\n"
                  "       loop_model compare PARAMS CASE            largest relative difference from a committed case file\n"
-                 "       loop_model state PARAMS STATE             phase error at every REF rise from a transistor run's state\n");
+                 "       loop_model state PARAMS STATE             phase error at every REF rise from a transistor run's state\n"
+                 "       loop_model jitter PARAMS FOLDER           jitter from the kick and noise decks' files in FOLDER\n");
     return 2;
 }
 
@@ -239,6 +241,12 @@ int main(int argc, char** argv) {
             const std::vector<CycleError> errors = run_from_state(parameters, read_loop_state(argv[3]));
             std::printf("reference_s error_s\n");
             for (const CycleError& cycle : errors) std::printf("%.12e %.12e\n", cycle.reference_s, cycle.error_s);
+            return 0;
+        }
+        if (argc == 4 && !std::strcmp(argv[1], "jitter")) {
+            const LoopParameters p = read_parameters(argv[2]);
+            Runs runs(p);
+            jitter_figures(p, runs, argv[3]);
             return 0;
         }
         return usage();
