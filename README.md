@@ -81,7 +81,9 @@ holds blocks that are not drawn yet (the bias block at least).
 | drawn `pfd_cp`: DRC (the kit's KLayout deck and Magic's full rules), LVS, planted well fault | 0 errors, a match, caught | 0 errors, match, caught (SIGNOFF PASS) | `signoff run signoff/pfd_cp.toml` in the same CI run |
 | drawn `pfd_cp`: area, pump capacitors included (stretch) | under 8,000 um2 | 18,530 um2 (missed) | the same run |
 | drawn `pfd_cp`: dead zone on the extraction, bias stand-in | under 10 ps | 0 ps at tt, ss and ff | the same run |
-| jitter, model against transistors, flow | | not built | pending |
+| integrated jitter, 100 kHz to 100 MHz, 625 MHz, ideal reference: an estimate from the ring's impulse sensitivity (charge kicks) and each device's noise (`.noise` at the cycle's bias points), through the model's closed-loop transfers | under 8 ps rms at ss | 0.96 ps (ss; ring 0.31, pump and detector 0.75, bias 0.48, filter R 0.20, buffers 0.03 ps); 0.78 ps at ss, -40 C; 0.50 ps at ff, 125 C, 1.71 V | model with ISF and noise decks, extracted `pfd_cp`, `model` bench (`signoff sim` at those conditions on the jitter branch's tree, before its merge into 959206f; `doc/jitter.rst`) |
+| model against transistors, phase step from a quarter-period error, largest difference a reference cycle over the largest transistor error | at most 20% | 58.5 (tt), 68.1 (ss), 103.5 (ff) % (missed, listed; design review D12, D13) | model against the whole transistor loop, extracted `pfd_cp`, `loop` bench (`signoff sim` at tt, ss, ff on 234fd30; `doc/model_vs_loop.rst`) |
+| the same after a 2% step of the reference frequency | at most 20% | 36.7 (tt), 24.4 (ss), 28.9 (ff) % (missed, listed) | the same runs |
 
 The model runs about 2 million times faster than the transistor loop per simulated microsecond
 (0.0009 s/us in the model, about 1,950 s/us for the whole transistor loop's 680 ns settling run
@@ -108,11 +110,11 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | `make loop` | builds the measurement programs and runs the typical closed loop (tt, 625 MHz, whole transistor loop), printing its figures |
 | `bash .ci/run` | installs what CI uses, builds everything and runs `make test`: the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and each bench's time |
 
-`make loop` runs the loop bench at tt (its tt run took 24 minutes inside the CI run of f2825c3). It prints the loop's figures and then ends in
-`Error 1`, because `signoff sim` exits non-zero while two rows of the `loop` bench
-(`model_phase_step` and `model_frequency_step`, the model against the transistor loop) get no
-figure: that comparison is not built yet. The lock, power and static error are printed above the
-error.
+`make loop` runs the loop bench at tt: the settling run from a quarter-period error and, beside
+it, a run through a 2% step of the reference frequency, both on transistors, and the model from
+each run's state. It prints the lock, power and static error and the model's agreement, and ends
+with status 0 only when every row of the `loop` bench is met at tt; today it ends in `Error 1`,
+because `model_phase_step` and `model_frequency_step` are missed (listed in `signoff/pending`).
 
 Other targets: `make bench BENCH=ring CORNER=ss` runs one bench at one corner while designing,
 `make cases` regenerates the logic bench's parameter files from the block benches at tt, ss and ff,
