@@ -216,10 +216,17 @@ Each is drawn by ``make plots`` (or ``make layout_plot``) from the run named in 
 .. image:: tuning_tt.png
 .. image:: pump_edges_tt.png
 .. image:: pfd_cp_layout.png
+.. image:: model_vs_loop_tt.png
 
 Known limits of this release
 ----------------------------
 
+- The model agrees with the whole transistor loop within 58.5 to 103.5% of the largest error
+  after a quarter-period phase step and within 24.4 to 36.7% after a 2% frequency step (tt, ss,
+  ff; ``loop`` bench, extracted ``pfd_cp``, tree of 234fd30; ``doc/model_vs_loop.rst``), against
+  20%: the pump's UP bias settles about 30 ns after FREEZE falls, which the model does not hold,
+  and the model's detector zero lies 33 to 37 ps from the loop's lock point (design review D12,
+  D13). The model's relock figures do not include the pump's start from standby.
 - Edge spacing after trim misses 2 degrees in 1 of 16 mismatch samples (0.70 to 2.87 degrees,
   ``quad`` bench, schematic, tt, CI run of 1a0da2f): under mismatch the edge-spacing detector's
   own readings are off by up to 18 ps of interval. Before trim the spacing is 0.35 to 2.28
