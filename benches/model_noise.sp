@@ -135,6 +135,12 @@ destroy all
 * beside it to show that the buffer is not saturated. The search is kept in one vector made
 * before any analysis, which an indexed let writes in place: low, high, level and whether the
 * output falls as the input rises.
+* The trim switches sit at zero drain bias, where the kit's channel-noise form (tnoimod 1) gave
+* NaN for the on switch at ff, -40 C; the charge-based form gives the channel's thermal noise
+* there (at ss the two agree within 7% for that switch). Each switch has its own model copy.
+foreach switch xs0 xs1 xs2 xs3 xs4 xs5
+  altermod m.xpath_buffer.{$switch}.msky130_fd_pr__nfet_01v8 tnoimod=0
+end
 let half = supply / 2
 dc vpath_in 0 $&supply 0.02
 meas dc coarse when v(path_out)=$&half
