@@ -743,3 +743,21 @@ Benches
   Eight whole standby sequences with the sequencer's 300 ns wait would still take about 17
   minutes a corner, so the bench waits 300 ns at the first request phase and about 20 ns at the
   other seven, where the restarted ring already runs as it does at 300 ns.
+
+Jitter estimate
+---------------
+
+- The ring's two halves leave standby about 1% of a period off the skew that they keep after
+  any charge kick, and in that state the ring runs about 0.4% slower. Kicks taken from that
+  start read the first kick's period change as sensitivity. The kick deck's first kick now only
+  sets the halves' skew, and the 40 kicks after it give the ISF (``benches/model_isf.sp``).
+- ``.noise`` on the buffer path gave ``-nan`` for one term at ff, -40 C: the channel noise of
+  trim switch ``s5``, which is on at trim code 32 with no drain bias (its node sits behind a MIM
+  capacitor). The kit's channel-noise form (tnoimod 1) is not defined there, and the model bench
+  rightly refused the table, so the ff run gave no jitter and none of the rows that the bench
+  judges after it. The noise deck now gives the six trim switches the charge-based form
+  (tnoimod 0, through ``altermod`` on each switch's own model copy), which at zero drain bias is
+  the channel's thermal noise; at ss the two forms gave that switch's term within 7% of each
+  other. After the change the ff, -40 C buffer path has no NaN and the model gives 0.40 ps
+  (``loop_model jitter`` on the run folder of ``signoff sim signoff/chequad.toml model --corner
+  ff``, tree of b2b9360 with the changed buffer section rerun by hand).
