@@ -196,7 +196,7 @@ plots:
 	$(PYTHON) doc/plots/plot.py tuning $(PLOT_RUNS)/ring/tt doc/tuning_tt.png "Ring tuning at tt (schematic, ring bench)"
 	$(PYTHON) doc/plots/plot.py lock $(PLOT_RUNS)/loop/tt doc/lock_tt.png "Lock at tt, 625 MHz (whole transistor loop, extracted pfd_cp)"
 	$(PYTHON) doc/plots/plot.py edges $(PLOT_RUNS)/pfdcp/tt doc/pump_edges_tt.png "Pulse ends near lock at tt (pfdcp bench, extracted pfd_cp)"
-	$(PYTHON) doc/plots/plot.py phase_noise $(PLOT_RUNS)/model/ss doc/phase_noise_ss.png "Phase noise by source at ss, 625 MHz (model from ISF and .noise, extracted pfd_cp)"
+	$(PYTHON) doc/plots/plot.py phase_noise $(PLOT_RUNS)/model/ss doc/phase_noise_ss.png "Phase noise by source, ss, 625 MHz (model, extracted pfd_cp)"
 	$(PYTHON) doc/plots/plot.py compare $(PLOT_RUNS)/loop/tt doc/model_vs_loop_tt.png "Model against transistors at tt, 625 MHz (whole transistor loop, extracted pfd_cp)"
 
 # DATASHEET FIGURES

@@ -939,3 +939,30 @@ Raised by the model's comparison with the transistor loop (D12, D13)
      - ``model_frequency_step``, ``model_phase_step``; the model's static error beside the
        loop's.
      - Open.
+
+Raised by the jitter estimate's independent check (D14)
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - D14
+     - The free ring with a seeded white noise current into node a1 accumulates 5.14 ps rms over
+       10 cycles against 2.65 ps that the kick deck's ISF predicts for that density (6.75/3.75
+       over 20, 8.62/5.93 over 50; ss, ``make jitter_check`` on a ``model`` run of the tree of
+       b2b9360). The variance grows 2.7 times faster than the ISF says, so the estimate's ring
+       share (0.31 ps of 0.96 ps at ss) may be low by about 1.65 times in rms.
+     - low: the row's 8 ps keeps a margin of about 8 times with the ring's share raised 2.7 times
+       in variance (1.06 ps).
+     - Not found. Candidates: the halves' skew state of a free ring from standby, against the
+       kick deck's, under a large noise current; non-accumulating edge noise from the noise's
+       15 GHz band; the kicks' 16 ps width.
+     - ``make jitter_check`` (``doc/jitter.rst``, Independent check).
+     - Open.
