@@ -28,29 +28,20 @@ Rsense_c pump_c ib_c 1k      ; current sense, 10 mV
 Xpump_c pump_c pump_c vdd_c vdd_c sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Clpf_c vpreset_c 0 50f
 
-* D: LEAVING STANDBY, 100 PS EDGE THROUGH 1 KOHM
+* D: STATIC, INTO THE PUMP'S INPUT DIODE
 Vdd_d vdd_d 0 {vdd}
-Vstby_d stby_d 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
+Vstby_d stby_d 0 0
 Rstby_d stby_d stby_d_in 1k
 xbias_d stby_d_in ib_d vpreset_d vdd_d 0 bias
-Rsense_d pump_d ib_d 1k      ; current sense, 10 mV
-Xpump_d pump_d pump_d vdd_d vdd_d sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vmeter_d pump_d ib_d 0
+Xpump_d pump_d pump_d vdd_d vdd_d sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pump reference diode
 Clpf_d vpreset_d 0 50f
 
-* E: STATIC, INTO THE PUMP'S INPUT DIODE
-Vdd_e vdd_e 0 {vdd}
-Vstby_e stby_e 0 0
-Rstby_e stby_e stby_e_in 1k
-xbias_e stby_e_in ib_e vpreset_e vdd_e 0 bias
-Vmeter_e pump_e ib_e 0
-Xpump_e pump_e pump_e vdd_e vdd_e sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pump reference diode
-Clpf_e vpreset_e 0 50f
-
-* F: THE FILTER, VCTRL held by a source, SEARCH and PRESET low through 1 kOhm
-Vlow_f low_f 0 0
-Rlow_f low_f low_f_in 1k
-Vhold_f vctrl_f 0 dc 0.85 ac 1
-xlpf_f vctrl_f vpreset_e low_f_in low_f_in vdd_e 0 lpf
+* E: THE FILTER, VCTRL held by a source, SEARCH and PRESET low through 1 kOhm
+Vlow_e low_e 0 0
+Rlow_e low_e low_e_in 1k
+Vhold_e vctrl_e 0 dc 0.85 ac 1
+xlpf_e vctrl_e vpreset_d low_e_in low_e_in vdd_d 0 lpf
 
 .control
 set num_threads=1
@@ -86,7 +77,7 @@ alter vib_a dc=1.0
 * compliance: the port voltage at which the current falls 1% below its value at 1 V, against
 * the port voltage that the pump's input diode sets
 op
-let port_pump_v = v(ib_e)
+let port_pump_v = v(ib_d)
 set port_pump = "$&port_pump_v"
 dc vib_a 0.1 1.0 0.005
 let current_rel = i(vib_a) / i(vib_a)[length(i(vib_a)) - 1]
@@ -100,11 +91,11 @@ alter vib_a dc=1.0
 * R comes from the filter's admittance at 1 kHz and 100 MHz, as in the filter deck: the low
 * frequency gives C1 + C2, and at 100 MHz R and C1 split.
 op
-let ib_cp_pump_ua = i(vmeter_e) * 1e6
+let ib_cp_pump_ua = i(vmeter_d) * 1e6
 print ib_cp_pump_ua
 set ib_cp_pump = "$&ib_cp_pump_ua"
 ac lin 3 1k 100meg
-let current = i(vhold_f)
+let current = i(vhold_e)
 let c_total = -imag(current[0]) / (2*pi*1e3)
 let w_high = 2*pi*1e8
 let g_high = -real(current[2])
@@ -115,15 +106,15 @@ let filter_r_kohm = real(r_ohm) / 1e3
 let ib_cp_r_mv = $ib_cp_pump * filter_r_kohm
 print filter_r_kohm ib_cp_r_mv
 
-* standby
+* standby, where the pump reference keeps flowing
 alter vstby_a dc=$supply
 op
-let ib_cp_off_na = -i(vib_a) * 1e9
-let power_stby_uw = -i(vdd_a) * v(vdd_a) * 1e6
-print ib_cp_off_na power_stby_uw
+let ib_cp_standby_ua = -i(vib_a) * 1e6
+let power_standby_uw = -i(vdd_a) * v(vdd_a) * 1e6
+print ib_cp_standby_ua power_standby_uw
 alter vstby_a dc=0
 
-* start-up from a 1 us ramp, and leaving standby
+* start-up from a 1 us ramp
 tran 0.05n 3u 0 0.05n
 let current_b = (v(pump_b) - v(ib_b)) / 1k
 meas tran ib_final_b find current_b at=3u
@@ -131,12 +122,7 @@ meas tran port_v find v(ib_b) at=3u
 let error_b = abs(current_b / ib_final_b - 1)
 meas tran t_start_b when error_b=0.01 cross=last
 let start_ns = t_start_b * 1e9
-let current_d = (v(pump_d) - v(ib_d)) / 1k
-meas tran ib_final_d find current_d at=3u
-let error_d = abs(current_d / ib_final_d - 1)
-meas tran t_restart_d when error_d=0.01 cross=last
-let restart_ns = (t_restart_d - 1u) * 1e9
-print start_ns restart_ns port_v
+print start_ns port_v
 
 * start-up from a 200 us ramp
 tran 10n 260u 0 50n

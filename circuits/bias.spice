@@ -48,14 +48,13 @@ XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=1 l=45
 XRB5 RB4 VSS VSS sky130_fd_pr__res_high_po w=1 l=45
 
 * PUMP BIAS OUTPUT
-* The output leg has its own diode, off the decoupled lines, because the drain step at the
-* end of standby couples into its gate and a lightly loaded gate recovers in ns.
+* MP3 copies MO's current into a diode of its own, off the decoupled lines, and MN3 sinks it
+* from the pump's input diode. STBY is not connected: the pump's reference runs through
+* standby, so that the pump's bias has settled when FREEZE falls. FREEZE keeps the pump stopped.
 XMP3 VBN_OUT AMP_OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; copy of MO
 XMN4 VBN_OUT VBN_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; copy of MN1
 XMN3 OUT_DRAIN VBN_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA sink
-XMSW IB_CP STBY_B OUT_DRAIN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series switch, 10 mV drop at 10 uA
-XSTBYN STBY_B STBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, drives one gate
-XSTBYP STBY_B STBY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMCAS IB_CP VDD OUT_DRAIN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; cascode at VDD, holds MN3's drain near 1 V so the current does not follow the port
 
 * PRESET DIVIDER
 XRTOP VDD VPRESET VSS sky130_fd_pr__res_high_po w=0.35 l=105     ; 50 kOhm Thevenin source

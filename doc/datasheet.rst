@@ -98,7 +98,7 @@ Pins
      - delay trim of each output, about 0.9 ps a step at tt
    * - STBY
      - in
-     - stops the ring with every node at a rail, and the bias's pump leg
+     - stops the ring with every node at a rail; the pump's bias keeps running
    * - GATE_EN
      - in
      - output enable, taken by each output gate only at its own clock's falling edge
@@ -198,7 +198,13 @@ The times are the logic's named parameters (``doc/logic.rst``, Times and counts)
 - **Standby** (STANDBY set): the gates close at each output's low phase, two cycles later FREEZE
   and STBY; C1 holds VCTRL. Leaving: STBY released with a one-cycle PRESET, FREEZE released if the
   reference is present; GATE_EN and ARM 300 ns later. Relock within 300 ns of leaving (model; the
-  ``relock`` rows).
+  ``relock`` rows). STBY stops the ring, and FREEZE holds the pump's switches open, while the
+  pump's bias keeps running so that the pump is ready when FREEZE falls. In standby the core
+  draws 245 uA (0.44 mW) at tt with the reference held low and 467 uA (0.84 mW) with it running
+  at 625 MHz, of which about 110 uA is the pump's bias (an operating point and a 40 ns transient
+  of the core with STBY and FREEZE high and VCTRL held at 0.908 V, tt, 1.8 V, 27 C, schematic
+  blocks with the extracted ``pfd_cp``, scratch decks on the tree of b2b9360 with the bias kept
+  on; with the pump's bias off in standby, as before, the same decks gave 136 and 357 uA).
 - **Loss of reference**: HOLD with ARM set, or REF_DIV silent for 200 ns, sets LOR and FREEZE; the
   ring runs on the held VCTRL within 3% (model; ``lor_drift``). On the reference's return within
   two counts the loop relocks as after standby, otherwise LOL and a new search.
@@ -221,12 +227,14 @@ Each is drawn by ``make plots`` (or ``make layout_plot``) from the run named in 
 Known limits of this release
 ----------------------------
 
-- The model agrees with the whole transistor loop within 58.5 to 103.5% of the largest error
-  after a quarter-period phase step and within 24.4 to 36.7% after a 2% frequency step (tt, ss,
-  ff; ``loop`` bench, extracted ``pfd_cp``, tree of 234fd30; ``doc/model_vs_loop.rst``), against
-  20%: the pump's UP bias settles about 30 ns after FREEZE falls, which the model does not hold,
-  and the model's detector zero lies 33 to 37 ps from the loop's lock point (design review D12,
-  D13). The model's relock figures do not include the pump's start from standby.
+- The model agrees with the whole transistor loop within 29.9 to 103.9% of the largest error
+  after a quarter-period phase step and within 23.1 to 36.6% after a 2% frequency step (tt, ss,
+  ff; ``loop`` bench, extracted ``pfd_cp``, tree of b2b9360 with the pump's bias kept through
+  standby; ``doc/model_vs_loop.rst``), against 20%: the transistor loop pulls in faster and
+  overshoots to about -100 ps where the model does not, and the model settles 16 to 33 ps from
+  the loop's lock point (design review D13); at ff the loop bench starts the bias block away
+  from its operating point and the pump surges (D14). The pump's bias now runs through standby,
+  so the pump has no start-up of its own when FREEZE falls (D12).
 - Edge spacing after trim misses 2 degrees in 1 of 16 mismatch samples (0.70 to 2.87 degrees,
   ``quad`` bench, schematic, tt, CI run of 1a0da2f): under mismatch the edge-spacing detector's
   own readings are off by up to 18 ps of interval. Before trim the spacing is 0.35 to 2.28

@@ -6,7 +6,7 @@ raised later against the plan and the specification. A third review read the bui
 and model at the temperature ends (T1 to T9), and a fourth the drawn detector and pump in the loop
 (D1 to D5). Every finding below has its failing case, its severity, the fix taken, the test or
 run that covers it and its state in this tree. A later change of the architecture is entered the
-same way (A1 and A2). "Pending" means the covering test is on ``signoff/pending``.
+same way (A1 to A3). "Pending" means the covering test is on ``signoff/pending``.
 
 First review (R1 to R10)
 ------------------------
@@ -173,6 +173,26 @@ Architecture changes
        cmp is a StrongARM that needs none.
      - ``bias`` deck; the closed loop.
      - Built; F4 fixed.
+   * - A3
+     - Standby opened the bias block's output switch, so the pump's whole internal bias (NREF,
+       PCODE, NCODE, the replica's VB and the dump follower) collapsed, and after standby the
+       pump was not ready when FREEZE fell 20 ns after STBY (D12).
+     - high
+     - The pump's reference runs through standby. The bias block's STBY input is not connected
+       (it stays in the port list); the output switch is now a cascode with its gate at VDD, so
+       the running current and the port's compliance are as before. FREEZE alone keeps the pump
+       stopped: its switches stay open and the idle sources flow into DUMP. The standby current
+       rises by the pump's bias. STBY cannot take the preset divider instead, because the
+       start-up holds STBY and SEARCH high together for the 1 us bias wait, in which VPRESET
+       presets VCTRL, and a VPRESET at a rail in standby would put the whole held voltage
+       across the search switch.
+     - ``bias`` deck (``ib_cp_standby_ua`` equal to ``ib_cp_ua``); the ``loop`` bench's phase
+       step; the core's standby current (``doc/datasheet.rst``). The ``hold``, ``stuck``,
+       ``pump`` and detector benches and the model's loss-of-reference drift (``leak_hold``)
+       hold STBY low, so they see the block as before. The held node's leakage in standby
+       (``leak_standby``, ``model_blocks`` deck at ff, 125 C, 1.71 V, scratch copies) is
+       -32.63 pA with the pump biased and without.
+     - Built.
 
 Review of the changes (F1 to F4)
 --------------------------------
@@ -408,7 +428,7 @@ Findings raised while building the logic and the model
      - Closed (schematic, tt); not repeated on the extracted block or at ss and ff.
 
 Third review of the loop, logic and model as built, at the temperature ends (T1 to T9)
--------------------------------------------------------------------------------------
+--------------------------------------------------------------------------------------
 
 Two reviewers read the built tree: one the circuits and their benches, with short operating-point
 runs at the crossings, and one the logic, the model and the logic bench, with small changes of the
@@ -787,7 +807,7 @@ extraction and on the schematic (static offset 42.0 against 10.6 ps, pulse in lo
        the extraction of 9c073e6. Separate pump rails need the block's pin plan changed; open.
 
 Raised while refitting the ICP table on the drawn block (D6 to D11)
-------------------------------------------------------------------
+-------------------------------------------------------------------
 
 Raised from the model runs of the clean-clone CI run of 6f744c5 (extracted ``pfd_cp``), read
 with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
@@ -921,11 +941,16 @@ Raised by the model's comparison with the transistor loop (D12, D13)
        releases FREEZE 20 ns after STBY falls, so the product meets this start too, and the
        model, which has no start-up state of the pump, may be optimistic on the relock rows.
      - high
-     - Not built. Either PCODE settled before FREEZE falls (a faster start of the pump's bias,
-       or FREEZE held until it has), or the pump's start measured by a block deck and taken into
-       the model.
-     - ``model_phase_step``; the relock rows; a transistor run leaving standby.
-     - Open.
+     - The pump's bias runs through standby (A3): the bias block keeps IB_CP flowing while STBY
+       is high and FREEZE alone keeps the pump stopped, so PCODE, NCODE, VB and DUMP are settled
+       when FREEZE falls. The core's standby current rises by about 110 uA (245 against 136 uA
+       at tt, reference held low).
+     - ``model_phase_step`` (``loop`` bench); a scratch copy of the tt settling deck with the
+       pump's nodes written out (PCODE within 0.684 to 0.692 V from the start to 72 ns after the
+       freeze).
+     - Fixed. ``model_phase_step`` 29.9 (tt), 34.3 (ss), 103.9 % (ff), from 58.5, 68.1 and
+       103.5 % (tree of b2b9360 with A3); still missed, at tt and ss by the transistor loop's
+       overshoot and D13, at ff by D14 (``doc/attempts/model_vs_loop.rst``, attempt 2).
    * - D13
      - The model's detector curve has its zero 33 to 37 ps from the transistor loop's lock point
        (static error 35.7/25.0/31.2 ps in the model against 2.25/8.83/13.76 ps on transistors
@@ -938,4 +963,23 @@ Raised by the model's comparison with the transistor loop (D12, D13)
        ``pfd_cp`` is the first repair to try.
      - ``model_frequency_step``, ``model_phase_step``; the model's static error beside the
        loop's.
+     - Open.
+   * - D14
+     - At ff (-40 C, 1.89 V) the loop bench's operating point (true gmin stepping, after dynamic
+       gmin stepping failed) leaves the bias block at VBP 0.42 V, VREF 1.78 V, VR 1.87 V and
+       IB_CP 0.55 V, against 1.27, 0.86, 0.86 and 1.08 V in an operating point of the core with
+       VCTRL held. The transient leaves it only slowly (IB_CP 0.49 V at 119 ns), so for the
+       first 100 ns and more the pump's reference is far above its value: about 116 fC a
+       cycle at a 399 ps lag, VCTRL from 0.87 to 1.51 V within four cycles of the freeze, and
+       ringing (scratch copies of the ff settling deck on the tree of b2b9360 with A3). Attempt
+       1's surge at ff (about 120 fC a cycle, VCTRL to 1.49 V) fits the same cause.
+     - high
+     - Not built. The loop bench must start the bias block at its own operating point (for
+       example a node set from the block's operating point at the corner, or a supply ramp
+       before the preset), and the lock rows then rerun at every corner. The block alone starts
+       from a supply ramp at ff, -40 C, 1.89 V (``bias`` deck: 14.25 uA, settled 0.28 us after
+       a 1 us ramp, and within a 200 us ramp), so the state is the bench's, not one a ramp
+       was seen to reach; the whole core was not ramped.
+     - ``model_phase_step`` at ff (410.8 ps, 11.8 ns after the freeze, 103.9 %); ``signoff sim
+       -j 2 signoff/chequad.toml bias --corner ff`` on the tree of b2b9360 with A3.
      - Open.

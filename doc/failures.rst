@@ -502,6 +502,27 @@ Closed loop
   1.2 ps at ss and 0.1 ps at tt. A 1 ps limit would not do: at ss the line's move falls to about
   1 ps by 425 cycles and stays there to 440.
 
+- The pump was not ready when FREEZE fell after standby. STBY opened the bias block's output
+  switch, so IB_CP stopped and the pump's whole bias (NREF, PCODE, NCODE, the replica's VB and
+  the dump follower) collapsed; leaving standby, PCODE started near 1.27 V and settled to 0.70 V
+  about 30 ns after the freeze (tt). The sequencer releases FREEZE 20 ns after STBY falls, so
+  the product met this start too. The bias block now keeps IB_CP flowing through standby (STBY
+  is not connected there) and FREEZE alone keeps the pump stopped. In the loop bench PCODE stays
+  within 0.684 to 0.692 V from the start to 72 ns after the freeze (a scratch copy of the tt
+  settling deck), and the model's phase-step difference fell from 58.5 to 29.9% at tt and from
+  68.1 to 34.3% at ss. The core's standby current rises by about 110 uA.
+- Open: at ff (-40 C, 1.89 V) the loop bench's operating point leaves the bias block far from
+  its own. Dynamic gmin stepping fails and true gmin stepping ends with VBP at 0.42 V, VREF at
+  1.78 V, VR at 1.87 V and IB_CP at 0.55 V, where an operating point of the core with VCTRL held
+  gives 1.27, 0.86, 0.86 and 1.08 V. The transient leaves that point only slowly (IB_CP 0.32 V
+  at 10 ns and 0.49 V at 119 ns), and meanwhile the pump's reference is far above its value:
+  PCODE sits at 0.35 to 0.44 V, the pump gives about 116 fC a cycle at a 399 ps lag, and VCTRL
+  jumps from 0.87 to 1.51 V within four cycles of the freeze (scratch copies of the ff settling
+  deck, 30, 120 and 10 ns long). This, not the pump's start from standby, is the ff phase step's
+  largest difference (design review D14). The block alone starts properly from a 1 us and a
+  200 us supply ramp at the same corner (``bias`` deck, 14.25 uA). The bench does not yet start
+  the bias block at its own operating point.
+
 Logic and loop model
 --------------------
 

@@ -12,7 +12,9 @@ Method
 
 Both transistor runs start from the preset band, the retuned preset VCTRL on both filter
 capacitors and the reset table's ICP code. STBY falls at 0.5 ns, FREEZE at 8 ns and ARM at
-300.5 ns, and both end at 680 ns. They run side by side, one ngspice each.
+300.5 ns, and both end at 680 ns. They run side by side, one ngspice each. The pump's bias runs
+through standby (design review A3), so it starts settled, except at ff, where the bench's
+operating point leaves the bias block away from its own (D14, below).
 
 .. list-table::
    :header-rows: 1
@@ -50,17 +52,20 @@ REF rise.
 transistor REF rise with the model's within a quarter period; a cycle without a partner, or
 fewer than 100 cycles, fails) and print
 
-- ``model_err_phase_pct``, ``model_err_freq_pct``: the largest |model - transistors| over the
-  paired cycles from the step on, as a share of the largest |transistor error| over the same
-  cycles;
+- ``model_err_phase_pct``, ``model_err_freq_pct``: the largest ``|model - transistors|`` over
+  the paired cycles from the step on, as a share of the largest ``|transistor error|`` over the
+  same cycles;
 - ``model_static_err_ps``: the magnitude of the model's mean error over the last 100 cycles of
   the phase step, beside the transistors' ``static_err_ps`` over the same window.
 
 Results
 -------
 
-``signoff sim -j 3 signoff/chequad.toml loop --corner tt --samples 0 --out /tmp/cmp_tt``, then
-the same with ``-j 1`` at ss and at ff, one after the other, on the tree of 234fd30:
+``signoff sim -j 3 signoff/chequad.toml loop --corner tt --samples 0 --out
+/tmp/wt-pumpbias/loop_tt``, then the same at ss and at ff, one corner after the other, on the
+tree of b2b9360 with the pump's bias kept through standby (design review A3). The corners are
+the bench's own: ss at 125 C and 1.71 V, ff at -40 C and 1.89 V. Each transistor run took 954 s
+(tt), 855 s (ss) and 1,009 to 1,060 s (ff) with up to four other simulations on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -72,28 +77,28 @@ the same with ``-j 1`` at ss and at ff, one after the other, on the tree of 234f
      - largest difference, phase step
      - largest difference, frequency step
    * - tt
-     - 58.5 %
-     - 36.7 %
-     - 35.7 / 2.25 ps
-     - 254.9 ps, 26.5 ns after the freeze (transistors 436.0 ps at most)
-     - 117.9 ps, 88.0 ns after the step (transistors 321.1 ps at most)
+     - 29.9 %
+     - 36.6 %
+     - 35.7 / 2.24 ps
+     - 125.6 ps, 42.5 ns after the freeze (transistors 420.6 ps at most)
+     - 117.6 ps, 91.1 ns after the step (transistors 321.0 ps at most)
    * - ss
-     - 68.1 %
-     - 24.4 %
-     - 25.0 / 8.83 ps
-     - 293.4 ps, 36.4 ns after the freeze (430.9 ps at most)
-     - 82.1 ps, 100.6 ns after the step (335.8 ps at most)
+     - 34.3 %
+     - 23.1 %
+     - 25.0 / 8.78 ps
+     - 138.9 ps, 46.0 ns after the freeze (404.7 ps at most)
+     - 80.0 ps, 105.3 ns after the step (346.3 ps at most)
    * - ff
-     - 103.5 %
-     - 28.9 %
-     - 31.2 / 13.76 ps
-     - 409.6 ps, 11.8 ns after the freeze (395.8 ps at most)
-     - 83.5 ps, 67.6 ns after the step (288.9 ps at most)
+     - 103.9 %
+     - 29.1 %
+     - 31.2 / 13.74 ps
+     - 410.8 ps, 11.8 ns after the freeze (395.3 ps at most)
+     - 84.1 ps, 67.6 ns after the step (289.5 ps at most)
 
-Both rows miss the specification's 20 % at every corner run. The lock, static error and power
-figures of the settling run are the same as before the frequency-step run was added (tt: 0.263 ps
-peak to peak, 2.25 ps, 8.2314 mW, against a ``signoff sim`` of the tree of 0b7cbb5; ss and ff
-match the README's 0.908 and 0.905 ps, 8.8 and 13.8 ps).
+Both rows still miss the specification's 20 % at every corner run. Attempt 1's figures, with the
+pump's bias off in standby, are in ``doc/attempts/model_vs_loop.rst``. The settling run's lock,
+static error and power are 0.250, 0.996 and 0.904 ps peak to peak, 2.24, 8.78 and 13.74 ps, and
+8.2314 mW at tt.
 
 .. image:: model_vs_loop_tt.png
 
@@ -101,26 +106,40 @@ Where the two part
 ------------------
 
 The runs were read cycle by cycle (each cycle's pump charge from C1 and C2, the ring's period
-against the model's table at the same VCTRL) and the pump was probed in a scratch copy of the tt
-settling deck, 60 ns long. Four differences account for what they show:
+against the model's table at the same VCTRL), and the pump was probed in scratch copies of the tt
+and ff settling decks. Five differences, the first now removed, account for what they show:
 
-- **The pump's UP side is not ready at the freeze.** The UP sources' gate bias PCODE, a large
-  diode node, starts from about 1.27 V after standby and settles to 0.70 V only about 30 ns after
-  the freeze (time constant near 10 ns, tt). For the first eight cycles after the freeze the
-  transistor pump gives about -1 fC a cycle at a 425 ps lag, where the model's curve gives
-  +13 fC, and the transistor error stays near 430 ps for 20 ns while the model's falls at once.
-  At ss the same holds. At ff the pump starts the other way: about 120 fC a cycle at a 396 ps
-  lag against the model's 17 fC, so VCTRL jumps from 0.87 to 1.49 V within four cycles, swings
-  down to 0.55 V and rings with a period near 20 ns for about 60 ns, while the model's error falls
-  smoothly (the difference, 409.6 ps, exceeds the transistors' largest error); the pump's bias was not
-  probed at ff. This start is the phase step's largest difference at every corner run.
-  The model has no start-up state of the pump; the sequencer releases FREEZE one control clock
-  (20 ns) after STBY falls, so the model's relock after standby may be off by a part of this.
-- **The transistor loop overshoots, the model does not.** Delayed by the start, the transistor
-  loop integrates more and swings to -113 ps (tt) and -119 ps (ss) before it settles; the model
-  settles without overshoot. Started instead from the transistor's state 16 to 32 ns after the
-  freeze (a scratch comparison on a 216 ns run at tt, its own parameters), the model still misses
-  by 32 to 55 %.
+- **The pump's start after standby, now removed.** With the bias block's output opened in
+  standby, the UP sources' gate bias PCODE started from about 1.27 V and settled to 0.70 V only
+  about 30 ns after the freeze (tt), and the pump gave about -1 fC a cycle at a 425 ps lag for
+  eight cycles. This was the phase step's largest difference at tt and ss in attempt 1. The
+  pump's bias now runs through standby (design review A3). In a scratch copy of the tt settling
+  deck, 80 ns long, PCODE stays within 0.684 to 0.692 V from the start to 72 ns after the freeze
+  and VCTRL climbs smoothly from 0.90 to 1.01 V over the first 17 ns. The transistor pump now
+  gives 8.4 to 10.2 fC a cycle at 420 to 360 ps of lag (tt, code 2), and for the first four
+  cycles the model and the transistors agree within 2.3 ps (tt) and 8.7 ps (ss).
+- **At ff the bench starts the bias block away from its operating point.** Dynamic gmin stepping
+  fails at ff (-40 C, 1.89 V) and true gmin stepping leaves VBP at 0.42 V, VREF at 1.78 V and
+  IB_CP at 0.55 V (1.27, 0.86 and 1.08 V in an operating point of the core with VCTRL held). The
+  transient leaves that point only slowly (IB_CP 0.49 V at 119 ns), so PCODE sits at 0.35 to
+  0.44 V and the pump gives about 116 fC a cycle at a 399 ps lag, where the model's curve gave
+  about 17 fC in attempt 1. VCTRL jumps from 0.87 to 1.51 V within four cycles, swings down to
+  0.54 V and rings, and the difference (410.8 ps, 11.8 ns after the freeze) exceeds the
+  transistors' largest error. Attempt 1's ff surge fits the same cause (scratch copies of the ff
+  settling deck, 30, 120 and 10 ns long, with the pump's and the bias block's nodes written out;
+  design review D14).
+- **The transistor loop pulls in faster and overshoots, the model does not.** From the fifth
+  cycle the transistor error falls faster than the model's (tt: 28 against 19.5 ps a cycle from
+  12.8 to 19.2 ns after the freeze, that is about 98 against 68 mV of VCTRL above lock at the
+  band's gain). The transistor loop swings to -98 ps (tt) and -101 ps (ss) near 50 ns, while the
+  model settles without overshoot onto its offset lock point (below), so the largest difference
+  falls at the transistors' trough. Its cause was not found: the model's curve gives more charge
+  a cycle there (about 12.6 fC at 400 ps, its disarmed curve scaled to code 2, tt) than the
+  transistor pump, and the state run does not write the model's VCTRL to compare. The ring
+  table's offset (below) is worth about 8.8 ps a cycle, the size of this gap, but the first four
+  cycles agree within 2.3 ps at tt, so it does not account for the gap alone. Attempt 1's
+  scratch comparison from the transistors' state 16 to 32 ns after the freeze (32 to 55 % at tt)
+  belongs here too.
 - **The detector curve's zero lies 33 to 37 ps late.** On the way down after the frequency step
   the transistor pump gives about 2.7 fC a cycle more than the model's curve at the same error
   (6.3 against 3.5 fC at 108 ps, 1.7 against -1.4 fC at 12 ps, tt) with a similar slope, so the
@@ -135,13 +154,15 @@ settling deck, 60 ns long. Four differences account for what they show:
   VCTRL the offset acts on the model as a 0.55 % frequency step at the start, and it lengthens the
   model's settling after the phase step.
 
-The frequency step's peak agrees to within the static offset (tt: 341 against 321 ps about 35 ns
-after the step; ss: 317 against 336 ps), and the largest difference comes in the recovery, 68 to
-101 ns after the step, at every corner run.
+The frequency step's peak agrees to within the static offset (attempt 1, tt: 341 against 321 ps
+about 35 ns after the step; ss: 317 against 336 ps), and the largest difference comes in the
+recovery, 68 to 105 ns after the step, at every corner run. The frequency step starts from lock,
+200 cycles after the freeze, so the pump's start never reached it, and its figures moved by
+under 1.5 points.
 
-What was not run: sf and fs (the rows name tt, ss and ff); mismatch samples; a transistor run
-with the freeze later than the pump's start-up, which would separate the first cause from the
-others on transistors; the model with a start-up state of the pump.
+What was not run: sf and fs (the rows name tt, ss and ff); mismatch samples; the model's VCTRL
+beside the transistors' in the first 50 ns after the freeze; the ff runs with the bias block
+started at its own operating point.
 
 Run time
 --------

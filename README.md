@@ -38,10 +38,10 @@ holds blocks that are not drawn yet (the bias block at least).
 
 | quantity | limit | figure | source, run |
 |---|---|---|---|
-| lock: peak-to-peak phase error, last 100 cycles of a 420-cycle settling run | under 20 ps | 0.263 (tt), 0.908 (ss), 0.905 (ff) ps | extracted `pfd_cp`, whole transistor loop at the reset table's ICP code for 625 MHz (2) with ARM raised 300 ns after STBY falls, `loop` bench |
-| lock time from a quarter-period error | | 174 (tt), 324 (ss), 223 (ff) ns | extracted `pfd_cp`, `loop` bench |
-| static phase error, untrimmed (stretch) | under 25 ps | 2.3 (tt), 8.8 (ss), 13.8 (ff) ps | extracted `pfd_cp`, `loop` bench |
-| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 8.23 mW | extracted `pfd_cp`, `loop` bench |
+| lock: peak-to-peak phase error, last 100 cycles of a 420-cycle settling run | under 20 ps | 0.250 (tt), 0.996 (ss), 0.904 (ff) ps | extracted `pfd_cp`, whole transistor loop at the reset table's ICP code for 625 MHz (2) with ARM raised 300 ns after STBY falls, `loop` bench (`signoff sim` at tt, ss, ff on b2b9360 with the pump's bias kept through standby) |
+| lock time from a quarter-period error | | 175 (tt), 257 (ss), 223 (ff) ns | extracted `pfd_cp`, `loop` bench, the same runs |
+| static phase error, untrimmed (stretch) | under 25 ps | 2.2 (tt), 8.8 (ss), 13.7 (ff) ps | extracted `pfd_cp`, `loop` bench, the same runs |
+| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 8.23 mW | extracted `pfd_cp`, `loop` bench, the same run at tt |
 | lowest frequency, every corner | at most 500 MHz | 310 (tt), 210 (ss), 459 (ff), 322 (sf), 267 (fs) MHz | schematic, `ring` bench |
 | highest frequency, every corner | at least 800 MHz | 1204 (tt), 902 (ss), 1616 (ff), 1253 (sf), 1041 (fs) MHz | schematic, `ring` bench |
 | smallest band overlap | at least 15% | 58.3% (ff) | schematic, `ring` bench |
@@ -59,7 +59,7 @@ holds blocks that are not drawn yet (the bias block at least).
 | loss of reference flagged | under 1 us | 289 ns at tt, ss and ff | model on the extracted `pfd_cp`, `model` bench |
 | frequency drift over 10 us after the flag | under 3% | 0.59 (tt), 0.58 (ss), 0.58 (ff) % | model on the extracted `pfd_cp`, `model` bench |
 | relock after an 800 ps phase step in lock (project row) | under 300 ns | 160 (tt), 192 (ss), 150 (ff) ns (design review D9 repaired) | model on the extracted `pfd_cp`, `model` bench |
-| the model's static phase error, beside the loop's 2.3, 8.8, 13.8 ps | | 35.7 (tt), 25.0 (ss), 31.2 (ff) ps | model on the extracted `pfd_cp`, `model` bench |
+| the model's static phase error, beside the loop's 2.2, 8.8, 13.7 ps | | 35.7 (tt), 25.0 (ss), 31.2 (ff) ps | model on the extracted `pfd_cp`, `model` bench |
 | parameters against the committed case files (project row) | at most 0.1% | 0 at tt, ss and ff | model bench |
 | no HOLD with the reference present, 800 MHz, armed, REF at 30, 50 and 70% duty (project row) | 0 | 21 (-40 C) and 21 (125 C) of 63 phases at ss, all at 30% duty (missed after nine attempts, listed; 19 to 21 at tt, sf and fs in a `signoff sim` of the hold bench at five corners on 63dae09) | extracted `pfd_cp`, `hold` bench |
 | pump stopped after the first missing edge, 500 MHz, ss (project row) | under 2 ns | 2.32 (-40 C and 125 C) ns (missed, listed; 2.08 to 2.21 ns at tt, sf and fs in the same `signoff sim`) | extracted `pfd_cp`, `hold` bench |
@@ -82,8 +82,8 @@ holds blocks that are not drawn yet (the bias block at least).
 | drawn `pfd_cp`: area, pump capacitors included (stretch) | under 8,000 um2 | 18,530 um2 (missed) | the same run |
 | drawn `pfd_cp`: dead zone on the extraction, bias stand-in | under 10 ps | 0 ps at tt, ss and ff | the same run |
 | integrated jitter, 100 kHz to 100 MHz, 625 MHz, ideal reference: an estimate from the ring's impulse sensitivity (charge kicks) and each device's noise (`.noise` at the cycle's bias points), through the model's closed-loop transfers | under 8 ps rms at ss | 0.96 ps (ss; ring 0.31, pump and detector 0.75, bias 0.48, filter R 0.20, buffers 0.03 ps); 0.78 ps at ss, -40 C; 0.50 ps at ff, 125 C, 1.71 V | model with ISF and noise decks, extracted `pfd_cp`, `model` bench (`signoff sim` at those conditions on the jitter branch's tree, before its merge into 959206f; `doc/jitter.rst`) |
-| model against transistors, phase step from a quarter-period error, largest difference a reference cycle over the largest transistor error | at most 20% | 58.5 (tt), 68.1 (ss), 103.5 (ff) % (missed, listed; design review D12, D13) | model against the whole transistor loop, extracted `pfd_cp`, `loop` bench (`signoff sim` at tt, ss, ff on 234fd30; `doc/model_vs_loop.rst`) |
-| the same after a 2% step of the reference frequency | at most 20% | 36.7 (tt), 24.4 (ss), 28.9 (ff) % (missed, listed) | the same runs |
+| model against transistors, phase step from a quarter-period error, largest difference a reference cycle over the largest transistor error | at most 20% | 29.9 (tt), 34.3 (ss), 103.9 (ff) % (missed, listed; design review D13, D14) | model against the whole transistor loop, extracted `pfd_cp`, `loop` bench (`signoff sim` at tt, ss, ff on b2b9360 with the pump's bias kept through standby; `doc/model_vs_loop.rst`) |
+| the same after a 2% step of the reference frequency | at most 20% | 36.6 (tt), 23.1 (ss), 29.1 (ff) % (missed, listed) | the same runs |
 
 The model runs about 2 million times faster than the transistor loop per simulated microsecond
 (0.0009 s/us in the model, about 1,950 s/us for the whole transistor loop's 680 ns settling run
