@@ -94,11 +94,12 @@ inline PinSweep read_pin_sweep(const std::string& path) { return pin_sweep(read_
 // Limits on the pins' phase. The two directions read the same step at the pins within one 5 ps
 // step (at tt they differed by up to 1.9 ps, the FB edge's own memory of the step before, which
 // the mean cancels as it does the charge's); further apart, the edges are misread. The pins'
-// phase less the sources' offset may depart from its mean by a quarter of the whole-period
-// sweep's 50 ps step, or the whole-period sweep, shifted by that mean, would misplace its points
-// (at tt it spread by 8 ps over the fine sweep, as the cells' state loads the FB edge).
+// phase less the sources' offset may depart from its mean by half the whole-period sweep's 50 ps
+// step, or the whole-period sweep, shifted by that mean, could put a point nearer its neighbour's
+// place than its own (at tt it spread by 8.9 ps over the fine sweep, as the cells' state loads
+// the FB edge).
 constexpr double kPinAgreementPs = 5.0;
-constexpr double kPinSpreadPs = 12.5;
+constexpr double kPinSpreadPs = 25.0;
 
 // Mean of the fine sweeps run rising and falling in phase, in which the history of the point
 // before cancels to first order, on the phase at the pins; the largest difference between the

@@ -263,6 +263,8 @@ int main() {
         PinSweep bent_rising = rising, bent_falling = falling;
         bent_rising.pin_phase_ps[4] += 40, bent_falling.pin_phase_ps[4] += 40;  // no longer one offset
         CHECK(check::throws([&] { fine_sweep(bent_rising, bent_falling); }));
+        bent_rising.pin_phase_ps[4] -= 10, bent_falling.pin_phase_ps[4] -= 10;  // 24.16 ps from the mean
+        CHECK_NEAR(fine_sweep(bent_rising, bent_falling).pin_spread_ps, 24.16, 1e-9);
         PhaseSweep wide = fine.mean;
         wide.phase_ps[4] = 700;
         CHECK(check::throws([&] { spliced(later, wide); }));
