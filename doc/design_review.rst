@@ -934,8 +934,17 @@ Raised by the model's comparison with the transistor loop (D12, D13)
        80%) and REF in 85 ps. The model's recovery after a frequency step is slower by about
        2.7 fC a cycle (``model_frequency_step`` 24 to 37 %).
      - high
-     - Not built; design review E2's input buffer and pad model in every bench that holds
-       ``pfd_cp`` is the first repair to try.
+     - The model's detector decks drive the cells as the loop does, REF through the pad model
+       and FB from a ring tap through the core's clkbuf, and read each fine point's phase at the
+       pins as the loop's comparison does (``benches/pfdloop.sp``). Still open: the curve is
+       measured at VCTRL = 0.85 V only, and its zero moves with VCTRL, by about -127 ps/V at tt
+       (ICP 2: 9.95 ps at 0.85 V, 2.97 ps at 0.905 V) and -175 ps/V at ss (-8.85 ps at 0.85 V,
+       +11.23 ps at 0.735 V; scratch fine sweeps, rising only), which the model does not hold;
+       fine sweeps at more than one VCTRL are the next repair.
      - ``model_frequency_step``, ``model_phase_step``; the model's static error beside the
        loop's.
-     - Open.
+     - Open. The model settles at +10.2, -7.2 and +14.2 ps (tt, ss, ff) where the transistor
+       loop settles at +2.3, +8.9 and +13.8 ps at 0.896, 0.735 and 0.859 V (attempt 1: +35.7,
+       +25.0 and +31.2 ps); ``model_frequency_step`` 30.3, 16.9 and 24.2 %, from 36.7, 24.4 and
+       28.9 %; ``model_phase_step`` 61.9, 74.5 and 102.9 %, from 58.5, 68.1 and 103.5 %
+       (attempt 3).

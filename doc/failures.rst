@@ -551,6 +551,19 @@ Logic and loop model
   at tt, 0.24 fC at ss and 0.15 fC at ff on average, and the model now settles at -30.6 (tt),
   -42.8 (ss) and -21.8 ps (ff), where the whole-period table's zeros lay at -35, -59 and -26 ps
   (``signoff sim`` runs of ``make cases``).
+- The model's detector curve put its zero 16 to 33 ps from the transistor loop's lock point
+  (design review D13). Its decks drove REF and FB through one bench driver each and took the
+  sources' offset for the phase, while in the loop REF comes through the pad and its two
+  inverters (89 ps, 20 to 80%, at the pins) and FB through the ring's buffer and the clkbuf
+  (182 ps), and the loop's error is read at the pins. The model's decks now drive the cells as
+  the loop does (``benches/pfdloop.sp``) and read each fine point's phase at the pins. The tap's
+  path is about 330 ps longer than the pad's, and the pins' phase departs from the sources' offset
+  by up to 8.9 ps over the fine sweep at tt, so neither a constant nor the sources' offset gives
+  the loop's phase. The model's zero moved from 35.6, 24.9 and 31.2 ps to 10.1, -7.2 and
+  14.2 ps (tt, ss, ff, ICP 2), where the transistor loop settles at 2.3, 8.9 and 13.8 ps. Open:
+  what is left follows VCTRL (-127 ps/V at tt, -175 ps/V at ss in scratch fine sweeps), and the
+  curve is measured at 0.85 V only; at ff, where the loop settles at 0.859 V, the two agree
+  within 0.4 ps (``doc/attempts/model_vs_loop.rst``, attempt 3).
 - The first bandwidth run over every band read ICP code 0 for every band: the registers read 0
   until the reset synchroniser releases, two ``clk`` cycles after ``rst_n``. The model reads the
   ICP table 100 ns after reset.

@@ -37,6 +37,24 @@ decks side by side (``parallel``) and the loop bench runs one deck at a time (``
 ``model`` folder beside the two transistor runs, so that the loop bench holds at most three
 simulations at once.
 
+The model's detector curve is measured as the loop drives the cells (``benches/pfdloop.sp``). REF
+comes through the loop bench's pad model (50 Ohm, 200 fF pad, two inverters, 20 fF wire) and FB and
+FB270 from a ring tap: an inverter into 20 fF that gives the ring node's edges at tt (about 190 ps
+rising and 165 ps falling, 20 to 80%), the ring's output buffer with an outgate on it, and the
+core's clkbuf with its wire and the prescaler's input. At the pins REF then rises in 83 to 86 ps
+and FB in 181 to 191 ps (20 to 80%, fine sweeps at tt), where the loop's waveforms, written at
+about 16 ps steps, give 85 to 90 and 182 to 184 ps; at ss 95 to 97 and 205 to 219 ps against the
+loop's 97 and 208 ps. The tap takes about 330 ps longer than the pad, so the fine deck first runs
+four cycles to read that lead and then moves FB's sources ahead by it. Each fine point's phase is
+read at the pins as ``compare_figures`` reads the loop's error: FB rise minus REF rise at half the
+supply. The pins' phase is not the sources' offset plus a constant: over the fine sweep it departs
+from its mean offset by up to 8.9 ps at tt (its steps are 4.2 to 5.7 ps for the sources' 5 ps),
+because the cells' state loads the FB edge. The model takes the mean of the two directions at each
+point, in phase as in charge. The whole-period sweep on the same circuit keeps pfdperiod's control
+block, so its points are moved by the fine sweeps' mean offset and taken back into one period; a
+scratch copy that read its pins at tt found the offset 310 to 343 ps over the period against the
+mean's 328.4 ps, so far from lock its 50 ps points lie up to 19 ps from their place.
+
 ``loop_model state PARAMS STATE`` runs the model with its logic outputs held (band, ICP code,
 FREEZE, ARM). ``compare_figures state`` reads the transistor run at the freeze: VCTRL, the C1 node,
 the first REF rise at or after the freeze and the phase error there (FB rise minus the REF rise
@@ -90,7 +108,31 @@ the same with ``-j 1`` at ss and at ff, one after the other, on the tree of 234f
      - 409.6 ps, 11.8 ns after the freeze (395.8 ps at most)
      - 83.5 ps, 67.6 ns after the step (288.9 ps at most)
 
-Both rows miss the specification's 20 % at every corner run. The lock, static error and power
+Both rows miss the specification's 20 % at every corner run. These are attempt 1's figures, with
+the detector decks' former bench drivers. With the decks of the Method (attempt 3; the same
+commands on the tree of 2ea47dc at tt and of f3a406f at ss and ff) the bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``model_err_phase_pct``
+     - ``model_err_freq_pct``
+     - settled error, model / transistors
+   * - tt
+     - 61.9 %
+     - 30.3 %
+     - +10.2 / +2.3 ps
+   * - ss
+     - 74.5 %
+     - 16.9 %
+     - -7.2 / +8.9 ps
+   * - ff
+     - 102.9 %
+     - 24.2 %
+     - +14.2 / +13.8 ps
+
+``model_frequency_step`` is met at ss; the other five figures miss. The lock, static error and power
 figures of the settling run are the same as before the frequency-step run was added (tt: 0.263 ps
 peak to peak, 2.25 ps, 8.2314 mW, against a ``signoff sim`` of the tree of 0b7cbb5; ss and ff
 match the README's 0.908 and 0.905 ps, 8.8 and 13.8 ps).
@@ -121,14 +163,26 @@ settling deck, 60 ns long. Four differences account for what they show:
   settles without overshoot. Started instead from the transistor's state 16 to 32 ns after the
   freeze (a scratch comparison on a 216 ns run at tt, its own parameters), the model still misses
   by 32 to 55 %.
-- **The detector curve's zero lies 33 to 37 ps late.** On the way down after the frequency step
-  the transistor pump gives about 2.7 fC a cycle more than the model's curve at the same error
-  (6.3 against 3.5 fC at 108 ps, 1.7 against -1.4 fC at 12 ps, tt) with a similar slope, so the
-  model's integrator recovers more slowly and the model settles 33 to 48 ps away from the
-  transistors. This is design review T6's offset, still there after the fine sweep. At the
-  detector's ports the loop's FB edge rises in 184 ps (20 to 80%) against REF's 85 ps, while the
-  fine sweep drives both through one bench driver; whether that moves the
-  cells' switching time by this much was not checked.
+- **The detector curve's zero follows VCTRL, which the model does not.** With one bench driver on
+  REF and on FB and the sources' offset for the phase (attempt 1), the model's zero lay at 35.6,
+  24.9 and 31.2 ps (tt, ss, ff, ICP 2) where the transistor loop settles at +2.3, +8.9 and +13.8
+  ps, and on the way down after the frequency step the transistor pump gave about 2.7 fC a cycle
+  more than the model's curve at the same error (6.3 against 3.5 fC at 108 ps, 1.7 against -1.4 fC
+  at 12 ps, tt). The decks now drive the cells as the loop does and read the phase at the pins
+  (Method). The zero moved to 10.1, -7.2 and 14.2 ps, and at tt its slope from 0.065 to 0.072
+  fC/ps; the model settles at +10.2, -7.2 and +14.2 ps. What is left follows VCTRL, at which the
+  curve is measured once (0.85 V). At ff the loop settles at 0.859 V and the two agree within 0.4
+  ps. Scratch fine sweeps at ICP 2 (rising only) put the zero at 9.95 ps at 0.85 V and 2.97 ps at
+  0.905 V at tt, where the loop settles at 0.896 V, and at -8.85 ps at 0.85 V and +11.23 ps at
+  0.735 V at ss, where it settles at 0.735 V; at 637.5 MHz and 0.85 V (tt) the zero stays at 10.23
+  ps, so the reference frequency does not move it. After the frequency step the transistor loop
+  settles at about -11 ps with VCTRL at 1.021 V, where the tt line gives -11.8 ps, while the model
+  settles at +11 ps; in the recovery VCTRL is 1.04 to 1.06 V, where the line moves the zero by
+  about -25 ps, or 1.8 fC a cycle, about what the model still lacks there (its curve gives 4.3 fC
+  at 108 ps and 0.13 fC at 12 ps). The pump's DC mismatch between UP and DN changes by about 0.15
+  % of its current from 0.8 to 1.0 V (the loop bench's compliance table, tt), far too little for
+  0.5 fC a cycle, so the shift lies in the cycle's switching charge, and the model would need the
+  curve at more than one VCTRL.
 - **The ring table reads 0.5 to 0.6 % slow.** At the same VCTRL the loop's ring runs 0.49 to
   0.66 % faster than the model's table for band 41 at tt, over 0.88 to 1.06 V; the gain agrees.
   The table is measured on a VCTRL ramp of about six cycles. In a run from the transistor's
