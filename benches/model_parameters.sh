@@ -51,16 +51,11 @@ printf 'name value\ncode_low %s\ncode_high %s\n' "$low" "$high" > pfdcp_fine_cod
 # 102 s and the decks 206 s, about 9.9 CPU-minutes; with the two sweeps at code 4 (tree of
 # 148b117) the decks took 187 s, about 6.0 CPU-minutes. In serial the same decks run one after
 # the other in the same folders.
-# Both detector decks drive the cells through the pfdloop circuit, REF through the loop bench's
-# pad and FB from a ring tap, so that the curve's phase is the loop's phase at the pins.
-circuit() {
-    sed 1d "$root/benches/pfdloop.sp"
-}
 fine() {  # direction code
     echo "* detector and pump near lock at $SIGNOFF_CORNER, ICP $2"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    circuit
+    sed -n '2,/^\.control/p' "$root/benches/pfdperiod.sp" | sed '$d'
     echo ".csparam direction=$1"
     echo ".csparam icp_code=$2"
     cat "$root/benches/pfdfine.ctl"
@@ -76,13 +71,7 @@ for code in $sweeps; do
     fine -1 $code > fine_icp${code}_falling/fine_run.sp
     fine 1 $code > fine_icp${code}_rising/fine_run.sp
 done
-{
-    echo "* detector and pump over a whole period at $SIGNOFF_CORNER"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    circuit
-    sed -n '/^\.control/,$p' "$root/benches/pfdperiod.sp"
-} > detector/pfdcp_run.sp
+deck "$root/benches/pfdperiod.sp" "detector and pump over a whole period" > detector/pfdcp_run.sp
 
 detector_decks() {
     (cd detector && simulate pfdcp_run.sp pfdcp_run.log) && (cd fine_icp${low}_falling && simulate fine_run.sp fine_run.log)

@@ -959,9 +959,12 @@ Raised by the model's comparison with the transistor loop (D12, D13, D15)
        80%) and REF in 85 ps. The model's recovery after a frequency step is slower by about
        2.7 fC a cycle (``model_frequency_step`` 24 to 37 %).
      - high
-     - The model's detector decks drive the cells as the loop does, REF through the pad model
-       and FB from a ring tap through the core's clkbuf, and read each fine point's phase at the
-       pins as the loop's comparison does (``benches/pfdloop.sp``). Still open: the curve is
+     - Tried in attempt 3 and not kept: the model's detector decks drove the cells as the loop
+       does, REF through the pad model and FB from a ring tap through the core's clkbuf, and read
+       each fine point's phase at the pins (``benches/pfdloop.sp`` on the tree of fe3e50b). At
+       ss, -40 C the two sweep directions' pin phases lay 4.4 to 14.5 ps apart, past the model's
+       5 ps, and the steeper curve gave 32.81 MHz at ff and 34.13 MHz at ff, 125 C, 1.71 V. Also
+       open: the curve is
        measured at VCTRL = 0.85 V only, and its zero moves with VCTRL, by about -127 ps/V at tt
        (ICP 2: 9.95 ps at 0.85 V, 2.97 ps at 0.905 V) and -175 ps/V at ss (-8.85 ps at 0.85 V,
        +11.23 ps at 0.735 V; scratch fine sweeps, rising only), which the model does not hold;
@@ -972,7 +975,7 @@ Raised by the model's comparison with the transistor loop (D12, D13, D15)
        loop settles at +2.3, +8.9 and +13.8 ps at 0.896, 0.735 and 0.859 V (attempt 1: +35.7,
        +25.0 and +31.2 ps); ``model_frequency_step`` 30.3, 16.9 and 24.2 %, from 36.7, 24.4 and
        28.9 %; ``model_phase_step`` 61.9, 74.5 and 102.9 %, from 58.5, 68.1 and 103.5 %
-       (attempt 3).
+       (attempt 3, not kept; the model's decks are back on the bench drivers).
    * - D15
      - At ff (-40 C, 1.89 V) the loop bench's operating point (true gmin stepping, after dynamic
        gmin stepping failed) leaves the bias block at VBP 0.42 V, VREF 1.78 V, VR 1.87 V and

@@ -576,11 +576,13 @@ Logic and loop model
   (design review D13). Its decks drove REF and FB through one bench driver each and took the
   sources' offset for the phase, while in the loop REF comes through the pad and its two
   inverters (89 ps, 20 to 80%, at the pins) and FB through the ring's buffer and the clkbuf
-  (182 ps), and the loop's error is read at the pins. The model's decks now drive the cells as
-  the loop does (``benches/pfdloop.sp``) and read each fine point's phase at the pins. The tap's
+  (182 ps), and the loop's error is read at the pins. Decks that drove the cells as the loop
+  does and read each fine point's phase at the pins (``benches/pfdloop.sp`` on the tree of
+  fe3e50b) were tried and not kept, because at ss, -40 C their two sweep directions disagreed by
+  more than the model allows. The tap's
   path is about 330 ps longer than the pad's, and the pins' phase departs from the sources' offset
   by up to 8.9 ps over the fine sweep at tt, so neither a constant nor the sources' offset gives
-  the loop's phase. The model's zero moved from 35.6, 24.9 and 31.2 ps to 10.1, -7.2 and
+  the loop's phase. With them the model's zero moved from 35.6, 24.9 and 31.2 ps to 10.1, -7.2 and
   14.2 ps (tt, ss, ff, ICP 2), where the transistor loop settles at 2.3, 8.9 and 13.8 ps. Open:
   what is left follows VCTRL (-127 ps/V at tt, -175 ps/V at ss in scratch fine sweeps), and the
   curve is measured at 0.85 V only; at ff, where the loop settles at 0.859 V, the two agree

@@ -39,24 +39,6 @@ decks side by side (``parallel``) and the loop bench runs one deck at a time (``
 ``model`` folder beside the two transistor runs, so that the loop bench holds at most three
 simulations at once.
 
-The model's detector curve is measured as the loop drives the cells (``benches/pfdloop.sp``). REF
-comes through the loop bench's pad model (50 Ohm, 200 fF pad, two inverters, 20 fF wire) and FB and
-FB270 from a ring tap: an inverter into 20 fF that gives the ring node's edges at tt (about 190 ps
-rising and 165 ps falling, 20 to 80%), the ring's output buffer with an outgate on it, and the
-core's clkbuf with its wire and the prescaler's input. At the pins REF then rises in 83 to 86 ps
-and FB in 181 to 191 ps (20 to 80%, fine sweeps at tt), where the loop's waveforms, written at
-about 16 ps steps, give 85 to 90 and 182 to 184 ps; at ss 95 to 97 and 205 to 219 ps against the
-loop's 97 and 208 ps. The tap takes about 330 ps longer than the pad, so the fine deck first runs
-four cycles to read that lead and then moves FB's sources ahead by it. Each fine point's phase is
-read at the pins as ``compare_figures`` reads the loop's error: FB rise minus REF rise at half the
-supply. The pins' phase is not the sources' offset plus a constant: over the fine sweep it departs
-from its mean offset by up to 8.9 ps at tt (its steps are 4.2 to 5.7 ps for the sources' 5 ps),
-because the cells' state loads the FB edge. The model takes the mean of the two directions at each
-point, in phase as in charge. The whole-period sweep on the same circuit keeps pfdperiod's control
-block, so its points are moved by the fine sweeps' mean offset and taken back into one period; a
-scratch copy that read its pins at tt found the offset 310 to 343 ps over the period against the
-mean's 328.4 ps, so far from lock its 50 ps points lie up to 19 ps from their place.
-
 ``loop_model state PARAMS STATE`` runs the model with its logic outputs held (band, ICP code,
 FREEZE, ARM). ``compare_figures state`` reads the transistor run at the freeze: VCTRL, the C1 node,
 the first REF rise at or after the freeze and the phase error there (FB rise minus the REF rise
@@ -118,9 +100,28 @@ pump's bias off in standby, are in ``doc/attempts/model_vs_loop.rst``. The settl
 static error and power are 0.250, 0.996 and 0.904 ps peak to peak, 2.24, 8.78 and 13.74 ps, and
 8.2314 mW at tt.
 
-These runs drove the model's detector decks through the former bench drivers. With the decks of
-the Method and the pump's bias switched off in standby as before (attempt 3; the same commands
-on the tree of 2ea47dc at tt and of f3a406f at ss and ff) the bench gave:
+These runs drive the model's detector decks through the bench drivers of the Method.
+In attempt 3 (tree of fe3e50b, not kept: see below) the model's detector curve was measured as the
+loop drives the cells (``benches/pfdloop.sp`` on that tree). REF comes through the loop bench's pad
+model (50 Ohm, 200 fF pad, two inverters, 20 fF wire) and FB and FB270 from a ring tap: an inverter
+into 20 fF that gives the ring node's edges at tt (about 190 ps rising and 165 ps falling, 20 to
+80%), the ring's output buffer with an outgate on it, and the core's clkbuf with its wire and the
+prescaler's input. At the pins REF then rises in 83 to 86 ps and FB in 181 to 191 ps (20 to 80%,
+fine sweeps at tt), where the loop's waveforms, written at about 16 ps steps, give 85 to 90 and 182
+to 184 ps; at ss 95 to 97 and 205 to 219 ps against the loop's 97 and 208 ps. The tap takes about
+330 ps longer than the pad, so the fine deck first runs four cycles to read that lead and then moves
+FB's sources ahead by it. Each fine point's phase is read at the pins as ``compare_figures`` reads
+the loop's error: FB rise minus REF rise at half the supply. The pins' phase is not the sources'
+offset plus a constant: over the fine sweep it departs from its mean offset by up to 8.9 ps at tt
+(its steps are 4.2 to 5.7 ps for the sources' 5 ps), because the cells' state loads the FB edge. The
+model takes the mean of the two directions at each point, in phase as in charge. The whole-period
+sweep on the same circuit keeps pfdperiod's control block, so its points are moved by the fine
+sweeps' mean offset and taken back into one period; a scratch copy that read its pins at tt found
+the offset 310 to 343 ps over the period against the mean's 328.4 ps, so far from lock its 50 ps
+points lie up to 19 ps from their place.
+
+With those decks and the pump's bias switched off in standby as before (attempt 3; the same
+commands on the tree of 2ea47dc at tt and of f3a406f at ss and ff) the bench gave:
 
 .. list-table::
    :header-rows: 1
@@ -142,8 +143,12 @@ on the tree of 2ea47dc at tt and of f3a406f at ss and ff) the bench gave:
      - 24.2 %
      - +14.2 / +13.8 ps
 
-``model_frequency_step`` is met at ss there; the other five figures miss. The two changes
-together were first run in CI (``doc/attempts/model_vs_loop.rst``).
+``model_frequency_step`` is met at ss there; the other five figures miss. Attempt 3 was not
+kept: with it the model bench at ss, -40 C failed its own check (the two sweep directions' pin
+phases 4.4 ps apart over most of the sweep and up to 14.5 ps at the rising sweep's start,
+against the 5 ps it allows), so the rows judged there had no figure, and its steeper curve
+raised the model's bandwidth to 32.81 MHz at ff and 34.13 MHz at ff, 125 C, 1.71 V (``make
+cases`` on the tree of 3fc2803; ``doc/attempts/model_vs_loop.rst``).
 
 .. image:: model_vs_loop_tt.png
 
@@ -190,8 +195,8 @@ and ff settling decks. Five differences, the first now removed, account for what
   24.9 and 31.2 ps (tt, ss, ff, ICP 2) where the transistor loop settles at +2.3, +8.9 and +13.8
   ps, and on the way down after the frequency step the transistor pump gave about 2.7 fC a cycle
   more than the model's curve at the same error (6.3 against 3.5 fC at 108 ps, 1.7 against -1.4 fC
-  at 12 ps, tt). The decks now drive the cells as the loop does and read the phase at the pins
-  (Method). The zero moved to 10.1, -7.2 and 14.2 ps, and at tt its slope from 0.065 to 0.072
+  at 12 ps, tt). With decks that drive the cells as the loop does and read the phase at the pins
+  (attempt 3, not kept) the zero moved to 10.1, -7.2 and 14.2 ps, and at tt its slope from 0.065 to 0.072
   fC/ps; the model settles at +10.2, -7.2 and +14.2 ps. What is left follows VCTRL, at which the
   curve is measured once (0.85 V). At ff the loop settles at 0.859 V and the two agree within 0.4
   ps. Scratch fine sweeps at ICP 2 (rising only) put the zero at 9.95 ps at 0.85 V and 2.97 ps at

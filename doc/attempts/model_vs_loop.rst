@@ -197,3 +197,14 @@ at another VCTRL at ff. Next, in the order they bear on the rows: the pump's sta
 standby (design review D12) for ``model_phase_step``; the fine sweeps at two or more VCTRL values
 (the zero's shift with VCTRL as a charge per cycle in the model) for the static error and
 ``model_frequency_step``; the ring table measured with VCTRL held.
+
+Attempt 3 was not kept. ``make cases`` on the tree that held attempts 2 and 3 together (3fc2803)
+ran the model bench at tt, ss and ff with each row's other conditions: at ss, -40 C the model
+refused the fine sweeps, whose two directions' pin phases lay 4.4 ps apart over most of the sweep
+and up to 14.5 ps apart over the rising sweep's first ten points, against the 5 ps it allows, so
+``loop_bandwidth_slow_cold`` and ``relock_slow_cold`` had no figure; and the steeper curve gave
+32.81 MHz at ff and 34.13 MHz at ff, 125 C, 1.71 V (``loop_bandwidth``, listed at 30.33, and
+``loop_bandwidth_fast_hot``, met at 29.98 with the former decks). The decks, the model's reading
+and their tests went back to the former bench drivers; the figures above stay as the record of
+what the loop's edges do to the curve, and the bandwidth they give at ff stands beside the
+``loop_bandwidth`` rows in ``signoff/pending``.

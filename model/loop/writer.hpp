@@ -1,7 +1,6 @@
 // Writes the model's parameter file from the block decks' outputs in one run folder.
 #pragma once
 
-#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -74,99 +73,30 @@ inline PhaseSweep spliced(const PhaseSweep& whole, const PhaseSweep& fine) {
     return joined;
 }
 
-// A fine sweep as its deck writes it: the charge at each step of the sources' phase, and the
-// phase that the cycle had at the detector's pins (FB rise minus REF rise at half the supply)
-struct PinSweep {
-    PhaseSweep sweep;                 // phase_ps: the sources' offset, evenly stepped
-    std::vector<double> pin_phase_ps;
-};
-
-inline PinSweep pin_sweep(const Table& table, const std::string& origin) {
-    PinSweep result{phase_sweep(table, origin), table.column("pin_phi_ps")};
-    for (size_t i = 1; i < result.pin_phase_ps.size(); ++i)
-        if (!(result.pin_phase_ps[i] > result.pin_phase_ps[i - 1]))
-            throw std::runtime_error(origin + ": the phases at the pins do not rise");
-    return result;
-}
-
-inline PinSweep read_pin_sweep(const std::string& path) { return pin_sweep(read_table(path), path); }
-
-// Limits on the pins' phase. The two directions read the same step at the pins within one 5 ps
-// step (at tt they differed by up to 1.9 ps, the FB edge's own memory of the step before, which
-// the mean cancels as it does the charge's); further apart, the edges are misread. The pins'
-// phase less the sources' offset may depart from its mean by half the whole-period sweep's 50 ps
-// step, or the whole-period sweep, shifted by that mean, could put a point nearer its neighbour's
-// place than its own (at tt it spread by 8.9 ps over the fine sweep, as the cells' state loads
-// the FB edge).
-constexpr double kPinAgreementPs = 5.0;
-constexpr double kPinSpreadPs = 25.0;
-
 // Mean of the fine sweeps run rising and falling in phase, in which the history of the point
-// before cancels to first order, on the phase at the pins; the largest difference between the
-// two; and the pins' phase less the sources' offset, which shifts the whole-period sweep of the
-// same circuit.
+// before cancels to first order, and the largest difference between the two
 struct FineSweep {
     PhaseSweep mean;
     double history_fc = 0;
     double history_phase_ps = 0;
-    double pin_offset_ps = 0;
-    double pin_spread_ps = 0;
 };
 
-inline FineSweep fine_sweep(const PinSweep& rising, const PinSweep& falling) {
-    if (rising.sweep.phase_ps != falling.sweep.phase_ps)
-        throw std::runtime_error("fine sweeps: the two directions differ in phase");
+inline FineSweep fine_sweep(const PhaseSweep& rising, const PhaseSweep& falling) {
+    if (rising.phase_ps != falling.phase_ps) throw std::runtime_error("fine sweeps: the two directions differ in phase");
     FineSweep fine;
-    fine.mean = rising.sweep;
-    const size_t count = rising.sweep.size();
-    double offset = 0;
-    for (size_t i = 0; i < count; ++i) {
-        if (std::fabs(rising.pin_phase_ps[i] - falling.pin_phase_ps[i]) > kPinAgreementPs)
-            throw std::runtime_error("fine sweeps: the two directions differ at the pins by more than " +
-                                     std::to_string(kPinAgreementPs) + " ps at " + std::to_string(rising.sweep.phase_ps[i]) + " ps");
-        fine.mean.phase_ps[i] = 0.5 * (rising.pin_phase_ps[i] + falling.pin_phase_ps[i]);
-        fine.mean.charge_fc[i] = 0.5 * (rising.sweep.charge_fc[i] + falling.sweep.charge_fc[i]);
-        fine.mean.hold_v[i] = std::max(rising.sweep.hold_v[i], falling.sweep.hold_v[i]);
-        offset += fine.mean.phase_ps[i] - rising.sweep.phase_ps[i];
-        const double difference = std::fabs(rising.sweep.charge_fc[i] - falling.sweep.charge_fc[i]);
-        if (difference > fine.history_fc) fine.history_fc = difference, fine.history_phase_ps = fine.mean.phase_ps[i];
+    fine.mean = rising;
+    for (size_t i = 0; i < rising.size(); ++i) {
+        fine.mean.charge_fc[i] = 0.5 * (rising.charge_fc[i] + falling.charge_fc[i]);
+        fine.mean.hold_v[i] = std::max(rising.hold_v[i], falling.hold_v[i]);
+        const double difference = std::fabs(rising.charge_fc[i] - falling.charge_fc[i]);
+        if (difference > fine.history_fc) fine.history_fc = difference, fine.history_phase_ps = rising.phase_ps[i];
     }
-    fine.pin_offset_ps = offset / double(count);
-    for (size_t i = 0; i < count; ++i)
-        fine.pin_spread_ps = std::max(fine.pin_spread_ps,
-                                      std::fabs(fine.mean.phase_ps[i] - rising.sweep.phase_ps[i] - fine.pin_offset_ps));
-    if (fine.pin_spread_ps > kPinSpreadPs)
-        throw std::runtime_error("fine sweeps: the phase at the pins departs from the sources' offset by " +
-                                 std::to_string(fine.pin_spread_ps) + " ps from its mean");
     return fine;
 }
 
 inline FineSweep read_fine_sweep(const std::string& folder, int code) {
     const std::string base = folder + "/pfdcp_fine_icp" + std::to_string(code);
-    return fine_sweep(read_pin_sweep(base + "_rising.txt"), read_pin_sweep(base + "_falling.txt"));
-}
-
-// The whole-period sweep on the pins' phase: every point moved by `offset_ps` and taken back
-// into the period [-T/2, T/2), where phase and phase - T are the same steady state, so that it
-// stays evenly stepped and rising.
-inline PhaseSweep on_pins(const PhaseSweep& whole, double offset_ps) {
-    const double period = sweep_step(whole) * double(whole.size());
-    if (!(std::fabs(offset_ps) < 0.5 * period)) throw std::runtime_error("pin offset beyond half a period");
-    std::vector<std::pair<double, size_t>> order;
-    for (size_t i = 0; i < whole.size(); ++i) {
-        double phase = whole.phase_ps[i] + offset_ps;
-        if (phase >= 0.5 * period) phase -= period;
-        if (phase < -0.5 * period) phase += period;
-        order.push_back({phase, i});
-    }
-    std::sort(order.begin(), order.end());
-    PhaseSweep moved;
-    for (const auto& [phase, i] : order) {
-        moved.phase_ps.push_back(phase);
-        moved.charge_fc.push_back(whole.charge_fc[i]);
-        moved.hold_v.push_back(whole.hold_v[i]);
-    }
-    return moved;
+    return fine_sweep(read_phase_sweep(base + "_rising.txt"), read_phase_sweep(base + "_falling.txt"));
 }
 
 // Lowest and highest code of the fine sweeps
@@ -222,10 +152,8 @@ inline void write_parameters(std::ostream& out, const std::string& folder, const
     for (const auto& [code, end] : {std::pair{code_low, "_low"}, std::pair{code_high, "_high"}}) {
         const FineSweep fine = read_fine_sweep(folder, code);
         const double factor = current_ua(code) / current_ua(kSweepCode);
-        const PhaseSweep armed = spliced(on_pins(scaled(whole_armed, factor), fine.pin_offset_ps), fine.mean);
-        const PhaseSweep disarmed = spliced(on_pins(scaled(whole_disarmed, factor), fine.pin_offset_ps), fine.mean);
-        std::fprintf(stderr, "fine sweeps at ICP %d: the pins' phase is the sources' offset %+.2f ps, within %.2f ps\n", code,
-                     fine.pin_offset_ps, fine.pin_spread_ps);
+        const PhaseSweep armed = spliced(scaled(whole_armed, factor), fine.mean);
+        const PhaseSweep disarmed = spliced(scaled(whole_disarmed, factor), fine.mean);
         write_value(out, std::string("detector_code") + end, code, "1", "model_parameters.sh");
         for (const auto& [name, sweep] : {std::pair{"charge_armed", &armed}, std::pair{"charge_disarmed", &disarmed}}) {
             out << "table " << name << end << " pfdperiod.sp,pfdfine.ctl phi:s charge:C\n";

@@ -198,90 +198,37 @@ int main() {
         CHECK(rejects(falling));
     }
 
-    // FINE SWEEP ON THE PINS' PHASE, SPLICED INTO THE WHOLE PERIOD
-    // The pins read 30 ps later than the sources' offset, 0.2 ps more at the top point; the two
-    // directions agree there within 0.1 ps.
+    // FINE SWEEP SPLICED INTO THE WHOLE PERIOD
     {
-        PhaseSweep whole;
-        PinSweep rising, falling;
+        PhaseSweep whole, rising, falling;
         for (int k = -4; k < 4; ++k) whole.phase_ps.push_back(k * 200), whole.charge_fc.push_back(k * 10), whole.hold_v.push_back(0);
         for (int k = -2; k <= 2; ++k) {
-            rising.sweep.phase_ps.push_back(k * 50), rising.sweep.charge_fc.push_back(k * 3 + 0.2), rising.sweep.hold_v.push_back(0);
-            falling.sweep.phase_ps.push_back(k * 50), falling.sweep.hold_v.push_back(0);
-            falling.sweep.charge_fc.push_back(k * 3 - (k == 1 ? 0.6 : 0.2));
-            rising.pin_phase_ps.push_back(k * 50 + 30 + (k == 2 ? 0.25 : 0));
-            falling.pin_phase_ps.push_back(k * 50 + 30 + (k == 2 ? 0.15 : 0));
+            rising.phase_ps.push_back(k * 50), rising.charge_fc.push_back(k * 3 + 0.2), rising.hold_v.push_back(0);
+            falling.phase_ps.push_back(k * 50), falling.charge_fc.push_back(k * 3 - (k == 1 ? 0.6 : 0.2)), falling.hold_v.push_back(0);
         }
         const FineSweep fine = fine_sweep(rising, falling);
-        CHECK(fine.mean.phase_ps == std::vector<double>({-70, -20, 30, 80, 130.2}));
         CHECK_NEAR(fine.mean.charge_fc[0], -6, 1e-12);
         CHECK_NEAR(fine.mean.charge_fc[3], 2.8, 1e-12);
         CHECK_NEAR(fine.history_fc, 0.8, 1e-12);
-        CHECK_NEAR(fine.history_phase_ps, 80, 1e-12);
-        CHECK_NEAR(fine.pin_offset_ps, 30.04, 1e-9);
-        CHECK_NEAR(fine.pin_spread_ps, 0.16, 1e-9);
+        CHECK_NEAR(fine.history_phase_ps, 50, 1e-12);
         const FineSweep swapped = fine_sweep(falling, rising);
         CHECK_NEAR(swapped.history_fc, 0.8, 1e-12);
-        CHECK_NEAR(swapped.history_phase_ps, 80, 1e-12);
-        CHECK_NEAR(swapped.pin_offset_ps, 30.04, 1e-9);
+        CHECK_NEAR(swapped.history_phase_ps, 50, 1e-12);
 
-        // pins earlier than the sources: the offset's sign follows
-        PinSweep early_rising = rising, early_falling = falling;
-        for (auto* sweep : {&early_rising, &early_falling})
-            for (size_t i = 0; i < sweep->pin_phase_ps.size(); ++i) sweep->pin_phase_ps[i] = sweep->sweep.phase_ps[i] - 12;
-        CHECK_NEAR(fine_sweep(early_rising, early_falling).pin_offset_ps, -12, 1e-12);
-
-        // the whole period moved onto the pins and wrapped into [-T/2, T/2), T = 1600 ps
-        const PhaseSweep later = on_pins(whole, 30);
-        CHECK(later.phase_ps == std::vector<double>({-770, -570, -370, -170, 30, 230, 430, 630}));
-        CHECK(later.charge_fc == whole.charge_fc);
-        const PhaseSweep wrapped = on_pins(whole, 250);
-        CHECK(wrapped.phase_ps == std::vector<double>({-750, -550, -350, -150, 50, 250, 450, 650}));
-        CHECK(wrapped.charge_fc == std::vector<double>({30, -40, -30, -20, -10, 0, 10, 20}));
-        const PhaseSweep earlier = on_pins(whole, -50);
-        CHECK(earlier.phase_ps == std::vector<double>({-650, -450, -250, -50, 150, 350, 550, 750}));
-        CHECK(earlier.charge_fc == std::vector<double>({-30, -20, -10, 0, 10, 20, 30, -40}));
-        CHECK(check::throws([&] { on_pins(whole, 800); }));
-
-        const PhaseSweep joined = spliced(later, fine.mean);
-        const std::vector<double> phases = {-770, -570, -370, -170, -70, -20, 30, 80, 130.2, 230, 430, 630};
+        const PhaseSweep joined = spliced(whole, fine.mean);
+        const std::vector<double> phases = {-800, -600, -400, -200, -100, -50, 0, 50, 100, 200, 400, 600};
         CHECK(joined.phase_ps == phases);
         CHECK_NEAR(joined.charge_fc[3], -10, 1e-12);
         CHECK_NEAR(joined.charge_fc[6], 0, 1e-12);
         CHECK_NEAR(joined.charge_fc[9], 10, 1e-12);
 
-        PinSweep shifted = falling;
-        shifted.sweep.phase_ps[4] = 105;
+        PhaseSweep shifted = falling;
+        shifted.phase_ps[4] = 105;
         CHECK(check::throws([&] { fine_sweep(rising, shifted); }));
-        PinSweep apart = falling;
-        apart.pin_phase_ps[2] += 6;  // the directions differ at the pins by more than a step
-        CHECK(check::throws([&] { fine_sweep(rising, apart); }));
-        CHECK(check::throws([&] { fine_sweep(apart, rising); }));
-        PinSweep near = falling;
-        near.pin_phase_ps[2] += 4.9;
-        CHECK_NEAR(fine_sweep(rising, near).mean.phase_ps[2], 32.45, 1e-9);
-        PinSweep bent_rising = rising, bent_falling = falling;
-        bent_rising.pin_phase_ps[4] += 40, bent_falling.pin_phase_ps[4] += 40;  // no longer one offset
-        CHECK(check::throws([&] { fine_sweep(bent_rising, bent_falling); }));
-        bent_rising.pin_phase_ps[4] -= 10, bent_falling.pin_phase_ps[4] -= 10;  // 24.16 ps from the mean
-        CHECK_NEAR(fine_sweep(bent_rising, bent_falling).pin_spread_ps, 24.16, 1e-9);
         PhaseSweep wide = fine.mean;
         wide.phase_ps[4] = 700;
-        CHECK(check::throws([&] { spliced(later, wide); }));
-        CHECK(check::throws([&] { spliced(later, PhaseSweep{{0}, {0}, {0}}); }));
-
-        // the deck's file
-        const auto parsed = [](const std::string& text) {
-            std::istringstream in(text);
-            return pin_sweep(parse_table(in, "fine"), "fine");
-        };
-        const PinSweep read = parsed("phi_ps charge_fc hold_v pin_phi_ps\n-5 -1.5 0.1 27.5\n0 0.5 0.1 32.5\n5 2.5 0.1 37.5\n");
-        CHECK(read.pin_phase_ps == std::vector<double>({27.5, 32.5, 37.5}));
-        CHECK(read.sweep.phase_ps == std::vector<double>({-5, 0, 5}));
-        CHECK(read.sweep.charge_fc == std::vector<double>({-1.5, 0.5, 2.5}));
-        CHECK(check::throws([&] { parsed("phi_ps charge_fc hold_v pin_phi_ps\n-5 -1.5 0.1 27.5\n0 0.5 0.1 27.5\n5 2.5 0.1 37.5\n"); }));
-        CHECK(check::throws([&] { parsed("phi_ps charge_fc hold_v\n-5 -1.5 0.1\n0 0.5 0.1\n5 2.5 0.1\n"); }));
-        CHECK(check::throws([&] { parsed("phi_ps charge_fc hold_v pin_phi_ps\n-5 -1.5 0.1 27.5\n0 0.5 0.1 fb_pin\n5 2.5 0.1 37.5\n"); }));
+        CHECK(check::throws([&] { spliced(whole, wide); }));
+        CHECK(check::throws([&] { spliced(whole, PhaseSweep{{0}, {0}, {0}}); }));
     }
 
     // DETECTOR CURVES AT TWO CODES
