@@ -88,11 +88,32 @@ gain=$(awk '$1 == "gain" {print $2}' preset.txt)
 icp=$(awk '$1 == "icp_code" {print $2}' icp.txt)
 [ -n "$icp" ] || { echo "closed_loop.sh: no pump code at $fref Hz" >&2; exit 1; }
 
+# BIAS OPERATING POINT
+# The loop deck's operating point left the bias block far from its own at ff (VBP 0.42 V against
+# 1.27 V, design review D15), and the pump's reference then surged for over 100 ns; a node set
+# did not help, since gmin stepping discards it. The block's own operating point, with IB_CP
+# into a copy of the pump's input diode, is held as initial conditions instead, so that the loop
+# starts as a chip whose bias has been running.
+{
+    echo "* bias block's operating point at ${SIGNOFF_CORNER:-?}"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo "Vdd vdd 0 {vdd}"
+    echo "xbias 0 ib_cp vpreset vdd 0 bias"
+    echo "xload ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+    printf '.control\nop\nprint all > bias_op.txt\n.endc\n.end\n'
+} > bias_op_run.sp
+simulate bias_op_run.sp bias_op_run.log
+awk '$2 == "=" && ($1 ~ /^xbias\./ || $1 == "ib_cp") {printf ".ic v(xdut.%s)=%s\n", $1, $3}' bias_op.txt > bias_start.txt
+[ "$(grep -c 'xbias.vbp)' bias_start.txt)" -eq 1 ] && [ "$(grep -c 'xdut.ib_cp)' bias_start.txt)" -eq 1 ] ||
+    { echo "closed_loop.sh: the bias block's operating point gave no VBP or IB_CP" >&2; exit 1; }
+
 write_preset() {  # ref_delay freeze_ns tstop_ns
     echo ".param fref=$fref ref_delay=$1 freeze_ns=$2 tstop_ns=$3 step_ps=20 stby_ns=$stby_ns arm_ns=$arm_ns"
     for bit in 5 4 3 2 1 0; do echo ".param band$bit=$(( (band >> bit) & 1 ))"; done
     for bit in 2 1 0; do echo ".param icp$bit=$(( (icp >> bit) & 1 ))"; done
     echo ".ic v(xdut.vctrl)=$vctrl v(xdut.xlpf.x)=$vctrl"
+    cat bias_start.txt
 }
 
 # FREE RUN: the loop's own frequency at the preset and the feedback phase, pump frozen

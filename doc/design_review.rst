@@ -986,15 +986,19 @@ Raised by the model's comparison with the transistor loop (D12, D13, D15)
        ringing (scratch copies of the ff settling deck on the tree of b2b9360 with A3). Attempt
        1's surge at ff (about 120 fC a cycle, VCTRL to 1.49 V) fits the same cause.
      - high
-     - Not built. The loop bench must start the bias block at its own operating point (for
-       example a node set from the block's operating point at the corner, or a supply ramp
-       before the preset), and the lock rows then rerun at every corner. The block alone starts
+     - The loop bench solves the bias block's own operating point at the corner (IB_CP into a
+       copy of the pump's input diode) and holds it as initial conditions of both transistor
+       runs (``benches/closed_loop.sh``); a node set did not take, since gmin stepping discards
+       it. The lock rows rerun at every corner in CI. The block alone starts
        from a supply ramp at ff, -40 C, 1.89 V (``bias`` deck: 14.25 uA, settled 0.28 us after
        a 1 us ramp, and within a 200 us ramp), so the state is the bench's, not one a ramp
        was seen to reach; the whole core was not ramped.
      - ``model_phase_step`` at ff (410.8 ps, 11.8 ns after the freeze, 103.9 %); ``signoff sim
        -j 2 signoff/chequad.toml bias --corner ff`` on the tree of b2b9360 with A3.
-     - Open.
+     - Fixed in the bench. At ff IB_CP starts at 1.078 V and VBP at 1.270 V and stay there, and
+       ``model_phase_step`` fell to 14.6 % at ff, lock time 119 ns (``signoff sim -j 3
+       signoff/chequad.toml loop --corner ff`` on the tree of 3fc2803 with the change, whose
+       model decks were attempt 3's); the whole core ramped from no supply was not run.
 
 Raised by the jitter estimate's independent check (D14)
 -------------------------------------------------------

@@ -511,7 +511,7 @@ Closed loop
   within 0.684 to 0.692 V from the start to 72 ns after the freeze (a scratch copy of the tt
   settling deck), and the model's phase-step difference fell from 58.5 to 29.9% at tt and from
   68.1 to 34.3% at ss. The core's standby current rises by about 110 uA.
-- Open: at ff (-40 C, 1.89 V) the loop bench's operating point leaves the bias block far from
+- At ff (-40 C, 1.89 V) the loop bench's operating point leaves the bias block far from
   its own. Dynamic gmin stepping fails and true gmin stepping ends with VBP at 0.42 V, VREF at
   1.78 V, VR at 1.87 V and IB_CP at 0.55 V, where an operating point of the core with VCTRL held
   gives 1.27, 0.86, 0.86 and 1.08 V. The transient leaves that point only slowly (IB_CP 0.32 V
@@ -520,8 +520,10 @@ Closed loop
   jumps from 0.87 to 1.51 V within four cycles of the freeze (scratch copies of the ff settling
   deck, 30, 120 and 10 ns long). This, not the pump's start from standby, is the ff phase step's
   largest difference (design review D15). The block alone starts properly from a 1 us and a
-  200 us supply ramp at the same corner (``bias`` deck, 14.25 uA). The bench does not yet start
-  the bias block at its own operating point.
+  200 us supply ramp at the same corner (``bias`` deck, 14.25 uA). The loop bench now solves the
+  block's own operating point first and holds it as initial conditions; a node set did not take,
+  because gmin stepping discards it. At ff the phase step's model figure fell from 103.9 to
+  14.6 % (loop bench, tree of 3fc2803 with the change).
 
 Logic and loop model
 --------------------
