@@ -208,3 +208,12 @@ and up to 14.5 ps apart over the rising sweep's first ten points, against the 5 
 and their tests went back to the former bench drivers; the figures above stay as the record of
 what the loop's edges do to the curve, and the bandwidth they give at ff stands beside the
 ``loop_bandwidth`` rows in ``signoff/pending``.
+
+Attempt 2 with the bench's start of the bias block
+---------------------------------------------------
+
+The clean-clone CI run of 26b05b2 holds attempt 2, the model's decks on their bench drivers, and
+the loop bench starting the bias block at its own operating point (design review D15):
+``model_err_phase_pct`` 29.9 (tt), 34.4 (ss), 17.2 % (ff, met); ``model_err_freq_pct`` 36.7,
+23.2, 29.1 %; the model's static error 35.7, 25.0, 31.2 ps beside the transistors' 2.25, 8.81,
+13.76 ps; lock time 178.5, 257.2, 119.0 ns. Both rows stay listed.
