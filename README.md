@@ -26,7 +26,7 @@ the control range.
 ## Results
 
 Unless its row names another run, every figure below comes from the clean-clone CI run of
-`.ci/run` on f2825c3 (`signoff run signoff/chequad.toml`), whose rows are in
+`.ci/run` on 26b05b2 (`signoff run signoff/chequad.toml`), whose rows are in
 `build/signoff/chequad/spec/values.csv` and whose other figures are in each run's log. The
 detector and pump `pfd_cp` is drawn, and every bench that holds it simulates its extraction;
 the other blocks are simulated from their schematics with estimated wire loads. Model figures
@@ -38,10 +38,10 @@ holds blocks that are not drawn yet (the bias block at least).
 
 | quantity | limit | figure | source, run |
 |---|---|---|---|
-| lock: peak-to-peak phase error, last 100 cycles of a 420-cycle settling run | under 20 ps | 0.250 (tt), 0.996 (ss), 0.904 (ff) ps | extracted `pfd_cp`, whole transistor loop at the reset table's ICP code for 625 MHz (2) with ARM raised 300 ns after STBY falls, `loop` bench (`signoff sim` at tt, ss, ff on b2b9360 with the pump's bias kept through standby) |
-| lock time from a quarter-period error | | 175 (tt), 257 (ss), 223 (ff) ns | extracted `pfd_cp`, `loop` bench, the same runs |
-| static phase error, untrimmed (stretch) | under 25 ps | 2.2 (tt), 8.8 (ss), 13.7 (ff) ps | extracted `pfd_cp`, `loop` bench, the same runs |
-| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 8.23 mW | extracted `pfd_cp`, `loop` bench, the same run at tt |
+| lock: peak-to-peak phase error, last 100 cycles of a 420-cycle settling run | under 20 ps | 0.266 (tt), 0.953 (ss), 0.909 (ff) ps | extracted `pfd_cp`, whole transistor loop at the reset table's ICP code for 625 MHz (2) with ARM raised 300 ns after STBY falls, the bias block started at its own operating point, `loop` bench |
+| lock time from a quarter-period error | | 179 (tt), 257 (ss), 119 (ff) ns | extracted `pfd_cp`, `loop` bench |
+| static phase error, untrimmed (stretch) | under 25 ps | 2.3 (tt), 8.8 (ss), 13.8 (ff) ps | extracted `pfd_cp`, `loop` bench |
+| supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 8.23 mW | extracted `pfd_cp`, `loop` bench |
 | lowest frequency, every corner | at most 500 MHz | 310 (tt), 210 (ss), 459 (ff), 322 (sf), 267 (fs) MHz | schematic, `ring` bench |
 | highest frequency, every corner | at least 800 MHz | 1204 (tt), 902 (ss), 1616 (ff), 1253 (sf), 1041 (fs) MHz | schematic, `ring` bench |
 | smallest band overlap | at least 15% | 58.3% (ff) | schematic, `ring` bench |
@@ -52,14 +52,14 @@ holds blocks that are not drawn yet (the bias block at least).
 | static offset of the detector and pump, at the cells' pins | | 33.7 (tt), 25.3 (ss), 28.3 (ff), 35.2 (sf), 13.6 (fs) ps; -16.7 to 53.7 ps in the ss samples (design review C7, D1) | extracted `pfd_cp`, `pfdcp` bench at ICP code 4 |
 | pump UP/DN mismatch over VCTRL 0.45 to 1.25 V, every code (project rows) | at most 3% | 1.09% (ss, -40 C), 0.94% (ff, 125 C, 1.71 V) | extracted `pfd_cp`, `pump` deck |
 | Icp times the filter's R (project rows) | bounds from the bandwidth | 155 (tt), 119 (ss), 179 (ff), 121 (sf, fs), 174 (ss, -40 C), 121 (ff, 125 C, 1.71 V) mV | schematic, `bias` deck |
-| loop bandwidth, worst over every band the search can choose and every 0.1 V of 0.45 to 1.25 V | 10 to 30 MHz | 11.95 to 24.94 (tt), 10.64 to 24.84 (ss), 14.66 to 30.33 (ff) MHz (missed at ff by 0.33 MHz after eight attempts, listed; design review D6 to D8) | model on the extracted `pfd_cp`, `model` bench |
+| loop bandwidth, worst over every band the search can choose and every 0.1 V of 0.45 to 1.25 V | 10 to 30 MHz | lowest 11.94 (tt), 10.63 (ss); highest 30.37 (ff) MHz (missed at ff by 0.37 MHz after eight attempts, listed; design review D6 to D8) | model on the extracted `pfd_cp`, `model` bench |
 | the same at the crossings (project rows) | 10 to 30 MHz | 9.86 (ss, -40 C, the lowest; missed, listed), 29.98 (ff, 125 C, 1.71 V, the highest) MHz | model on the extracted `pfd_cp`, `model` bench |
 | closed-loop peaking (stretch) | under 1 dB | 1.51 (tt), 1.33 (ss), 1.58 (ff) dB | model on the extracted `pfd_cp`, `model` bench |
 | relock after a 100 us standby, worst start phase | under 300 ns | 213 (tt), 239 (ss), 177 (ff); 259 (ss, -40 C), 177 (ff, 125 C, 1.71 V) ns | model on the extracted `pfd_cp`, `model` bench |
 | loss of reference flagged | under 1 us | 289 ns at tt, ss and ff | model on the extracted `pfd_cp`, `model` bench |
 | frequency drift over 10 us after the flag | under 3% | 0.59 (tt), 0.58 (ss), 0.58 (ff) % | model on the extracted `pfd_cp`, `model` bench |
 | relock after an 800 ps phase step in lock (project row) | under 300 ns | 160 (tt), 192 (ss), 150 (ff) ns (design review D9 repaired) | model on the extracted `pfd_cp`, `model` bench |
-| the model's static phase error, beside the loop's 2.2, 8.8, 13.7 ps | | 35.7 (tt), 25.0 (ss), 31.2 (ff) ps | model on the extracted `pfd_cp`, `model` bench |
+| the model's static phase error, beside the loop's 2.3, 8.8, 13.8 ps | | 35.7 (tt), 25.0 (ss), 31.2 (ff) ps | model on the extracted `pfd_cp`, `loop` bench |
 | parameters against the committed case files (project row) | at most 0.1% | 0 at tt, ss and ff | model bench |
 | no HOLD with the reference present, 800 MHz, armed, REF at 30, 50 and 70% duty (project row) | 0 | 21 (-40 C) and 21 (125 C) of 63 phases at ss, all at 30% duty (missed after nine attempts, listed; 19 to 21 at tt, sf and fs in a `signoff sim` of the hold bench at five corners on 63dae09) | extracted `pfd_cp`, `hold` bench |
 | pump stopped after the first missing edge, 500 MHz, ss (project row) | under 2 ns | 2.32 (-40 C and 125 C) ns (missed, listed; 2.08 to 2.21 ns at tt, sf and fs in the same `signoff sim`) | extracted `pfd_cp`, `hold` bench |
@@ -81,9 +81,9 @@ holds blocks that are not drawn yet (the bias block at least).
 | drawn `pfd_cp`: DRC (the kit's KLayout deck and Magic's full rules), LVS, planted well fault | 0 errors, a match, caught | 0 errors, match, caught (SIGNOFF PASS) | `signoff run signoff/pfd_cp.toml` in the same CI run |
 | drawn `pfd_cp`: area, pump capacitors included (stretch) | under 8,000 um2 | 18,530 um2 (missed) | the same run |
 | drawn `pfd_cp`: dead zone on the extraction, bias stand-in | under 10 ps | 0 ps at tt, ss and ff | the same run |
-| integrated jitter, 100 kHz to 100 MHz, 625 MHz, ideal reference: an estimate from the ring's impulse sensitivity (charge kicks) and each device's noise (`.noise` at the cycle's bias points), through the model's closed-loop transfers | under 8 ps rms at ss | 0.96 ps (ss; ring 0.31, pump and detector 0.75, bias 0.48, filter R 0.20, buffers 0.03 ps); 0.78 ps at ss, -40 C; 0.50 ps at ff, 125 C, 1.71 V | model with ISF and noise decks, extracted `pfd_cp`, `model` bench (`signoff sim` at those conditions on the jitter branch's tree, before its merge into 959206f; `doc/jitter.rst`) |
-| model against transistors, phase step from a quarter-period error, largest difference a reference cycle over the largest transistor error | at most 20% | 29.9 (tt), 34.3 (ss), 103.9 (ff) % (missed, listed; design review D13, D15) | model against the whole transistor loop, extracted `pfd_cp`, `loop` bench (`signoff sim` at tt, ss, ff on b2b9360 with the pump's bias kept through standby; `doc/model_vs_loop.rst`) |
-| the same after a 2% step of the reference frequency | at most 20% | 36.6 (tt), 23.1 (ss), 29.1 (ff) % (missed, listed) | the same runs |
+| integrated jitter, 100 kHz to 100 MHz, 625 MHz, ideal reference: an estimate from the ring's impulse sensitivity (charge kicks) and each device's noise (`.noise` at the cycle's bias points), through the model's closed-loop transfers | under 8 ps rms at ss | 0.96 ps (ss; ring 0.31, pump and detector 0.75, bias 0.48, filter R 0.20, buffers 0.03 ps); 0.53 (tt), 0.40 (ff) ps; its independent check disagrees on the ring's share (design review D14) | model with ISF and noise decks, extracted `pfd_cp`, `model` bench; `doc/jitter.rst` |
+| model against transistors, phase step from a quarter-period error, largest difference a reference cycle over the largest transistor error | at most 20% | 29.9 (tt), 34.4 (ss), 17.2 (ff) % (missed at tt and ss after three attempts, listed; design review D13) | model against the whole transistor loop, extracted `pfd_cp`, `loop` bench; `doc/model_vs_loop.rst` |
+| the same after a 2% step of the reference frequency | at most 20% | 36.7 (tt), 23.2 (ss), 29.1 (ff) % (missed after three attempts, listed) | the same runs |
 
 The model runs about 2 million times faster than the transistor loop per simulated microsecond
 (0.0009 s/us in the model, about 1,950 s/us for the whole transistor loop's 680 ns settling run
@@ -135,33 +135,33 @@ is listed on `signoff/pending`.
 
 ## CI time
 
-Measured by `.ci/run` in a clean clone of f2825c3 on 8 cores, with `signoff run` using every
-core and the analog configuration beside it. The whole test run took 2,962 s (49 minutes), of
-which the sign-off's spec check took 2,598 s and its faults 306 s; build and unit tests take
-about two minutes. Every process of the run used 304 CPU-minutes (user and system time, the
-shell's own count). The table sums each run's wall time.
+Measured by `.ci/run` in a clean clone of 26b05b2 on 8 cores, with `signoff run` using every
+core and the analog configuration beside it. The whole test run took 3,916 s (65 minutes), of
+which the sign-off's spec check took 3,473 s and its faults 361 s. Every process of the run used
+433 CPU-minutes (user and system time, the shell's own count). The table sums each run's wall
+time. That run ended SIGNOFF FAIL on one row, `logic_cases_current` (0.27% at tt against 0.1%:
+the case files had not been regenerated after the bias block's change); every other failing row
+is on `signoff/pending`.
 
 | bench | runs | summed run time | what bounds it |
 |---|---|---|---|
-| `loop` | 3 (tt, ss, ff) | 4,348 s | the preset deck, the free run and the 680 ns whole transistor loop on the extracted `pfd_cp`, about 24 minutes a corner |
-| `quad` | 17 (16 mismatch samples and the duty-skew case, tt) | 3,852 s | ring, gates, buffers, qed and cmp, two CHOP polarities at two code sets, then the edges after trim |
-| `model` | 5 (tt, ss, ff and the two crossings) | 2,244 s | the whole-period detector deck and the fine sweeps at two ICP codes, both directions, beside the ring, filter, trim and detector-gain decks |
-| `gate` | 5 | 1,859 s | standby entered and left at eight request phases with the ring running |
-| `pfdcp` | 16 (five corners, eight mismatch samples at ss; three corners in the analog configuration) | 1,725 s | the 25 ps sweep, then the 1 ps sweep |
-| `pfdperiod` | 5 | 836 s | two whole-period sweeps of five armed and one disarmed cycle a phase, HOLD, ICP table and settled compliance steps |
-| `ring` | 5 | 569 s | 64 bands, one control ramp each |
-| `stuck` | 5 | 569 s | the block's own lock phase, then stuck-high and stopped-low reference, ARM low |
-| `flow` | 1 | 554 s | the stock OpenROAD flow on the logic, two cores |
-| `bias` | 8 | 487 s | IB_CP and Icp times R at five corners, two crossings and ss at 125 C |
-| `hold` | 3 | 338 s | false-HOLD sweep at 800 MHz and 30, 50, 70% duty, and the pump stop at 500 MHz, ss |
-| `pump` | 2 (the crossings) | 130 s | UP and DN currents at every code over 0.45 to 1.25 V in 0.3 us steps |
-| `logic`, `reset` | 1 each | 14 s | the model cases, Icarus benches, lint and synthesis; the reset test |
-| faults: `stuck`, `bias`, `logic` | 5, 1, 2 | 508 s, 55 s, 15 s | the lag-compensation (layout rebuilt), filter-resistor, band-search and relock-guard faults |
+| `loop` | 3 (tt, ss, ff) | 7,281 s | the preset deck, the free run and two 680 ns whole transistor loops side by side on the extracted `pfd_cp`, with the model's block decks beside them; each transistor run about 37 minutes at tt |
+| `model` | 5 (tt, ss, ff and the two crossings) | 3,274 s | the block decks, with the kick and noise decks for the jitter beside them |
+| `quad` | 17 (16 mismatch samples and the duty-skew case, tt) | 3,291 s | ring, gates, buffers, qed and cmp, two CHOP polarities at two code sets, then the edges after trim |
+| `gate` | 5 | 1,809 s | standby entered and left at eight request phases with the ring running |
+| `pfdperiod` | 5 | 1,761 s | two whole-period sweeps, HOLD, ICP table and settled compliance steps |
+| `pfdcp` | 16 (five corners, eight mismatch samples at ss; three corners in the analog configuration) | 1,461 s | the 25 ps sweep, then the 1 ps sweep |
+| `stuck` | 5 | 1,176 s | the block's own lock phase, then stuck-high and stopped-low reference, ARM low |
+| `flow` | 1 | 877 s | the stock OpenROAD flow on the logic, two cores |
+| `hold` | 3 | 696 s | false-HOLD sweep at 800 MHz and 30, 50, 70% duty, and the pump stop at 500 MHz, ss |
+| `bias` | 8 | 646 s | IB_CP and Icp times R at five corners, two crossings and ss at 125 C |
+| `ring` | 5 | 510 s | 64 bands, one control ramp each |
+| `pump` | 2 (the crossings) | 236 s | UP and DN currents at every code over 0.45 to 1.25 V |
+| `logic`, `reset` | 1 each | 13 s | the model cases, Icarus benches, lint and synthesis; the reset test |
+| faults: `stuck`, `bias`, `logic` | 5, 1, 2 | 617 s, 44 s, 21 s | the lag-compensation (layout rebuilt), filter-resistor, band-search and relock-guard faults |
 
 signoff starts the benches in the order of the locked rows, 8 at a time, and the faults run after
-the last of them. The run of 1a0da2f, the same tree without the flow, took 2,618 s and 247
-CPU-minutes; most benches that did not change ran longer here (quad 31%, pfdcp 45%), beside the flow's two
-cores (`doc/attempts/ci_time.rst`).
+the last of them. The run of f2825c3 took 2,962 s and 304 CPU-minutes (`doc/attempts/ci_time.rst`).
 
 ## Tree
 
