@@ -227,14 +227,13 @@ Each is drawn by ``make plots`` (or ``make layout_plot``) from the run named in 
 Known limits of this release
 ----------------------------
 
-- The model agrees with the whole transistor loop within 29.9 to 103.9% of the largest error
-  after a quarter-period phase step and within 23.1 to 36.6% after a 2% frequency step (tt, ss,
-  ff; ``loop`` bench, extracted ``pfd_cp``, tree of b2b9360 with the pump's bias kept through
-  standby; ``doc/model_vs_loop.rst``), against 20%: the transistor loop pulls in faster and
-  overshoots to about -100 ps where the model does not, and the model settles 16 to 33 ps from
-  the loop's lock point (design review D13); at ff the loop bench starts the bias block away
-  from its operating point and the pump surges (D15). The pump's bias now runs through standby,
-  so the pump has no start-up of its own when FREEZE falls (D12).
+- The model agrees with the whole transistor loop within 29.9 (tt), 34.4 (ss) and 17.2% (ff) of
+  the largest error after a quarter-period phase step and within 36.7, 23.2 and 29.1% after a 2%
+  frequency step (``loop`` bench, extracted ``pfd_cp``, clean-clone CI run of 26b05b2;
+  ``doc/model_vs_loop.rst``), against 20%: the transistor loop pulls in faster and overshoots
+  where the model does not, and the model settles 16 to 33 ps from the loop's lock point because
+  its detector curve is measured at one VCTRL (design review D13). The pump's bias runs through
+  standby, so the pump has no start-up of its own when FREEZE falls (D12).
 - Edge spacing after trim misses 2 degrees in 1 of 16 mismatch samples (0.70 to 2.87 degrees,
   ``quad`` bench, schematic, tt, CI run of 1a0da2f): under mismatch the edge-spacing detector's
   own readings are off by up to 18 ps of interval. Before trim the spacing is 0.35 to 2.28
