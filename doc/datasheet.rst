@@ -86,7 +86,10 @@ Pins
      - Function
    * - REF
      - in
-     - reference clock, 500 to 800 MHz
+     - reference clock, 500 to 800 MHz. The static phase error's figures assume REF rising in
+       85 ps (20 to 80%) at the pin, from the loop bench's 50 Ohm, 200 fF pad and inverter pair
+       (the loop's waveforms at tt, 97 ps at ss, ``doc/model_vs_loop.rst``, Method); a slower
+       edge moves the lock point
    * - BAND5..BAND0
      - in
      - ring band, frequency rises with the code
@@ -195,16 +198,18 @@ The times are the logic's named parameters (``doc/logic.rst``, Times and counts)
 - **Edge-spacing trim**: IB, Q and QB trimmed in turn against I by qed and cmp, each a 6-bit
   halving search run with QED_CHOP low and high, the mean kept; a check of QB to I. TRIM_FAIL on an
   end code or a failed check.
-- **Standby** (STANDBY set): the gates close at each output's low phase, two cycles later FREEZE
-  and STBY; C1 holds VCTRL. Leaving: STBY released with a one-cycle PRESET, FREEZE released if the
-  reference is present; GATE_EN and ARM 300 ns later. Relock within 300 ns of leaving (model; the
-  ``relock`` rows). STBY stops the ring, and FREEZE holds the pump's switches open, while the
-  pump's bias keeps running so that the pump is ready when FREEZE falls. In standby the core
-  draws 245 uA (0.44 mW) at tt with the reference held low and 467 uA (0.84 mW) with it running
-  at 625 MHz, of which about 110 uA is the pump's bias (an operating point and a 40 ns transient
-  of the core with STBY and FREEZE high and VCTRL held at 0.908 V, tt, 1.8 V, 27 C, schematic
-  blocks with the extracted ``pfd_cp``, scratch decks on the tree of b2b9360 with the bias kept
-  on; with the pump's bias off in standby, as before, the same decks gave 136 and 357 uA).
+- **Standby** (STANDBY set): the gates close at each output's low phase, two cycles later FREEZE and
+  STBY; C1 holds VCTRL. Leaving: STBY released with a one-cycle PRESET, FREEZE released if the
+  reference is present; GATE_EN and ARM 300 ns later. Relock within 300 ns of leaving a standby of
+  up to 100 us (model; the ``relock`` rows). No longer standby was run: the charge on C1 leaks, so
+  VCTRL drifts from lock and leaving a long standby starts a new acquisition. STBY stops the ring,
+  and FREEZE holds the pump's switches open, while the pump's bias keeps running so that the pump is
+  ready when FREEZE falls. In standby the core draws 245 uA (0.44 mW) at tt with the reference held
+  low and 467 uA (0.84 mW) with it running at 625 MHz, of which about 110 uA is the pump's bias (an
+  operating point and a 40 ns transient of the core with STBY and FREEZE high and VCTRL held at
+  0.908 V, tt, 1.8 V, 27 C, schematic blocks with the extracted ``pfd_cp``, scratch decks on the
+  tree of b2b9360 with the bias kept on; with the pump's bias off in standby, as before, the same
+  decks gave 136 and 357 uA).
 - **Loss of reference**: HOLD with ARM set, or REF_DIV silent for 200 ns, sets LOR and FREEZE; the
   ring runs on the held VCTRL within 3% (model; ``lor_drift``). On the reference's return within
   two counts the loop relocks as after standby, otherwise LOL and a new search.

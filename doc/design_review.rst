@@ -1026,3 +1026,24 @@ Raised by the jitter estimate's independent check (D14)
        15 GHz band; the kicks' 16 ps width.
      - ``make jitter_check`` (``doc/jitter.rst``, Independent check).
      - Open.
+
+Raised by a read of the documents against the runs (D16)
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - D16
+     - Static phase error held only for an 85 ps REF edge at the pin, relock only to 100 us of
+       standby; neither was stated.
+     - medium
+     - Results, figures and pin tables name the REF edge, standby its length.
+     - Documents only.
+     - Fixed.

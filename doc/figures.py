@@ -5,8 +5,8 @@
 RUN_LABEL names the run in the table's heading ("the clean-clone CI run of 1a2b3c4"). The values
 default to build/signoff/chequad/spec/values.csv and build/signoff/pfd_cp/spec/values.csv, which
 `signoff run` writes. Limits and descriptions come from the configurations in signoff/, the
-listed rows from signoff/pending. It lists figures and limits side by side and judges nothing:
-the verdict is signoff's.
+listed rows from signoff/pending, and from NOTES the drives a row's figures do not hold for. It
+lists figures and limits side by side and judges nothing: the verdict is signoff's.
 """
 
 import csv
@@ -21,6 +21,12 @@ LOGIC_SOURCES = {
     "logic": "logic bench (Verilator) closed around the model; Icarus benches",
     "reset": "Icarus, gate-level reset test",
     "flow": "OpenROAD, routed logic",
+}
+
+# Drives that a row's figures do not hold for
+NOTES = {
+    "static_phase_error": "a slower REF edge, such as a kit sky130_fd_sc_hd__clkbuf_4 driving the pin, "
+                          "moves the lock point, and the row is then missed at ss and ff",
 }
 
 
@@ -121,6 +127,8 @@ def table(title, config, values_path, run_label, listed):
             figure += "; " + source(row, benches, {netlist for _, _, netlist in measured})
             if key in listed:
                 figure += "; listed in signoff/pending"
+        if name in NOTES:
+            figure += "; " + NOTES[name]
         out += [f"   * - ``{name}``", f"     - {row.get('about', '').strip()}", f"     - {kind}{limit(row)}",
                 f"     - {figure}"]
     return out + [""]
