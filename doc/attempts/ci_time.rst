@@ -262,3 +262,13 @@ is the machine's load and speed.
 One more clean-clone run, on f2825c3 (the same tree with the logic's OpenROAD flow added as the
 ``flow`` bench, two cores, 554 s), took 2,962 s (49 minutes) and 304 CPU-minutes; every other
 bench gave the same figures, most of them slower than in the run of 1a0da2f (quad 31%, pfdcp 45%).
+
+Measurement on the tree of dbf6145
+----------------------------------
+
+One clean-clone run of ``.ci/run`` on dbf6145 took 4,483 s (75 minutes) and 522 CPU-minutes on 8
+cores; the spec check 4,142 s and the faults 237 s. Since the run of 26b05b2 (3,916 s, 433
+CPU-minutes) only the logic bench's case files and documents changed, and every row but
+``logic_cases_current`` gave the same figure. The unchanged benches took longer: ``quad`` 5,010 s
+against 3,291, ``gate`` 2,662 against 1,809, the loop's transistor runs 2,348 to 2,518 s each
+against 2,247 to 2,270 at tt. Nothing was changed for time.

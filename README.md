@@ -26,7 +26,7 @@ the control range.
 ## Results
 
 Unless its row names another run, every figure below comes from the clean-clone CI run of
-`.ci/run` on 26b05b2 (`signoff run signoff/chequad.toml`), whose rows are in
+`.ci/run` on dbf6145 (`signoff run signoff/chequad.toml`), whose rows are in
 `build/signoff/chequad/spec/values.csv` and whose other figures are in each run's log. The
 detector and pump `pfd_cp` is drawn, and every bench that holds it simulates its extraction;
 the other blocks are simulated from their schematics with estimated wire loads. Model figures
@@ -85,12 +85,13 @@ holds blocks that are not drawn yet (the bias block at least).
 | model against transistors, phase step from a quarter-period error, largest difference a reference cycle over the largest transistor error | at most 20% | 29.9 (tt), 34.4 (ss), 17.2 (ff) % (missed at tt and ss after three attempts, listed; design review D13) | model against the whole transistor loop, extracted `pfd_cp`, `loop` bench; `doc/model_vs_loop.rst` |
 | the same after a 2% step of the reference frequency | at most 20% | 36.7 (tt), 23.2 (ss), 29.1 (ff) % (missed after three attempts, listed) | the same runs |
 
-The model runs about 2 million times faster than the transistor loop per simulated microsecond
-(0.0009 s/us in the model, about 1,950 s/us for the whole transistor loop's 680 ns settling run
-at tt on the extracted `pfd_cp`, in the same CI run).
+The model runs about 3 million times faster than the transistor loop per simulated microsecond
+(0.0012 s/us in the model, about 3,700 s/us for the whole transistor loop's 680 ns settling run
+at tt on the extracted `pfd_cp`, 2,518 s, in the same CI run).
 
 The lock transient (extracted `pfd_cp`) and the ring's tuning curves (schematic) at tt, from the
-`loop` and `ring` runs of the same CI run, drawn by `make plots`:
+`loop` and `ring` runs of the clean-clone CI run of 26b05b2, whose `loop` and `ring` rows the
+run of dbf6145 gave again to the digit, drawn by `make plots`:
 
 ![lock at tt](doc/lock_tt.png)
 ![tuning at tt](doc/tuning_tt.png)
@@ -135,33 +136,34 @@ is listed on `signoff/pending`.
 
 ## CI time
 
-Measured by `.ci/run` in a clean clone of 26b05b2 on 8 cores, with `signoff run` using every
-core and the analog configuration beside it. The whole test run took 3,916 s (65 minutes), of
-which the sign-off's spec check took 3,473 s and its faults 361 s. Every process of the run used
-433 CPU-minutes (user and system time, the shell's own count). The table sums each run's wall
-time. That run ended SIGNOFF FAIL on one row, `logic_cases_current` (0.27% at tt against 0.1%:
-the case files had not been regenerated after the bias block's change); every other failing row
-is on `signoff/pending`.
+Measured by `.ci/run` in a clean clone of dbf6145 on 8 cores, with `signoff run` using every
+core and the analog configuration beside it. The whole test run took 4,483 s (75 minutes), of
+which the sign-off's spec check took 4,142 s and its faults 237 s. Every process of the run used
+522 CPU-minutes (user and system time, the shell's own count). The table sums each run's wall
+time. That run ended SIGNOFF OPEN for `chequad`, every failing row being on `signoff/pending`,
+and SIGNOFF PASS for `pfd_cp`.
 
 | bench | runs | summed run time | what bounds it |
 |---|---|---|---|
-| `loop` | 3 (tt, ss, ff) | 7,281 s | the preset deck, the free run and two 680 ns whole transistor loops side by side on the extracted `pfd_cp`, with the model's block decks beside them; each transistor run about 37 minutes at tt |
-| `model` | 5 (tt, ss, ff and the two crossings) | 3,274 s | the block decks, with the kick and noise decks for the jitter beside them |
-| `quad` | 17 (16 mismatch samples and the duty-skew case, tt) | 3,291 s | ring, gates, buffers, qed and cmp, two CHOP polarities at two code sets, then the edges after trim |
-| `gate` | 5 | 1,809 s | standby entered and left at eight request phases with the ring running |
-| `pfdperiod` | 5 | 1,761 s | two whole-period sweeps, HOLD, ICP table and settled compliance steps |
-| `pfdcp` | 16 (five corners, eight mismatch samples at ss; three corners in the analog configuration) | 1,461 s | the 25 ps sweep, then the 1 ps sweep |
-| `stuck` | 5 | 1,176 s | the block's own lock phase, then stuck-high and stopped-low reference, ARM low |
-| `flow` | 1 | 877 s | the stock OpenROAD flow on the logic, two cores |
-| `hold` | 3 | 696 s | false-HOLD sweep at 800 MHz and 30, 50, 70% duty, and the pump stop at 500 MHz, ss |
-| `bias` | 8 | 646 s | IB_CP and Icp times R at five corners, two crossings and ss at 125 C |
-| `ring` | 5 | 510 s | 64 bands, one control ramp each |
-| `pump` | 2 (the crossings) | 236 s | UP and DN currents at every code over 0.45 to 1.25 V |
-| `logic`, `reset` | 1 each | 13 s | the model cases, Icarus benches, lint and synthesis; the reset test |
-| faults: `stuck`, `bias`, `logic` | 5, 1, 2 | 617 s, 44 s, 21 s | the lag-compensation (layout rebuilt), filter-resistor, band-search and relock-guard faults |
+| `loop` | 3 (tt, ss, ff) | 8,068 s | the preset deck, the free run and two 680 ns whole transistor loops side by side on the extracted `pfd_cp`, with the model's block decks beside them; each transistor run 2,348 to 2,518 s |
+| `quad` | 17 (16 mismatch samples and the duty-skew case, tt) | 5,010 s | ring, gates, buffers, qed and cmp, two CHOP polarities at two code sets, then the edges after trim |
+| `model` | 5 (tt, ss, ff and the two crossings) | 4,380 s | the block decks, with the kick and noise decks for the jitter beside them |
+| `gate` | 5 | 2,662 s | standby entered and left at eight request phases with the ring running |
+| `pfdperiod` | 5 | 2,185 s | two whole-period sweeps, HOLD, ICP table and settled compliance steps |
+| `pfdcp` | 16 (five corners, eight mismatch samples at ss; three corners in the analog configuration) | 2,034 s | the 25 ps sweep, then the 1 ps sweep |
+| `stuck` | 5 | 1,223 s | the block's own lock phase, then stuck-high and stopped-low reference, ARM low |
+| `flow` | 1 | 972 s | the stock OpenROAD flow on the logic, two cores |
+| `hold` | 3 | 820 s | false-HOLD sweep at 800 MHz and 30, 50, 70% duty, and the pump stop at 500 MHz, ss |
+| `ring` | 5 | 639 s | 64 bands, one control ramp each |
+| `bias` | 8 | 598 s | IB_CP and Icp times R at five corners, two crossings and ss at 125 C |
+| `pump` | 2 (the crossings) | 311 s | UP and DN currents at every code over 0.45 to 1.25 V |
+| `logic`, `reset` | 1 each | 17 s | the model cases, Icarus benches, lint and synthesis; the reset test |
+| faults: `stuck`, `bias`, `logic` | 5, 1, 2 | 393 s, 36 s, 14 s | the lag-compensation (layout rebuilt), filter-resistor, band-search and relock-guard faults |
 
 signoff starts the benches in the order of the locked rows, 8 at a time, and the faults run after
-the last of them. The run of f2825c3 took 2,962 s and 304 CPU-minutes (`doc/attempts/ci_time.rst`).
+the last of them. The run of 26b05b2, on the same circuits and benches, took 3,916 s and 433
+CPU-minutes; the `quad` and `gate` benches took 3,291 and 1,809 s there for the same figures,
+which points to the machine's speed and load (`doc/attempts/ci_time.rst`).
 
 ## Tree
 
