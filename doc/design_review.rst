@@ -919,7 +919,7 @@ with ``loop_model icp`` and the ring's tuning table at 0.1 V steps.
      - Fixed.
 
 Raised by the model's comparison with the transistor loop (D12, D13, D15)
-------------------------------------------------------------------------
+-------------------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1

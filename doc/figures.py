@@ -129,7 +129,8 @@ def table(title, config, values_path, run_label, listed):
                 figure += "; listed in signoff/pending"
         if name in NOTES:
             figure += "; " + NOTES[name]
-        out += [f"   * - ``{name}``", f"     - {row.get('about', '').strip()}", f"     - {kind}{limit(row)}",
+        about = row.get("about", "").strip().replace("|", "\\|")  # a bare bar reads as a substitution
+        out += [f"   * - ``{name}``", f"     - {about}", f"     - {kind}{limit(row)}",
                 f"     - {figure}"]
     return out + [""]
 
