@@ -270,5 +270,5 @@ One clean-clone run of ``.ci/run`` on dbf6145 took 4,483 s (75 minutes) and 522 
 cores; the spec check 4,142 s and the faults 237 s. Since the run of 26b05b2 (3,916 s, 433
 CPU-minutes) only the logic bench's case files and documents changed, and every row but
 ``logic_cases_current`` gave the same figure. The unchanged benches took longer: ``quad`` 5,010 s
-against 3,291, ``gate`` 2,662 against 1,809, the loop's transistor runs 2,348 to 2,518 s each
-against 2,247 to 2,270 at tt. Nothing was changed for time.
+against 3,291, ``gate`` 2,662 against 1,809, the loop's two transistor runs at tt 2,518 s each
+against 2,247 and 2,270. Nothing was changed for time.
