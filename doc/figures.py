@@ -26,7 +26,8 @@ LOGIC_SOURCES = {
 # Drives that a row's figures do not hold for
 NOTES = {
     "static_phase_error": "a slower REF edge, such as a kit sky130_fd_sc_hd__clkbuf_4 driving the pin, "
-                          "moves the lock point, and the row is then missed at ss and ff",
+                          "moves the lock point, and the row is then missed at ss and ff (a whole transistor loop run "
+                          "with that driver, not one of the benches)",
 }
 
 

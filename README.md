@@ -40,7 +40,7 @@ holds blocks that are not drawn yet (the bias block at least).
 |---|---|---|---|
 | lock: peak-to-peak phase error, last 100 cycles of a 420-cycle settling run | under 20 ps | 0.266 (tt), 0.953 (ss), 0.909 (ff) ps | extracted `pfd_cp`, whole transistor loop at the reset table's ICP code for 625 MHz (2) with ARM raised 300 ns after STBY falls, the bias block started at its own operating point, `loop` bench |
 | lock time from a quarter-period error | | 179 (tt), 257 (ss), 119 (ff) ns | extracted `pfd_cp`, `loop` bench |
-| static phase error, untrimmed, with REF from the loop bench's 50 Ohm, 200 fF pad and inverter pair, rising in 85 ps (20 to 80%) at the pin (stretch) | under 25 ps | 2.3 (tt), 8.8 (ss), 13.8 (ff) ps; a slower REF edge, such as a kit `sky130_fd_sc_hd__clkbuf_4` driving the pin, moves the lock point, and the row is then missed at ss and ff | extracted `pfd_cp`, `loop` bench; the REF edge from the loop's waveforms at tt (97 ps at ss), `doc/model_vs_loop.rst`, Method |
+| static phase error, untrimmed, with REF from the loop bench's 50 Ohm, 200 fF pad and inverter pair, rising in 85 ps (20 to 80%) at the pin (stretch) | under 25 ps | 2.3 (tt), 8.8 (ss), 13.8 (ff) ps; a slower REF edge, such as a kit `sky130_fd_sc_hd__clkbuf_4` driving the pin, moves the lock point, and the row is then missed at ss and ff (a whole transistor loop run with that driver, not one of the benches, so no figure of it is given) | extracted `pfd_cp`, `loop` bench; the REF edge from the loop's waveforms at tt (97 ps at ss), `doc/model_vs_loop.rst`, Method |
 | supply power at 625 MHz, 100 fF per output, tt | under 12 mW | 8.23 mW | extracted `pfd_cp`, `loop` bench |
 | lowest frequency, every corner | at most 500 MHz | 310 (tt), 210 (ss), 459 (ff), 322 (sf), 267 (fs) MHz | schematic, `ring` bench |
 | highest frequency, every corner | at least 800 MHz | 1204 (tt), 902 (ss), 1616 (ff), 1253 (sf), 1041 (fs) MHz | schematic, `ring` bench |
